@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second reading of it raised three more cases. This table records each finding against the design as it stands. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds it. Test names refer to files under ``tests/``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 7 35 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - The time step did not resolve the output edge.
+     - sg13g2_dfrbp_2 at tt, CLK slew 2.5074 ns, 1 fF, ``tmax`` of a twentieth of the input ramp: Q slew 83 ps against 21 ps converged.
+     - high
+     - Every deck runs with ``reltol=1e-4 chgtol=1e-16`` and ``tmax`` of 20 ps. One point of every table (largest slew, smallest load) is repeated with ``tmax`` halved, and the table is refused if a crossing moves by more than 0.2 ps. Output crossings are read from a cubic spline through the samples around them, because straight-line interpolation between samples moved by up to 0.6 ps between repeats on the Q_N edge.
+     - ``test_spice.py::test_halved_tmax_moves_no_crossing_at_review_point``, ``test_spice.py::test_default_charge_tolerance_misses_the_fast_edge``, the repeat of every table in ``reports/characterization.md``
+   * - 2
+     - Constraint probes that fail to store aborted the search, latches have no push-out plateau, and the power-up state of sg13g2_dlhq_1 depends on the corner.
+     - dfrbp_2 setup probe at 90 ps with no Q edge; dlhq_1 setup with push-out gave 556 ps; dlhq_1 holds 1 at tt and 0 at ss with GATE low.
+     - high
+     - Every delay deck writes the opposite state with a full cycle or the reset before each measured edge, and the measurement refuses an edge whose output does not start at the opposite rail. The constraint searches are not built yet.
+     - ``test_spice.py::test_latch_state_is_preset_at_tt_and_ss``; pending ``arcs:sg13g2_dfrbp_2/tt/setup_rising:D`` and the other constraint rows
+   * - 3
+     - A ``clear`` arc on Q_N vanished in OpenSTA without a message.
+     - RESET_B to Q_N written as ``clear`` with rise tables only: no arc in ``report_lib_cell``.
+     - high
+     - RESET_B to Q is ``clear`` and RESET_B to Q_N is ``preset`` with ``negative_unate``. OpenSTA's arc list of each written library must equal the characterised list.
+     - ``test_opensta.py::test_opensta_lists_exactly_the_characterised_arcs``, ``test_opensta.py::test_clear_arc_on_q_n_would_vanish``
+   * - 4
+     - Sign-off would see 2 of the 30 cell-corners.
+     - Only the two sample cells at tt were built and committed.
+     - high
+     - Sign-off judges the committed ``lib/`` files, and ``[[rebuilt]]`` holds the CI rebuild of both cells to them. The other cells and corners are not characterised yet.
+     - sign-off ``rebuilt``; pending ``ovlet:liberty:sg13g2_dfrbpq_1/tt/present`` and the other ``present`` rows
+   * - 5
+     - The CI sample overran its slot.
+     - About 2,700 runs for both cells' full constraint tables, 22 minutes on two cores against 12.
+     - medium
+     - CI rebuilds the sample on the index of the committed files and skips the midpoint rounds, which the offline run makes. The time on two cores is measured and recorded. The 4 × 4 constraint searches are not built yet.
+     - ``reports/ci-budget.md``; pending constraint rows
+   * - 6
+     - The 3D crossover could never meet the domain rule.
+     - Both lines leave the box, so their totals doubled with the box.
+     - medium
+     - Not built yet.
+     - pending ``wire:crossover-3d``
+   * - 7
+     - The load grid stopped at half the rated load, and the slew grid above the clock gate's edges.
+     - dfrbp_2 is rated to 0.6 pF; lgcp_1 drives 13 ps edges at ff.
+     - medium
+     - The load index runs to each pin's ``max_capacitance`` in the kit and the slew index starts at 0.01 ns. The clock gate is not built yet.
+     - ``test_grid.py``; the committed ``lib/tt`` files; pending ``arcs:sg13g2_lgcp_1/*``
+   * - 8
+     - The cache key missed inputs that change results.
+     - A new OSDI file, a changed cell netlist or a changed measurement kept every key.
+     - medium
+     - The key hashes the point deck with the cell's subcircuit written into it, the corner section, ``.spiceinit``, every model and OSDI file it reads, the ngspice version and library digest, and the measurement definition. Records are written by atomic rename. The fault build with an empty cache comes with the fault.
+     - ``test_cache.py``; pending ``faults:q-driver-length-doubled``
+   * - 9
+     - Width is degenerate in a capacitance-only search.
+     - Widening the Q-net raises both capacitances at every spacing.
+     - low
+     - Not built yet.
+     - pending ``front:nsga2``
+
+Suspected and not shown by the first review
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 40
+
+   * - Case
+     - Fix, or the reason for none
+     - Covered by
+   * - A worker whose ngspice called its exit callback stays alive with a dead library.
+     - The worker reports the job as failed and leaves at its next job, and the local pool is replaced and the job sent again, at most three times.
+     - ``test_spice.py::test_worker_replaced_after_ngspice_exit``
+   * - A Dask executor skips a pool initialiser, and ``PDK`` names another kit on this machine.
+     - Each process sets itself up in its first job and sets ``PDK=ihp-sg13g2`` explicitly.
+     - ``test_spice.py::test_worker_sets_its_own_kit``
+   * - Per-cell Liberty files that share a library name draw OpenSTA warning 1140.
+     - Each file's library is named ``ovlet_<cell>_<corner>``.
+     - ``test_opensta.py::test_opensta_lists_exactly_the_characterised_arcs`` (no warning)
+   * - Crowding distance divides zero by zero on a front of identical vectors.
+     - Not built yet.
+     - pending ``front:nsga2``
+   * - Sign-off's test 30 % short of a constraint may not serve constraints near zero.
+     - Not built yet.
+     - pending ``arcs:sg13g2_dfrbp_2/tt/hold_rising:D``
+
+Cases of the second reading
+---------------------------
+
+Each case was run as a short ngspice transient at tt, and each held. The decks are in ``tests/cases/review/`` and the figures in ``reports/review-cases.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 35
+
+   * - #
+     - Case and what the run showed
+     - Rule for the part
+     - Covered by
+   * - 1
+     - The Miller factor of 2 understates the delay when the opposite neighbour switches faster than the victim. With a 20 ps neighbour edge on sg13g2_dfrbp_2 Q (10 fF to ground, 10 fF coupling) the effective factor was 2.72 and the delay 10.1 ps longer than with k = 2. A fast same-direction neighbour gave k = -0.30, not 0.
+     - The factor follows the neighbour's arrival and slew, from its swing up to the victim's crossing, between -1 and 3. A direct run with a faster, cell-driven neighbour in both directions comes with the calculator.
+     - pending ``delay:neighbour-swing``
+   * - 2
+     - Clock-gate setup has no delay limit. On sg13g2_lgcp_1 GCLK still passed at a GATE-to-CLK separation of 70 ps with CLK to GCLK 113 % late and its pulse 146 ps short. A 10 % push-out limit is met at 91.6 ps.
+     - An enabling GATE probe also needs CLK to GCLK within 10 % of its value with ample margin (GATE early by a fixed amount) and a full-width GCLK pulse.
+     - pending ``arcs:sg13g2_lgcp_1/*``
+   * - 3
+     - Internal energy of a cell with Q and Q_N is counted twice. A capture of 1 on sg13g2_dfrbp_2 took 30.67 fJ, of which 7.21 fJ is clock-only; full-event tables on both outputs and the CLK pin add up to 68.55 fJ.
+     - The output tables hold the event energy less the clock-pin energy, split between Q and Q_N, and OpenSTA's total for a toggling cell is checked against the supply energy of one ngspice run.
+     - pending ``arcs:sg13g2_dfrbp_2/tt/internal_power``

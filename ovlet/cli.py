@@ -1,0 +1,279 @@
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from ovlet import __version__
+from ovlet.characterize.cells import CELLS, spec
+from ovlet.kit import CORNERS, Kit, KitError
+from ovlet.models import ecsm, liberty
+
+DEFAULT_CELL = "sg13g2_dfrbp_2"
+DEFAULT_ARC = "CLK->Q"
+DEFAULT_SLEW_NS = 0.1
+DEFAULT_LOAD_PF = 0.01
+
+
+def _paths(root, cell, corner):
+    root = Path(root)
+    return root / "ecsm" / corner / f"{cell}.json", root / "lib" / corner / f"{cell}.lib"
+
+
+def _generator(command, cell, corner):
+    return f"ovlet {command} {__version__} for {cell} at {corner}"
+
+
+def write_report(path, reports, argv, cores, wall):
+    lines = [
+        "# Characterisation run",
+        "",
+        f"Made by `ovlet {' '.join(argv)}` on {time.strftime('%Y-%m-%d')} with {cores} worker processes, "
+        f"in {wall:.0f} s of wall time.",
+        "",
+        "| Cell | Corner | Points simulated | Cache hits | Seconds |",
+        "|---|---|---|---|---|",
+    ]
+    for item in reports:
+        lines.append(f"| {item['cell']} | {item['corner']} | {item['points']} | {item['cache_hits']} "
+                     f"| {item['seconds']} |")
+    lines += ["", "## Index refinement", "",
+              "Worst interpolation error at the midpoints, as a share of the 5 % or 2 ps bound, and the "
+              "points each round added.", "",
+              "| Cell | Arc | Round | Grid | Worst share | At (ns, pF) | Added slews | Added loads |",
+              "|---|---|---|---|---|---|---|---|"]
+    for item in reports:
+        for row in item["refinement"]:
+            at = "" if row["at"] is None else f"{row['at'][0]}, {row['at'][1]}"
+            lines.append(f"| {item['cell']} | {row['arc']} | {row['round']} | {row['slews']} x {row['loads']} "
+                         f"| {row['worst_share_of_bound']} | {at} | {row['added_slews'] or ''} "
+                         f"| {row['added_loads'] or ''} |")
+    lines += ["", "## Halved time step", "",
+              "Largest move of any crossing when the point is repeated with tmax halved (limit 0.2 ps).", "",
+              "| Cell | Arc | Slew (ns) | Load (pF) | Moved (ps) |", "|---|---|---|---|---|"]
+    for item in reports:
+        for row in item["repeats"]:
+            lines.append(f"| {item['cell']} | {row['arc']} | {row['point'][0]} | {row['point'][1]} "
+                         f"| {row['moved_ps']} |")
+    sides = [(item["cell"], arc, side) for item in reports for arc, side in item["sides"].items()]
+    if sides:
+        lines += ["", "## Side states", "",
+                  "Side state taken for each conditional arc, and the largest delay spread between the side "
+                  "states at the grid's corners.", "",
+                  "| Cell | Arc | Side state | Spread (ps) |", "|---|---|---|---|"]
+        for cell, arc, side in sides:
+            lines.append(f"| {cell} | {arc} | {side['chosen']} | {side['spread_ps']} |")
+    notes = [f"{item['cell']}: {note}" for item in reports for note in item["notes"]]
+    if notes:
+        lines += ["", "## Notes", ""] + [f"- {note}" for note in notes]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_models(kit, cell, corner, result, root):
+    from ovlet.characterize.run import CellResult
+
+    header, _ = kit.header(corner, (cell,))
+    ecsm_path, lib_path = _paths(root, cell, corner)
+    info = {
+        "vdd": kit.corner(corner).vdd,
+        "temp": kit.corner(corner).temp,
+        "time_unit": header.attributes["time_unit"],
+        "capacitive_load_unit": [float(x) if i == 0 else x
+                                 for i, x in enumerate(header.attributes["capacitive_load_unit"])],
+        "pin_capacitance": {pin: {k: round(v, 8) for k, v in c.items()}
+                            for pin, c in sorted(result.capacitance.items())},
+    }
+    generator = _generator("characterize", cell, corner)
+    ecsm.write(ecsm_path, cell, corner, info, result.tables[0].fractions, result.tables, generator)
+    assert isinstance(result, CellResult)
+    library = liberty.library_group(spec(cell), kit.cell(cell, corner), result, header,
+                                    kit.corner(corner), generator)
+    liberty.write(lib_path, library)
+    return ecsm_path, lib_path
+
+
+def result_from_ecsm(path):
+    from ovlet.characterize.run import CellResult
+
+    record, tables = ecsm.read(path)
+    result = CellResult(record["cell"], record["corner"], tables=tables)
+    result.capacitance = record["pin_capacitance"]
+    return result
+
+
+def cmd_characterize(args, argv):
+    from ovlet.characterize.run import Characterizer
+    from ovlet.spice.cache import Cache
+    from ovlet.spice.runner import Runner
+
+    kit = Kit()
+    cells = args.cell or [DEFAULT_CELL]
+    kit.check_cells(cells)
+    for cell in cells:
+        spec(cell)
+    runner = Runner(kit, workers=args.jobs, cache=Cache(args.cache) if args.cache else None,
+                    run_root=Path(args.out) / "build" / "run")
+    reports = []
+    started_run = time.time()
+    try:
+        for corner in args.corner:
+            characterizer = Characterizer(kit, corner, runner, index_from=args.index_from)
+            for cell in cells:
+                started = time.time()
+                hits = runner.cache.hits
+                result = characterizer.characterize(cell, args.arc)
+                paths = write_models(kit, cell, corner, result, args.out)
+                reports.append({
+                    "cell": cell, "corner": corner, "points": result.points,
+                    "cache_hits": runner.cache.hits - hits,
+                    "seconds": round(time.time() - started, 1),
+                    "refinement": result.refinement, "repeats": result.repeats,
+                    "sides": result.sides, "notes": result.notes,
+                    "files": [str(p) for p in paths],
+                })
+                print(f"{cell} {corner}: {result.points} points simulated, "
+                      f"{reports[-1]['cache_hits']} from the cache, {reports[-1]['seconds']} s")
+                for path in paths:
+                    print(f"  wrote {path}")
+    finally:
+        runner.close()
+    if args.report:
+        write_report(args.report, reports, argv, runner.workers, time.time() - started_run)
+    return 0
+
+
+def cmd_liberty(args, argv):
+    kit = Kit()
+    for corner in args.corner:
+        for cell in args.cell or sorted(CELLS):
+            ecsm_path, lib_path = _paths(args.out, cell, corner)
+            result = result_from_ecsm(ecsm_path)
+            header, _ = kit.header(corner, (cell,))
+            library = liberty.library_group(spec(cell), kit.cell(cell, corner), result, header,
+                                            kit.corner(corner), _generator("liberty", cell, corner))
+            liberty.write(lib_path, library)
+            print(f"wrote {lib_path}")
+    return 0
+
+
+def find_table(tables, arc, edge):
+    related, output = arc.split("->")
+    for table in tables:
+        if table.related_pin == related and table.pin == output and table.output_edge == edge:
+            return table
+    raise KeyError(f"no {edge} table for {arc}")
+
+
+def cmd_delay(args, argv):
+    kit = Kit()
+    header, _ = kit.header(args.corner[0], (args.cell,))
+    ecsm_path, _ = _paths(args.out, args.cell, args.corner[0])
+    _, tables = ecsm.read(ecsm_path)
+    derate = header.slew_derate
+    print(f"{args.cell} {args.arc} at {args.corner[0]}, input slew {args.slew} ns, load {args.load} pF")
+    for edge in ("rise", "fall"):
+        try:
+            table = find_table([t for t in tables if not t.when], args.arc, edge)
+        except KeyError:
+            continue
+        lower = header.pct(f"slew_lower_threshold_pct_{edge}")
+        upper = header.pct(f"slew_upper_threshold_pct_{edge}")
+        middle = header.pct(f"output_threshold_pct_{edge}")
+        delay = table.delay(args.slew, args.load, round(middle, 6))
+        slew = table.slew(args.slew, args.load, round(lower, 6), round(upper, 6), derate)
+        print(f"  {edge:4s}  delay {delay * 1e3:8.2f} ps  slew {slew * 1e3:8.2f} ps")
+    return 0
+
+
+def cmd_check(args, argv):
+    from ovlet import pending
+
+    if args.what == "pending":
+        try:
+            rows, problems = pending.check(args.path)
+        except pending.PendingError as error:
+            print(f"ovlet: {error}", file=sys.stderr)
+            return 1
+        for problem in problems:
+            print(f"ovlet: {problem}", file=sys.stderr)
+        print(f"{len(rows)} pending rows, {len(problems)} problems")
+        return 1 if problems else 0
+    return 2
+
+
+def cmd_default(args, argv):
+    """Characterise the default arc, write its Liberty and print one point."""
+    args.cell = [DEFAULT_CELL]
+    args.arc = [DEFAULT_ARC]
+    code = cmd_characterize(args, argv)
+    if code:
+        return code
+    args.cell = DEFAULT_CELL
+    args.arc = DEFAULT_ARC
+    args.slew = DEFAULT_SLEW_NS
+    args.load = DEFAULT_LOAD_PF
+    return cmd_delay(args, argv)
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="ovlet")
+    parser.set_defaults(handler=cmd_default, corner=["tt"], out=os.environ.get("OVLET_OUT", "build/demo"),
+                        jobs=None, cache=None, report=None, index_from=None)
+    commands = parser.add_subparsers(dest="command")
+
+    def common(sub, many_cells=True):
+        sub.add_argument("--corner", action="append", choices=sorted(CORNERS))
+        sub.add_argument("--out", default=".", help="folder that receives ecsm/ and lib/")
+        if many_cells:
+            sub.add_argument("--cell", action="append", help="cell name, repeatable")
+
+    sub = commands.add_parser("characterize", help="simulate cells and write ECSM and Liberty")
+    common(sub)
+    sub.add_argument("--arc", action="append", help="arc such as CLK->Q, repeatable")
+    sub.add_argument("--jobs", type=int, help="worker processes (default: one a core)")
+    sub.add_argument("--cache", help="result cache folder (default: $OVLET_CACHE or build/cache)")
+    sub.add_argument("--report", help="JSON summary of the run")
+    sub.add_argument("--index-from", help="take each table's index from ecsm/ under this folder "
+                     "and add no points")
+    sub.set_defaults(handler=cmd_characterize)
+
+    sub = commands.add_parser("liberty", help="write Liberty from committed ECSM files")
+    common(sub)
+    sub.set_defaults(handler=cmd_liberty)
+
+    sub = commands.add_parser("check", help="own checks")
+    sub.add_argument("what", choices=["pending"])
+    sub.add_argument("path")
+    sub.set_defaults(handler=cmd_check)
+
+    sub = commands.add_parser("delay", help="delay and slew of an arc from its ECSM table")
+    common(sub, many_cells=False)
+    sub.add_argument("--cell", required=True)
+    sub.add_argument("--arc", required=True, help="such as CLK->Q")
+    sub.add_argument("--slew", type=float, required=True, help="input slew in ns")
+    sub.add_argument("--load", type=float, required=True, help="load in pF")
+    sub.set_defaults(handler=cmd_delay)
+    return parser
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    args = build_parser().parse_args(argv)
+    if not args.corner:
+        args.corner = ["tt"]
+    from ovlet.characterize.run import TableError
+    from ovlet.spice.runner import SimulationError
+
+    try:
+        return args.handler(args, argv)
+    except KitError as error:
+        print(f"ovlet: {error}", file=sys.stderr)
+        return 2
+    except (SimulationError, TableError) as error:
+        print(f"ovlet: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,16 @@
+* ovlet transparent latch data to output, $cell $output
+* open the latch on D low, then move D up and down while it stays open
+.lib cornerMOSlv.lib $section
+$netlist
+.option $options
+.temp $temp
+
+vdd VDD 0 $vdd
+vss VSS 0 0
+
+vgate GATE 0 pwl(0 0 $open0 0 $open0_end $vdd)
+vd D 0 pwl(0 0 $rise 0 $rise_end $vdd $fall $vdd $fall_end 0)
+
+x1 $ports $cell
+cload $output 0 $load
+.end

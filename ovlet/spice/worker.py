@@ -1,0 +1,122 @@
+import fcntl
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+
+from ovlet.spice import measure
+from ovlet.spice.deck import alter_commands, alterable
+from ovlet.spice.measure import MeasureError
+from ovlet.spice.ngspice import Ngspice, NgspiceDead, NgspiceError
+
+WORKER_DIED = 70
+
+_state = {}
+
+
+class PointError(Exception):
+    pass
+
+
+def _claim_folder(run_root):
+    """Take the first run folder w<N> whose lock no live process holds."""
+    root = Path(run_root)
+    root.mkdir(parents=True, exist_ok=True)
+    number = 0
+    while True:
+        lock = open(root / f"w{number}.lock", "w")
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            lock.close()
+            number += 1
+            continue
+        folder = root / f"w{number}"
+        folder.mkdir(exist_ok=True)
+        return folder, lock
+
+
+def _setup(job):
+    """First job in a process: run folder, environment, one ngspice instance."""
+    folder, lock = _claim_folder(job["run_root"])
+    shutil.copyfile(job["spiceinit"], folder / ".spiceinit")
+    os.chdir(folder)
+    os.environ["PDK_ROOT"] = job["pdk_root"]
+    os.environ["PDK"] = "ihp-sg13g2"
+    os.environ["OMP_NUM_THREADS"] = "1"
+    engine = Ngspice()
+    engine.command("set num_threads=1")
+    _state.update(engine=engine, folder=folder, lock=lock, fixed=None)
+
+
+def _measure(engine, request, vdd, fractions):
+    kind = request["kind"]
+    time = engine.vector("time")
+    if kind == "edge":
+        t_in, times = measure.measure_edge(
+            time,
+            engine.vector(request["input"].lower()),
+            engine.vector(request["output"].lower()),
+            vdd,
+            request["input_rising"],
+            request["output_rising"],
+            fractions,
+            request["start"],
+            request["stop"],
+        )
+        return {"t_in": t_in, "times": [float(x) for x in times]}
+    if kind == "charge":
+        current = engine.vector(f"{request['source'].lower()}#branch")
+        inside = (time >= request["start"]) & (time <= request["stop"])
+        if inside.sum() < 3:
+            raise MeasureError("too few time points in the charge window")
+        grid = np.concatenate(([request["start"]], time[inside], [request["stop"]]))
+        values = np.interp(grid, time, current)
+        return {"charge": float(np.trapezoid(values, grid))}
+    if kind == "level":
+        return {"volts": float(np.interp(request["at"], time, engine.vector(request["node"].lower())))}
+    raise PointError(f"unknown measurement {kind!r}")
+
+
+def run_point(engine, point, fractions):
+    fixed, values = alterable(point["deck"])
+    if fixed != _state.get("fixed"):
+        if _state.get("fixed") is not None:
+            engine.command("remcirc")
+        _state["fixed"] = None
+        engine.load(point["deck"].splitlines())
+        _state["fixed"] = fixed
+    for command in alter_commands(values):
+        engine.command(command)
+    step, stop, largest = point["tran"]
+    engine.command(f"tran {step:.6e} {stop:.6e} 0 {largest:.6e}")
+    try:
+        results = {}
+        for request in point["measure"]:
+            results[request["name"]] = _measure(engine, request, point["vdd"], fractions)
+        return results
+    finally:
+        engine.command("destroy all")
+
+
+def run_job(job):
+    """Run every point of one deck. Failed points come back with their error."""
+    if _state.get("dead"):
+        # the library is unusable after its exit callback, so leave and let the pool replace us
+        os._exit(WORKER_DIED)
+    if "engine" not in _state:
+        _setup(job)
+    engine = _state["engine"]
+    fractions = job["fractions"]
+    results = []
+    for point in job["points"]:
+        try:
+            results.append({"key": point["key"], "result": run_point(engine, point, fractions)})
+        except NgspiceDead as error:
+            _state["dead"] = True
+            results.append({"key": point["key"], "error": str(error), "died": True})
+            break
+        except (NgspiceError, MeasureError, PointError) as error:
+            results.append({"key": point["key"], "error": str(error), "log": engine.tail()})
+    return results

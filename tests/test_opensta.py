@@ -1,0 +1,82 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT, require
+from ovlet.models import ecsm
+
+pytestmark = pytest.mark.sta
+
+CELLS = ("sg13g2_dfrbp_2", "sg13g2_dlhq_1")
+EDGE = {"^": "rise", "v": "fall"}
+
+
+def opensta_arcs(paths):
+    require("sta")
+    script = ROOT / "ovlet" / "tcl" / "lib_arcs.tcl"
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          env={**os.environ, "OVLET_LIBS": " ".join(str(p) for p in paths)},
+                          capture_output=True, text=True)
+    return done, parse_report(done.stdout)
+
+
+def parse_report(text):
+    """(cell, from, to, when, from edge, to edge) for every arc that report_lib_cell lists."""
+    arcs = set()
+    cell = None
+    in_arcs = False
+    current = None
+    for line in text.splitlines():
+        if line.startswith("Cell "):
+            cell = line.split()[1]
+            in_arcs = False
+        elif line.startswith("Timing arcs"):
+            in_arcs = True
+        elif in_arcs and re.match(r"^ \S+ -> \S+$", line):
+            source, _, sink = line.split()
+            current = [source, sink, None]
+        elif in_arcs and line.strip().startswith("when "):
+            current[2] = line.strip()[5:]
+        elif in_arcs and re.match(r"^\s+[\^v] -> [\^v]$", line):
+            start, _, end = line.split()
+            arcs.add((cell, current[0], current[1], current[2], EDGE[start], EDGE[end]))
+    return arcs
+
+
+def characterised_arcs(cells):
+    arcs = set()
+    for cell in cells:
+        _, tables = ecsm.read(ROOT / "ecsm" / "tt" / f"{cell}.json")
+        for table in tables:
+            arcs.add((cell, table.related_pin, table.pin, table.when, table.input_edge, table.output_edge))
+    return arcs
+
+
+def test_opensta_lists_exactly_the_characterised_arcs():
+    paths = [ROOT / "lib" / "tt" / f"{cell}.lib" for cell in CELLS]
+    done, listed = opensta_arcs(paths)
+    assert done.returncode == 0, done.stderr
+    complaints = [l for l in (done.stdout + done.stderr).splitlines() if re.match(r"^(Warning|Error)", l)]
+    assert complaints == []
+    assert listed == characterised_arcs(CELLS)
+    assert ("sg13g2_dfrbp_2", "RESET_B", "Q_N", "!CLK", "fall", "rise") in listed
+
+
+def test_clear_arc_on_q_n_would_vanish(tmp_path):
+    # a clear arc with rise tables only is dropped by OpenSTA without a word,
+    # which is why RESET_B to Q_N is written as preset
+    text = (ROOT / "lib" / "tt" / "sg13g2_dfrbp_2.lib").read_text()
+    broken = re.sub(r"(timing_sense : )negative_unate;(\s+timing_type : )preset;",
+                    r"\1positive_unate;\2clear;", text)
+    assert broken != text
+    path = tmp_path / "clear_on_q_n.lib"
+    path.write_text(broken)
+    done, listed = opensta_arcs([path])
+    assert not any(arc[2] == "Q_N" and arc[1] == "RESET_B" for arc in listed)
+
+
+def test_parser_reads_a_garbled_report_as_nothing():
+    assert parse_report("no cells here\n") == set()

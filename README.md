@@ -1,0 +1,44 @@
+# Ovlet
+
+Ovlet characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes ECSM crossing-time tables and NLDM Liberty that OpenSTA and Yosys read. Every number in its models comes from its own ngspice runs on the kit's transistor netlists. The reference manual is in `doc/`.
+
+## Set-up
+
+Both commands run from a clone on a machine with the tools listed below, and each makes its own virtual environment under `build/`.
+
+```
+make demo
+```
+
+characterises `sg13g2_dfrbp_2` CLK to Q at tt, writes `build/demo/lib/tt/sg13g2_dfrbp_2.lib` and `build/demo/ecsm/tt/sg13g2_dfrbp_2.json`, and prints the delay and output slew at 0.1 ns input slew and 0.01 pF load.
+
+```
+make test
+```
+
+runs the unit and simulation tests, rebuilds the fixed sample from an empty cache, runs `signoff run signoff/ovlet.toml` and prints `signoff/pending`. This is what `.ci/run` calls.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| Python 3.11 with `venv` | the package and its tests |
+| ngspice 45 shared library (`/usr/local/lib/libngspice.so`) | every simulation |
+| `ngspice` | the second, independent batch runs of the tests |
+| OpenSTA (`sta`) | reading the written Liberty in the tests |
+| `signoff` | the project's sign-off, which judges the committed Liberty against fresh ngspice runs |
+| IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | netlists, device models, Liberty headers and LEF |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which lists every cell, corner, arc and part that is not built or not met yet.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `ovlet` | the default job of `make demo` |
+| `ovlet characterize --cell C --corner K` | simulate a cell's arcs and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out` |
+| `ovlet liberty --cell C --corner K` | write the Liberty again from the ECSM file |
+| `ovlet delay --cell C --arc CLK->Q --slew S --load L` | delay and output slew from the ECSM table |
+| `ovlet check pending signoff/pending` | refuse a pending list that names an accuracy gate |
+
+The committed `ecsm/` and `lib/` files are made by `make characterize`, and the report of that run is `reports/characterization.md`.
