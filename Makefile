@@ -15,28 +15,34 @@ demo: venv
 	$(BIN)/ovlet
 
 test: venv unit sample signoff pending
+	@echo "== done $$(date +%T)"
 
 venv:
+	@echo "== venv $$(date +%T)"
 	rm -rf $(VENV)
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e '.[test]'
 
 unit:
+	@echo "== unit $$(date +%T)"
 	$(BIN)/pytest -q
 
 # fixed sample, rebuilt from an empty cache on the committed index and held to
 # the committed files by [[rebuilt]]
 sample:
+	@echo "== sample $$(date +%T)"
 	rm -rf $(SAMPLE)
 	OVLET_CACHE=$(SAMPLE)/cache $(BIN)/ovlet characterize $(CELLS) --corner tt --jobs $(JOBS) \
 		--index-from . --out $(SAMPLE) --report $(SAMPLE)/report.md
 
 signoff:
+	@echo "== signoff $$(date +%T)"
 	signoff run signoff/ovlet.toml | tee build/signoff.log
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 pending:
+	@echo "== pending $$(date +%T)"
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	$(BIN)/ovlet check pending signoff/pending

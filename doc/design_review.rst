@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of it raised three more cases. This table records each finding against the design as it stands. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds it. Test names refer to files under ``tests/``.
+The findings below come from a review of the plan made before any design work, in which each pass hunted one kind of failure, and from a second reading that raised three more cases. This table records each finding against the design as it stands. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds it. Test names refer to files under ``tests/``.
 
 Findings of the first review
 ----------------------------

@@ -21,7 +21,7 @@ def _paths(root, cell, corner):
 
 
 def _generator(command, cell, corner):
-    return f"ovlet {command} {__version__} for {cell} at {corner}"
+    return f"ovlet {command} --cell {cell} --corner {corner} (ovlet {__version__})"
 
 
 def write_report(path, reports, argv, cores, wall):
@@ -71,8 +71,6 @@ def write_report(path, reports, argv, cores, wall):
 
 
 def write_models(kit, cell, corner, result, root):
-    from ovlet.characterize.run import CellResult
-
     header, _ = kit.header(corner, (cell,))
     ecsm_path, lib_path = _paths(root, cell, corner)
     info = {
@@ -86,8 +84,10 @@ def write_models(kit, cell, corner, result, root):
     }
     generator = _generator("characterize", cell, corner)
     ecsm.write(ecsm_path, cell, corner, info, result.tables[0].fractions, result.tables, generator)
-    assert isinstance(result, CellResult)
-    library = liberty.library_group(spec(cell), kit.cell(cell, corner), result, header,
+
+    # the Liberty is made from the file as written, so `ovlet liberty` gives the same text
+    written = result_from_ecsm(ecsm_path)
+    library = liberty.library_group(spec(cell), kit.cell(cell, corner), written, header,
                                     kit.corner(corner), generator)
     liberty.write(lib_path, library)
     return ecsm_path, lib_path
@@ -157,12 +157,12 @@ def cmd_liberty(args, argv):
     return 0
 
 
-def find_table(tables, arc, edge):
+def find_tables(tables, arc):
     related, output = arc.split("->")
-    for table in tables:
-        if table.related_pin == related and table.pin == output and table.output_edge == edge:
-            return table
-    raise KeyError(f"no {edge} table for {arc}")
+    found = [t for t in tables if t.related_pin == related and t.pin == output]
+    if not found:
+        raise KeyError(f"no table for {arc}")
+    return found
 
 
 def cmd_delay(args, argv):
@@ -172,17 +172,15 @@ def cmd_delay(args, argv):
     _, tables = ecsm.read(ecsm_path)
     derate = header.slew_derate
     print(f"{args.cell} {args.arc} at {args.corner[0]}, input slew {args.slew} ns, load {args.load} pF")
-    for edge in ("rise", "fall"):
-        try:
-            table = find_table([t for t in tables if not t.when], args.arc, edge)
-        except KeyError:
-            continue
+    for table in find_tables(tables, args.arc):
+        edge = table.output_edge
         lower = header.pct(f"slew_lower_threshold_pct_{edge}")
         upper = header.pct(f"slew_upper_threshold_pct_{edge}")
         middle = header.pct(f"output_threshold_pct_{edge}")
         delay = table.delay(args.slew, args.load, round(middle, 6))
         slew = table.slew(args.slew, args.load, round(lower, 6), round(upper, 6), derate)
-        print(f"  {edge:4s}  delay {delay * 1e3:8.2f} ps  slew {slew * 1e3:8.2f} ps")
+        condition = f"  when {table.when}" if table.when else ""
+        print(f"  {edge:4s}  delay {delay * 1e3:8.2f} ps  slew {slew * 1e3:8.2f} ps{condition}")
     return 0
 
 
@@ -263,6 +261,7 @@ def main(argv=None):
     if not args.corner:
         args.corner = ["tt"]
     from ovlet.characterize.run import TableError
+    from ovlet.models.ecsm import GridError
     from ovlet.spice.runner import SimulationError
 
     try:
@@ -270,7 +269,7 @@ def main(argv=None):
     except KitError as error:
         print(f"ovlet: {error}", file=sys.stderr)
         return 2
-    except (SimulationError, TableError) as error:
+    except (SimulationError, TableError, GridError) as error:
         print(f"ovlet: {error}", file=sys.stderr)
         return 1
 

@@ -3,22 +3,9 @@ from pathlib import Path
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
-COPIED_HEADER = (
-    "time_unit",
-    "voltage_unit",
-    "current_unit",
-    "leakage_power_unit",
-    "pulling_resistance_unit",
-    "input_threshold_pct_rise",
-    "input_threshold_pct_fall",
-    "output_threshold_pct_rise",
-    "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise",
-    "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise",
-    "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-)
+from ovlet.kit import HEADER_KEYS
+
+COPIED_HEADER = tuple(key for key in HEADER_KEYS if key != "capacitive_load_unit")
 QUOTED = {"time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"}
 
 TABLE_NAMES = {

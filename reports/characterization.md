@@ -1,11 +1,11 @@
 # Characterisation run
 
-Made by `ovlet characterize --cell sg13g2_dfrbp_2 --cell sg13g2_dlhq_1 --corner tt --jobs 8 --cache /tmp/offline-cache --out . --report reports/characterization.md` on 2026-12-19 with 8 worker processes, in 235 s of wall time.
+Made by `ovlet characterize --cell sg13g2_dfrbp_2 --cell sg13g2_dlhq_1 --corner tt --jobs 8 --cache /tmp/offline-cache --out . --report reports/characterization.md` on 2026-12-19 with 8 worker processes, in 225 s of wall time.
 
 | Cell | Corner | Points simulated | Cache hits | Seconds |
 |---|---|---|---|---|
-| sg13g2_dfrbp_2 | tt | 1173 | 1026 | 192.0 |
-| sg13g2_dlhq_1 | tt | 379 | 282 | 43.2 |
+| sg13g2_dfrbp_2 | tt | 1173 | 1026 | 186.1 |
+| sg13g2_dlhq_1 | tt | 379 | 282 | 38.5 |
 
 ## Index refinement
 
@@ -71,5 +71,5 @@ Side state taken for each conditional arc, and the largest delay spread between 
 - sg13g2_dfrbp_2: RESET_B->Q_N when !CLK: side state !CLK&!D is not the slowest at (0.01, 0.6)
 - sg13g2_dfrbp_2: RESET_B->Q_N when CLK: side state CLK&!D is not the slowest at (2.5074, 0.001)
 - sg13g2_dfrbp_2: RESET_B->Q_N when CLK: side state CLK&!D is not the slowest at (2.5074, 0.6)
-- sg13g2_dfrbp_2: 1173 points simulated in 189 s
-- sg13g2_dlhq_1: 379 points simulated in 41 s
+- sg13g2_dfrbp_2: 1173 points simulated in 183 s
+- sg13g2_dlhq_1: 379 points simulated in 36 s
