@@ -20,8 +20,9 @@ def _paths(root, cell, corner):
     return root / "ecsm" / corner / f"{cell}.json", root / "lib" / corner / f"{cell}.lib"
 
 
-def _generator(command, cell, corner):
-    return f"ovlet {command} --cell {cell} --corner {corner} (ovlet {__version__})"
+def _generator(command, cell, corner, arcs=None):
+    chosen = "".join(f" --arc {arc}" for arc in arcs or ())
+    return f"ovlet {command} --cell {cell} --corner {corner}{chosen} (ovlet {__version__})"
 
 
 def write_report(path, reports, argv, cores, wall):
@@ -70,7 +71,7 @@ def write_report(path, reports, argv, cores, wall):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_models(kit, cell, corner, result, root):
+def write_models(kit, cell, corner, result, root, arcs=None):
     header, _ = kit.header(corner, (cell,))
     ecsm_path, lib_path = _paths(root, cell, corner)
     info = {
@@ -82,7 +83,7 @@ def write_models(kit, cell, corner, result, root):
         "pin_capacitance": {pin: {k: round(v, 8) for k, v in c.items()}
                             for pin, c in sorted(result.capacitance.items())},
     }
-    generator = _generator("characterize", cell, corner)
+    generator = _generator("characterize", cell, corner, arcs)
     ecsm.write(ecsm_path, cell, corner, info, result.tables[0].fractions, result.tables, generator)
 
     # the Liberty is made from the file as written, so `ovlet liberty` gives the same text
@@ -123,7 +124,7 @@ def cmd_characterize(args, argv):
                 started = time.time()
                 hits = runner.cache.hits
                 result = characterizer.characterize(cell, args.arc)
-                paths = write_models(kit, cell, corner, result, args.out)
+                paths = write_models(kit, cell, corner, result, args.out, args.arc)
                 reports.append({
                     "cell": cell, "corner": corner, "points": result.points,
                     "cache_hits": runner.cache.hits - hits,
