@@ -137,11 +137,9 @@ class Characterizer:
     def _vector(self, result, edges):
         """Crossing times and slew of each edge, in ns, for the refinement check."""
         parts = []
-        lower = self.header.pct("slew_lower_threshold_pct_rise")
-        upper = self.header.pct("slew_upper_threshold_pct_rise")
-        k_low = measure.FRACTIONS.index(round(lower, 6))
-        k_up = measure.FRACTIONS.index(round(upper, 6))
         for edge in edges:
+            k_low = measure.FRACTIONS.index(round(self.header.pct(f"slew_lower_threshold_pct_{edge}"), 6))
+            k_up = measure.FRACTIONS.index(round(self.header.pct(f"slew_upper_threshold_pct_{edge}"), 6))
             times = np.array(result[edge]["times"]) / families.NS
             parts.append(times)
             parts.append([(times[k_up] - times[k_low]) * self.header.slew_derate])
