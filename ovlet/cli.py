@@ -8,6 +8,7 @@ from ovlet import __version__
 from ovlet.characterize.cells import CELLS, spec
 from ovlet.kit import CORNERS, Kit, KitError
 from ovlet.models import ecsm, liberty
+from ovlet.spice import measure
 
 DEFAULT_CELL = "sg13g2_dfrbp_2"
 DEFAULT_ARC = "CLK->Q"
@@ -64,6 +65,31 @@ def write_report(path, reports, argv, cores, wall):
                   "| Cell | Arc | Side state | Spread (ps) |", "|---|---|---|---|"]
         for cell, arc, side in sides:
             lines.append(f"| {cell} | {arc} | {side['chosen']} | {side['spread_ps']} |")
+    searches = [(item["cell"], row) for item in reports for row in item["searches"]]
+    if searches:
+        lines += ["", "## Constraint searches", "",
+                  "Each point is bracketed at 30 % around its neighbour's result and narrowed by regula falsi "
+                  "in at most 8 probes; the value is the passing end of the last bracket. Timed kinds run one "
+                  "more probe with ample margin as the push-out reference.", "",
+                  "| Cell | Table | Side | Points | Least (ps) | Greatest (ps) | Probes (mean) | Probes (most) "
+                  "| Widest bracket (ps) |", "|---|---|---|---|---|---|---|---|---|"]
+        tables = {}
+        for cell, row in searches:
+            tables.setdefault((cell, row["table"], row["side"]), []).append(row)
+        for (cell, table, side), rows in tables.items():
+            values = [1e3 * row["value_ns"] for row in rows]
+            counts = [row["probes"] for row in rows]
+            lines.append(f"| {cell} | {table} | {side} | {len(rows)} | {min(values):.1f} | {max(values):.1f} "
+                         f"| {sum(counts) / len(counts):.1f} | {max(counts)} "
+                         f"| {max(row['bracket_ps'] for row in rows):.2f} |")
+    energy = [item for item in reports if item.get("leakage")]
+    if energy:
+        lines += ["", "## Leakage", "",
+                  "Power of every source at the DC operating point of each state.", "",
+                  "| Cell | State | Leakage (pW) |", "|---|---|---|"]
+        for item in energy:
+            for state in item["leakage"]:
+                lines.append(f"| {item['cell']} | {state['when']} | {state['power_pw']:.1f} |")
     notes = [f"{item['cell']}: {note}" for item in reports for note in item["notes"]]
     if notes:
         lines += ["", "## Notes", ""] + [f"- {note}" for note in notes]
@@ -83,8 +109,18 @@ def write_models(kit, cell, corner, result, root, arcs=None):
         "pin_capacitance": {pin: {k: round(v, 8) for k, v in c.items()}
                             for pin, c in sorted(result.capacitance.items())},
     }
+    if result.leakage:
+        info["energy_unit"] = "1fJ"
+        info["leakage_unit"] = "1pW"
+        info["cell_leakage_power"] = round(result.cell_leakage, 6)
     generator = _generator("characterize", cell, corner, arcs)
-    ecsm.write(ecsm_path, cell, corner, info, result.tables[0].fractions, result.tables, generator)
+    fractions = result.tables[0].fractions if result.tables else list(measure.FRACTIONS)
+    sections = {
+        "constraints": [table.to_json() for table in result.constraints],
+        "power": [table.to_json() for table in result.power],
+        "leakage": [{"when": state["when"], "power_pw": round(state["power_pw"], 6)} for state in result.leakage],
+    }
+    ecsm.write(ecsm_path, cell, corner, info, fractions, result.tables, generator, sections)
 
     # the Liberty is made from the file as written, so `ovlet liberty` gives the same text
     written = result_from_ecsm(ecsm_path)
@@ -95,11 +131,16 @@ def write_models(kit, cell, corner, result, root, arcs=None):
 
 
 def result_from_ecsm(path):
+    from ovlet.characterize.constraints import ConstraintTable
+    from ovlet.characterize.power import PowerTable
     from ovlet.characterize.run import CellResult
 
     record, tables = ecsm.read(path)
     result = CellResult(record["cell"], record["corner"], tables=tables)
     result.capacitance = record["pin_capacitance"]
+    result.constraints = [ConstraintTable.from_json(item) for item in record.get("constraints", [])]
+    result.power = [PowerTable.from_json(item) for item in record.get("power", [])]
+    result.leakage = list(record.get("leakage", []))
     return result
 
 
@@ -130,7 +171,8 @@ def cmd_characterize(args, argv):
                     "cache_hits": runner.cache.hits - hits,
                     "seconds": round(time.time() - started, 1),
                     "refinement": result.refinement, "repeats": result.repeats,
-                    "sides": result.sides, "notes": result.notes,
+                    "sides": result.sides, "notes": result.notes, "searches": result.searches,
+                    "leakage": result.leakage,
                     "files": [str(p) for p in paths],
                 })
                 print(f"{cell} {corner}: {result.points} points simulated, "
@@ -144,15 +186,37 @@ def cmd_characterize(args, argv):
     return 0
 
 
+def select(result, names):
+    """Only the named arcs and constraints, with the output energy of those arcs.
+
+    Pin capacitance, input pin energy and leakage are kept, as in every
+    characterisation run.
+    """
+    if not names:
+        return result
+    arcs = [t for t in result.tables if f"{t.related_pin}->{t.pin}" in names]
+    constraints = [t for t in result.constraints if f"{t.timing_type}:{t.pin}" in names]
+    found = {f"{t.related_pin}->{t.pin}" for t in arcs} | {f"{t.timing_type}:{t.pin}" for t in constraints}
+    missing = sorted(set(names) - found)
+    if missing:
+        raise KeyError(f"{result.cell} has no table for {', '.join(missing)}")
+    result.tables = arcs
+    result.constraints = constraints
+    result.power = [t for t in result.power if t.related_pin is None or f"{t.related_pin}->{t.pin}" in names]
+    return result
+
+
 def cmd_liberty(args, argv):
     kit = Kit()
     for corner in args.corner:
         for cell in args.cell or sorted(CELLS):
             ecsm_path, lib_path = _paths(args.out, cell, corner)
-            result = result_from_ecsm(ecsm_path)
+            if args.lib_dir:
+                lib_path = Path(args.lib_dir) / corner / f"{cell}.lib"
+            result = select(result_from_ecsm(ecsm_path), args.arc)
             header, _ = kit.header(corner, (cell,))
             library = liberty.library_group(spec(cell), kit.cell(cell, corner), result, header,
-                                            kit.corner(corner), _generator("liberty", cell, corner))
+                                            kit.corner(corner), _generator("liberty", cell, corner, args.arc))
             liberty.write(lib_path, library)
             print(f"wrote {lib_path}")
     return 0
@@ -239,6 +303,8 @@ def build_parser():
 
     sub = commands.add_parser("liberty", help="write Liberty from committed ECSM files")
     common(sub)
+    sub.add_argument("--arc", action="append", help="keep only these arcs and constraints, repeatable")
+    sub.add_argument("--lib-dir", help="folder that receives <corner>/<cell>.lib (default: lib/ under --out)")
     sub.set_defaults(handler=cmd_liberty)
 
     sub = commands.add_parser("check", help="own checks")
@@ -270,7 +336,7 @@ def main(argv=None):
     except KitError as error:
         print(f"ovlet: {error}", file=sys.stderr)
         return 2
-    except (SimulationError, TableError, GridError) as error:
+    except (SimulationError, TableError, GridError, KeyError) as error:
         print(f"ovlet: {error}", file=sys.stderr)
         return 1
 

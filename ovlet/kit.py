@@ -85,6 +85,7 @@ class KitCell:
     area: float
     max_capacitance: dict = field(default_factory=dict)
     kit_index: dict = field(default_factory=dict)
+    constraint_index: tuple | None = None
 
 
 def _unit_scale(text, base):
@@ -283,6 +284,7 @@ class Kit:
         group = groups[name]
         max_capacitance = {}
         kit_index = {}
+        constraint_index = None
         for pin in group.get_groups("pin"):
             pin_name = _strip(pin.args[0])
             if pin.get("max_capacitance") is not None:
@@ -293,10 +295,16 @@ class Kit:
                         [float(x) for x in table.get_array("index_1").ravel()],
                         [float(x) for x in table.get_array("index_2").ravel()],
                     )
+                for table in timing.get_groups("rise_constraint") + timing.get_groups("fall_constraint"):
+                    if constraint_index is None and table.get("index_2") is not None:
+                        constraint_index = (
+                            [float(x) for x in table.get_array("index_1").ravel()],
+                            [float(x) for x in table.get_array("index_2").ravel()],
+                        )
         ports, _ = self.netlist(name)
         if name not in self.areas:
             raise KitError(f"{name} has no SIZE in {LEF_FILE}")
-        return KitCell(name, ports, self.areas[name], max_capacitance, kit_index)
+        return KitCell(name, ports, self.areas[name], max_capacitance, kit_index, constraint_index)
 
     def model_files(self, corner):
         """Files that a corner section reads, directly or through includes."""

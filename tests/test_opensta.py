@@ -23,8 +23,14 @@ def opensta_arcs(paths):
     return done, parse_report(done.stdout)
 
 
+CHECKS = ("setup", "hold", "recovery", "removal", "width")
+
+
 def parse_report(text):
-    """(cell, from, to, when, from edge, to edge) for every arc that report_lib_cell lists."""
+    """(cell, from, to, when, from edge, to edge, role) for every arc that report_lib_cell lists.
+
+    The role is the timing check's name, or delay for every other arc.
+    """
     arcs = set()
     cell = None
     in_arcs = False
@@ -37,21 +43,32 @@ def parse_report(text):
             in_arcs = True
         elif in_arcs and re.match(r"^ \S+ -> \S+$", line):
             source, _, sink = line.split()
-            current = [source, sink, None]
+            current = [source, sink, None, None]
         elif in_arcs and line.strip().startswith("when "):
             current[2] = line.strip()[5:]
         elif in_arcs and re.match(r"^\s+[\^v] -> [\^v]$", line):
             start, _, end = line.split()
-            arcs.add((cell, current[0], current[1], current[2], EDGE[start], EDGE[end]))
+            role = current[3] if current[3] in CHECKS else "delay"
+            arcs.add((cell, current[0], current[1], current[2], EDGE[start], EDGE[end], role))
+        elif in_arcs and current is not None and current[3] is None and line.startswith("  "):
+            current[3] = line.strip()
     return arcs
 
 
 def characterised_arcs(cells):
     arcs = set()
     for cell in cells:
-        _, tables = ecsm.read(ROOT / "ecsm" / "tt" / f"{cell}.json")
+        record, tables = ecsm.read(ROOT / "ecsm" / "tt" / f"{cell}.json")
         for table in tables:
-            arcs.add((cell, table.related_pin, table.pin, table.when, table.input_edge, table.output_edge))
+            arcs.add((cell, table.related_pin, table.pin, table.when, table.input_edge, table.output_edge, "delay"))
+        for table in record.get("constraints", []):
+            kind = table["timing_type"]
+            if kind == "min_pulse_width":
+                other = "fall" if table["edge"] == "rise" else "rise"
+                arcs.add((cell, table["related_pin"], table["pin"], None, table["edge"], other, "width"))
+            else:
+                related = "rise" if kind.endswith("_rising") else "fall"
+                arcs.add((cell, table["related_pin"], table["pin"], None, related, table["edge"], kind.split("_")[0]))
     return arcs
 
 
@@ -62,7 +79,10 @@ def test_opensta_lists_exactly_the_characterised_arcs():
     complaints = [l for l in (done.stdout + done.stderr).splitlines() if re.match(r"^(Warning|Error)", l)]
     assert complaints == []
     assert listed == characterised_arcs(CELLS)
-    assert ("sg13g2_dfrbp_2", "RESET_B", "Q_N", "!CLK", "fall", "rise") in listed
+    assert ("sg13g2_dfrbp_2", "RESET_B", "Q_N", "!CLK", "fall", "rise", "delay") in listed
+    assert ("sg13g2_dfrbp_2", "CLK", "D", None, "rise", "fall", "hold") in listed
+    assert ("sg13g2_dlhq_1", "GATE", "D", None, "fall", "rise", "setup") in listed
+    assert ("sg13g2_dfrbp_2", "RESET_B", "RESET_B", None, "fall", "rise", "width") in listed
 
 
 def test_clear_arc_on_q_n_would_vanish(tmp_path):

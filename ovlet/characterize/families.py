@@ -51,10 +51,10 @@ class Timeline:
         self.now += duration
 
 
-def flop_clock(slew_ns, load_pf, max_load_pf, output, header, corner, side=None):
+def flop_clock(slew_ns, load_pf, max_load_pf, output, header, corner, side=None, stretch=1.0):
     fast = ramp_time(FAST_SLEW_NS, header, True)
     ramp = ramp_time(slew_ns, header, True)
-    settle = settle_time(load_pf, max_load_pf, corner)
+    settle = settle_time(load_pf, max_load_pf, corner) * stretch
     line = Timeline()
     line.mark("release", fast)
     first = line.mark("rise1", ramp, gap=0.3 * NS)
@@ -72,10 +72,10 @@ def flop_clock(slew_ns, load_pf, max_load_pf, output, header, corner, side=None)
     return line.values, events, line.now
 
 
-def flop_reset(slew_ns, load_pf, max_load_pf, output, header, corner, side):
+def flop_reset(slew_ns, load_pf, max_load_pf, output, header, corner, side, stretch=1.0):
     fast = ramp_time(FAST_SLEW_NS, header, True)
     ramp = ramp_time(slew_ns, header, False)
-    settle = settle_time(load_pf, max_load_pf, corner)
+    settle = settle_time(load_pf, max_load_pf, corner) * stretch
     line = Timeline()
     line.mark("release", fast)
     line.mark("rise1", fast, gap=0.3 * NS)
@@ -92,10 +92,10 @@ def flop_reset(slew_ns, load_pf, max_load_pf, output, header, corner, side):
     return values, events, line.now
 
 
-def latch_gate(slew_ns, load_pf, max_load_pf, output, header, corner, side=None):
+def latch_gate(slew_ns, load_pf, max_load_pf, output, header, corner, side=None, stretch=1.0):
     fast = ramp_time(FAST_SLEW_NS, header, True)
     ramp = ramp_time(slew_ns, header, True)
-    settle = settle_time(load_pf, max_load_pf, corner)
+    settle = settle_time(load_pf, max_load_pf, corner) * stretch
     line = Timeline()
     line.mark("open0", fast)
     line.wait(settle)
@@ -115,11 +115,11 @@ def latch_gate(slew_ns, load_pf, max_load_pf, output, header, corner, side=None)
     return line.values, events, line.now
 
 
-def latch_data(slew_ns, load_pf, max_load_pf, output, header, corner, side=None):
+def latch_data(slew_ns, load_pf, max_load_pf, output, header, corner, side=None, stretch=1.0):
     fast = ramp_time(FAST_SLEW_NS, header, True)
     rise_ramp = ramp_time(slew_ns, header, True)
     fall_ramp = ramp_time(slew_ns, header, False)
-    settle = settle_time(load_pf, max_load_pf, corner)
+    settle = settle_time(load_pf, max_load_pf, corner) * stretch
     line = Timeline()
     line.mark("open0", fast)
     line.wait(settle)

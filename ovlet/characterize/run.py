@@ -4,17 +4,24 @@ from pathlib import Path
 
 import numpy as np
 
-from ovlet.characterize import families, grid
+from ovlet.characterize import constraints, families, grid, power, probes
 from ovlet.characterize.cells import CAP_EDGES_NS, spec
 from ovlet.models import ecsm
 from ovlet.models.ecsm import EcsmTable
 from ovlet.spice import measure
 from ovlet.spice.cache import context, point_key
-from ovlet.spice.deck import SPICE_OPTIONS, render
+from ovlet.spice.deck import SPICE_OPTIONS, number, render
+from ovlet.spice.runner import raise_failures
 
 CAP_SLEW_NS = 0.1
 CAP_SETTLE_NS = 0.5
 TMAX_REPEAT_PS = 0.2
+# load on every output while a constraint is probed, the first point of the load index
+PROBE_LOAD_PF = 0.001
+# a delay point whose output is still moving when its window closes runs again
+# with the settling time doubled, this many times at most
+WINDOW_RETRIES = 2
+WINDOW_ERRORS = ("did not reach the other rail", "crossing of")
 
 
 class TableError(Exception):
@@ -32,6 +39,18 @@ class CellResult:
     repeats: list = field(default_factory=list)
     sides: dict = field(default_factory=dict)
     points: int = 0
+    constraints: list = field(default_factory=list)
+    power: list = field(default_factory=list)
+    leakage: list = field(default_factory=list)
+    events: list = field(default_factory=list)
+    searches: list = field(default_factory=list)
+
+    @property
+    def cell_leakage(self):
+        """Mean leakage over the states, in pW."""
+        if not self.leakage:
+            raise TableError(f"{self.cell} has no leakage state")
+        return float(np.mean([state["power_pw"] for state in self.leakage]))
 
 
 def repeat_moved(first, second, edges):
@@ -111,10 +130,11 @@ class Characterizer:
             "cell": cell,
         }
 
-    def delay_point(self, cell, arc, output, side, slew, load, tmax=families.TMAX_S):
+    def delay_point(self, cell, arc, output, side, slew, load, tmax=families.TMAX_S, stretch=1.0):
         schedule = families.SCHEDULES[arc.family]
         max_load = self.kit.cell(cell, self.corner_name).max_capacitance[output]
-        values, events, stop = schedule(slew, load, max_load, output, self.header, self.corner_name, side)
+        values, events, stop = schedule(slew, load, max_load, output, self.header, self.corner_name, side,
+                                        stretch=stretch)
         deck_values = {**self._common(cell), **values, "output": output, "load": load * families.PF}
         deck = render(arc.family, deck_values)
         request = {
@@ -123,9 +143,14 @@ class Characterizer:
                 {"kind": "edge", "name": e.name, "input": e.input, "input_rising": e.input_rising,
                  "output": output, "output_rising": e.output_rising, "start": e.start, "stop": e.stop}
                 for e in events
+            ] + [
+                {"kind": "charge", "name": f"{e.name}_supply", "source": "vdd", "start": e.start, "stop": e.stop}
+                for e in events
             ],
         }
         label = f"{cell} {arc.name} {_side_label(side)} slew {slew} ns load {load} pF tmax {tmax:.3g}"
+        if stretch != 1.0:
+            label += f" window x{stretch:g}"
         return {
             "key": point_key(self.context, deck, request),
             "label": label,
@@ -145,10 +170,36 @@ class Characterizer:
             parts.append([(times[k_up] - times[k_low]) * self.header.slew_derate])
         return np.concatenate(parts)
 
-    def _simulate(self, cell, arc, output, side, coordinates, tmax=families.TMAX_S):
-        points = {c: self.delay_point(cell, arc, output, side, *c, tmax=tmax) for c in coordinates}
-        results = self.runner.run(self.runner.split(list(points.values())))
-        return {c: results[p["key"]] for c, p in points.items()}
+    def _simulate(self, cell, arc, output, side, coordinates, tmax=families.TMAX_S, result=None):
+        """Delay points by coordinate; each result carries the window stretch it took.
+
+        A point whose output has not reached the other rail when its window
+        closes runs again with the settling time doubled, at most
+        WINDOW_RETRIES times. Any other failure, or one that outlasts the
+        retries, raises.
+        """
+        found = {}
+        pending = list(coordinates)
+        stretch = 1.0
+        for attempt in range(WINDOW_RETRIES + 1):
+            points = {c: self.delay_point(cell, arc, output, side, *c, tmax=tmax, stretch=stretch) for c in pending}
+            failures = []
+            results = self.runner.run(self.runner.split(list(points.values())), failures=failures)
+            for c, p in points.items():
+                if p["key"] in results:
+                    found[c] = {**results[p["key"]], "stretch": stretch}
+            if not failures:
+                return found
+            short = [(p, a) for p, a in failures if any(mark in a["error"] for mark in WINDOW_ERRORS)]
+            if len(short) < len(failures) or attempt == WINDOW_RETRIES:
+                raise_failures(failures)
+            keys = {p["key"] for p, _ in short}
+            pending = [c for c, p in points.items() if p["key"] in keys]
+            stretch *= 2
+            if result is not None:
+                result.notes.append(f"{arc.name}: {len(pending)} point(s) ran again with the settling time "
+                                    f"x{stretch:g}, first at {pending[0]}")
+        return found
 
     def slowest_side(self, cell, arc, output, slews, loads, result):
         """Pick the side state whose output edge is latest at the grid's corners."""
@@ -158,7 +209,7 @@ class Characterizer:
         k_mid = measure.FRACTIONS.index(0.5)
         delays = []
         for side in arc.sides:
-            found = self._simulate(cell, arc, output, side, corners)
+            found = self._simulate(cell, arc, output, side, corners, result=result)
             delays.append([found[c][edge]["times"][k_mid] / families.NS
                            for c in corners for edge in arc.edges])
         best, beaten = slowest(delays)
@@ -184,13 +235,13 @@ class Characterizer:
         if self.index_from:
             slews, loads = self.committed_index(cell, arc)
             rounds = 0
-        values = self._simulate(cell, arc, output, side, [(s, c) for s in slews for c in loads])
+        values = self._simulate(cell, arc, output, side, [(s, c) for s in slews for c in loads], result=result)
         for round_number in range(rounds):
-            probes = grid.check_points(slews, loads)
-            probe_values = self._simulate(cell, arc, output, side, probes)
+            midpoints = grid.check_points(slews, loads)
+            probe_values = self._simulate(cell, arc, output, side, midpoints, result=result)
             values.update(probe_values)
             grid_vectors = {(s, c): self._vector(values[(s, c)], arc.edges) for s in slews for c in loads}
-            probe_vectors = {p: self._vector(probe_values[p], arc.edges) for p in probes}
+            probe_vectors = {p: self._vector(probe_values[p], arc.edges) for p in midpoints}
             add_slews, add_loads, worst, worst_at = grid.worst_misses(slews, loads, grid_vectors, probe_vectors)
             result.refinement.append({
                 "arc": arc.name, "round": round_number, "slews": len(slews), "loads": len(loads),
@@ -206,11 +257,12 @@ class Characterizer:
             slews = sorted(set(slews) | set(add_slews))
             loads = sorted(set(loads) | set(add_loads))
             missing = [(s, c) for s in slews for c in loads if (s, c) not in values]
-            values.update(self._simulate(cell, arc, output, side, missing))
+            values.update(self._simulate(cell, arc, output, side, missing, result=result))
 
         # halved time step repeat
         corner_point = (slews[-1], loads[0])
-        repeat = self._simulate(cell, arc, output, side, [corner_point], tmax=families.TMAX_S / 2)[corner_point]
+        repeat = self._simulate(cell, arc, output, side, [corner_point], tmax=families.TMAX_S / 2,
+                                result=result)[corner_point]
         moved = repeat_moved(values[corner_point], repeat, arc.edges)
         result.repeats.append({"arc": arc.name, "point": corner_point, "moved_ps": round(moved, 4)})
         if moved > TMAX_REPEAT_PS:
@@ -219,7 +271,8 @@ class Characterizer:
                 f"(limit {TMAX_REPEAT_PS} ps) at slew {corner_point[0]} ns, load {corner_point[1]} pF")
 
         sample = self.delay_point(cell, arc, output, side, slews[0], loads[0])
-        input_edges = {m["name"]: "rise" if m["input_rising"] else "fall" for m in sample["measure"]}
+        input_edges = {m["name"]: "rise" if m["input_rising"] else "fall"
+                       for m in sample["measure"] if m["kind"] == "edge"}
         for edge in arc.edges:
             times = np.array([[np.array(values[(s, c)][edge]["times"]) / families.NS for c in loads]
                               for s in slews])
@@ -227,15 +280,38 @@ class Characterizer:
                 output, arc.related, arc.timing_type, arc.timing_sense, edge,
                 list(slews), list(loads), list(measure.FRACTIONS), times, arc.when, input_edges[edge]))
 
-    def cap_point(self, cell, pin):
-        plan = spec(cell).pin_caps[pin]
+            # supply energy of the event and its window, for the internal power tables
+            energy = np.zeros((len(slews), len(loads)))
+            window = np.zeros((len(slews), len(loads)))
+            for i, s in enumerate(slews):
+                for j, c in enumerate(loads):
+                    stretch = values[(s, c)]["stretch"]
+                    request = next(m for m in self.delay_point(cell, arc, output, side, s, c, stretch=stretch)["measure"]
+                                   if m["name"] == f"{edge}_supply")
+                    energy[i, j] = power.supply_energy(values[(s, c)][f"{edge}_supply"]["charge"],
+                                                       self.corner.vdd)
+                    window[i, j] = request["stop"] - request["start"]
+            state = dict(side or {})
+            state.update(arc.held or {})
+            result.events.append({
+                "arc": arc, "edge": edge, "input_edge": input_edges[edge], "slews": list(slews),
+                "loads": list(loads), "energy": energy, "window": window, "state": state,
+            })
+
+    def _pin_sources(self, cell, pin, plan, slew, settle_ns):
+        """Sources that move one pin up then down while the plan holds the others.
+
+        The pin rises at the first of CAP_EDGES_NS and falls at the second, or
+        later where its ramp and the settling time need it.
+        """
         ports, _ = self.kit.netlist(cell)
         vdd = self.corner.vdd
-        ramp_rise = families.ramp_time(CAP_SLEW_NS, self.header, True)
-        ramp_fall = families.ramp_time(CAP_SLEW_NS, self.header, False)
+        ramp_rise = families.ramp_time(slew, self.header, True)
+        ramp_fall = families.ramp_time(slew, self.header, False)
         fast = families.ramp_time(families.FAST_SLEW_NS, self.header, True)
-        rise_at, fall_at = (t * families.NS for t in CAP_EDGES_NS)
-        stop = fall_at + ramp_fall + CAP_SETTLE_NS * families.NS
+        rise_at = CAP_EDGES_NS[0] * families.NS
+        fall_at = max(CAP_EDGES_NS[1] * families.NS, rise_at + ramp_rise + settle_ns * families.NS)
+        stop = fall_at + ramp_fall + settle_ns * families.NS
         sources = []
         inputs = [p for p in ports if p in spec(cell).pin_caps]
         for name in inputs:
@@ -255,18 +331,293 @@ class Characterizer:
             pwl += [stop, level * vdd]
             text = " ".join(f"{x:.7e}" for x in pwl)
             sources.append(f"v{name.lower()} {name} 0 pwl({text})")
-        deck = render("pin_cap", {**self._common(cell), "pin": pin, "sources": "\n".join(sources)})
+        windows = {
+            "rise": (rise_at, rise_at + ramp_rise + settle_ns * families.NS),
+            "fall": (fall_at, fall_at + ramp_fall + settle_ns * families.NS),
+        }
+        return "\n".join(sources), windows, stop
+
+    def cap_point(self, cell, pin):
+        plan = spec(cell).pin_caps[pin]
+        sources, windows, stop = self._pin_sources(cell, pin, plan, CAP_SLEW_NS, CAP_SETTLE_NS)
+        deck = render("pin_cap", {**self._common(cell), "pin": pin, "sources": sources})
         request = {
             "tran": [families.TMAX_S, stop, families.TMAX_S],
             "measure": [
-                {"kind": "charge", "name": "rise", "source": f"v{pin.lower()}",
-                 "start": rise_at, "stop": rise_at + ramp_rise + CAP_SETTLE_NS * families.NS},
-                {"kind": "charge", "name": "fall", "source": f"v{pin.lower()}",
-                 "start": fall_at, "stop": fall_at + ramp_fall + CAP_SETTLE_NS * families.NS},
+                {"kind": "charge", "name": edge, "source": f"v{pin.lower()}", "start": begin, "stop": end}
+                for edge, (begin, end) in windows.items()
             ],
         }
         return {"key": point_key(self.context, deck, request), "label": f"{cell} {pin} capacitance",
-                "deck": deck, "vdd": vdd, **request}
+                "deck": deck, "vdd": self.corner.vdd, **request}
+
+    def _settled_pin_sources(self, cell, item, slew):
+        """Sources for a pin whose edges complete at the next falling edge of item.settles_on.
+
+        Each edge of the pin is preceded by a falling edge of the settling pin
+        with nothing to update (the reference) and followed by one that
+        updates; the windows carry a sign for that sum.
+        """
+        ports, _ = self.kit.netlist(cell)
+        vdd = self.corner.vdd
+        fast = families.ramp_time(families.FAST_SLEW_NS, self.header, True)
+        settle = CAP_SETTLE_NS * families.NS
+        sources = {name: probes.Source(item.plan.get(name, [(0, 0)])[0][1])
+                   for name in ports if name in spec(cell).pin_caps}
+        for name, steps in item.plan.items():
+            for when, level in steps[1:]:
+                sources[name].move(when * families.NS + fast / 2, level, fast)
+        clock, data = sources[item.settles_on], sources[item.pin]
+        clock.move(0.4 * families.NS + fast / 2, 1, fast)
+        now = 1.0 * families.NS
+        windows = []
+        for edge, level in (("rise", 1), ("fall", 0)):
+            ramp = families.ramp_time(slew, self.header, level == 1)
+            clock.move(now + fast / 2, 0, fast)
+            windows.append((f"{edge}_reference", now, now + fast + settle, -1))
+            clock.move(now + 0.5 * families.NS + fast / 2, 1, fast)
+            now += 1.0 * families.NS
+            data.move(now + ramp / 2, level, ramp)
+            windows.append((edge, now, now + ramp + settle, 1))
+            now += ramp + settle
+            clock.move(now + fast / 2, 0, fast)
+            windows.append((f"{edge}_update", now, now + fast + settle, 1))
+            # the rising edge stores the new D, an output change outside every window
+            clock.move(now + 0.5 * families.NS + fast / 2, 1, fast)
+            now += 1.5 * families.NS
+        text = "\n".join(f"v{name.lower()} {name} 0 pwl({' '.join(number(x) for x in source.pwl(vdd, now))})"
+                         for name, source in sources.items())
+        return text, windows, now
+
+    def pin_power_point(self, cell, item, slew):
+        if item.settles_on:
+            sources, windows, stop = self._settled_pin_sources(cell, item, slew)
+        else:
+            sources, found, stop = self._pin_sources(cell, item.pin, item.plan, slew, CAP_SETTLE_NS)
+            windows = [(edge, begin, end, 1) for edge, (begin, end) in found.items()]
+        deck = render("pin_power", {**self._common(cell), "pin": item.pin, "sources": sources})
+        request = {
+            "tran": [families.TMAX_S, stop, families.TMAX_S],
+            "measure": [
+                {"kind": "charge", "name": name, "source": "vdd", "start": begin, "stop": end, "sign": sign}
+                for name, begin, end, sign in windows
+            ],
+        }
+        condition = f" when {item.when}" if item.when else ""
+        return {"key": point_key(self.context, deck, request),
+                "label": f"{cell} {item.pin}{condition} energy slew {slew} ns",
+                "deck": deck, "vdd": self.corner.vdd, **request}
+
+    def pin_energies(self, cell, slews, result):
+        """Energy of each input pin that switches with no output change, over the slew index."""
+        leakage = result.cell_leakage * 1e-12
+        items = spec(cell).pin_power
+        points = {(number, slew): self.pin_power_point(cell, item, slew)
+                  for number, item in enumerate(items) for slew in slews}
+        found = self.runner.run(self.runner.split(list(points.values())))
+        for number, item in enumerate(items):
+            energies = {}
+            for edge in ("rise", "fall"):
+                row = []
+                for slew in slews:
+                    point = points[(number, slew)]
+                    total = 0.0
+                    for window in point["measure"]:
+                        if window["name"].split("_")[0] != edge:
+                            continue
+                        event = power.supply_energy(found[point["key"]][window["name"]]["charge"], self.corner.vdd)
+                        total += window["sign"] * (event - leakage * (window["stop"] - window["start"]))
+                    row.append(total / power.FJ)
+                energies[edge] = np.array(row)
+            result.power.append(power.PowerTable(item.pin, None, item.when, list(slews), None,
+                                                 energies["rise"], energies["fall"]))
+
+    def leakage_point(self, cell, levels, stored):
+        """Transient that sets a leakage state and reads every node when it ends."""
+        kind = spec(cell).kind
+        ports, netlist = self.kit.netlist(cell)
+        vdd = self.corner.vdd
+        fast = families.ramp_time(families.FAST_SLEW_NS, self.header, True) / families.NS
+        stop = power.LEAKAGE_SET_NS * families.NS
+        plan = power.leakage_sources(kind, levels, stored, fast)
+        sources = []
+        for name, steps in plan.items():
+            pwl = [x for t, level in steps for x in (t * families.NS, level * vdd)] + [stop, steps[-1][1] * vdd]
+            sources.append(f"v{name.lower()} {name} 0 pwl({' '.join(number(x) for x in pwl)})")
+        when = power.leakage_condition(kind, levels, stored)
+        deck = render("leakage", {**self._common(cell), "state": when, "sources": "\n".join(sources)})
+        nodes = list(spec(cell).outputs) + [f"x1.{n}" for n in power.subcircuit_nodes(netlist, ports)]
+        request = {
+            "tran": [families.TMAX_S, stop, families.TMAX_S],
+            "measure": [{"kind": "levels", "name": "levels", "nodes": nodes, "at": stop}],
+        }
+        return {"key": point_key(self.context, deck, request), "label": f"{cell} leakage state {when}",
+                "deck": deck, "vdd": vdd, "when": when, **request}
+
+    def leakage_op_point(self, cell, levels, stored, found):
+        """Operating point with still inputs, every node seeded from the transient."""
+        kind = spec(cell).kind
+        vdd = self.corner.vdd
+        fast = families.ramp_time(families.FAST_SLEW_NS, self.header, True) / families.NS
+        plan = power.leakage_sources(kind, levels, stored, fast)
+        sources = "\n".join(f"v{name.lower()} {name} 0 {number(steps[-1][1] * vdd)}" for name, steps in plan.items())
+        seeds = " ".join(f"v({node})={volts:.4f}" for node, volts in found.items())
+        when = power.leakage_condition(kind, levels, stored)
+        deck = render("leakage_op", {**self._common(cell), "state": when, "sources": sources, "nodeset": seeds})
+        request = {
+            "op": True,
+            "measure": [{"kind": "op_power", "name": "leakage",
+                         "sources": [["vdd", "VDD"]] + [[f"v{name.lower()}", name] for name in plan]}]
+            + [{"kind": "op_level", "name": f"level_{out}", "node": out} for out in spec(cell).outputs],
+        }
+        return {"key": point_key(self.context, deck, request), "label": f"{cell} leakage {when}",
+                "deck": deck, "vdd": vdd, "when": when, **request}
+
+    def leakages(self, cell, result):
+        """Power of every source at the operating point of each input and state combination."""
+        cell_spec = spec(cell)
+        states = list(cell_spec.leakage)
+        setting = [self.leakage_point(cell, levels, stored) for levels, stored in states]
+        found = self.runner.run(self.runner.split(setting))
+        points = [self.leakage_op_point(cell, levels, stored, found[point["key"]]["levels"])
+                  for (levels, stored), point in zip(states, setting)]
+        found = self.runner.run(self.runner.split(points))
+        for (levels, stored), point in zip(states, points):
+            answer = found[point["key"]]
+            for out, function in cell_spec.functions.items():
+                want = (1 - stored) if function == "IQN" else stored
+                level = answer[f"level_{out}"]["volts"] / self.corner.vdd
+                if abs(level - want) > constraints.RAIL:
+                    raise TableError(f"{cell} leakage {point['when']}: {out} is at {level:.2f} of vdd, not {want}")
+            watts = answer["leakage"]["watts"]
+            if not watts > 0:
+                raise TableError(f"{cell} leakage {point['when']}: the sources deliver {watts:.4g} W")
+            result.leakage.append({"when": point["when"], "power_pw": watts / 1e-12})
+
+    def arc_energies(self, cell, result):
+        """Internal power of each output arc from the supply energy of its delay points.
+
+        The related pin's own energy is taken off where its table applies in
+        the event's state, and the rest is shared between the outputs, which
+        all switch together in these cells.
+        """
+        cell_spec = spec(cell)
+        leakage = result.cell_leakage * 1e-12
+        pins = {}
+        for table in result.power:
+            if table.related_pin is None:
+                pins.setdefault(table.pin, []).append(table)
+        grouped = {}
+        for event in result.events:
+            arc = event["arc"]
+            related = [t for t in pins.get(arc.related, []) if power.applies(t.when, event["state"])]
+            if len(related) > 1:
+                raise TableError(f"{cell} {arc.name}: {len(related)} energy tables of {arc.related} apply")
+            energy = np.zeros_like(event["energy"])
+            for i, slew in enumerate(event["slews"]):
+                pin_energy = 0.0
+                if related:
+                    index = related[0].index_1
+                    if slew not in index:
+                        raise TableError(f"{cell} {arc.name}: no {arc.related} energy at slew {slew} ns")
+                    pin_energy = getattr(related[0], event["input_edge"])[index.index(slew)] * power.FJ
+                for j, load in enumerate(event["loads"]):
+                    energy[i, j] = power.arc_energy(
+                        event["energy"][i, j], leakage, event["window"][i, j], load * families.PF,
+                        self.corner.vdd, event["edge"] == "rise", pin_energy, len(cell_spec.outputs)) / power.FJ
+            grouped.setdefault((arc.output, arc.related, arc.when), {})[event["edge"]] = (event, energy)
+        for (output, related, when), edges in grouped.items():
+            first = next(iter(edges.values()))[0]
+            tables = {edge: energy for edge, (_, energy) in edges.items()}
+            result.power.append(power.PowerTable(output, related, when, first["slews"], first["loads"],
+                                                 tables.get("rise"), tables.get("fall")))
+
+    def probe_point(self, cell, task, value):
+        """Deck and request of one constraint probe; value None is the ample-margin reference."""
+        cell_spec = spec(cell)
+        constraint = task.constraint
+        con, rel = task.slews if len(task.slews) == 2 else (task.slews[0], task.slews[0])
+        if value is None:
+            value = probes.ample(constraint.kind, con, rel, self.header, task.edge)
+        builder = probes.flop_probe if cell_spec.kind == "flop" else probes.latch_probe
+        probe = builder(constraint.pin, constraint.kind, task.edge, con, rel, value, task.side,
+                        self.header, self.corner_name, cell_spec.functions)
+        vdd = self.corner.vdd
+        sources = "\n".join(
+            f"v{node.lower()} {node} 0 pwl({' '.join(number(x) for x in source.pwl(vdd, probe.stop))})"
+            for node, source in probe.sources.items())
+        loads = "\n".join(f"c{out.lower()} {out} 0 {number(PROBE_LOAD_PF * families.PF)}"
+                          for out in cell_spec.outputs)
+        deck = render("constraint", {
+            **self._common(cell), "title": f"{constraint.timing_type} {constraint.pin} to {constraint.related}",
+            "sequence": probe.sequence, "sources": sources, "loads": loads})
+        request = {
+            "tran": [families.TMAX_S, probe.stop, families.TMAX_S],
+            "measure": [{"kind": "probe", "name": "probe", "reference": probe.reference,
+                         "reference_rising": probe.reference_rising, "outputs": probe.outputs,
+                         "targets": probe.targets, "start": probe.start, "stop": probe.stop}],
+        }
+        return {"key": point_key(self.context, deck, request),
+                "label": f"{cell} {task.label} value {value:.6g} ns", "deck": deck, "vdd": vdd, **request}
+
+    def constraint_tables(self, cell, chosen, result):
+        """Search every point of the chosen constraints together, a probe of each search a round."""
+        kit_cell = self.kit.cell(cell, self.corner_name)
+        if kit_cell.constraint_index is None:
+            raise TableError(f"{cell} has no constraint index in the kit's Liberty")
+        index_1, index_2 = kit_cell.constraint_index
+        tasks = []
+        for constraint in chosen:
+            pulse = constraint.kind == "pulse"
+            least = probes.LEAST_PULSE_NS if pulse else None
+            for side in constraint.sides:
+                for edge in constraint.edges:
+                    if pulse:
+                        grid_points = [((i,), (s,)) for i, s in enumerate(index_1)]
+                    else:
+                        grid_points = [((i, j), (s, r)) for i, s in enumerate(index_1) for j, r in enumerate(index_2)]
+                    for point, slews in grid_points:
+                        tasks.append(constraints.PointTask(constraint, edge, side, point, slews,
+                                                           constraints.neighbour_of(point), least))
+
+        def simulate(points):
+            unique = list({p["key"]: p for p in points}.values())
+            return self.runner.run(self.runner.split(sorted(unique, key=lambda p: p["deck"][:120])))
+
+        rounds = constraints.run_searches(
+            tasks, simulate, lambda task, value: self.probe_point(cell, task, value),
+            lambda task: constraints.FIRST_GUESS_NS[task.constraint.kind])
+
+        for constraint in chosen:
+            pulse = constraint.kind == "pulse"
+            shape = (len(index_1),) if pulse else (len(index_1), len(index_2))
+            for edge in constraint.edges:
+                by_side = []
+                counts = []
+                for side in constraint.sides:
+                    values = np.zeros(shape)
+                    probes_used = np.zeros(shape, dtype=int)
+                    for task in tasks:
+                        if task.constraint is constraint and task.edge == edge and task.side == side:
+                            values[task.point] = task.value
+                            probes_used[task.point] = len(task.search.history)
+                            result.searches.append({
+                                "table": f"{constraint.name} {edge}", "side": _side_label(side),
+                                "point": task.slews, "value_ns": round(task.value, 6),
+                                "probes": len(task.search.history),
+                                "bracket_ps": round(1e3 * (task.search.passing[0] - task.search.failing[0]), 3),
+                            })
+                    by_side.append(values)
+                    counts.append(probes_used)
+                values, chosen_side = constraints.slowest_side(by_side)
+                taken = np.take_along_axis(np.array(counts), chosen_side[None], axis=0)[0]
+                labels = []
+                if len(constraint.sides) > 1:
+                    labels = np.vectorize(lambda k: _side_label(constraint.sides[k]))(chosen_side).tolist()
+                result.constraints.append(constraints.ConstraintTable(
+                    constraint.pin, constraint.related, constraint.timing_type, edge, list(index_1),
+                    None if pulse else list(index_2), values, taken, labels))
+        result.notes.append(f"constraint searches: {len(tasks)} in {rounds} rounds")
 
     def capacitances(self, cell, result):
         points = {pin: self.cap_point(cell, pin) for pin in spec(cell).pin_caps}
@@ -283,15 +634,31 @@ class Characterizer:
             result.capacitance[pin] = {"rise": rise, "fall": fall}
 
     def characterize(self, cell, arcs=None):
+        """Every table of a cell, or the named arcs and constraints with the
+        capacitance, leakage and pin energy that every library needs."""
         self.setup([cell])
         started = time.time()
         before = self.runner.simulated
         result = CellResult(cell, self.corner_name)
         cell_spec = spec(cell)
+        known = {arc.name for arc in cell_spec.arcs} | {arc.name.split(" when ")[0] for arc in cell_spec.arcs}
+        known |= {item.name for item in cell_spec.constraints}
+        unknown = sorted(set(arcs or ()) - known)
+        if unknown:
+            raise TableError(f"{cell} has no arc or constraint {', '.join(unknown)}")
         for arc in cell_spec.arcs:
             if arcs is None or arc.name in arcs or arc.name.split(" when ")[0] in arcs:
                 self.arc_tables(cell, arc, result)
         self.capacitances(cell, result)
+        self.leakages(cell, result)
+        slews = sorted({s for table in result.tables for s in table.index_1})
+        if not slews:
+            slews = grid.slew_index(self.kit.cell(cell, self.corner_name).kit_index[cell_spec.outputs[0]][0])
+        self.pin_energies(cell, slews, result)
+        self.arc_energies(cell, result)
+        chosen = [item for item in cell_spec.constraints if arcs is None or item.name in arcs]
+        if chosen:
+            self.constraint_tables(cell, chosen, result)
         result.points = self.runner.simulated - before
         result.notes.append(f"{result.points} points simulated in {time.time() - started:.0f} s")
         return result

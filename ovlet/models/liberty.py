@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
-from ovlet.kit import HEADER_KEYS
+from ovlet.kit import HEADER_KEYS, _unit_scale
 
 COPIED_HEADER = tuple(key for key in HEADER_KEYS if key != "capacitive_load_unit")
 QUOTED = {"time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"}
@@ -35,30 +35,94 @@ def _quoted(text):
     return EscapedString(text)
 
 
+TEMPLATE_KINDS = {
+    "delay": ("lu_table_template", ("input_net_transition", "total_output_net_capacitance")),
+    "constraint": ("lu_table_template", ("constrained_pin_transition", "related_pin_transition")),
+    "energy": ("power_lut_template", ("input_transition_time", "total_output_net_capacitance")),
+}
+
+
 class Templates:
-    """One lu_table_template per index size, named after its size."""
+    """One template per kind and index size, named after both."""
 
     def __init__(self):
         self.groups = {}
 
-    def name(self, index_1, index_2):
-        name = f"delay_{len(index_1)}x{len(index_2)}"
+    def name(self, index_1, index_2, kind="delay"):
+        group_name, variables = TEMPLATE_KINDS[kind]
+        size = f"{len(index_1)}x{len(index_2)}" if index_2 is not None else f"{len(index_1)}"
+        name = f"{kind}_{size}"
         if name not in self.groups:
-            self.groups[name] = Group("lu_table_template", [name], [
-                Attribute("variable_1", "input_net_transition"),
-                Attribute("variable_2", "total_output_net_capacitance"),
-                Attribute("index_1", _array(index_1)),
-                Attribute("index_2", _array(index_2)),
-            ])
+            attributes = [Attribute("variable_1", variables[0])]
+            if index_2 is not None:
+                attributes.append(Attribute("variable_2", variables[1]))
+            attributes.append(Attribute("index_1", _array(index_1)))
+            if index_2 is not None:
+                attributes.append(Attribute("index_2", _array(index_2)))
+            self.groups[name] = Group(group_name, [name], attributes)
         return name
 
 
 def _table(kind, template, index_1, index_2, values):
-    return Group(kind, [template], [
-        Attribute("index_1", _array(index_1)),
-        Attribute("index_2", _array(index_2)),
-        Attribute("values", _array(values)),
-    ])
+    attributes = [Attribute("index_1", _array(index_1))]
+    if index_2 is not None:
+        attributes.append(Attribute("index_2", _array(index_2)))
+    attributes.append(Attribute("values", _array(values)))
+    return Group(kind, [template], attributes)
+
+
+def energy_scale(header):
+    """Liberty's energy unit in J: the voltage unit squared times the load unit."""
+    volts = _unit_scale(header.attributes["voltage_unit"], "v")
+    return volts * volts * header.cap_scale
+
+
+def constraint_groups(tables, templates):
+    """Timing groups of one constrained pin, one a related pin and timing type."""
+    grouped = {}
+    for table in tables:
+        grouped.setdefault((table.related_pin, table.timing_type), []).append(table)
+    groups = []
+    for (related, timing_type) in sorted(grouped):
+        group = Group("timing", [], [
+            Attribute("related_pin", _quoted(related)),
+            Attribute("timing_type", timing_type),
+        ])
+        for table in sorted(grouped[(related, timing_type)], key=lambda t: t.edge != "rise"):
+            template = templates.name(table.index_1, table.index_2, "constraint")
+            group.groups.append(_table(f"{table.edge}_constraint", template, table.index_1, table.index_2,
+                                       table.values))
+        groups.append(group)
+    return groups
+
+
+def power_groups(tables, header, templates):
+    """internal_power groups; energies are kept in fJ and written in Liberty's unit."""
+    factor = 1e-15 / energy_scale(header)
+    groups = []
+    for table in sorted(tables, key=lambda t: (t.related_pin or "", t.when or "")):
+        group = Group("internal_power", [], [])
+        if table.related_pin:
+            group.attributes.append(Attribute("related_pin", _quoted(table.related_pin)))
+        if table.when:
+            group.attributes.append(Attribute("when", _quoted(table.when)))
+        template = templates.name(table.index_1, table.index_2, "energy")
+        for edge in ("rise", "fall"):
+            values = getattr(table, edge)
+            if values is not None:
+                group.groups.append(_table(f"{edge}_power", template, table.index_1, table.index_2,
+                                           np.asarray(values) * factor))
+        groups.append(group)
+    return groups
+
+
+def leakage_groups(result, header):
+    factor = 1e-12 / _unit_scale(header.attributes["leakage_power_unit"], "w")
+    attributes = [Attribute("cell_leakage_power", _number(result.cell_leakage * factor))]
+    groups = [Group("leakage_power", [], [Attribute("when", _quoted(state["when"])),
+                                          Attribute("value", _number(state["power_pw"] * factor))])
+              for state in result.leakage]
+    return attributes, groups
 
 
 def timing_group(tables, header, templates):
@@ -116,13 +180,17 @@ def _storage_group(storage):
 def cell_group(cell_spec, kit_cell, result, header):
     templates = Templates()
     cell = Group("cell", [cell_spec.name], [Attribute("area", _number(kit_cell.area))])
+    if result.leakage:
+        attributes, groups = leakage_groups(result, header)
+        cell.attributes += attributes
+        cell.groups += groups
     cell.groups.append(Group("pg_pin", ["VDD"], [
         Attribute("voltage_name", "VDD"), Attribute("pg_type", "primary_power")]))
     cell.groups.append(Group("pg_pin", ["VSS"], [
         Attribute("voltage_name", "VSS"), Attribute("pg_type", "primary_ground")]))
 
     clocks = {cell_spec.storage.get("clocked_on"), cell_spec.storage.get("enable")}
-    last_slew = max(max(t.index_1) for t in result.tables)
+    last_slew = max(max(t.index_1) for t in [*result.tables, *result.constraints, *result.power])
     for name in kit_cell.ports:
         if name in ("VDD", "VSS"):
             continue
@@ -140,6 +208,7 @@ def cell_group(cell_spec, kit_cell, result, header):
                     arcs.setdefault((table.related_pin, table.timing_type, table.when), []).append(table)
             for key in sorted(arcs, key=lambda k: (k[0], k[1], k[2] or "")):
                 pin.groups.append(timing_group(arcs[key], header, templates))
+            pin.groups += power_groups([t for t in result.power if t.pin == name], header, templates)
         else:
             if name not in result.capacitance:
                 raise ValueError(f"{cell_spec.name} pin {name} has no measured capacitance")
@@ -156,6 +225,8 @@ def cell_group(cell_spec, kit_cell, result, header):
                 Attribute("max_transition", _number(last_slew)),
             ]
             pin = Group("pin", [name], attributes)
+            pin.groups += constraint_groups([t for t in result.constraints if t.pin == name], templates)
+            pin.groups += power_groups([t for t in result.power if t.pin == name], header, templates)
         cell.groups.append(pin)
     cell.groups.append(_storage_group(cell_spec.storage))
     return cell, templates

@@ -3,7 +3,7 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 # bump when the measuring code changes what it returns, so cached points go stale
-MEASURE_VERSION = 5
+MEASURE_VERSION = 7
 
 FRACTIONS = (0.02, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.98)
 
@@ -91,3 +91,88 @@ def measure_edge(time, input_volts, output_volts, vdd, input_rising, output_risi
         raise MeasureError("output did not reach the other rail before the window closed")
     times = edge_times(time, output_volts, vdd, output_rising, fractions, start, stop)
     return t_in, times - t_in
+
+
+def probe(time, reference_volts, reference_rising, outputs, vdd, start, stop, rail_tolerance=0.1):
+    """Outcome of one constraint probe, as data.
+
+    outputs maps a node name to (volts, from_level), from_level being 0 or 1.
+    Each output reports its first 50 % crossing away from that level after the
+    reference edge (None when it never crosses), its level at stop, its
+    largest excursion from the starting rail and, once it has come within
+    rail_tolerance of the other rail, how far it falls back from there (None
+    when it never comes that close), all as shares of vdd. A missing
+    reference edge or an output that does not start at its rail is a deck
+    error and raises.
+    """
+    t_ref = crossing(time, reference_volts, 0.5 * vdd, reference_rising, start, stop)
+    found = {}
+    for node, (volts, from_level) in outputs.items():
+        volts = np.asarray(volts, dtype=float)
+        rail = from_level * vdd
+        if not settled(time, volts, start, rail, rail_tolerance * vdd):
+            raise MeasureError(f"{node} was not at its starting rail when the probe began")
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 2:
+            raise MeasureError("too few time points in the probe window")
+        excursion = float(np.max(np.abs(volts[inside] - rail))) / vdd
+        away = from_level == 0
+        try:
+            t50 = crossing(time, volts, 0.5 * vdd, away, t_ref, stop, smooth=True)
+        except MeasureError:
+            t50 = None
+        relapse = None
+        target = (1 - from_level) * vdd
+        near = (1 - rail_tolerance) * vdd if away else rail_tolerance * vdd
+        try:
+            arrived = crossing(time, volts, near, away, t_ref, stop)
+        except MeasureError:
+            arrived = None
+        if arrived is not None:
+            after = (time >= arrived) & (time <= stop)
+            if after.sum() >= 1:
+                relapse = float(np.max(np.abs(volts[after] - target))) / vdd
+        found[node] = {
+            "t50": t50,
+            "final": float(np.interp(stop, time, volts)) / vdd,
+            "excursion": excursion,
+            "relapse": relapse,
+        }
+    return {"t_ref": t_ref, "outputs": found}
+
+
+def window_integral(time, values, start, stop):
+    """Integral of a sampled current or power between two times.
+
+    Source currents from trapezoidal integration ring from one time point to
+    the next while the trapezoid between two points stays right, so the
+    running integral is taken over the samples and interpolated at the ends,
+    never the current itself.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or len(time) < 2:
+        raise MeasureError("time and value vectors differ in shape or are too short")
+    # the tran command carries the stop time to seven digits, so the last
+    # time point can fall a few fs short of it
+    slack = 1e-12
+    if not (time[0] - slack <= start < stop <= time[-1] + slack):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    start, stop = max(start, time[0]), min(stop, time[-1])
+    if ((time >= start) & (time <= stop)).sum() < 3:
+        raise MeasureError("too few time points in the window")
+    running = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+    return float(np.interp(stop, time, running) - np.interp(start, time, running))
+
+
+def mean_power(time, sources, start, stop):
+    """Mean power delivered by voltage sources over a window.
+
+    sources is a list of (node volts, branch current) pairs. A source's branch
+    current flows into its positive node, so a source that delivers power has a
+    negative current.
+    """
+    total = np.zeros(len(time))
+    for volts, current in sources:
+        total -= np.asarray(volts) * np.asarray(current)
+    return window_integral(time, total, start, stop) / (stop - start)

@@ -14,6 +14,15 @@ class SimulationError(Exception):
     """A point that the tables need did not run. Nothing is written for it."""
 
 
+def raise_failures(failures):
+    point, answer = failures[0]
+    raise SimulationError(
+        f"{len(failures)} point(s) failed; first: {point.get('label', point['key'])}\n"
+        f"{answer['error']}\n--- deck ---\n{point['deck']}\n--- log tail ---\n"
+        f"{answer.get('log', '')}"
+    )
+
+
 class Runner:
     """Sends jobs of points to an executor and keeps their results in the cache.
 
@@ -54,8 +63,12 @@ class Runner:
         count = max(1, min(self.workers, len(points)))
         return [points[index::count] for index in range(count)]
 
-    def run(self, jobs):
-        """Run lists of points; return results by key, raising on any failure."""
+    def run(self, jobs, failures=None):
+        """Run lists of points; return results by key.
+
+        Any failure raises, unless a failures list is given, which then
+        receives (point, answer) for each point that failed.
+        """
         results = {}
         pending = []
         for points in jobs:
@@ -69,7 +82,7 @@ class Runner:
             if missing:
                 pending.append(missing)
 
-        failures = []
+        found_failures = []
         attempts = {}
         while pending:
             pool = self._pool()
@@ -90,7 +103,7 @@ class Runner:
                     if answer is None or answer.get("died"):
                         retry.append(point)
                     elif "error" in answer:
-                        failures.append((point, answer))
+                        found_failures.append((point, answer))
                     else:
                         self.simulated += 1
                         self.cache.put(point["key"], answer["result"])
@@ -100,18 +113,15 @@ class Runner:
                     attempts[first] = attempts.get(first, 0) + 1
                     if attempts[first] >= ATTEMPTS:
                         for point in retry:
-                            failures.append((point, {"error": f"no result after {ATTEMPTS} attempts"}))
+                            found_failures.append((point, {"error": f"no result after {ATTEMPTS} attempts"}))
                     else:
                         pending.append(retry)
             if broken and self.own_pool:
                 self.executor.shutdown(wait=False, cancel_futures=True)
                 self.executor = None
 
-        if failures:
-            point, answer = failures[0]
-            raise SimulationError(
-                f"{len(failures)} point(s) failed; first: {point.get('label', point['key'])}\n"
-                f"{answer['error']}\n--- deck ---\n{point['deck']}\n--- log tail ---\n"
-                f"{answer.get('log', '')}"
-            )
+        if found_failures:
+            if failures is None:
+                raise_failures(found_failures)
+            failures.extend(found_failures)
         return results

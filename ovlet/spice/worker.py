@@ -52,6 +52,13 @@ def _setup(job):
 
 def _measure(engine, request, vdd, fractions):
     kind = request["kind"]
+    if kind == "op_power":
+        watts = 0.0
+        for source, node in request["sources"]:
+            watts -= float(engine.vector(node.lower())[0]) * float(engine.vector(f"{source.lower()}#branch")[0])
+        return {"watts": watts}
+    if kind == "op_level":
+        return {"volts": float(engine.vector(request["node"].lower())[0])}
     time = engine.vector("time")
     if kind == "edge":
         t_in, times = measure.measure_edge(
@@ -68,14 +75,20 @@ def _measure(engine, request, vdd, fractions):
         return {"t_in": t_in, "times": [float(x) for x in times]}
     if kind == "charge":
         current = engine.vector(f"{request['source'].lower()}#branch")
-        inside = (time >= request["start"]) & (time <= request["stop"])
-        if inside.sum() < 3:
-            raise MeasureError("too few time points in the charge window")
-        grid = np.concatenate(([request["start"]], time[inside], [request["stop"]]))
-        values = np.interp(grid, time, current)
-        return {"charge": float(np.trapezoid(values, grid))}
+        return {"charge": measure.window_integral(time, current, request["start"], request["stop"])}
+    if kind == "probe":
+        outputs = {node: (engine.vector(node.lower()), level) for node, level in request["outputs"].items()}
+        return measure.probe(time, engine.vector(request["reference"].lower()), request["reference_rising"],
+                             outputs, vdd, request["start"], request["stop"])
+    if kind == "power":
+        sources = [(engine.vector(node.lower()), engine.vector(f"{source.lower()}#branch"))
+                   for source, node in request["sources"]]
+        return {"watts": measure.mean_power(time, sources, request["start"], request["stop"])}
     if kind == "level":
         return {"volts": float(np.interp(request["at"], time, engine.vector(request["node"].lower())))}
+    if kind == "levels":
+        return {node: float(np.interp(request["at"], time, engine.vector(node.lower())))
+                for node in request["nodes"]}
     raise PointError(f"unknown measurement {kind!r}")
 
 
@@ -89,8 +102,11 @@ def run_point(engine, point, fractions):
         _state["fixed"] = fixed
     for command in alter_commands(values):
         engine.command(command)
-    step, stop, largest = point["tran"]
-    engine.command(f"tran {step:.6e} {stop:.6e} 0 {largest:.6e}")
+    if point.get("op"):
+        engine.command("op")
+    else:
+        step, stop, largest = point["tran"]
+        engine.command(f"tran {step:.6e} {stop:.6e} 0 {largest:.6e}")
     try:
         results = {}
         for request in point["measure"]:

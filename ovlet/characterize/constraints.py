@@ -1,0 +1,276 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from ovlet.characterize.search import BracketError, Outcome, Search
+
+# push-out as a share of the ample-margin delay, excursion and the band around
+# a rail that counts as stored, both as shares of the swing
+PUSH_OUT = 0.10
+EXCURSION = 0.10
+RAIL = 0.10
+
+# push-out and excursion far from the limit fall roughly exponentially with
+# the margin, so regula falsi works on their logarithm, clipped at this floor
+LOG_FLOOR = 1e-4
+
+# a margin this large came from the floor and says only that the probe passed well
+CLIPPED = 0.99 * float(np.log(min(PUSH_OUT, EXCURSION) / LOG_FLOOR))
+
+# kinds judged by push-out against an ample-margin probe
+TIMED = ("setup", "recovery", "pulse", "latch_setup")
+
+# starting guesses for the first point of a table, in ns; every other point
+# starts from its neighbour's result
+FIRST_GUESS_NS = {
+    "setup": 0.1,
+    "hold": 0.0,
+    "recovery": 0.1,
+    "removal": 0.1,
+    "pulse": 0.15,
+    "latch_setup": 0.1,
+    "latch_hold": 0.0,
+}
+
+
+class ConstraintError(Exception):
+    """A search that could not be finished, so its table is not written."""
+
+
+def stored(output, level):
+    return abs(output["final"] - level) < RAIL
+
+
+def log_margin(limit, found):
+    """Positive inside the limit and zero on it."""
+    return float(np.log(limit / max(found, LOG_FLOOR)))
+
+
+def judge_push_out(probe, reference, levels):
+    """New value stored on every output, each at most PUSH_OUT later than with
+    ample margin and none falling back by RAIL of the swing once there.
+
+    levels maps each output to the share of vdd it must end at. The margin is
+    the log of PUSH_OUT over the worst output's push-out.
+    """
+    push_outs = []
+    for node, level in levels.items():
+        base = reference["outputs"][node]
+        if base["t50"] is None or not stored(base, level):
+            raise ConstraintError(f"the ample-margin probe did not store {level} on {node}")
+        ample = base["t50"] - reference["t_ref"]
+        if ample <= 0:
+            raise ConstraintError(f"the ample-margin delay of {node} is not positive")
+        found = probe["outputs"][node]
+        if found["t50"] is None or not stored(found, level):
+            return Outcome(False, None, f"{node} did not store {level}")
+        if found.get("relapse") is None or found["relapse"] >= RAIL:
+            return Outcome(False, None, f"{node} fell back from {level}")
+        delay = found["t50"] - probe["t_ref"]
+        push_outs.append((delay - ample) / ample)
+    worst = max(push_outs)
+    return Outcome(worst <= PUSH_OUT, log_margin(PUSH_OUT, worst), f"push-out {100 * worst:.2f} %")
+
+
+def judge_kept(probe, levels):
+    """Old value kept on every output, none moving by EXCURSION of the swing or more."""
+    worst = max(probe["outputs"][node]["excursion"] for node in levels)
+    for node, level in levels.items():
+        if not stored(probe["outputs"][node], level):
+            return Outcome(False, log_margin(EXCURSION, worst), f"{node} lost {level}")
+    return Outcome(worst < EXCURSION, log_margin(EXCURSION, worst), f"excursion {100 * worst:.2f} % of the swing")
+
+
+def judge_stored(probe, levels):
+    """Old value stored on every output when the probe ends."""
+    for node, level in levels.items():
+        if not stored(probe["outputs"][node], level):
+            return Outcome(False, None, f"{node} lost {level}")
+    return Outcome(True, None, "kept")
+
+
+def judge(kind, probe, reference, starts, targets):
+    """Outcome of a probe; starts and targets map each output to the level it
+    starts from and the one it must hold at the end."""
+    if kind in TIMED or (kind == "hold" and targets != starts):
+        return judge_push_out(probe, reference, targets)
+    if kind in ("hold", "removal"):
+        return judge_kept(probe, starts)
+    if kind == "latch_hold":
+        return judge_stored(probe, starts)
+    raise ConstraintError(f"no rule for constraint kind {kind!r}")
+
+
+def timed(kind, edge, side):
+    """Whether a probe is judged by push-out and so needs an ample-margin reference.
+
+    A flop hold probe whose held value differs from the one its clock edge
+    captures moves the output at the edge, so it is timed too.
+    """
+    captured = 0 if edge == "rise" else 1
+    return kind in TIMED or (kind == "hold" and bool(side) and side.get("Q", captured) != captured)
+
+
+@dataclass
+class ConstraintTable:
+    """Constraint values in ns; index_2 is None for a pulse width."""
+
+    pin: str
+    related_pin: str
+    timing_type: str
+    edge: str
+    index_1: list
+    index_2: list | None
+    values: np.ndarray
+    probes: np.ndarray
+    sides: list = field(default_factory=list)
+
+    def to_json(self):
+        record = {
+            "pin": self.pin,
+            "related_pin": self.related_pin,
+            "timing_type": self.timing_type,
+            "edge": self.edge,
+            "index_1": [float(x) for x in self.index_1],
+        }
+        if self.index_2 is not None:
+            record["index_2"] = [float(x) for x in self.index_2]
+        record["values"] = np.round(np.asarray(self.values, dtype=float), 6).tolist()
+        record["probes"] = np.asarray(self.probes, dtype=int).tolist()
+        if self.sides:
+            record["sides"] = self.sides
+        return record
+
+    @classmethod
+    def from_json(cls, record):
+        values = np.asarray(record["values"], dtype=float)
+        shape = (len(record["index_1"]),) + ((len(record["index_2"]),) if "index_2" in record else ())
+        if values.shape != shape:
+            raise ValueError(f"constraint {record['timing_type']} of {record['pin']} has the wrong shape")
+        probes = np.asarray(record["probes"], dtype=int)
+        if probes.shape != shape:
+            raise ValueError(f"constraint {record['timing_type']} of {record['pin']} has probe counts of the wrong shape")
+        return cls(record["pin"], record["related_pin"], record["timing_type"], record["edge"],
+                   list(record["index_1"]), record.get("index_2"), values, probes, list(record.get("sides", [])))
+
+
+@dataclass
+class PointTask:
+    """One search: a constraint, edge, side and index point."""
+
+    constraint: object
+    edge: str
+    side: dict | None
+    point: tuple
+    slews: tuple
+    neighbour: tuple | None
+    least: float | None
+    search: Search | None = None
+    reference: dict | None = None
+    value: float | None = None
+
+    @property
+    def timed(self):
+        return timed(self.constraint.kind, self.edge, self.side)
+
+    @property
+    def label(self):
+        side = ""
+        if self.side:
+            side = " " + "&".join(pin if level else f"!{pin}" for pin, level in self.side.items())
+        slews = ", ".join(f"{s} ns" for s in self.slews)
+        return f"{self.constraint.name} {self.edge}{side} at {slews}"
+
+
+def neighbour_of(point):
+    """The point whose result starts a search: down the first column, along each row elsewhere.
+
+    Values move less along the related slew than along the constrained one,
+    and after the first column every row can run side by side.
+    """
+    if len(point) == 1:
+        return None if point[0] == 0 else (point[0] - 1,)
+    i, j = point
+    if j == 0:
+        return None if i == 0 else (i - 1, 0)
+    return (i, j - 1)
+
+
+def slowest_side(values_by_side):
+    """Per point, the largest value over the side states and the index of the state that gave it.
+
+    values_by_side holds one array a side state. On a tie the first state wins.
+    """
+    stack = np.asarray(values_by_side, dtype=float)
+    if stack.ndim < 2 or stack.shape[0] == 0:
+        raise ValueError("no side state to compare")
+    if not np.all(np.isfinite(stack)):
+        raise ValueError("a constraint value is not a number")
+    return stack.max(axis=0), stack.argmax(axis=0)
+
+
+def run_searches(tasks, simulate, probe_point, guess_of):
+    """Drive every search in rounds, one probe of each ready search a round.
+
+    simulate runs a list of points and returns results by key; probe_point
+    builds the point of a task at a value. A search that cannot bracket its
+    limit raises ConstraintError naming the point.
+    """
+    done = {}
+    slopes = {}
+    waiting = list(tasks)
+    active = []
+    rounds = 0
+    while waiting or active:
+        for task in list(waiting):
+            key = _task_key(task)
+            neighbour = key[:3] + (task.neighbour,)
+            if task.neighbour is None or neighbour in done:
+                guess = guess_of(task) if task.neighbour is None else done[neighbour]
+                task.search = Search(guess, least=task.least, clipped=CLIPPED, slope=slopes.get(neighbour))
+                waiting.remove(task)
+                active.append(task)
+        if not active:
+            raise ConstraintError("searches wait on neighbours that never finish")
+
+        batch = []
+        for task in list(active):
+            if task.timed and task.reference is None:
+                # the reference runs in the same round as the first probe and is read first
+                batch.append((task, None, probe_point(task, None)))
+            try:
+                value = task.search.next()
+            except BracketError as error:
+                raise ConstraintError(f"{task.label}: {error}") from error
+            if value is None:
+                task.value = task.search.result()
+                done[_task_key(task)] = task.value
+                slopes[_task_key(task)] = task.search.final_slope()
+                active.remove(task)
+                continue
+            batch.append((task, value, probe_point(task, value)))
+        if not batch:
+            continue
+
+        rounds += 1
+        results = simulate([point for _, _, point in batch])
+        for task, value, point in batch:
+            answer = results[point["key"]]["probe"]
+            if value is None:
+                task.reference = answer
+                continue
+            request = point["measure"][0]
+            try:
+                outcome = judge(task.constraint.kind, answer, task.reference, request["outputs"], request["targets"])
+                task.search.record(value, outcome)
+            except (BracketError, ConstraintError) as error:
+                raise ConstraintError(f"{task.label}: {error}") from error
+    return rounds
+
+
+def _task_key(task):
+    return (task.constraint.name, task.edge, _side_key(task.side), task.point)
+
+
+def _side_key(side):
+    return tuple(sorted((side or {}).items()))
