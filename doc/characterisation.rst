@@ -7,6 +7,9 @@ Ovlet simulates each arc of a cell with ngspice on the kit's transistor netlist,
 #. For each arc a side state is chosen, the grid is simulated, and points are added where interpolation misses.
 #. One point of every table is repeated with ``tmax`` halved.
 #. Pin capacitances are measured.
+#. Leakage is taken at the operating point of every input and state combination.
+#. The energy of each input pin that switches with no output change is measured over the slew index, and the internal energy of each output arc follows from the supply charge of its delay points.
+#. Every constraint point is searched.
 #. ``ecsm/<corner>/<cell>.json`` and ``lib/<corner>/<cell>.lib`` are written.
 
 Corners
@@ -74,8 +77,17 @@ Each arc family has a deck template in ``ovlet/decks/``. The cell's subcircuit i
    * - ``pin_cap.sp``
      - input capacitance
      - the pin rises and falls while the other inputs keep every output still
+   * - ``pin_power.sp``
+     - energy of an input pin with no output change
+     - as ``pin_cap.sp``, at each slew of the index, with the supply charge measured
+   * - ``leakage.sp``, ``leakage_op.sp``
+     - leakage of one state
+     - a transient sets the state and reads every node; an operating point with still inputs starts from those nodes
+   * - ``constraint.sp``
+     - setup, hold, recovery, removal and pulse width probes
+     - per constraint kind, in the table under Constraints
 
-The edge that a table indexes is a straight ramp whose 20 % to 80 % time is the table's slew. Other edges take 20 ps. After each edge the deck waits 0.5 ns plus 4 ns times the load over the pin's ``max_capacitance`` (scaled by 1.8 at ss), so the 98 % crossing lies well inside the window.
+The edge that a table indexes is a straight ramp whose 20 % to 80 % time is the table's slew. Other edges take 20 ps. After each edge the deck waits 0.5 ns plus 4 ns times the load over the pin's ``max_capacitance`` (scaled by 1.8 at ss), so the 98 % crossing lies well inside the window. A point whose output has not reached the other rail when its window closes runs again with that settling time doubled, at most twice, and the report names the points that needed it. None of the committed tables did, while the planted fault's weakened cell did at 22 points.
 
 The reset of sg13g2_dfrbp_2 is slower with CLK low for fast RESET_B edges and with CLK high for slow ones (281 against 254 ps at 10 ps and 1 fF, 652 against 772 ps at 2.5 ns). Each clock level therefore has its own timing group with ``when`` and ``sdf_cond``. Within a group the data level that is slower at the grid's corners is taken. The two data levels differ by at most 0.5 ps.
 
@@ -97,6 +109,8 @@ Delay is the crossing at the output threshold of the header (50 %). Slew is the 
 
 Pin capacitance is the charge drawn from the pin's source over its edge and the 0.5 ns after it, divided by VDD, with a 0.1 ns input slew. Liberty ``capacitance`` is the mean of the rise and fall values.
 
+Charges and mean powers are integrals of the source's branch current over a window. With trapezoidal integration a source current alternates from one time point to the next while the trapezoid between two points stays right, so the running integral over the samples is taken and interpolated at the window's ends. Interpolating the current itself was up to 20 times off on a 1 ns leakage window.
+
 Index and refinement
 --------------------
 
@@ -104,12 +118,88 @@ The slew index is the kit's seven points and 0.01 ns. The load index is the kit'
 
 The offline run (``make characterize``) makes the committed files and ``reports/characterization.md``. CI rebuilds the fixed sample with ``--index-from .``, which takes each table's index from the committed ECSM file and skips the midpoint rounds.
 
+Constraints
+-----------
+
+Every constraint table is indexed by the kit's 4 × 4 constraint index of the cell (0.0186, 0.51636, 1.263 and 2.5074 ns), the constrained pin's slew first and the related pin's second. A pulse width is indexed by its own pin's slew. Each point is a search for the smallest value that passes, and each probe of a search is one transient whose outcome (the stored value, the output's 50 % crossing, its excursion from the starting rail and how far it falls back after reaching the other rail) is data and never an error. A probe whose reference edge is missing, or whose outputs do not start at the rails that its sequence wrote, is a deck error and stops the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Sequence
+     - A probe passes when
+   * - Flop setup (``setup_rising``)
+     - store the opposite value with a full clock cycle, move D, then the measured clock edge
+     - every output stores the new value, its clock to output delay is at most 10 % above that of a probe with ample margin, and it falls back by less than 10 % of the swing once there
+   * - Flop hold (``hold_rising``)
+     - store a value with a full clock cycle, set D, the measured clock edge, then move D away
+     - with Q held before the edge: every output keeps its value and moves by less than 10 % of the swing; with Q changing at the edge: as for setup
+   * - Recovery (``recovery_rising``)
+     - reset from the start with D high, release RESET_B, then the measured clock edge
+     - as for setup
+   * - Removal (``removal_rising``)
+     - reset from the start with D high, the clock edge, then release RESET_B
+     - every output keeps the reset value and moves by less than 10 % of the swing
+   * - Pulse width (``min_pulse_width``)
+     - write the opposite state, then one pulse of the given width
+     - as for setup, timed from the pulse's own edge (CLK high and RESET_B low from its first edge, CLK low from the rising edge that ends it)
+   * - Latch setup (``setup_falling``)
+     - store the opposite value with a gate pulse, open, move D, then close the gate
+     - Q stores the new value after the gate closes and D to Q is at most 10 % above its value with ample margin
+   * - Latch hold (``hold_falling``)
+     - store the value with a gate pulse, open, close the gate, then move D away
+     - Q still holds the old value when the probe ends
+
+The ample-margin probe puts 1 ns between the two ramps (2 ns plus the ramp for a pulse), and each timed point runs one such probe. Every output of the cell carries 1 fF during a probe. Two tables are searched in more than one side state and take the larger value at each point: the hold of D of sg13g2_dfrbp_2 (Q held and Q changing at the edge) and the RESET_B pulse width (CLK low and high). The ECSM file records the side state that each point took.
+
+A search starts from the result of its neighbouring point: down the first column of the table, then along each row, where the values move less. The first two probes lie 30 % below and above that result (at least 10 ps each way). Where both pass or both fail the bracket is extended towards the limit, by the secant through the two probes nearest it or by the slope that the neighbour's search ended with, whichever is shorter, and by no less than the first bracket's width nor more than twice the last one's. Once a fail lies below a pass, regula falsi (Illinois form) narrows the bracket on the logarithm of the push-out or excursion over its limit, because far from the limit both fall roughly exponentially with the margin. A probe that stores the wrong value has no margin, and the step is then a bisection. A search stops at a bracket of 1 ps or after 8 probes, and its value is the passing end of the last bracket. A search that finds no pass and fail within 8 probes, a pass below a fail, or a pulse that passes at 1 ps raises, and no table is written. The first point of a table starts from a fixed guess per kind.
+
+Energy and leakage
+------------------
+
+Liberty's energy unit is the voltage unit squared times the load unit (1 pJ), and the ECSM file holds energies in fJ and leakage in pW.
+
+Leakage is the power of every source (VDD and the inputs) at the DC operating point of each input and state combination. A 3 ns transient writes the state, and every node's voltage at its end seeds ``.nodeset`` of an operating point with the inputs still. After the inputs stop moving, charge left on stacked nodes relaxes for hundreds of ns, so a transient read 3 to 5 ns after the last edge was up to 30 times too high. Each state must hold its outputs within 10 % of the rails. ``cell_leakage_power`` is the mean over the states.
+
+An input pin that switches with no output change rises and falls in the sequence of its capacitance deck, at each slew of the cell's delay index, and its energy is the supply energy over each edge and the 0.5 ns after it, less leakage over that window. D of sg13g2_dfrbp_2 with the clock high is the exception: the master takes the new value only at the next falling clock edge, so each D edge is followed by a 20 ps falling clock edge, and the energy of that edge less the energy of a falling clock edge with nothing to update is added to D's. Without it OpenSTA's total for a toggling flop came out 6.7 % below the supply energy of the same activity. An energy can be negative where an edge couples charge back into the supply through gate overlap (RESET_B rising, about −2.5 fJ, with as much taken on its fall).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - ``when``
+     - State
+   * - sg13g2_dfrbp_2
+     - CLK
+     -
+     - RESET_B high, D and Q low
+   * - sg13g2_dfrbp_2
+     - D
+     - ``!CLK`` and ``CLK``
+     - RESET_B high, Q low (with the clock high, up to the next falling clock edge)
+   * - sg13g2_dfrbp_2
+     - RESET_B
+     -
+     - CLK, D and Q low
+   * - sg13g2_dlhq_1
+     - GATE
+     -
+     - D and Q low
+   * - sg13g2_dlhq_1
+     - D
+     - ``!GATE``
+     - Q low
+
+The internal energy of an output arc comes from the supply charge of each delay point over its event window, less leakage over the window and less C V² where the output rises and the supply charges the load. An STA tool adds the related pin's own energy on every edge of that pin and each output's energy on each of its transitions, so the related pin's energy at that slew is taken off where its table applies in the event's state (CLK, RESET_B and GATE always, D of the latch never, since its table holds for a closed latch only), and the rest is split equally between the outputs that switch together (Q and Q_N of the flop). A capture on sg13g2_dfrbp_2 then adds up to its supply energy once.
+
 Files
 -----
 
-``ecsm/<corner>/<cell>.json`` holds the header units, the fractions, the pin capacitances and one record a table: pin, related pin, ``timing_type``, ``timing_sense``, ``when``, input and output edge, the two indices (ns and pF) and the crossing times in ns. Interpolation is bilinear in slew and load on each fraction, after which the times are made monotonic in voltage. A point outside the grid is refused.
+``ecsm/<corner>/<cell>.json`` holds the header units, the fractions, the pin capacitances and one record a table: pin, related pin, ``timing_type``, ``timing_sense``, ``when``, input and output edge, the two indices (ns and pF) and the crossing times in ns. Interpolation is bilinear in slew and load on each fraction, after which the times are made monotonic in voltage. A point outside the grid is refused. The file also holds the constraint tables (values in ns, the probes each search took, the side state taken), the energy tables in fJ and the leakage of each state in pW, and ``ovlet liberty`` writes the Liberty from this file alone.
 
-``lib/<corner>/<cell>.lib`` is built from liberty-parser's group and attribute objects. Its library is named ``ovlet_<cell>_<corner>`` so that OpenSTA reads several files together. It carries the kit's units and thresholds, the corner's operating conditions, ``voltage_map``, one ``lu_table_template`` per index size, ``pg_pin`` for VDD and VSS, the ``ff`` or ``latch`` group, input capacitances and the timing groups.
+``lib/<corner>/<cell>.lib`` is built from liberty-parser's group and attribute objects. Its library is named ``ovlet_<cell>_<corner>`` so that OpenSTA reads several files together. It carries the kit's units and thresholds, the corner's operating conditions, ``voltage_map``, one template per kind and index size (``lu_table_template`` for delay and constraint tables, ``power_lut_template`` for energy), ``cell_leakage_power`` and a ``leakage_power`` group with ``when`` for each state, ``pg_pin`` for VDD and VSS, the ``ff`` or ``latch`` group, input capacitances, the timing groups and the ``internal_power`` groups.
 
 .. list-table::
    :header-rows: 1
@@ -138,10 +228,36 @@ Files
      - D to Q
      - ``combinational``
      - ``positive_unate``
+   * - sg13g2_dfrbp_2
+     - D to CLK, rise and fall
+     - ``setup_rising``, ``hold_rising``
+     -
+   * - sg13g2_dfrbp_2
+     - RESET_B to CLK, rise
+     - ``recovery_rising``, ``removal_rising``
+     -
+   * - sg13g2_dfrbp_2
+     - CLK high and low, RESET_B low
+     - ``min_pulse_width``
+     -
+   * - sg13g2_dlhq_1
+     - D to GATE, rise and fall
+     - ``setup_falling``, ``hold_falling``
+     -
+   * - sg13g2_dlhq_1
+     - GATE high
+     - ``min_pulse_width``
+     -
+
+A pulse width group sits on its own pin with that pin as ``related_pin``, ``rise_constraint`` for the high pulse and ``fall_constraint`` for the low one.
 
 RESET_B to Q_N is a ``preset`` arc because OpenSTA builds a ``clear`` arc from its fall table only and drops one that has rise tables alone without a message.
 
 Sign-off
 --------
 
-``signoff run signoff/ovlet.toml`` judges the committed Liberty against fresh ngspice runs, OpenSTA and Yosys, and the kit's own tables. The configuration includes the locked ``signoff/ovlet.limits.toml`` and adds the tt Liberty files and the ``[[rebuilt]]`` pairs. Only a last line of ``SIGNOFF PASS`` is signed off. Whatever is not built or not met stands on ``signoff/pending``, and ``ovlet check pending`` refuses the list if a row names an accuracy gate.
+``signoff run signoff/ovlet.toml`` judges the committed Liberty against fresh ngspice runs, OpenSTA and Yosys, and the kit's own tables. The configuration includes the locked ``signoff/ovlet.limits.toml`` and adds the tt Liberty files, the ``[[rebuilt]]`` pairs and the planted fault. Only a last line of ``SIGNOFF PASS`` is signed off. Whatever is not built or not met stands on ``signoff/pending``, and ``ovlet check pending`` refuses the list if a row names an accuracy gate.
+
+CI rebuilds a fixed sample from an empty cache: every delay arc, energy, leakage and capacitance of both cells, the setup of D of sg13g2_dfrbp_2 and the hold of D of sg13g2_dlhq_1. The other constraint tables take about 1,500 probes, more than the sample's time allows on two cores. ``[[rebuilt]]`` holds the sample to ``lib/sample/tt/``, which ``make characterize`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. The constraint tables outside the sample are judged by sign-off's ``arcs`` check only.
+
+The planted fault ``tests/faults/q_driver_length_doubled.patch`` doubles the channel length of XP16, the pull-up transistor of Q in sg13g2_dfrbp_2, where ``ovlet/kit.py`` loads the netlist. Its build (``make fault-q-driver``) characterises CLK to Q again at tt from an empty cache, and sign-off must fail ``arcs:sg13g2_dfrbp_2/tt/delay/CLK-Q/rise`` on that copy. The Makefile runs the package as ``python -m ovlet.cli`` from the project's root, because the installed console script would import the original tree instead of the patched copy.

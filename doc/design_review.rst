@@ -26,8 +26,8 @@ Findings of the first review
      - Constraint probes that fail to store aborted the search, latches have no push-out plateau, and the power-up state of sg13g2_dlhq_1 depends on the corner.
      - dfrbp_2 setup probe at 90 ps with no Q edge; dlhq_1 setup with push-out gave 556 ps; dlhq_1 holds 1 at tt and 0 at ss with GATE low.
      - high
-     - Every delay deck writes the opposite state with a full cycle or the reset before each measured edge, and the measurement refuses an edge whose output does not start at the opposite rail. The constraint searches are not built yet.
-     - ``test_spice.py::test_latch_state_is_preset_at_tt_and_ss``; pending ``arcs:sg13g2_dfrbp_2/tt/setup_rising:D`` and the other constraint rows
+     - Every delay and constraint deck writes the opposite state with a full cycle or the reset before each measured edge, and the measurement refuses an edge whose output does not start at the rail that its sequence wrote. A probe's outcome is data, and each kind of constraint has its own pass criterion: push-out for flop setup, recovery and pulse width, kept value and excursion for flop hold and removal, the stored value and D to Q push-out for the latch (``doc/characterisation.rst``, Constraints).
+     - ``test_spice.py::test_latch_state_is_preset_at_tt_and_ss``, ``test_constraints.py``, ``test_search.py``; sign-off ``arcs`` on the setup, hold, recovery, removal and pulse items of both cells
    * - 3
      - A ``clear`` arc on Q_N vanished in OpenSTA without a message.
      - RESET_B to Q_N written as ``clear`` with rise tables only: no arc in ``report_lib_cell``.
@@ -44,8 +44,8 @@ Findings of the first review
      - The CI sample overran its slot.
      - About 2,700 runs for both cells' full constraint tables, 22 minutes on two cores against 12.
      - medium
-     - CI rebuilds the sample on the index of the committed files and skips the midpoint rounds, which the offline run makes. The time on two cores is measured and recorded. The 4 × 4 constraint searches are not built yet.
-     - ``reports/ci-budget.md``; pending constraint rows
+     - CI rebuilds the sample on the index of the committed files and skips the midpoint rounds, which the offline run makes. Constraint tables use the kit's 4 × 4 index, each search starts at 30 % around its neighbour's result and stops after 8 probes, and the sample holds one setup and one hold table. The time on two cores is measured and recorded.
+     - ``reports/ci-budget.md``, ``reports/characterization.md`` (probes per search)
    * - 6
      - The 3D crossover could never meet the domain rule.
      - Both lines leave the box, so their totals doubled with the box.
@@ -62,8 +62,8 @@ Findings of the first review
      - The cache key missed inputs that change results.
      - A new OSDI file, a changed cell netlist or a changed measurement kept every key.
      - medium
-     - The key hashes the point deck with the cell's subcircuit written into it, the corner section, ``.spiceinit``, every model and OSDI file it reads, the ngspice version and library digest, and the measurement definition. Records are written by atomic rename. The fault build with an empty cache comes with the fault.
-     - ``test_cache.py``; pending ``faults:q-driver-length-doubled``
+     - The key hashes the point deck with the cell's subcircuit written into it, the corner section, ``.spiceinit``, every model and OSDI file it reads, the ngspice version and library digest, and the measurement definition. Records are written by atomic rename. The build of the doubled-length fault (``make fault-q-driver``) runs from an empty cache of its own.
+     - ``test_cache.py``, ``test_faults.py``; sign-off ``faults``
    * - 9
      - Width is degenerate in a capacitance-only search.
      - Widening the Q-net raises both capacitances at every spacing.
@@ -94,8 +94,8 @@ Suspected and not shown by the first review
      - Not built yet.
      - pending ``front:nsga2``
    * - Sign-off's test 30 % short of a constraint may not serve constraints near zero.
-     - Not built yet.
-     - pending ``arcs:sg13g2_dfrbp_2/tt/hold_rising:D``
+     - Not shown. Sign-off judges one point of each constraint table, and none of the points it took lies near zero (the nearest was 148 ps), although the tables hold such values (1.9 ps for the hold of D falling on sg13g2_dlhq_1, 3.3 ps for the hold of D rising on sg13g2_dfrbp_2).
+     - not exercised
 
 Cases of the second reading
 ---------------------------
@@ -120,5 +120,5 @@ Each case was run as a short ngspice transient at tt, and each held. The decks a
      - pending ``arcs:sg13g2_lgcp_1/*``
    * - 3
      - Internal energy of a cell with Q and Q_N is counted twice. A capture of 1 on sg13g2_dfrbp_2 took 30.67 fJ, of which 7.21 fJ is clock-only; full-event tables on both outputs and the CLK pin add up to 68.55 fJ.
-     - The output tables hold the event energy less the clock-pin energy, split between Q and Q_N, and OpenSTA's total for a toggling cell is checked against the supply energy of one ngspice run.
-     - pending ``arcs:sg13g2_dfrbp_2/tt/internal_power``
+     - The output tables hold the event energy less the clock-pin energy, split between Q and Q_N, and OpenSTA's total for a toggling cell is checked against the supply energy of one ngspice run. That check also showed that a D edge with the clock high costs its energy at the next falling clock edge, which the D table for that state now holds.
+     - ``test_power_sta.py``, ``test_energy_leakage.py``; sign-off ``arcs`` energy items

@@ -1,6 +1,6 @@
 # Ovlet
 
-Ovlet characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes ECSM crossing-time tables and NLDM Liberty that OpenSTA and Yosys read. Every number in its models comes from its own ngspice runs on the kit's transistor netlists. The reference manual is in `doc/`.
+Ovlet characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes ECSM crossing-time tables and NLDM Liberty that OpenSTA and Yosys read: delay and slew, setup, hold, recovery, removal and pulse width, internal power and leakage. Every number in its models comes from its own ngspice runs on the kit's transistor netlists. The reference manual is in `doc/`.
 
 ## Set-up
 
@@ -16,7 +16,7 @@ characterises `sg13g2_dfrbp_2` CLK to Q at tt, writes `build/demo/lib/tt/sg13g2_
 make test
 ```
 
-runs the unit and simulation tests, rebuilds the fixed sample from an empty cache, runs `signoff run signoff/ovlet.toml` and prints `signoff/pending`. This is what `.ci/run` calls.
+runs the unit and simulation tests, rebuilds the fixed sample from an empty cache, runs `signoff run signoff/ovlet.toml` (with the planted fault) and prints `signoff/pending`. This is what `.ci/run` calls.
 
 ## Tools
 
@@ -26,6 +26,7 @@ runs the unit and simulation tests, rebuilds the fixed sample from an empty cach
 | ngspice 45 shared library (`/usr/local/lib/libngspice.so`) | every simulation |
 | `ngspice` | the second, independent batch runs of the tests |
 | OpenSTA (`sta`) | reading the written Liberty in the tests |
+| `patch` | applying the planted fault in a test |
 | `signoff` | the project's sign-off, which judges the committed Liberty against fresh ngspice runs |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | netlists, device models, Liberty headers and LEF |
 
@@ -36,9 +37,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | Command | Does |
 |---|---|
 | `ovlet` | the default job of `make demo` |
-| `ovlet characterize --cell C --corner K` | simulate a cell's arcs and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out` |
-| `ovlet liberty --cell C --corner K` | write the Liberty again from the ECSM file |
+| `ovlet characterize --cell C --corner K` | simulate a cell's arcs, constraints, energy and leakage and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out`; `--arc` (such as `CLK->Q` or `setup_rising:D`) limits the arcs and constraints |
+| `ovlet liberty --cell C --corner K` | write the Liberty again from the ECSM file; `--arc` and `--lib-dir` write a view with some tables only |
 | `ovlet delay --cell C --arc CLK->Q --slew S --load L` | delay and output slew from the ECSM table |
 | `ovlet check pending signoff/pending` | refuse a pending list that names an accuracy gate |
 
-The committed `ecsm/` and `lib/` files are made by `make characterize`, and the report of that run is `reports/characterization.md`.
+The committed `ecsm/` and `lib/` files are made by `make characterize`, and the report of that run is `reports/characterization.md`. The same target writes `lib/sample/`, the views of the tables that the fixed sample rebuilds in CI. `make fault-q-driver` is the build of the planted fault, which sign-off runs in its own copy of the project.

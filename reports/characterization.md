@@ -1,11 +1,11 @@
 # Characterisation run
 
-Made by `ovlet characterize --cell sg13g2_dfrbp_2 --cell sg13g2_dlhq_1 --corner tt --jobs 8 --cache /tmp/offline-cache --out . --report reports/characterization.md` on 2026-12-19 with 8 worker processes, in 225 s of wall time.
+Made by `ovlet characterize --cell sg13g2_dfrbp_2 --cell sg13g2_dlhq_1 --corner tt --jobs 6 --cache /tmp/final-cache --out . --report reports/characterization.md` on 2026-12-20 with 6 worker processes, in 809 s of wall time.
 
 | Cell | Corner | Points simulated | Cache hits | Seconds |
 |---|---|---|---|---|
-| sg13g2_dfrbp_2 | tt | 1173 | 1026 | 186.1 |
-| sg13g2_dlhq_1 | tt | 379 | 282 | 38.5 |
+| sg13g2_dfrbp_2 | tt | 2419 | 1026 | 468.2 |
+| sg13g2_dlhq_1 | tt | 975 | 282 | 341.0 |
 
 ## Index refinement
 
@@ -61,6 +61,55 @@ Side state taken for each conditional arc, and the largest delay spread between 
 | sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | !CLK&!D | 0.439 |
 | sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | CLK&!D | 0.024 |
 
+## Constraint searches
+
+Each point is bracketed at 30 % around its neighbour's result and narrowed by regula falsi in at most 8 probes; the value is the passing end of the last bracket. Timed kinds run one more probe with ample margin as the push-out reference.
+
+| Cell | Table | Side | Points | Least (ps) | Greatest (ps) | Probes (mean) | Probes (most) | Widest bracket (ps) |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_2 | setup_rising:D rise |  | 16 | -34.8 | 577.2 | 7.4 | 8 | 17.76 |
+| sg13g2_dfrbp_2 | setup_rising:D fall |  | 16 | -165.7 | 635.0 | 7.7 | 8 | 23.38 |
+| sg13g2_dfrbp_2 | hold_rising:D rise | !Q | 16 | -489.6 | 40.5 | 8.0 | 8 | 10.22 |
+| sg13g2_dfrbp_2 | hold_rising:D rise | Q | 16 | -303.5 | 67.3 | 6.9 | 8 | 0.82 |
+| sg13g2_dfrbp_2 | hold_rising:D fall | !Q | 16 | -315.2 | 214.9 | 7.5 | 8 | 9.46 |
+| sg13g2_dfrbp_2 | hold_rising:D fall | Q | 16 | -577.7 | 185.1 | 8.0 | 8 | 11.09 |
+| sg13g2_dfrbp_2 | recovery_rising:RESET_B rise |  | 16 | -25.7 | 618.7 | 7.4 | 8 | 11.40 |
+| sg13g2_dfrbp_2 | removal_rising:RESET_B rise |  | 16 | -537.4 | 30.8 | 8.0 | 8 | 14.37 |
+| sg13g2_dfrbp_2 | min_pulse_width:CLK rise |  | 4 | 142.6 | 640.1 | 7.8 | 8 | 13.12 |
+| sg13g2_dfrbp_2 | min_pulse_width:CLK fall |  | 4 | 139.1 | 445.2 | 7.5 | 8 | 9.91 |
+| sg13g2_dfrbp_2 | min_pulse_width:RESET_B fall | !CLK | 4 | 107.0 | 646.9 | 7.0 | 8 | 18.26 |
+| sg13g2_dfrbp_2 | min_pulse_width:RESET_B fall | CLK | 4 | 114.2 | 874.3 | 7.2 | 8 | 3.27 |
+| sg13g2_dlhq_1 | setup_falling:D rise |  | 16 | 93.9 | 371.5 | 7.3 | 8 | 5.85 |
+| sg13g2_dlhq_1 | setup_falling:D fall |  | 16 | -210.4 | 276.3 | 8.0 | 8 | 10.36 |
+| sg13g2_dlhq_1 | hold_falling:D rise |  | 16 | -366.0 | -13.5 | 8.0 | 8 | 10.56 |
+| sg13g2_dlhq_1 | hold_falling:D fall |  | 16 | -268.8 | 233.2 | 8.0 | 8 | 10.08 |
+| sg13g2_dlhq_1 | min_pulse_width:GATE rise |  | 4 | 79.0 | 463.8 | 7.8 | 8 | 3.25 |
+
+## Leakage
+
+Power of every source at the DC operating point of each state.
+
+| Cell | State | Leakage (pW) |
+|---|---|---|
+| sg13g2_dfrbp_2 | !CLK&!D&!RESET_B | 568.8 |
+| sg13g2_dfrbp_2 | !CLK&D&!RESET_B | 567.8 |
+| sg13g2_dfrbp_2 | CLK&!D&!RESET_B | 568.0 |
+| sg13g2_dfrbp_2 | CLK&D&!RESET_B | 567.0 |
+| sg13g2_dfrbp_2 | !CLK&!D&RESET_B&!Q | 596.4 |
+| sg13g2_dfrbp_2 | !CLK&!D&RESET_B&Q | 721.9 |
+| sg13g2_dfrbp_2 | !CLK&D&RESET_B&!Q | 707.4 |
+| sg13g2_dfrbp_2 | !CLK&D&RESET_B&Q | 697.4 |
+| sg13g2_dfrbp_2 | CLK&!D&RESET_B&!Q | 600.7 |
+| sg13g2_dfrbp_2 | CLK&!D&RESET_B&Q | 705.5 |
+| sg13g2_dfrbp_2 | CLK&D&RESET_B&!Q | 676.0 |
+| sg13g2_dfrbp_2 | CLK&D&RESET_B&Q | 716.1 |
+| sg13g2_dlhq_1 | GATE&!D | 360.5 |
+| sg13g2_dlhq_1 | GATE&D | 347.3 |
+| sg13g2_dlhq_1 | !GATE&!D&!Q | 332.5 |
+| sg13g2_dlhq_1 | !GATE&!D&Q | 317.4 |
+| sg13g2_dlhq_1 | !GATE&D&!Q | 395.0 |
+| sg13g2_dlhq_1 | !GATE&D&Q | 328.7 |
+
 ## Notes
 
 - sg13g2_dfrbp_2: RESET_B->Q when !CLK: side state !CLK&!D is not the slowest at (0.01, 0.001)
@@ -71,5 +120,7 @@ Side state taken for each conditional arc, and the largest delay spread between 
 - sg13g2_dfrbp_2: RESET_B->Q_N when !CLK: side state !CLK&!D is not the slowest at (0.01, 0.6)
 - sg13g2_dfrbp_2: RESET_B->Q_N when CLK: side state CLK&!D is not the slowest at (2.5074, 0.001)
 - sg13g2_dfrbp_2: RESET_B->Q_N when CLK: side state CLK&!D is not the slowest at (2.5074, 0.6)
-- sg13g2_dfrbp_2: 1173 points simulated in 183 s
-- sg13g2_dlhq_1: 379 points simulated in 36 s
+- sg13g2_dfrbp_2: constraint searches: 144 in 62 rounds
+- sg13g2_dfrbp_2: 2419 points simulated in 467 s
+- sg13g2_dlhq_1: constraint searches: 68 in 61 rounds
+- sg13g2_dlhq_1: 975 points simulated in 340 s
