@@ -143,7 +143,7 @@ Every constraint table is indexed by the kit's 4 × 4 constraint index of the ce
      - every output keeps the reset value and moves by less than 10 % of the swing
    * - Pulse width (``min_pulse_width``)
      - write the opposite state, then one pulse of the given width
-     - as for setup, timed from the pulse's own edge (CLK high and RESET_B low from its first edge, CLK low from the rising edge that ends it)
+     - as for setup, timed from the pulse's own edge (CLK high, GATE high and RESET_B low from its first edge, CLK low from the rising edge that ends it)
    * - Latch setup (``setup_falling``)
      - store the opposite value with a gate pulse, open, move D, then close the gate
      - Q stores the new value after the gate closes and D to Q is at most 10 % above its value with ample margin
@@ -160,7 +160,7 @@ Energy and leakage
 
 Liberty's energy unit is the voltage unit squared times the load unit (1 pJ), and the ECSM file holds energies in fJ and leakage in pW.
 
-Leakage is the power of every source (VDD and the inputs) at the DC operating point of each input and state combination. A 3 ns transient writes the state, and every node's voltage at its end seeds ``.nodeset`` of an operating point with the inputs still. After the inputs stop moving, charge left on stacked nodes relaxes for hundreds of ns, so a transient read 3 to 5 ns after the last edge was up to 30 times too high. Each state must hold its outputs within 10 % of the rails. ``cell_leakage_power`` is the mean over the states.
+Leakage is the power of every source (VDD and the inputs) at the DC operating point of each input and state combination. A 3 ns transient writes the state, and every node's voltage at its end seeds ``.nodeset`` of an operating point with the inputs still. After the inputs stop moving, charge left on stacked nodes relaxes for hundreds of ns, so the mean of a transient from 5 to 6 ns was up to 31 times too high (sg13g2_dlhq_1 with GATE high and D low). Each state must hold its outputs within 10 % of the rails. ``cell_leakage_power`` is the mean over the states.
 
 An input pin that switches with no output change rises and falls in the sequence of its capacitance deck, at each slew of the cell's delay index, and its energy is the supply energy over each edge and the 0.5 ns after it, less leakage over that window. D of sg13g2_dfrbp_2 with the clock high is the exception: the master takes the new value only at the next falling clock edge, so each D edge is followed by a 20 ps falling clock edge, and the energy of that edge less the energy of a falling clock edge with nothing to update is added to D's. Without it OpenSTA's total for a toggling flop came out 6.7 % below the supply energy of the same activity. An energy can be negative where an edge couples charge back into the supply through gate overlap (RESET_B rising, about −2.5 fJ, with as much taken on its fall).
 
@@ -258,6 +258,6 @@ Sign-off
 
 ``signoff run signoff/ovlet.toml`` judges the committed Liberty against fresh ngspice runs, OpenSTA and Yosys, and the kit's own tables. The configuration includes the locked ``signoff/ovlet.limits.toml`` and adds the tt Liberty files, the ``[[rebuilt]]`` pairs and the planted fault. Only a last line of ``SIGNOFF PASS`` is signed off. Whatever is not built or not met stands on ``signoff/pending``, and ``ovlet check pending`` refuses the list if a row names an accuracy gate.
 
-CI rebuilds a fixed sample from an empty cache: every delay arc, energy, leakage and capacitance of both cells, the setup of D of sg13g2_dfrbp_2 and the hold of D of sg13g2_dlhq_1. The other constraint tables take about 1,500 probes, more than the sample's time allows on two cores. ``[[rebuilt]]`` holds the sample to ``lib/sample/tt/``, which ``make characterize`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. The constraint tables outside the sample are judged by sign-off's ``arcs`` check only.
+CI rebuilds a fixed sample from an empty cache: every delay arc, energy, leakage and capacitance of both cells, the setup of D of sg13g2_dfrbp_2 and the hold of D of sg13g2_dlhq_1. The other constraint tables would add about 1,230 probes, some 5 minutes on two cores, which the sample's 12-minute slot leaves out to keep room for slower hosts. ``[[rebuilt]]`` holds the sample to ``lib/sample/tt/``, which ``make characterize`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. The constraint tables outside the sample are judged by sign-off's ``arcs`` check only.
 
 The planted fault ``tests/faults/q_driver_length_doubled.patch`` doubles the channel length of XP16, the pull-up transistor of Q in sg13g2_dfrbp_2, where ``ovlet/kit.py`` loads the netlist. Its build (``make fault-q-driver``) characterises CLK to Q again at tt from an empty cache, and sign-off must fail ``arcs:sg13g2_dfrbp_2/tt/delay/CLK-Q/rise`` on that copy. The Makefile runs the package as ``python -m ovlet.cli`` from the project's root, because the installed console script would import the original tree instead of the patched copy.
