@@ -602,3 +602,22 @@ def test_latch_probe_places_data_from_the_gate_closing(header, kind, edge, value
     state = latch_state(probe)
     assert state == (0 if edge == "rise" else 1)
     assert probe.outputs == {"Q": state}
+
+
+# a hold probe with the other value held moves the output at the measured edge
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_flop_hold_with_the_other_value_held_changes_the_output_at_the_edge(header, edge):
+    captured = 0 if edge == "rise" else 1
+    probe = flop_probe("D", "hold", edge, 0.1, 0.3, 0.02, {"Q": 1 - captured}, header, "tt", FLOP_FUNCTIONS)
+    for source in probe.sources.values():
+        source.pwl(header.voltage, probe.stop)
+
+    assert flop_state(probe) == 1 - captured
+    assert probe.outputs == {"Q": 1 - captured, "Q_N": captured}
+    assert probe.targets == {"Q": captured, "Q_N": 1 - captured}
+
+    measured = [time for time, rising in crossings(probe.sources["CLK"].points) if rising][-1]
+    moves = crossings(probe.sources["D"].points)
+    assert len(moves) == 2
+    assert moves[0][0] < measured and moves[0][1] == (captured == 1)
+    assert moves[1][0] - measured == pytest.approx(0.02 * NS, abs=1e-18)
