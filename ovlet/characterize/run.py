@@ -412,15 +412,15 @@ class Characterizer:
         """Energy of each input pin that switches with no output change, over the slew index."""
         leakage = result.cell_leakage * 1e-12
         items = spec(cell).pin_power
-        points = {(number, slew): self.pin_power_point(cell, item, slew)
-                  for number, item in enumerate(items) for slew in slews}
+        points = {(index, slew): self.pin_power_point(cell, item, slew)
+                  for index, item in enumerate(items) for slew in slews}
         found = self.runner.run(self.runner.split(list(points.values())))
-        for number, item in enumerate(items):
+        for index, item in enumerate(items):
             energies = {}
             for edge in ("rise", "fall"):
                 row = []
                 for slew in slews:
-                    point = points[(number, slew)]
+                    point = points[(index, slew)]
                     total = 0.0
                     for window in point["measure"]:
                         if window["name"].split("_")[0] != edge:
