@@ -4,7 +4,7 @@ Characterisation
 Ovlet simulates each arc of a cell with ngspice on the kit's transistor netlist, stores the output waveform as ECSM crossing times, and derives NLDM delay and slew tables from them. The flow for one cell and corner is:
 
 #. The kit is read. The cell must have a ``.SUBCKT`` in the kit's CDL, or the run stops before any simulation. Units, thresholds and ``slew_derate_from_library`` come from the shipped Liberty of the corner through liberty-parser, the load index and ``max_capacitance`` from the same cell there, and the area from the kit's LEF.
-#. For each arc a side state is chosen, the grid is simulated, and points are added where interpolation misses.
+#. Each arc's grid is simulated in every side state that its ``when`` allows, each point takes the slowest of them, and points are added where interpolation misses.
 #. One point of every table is repeated with ``tmax`` halved.
 #. Pin capacitances are measured.
 #. Leakage is taken at the operating point of every input and state combination.
@@ -89,7 +89,7 @@ Each arc family has a deck template in ``ovlet/decks/``. The cell's subcircuit i
 
 The edge that a table indexes is a straight ramp whose 20 % to 80 % time is the table's slew. Other edges take 20 ps. After each edge the deck waits 0.5 ns plus 4 ns times the load over the pin's ``max_capacitance`` (scaled by 1.8 at ss), so the 98 % crossing lies well inside the window. A point whose output has not reached the other rail when its window closes runs again with that settling time doubled, at most twice, and the report names the points that needed it. None of the committed tables did, while the planted fault's weakened cell did at 22 points.
 
-The reset of sg13g2_dfrbp_2 is slower with CLK low for fast RESET_B edges and with CLK high for slow ones (281 against 254 ps at 10 ps and 1 fF, 652 against 772 ps at 2.5 ns). Each clock level therefore has its own timing group with ``when`` and ``sdf_cond``. Within a group the data level that is slower at the grid's corners is taken. The two data levels differ by at most 0.5 ps.
+The reset of sg13g2_dfrbp_2 is slower with CLK low for fast RESET_B edges and with CLK high for slow ones (281 against 254 ps at 10 ps and 1 fF, 652 against 772 ps at 2.5 ns). Each clock level therefore has its own timing group with ``when`` and ``sdf_cond``. Within a group every point is simulated with D low and with D high. At each point and output edge the table takes the data level whose output crosses the delay threshold later, with that level's whole waveform, so the delay, the slew and the supply energy of a point all come from one state. The ECSM file records the state taken at each point (``states``, a row a slew), and the refinement midpoints and the halved ``tmax`` repeat run in every state too. A state that fails to simulate fails the table; the other state is never used in its place. The characterisation report gives, per arc, the points each state won, the largest spread between the states and the points where that spread exceeds the 5 % or 2 ps bound. In the run that made the committed files (reports/characterization.md, 7 workers) the two data levels differ by at most 0.62 ps (RESET_B to Q with CLK low, at 1.263 ns and 0.6 pF), no point comes near the bound, and each level is the slower one at some points of every group.
 
 Simulation
 ----------
@@ -197,7 +197,7 @@ The internal energy of an output arc comes from the supply charge of each delay 
 Files
 -----
 
-``ecsm/<corner>/<cell>.json`` holds the header units, the fractions, the pin capacitances and one record a table: pin, related pin, ``timing_type``, ``timing_sense``, ``when``, input and output edge, the two indices (ns and pF) and the crossing times in ns. Interpolation is bilinear in slew and load on each fraction, after which the times are made monotonic in voltage. A point outside the grid is refused. The file also holds the constraint tables (values in ns, the probes each search took, the side state taken), the energy tables in fJ and the leakage of each state in pW, and ``ovlet liberty`` writes the Liberty from this file alone.
+``ecsm/<corner>/<cell>.json`` holds the header units, the fractions, the pin capacitances and one record a table: pin, related pin, ``timing_type``, ``timing_sense``, ``when``, input and output edge, the two indices (ns and pF), the crossing times in ns and, for a conditional arc, the side state taken at each point. Interpolation is bilinear in slew and load on each fraction, after which the times are made monotonic in voltage. A point outside the grid is refused. The file also holds the constraint tables (values in ns, the probes each search took, the side state taken), the energy tables in fJ and the leakage of each state in pW, and ``ovlet liberty`` writes the Liberty from this file alone.
 
 ``lib/<corner>/<cell>.lib`` is built from liberty-parser's group and attribute objects. Its library is named ``ovlet_<cell>_<corner>`` so that OpenSTA reads several files together. It carries the kit's units and thresholds, the corner's operating conditions, ``voltage_map``, one template per kind and index size (``lu_table_template`` for delay and constraint tables, ``power_lut_template`` for energy), ``cell_leakage_power`` and a ``leakage_power`` group with ``when`` for each state, ``pg_pin`` for VDD and VSS, the ``ff`` or ``latch`` group, input capacitances, the timing groups and the ``internal_power`` groups.
 

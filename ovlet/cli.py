@@ -60,11 +60,17 @@ def write_report(path, reports, argv, cores, wall):
     sides = [(item["cell"], arc, side) for item in reports for arc, side in item["sides"].items()]
     if sides:
         lines += ["", "## Side states", "",
-                  "Side state taken for each conditional arc, and the largest delay spread between the side "
-                  "states at the grid's corners.", "",
-                  "| Cell | Arc | Side state | Spread (ps) |", "|---|---|---|---|"]
+                  "Each point of a conditional arc takes the side state, among those its when allows, whose "
+                  "output crosses its delay threshold last; every state is simulated at every point. The "
+                  "table gives the points each state won, the largest delay spread between the states and "
+                  "where it lies, and the points where that spread exceeds the 5 % or 2 ps bound.", "",
+                  "| Cell | Arc | Points | Points won | Largest spread (ps) | At (edge, ns, pF) "
+                  "| Points over the bound |", "|---|---|---|---|---|---|---|"]
         for cell, arc, side in sides:
-            lines.append(f"| {cell} | {arc} | {side['chosen']} | {side['spread_ps']} |")
+            won = ", ".join(f"{label} {count}" for label, count in side["won"].items())
+            edge, slew, load = side["at"]
+            lines.append(f"| {cell} | {arc} | {side['points']} | {won} | {side['spread_ps']} "
+                         f"| {edge}, {slew}, {load} | {side['over_bound']} |")
     searches = [(item["cell"], row) for item in reports for row in item["searches"]]
     if searches:
         lines += ["", "## Constraint searches", "",

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ovlet.models.ecsm import EcsmTable, GridError, bilinear, monotonic
+from ovlet.models.ecsm import EcsmTable, GridError, bilinear, monotonic, read, write
 
 SLEWS = [0.1, 0.3, 0.7, 1.5]
 LOADS = [0.01, 0.05, 0.2, 0.4]
@@ -145,4 +145,31 @@ def test_json_record_with_wrong_shape_fails():
         EcsmTable.from_json(record, [0.2, 0.5])
     record["index_2"] = [0.01, 0.05, 0.11]
     with pytest.raises(GridError):
+        EcsmTable.from_json(record, FRACTIONS)
+
+
+STATES = [["!CLK&!D", "!CLK&D"], ["!CLK&D", "!CLK&!D"]]
+
+
+def test_side_states_per_point_round_trip_through_the_file(tmp_path):
+    table = make_table(when="!CLK")
+    table.states = [list(row) for row in STATES]
+    path = tmp_path / "cell.json"
+    write(path, "cell", "tt", {}, FRACTIONS, [table], "a test")
+    _, (back,) = read(path)
+    assert back.states == STATES
+    # one line a row of states
+    assert '    ["!CLK&!D", "!CLK&D"],' in path.read_text()
+
+
+@pytest.mark.parametrize("states", [
+    [["!CLK&!D", "!CLK&D"]],
+    [["!CLK&!D"], ["!CLK&D", "!CLK&!D"]],
+    [["!CLK&!D", ""], ["!CLK&D", "!CLK&!D"]],
+    [["!CLK&!D", 1], ["!CLK&D", "!CLK&!D"]],
+])
+def test_garbled_side_states_fail(states):
+    record = make_table(when="!CLK").to_json()
+    record["states"] = states
+    with pytest.raises(GridError, match="states"):
         EcsmTable.from_json(record, FRACTIONS)

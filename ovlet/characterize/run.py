@@ -62,8 +62,8 @@ def repeat_moved(first, second, edges):
     return moved
 
 
-def slowest(delays):
-    """Index of the side state with the greatest summed delay, and the points where another is later.
+def slowest_per_point(delays):
+    """Per point, the index of the side state whose output crosses its threshold last.
 
     delays holds one row a side state and one column a point. On a tie the
     first side state wins.
@@ -73,9 +73,63 @@ def slowest(delays):
         raise ValueError("no delays to compare")
     if not np.all(np.isfinite(delays)):
         raise ValueError("a delay is not a number")
-    best = int(np.argmax(delays.sum(axis=1)))
-    beaten = [int(i) for i in np.nonzero(delays.max(axis=0) > delays[best] + 1e-6)[0]]
-    return best, beaten
+    return np.argmax(delays, axis=0)
+
+
+def merge_sides(edges, n_sides, coordinates, found, thresholds):
+    """Per point and output edge, the result of the side state whose output crosses last.
+
+    found maps (side index, slew, load) to a point's result and thresholds
+    maps each edge to the index of its delay threshold among the fractions.
+    Each merged point holds, for each edge, the crossings and supply charge
+    of the state taken, and under "side" and "stretch" that state's index
+    and window stretch. A point missing for any state raises: a table never
+    falls back to another state.
+    """
+    merged = {c: {"side": {}, "stretch": {}} for c in coordinates}
+    if not coordinates:
+        return merged
+    for edge in edges:
+        delays = []
+        for k in range(n_sides):
+            row = []
+            for c in coordinates:
+                if (k, *c) not in found:
+                    raise TableError(f"side state {k} has no result at slew {c[0]} ns, load {c[1]} pF")
+                row.append(found[(k, *c)][edge]["times"][thresholds[edge]])
+            delays.append(row)
+        for c, k in zip(coordinates, slowest_per_point(delays)):
+            answer = found[(int(k), *c)]
+            merged[c][edge] = answer[edge]
+            merged[c][f"{edge}_supply"] = answer[f"{edge}_supply"]
+            merged[c]["side"][edge] = int(k)
+            merged[c]["stretch"][edge] = answer.get("stretch", 1.0)
+    return merged
+
+
+def side_summary(labels, delays, chosen, points):
+    """Spread between side states over a table's points, and how many points each state won.
+
+    delays holds one row a side state and one column a point (ns), chosen the
+    state taken at each point and points a label of each. A point whose
+    spread exceeds the 5 % or 2 ps bound of its taken delay is counted.
+    """
+    delays = np.asarray(delays, dtype=float)
+    chosen = np.asarray(chosen, dtype=int)
+    if delays.ndim != 2 or delays.shape != (len(labels), len(points)) or chosen.shape != (len(points),):
+        raise ValueError("side delays, choices and points do not match")
+    spread = delays.max(axis=0) - delays.min(axis=0)
+    worst = int(np.argmax(spread))
+    taken = delays[chosen, np.arange(len(points))]
+    over = [points[p] for p in range(len(points)) if spread[p] > grid.allowed(taken[p])]
+    return {
+        "points": len(points),
+        "won": {label: int(np.sum(chosen == k)) for k, label in enumerate(labels)},
+        "spread_ps": round(1e3 * float(spread[worst]), 3),
+        "at": points[worst],
+        "over_bound": len(over),
+        "first_over": over[0] if over else None,
+    }
 
 
 def _side_label(side):
@@ -170,75 +224,68 @@ class Characterizer:
             parts.append([(times[k_up] - times[k_low]) * self.header.slew_derate])
         return np.concatenate(parts)
 
-    def _simulate(self, cell, arc, output, side, coordinates, tmax=families.TMAX_S, result=None):
-        """Delay points by coordinate; each result carries the window stretch it took.
+    def _simulate(self, cell, arc, output, items, tmax=families.TMAX_S, result=None):
+        """Delay points by (side index, slew, load); each result carries the window stretch it took.
 
-        A point whose output has not reached the other rail when its window
-        closes runs again with the settling time doubled, at most
-        WINDOW_RETRIES times. Any other failure, or one that outlasts the
-        retries, raises.
+        Every side state runs in the same batch. A point whose output has not
+        reached the other rail when its window closes runs again with the
+        settling time doubled, at most WINDOW_RETRIES times. Any other
+        failure, or one that outlasts the retries, raises.
         """
         found = {}
-        pending = list(coordinates)
+        pending = list(items)
         stretch = 1.0
         for attempt in range(WINDOW_RETRIES + 1):
-            points = {c: self.delay_point(cell, arc, output, side, *c, tmax=tmax, stretch=stretch) for c in pending}
+            points = {item: self.delay_point(cell, arc, output, arc.sides[item[0]], *item[1:], tmax=tmax,
+                                             stretch=stretch) for item in pending}
             failures = []
             results = self.runner.run(self.runner.split(list(points.values())), failures=failures)
-            for c, p in points.items():
+            for item, p in points.items():
                 if p["key"] in results:
-                    found[c] = {**results[p["key"]], "stretch": stretch}
+                    found[item] = {**results[p["key"]], "stretch": stretch}
             if not failures:
                 return found
             short = [(p, a) for p, a in failures if any(mark in a["error"] for mark in WINDOW_ERRORS)]
             if len(short) < len(failures) or attempt == WINDOW_RETRIES:
                 raise_failures(failures)
             keys = {p["key"] for p, _ in short}
-            pending = [c for c, p in points.items() if p["key"] in keys]
+            pending = [item for item, p in points.items() if p["key"] in keys]
             stretch *= 2
             if result is not None:
                 result.notes.append(f"{arc.name}: {len(pending)} point(s) ran again with the settling time "
-                                    f"x{stretch:g}, first at {pending[0]}")
+                                    f"x{stretch:g}, first at {pending[0][1:]}")
         return found
 
-    def slowest_side(self, cell, arc, output, slews, loads, result):
-        """Pick the side state whose output edge is latest at the grid's corners."""
-        if len(arc.sides) == 1:
-            return arc.sides[0]
-        corners = [(s, c) for s in (slews[0], slews[-1]) for c in (loads[0], loads[-1])]
-        k_mid = measure.FRACTIONS.index(0.5)
-        delays = []
-        for side in arc.sides:
-            found = self._simulate(cell, arc, output, side, corners, result=result)
-            delays.append([found[c][edge]["times"][k_mid] / families.NS
-                           for c in corners for edge in arc.edges])
-        best, beaten = slowest(delays)
-        for index in beaten:
-            result.notes.append(
-                f"{arc.name}: side state {_side_label(arc.sides[best])} is not the slowest at "
-                f"{corners[index // len(arc.edges)]}")
-        result.sides[arc.name] = {
-            "chosen": _side_label(arc.sides[best]),
-            "spread_ps": round(1e3 * float(np.max(np.ptp(np.array(delays), axis=0))), 3),
-        }
-        return arc.sides[best]
+    def _thresholds(self, edges):
+        return {edge: measure.FRACTIONS.index(round(self.header.pct(f"output_threshold_pct_{edge}"), 6))
+                for edge in edges}
+
+    def _sides(self, cell, arc, output, coordinates, raw, tmax=families.TMAX_S, result=None):
+        """Every side state at each point, merged to the slowest state per point and edge.
+
+        raw keeps each state's own result by (side index, slew, load).
+        """
+        items = [(k, *c) for c in coordinates for k in range(len(arc.sides))]
+        raw.update(self._simulate(cell, arc, output, items, tmax=tmax, result=result))
+        return merge_sides(arc.edges, len(arc.sides), coordinates, raw, self._thresholds(arc.edges))
 
     def arc_tables(self, cell, arc, result):
+        """Tables of an arc; at each point and edge the slowest side state its when allows is taken."""
         kit_cell = self.kit.cell(cell, self.corner_name)
         output = arc.output
         kit_slews, kit_loads = kit_cell.kit_index[output]
         slews = grid.slew_index(kit_slews)
         loads = grid.load_index(kit_loads, kit_cell.max_capacitance[output])
-        side = self.slowest_side(cell, arc, output, slews, loads, result)
 
         rounds = grid.REFINE_ROUNDS + 1
         if self.index_from:
             slews, loads = self.committed_index(cell, arc)
             rounds = 0
-        values = self._simulate(cell, arc, output, side, [(s, c) for s in slews for c in loads], result=result)
+        raw = {}
+        values = self._sides(cell, arc, output, [(s, c) for s in slews for c in loads], raw, result=result)
         for round_number in range(rounds):
             midpoints = grid.check_points(slews, loads)
-            probe_values = self._simulate(cell, arc, output, side, midpoints, result=result)
+            probe_values = self._sides(cell, arc, output, midpoints, raw, result=result)
             values.update(probe_values)
             grid_vectors = {(s, c): self._vector(values[(s, c)], arc.edges) for s in slews for c in loads}
             probe_vectors = {p: self._vector(probe_values[p], arc.edges) for p in midpoints}
@@ -257,46 +304,79 @@ class Characterizer:
             slews = sorted(set(slews) | set(add_slews))
             loads = sorted(set(loads) | set(add_loads))
             missing = [(s, c) for s in slews for c in loads if (s, c) not in values]
-            values.update(self._simulate(cell, arc, output, side, missing, result=result))
+            values.update(self._sides(cell, arc, output, missing, raw, result=result))
 
-        # halved time step repeat
+        # halved time step repeat, of every side state
         corner_point = (slews[-1], loads[0])
-        repeat = self._simulate(cell, arc, output, side, [corner_point], tmax=families.TMAX_S / 2,
-                                result=result)[corner_point]
-        moved = repeat_moved(values[corner_point], repeat, arc.edges)
+        repeat = {}
+        self._sides(cell, arc, output, [corner_point], repeat, tmax=families.TMAX_S / 2, result=result)
+        moved = max(repeat_moved(raw[(k, *corner_point)], repeat[(k, *corner_point)], arc.edges)
+                    for k in range(len(arc.sides)))
         result.repeats.append({"arc": arc.name, "point": corner_point, "moved_ps": round(moved, 4)})
         if moved > TMAX_REPEAT_PS:
             raise TableError(
                 f"{cell} {arc.name}: halving tmax moved a crossing by {moved:.3f} ps "
                 f"(limit {TMAX_REPEAT_PS} ps) at slew {corner_point[0]} ns, load {corner_point[1]} pF")
 
-        sample = self.delay_point(cell, arc, output, side, slews[0], loads[0])
+        if len(arc.sides) > 1:
+            self._record_sides(arc, slews, loads, values, raw, result)
+
+        sample = self.delay_point(cell, arc, output, arc.sides[0], slews[0], loads[0])
         input_edges = {m["name"]: "rise" if m["input_rising"] else "fall"
                        for m in sample["measure"] if m["kind"] == "edge"}
         for edge in arc.edges:
             times = np.array([[np.array(values[(s, c)][edge]["times"]) / families.NS for c in loads]
                               for s in slews])
+            states = None
+            if len(arc.sides) > 1:
+                states = [[_side_label(arc.sides[values[(s, c)]["side"][edge]]) for c in loads] for s in slews]
             result.tables.append(EcsmTable(
                 output, arc.related, arc.timing_type, arc.timing_sense, edge,
-                list(slews), list(loads), list(measure.FRACTIONS), times, arc.when, input_edges[edge]))
+                list(slews), list(loads), list(measure.FRACTIONS), times, arc.when, input_edges[edge], states))
 
-            # supply energy of the event and its window, for the internal power tables
+            # supply energy of the event and its window, for the internal power tables,
+            # from the side state taken at each point
             energy = np.zeros((len(slews), len(loads)))
             window = np.zeros((len(slews), len(loads)))
+            point_states = []
             for i, s in enumerate(slews):
+                row = []
                 for j, c in enumerate(loads):
-                    stretch = values[(s, c)]["stretch"]
+                    side = arc.sides[values[(s, c)]["side"][edge]]
+                    stretch = values[(s, c)]["stretch"][edge]
                     request = next(m for m in self.delay_point(cell, arc, output, side, s, c, stretch=stretch)["measure"]
                                    if m["name"] == f"{edge}_supply")
                     energy[i, j] = power.supply_energy(values[(s, c)][f"{edge}_supply"]["charge"],
                                                        self.corner.vdd)
                     window[i, j] = request["stop"] - request["start"]
-            state = dict(side or {})
-            state.update(arc.held or {})
+                    state = dict(side or {})
+                    state.update(arc.held or {})
+                    row.append(state)
+                point_states.append(row)
             result.events.append({
                 "arc": arc, "edge": edge, "input_edge": input_edges[edge], "slews": list(slews),
-                "loads": list(loads), "energy": energy, "window": window, "state": state,
+                "loads": list(loads), "energy": energy, "window": window, "states": point_states,
             })
+
+    def _record_sides(self, arc, slews, loads, values, raw, result):
+        """The spread between side states at the table's points, and the points each state won."""
+        thresholds = self._thresholds(arc.edges)
+        labels = [_side_label(side) for side in arc.sides]
+        delays, chosen, points = [[] for _ in arc.sides], [], []
+        for edge in arc.edges:
+            for s in slews:
+                for c in loads:
+                    for k in range(len(arc.sides)):
+                        delays[k].append(raw[(k, s, c)][edge]["times"][thresholds[edge]] / families.NS)
+                    chosen.append(values[(s, c)]["side"][edge])
+                    points.append((edge, s, c))
+        summary = side_summary(labels, delays, chosen, points)
+        result.sides[arc.name] = summary
+        if summary["over_bound"]:
+            edge, s, c = summary["first_over"]
+            result.notes.append(
+                f"{arc.name}: the spread between side states exceeds the 5 % or 2 ps bound at "
+                f"{summary['over_bound']} point(s), first at {edge} slew {s} ns, load {c} pF")
 
     def _pin_sources(self, cell, pin, plan, slew, settle_ns):
         """Sources that move one pin up then down while the plan holds the others.
@@ -510,18 +590,20 @@ class Characterizer:
         grouped = {}
         for event in result.events:
             arc = event["arc"]
-            related = [t for t in pins.get(arc.related, []) if power.applies(t.when, event["state"])]
-            if len(related) > 1:
-                raise TableError(f"{cell} {arc.name}: {len(related)} energy tables of {arc.related} apply")
             energy = np.zeros_like(event["energy"])
             for i, slew in enumerate(event["slews"]):
-                pin_energy = 0.0
-                if related:
-                    index = related[0].index_1
-                    if slew not in index:
-                        raise TableError(f"{cell} {arc.name}: no {arc.related} energy at slew {slew} ns")
-                    pin_energy = getattr(related[0], event["input_edge"])[index.index(slew)] * power.FJ
                 for j, load in enumerate(event["loads"]):
+                    # the side state taken may differ from point to point
+                    state = event["states"][i][j]
+                    related = [t for t in pins.get(arc.related, []) if power.applies(t.when, state)]
+                    if len(related) > 1:
+                        raise TableError(f"{cell} {arc.name}: {len(related)} energy tables of {arc.related} apply")
+                    pin_energy = 0.0
+                    if related:
+                        index = related[0].index_1
+                        if slew not in index:
+                            raise TableError(f"{cell} {arc.name}: no {arc.related} energy at slew {slew} ns")
+                        pin_energy = getattr(related[0], event["input_edge"])[index.index(slew)] * power.FJ
                     energy[i, j] = power.arc_energy(
                         event["energy"][i, j], leakage, event["window"][i, j], load * families.PF,
                         self.corner.vdd, event["edge"] == "rise", pin_energy, len(cell_spec.outputs)) / power.FJ

@@ -56,6 +56,8 @@ class EcsmTable:
     times: np.ndarray
     when: str | None = None
     input_edge: str | None = None
+    # the side state taken at each point, for a conditional arc with more than one
+    states: list | None = None
 
     def waveform(self, slew, load):
         return monotonic(bilinear(self.index_1, self.index_2, self.times, slew, load))
@@ -95,6 +97,8 @@ class EcsmTable:
             record["when"] = self.when
         if self.input_edge:
             record["input_edge"] = self.input_edge
+        if self.states is not None:
+            record["states"] = [list(row) for row in self.states]
         return record
 
     @classmethod
@@ -102,9 +106,14 @@ class EcsmTable:
         times = np.asarray(record["times"], dtype=float)
         if times.shape != (len(record["index_1"]), len(record["index_2"]), len(fractions)):
             raise GridError(f"table {record['related_pin']}->{record['pin']} has the wrong shape")
+        states = record.get("states")
+        if states is not None and (len(states) != times.shape[0]
+                                   or any(len(row) != times.shape[1] for row in states)
+                                   or not all(isinstance(x, str) and x for row in states for x in row)):
+            raise GridError(f"table {record['related_pin']}->{record['pin']} has states of the wrong shape")
         return cls(record["pin"], record["related_pin"], record["timing_type"], record["timing_sense"],
                    record["output_edge"], list(record["index_1"]), list(record["index_2"]),
-                   list(fractions), times, record.get("when"), record.get("input_edge"))
+                   list(fractions), times, record.get("when"), record.get("input_edge"), states)
 
 
 SECTIONS = ("constraints", "power", "leakage")
@@ -132,9 +141,13 @@ def _dump(record):
     for number, table in enumerate(record["tables"]):
         lines.append("  {")
         for key, value in table.items():
-            if key == "times":
+            if key in ("times", "states"):
                 continue
             lines.append(f"   {json.dumps(key)}: {json.dumps(value)},")
+        if "states" in table:
+            lines.append('   "states": [')
+            lines.append(",\n".join("    " + json.dumps(row) for row in table["states"]))
+            lines.append("   ],")
         rows = []
         for by_load in table["times"]:
             rows.append("    [" + ", ".join(json.dumps(times) for times in by_load) + "]")

@@ -1,11 +1,11 @@
 # Characterisation run
 
-Made by `ovlet characterize --cell sg13g2_dfrbp_2 --cell sg13g2_dlhq_1 --corner tt --jobs 6 --cache /tmp/final-cache --out . --report reports/characterization.md` on 2026-12-20 with 6 worker processes, in 809 s of wall time.
+Made by `ovlet characterize --cell sg13g2_dfrbp_2 --cell sg13g2_dlhq_1 --corner tt --jobs 7 --cache /tmp/i11-cache --out . --report reports/characterization.md` on 2026-12-20 with 7 worker processes, in 765 s of wall time.
 
 | Cell | Corner | Points simulated | Cache hits | Seconds |
 |---|---|---|---|---|
-| sg13g2_dfrbp_2 | tt | 2419 | 1026 | 468.2 |
-| sg13g2_dlhq_1 | tt | 975 | 282 | 341.0 |
+| sg13g2_dfrbp_2 | tt | 2981 | 1668 | 465.7 |
+| sg13g2_dlhq_1 | tt | 975 | 282 | 298.9 |
 
 ## Index refinement
 
@@ -20,15 +20,15 @@ Worst interpolation error at the midpoints, as a share of the 5 % or 2 ps bound,
 | sg13g2_dfrbp_2 | CLK->Q_N | 1 | 8 x 8 | 1.097 | 0.3294, 0.01245 |  | [0.01245] |
 | sg13g2_dfrbp_2 | CLK->Q_N | 2 | 8 x 9 | 0.669 | 0.0186, 0.006725 |  | [0.006725] |
 | sg13g2_dfrbp_2 | CLK->Q_N | 3 | 8 x 10 | 0.365 | 0.174, 0.0038625 |  |  |
-| sg13g2_dfrbp_2 | RESET_B->Q when !CLK | 0 | 8 x 7 | 0.374 | 0.01, 0.0239 |  |  |
+| sg13g2_dfrbp_2 | RESET_B->Q when !CLK | 0 | 8 x 7 | 0.376 | 0.01, 0.0239 |  |  |
 | sg13g2_dfrbp_2 | RESET_B->Q when CLK | 0 | 8 x 7 | 0.308 | 0.01, 0.0239 |  |  |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 0 | 8 x 7 | 0.948 | 0.0966, 0.0239 |  | [0.0239] |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 1 | 8 x 8 | 0.958 | 0.0966, 0.01245 |  | [0.01245] |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 0 | 8 x 7 | 0.947 | 0.174, 0.0239 |  | [0.0239] |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 1 | 8 x 8 | 0.955 | 0.174, 0.01245 |  | [0.01245] |
 | sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 2 | 8 x 9 | 0.668 | 0.6408, 0.006725 |  | [0.006725] |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 3 | 8 x 10 | 0.368 | 0.0186, 0.0038625 |  |  |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 3 | 8 x 10 | 0.332 | 2.5074, 0.0038625 |  |  |
 | sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 0 | 8 x 7 | 0.624 | 0.01, 0.0239 |  | [0.0239] |
 | sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 1 | 8 x 8 | 0.529 | 0.0186, 0.01245 |  | [0.01245] |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 2 | 8 x 9 | 0.408 | 2.5074, 0.006725 |  |  |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 2 | 8 x 9 | 0.436 | 1.263, 0.006725 |  |  |
 | sg13g2_dlhq_1 | GATE->Q | 0 | 8 x 7 | 0.653 | 2.5074, 0.0122 |  | [0.0122] |
 | sg13g2_dlhq_1 | GATE->Q | 1 | 8 x 8 | 0.533 | 2.5074, 0.0066 |  | [0.0066] |
 | sg13g2_dlhq_1 | GATE->Q | 2 | 8 x 9 | 0.281 | 1.8852, 0.001 |  |  |
@@ -43,23 +43,23 @@ Largest move of any crossing when the point is repeated with tmax halved (limit 
 |---|---|---|---|---|
 | sg13g2_dfrbp_2 | CLK->Q | 2.5074 | 0.001 | 0.0896 |
 | sg13g2_dfrbp_2 | CLK->Q_N | 2.5074 | 0.001 | 0.1507 |
-| sg13g2_dfrbp_2 | RESET_B->Q when !CLK | 2.5074 | 0.001 | 0.0768 |
-| sg13g2_dfrbp_2 | RESET_B->Q when CLK | 2.5074 | 0.001 | 0.1374 |
+| sg13g2_dfrbp_2 | RESET_B->Q when !CLK | 2.5074 | 0.001 | 0.0828 |
+| sg13g2_dfrbp_2 | RESET_B->Q when CLK | 2.5074 | 0.001 | 0.1388 |
 | sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 2.5074 | 0.001 | 0.1332 |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 2.5074 | 0.001 | 0.1623 |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 2.5074 | 0.001 | 0.178 |
 | sg13g2_dlhq_1 | GATE->Q | 2.5074 | 0.001 | 0.0721 |
 | sg13g2_dlhq_1 | D->Q | 2.5074 | 0.001 | 0.0575 |
 
 ## Side states
 
-Side state taken for each conditional arc, and the largest delay spread between the side states at the grid's corners.
+Each point of a conditional arc takes the side state, among those its when allows, whose output crosses its delay threshold last; every state is simulated at every point. The table gives the points each state won, the largest delay spread between the states and where it lies, and the points where that spread exceeds the 5 % or 2 ps bound.
 
-| Cell | Arc | Side state | Spread (ps) |
-|---|---|---|---|
-| sg13g2_dfrbp_2 | RESET_B->Q when !CLK | !CLK&!D | 0.466 |
-| sg13g2_dfrbp_2 | RESET_B->Q when CLK | CLK&!D | 0.038 |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | !CLK&!D | 0.439 |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | CLK&!D | 0.024 |
+| Cell | Arc | Points | Points won | Largest spread (ps) | At (edge, ns, pF) | Points over the bound |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_2 | RESET_B->Q when !CLK | 56 | !CLK&!D 28, !CLK&D 28 | 0.622 | fall, 1.263, 0.6 | 0 |
+| sg13g2_dfrbp_2 | RESET_B->Q when CLK | 56 | CLK&!D 17, CLK&D 39 | 0.038 | fall, 0.01, 0.6 | 0 |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 80 | !CLK&!D 40, !CLK&D 40 | 0.598 | rise, 1.263, 0.6 | 0 |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 72 | CLK&!D 31, CLK&D 41 | 0.04 | rise, 0.01, 0.01245 | 0 |
 
 ## Constraint searches
 
@@ -112,15 +112,7 @@ Power of every source at the DC operating point of each state.
 
 ## Notes
 
-- sg13g2_dfrbp_2: RESET_B->Q when !CLK: side state !CLK&!D is not the slowest at (0.01, 0.001)
-- sg13g2_dfrbp_2: RESET_B->Q when !CLK: side state !CLK&!D is not the slowest at (0.01, 0.6)
-- sg13g2_dfrbp_2: RESET_B->Q when CLK: side state CLK&!D is not the slowest at (2.5074, 0.001)
-- sg13g2_dfrbp_2: RESET_B->Q when CLK: side state CLK&!D is not the slowest at (2.5074, 0.6)
-- sg13g2_dfrbp_2: RESET_B->Q_N when !CLK: side state !CLK&!D is not the slowest at (0.01, 0.001)
-- sg13g2_dfrbp_2: RESET_B->Q_N when !CLK: side state !CLK&!D is not the slowest at (0.01, 0.6)
-- sg13g2_dfrbp_2: RESET_B->Q_N when CLK: side state CLK&!D is not the slowest at (2.5074, 0.001)
-- sg13g2_dfrbp_2: RESET_B->Q_N when CLK: side state CLK&!D is not the slowest at (2.5074, 0.6)
 - sg13g2_dfrbp_2: constraint searches: 144 in 62 rounds
-- sg13g2_dfrbp_2: 2419 points simulated in 467 s
+- sg13g2_dfrbp_2: 2981 points simulated in 464 s
 - sg13g2_dlhq_1: constraint searches: 68 in 61 rounds
-- sg13g2_dlhq_1: 975 points simulated in 340 s
+- sg13g2_dlhq_1: 975 points simulated in 298 s
