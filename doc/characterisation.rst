@@ -258,6 +258,6 @@ Sign-off
 
 ``signoff run signoff/ovlet.toml`` judges the committed Liberty against fresh ngspice runs, OpenSTA and Yosys, and the kit's own tables. The configuration includes the locked ``signoff/ovlet.limits.toml`` and adds the tt Liberty files, the ``[[rebuilt]]`` pairs and the planted fault. Only a last line of ``SIGNOFF PASS`` is signed off. Whatever is not built or not met stands on ``signoff/pending``, and ``ovlet check pending`` refuses the list if a row names an accuracy gate.
 
-CI rebuilds a fixed sample from an empty cache: every delay arc, energy, leakage and capacitance of both cells, the setup of D of sg13g2_dfrbp_2 and the hold of D of sg13g2_dlhq_1. The other constraint tables would add about 1,230 probes, some 5 minutes on two cores, which the sample's 12-minute slot leaves out to keep room for slower hosts. ``[[rebuilt]]`` holds the sample to ``lib/sample/tt/``, which ``make characterize`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. The constraint tables outside the sample are judged by sign-off's ``arcs`` check only.
+CI rebuilds a fixed sample from an empty cache: every delay arc (each conditional arc in all its side states), energy, leakage and capacitance of both cells, the setup of D of sg13g2_dfrbp_2 and the hold of D of sg13g2_dlhq_1. The other constraint tables would add about 1,230 probes, some 6 minutes on two cores, which the sample's 12-minute slot leaves out to keep room for slower hosts. ``[[rebuilt]]`` holds the sample to ``lib/sample/tt/``, which ``make characterize`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. The constraint tables outside the sample are judged by sign-off's ``arcs`` check only.
 
 The planted fault ``tests/faults/q_driver_length_doubled.patch`` doubles the channel length of XP16, the pull-up transistor of Q in sg13g2_dfrbp_2, where ``ovlet/kit.py`` loads the netlist. Its build (``make fault-q-driver``) characterises CLK to Q again at tt from an empty cache, and sign-off must fail ``arcs:sg13g2_dfrbp_2/tt/delay/CLK-Q/rise`` on that copy. The Makefile runs the package as ``python -m ovlet.cli`` from the project's root, because the installed console script would import the original tree instead of the patched copy.
