@@ -200,12 +200,13 @@ def slowest_side(values_by_side):
     """Per point, the largest value over the side states and the index of the state that gave it.
 
     values_by_side holds one array a side state. On a tie the first state wins.
+    Constraint tables and the delays of conditional arcs are both picked here.
     """
     stack = np.asarray(values_by_side, dtype=float)
-    if stack.ndim < 2 or stack.shape[0] == 0:
+    if stack.ndim < 2 or stack.shape[0] == 0 or stack.size == 0:
         raise ValueError("no side state to compare")
     if not np.all(np.isfinite(stack)):
-        raise ValueError("a constraint value is not a number")
+        raise ValueError("a value is not a number")
     return stack.max(axis=0), stack.argmax(axis=0)
 
 

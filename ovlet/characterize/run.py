@@ -69,11 +69,9 @@ def slowest_per_point(delays):
     first side state wins.
     """
     delays = np.asarray(delays, dtype=float)
-    if delays.ndim != 2 or delays.shape[0] == 0 or delays.shape[1] == 0:
-        raise ValueError("no delays to compare")
-    if not np.all(np.isfinite(delays)):
-        raise ValueError("a delay is not a number")
-    return np.argmax(delays, axis=0)
+    if delays.ndim != 2:
+        raise ValueError("delays need one row a side state and one column a point")
+    return constraints.slowest_side(delays)[1]
 
 
 def merge_sides(edges, n_sides, coordinates, found, thresholds):
