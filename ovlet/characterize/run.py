@@ -130,6 +130,11 @@ def side_summary(labels, delays, chosen, points):
     }
 
 
+def pwl_source(pin, values):
+    """Voltage source line that drives a pin along PWL (time, volts) values."""
+    return f"v{pin.lower()} {pin} 0 pwl({' '.join(number(x) for x in values)})"
+
+
 def _side_label(side):
     if not side:
         return ""
@@ -463,8 +468,7 @@ class Characterizer:
             # the rising edge stores the new D, an output change outside every window
             clock.move(now + 0.5 * families.NS + fast / 2, 1, fast)
             now += 1.5 * families.NS
-        text = "\n".join(f"v{name.lower()} {name} 0 pwl({' '.join(number(x) for x in source.pwl(vdd, now))})"
-                         for name, source in sources.items())
+        text = "\n".join(pwl_source(name, source.pwl(vdd, now)) for name, source in sources.items())
         return text, windows, now
 
     def pin_power_point(self, cell, item, slew):
@@ -521,7 +525,7 @@ class Characterizer:
         sources = []
         for name, steps in plan.items():
             pwl = [x for t, level in steps for x in (t * families.NS, level * vdd)] + [stop, steps[-1][1] * vdd]
-            sources.append(f"v{name.lower()} {name} 0 pwl({' '.join(number(x) for x in pwl)})")
+            sources.append(pwl_source(name, pwl))
         when = power.leakage_condition(kind, levels, stored)
         deck = render("leakage", {**self._common(cell), "state": when, "sources": "\n".join(sources)})
         nodes = list(spec(cell).outputs) + [f"x1.{n}" for n in power.subcircuit_nodes(netlist, ports)]
@@ -623,9 +627,7 @@ class Characterizer:
         probe = builder(constraint.pin, constraint.kind, task.edge, con, rel, value, task.side,
                         self.header, self.corner_name, cell_spec.functions)
         vdd = self.corner.vdd
-        sources = "\n".join(
-            f"v{node.lower()} {node} 0 pwl({' '.join(number(x) for x in source.pwl(vdd, probe.stop))})"
-            for node, source in probe.sources.items())
+        sources = "\n".join(pwl_source(node, source.pwl(vdd, probe.stop)) for node, source in probe.sources.items())
         loads = "\n".join(f"c{out.lower()} {out} 0 {number(PROBE_LOAD_PF * families.PF)}"
                           for out in cell_spec.outputs)
         deck = render("constraint", {
