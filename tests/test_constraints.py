@@ -5,6 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from ovlet.characterize.cells import spec
 from ovlet.characterize.constraints import (EXCURSION, FIRST_GUESS_NS, LOG_FLOOR, PUSH_OUT, ConstraintError,
                                             ConstraintTable, PointTask, judge, judge_kept, judge_push_out,
                                             judge_stored, log_margin, neighbour_of, run_searches,
@@ -13,8 +14,8 @@ from ovlet.characterize.probes import TOP_S, ProbeError, Source, flop_probe, lat
 from ovlet.characterize.search import PROBES
 
 NS = 1e-9
-FLOP_FUNCTIONS = {"Q": "IQ", "Q_N": "IQN"}
-LATCH_FUNCTIONS = {"Q": "IQ"}
+FLOP = spec("sg13g2_dfrbp_2")
+LATCH = spec("sg13g2_dlhq_1")
 
 
 def output(t50, final, excursion=0.0, relapse=0.0):
@@ -164,15 +165,19 @@ def test_judge_dispatch():
 
 
 # a hold probe whose edge changes the output is judged by push-out
-def test_hold_with_a_changing_output_is_timed():
-    from ovlet.characterize.constraints import timed
-
+def test_hold_with_a_changing_output_is_timed(header):
     starts = {"Q": 0, "Q_N": 1}
     flipped = {"Q": 1, "Q_N": 0}
     reference = bench(1000.0, Q=output(1100.0, 1.0, 1.0), Q_N=output(1100.0, 0.0, 1.0))
     late = bench(1000.0, Q=output(1111.0, 1.0, 1.0), Q_N=output(1100.0, 0.0, 1.0))
     assert not judge("hold", late, reference, starts, flipped).passed
     assert judge("hold", reference, reference, starts, flipped).passed
+
+    # a probe is timed when its outputs must move
+    def timed(kind, edge, side):
+        probe = flop_probe("D", kind, edge, 0.1, 0.3, 0.02, side, header, "tt", FLOP)
+        return probe.targets != probe.outputs
+
     assert timed("hold", "fall", {"Q": 0}) and not timed("hold", "fall", {"Q": 1})
     assert timed("hold", "rise", {"Q": 1}) and not timed("hold", "rise", {"Q": 0})
     assert not timed("hold", "rise", None) and timed("setup", "rise", None)
@@ -271,7 +276,10 @@ def tasks_of(constraint, side=None):
     else:
         grid = [((i, j), (slew, related)) for i, slew in enumerate(INDEX) for j, related in enumerate(INDEX)]
         least = None
-    return [PointTask(constraint, "rise", side, point, slews, neighbour_of(point), least) for point, slews in grid]
+    # the hold here has no side on Q, so it keeps its output and is the only one not timed
+    timed = constraint.kind in ("setup", "pulse")
+    return [PointTask(constraint, "rise", side, point, slews, neighbour_of(point), least, timed)
+            for point, slews in grid]
 
 
 class FakeBench:
@@ -560,7 +568,7 @@ def latch_state(probe):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_flop_probe_places_data_from_the_clock_edge(header, kind, edge, value):
-    probe = flop_probe("D", kind, edge, 0.1, 0.3, value, None, header, "tt", FLOP_FUNCTIONS)
+    probe = flop_probe("D", kind, edge, 0.1, 0.3, value, None, header, "tt", FLOP)
     for source in probe.sources.values():
         source.pwl(header.voltage, probe.stop)
 
@@ -584,7 +592,7 @@ def test_flop_probe_places_data_from_the_clock_edge(header, kind, edge, value):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("kind", ["latch_setup", "latch_hold"])
 def test_latch_probe_places_data_from_the_gate_closing(header, kind, edge, value):
-    probe = latch_probe("D", kind, edge, 0.1, 0.3, value, None, header, "tt", LATCH_FUNCTIONS)
+    probe = latch_probe("D", kind, edge, 0.1, 0.3, value, None, header, "tt", LATCH)
     for source in probe.sources.values():
         source.pwl(header.voltage, probe.stop)
 
@@ -608,7 +616,7 @@ def test_latch_probe_places_data_from_the_gate_closing(header, kind, edge, value
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_flop_hold_with_the_other_value_held_changes_the_output_at_the_edge(header, edge):
     captured = 0 if edge == "rise" else 1
-    probe = flop_probe("D", "hold", edge, 0.1, 0.3, 0.02, {"Q": 1 - captured}, header, "tt", FLOP_FUNCTIONS)
+    probe = flop_probe("D", "hold", edge, 0.1, 0.3, 0.02, {"Q": 1 - captured}, header, "tt", FLOP)
     for source in probe.sources.values():
         source.pwl(header.voltage, probe.stop)
 

@@ -1,8 +1,10 @@
 import json
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
+from ovlet.characterize.cells import spec
 from ovlet.characterize.power import (PowerError, PowerTable, applies, arc_energy, condition, leakage_condition,
                                       leakage_sources, load_share, supply_energy)
 from ovlet.spice.measure import MeasureError, mean_power, window_integral
@@ -10,6 +12,9 @@ from ovlet.spice.measure import MeasureError, mean_power, window_integral
 # powers of two keep every step of the energy sums exact
 UNIT = 2.0**-50
 VDD = 1.25
+
+FLOP = spec("sg13g2_dfrbp_2")
+LATCH = spec("sg13g2_dlhq_1")
 
 
 # supply and load
@@ -79,10 +84,10 @@ def test_condition_strings():
 
 
 def test_leakage_condition_names_q_only_where_it_is_free():
-    assert leakage_condition("flop", {"RESET_B": 1, "CLK": 0, "D": 1}, 0) == "RESET_B&!CLK&D&!Q"
-    assert leakage_condition("flop", {"RESET_B": 0, "CLK": 1, "D": 0}, 1) == "!RESET_B&CLK&!D"
-    assert leakage_condition("latch", {"GATE": 0, "D": 1}, 0) == "!GATE&D&!Q"
-    assert leakage_condition("latch", {"GATE": 1, "D": 1}, 1) == "GATE&D"
+    assert leakage_condition(FLOP, {"RESET_B": 1, "CLK": 0, "D": 1}, 0) == "RESET_B&!CLK&D&!Q"
+    assert leakage_condition(FLOP, {"RESET_B": 0, "CLK": 1, "D": 0}, 1) == "!RESET_B&CLK&!D"
+    assert leakage_condition(LATCH, {"GATE": 0, "D": 1}, 0) == "!GATE&D&!Q"
+    assert leakage_condition(LATCH, {"GATE": 1, "D": 1}, 1) == "GATE&D"
 
 
 def crossings(points, rising):
@@ -104,7 +109,7 @@ def level_at(points, time):
 @pytest.mark.parametrize("kept", [0, 1])
 def test_flop_leakage_sequence_stores_its_state(clock, data, kept):
     levels = {"RESET_B": 1, "CLK": clock, "D": data}
-    plan = leakage_sources("flop", levels, kept, 0.02)
+    plan = leakage_sources(FLOP, levels, kept, 0.02)
     for pin, steps in plan.items():
         times = [time for time, _ in steps]
         assert all(b > a for a, b in zip(times, times[1:]))
@@ -116,7 +121,7 @@ def test_flop_leakage_sequence_stores_its_state(clock, data, kept):
 
 @pytest.mark.parametrize("data", [0, 1])
 def test_latch_leakage_sequence_stores_its_state(data):
-    plan = leakage_sources("latch", {"GATE": 0, "D": data}, 1 - data, 0.02)
+    plan = leakage_sources(LATCH, {"GATE": 0, "D": data}, 1 - data, 0.02)
     closes = crossings(plan["GATE"], False)
     assert level_at(plan["D"], closes[-1]) == 1 - data
     assert plan["D"][-1][1] == data
@@ -124,12 +129,14 @@ def test_latch_leakage_sequence_stores_its_state(data):
 
 def test_open_latch_holding_other_than_d_raises():
     with pytest.raises(PowerError):
-        leakage_sources("latch", {"GATE": 1, "D": 1}, 0, 0.02)
+        leakage_sources(LATCH, {"GATE": 1, "D": 1}, 0, 0.02)
 
 
 def test_leakage_of_unknown_kind_raises():
-    with pytest.raises(PowerError):
-        leakage_sources("mux", {"S": 0}, 0, 0.02)
+    # the state is one a flop can hold, so only the kind can raise
+    mux = replace(FLOP, kind="mux")
+    with pytest.raises(PowerError, match="no leakage sequence"):
+        leakage_sources(mux, {"RESET_B": 1, "CLK": 0, "D": 0}, 0, 0.02)
 
 
 # energy tables as records

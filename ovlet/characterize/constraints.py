@@ -17,9 +17,6 @@ LOG_FLOOR = 1e-4
 # a margin this large came from the floor and says only that the probe passed well
 CLIPPED = 0.99 * float(np.log(min(PUSH_OUT, EXCURSION) / LOG_FLOOR))
 
-# kinds judged by push-out against an ample-margin probe
-TIMED = ("setup", "recovery", "pulse", "latch_setup")
-
 # starting guesses for the first point of a table, in ns; every other point
 # starts from its neighbour's result
 FIRST_GUESS_NS = {
@@ -30,6 +27,8 @@ FIRST_GUESS_NS = {
     "pulse": 0.15,
     "latch_setup": 0.1,
     "latch_hold": 0.0,
+    "latch_recovery": 0.1,
+    "latch_removal": 0.1,
 }
 
 
@@ -91,24 +90,19 @@ def judge_stored(probe, levels):
 
 def judge(kind, probe, reference, starts, targets):
     """Outcome of a probe; starts and targets map each output to the level it
-    starts from and the one it must hold at the end."""
-    if kind in TIMED or (kind == "hold" and targets != starts):
+    starts from and the one it must hold at the end.
+
+    A probe whose outputs must move is judged by push-out against the
+    ample-margin reference. One whose outputs must stay is judged by their
+    excursion, except a latch hold, which needs only the old value at the end.
+    """
+    if kind not in FIRST_GUESS_NS:
+        raise ConstraintError(f"no rule for constraint kind {kind!r}")
+    if targets != starts:
         return judge_push_out(probe, reference, targets)
-    if kind in ("hold", "removal"):
-        return judge_kept(probe, starts)
     if kind == "latch_hold":
         return judge_stored(probe, starts)
-    raise ConstraintError(f"no rule for constraint kind {kind!r}")
-
-
-def timed(kind, edge, side):
-    """Whether a probe is judged by push-out and so needs an ample-margin reference.
-
-    A flop hold probe whose held value differs from the one its clock edge
-    captures moves the output at the edge, so it is timed too.
-    """
-    captured = 0 if edge == "rise" else 1
-    return kind in TIMED or (kind == "hold" and bool(side) and side.get("Q", captured) != captured)
+    return judge_kept(probe, starts)
 
 
 @dataclass
@@ -156,7 +150,11 @@ class ConstraintTable:
 
 @dataclass
 class PointTask:
-    """One search: a constraint, edge, side and index point."""
+    """One search: a constraint, edge, side and index point.
+
+    timed says that its probes move the outputs, so each is judged against
+    an ample-margin reference.
+    """
 
     constraint: object
     edge: str
@@ -165,13 +163,10 @@ class PointTask:
     slews: tuple
     neighbour: tuple | None
     least: float | None
+    timed: bool = False
     search: Search | None = None
     reference: dict | None = None
     value: float | None = None
-
-    @property
-    def timed(self):
-        return timed(self.constraint.kind, self.edge, self.side)
 
     @property
     def label(self):

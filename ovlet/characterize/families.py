@@ -1,5 +1,8 @@
 from dataclasses import dataclass
 
+from ovlet.characterize import logic
+from ovlet.spice.deck import number
+
 NS = 1e-9
 PF = 1e-12
 
@@ -12,6 +15,15 @@ SETTLE_NS_AT_MAX_LOAD = 4.0
 SETTLE_SCALE = {"tt": 1.0, "ss": 1.8, "ff": 0.8, "sf": 1.3, "fs": 1.3}
 
 TMAX_S = 20e-12
+# outputs that follow a slow input ramp closely need a finer step: at 2.5 ns
+# input slew and 1 fF, halving the step from 10 ps moved a crossing of the
+# clock gate by 0.45 ps and one of the latch's reset release by 0.29 ps, and
+# halving it from 20 ps moved one of the latch's reset assertion by 0.29 ps
+FAMILY_TMAX_S = {"gate_clock": 5e-12, "latch_reset": 10e-12, "latch_release": 5e-12}
+
+
+def tmax(family):
+    return FAMILY_TMAX_S.get(family, TMAX_S)
 
 
 @dataclass(frozen=True)
@@ -51,7 +63,62 @@ class Timeline:
         self.now += duration
 
 
-def flop_clock(slew_ns, load_pf, max_load_pf, output, header, corner, side=None, stretch=1.0):
+def rail(header, level):
+    """A fixed level as the decks write it."""
+    return f"{header.voltage * level:g}"
+
+
+def _stores_one_first(cell_spec, output):
+    """Whether the output rises when the storage takes 1."""
+    return cell_spec.functions[output] == "IQ"
+
+
+def _gate(cell_spec, header):
+    """Template values that name the latch's gate pin and its open and closed levels."""
+    gate = cell_spec.clock
+    return {
+        "gate": gate,
+        "gate_source": gate.lower(),
+        "open": rail(header, cell_spec.open_level),
+        "closed": rail(header, 1 - cell_spec.open_level),
+    }
+
+
+def _held(header, pins):
+    """Sources that keep other inputs (the reset) still, appended to the last data line."""
+    return "".join(f"\nv{pin.lower()} {pin} 0 {rail(header, level)}" for pin, level in pins.items())
+
+
+def _data_lines(pins, first, second, start, end, header, exact_second=False):
+    """One PWL source a data pin, moving from its first to its second level at start.
+
+    With exact_second the second level is written in the deck number format,
+    as the reset decks always have.
+    """
+    lines = []
+    for pin in pins:
+        before = rail(header, first[pin])
+        after = number(header.voltage * second[pin]) if exact_second else rail(header, second[pin])
+        lines.append(f"v{pin.lower()} {pin} 0 pwl(0 {before} {number(start)} {before} {number(end)} {after})")
+    return "\n".join(lines)
+
+
+def capture_levels(cell_spec, side):
+    """Data pin levels that make the flop take 1 and then 0 with a side held still.
+
+    Exactly one data pin may be left out of the side; it carries the data.
+    """
+    pins = cell_spec.data_pins
+    free = [pin for pin in pins if pin not in (side or {})]
+    if len(free) != 1:
+        raise ValueError(f"{cell_spec.name}: side {side} leaves {free} free, not one data pin")
+    levels = {pin: (side or {}).get(pin, 0) for pin in pins}
+    one = logic.setting(cell_spec.data_function, levels, 1, free=free)
+    zero = logic.setting(cell_spec.data_function, levels, 0, free=free)
+    return one, zero
+
+
+def flop_clock(slew_ns, load_pf, max_load_pf, output, header, corner, side=None, stretch=1.0, cell_spec=None):
     fast = ramp_time(FAST_SLEW_NS, header, True)
     ramp = ramp_time(slew_ns, header, True)
     settle = settle_time(load_pf, max_load_pf, corner) * stretch
@@ -64,15 +131,19 @@ def flop_clock(slew_ns, load_pf, max_load_pf, output, header, corner, side=None,
     line.mark("data", fast, gap=0.3 * NS)
     second = line.mark("rise2", ramp, gap=0.3 * NS)
     line.wait(settle)
-    stores_one = output == "Q"
+    values = dict(line.values)
+    one, zero = capture_levels(cell_spec, side)
+    values["data_sources"] = _data_lines(cell_spec.data_pins, one, zero, values.pop("data"), values.pop("data_end"),
+                                         header)
+    stores_one = _stores_one_first(cell_spec, output)
     events = [
         Event("rise" if stores_one else "fall", "CLK", True, stores_one, first, stop1),
         Event("fall" if stores_one else "rise", "CLK", True, not stores_one, second, line.now),
     ]
-    return line.values, events, line.now
+    return values, events, line.now
 
 
-def flop_reset(slew_ns, load_pf, max_load_pf, output, header, corner, side, stretch=1.0):
+def flop_reset(slew_ns, load_pf, max_load_pf, output, header, corner, side, stretch=1.0, cell_spec=None):
     fast = ramp_time(FAST_SLEW_NS, header, True)
     ramp = ramp_time(slew_ns, header, False)
     settle = settle_time(load_pf, max_load_pf, corner) * stretch
@@ -85,16 +156,24 @@ def flop_reset(slew_ns, load_pf, max_load_pf, output, header, corner, side, stre
     start = line.mark("assert", ramp, gap=0.3 * NS)
     line.wait(settle)
     values = dict(line.values)
+    pins = cell_spec.data_pins
+    missing = [pin for pin in ("CLK", *pins) if pin not in side]
+    if missing:
+        raise ValueError(f"{cell_spec.name}: reset side {side} gives no level for {', '.join(missing)}")
     values["clock_level"] = header.voltage * side["CLK"]
-    values["data_level"] = header.voltage * side["D"]
-    rises = output != "Q"
+    # the first clock edge stores 1, then the data pins move to the side state
+    first = logic.setting(cell_spec.data_function, {pin: side[pin] for pin in pins}, 1)
+    values["data_sources"] = _data_lines(pins, first, side, values.pop("data"), values.pop("data_end"), header,
+                                         exact_second=True)
+    rises = not _stores_one_first(cell_spec, output)
     events = [Event("rise" if rises else "fall", "RESET_B", False, rises, start, line.now)]
     return values, events, line.now
 
 
-def latch_gate(slew_ns, load_pf, max_load_pf, output, header, corner, side=None, stretch=1.0):
+def latch_gate(slew_ns, load_pf, max_load_pf, output, header, corner, side=None, stretch=1.0, cell_spec=None):
     fast = ramp_time(FAST_SLEW_NS, header, True)
-    ramp = ramp_time(slew_ns, header, True)
+    opens_rising = cell_spec.open_level == 1
+    ramp = ramp_time(slew_ns, header, opens_rising)
     settle = settle_time(load_pf, max_load_pf, corner) * stretch
     line = Timeline()
     line.mark("open0", fast)
@@ -108,14 +187,17 @@ def latch_gate(slew_ns, load_pf, max_load_pf, output, header, corner, side=None,
     line.mark("data2", fast, gap=0.3 * NS)
     second = line.mark("open2", ramp, gap=0.3 * NS)
     line.wait(settle)
+    values = {**line.values, **_gate(cell_spec, header), "others": _held(header, _released(cell_spec))}
+    rises = _stores_one_first(cell_spec, output)
+    gate = cell_spec.clock
     events = [
-        Event("rise", "GATE", True, True, first, stop1),
-        Event("fall", "GATE", True, False, second, line.now),
+        Event("rise" if rises else "fall", gate, opens_rising, rises, first, stop1),
+        Event("fall" if rises else "rise", gate, opens_rising, not rises, second, line.now),
     ]
-    return line.values, events, line.now
+    return values, events, line.now
 
 
-def latch_data(slew_ns, load_pf, max_load_pf, output, header, corner, side=None, stretch=1.0):
+def latch_data(slew_ns, load_pf, max_load_pf, output, header, corner, side=None, stretch=1.0, cell_spec=None):
     fast = ramp_time(FAST_SLEW_NS, header, True)
     rise_ramp = ramp_time(slew_ns, header, True)
     fall_ramp = ramp_time(slew_ns, header, False)
@@ -128,11 +210,69 @@ def latch_data(slew_ns, load_pf, max_load_pf, output, header, corner, side=None,
     stop1 = line.now
     second = line.mark("fall", fall_ramp)
     line.wait(settle)
+    values = {**line.values, **_gate(cell_spec, header), "others": _held(header, _released(cell_spec))}
+    rises = _stores_one_first(cell_spec, output)
     events = [
-        Event("rise", "D", True, True, first, stop1),
-        Event("fall", "D", False, False, second, line.now),
+        Event("rise" if rises else "fall", "D", True, rises, first, stop1),
+        Event("fall" if rises else "rise", "D", False, not rises, second, line.now),
     ]
-    return line.values, events, line.now
+    return values, events, line.now
+
+
+def latch_reset(slew_ns, load_pf, max_load_pf, output, header, corner, side, stretch=1.0, cell_spec=None):
+    fast = ramp_time(FAST_SLEW_NS, header, True)
+    ramp = ramp_time(slew_ns, header, False)
+    settle = settle_time(load_pf, max_load_pf, corner) * stretch
+    line = Timeline()
+    line.mark("release", fast)
+    line.mark("open1", fast, gap=0.3 * NS)
+    line.wait(settle)
+    line.mark("close1", fast)
+    line.mark("data", fast, gap=0.3 * NS)
+    start = line.mark("assert", ramp, gap=0.3 * NS)
+    line.wait(settle)
+    values = {**line.values, **_gate(cell_spec, header)}
+    values["gate_level"] = rail(header, side[cell_spec.clock])
+    values["data_level"] = rail(header, side["D"])
+    rises = not _stores_one_first(cell_spec, output)
+    events = [Event("rise" if rises else "fall", cell_spec.reset, False, rises, start, line.now)]
+    return values, events, line.now
+
+
+def latch_release(slew_ns, load_pf, max_load_pf, output, header, corner, side, stretch=1.0, cell_spec=None):
+    ramp = ramp_time(slew_ns, header, True)
+    settle = settle_time(load_pf, max_load_pf, corner) * stretch
+    line = Timeline()
+    start = line.mark("release", ramp, gap=0.3 * NS)
+    line.wait(settle)
+    values = {**line.values, "gate": cell_spec.clock, "gate_source": cell_spec.clock.lower()}
+    values["gate_level"] = rail(header, side[cell_spec.clock])
+    values["data_level"] = rail(header, side["D"])
+    rises = _stores_one_first(cell_spec, output)
+    events = [Event("rise" if rises else "fall", cell_spec.reset, True, rises, start, line.now)]
+    return values, events, line.now
+
+
+def gate_clock(slew_ns, load_pf, max_load_pf, output, header, corner, side=None, stretch=1.0, cell_spec=None):
+    rise_ramp = ramp_time(slew_ns, header, True)
+    fall_ramp = ramp_time(slew_ns, header, False)
+    settle = settle_time(load_pf, max_load_pf, corner) * stretch
+    line = Timeline()
+    line.wait(0.3 * NS)
+    first = line.mark("rise", rise_ramp)
+    line.wait(settle)
+    stop1 = line.now
+    second = line.mark("fall", fall_ramp)
+    line.wait(settle)
+    events = [
+        Event("rise", "CLK", True, True, first, stop1),
+        Event("fall", "CLK", False, False, second, line.now),
+    ]
+    return dict(line.values), events, line.now
+
+
+def _released(cell_spec):
+    return {cell_spec.reset: 1} if cell_spec.reset else {}
 
 
 SCHEDULES = {
@@ -140,4 +280,7 @@ SCHEDULES = {
     "flop_reset": flop_reset,
     "latch_gate": latch_gate,
     "latch_data": latch_data,
+    "latch_reset": latch_reset,
+    "latch_release": latch_release,
+    "gate_clock": gate_clock,
 }

@@ -2,6 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ovlet.characterize import logic
+
 FJ = 1e-15
 
 # a transient sets the leakage state and its node voltages at this time seed
@@ -98,31 +100,46 @@ def arc_energy(event, leakage, window, load, vdd, output_rising, pin_energy, out
     return internal / outputs
 
 
-def condition(levels, stored=None):
-    """Liberty when of a leakage state: inputs in order, then Q where the inputs leave it open."""
+def condition(levels, stored=None, state="Q"):
+    """Liberty when of a leakage state: inputs in order, then the state output where the inputs leave it open."""
     terms = [pin if level else f"!{pin}" for pin, level in levels.items()]
     if stored is not None:
-        terms.append("Q" if stored else "!Q")
+        terms.append(state if stored else f"!{state}")
     return "&".join(terms)
 
 
-def leakage_sources(kind, levels, stored, fast):
+def leakage_sources(cell_spec, levels, stored, fast):
     """PWL points (ns, share of vdd) that set a leakage state and then hold still."""
-    if kind == "flop":
-        reset = levels["RESET_B"]
-        return {
-            "RESET_B": [(0, 0), (0.1, 0), (0.1 + fast, reset)],
-            "CLK": [(0, 0), (0.4, 0), (0.4 + fast, 1), (1.0, 1), (1.0 + fast, levels["CLK"])],
-            "D": [(0, stored), (1.3, stored), (1.3 + fast, levels["D"])],
+    free, forced = cell_spec.stored_is_free(levels)
+    if not free and stored != forced:
+        raise PowerError(f"{cell_spec.name} can only hold {forced} with {condition(levels)}")
+    data = {pin: levels[pin] for pin in cell_spec.data_pins}
+    clock = cell_spec.clock
+    if cell_spec.kind == "flop":
+        first = logic.setting(cell_spec.data_function, data, stored)
+        plan = {
+            cell_spec.reset: [(0, 0), (0.1, 0), (0.1 + fast, levels[cell_spec.reset])],
+            clock: [(0, 0), (0.4, 0), (0.4 + fast, 1), (1.0, 1), (1.0 + fast, levels[clock])],
         }
-    if kind == "latch":
-        if levels["GATE"] and stored != levels["D"]:
-            raise PowerError("an open latch holds D")
-        return {
-            "GATE": [(0, 0), (0.1, 0), (0.1 + fast, 1), (0.6, 1), (0.6 + fast, levels["GATE"])],
+        plan.update({pin: [(0, first[pin]), (1.3, first[pin]), (1.3 + fast, levels[pin])] for pin in data})
+        return plan
+    if cell_spec.kind == "latch":
+        opened, closed = cell_spec.open_level, 1 - cell_spec.open_level
+        plan = {
+            clock: [(0, closed), (0.1, closed), (0.1 + fast, opened), (0.6, opened), (0.6 + fast, levels[clock])],
             "D": [(0, stored), (0.9, stored), (0.9 + fast, levels["D"])],
         }
-    raise PowerError(f"no leakage sequence for a {kind}")
+        if cell_spec.reset:
+            plan[cell_spec.reset] = [(0, 1), (0.9, 1), (0.9 + fast, levels[cell_spec.reset])]
+        return plan
+    if cell_spec.kind == "clock_gate":
+        (enable,) = cell_spec.data_pins
+        # the latch takes the stored value while the clock is low, then closes on it
+        return {
+            clock: [(0, 0), (0.4, 0), (0.4 + fast, 1), (1.3, 1), (1.3 + fast, levels[clock])],
+            enable: [(0, stored), (0.9, stored), (0.9 + fast, levels[enable])],
+        }
+    raise PowerError(f"no leakage sequence for a {cell_spec.kind}")
 
 
 def subcircuit_nodes(text, ports):
@@ -143,10 +160,7 @@ def subcircuit_nodes(text, ports):
     return nodes
 
 
-def leakage_condition(kind, levels, stored):
-    """The state's when; Q is named only where the inputs leave it free."""
-    if kind == "flop" and levels["RESET_B"] == 0:
-        return condition(levels)
-    if kind == "latch" and levels["GATE"]:
-        return condition(levels)
-    return condition(levels, stored)
+def leakage_condition(cell_spec, levels, stored):
+    """The state's when; the stored value is named only where the inputs leave it free."""
+    free, _ = cell_spec.stored_is_free(levels)
+    return condition(levels, stored, cell_spec.state_output) if free else condition(levels)

@@ -1,5 +1,6 @@
 from dataclasses import dataclass
 
+from ovlet.characterize import logic
 from ovlet.characterize.families import FAST_SLEW_NS, NS, SETTLE_SCALE, ramp_time
 
 # a probe near its limit can hover before it resolves, so the window after the
@@ -20,6 +21,11 @@ SEQUENCES = {
     "pulse": "write the opposite state, then one pulse of the given width",
     "latch_setup": "store the opposite value with a gate pulse, open, move D, then close the gate",
     "latch_hold": "store the value with a gate pulse, open, close the gate, then move D away",
+    "latch_recovery": "reset from the start with the latch open on D high, release the reset, then close",
+    "latch_removal": "reset from the start with the latch open on D high, close, then release the reset",
+    "reset_pulse": "store 1 with a gate pulse, then one reset pulse of the given width",
+    "gate_setup": "a clock pulse with the old enable, move the enable, then the measured clock edge",
+    "gate_hold": "a clock pulse with the old enable, the measured clock edge, then move the enable away",
 }
 
 
@@ -96,45 +102,76 @@ def _setting(header, slew_ns, rising):
     return ramp_time(slew_ns, header, rising)
 
 
-def _outputs(functions, stored):
+def _outputs(cell_spec, stored):
     """Level each output starts from when the cell holds the given value."""
-    return {name: (1 - stored if function == "IQN" else stored) for name, function in functions.items()}
+    return {name: (1 - stored if function == "IQN" else stored) for name, function in cell_spec.functions.items()}
 
 
-def flop_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, header, corner, functions):
+def _data_sources(cell_spec, levels, stored, change_at, fast):
+    """Sources of the data pins: first at levels that store stored, then at the given levels.
+
+    Pins that must differ for the first clock edge move back at change_at.
+    """
+    pins = cell_spec.data_pins
+    first = logic.setting(cell_spec.data_function, {pin: levels[pin] for pin in pins}, stored)
+    sources = {}
+    for pin in pins:
+        sources[pin] = Source(first[pin])
+        if first[pin] != levels[pin]:
+            sources[pin].move(change_at, levels[pin], fast)
+    return sources
+
+
+def _levels(cell_spec, held, side, default=0):
+    """Levels of every data pin: held and side levels, the rest at default."""
+    levels = {pin: default for pin in cell_spec.data_pins}
+    for source in (held or {}), (side or {}):
+        levels.update({pin: level for pin, level in source.items() if pin in levels})
+    return levels
+
+
+def flop_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, header, corner, cell_spec, held=None):
     fast = ramp_time(FAST_SLEW_NS, header, True)
     settle = PROBE_SETTLE_NS * SETTLE_SCALE[corner] * NS
     value = value_ns * NS
     side = side or {}
-    reset, clock, data = Source(0), Source(0), Source(0)
+    clock_pin, reset_pin = cell_spec.clock, cell_spec.reset
+    function = cell_spec.data_function
+    reset, clock = Source(0), Source(0)
 
     if kind in ("setup", "hold"):
         rising = edge == "rise"
         old = 0 if rising else 1
+        levels = {**_levels(cell_spec, held, side), pin: old}
+        before = logic.evaluate(function, levels)
+        after = logic.evaluate(function, {**levels, pin: 1 - old})
+        if before == after:
+            raise ProbeError(f"{pin} moving from {old} does not change what {cell_spec.name} stores at {levels}")
         # a hold side state gives the value held before the edge, which the edge may change
-        stored = side.get("Q", old) if kind == "hold" else old
+        stored = side.get("Q", before) if kind == "hold" else before
         ramp_data = _setting(header, constrained_ns, rising)
         ramp_clock = _setting(header, related_ns, True)
-        data = Source(stored)
         reset.move(0.1 * NS, 1, fast)
         clock.move(0.4 * NS, 1, fast)
         clock.move(1.0 * NS, 0, fast)
-        if stored != old:
-            data.move(1.15 * NS, old, fast)
+        data = _data_sources(cell_spec, levels, stored, 0.7 * NS, fast)
         shift = -value if kind == "setup" else value
-        start, stop = _edge_pair(clock, 1, ramp_clock, data, 1 - old, ramp_data, shift, 1.3 * NS + fast, settle)
-        captured = 1 - old if kind == "setup" else old
-        return Probe({"RESET_B": reset, "CLK": clock, "D": data}, "CLK", True,
-                     _outputs(functions, stored), _outputs(functions, captured), start, stop, SEQUENCES[kind])
+        start, stop = _edge_pair(clock, 1, ramp_clock, data[pin], 1 - old, ramp_data, shift, 1.3 * NS + fast,
+                                 settle)
+        captured = after if kind == "setup" else before
+        return Probe({reset_pin: reset, clock_pin: clock, **data}, clock_pin, True, _outputs(cell_spec, stored),
+                     _outputs(cell_spec, captured), start, stop, SEQUENCES[kind])
+
+    one = logic.setting(function, _levels(cell_spec, held, None), 1)
 
     if kind in ("recovery", "removal"):
         ramp_reset = _setting(header, constrained_ns, True)
         ramp_clock = _setting(header, related_ns, True)
-        data = Source(1)
+        data = {name: Source(level) for name, level in one.items()}
         shift = -value if kind == "recovery" else value
         start, stop = _edge_pair(clock, 1, ramp_clock, reset, 1, ramp_reset, shift, 0.4 * NS, settle)
-        return Probe({"RESET_B": reset, "CLK": clock, "D": data}, "CLK", True, _outputs(functions, 0),
-                     _outputs(functions, 1 if kind == "recovery" else 0), start, stop, SEQUENCES[kind])
+        return Probe({reset_pin: reset, clock_pin: clock, **data}, clock_pin, True, _outputs(cell_spec, 0),
+                     _outputs(cell_spec, 1 if kind == "recovery" else 0), start, stop, SEQUENCES[kind])
 
     if kind == "pulse":
         width = max(value, LEAST_PULSE_NS * NS)
@@ -143,75 +180,145 @@ def flop_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, head
         if constrained_ns != related_ns:
             raise ProbeError("a pulse width is indexed by its own pin's slew only")
         reset.move(0.1 * NS, 1, fast)
-        if pin == "RESET_B":
-            # reset pulse: store 1, leave the clock at the side level, pulse RESET_B low
-            data = Source(1)
+        if pin == reset_pin:
+            # reset pulse: store 1, leave the clock at the side level, pulse the reset low
+            data = {name: Source(level) for name, level in one.items()}
             clock.move(0.4 * NS, 1, fast)
-            clock.move(1.0 * NS, side.get("CLK", 0), fast)
+            clock.move(1.0 * NS, side.get(clock_pin, 0), fast)
             middle = 1.3 * NS + fast + ramp / 2
             reset.pulse(middle, width, 0, ramp)
             stop = middle + width + ramp / 2 + settle
-            return Probe({"RESET_B": reset, "CLK": clock, "D": data}, "RESET_B", False,
-                         _outputs(functions, 1), _outputs(functions, 0), middle - ramp / 2, stop, SEQUENCES[kind])
-        if pin != "CLK":
+            return Probe({reset_pin: reset, clock_pin: clock, **data}, reset_pin, False,
+                         _outputs(cell_spec, 1), _outputs(cell_spec, 0), middle - ramp / 2, stop, SEQUENCES[kind])
+        if pin != clock_pin:
             raise ProbeError(f"no pulse probe for pin {pin}")
         if high:
-            data = Source(1)
+            data = {name: Source(level) for name, level in one.items()}
             middle = 0.6 * NS + ramp / 2
             clock.pulse(middle, width, 1, ramp)
             start = middle - ramp / 2
         else:
             clock.move(0.4 * NS, 1, fast)
-            data.move(0.7 * NS, 1, fast)
+            zero = logic.setting(function, one, 0)
+            data = {name: Source(level) for name, level in zero.items()}
+            for name, level in one.items():
+                if level != zero[name]:
+                    data[name].move(0.7 * NS, level, fast)
             middle = 1.0 * NS + fast + ramp / 2
             clock.pulse(middle, width, 0, ramp)
             # the reference is the rising edge that ends the low pulse
             start = middle
         stop = middle + width + ramp / 2 + settle
-        return Probe({"RESET_B": reset, "CLK": clock, "D": data}, "CLK", True,
-                     _outputs(functions, 0), _outputs(functions, 1), start, stop, SEQUENCES[kind])
+        return Probe({reset_pin: reset, clock_pin: clock, **data}, clock_pin, True,
+                     _outputs(cell_spec, 0), _outputs(cell_spec, 1), start, stop, SEQUENCES[kind])
 
     raise ProbeError(f"no flop probe for {kind!r}")
 
 
-def latch_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, header, corner, functions):
+def latch_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, header, corner, cell_spec, held=None):
     fast = ramp_time(FAST_SLEW_NS, header, True)
     settle = PROBE_SETTLE_NS * SETTLE_SCALE[corner] * NS
     value = value_ns * NS
-    gate = Source(0)
+    gate_pin, reset_pin = cell_spec.clock, cell_spec.reset
+    opened, closed = cell_spec.open_level, 1 - cell_spec.open_level
+    gate = Source(closed)
+    # the reset, where there is one, is released from the start unless the probe moves it
+    others = {reset_pin: Source(1)} if reset_pin else {}
 
     if kind in ("latch_setup", "latch_hold"):
         rising = edge == "rise"
         old = 0 if rising else 1
         ramp_data = _setting(header, constrained_ns, rising)
-        ramp_gate = _setting(header, related_ns, False)
+        ramp_gate = _setting(header, related_ns, closed == 1)
         data = Source(old)
-        gate.pulse(0.1 * NS + fast / 2, 0.5 * NS, 1, fast)
-        gate.move(0.9 * NS, 1, fast)
+        gate.pulse(0.1 * NS + fast / 2, 0.5 * NS, opened, fast)
+        gate.move(0.9 * NS, opened, fast)
         shift = -value if kind == "latch_setup" else value
-        start, stop = _edge_pair(gate, 0, ramp_gate, data, 1 - old, ramp_data, shift, 1.2 * NS + fast, settle)
+        start, stop = _edge_pair(gate, closed, ramp_gate, data, 1 - old, ramp_data, shift, 1.2 * NS + fast,
+                                 settle)
         if kind == "latch_setup":
             # D to Q is timed from D's own crossing
-            return Probe({"GATE": gate, "D": data}, "D", rising, _outputs(functions, old),
-                         _outputs(functions, 1 - old), start, stop, SEQUENCES[kind])
-        return Probe({"GATE": gate, "D": data}, "GATE", False, _outputs(functions, old),
-                     _outputs(functions, old), start, stop, SEQUENCES[kind])
+            return Probe({gate_pin: gate, "D": data, **others}, "D", rising, _outputs(cell_spec, old),
+                         _outputs(cell_spec, 1 - old), start, stop, SEQUENCES[kind])
+        return Probe({gate_pin: gate, "D": data, **others}, gate_pin, closed == 1, _outputs(cell_spec, old),
+                     _outputs(cell_spec, old), start, stop, SEQUENCES[kind])
+
+    if kind in ("latch_recovery", "latch_removal"):
+        # the reset holds the open latch at 0 with D high until it is released
+        ramp_reset = _setting(header, constrained_ns, True)
+        ramp_gate = _setting(header, related_ns, closed == 1)
+        reset = Source(0)
+        gate = Source(opened)
+        data = Source(1)
+        shift = -value if kind == "latch_recovery" else value
+        start, stop = _edge_pair(gate, closed, ramp_gate, reset, 1, ramp_reset, shift, 0.4 * NS, settle)
+        if kind == "latch_recovery":
+            # the output follows the reset's release, so it is timed from there
+            return Probe({gate_pin: gate, "D": data, reset_pin: reset}, reset_pin, True, _outputs(cell_spec, 0),
+                         _outputs(cell_spec, 1), start, stop, SEQUENCES[kind])
+        return Probe({gate_pin: gate, "D": data, reset_pin: reset}, gate_pin, closed == 1, _outputs(cell_spec, 0),
+                     _outputs(cell_spec, 0), start, stop, SEQUENCES[kind])
 
     if kind == "pulse":
-        if edge != "rise":
-            raise ProbeError("the latch gate has a high pulse width only")
         width = max(value, LEAST_PULSE_NS * NS)
-        ramp = _setting(header, constrained_ns, True)
+        if pin == reset_pin:
+            if edge != "fall":
+                raise ProbeError("the reset has a low pulse width only")
+            # store 1 with a gate pulse, then pulse the reset low with the latch closed
+            ramp = _setting(header, constrained_ns, False)
+            data = Source(1)
+            gate.pulse(0.1 * NS + fast / 2, 0.5 * NS, opened, fast)
+            reset = Source(1)
+            middle = 1.0 * NS + fast + ramp / 2
+            reset.pulse(middle, width, 0, ramp)
+            stop = middle + width + ramp / 2 + settle
+            return Probe({gate_pin: gate, "D": data, reset_pin: reset}, reset_pin, False, _outputs(cell_spec, 1),
+                         _outputs(cell_spec, 0), middle - ramp / 2, stop, SEQUENCES["reset_pulse"])
+        if pin != gate_pin or edge != ("rise" if opened else "fall"):
+            raise ProbeError(f"the latch gate {gate_pin} has a pulse width for its open level only")
+        ramp = _setting(header, constrained_ns, opened == 1)
         data = Source(0)
-        gate.pulse(0.1 * NS + fast / 2, 0.5 * NS, 1, fast)
+        gate.pulse(0.1 * NS + fast / 2, 0.5 * NS, opened, fast)
         data.move(0.9 * NS, 1, fast)
         middle = 1.2 * NS + fast + ramp / 2
-        gate.pulse(middle, width, 1, ramp)
+        gate.pulse(middle, width, opened, ramp)
         stop = middle + width + ramp / 2 + settle
-        return Probe({"GATE": gate, "D": data}, "GATE", True, _outputs(functions, 0),
-                     _outputs(functions, 1), middle - ramp / 2, stop, SEQUENCES[kind])
+        return Probe({gate_pin: gate, "D": data, **others}, gate_pin, opened == 1, _outputs(cell_spec, 0),
+                     _outputs(cell_spec, 1), middle - ramp / 2, stop, SEQUENCES[kind])
 
     raise ProbeError(f"no latch probe for {kind!r}")
+
+
+def gate_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, header, corner, cell_spec, held=None):
+    """Setup or hold of a clock gate's enable to the clock edge that ends the latch's open phase.
+
+    The gated clock must then pass the pulse, or block it with no glitch,
+    as the enable seen at the edge says. The probe ends with the clock
+    still high, so a pulse cut short shows as a fall back from the rail.
+    """
+    if kind not in ("setup", "hold"):
+        raise ProbeError(f"no clock gate probe for {kind!r}")
+    fast = ramp_time(FAST_SLEW_NS, header, True)
+    settle = PROBE_SETTLE_NS * SETTLE_SCALE[corner] * NS
+    value = value_ns * NS
+    rising = edge == "rise"
+    old = 0 if rising else 1
+    clock_pin = cell_spec.clock
+    (output,) = cell_spec.outputs
+    ramp_enable = _setting(header, constrained_ns, rising)
+    ramp_clock = _setting(header, related_ns, True)
+    clock, enable = Source(0), Source(old)
+    # a full clock cycle with the old enable first
+    clock.move(0.4 * NS, 1, fast)
+    clock.move(1.0 * NS, 0, fast)
+    shift = -value if kind == "setup" else value
+    start, stop = _edge_pair(clock, 1, ramp_clock, enable, 1 - old, ramp_enable, shift, 1.3 * NS + fast, settle)
+    passes = 1 - old if kind == "setup" else old
+    return Probe({clock_pin: clock, pin: enable}, clock_pin, True, {output: 0}, {output: passes}, start, stop,
+                 SEQUENCES[f"gate_{kind}"])
+
+
+BUILDERS = {"flop": flop_probe, "latch": latch_probe, "clock_gate": gate_probe}
 
 
 def ample(kind, constrained_ns, related_ns, header, edge):

@@ -191,7 +191,7 @@ class Characterizer:
         schedule = families.SCHEDULES[arc.family]
         max_load = self.kit.cell(cell, self.corner_name).max_capacitance[output]
         values, events, stop = schedule(slew, load, max_load, output, self.header, self.corner_name, side,
-                                        stretch=stretch)
+                                        stretch=stretch, cell_spec=spec(cell))
         deck_values = {**self._common(cell), **values, "output": output, "load": load * families.PF}
         deck = render(arc.family, deck_values)
         request = {
@@ -285,10 +285,12 @@ class Characterizer:
             slews, loads = self.committed_index(cell, arc)
             rounds = 0
         raw = {}
-        values = self._sides(cell, arc, output, [(s, c) for s in slews for c in loads], raw, result=result)
+        tmax = families.tmax(arc.family)
+        values = self._sides(cell, arc, output, [(s, c) for s in slews for c in loads], raw, tmax=tmax,
+                             result=result)
         for round_number in range(rounds):
             midpoints = grid.check_points(slews, loads)
-            probe_values = self._sides(cell, arc, output, midpoints, raw, result=result)
+            probe_values = self._sides(cell, arc, output, midpoints, raw, tmax=tmax, result=result)
             values.update(probe_values)
             grid_vectors = {(s, c): self._vector(values[(s, c)], arc.edges) for s in slews for c in loads}
             probe_vectors = {p: self._vector(probe_values[p], arc.edges) for p in midpoints}
@@ -307,12 +309,12 @@ class Characterizer:
             slews = sorted(set(slews) | set(add_slews))
             loads = sorted(set(loads) | set(add_loads))
             missing = [(s, c) for s in slews for c in loads if (s, c) not in values]
-            values.update(self._sides(cell, arc, output, missing, raw, result=result))
+            values.update(self._sides(cell, arc, output, missing, raw, tmax=tmax, result=result))
 
         # halved time step repeat, of every side state
         corner_point = (slews[-1], loads[0])
         repeat = {}
-        self._sides(cell, arc, output, [corner_point], repeat, tmax=families.TMAX_S / 2, result=result)
+        self._sides(cell, arc, output, [corner_point], repeat, tmax=tmax / 2, result=result)
         moved = max(repeat_moved(raw[(k, *corner_point)], repeat[(k, *corner_point)], arc.edges)
                     for k in range(len(arc.sides)))
         result.repeats.append({"arc": arc.name, "point": corner_point, "moved_ps": round(moved, 4)})
@@ -516,19 +518,19 @@ class Characterizer:
 
     def leakage_point(self, cell, levels, stored):
         """Transient that sets a leakage state and reads every node when it ends."""
-        kind = spec(cell).kind
+        cell_spec = spec(cell)
         ports, netlist = self.kit.netlist(cell)
         vdd = self.corner.vdd
         fast = families.ramp_time(families.FAST_SLEW_NS, self.header, True) / families.NS
         stop = power.LEAKAGE_SET_NS * families.NS
-        plan = power.leakage_sources(kind, levels, stored, fast)
+        plan = power.leakage_sources(cell_spec, levels, stored, fast)
         sources = []
         for name, steps in plan.items():
             pwl = [x for t, level in steps for x in (t * families.NS, level * vdd)] + [stop, steps[-1][1] * vdd]
             sources.append(pwl_source(name, pwl))
-        when = power.leakage_condition(kind, levels, stored)
+        when = power.leakage_condition(cell_spec, levels, stored)
         deck = render("leakage", {**self._common(cell), "state": when, "sources": "\n".join(sources)})
-        nodes = list(spec(cell).outputs) + [f"x1.{n}" for n in power.subcircuit_nodes(netlist, ports)]
+        nodes = list(cell_spec.outputs) + [f"x1.{n}" for n in power.subcircuit_nodes(netlist, ports)]
         request = {
             "tran": [families.TMAX_S, stop, families.TMAX_S],
             "measure": [{"kind": "levels", "name": "levels", "nodes": nodes, "at": stop}],
@@ -538,19 +540,19 @@ class Characterizer:
 
     def leakage_op_point(self, cell, levels, stored, found):
         """Operating point with still inputs, every node seeded from the transient."""
-        kind = spec(cell).kind
+        cell_spec = spec(cell)
         vdd = self.corner.vdd
         fast = families.ramp_time(families.FAST_SLEW_NS, self.header, True) / families.NS
-        plan = power.leakage_sources(kind, levels, stored, fast)
+        plan = power.leakage_sources(cell_spec, levels, stored, fast)
         sources = "\n".join(f"v{name.lower()} {name} 0 {number(steps[-1][1] * vdd)}" for name, steps in plan.items())
         seeds = " ".join(f"v({node})={volts:.4f}" for node, volts in found.items())
-        when = power.leakage_condition(kind, levels, stored)
+        when = power.leakage_condition(cell_spec, levels, stored)
         deck = render("leakage_op", {**self._common(cell), "state": when, "sources": sources, "nodeset": seeds})
         request = {
             "op": True,
             "measure": [{"kind": "op_power", "name": "leakage",
                          "sources": [["vdd", "VDD"]] + [[f"v{name.lower()}", name] for name in plan]}]
-            + [{"kind": "op_level", "name": f"level_{out}", "node": out} for out in spec(cell).outputs],
+            + [{"kind": "op_level", "name": f"level_{out}", "node": out} for out in cell_spec.outputs],
         }
         return {"key": point_key(self.context, deck, request), "label": f"{cell} leakage {when}",
                 "deck": deck, "vdd": vdd, "when": when, **request}
@@ -566,8 +568,8 @@ class Characterizer:
         found = self.runner.run(self.runner.split(points))
         for (levels, stored), point in zip(states, points):
             answer = found[point["key"]]
-            for out, function in cell_spec.functions.items():
-                want = (1 - stored) if function == "IQN" else stored
+            for out in cell_spec.outputs:
+                want = cell_spec.output_level(out, levels, stored)
                 level = answer[f"level_{out}"]["volts"] / self.corner.vdd
                 if abs(level - want) > constraints.RAIL:
                     raise TableError(f"{cell} leakage {point['when']}: {out} is at {level:.2f} of vdd, not {want}")
@@ -616,6 +618,15 @@ class Characterizer:
             result.power.append(power.PowerTable(output, related, when, first["slews"], first["loads"],
                                                  tables.get("rise"), tables.get("fall")))
 
+    def probe(self, cell, task, value):
+        """The probe of a task at a value in ns, built for the cell's kind of storage."""
+        cell_spec = spec(cell)
+        constraint = task.constraint
+        con, rel = task.slews if len(task.slews) == 2 else (task.slews[0], task.slews[0])
+        builder = probes.BUILDERS[cell_spec.kind]
+        return builder(constraint.pin, constraint.kind, task.edge, con, rel, value, task.side,
+                       self.header, self.corner_name, cell_spec, constraint.held)
+
     def probe_point(self, cell, task, value):
         """Deck and request of one constraint probe; value None is the ample-margin reference."""
         cell_spec = spec(cell)
@@ -623,9 +634,7 @@ class Characterizer:
         con, rel = task.slews if len(task.slews) == 2 else (task.slews[0], task.slews[0])
         if value is None:
             value = probes.ample(constraint.kind, con, rel, self.header, task.edge)
-        builder = probes.flop_probe if cell_spec.kind == "flop" else probes.latch_probe
-        probe = builder(constraint.pin, constraint.kind, task.edge, con, rel, value, task.side,
-                        self.header, self.corner_name, cell_spec.functions)
+        probe = self.probe(cell, task, value)
         vdd = self.corner.vdd
         sources = "\n".join(pwl_source(node, source.pwl(vdd, probe.stop)) for node, source in probe.sources.items())
         loads = "\n".join(f"c{out.lower()} {out} 0 {number(PROBE_LOAD_PF * families.PF)}"
@@ -659,8 +668,12 @@ class Characterizer:
                     else:
                         grid_points = [((i, j), (s, r)) for i, s in enumerate(index_1) for j, r in enumerate(index_2)]
                     for point, slews in grid_points:
-                        tasks.append(constraints.PointTask(constraint, edge, side, point, slews,
-                                                           constraints.neighbour_of(point), least))
+                        task = constraints.PointTask(constraint, edge, side, point, slews,
+                                                     constraints.neighbour_of(point), least)
+                        # a probe whose outputs must move is timed against an ample-margin one
+                        probe = self.probe(cell, task, constraints.FIRST_GUESS_NS[constraint.kind])
+                        task.timed = probe.targets != probe.outputs
+                        tasks.append(task)
 
         def simulate(points):
             unique = list({p["key"]: p for p in points}.values())

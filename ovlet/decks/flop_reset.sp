@@ -10,7 +10,7 @@ vss VSS 0 0
 
 vreset RESET_B 0 pwl(0 0 $release 0 $release_end $vdd $assert $vdd $assert_end 0)
 vclk CLK 0 pwl(0 0 $rise1 0 $rise1_end $vdd $fall1 $vdd $fall1_end $clock_level)
-vd D 0 pwl(0 $vdd $data $vdd $data_end $data_level)
+$data_sources
 
 x1 $ports $cell
 cload $output 0 $load

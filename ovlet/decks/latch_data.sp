@@ -8,8 +8,8 @@ $netlist
 vdd VDD 0 $vdd
 vss VSS 0 0
 
-vgate GATE 0 pwl(0 0 $open0 0 $open0_end $vdd)
-vd D 0 pwl(0 0 $rise 0 $rise_end $vdd $fall $vdd $fall_end 0)
+v$gate_source $gate 0 pwl(0 $closed $open0 $closed $open0_end $open)
+vd D 0 pwl(0 0 $rise 0 $rise_end $vdd $fall $vdd $fall_end 0)$others
 
 x1 $ports $cell
 cload $output 0 $load

@@ -8,8 +8,8 @@ $netlist
 vdd VDD 0 $vdd
 vss VSS 0 0
 
-vgate GATE 0 pwl(0 0 $open0 0 $open0_end $vdd $close0 $vdd $close0_end 0 $open1 0 $open1_end $vdd $close1 $vdd $close1_end 0 $open2 0 $open2_end $vdd)
-vd D 0 pwl(0 0 $data1 0 $data1_end $vdd $data2 $vdd $data2_end 0)
+v$gate_source $gate 0 pwl(0 $closed $open0 $closed $open0_end $open $close0 $open $close0_end $closed $open1 $closed $open1_end $open $close1 $open $close1_end $closed $open2 $closed $open2_end $open)
+vd D 0 pwl(0 0 $data1 0 $data1_end $vdd $data2 $vdd $data2_end 0)$others
 
 x1 $ports $cell
 cload $output 0 $load
