@@ -161,7 +161,19 @@ def sdf_condition(when):
     return " && ".join(terms)
 
 
+# the clock gate's latch is open while CLK is low and holds while it is high
+GATE_TABLE = "L L : - : L, L H : - : H, H - : - : N"
+
+# scan pin roles, for nextstate_type on the cell and signal_type on its test_cell
+SCAN_ROLES = {"data": ("data", None), "scan_in": ("scan_in", "test_scan_in"),
+              "scan_enable": ("scan_enable", "test_scan_enable")}
+
+
 def _storage_group(storage):
+    if storage["group"] == "clock_gate":
+        enable = storage["enable"].lstrip("!")
+        return Group("statetable", [_quoted(f"{enable} {storage['data_in']}"), _quoted(storage["state"])],
+                     [Attribute("table", _quoted(GATE_TABLE))])
     if storage["group"] == "ff":
         group = Group("ff", ["IQ", "IQN"], [
             Attribute("clocked_on", _quoted(storage["clocked_on"])),
@@ -177,9 +189,43 @@ def _storage_group(storage):
     return group
 
 
+def _scan_role(storage, pin):
+    for role, name in storage.get("scan", {}).items():
+        if name == pin:
+            return role
+    return None
+
+
+def scan_test_cell(cell_spec, kit_cell):
+    """The scan flop as test tools see it: the flop without its mux, and the roles of the scan pins."""
+    storage = cell_spec.storage
+    group = Group("test_cell", [], [])
+    for name in kit_cell.ports:
+        if name in ("VDD", "VSS"):
+            continue
+        if name in cell_spec.functions:
+            function = cell_spec.functions[name]
+            kind = "test_scan_out" if function == "IQ" else "test_scan_out_inverted"
+            attributes = [Attribute("direction", "output"), Attribute("function", _quoted(function)),
+                          Attribute("signal_type", kind)]
+        else:
+            attributes = [Attribute("direction", "input")]
+            role = _scan_role(storage, name)
+            if role and SCAN_ROLES[role][1]:
+                attributes.append(Attribute("signal_type", SCAN_ROLES[role][1]))
+        group.groups.append(Group("pin", [name], attributes))
+    plain = {key: value for key, value in storage.items() if key != "scan"}
+    plain["next_state"] = storage["scan"]["data"]
+    group.groups.append(_storage_group(plain))
+    return group
+
+
 def cell_group(cell_spec, kit_cell, result, header):
     templates = Templates()
     cell = Group("cell", [cell_spec.name], [Attribute("area", _number(kit_cell.area))])
+    gate = cell_spec.storage["group"] == "clock_gate"
+    if gate:
+        cell.attributes.append(Attribute("clock_gating_integrated_cell", _quoted("latch_posedge")))
     if result.leakage:
         attributes, groups = leakage_groups(result, header)
         cell.attributes += attributes
@@ -189,15 +235,20 @@ def cell_group(cell_spec, kit_cell, result, header):
     cell.groups.append(Group("pg_pin", ["VSS"], [
         Attribute("voltage_name", "VSS"), Attribute("pg_type", "primary_ground")]))
 
-    clocks = {cell_spec.storage.get("clocked_on"), cell_spec.storage.get("enable")}
     last_slew = max(max(t.index_1) for t in [*result.tables, *result.constraints, *result.power])
     for name in kit_cell.ports:
         if name in ("VDD", "VSS"):
             continue
         if name in cell_spec.functions:
+            if gate:
+                # a state_function keeps the clock gate out of logic mapping
+                function = [Attribute("clock_gate_out_pin", "true"),
+                            Attribute("state_function", _quoted(cell_spec.functions[name]))]
+            else:
+                function = [Attribute("function", _quoted(cell_spec.functions[name]))]
             pin = Group("pin", [name], [
                 Attribute("direction", "output"),
-                Attribute("function", _quoted(cell_spec.functions[name])),
+                *function,
                 Attribute("related_power_pin", "VDD"),
                 Attribute("related_ground_pin", "VSS"),
                 Attribute("max_capacitance", _number(kit_cell.max_capacitance[name])),
@@ -214,8 +265,15 @@ def cell_group(cell_spec, kit_cell, result, header):
                 raise ValueError(f"{cell_spec.name} pin {name} has no measured capacitance")
             capacitance = result.capacitance[name]
             attributes = [Attribute("direction", "input")]
-            if name in clocks:
+            if name == cell_spec.clock:
                 attributes.append(Attribute("clock", "true"))
+                if gate:
+                    attributes.append(Attribute("clock_gate_clock_pin", "true"))
+            elif gate:
+                attributes.append(Attribute("clock_gate_enable_pin", "true"))
+            role = _scan_role(cell_spec.storage, name)
+            if role:
+                attributes.append(Attribute("nextstate_type", SCAN_ROLES[role][0]))
             attributes += [
                 Attribute("related_power_pin", "VDD"),
                 Attribute("related_ground_pin", "VSS"),
@@ -228,7 +286,13 @@ def cell_group(cell_spec, kit_cell, result, header):
             pin.groups += constraint_groups([t for t in result.constraints if t.pin == name], templates)
             pin.groups += power_groups([t for t in result.power if t.pin == name], header, templates)
         cell.groups.append(pin)
+    if gate:
+        state = cell_spec.storage["state"]
+        cell.groups.append(Group("pin", [state], [Attribute("direction", "internal"),
+                                                  Attribute("internal_node", _quoted(state))]))
     cell.groups.append(_storage_group(cell_spec.storage))
+    if "scan" in cell_spec.storage:
+        cell.groups.append(scan_test_cell(cell_spec, kit_cell))
     return cell, templates
 
 
