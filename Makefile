@@ -7,12 +7,18 @@ OVLET = $(BIN)/python -m ovlet.cli
 JOBS ?= $(shell nproc)
 SAMPLE = build/sample
 FLOP = sg13g2_dfrbp_2
-LATCH = sg13g2_dlhq_1
-CELLS = --cell $(FLOP) --cell $(LATCH)
+CELLS = sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dfrbpq_1 sg13g2_sdfrbp_1 sg13g2_dllr_1 sg13g2_lgcp_1
 
-# tables of the fixed sample: every delay arc, one setup and one hold table
-FLOP_SAMPLE = --arc 'CLK->Q' --arc 'CLK->Q_N' --arc 'RESET_B->Q' --arc 'RESET_B->Q_N' --arc setup_rising:D
-LATCH_SAMPLE = --arc 'GATE->Q' --arc 'D->Q' --arc hold_falling:D
+# tables of the fixed sample: the delay arcs and one constraint table or two a
+# cell; the reset arcs of the scan flop (1,900 points in 16 side states) and
+# RESET_B to Q_N of the latch are left out to keep the slot
+SAMPLE_sg13g2_dfrbp_2 = --arc 'CLK->Q' --arc 'CLK->Q_N' --arc 'RESET_B->Q' --arc 'RESET_B->Q_N' --arc setup_rising:D
+SAMPLE_sg13g2_dlhq_1 = --arc 'GATE->Q' --arc 'D->Q' --arc hold_falling:D
+SAMPLE_sg13g2_dfrbpq_1 = --arc 'CLK->Q' --arc 'RESET_B->Q' --arc recovery_rising:RESET_B
+SAMPLE_sg13g2_sdfrbp_1 = --arc 'CLK->Q' --arc 'CLK->Q_N' --arc min_pulse_width:CLK
+SAMPLE_sg13g2_dllr_1 = --arc 'GATE_N->Q' --arc 'GATE_N->Q_N' --arc 'D->Q' --arc 'D->Q_N' --arc 'RESET_B->Q' \
+	--arc recovery_rising:RESET_B
+SAMPLE_sg13g2_lgcp_1 = --arc 'CLK->GCLK' --arc setup_rising:GATE
 
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
@@ -39,13 +45,17 @@ unit:
 
 # fixed sample, rebuilt from an empty cache on the committed index and held to
 # the committed sample views in lib/sample by [[rebuilt]]
+define sample_cell
+@echo "== sample $(1) $$(date +%T)"
+OVLET_CACHE=$(SAMPLE)/cache $(OVLET) characterize --cell $(1) $(SAMPLE_$(1)) --corner tt --jobs $(JOBS) \
+	--index-from . --out $(SAMPLE) --report $(SAMPLE)/$(1).md
+
+endef
+
 sample:
 	@echo "== sample $$(date +%T)"
 	rm -rf $(SAMPLE)
-	OVLET_CACHE=$(SAMPLE)/cache $(OVLET) characterize --cell $(FLOP) $(FLOP_SAMPLE) --corner tt \
-		--jobs $(JOBS) --index-from . --out $(SAMPLE) --report $(SAMPLE)/$(FLOP).md
-	OVLET_CACHE=$(SAMPLE)/cache $(OVLET) characterize --cell $(LATCH) $(LATCH_SAMPLE) --corner tt \
-		--jobs $(JOBS) --index-from . --out $(SAMPLE) --report $(SAMPLE)/$(LATCH).md
+	$(foreach cell,$(CELLS),$(call sample_cell,$(cell)))
 
 signoff:
 	@echo "== signoff $$(date +%T)"
@@ -63,11 +73,15 @@ clean:
 
 # offline run that makes the committed ecsm/ and lib/ files, and the sample
 # views that the CI rebuild is held to
+define sample_views
+$(OVLET) liberty --cell $(1) --corner tt $(SAMPLE_$(1)) --lib-dir lib/sample
+
+endef
+
 characterize: venv
-	$(OVLET) characterize $(CELLS) --corner tt --jobs $(JOBS) --out . \
+	$(OVLET) characterize $(foreach cell,$(CELLS),--cell $(cell)) --corner tt --jobs $(JOBS) --out . \
 		--report reports/characterization.md
-	$(OVLET) liberty --cell $(FLOP) --corner tt $(FLOP_SAMPLE) --lib-dir lib/sample
-	$(OVLET) liberty --cell $(LATCH) --corner tt $(LATCH_SAMPLE) --lib-dir lib/sample
+	$(foreach cell,$(CELLS),$(call sample_views,$(cell)))
 
 # build of the planted fault in sign-off's copy: CLK to Q of the flop again,
 # from an empty cache

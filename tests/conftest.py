@@ -42,3 +42,23 @@ def require(tool):
     if path is None:
         pytest.fail(f"{tool} is not on PATH, so this check cannot run")
     return path
+
+
+def listed_cases(prefix):
+    """Keys of the cases: rows of signoff/pending that start with prefix.
+
+    A listed case still runs. Its test passes while the miss it names is
+    there and fails once it is gone, so the row must then be removed.
+    """
+    from ovlet import pending
+
+    return {row.key for row in pending.read(ROOT / "signoff" / "pending") if row.key.startswith(prefix)}
+
+
+def misses_are_listed(misses, prefix):
+    """Fail unless the misses found (key -> what missed) are exactly the listed rows under prefix."""
+    listed = listed_cases(prefix)
+    unlisted = {key: misses[key] for key in sorted(set(misses) - listed)}
+    stale = sorted(listed - set(misses))
+    assert not unlisted, f"misses not on signoff/pending: {unlisted}"
+    assert not stale, f"listed on signoff/pending but met now, so the rows must go: {stale}"

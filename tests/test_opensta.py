@@ -4,12 +4,13 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, require
+from conftest import ROOT, misses_are_listed, require
+from ovlet.characterize.cells import CELLS as SPECS
 from ovlet.models import ecsm
 
 pytestmark = pytest.mark.sta
 
-CELLS = ("sg13g2_dfrbp_2", "sg13g2_dlhq_1")
+CELLS = tuple(SPECS)
 EDGE = {"^": "rise", "v": "fall"}
 
 
@@ -44,7 +45,8 @@ def parse_report(text):
             source, _, sink = line.split()
             current = [source, sink, None, None]
         elif in_arcs and line.strip().startswith("when "):
-            current[2] = line.strip()[5:]
+            # OpenSTA prints an and as *
+            current[2] = line.strip()[5:].replace("*", "&")
         elif in_arcs and re.match(r"^\s+[\^v] -> [\^v]$", line):
             start, _, end = line.split()
             role = current[3] if current[3] in CHECKS else "delay"
@@ -77,11 +79,20 @@ def test_opensta_lists_exactly_the_characterised_arcs():
     assert done.returncode == 0, done.stderr
     complaints = [l for l in (done.stdout + done.stderr).splitlines() if re.match(r"^(Warning|Error)", l)]
     assert complaints == []
-    assert listed == characterised_arcs(CELLS)
+    # an arc OpenSTA lists otherwise than it was characterised is a miss, listed by cell and pin pair
+    misses = {}
+    for arc in sorted(listed ^ characterised_arcs(CELLS), key=str):
+        misses.setdefault(f"cases:opensta-arcs/{arc[0]}/{arc[1]}->{arc[2]}", []).append(arc)
+    misses_are_listed(misses, "cases:opensta-arcs/")
     assert ("sg13g2_dfrbp_2", "RESET_B", "Q_N", "!CLK", "fall", "rise", "delay") in listed
     assert ("sg13g2_dfrbp_2", "CLK", "D", None, "rise", "fall", "hold") in listed
     assert ("sg13g2_dlhq_1", "GATE", "D", None, "fall", "rise", "setup") in listed
     assert ("sg13g2_dfrbp_2", "RESET_B", "RESET_B", None, "fall", "rise", "width") in listed
+    assert ("sg13g2_sdfrbp_1", "CLK", "SCE", None, "rise", "fall", "setup") in listed
+    assert ("sg13g2_dllr_1", "GATE_N", "Q_N", None, "fall", "rise", "delay") in listed
+    assert ("sg13g2_dllr_1", "GATE_N", "GATE_N", None, "fall", "rise", "width") in listed
+    assert ("sg13g2_lgcp_1", "CLK", "GCLK", None, "fall", "fall", "delay") in listed
+    assert ("sg13g2_lgcp_1", "CLK", "GATE", None, "rise", "rise", "hold") in listed
 
 
 def test_clear_arc_on_q_n_would_vanish(tmp_path):

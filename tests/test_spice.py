@@ -189,3 +189,13 @@ def test_worker_sets_its_own_kit(kit, tmp_path, characterizer_tt, monkeypatch):
     finally:
         own.close()
     assert (tmp_path / "run" / "w0" / ".spiceinit").is_file()
+
+
+def test_scan_flop_captures_d_with_sce_low_and_scd_with_sce_high(kit, tmp_path):
+    levels = batch("second_run_scan_capture.sp", kit, tmp_path)
+    # D is 1, 0, 1, 0 at the four edges and SCD its opposite; SCE rises after the second
+    captured = [round(levels[f"q_{name}"] / 1.2) for name in ("first", "second", "third", "fourth")]
+    assert captured == [1, 0, 0, 1]
+    assert levels["qn_fourth"] < 0.12
+    for name in ("first", "second", "third", "fourth"):
+        assert min(abs(levels[f"q_{name}"]), abs(levels[f"q_{name}"] - 1.2)) < 0.12

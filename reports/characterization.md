@@ -1,11 +1,15 @@
 # Characterisation run
 
-Made by `ovlet characterize --cell sg13g2_dfrbp_2 --cell sg13g2_dlhq_1 --corner tt --jobs 7 --cache /tmp/i11-cache --out . --report reports/characterization.md` on 2026-12-20 with 7 worker processes, in 765 s of wall time.
+Made by `ovlet characterize --cell sg13g2_dfrbp_2 --cell sg13g2_dlhq_1 --cell sg13g2_dfrbpq_1 --cell sg13g2_sdfrbp_1 --cell sg13g2_dllr_1 --cell sg13g2_lgcp_1 --corner tt --jobs 7 --out . --report reports/characterization.md` on 2026-12-20 with 7 worker processes, in 167 s of wall time.
 
 | Cell | Corner | Points simulated | Cache hits | Seconds |
 |---|---|---|---|---|
-| sg13g2_dfrbp_2 | tt | 2981 | 1668 | 465.7 |
-| sg13g2_dlhq_1 | tt | 975 | 282 | 298.9 |
+| sg13g2_dfrbp_2 | tt | 266 | 4386 | 79.5 |
+| sg13g2_dlhq_1 | tt | 0 | 1257 | 3.6 |
+| sg13g2_dfrbpq_1 | tt | 263 | 1986 | 55.5 |
+| sg13g2_sdfrbp_1 | tt | 0 | 16884 | 19.4 |
+| sg13g2_dllr_1 | tt | 0 | 5102 | 6.6 |
+| sg13g2_lgcp_1 | tt | 0 | 935 | 1.9 |
 
 ## Index refinement
 
@@ -34,6 +38,52 @@ Worst interpolation error at the midpoints, as a share of the 5 % or 2 ps bound,
 | sg13g2_dlhq_1 | GATE->Q | 2 | 8 x 9 | 0.281 | 1.8852, 0.001 |  |  |
 | sg13g2_dlhq_1 | D->Q | 0 | 8 x 7 | 0.515 | 2.5074, 0.0122 |  | [0.0122] |
 | sg13g2_dlhq_1 | D->Q | 1 | 8 x 8 | 0.449 | 2.5074, 0.0066 |  |  |
+| sg13g2_dfrbpq_1 | CLK->Q | 0 | 8 x 7 | 0.71 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_dfrbpq_1 | CLK->Q | 1 | 8 x 8 | 0.625 | 2.5074, 0.0066 |  | [0.0066] |
+| sg13g2_dfrbpq_1 | CLK->Q | 2 | 8 x 9 | 0.254 | 1.8852, 0.001 |  |  |
+| sg13g2_dfrbpq_1 | RESET_B->Q when !CLK | 0 | 8 x 7 | 0.369 | 2.5074, 0.0122 |  |  |
+| sg13g2_dfrbpq_1 | RESET_B->Q when CLK | 0 | 8 x 7 | 0.308 | 1.263, 0.0122 |  |  |
+| sg13g2_sdfrbp_1 | CLK->Q | 0 | 8 x 7 | 0.833 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_sdfrbp_1 | CLK->Q | 1 | 8 x 8 | 0.705 | 2.5074, 0.0066 |  | [0.0066] |
+| sg13g2_sdfrbp_1 | CLK->Q | 2 | 8 x 9 | 0.277 | 2.5074, 0.0038 |  |  |
+| sg13g2_sdfrbp_1 | CLK->Q_N | 0 | 8 x 7 | 1.527 | 0.3294, 0.0122 |  | [0.0122] |
+| sg13g2_sdfrbp_1 | CLK->Q_N | 1 | 8 x 8 | 0.951 | 0.3294, 0.0066 |  | [0.0066] |
+| sg13g2_sdfrbp_1 | CLK->Q_N | 2 | 8 x 9 | 0.54 | 0.174, 0.0038 |  | [0.0038] |
+| sg13g2_sdfrbp_1 | CLK->Q_N | 3 | 8 x 10 | 0.27 | 1.8852, 0.001 |  |  |
+| sg13g2_sdfrbp_1 | RESET_B->Q when !CLK | 0 | 8 x 7 | 0.515 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_sdfrbp_1 | RESET_B->Q when !CLK | 1 | 8 x 8 | 0.223 | 0.174, 0.0066 |  |  |
+| sg13g2_sdfrbp_1 | RESET_B->Q when CLK | 0 | 8 x 7 | 0.389 | 2.5074, 0.0122 |  |  |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when !CLK | 0 | 8 x 7 | 0.77 | 0.174, 0.0122 |  | [0.0122] |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when !CLK | 1 | 8 x 8 | 0.659 | 0.3294, 0.0066 |  | [0.0066] |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when !CLK | 2 | 8 x 9 | 0.495 | 0.3294, 0.0038 |  |  |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when CLK | 0 | 8 x 7 | 0.465 | 0.01, 0.0122 |  |  |
+| sg13g2_dllr_1 | GATE_N->Q | 0 | 8 x 7 | 0.453 | 0.01, 0.0122 |  |  |
+| sg13g2_dllr_1 | GATE_N->Q_N | 0 | 8 x 7 | 0.389 | 2.5074, 0.0122 |  |  |
+| sg13g2_dllr_1 | D->Q | 0 | 8 x 7 | 0.45 | 0.01, 0.0122 |  |  |
+| sg13g2_dllr_1 | D->Q_N | 0 | 8 x 7 | 0.381 | 2.5074, 0.0122 |  |  |
+| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 0 | 8 x 7 | 2.832 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 1 | 8 x 8 | 1.494 | 2.5074, 0.0066 |  | [0.0066] |
+| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 2 | 8 x 9 | 0.563 | 1.263, 0.0038 |  | [0.0038] |
+| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 3 | 8 x 10 | 0.405 | 2.5074, 0.0094 |  |  |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N | 0 | 8 x 7 | 1.651 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N | 1 | 8 x 8 | 0.939 | 2.5074, 0.0066 |  | [0.0066] |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N | 2 | 8 x 9 | 0.563 | 1.263, 0.0038 |  | [0.0038] |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N | 3 | 8 x 10 | 0.338 | 1.8852, 0.039 |  |  |
+| sg13g2_dllr_1 | RESET_B->Q_N when GATE_N | 0 | 8 x 7 | 1.23 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_dllr_1 | RESET_B->Q_N when GATE_N | 1 | 8 x 8 | 0.766 | 1.263, 0.0066 |  | [0.0066] |
+| sg13g2_dllr_1 | RESET_B->Q_N when GATE_N | 2 | 8 x 9 | 0.311 | 1.8852, 0.0122 |  |  |
+| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N | 0 | 8 x 7 | 1.281 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N | 1 | 8 x 8 | 0.79 | 1.263, 0.0066 |  | [0.0066] |
+| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N | 2 | 8 x 9 | 0.31 | 1.8852, 0.0066 |  |  |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N&D | 0 | 8 x 7 | 1.662 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N&D | 1 | 8 x 8 | 1.059 | 2.5074, 0.0066 |  | [0.0066] |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N&D | 2 | 8 x 9 | 0.613 | 1.263, 0.0038 |  | [0.0038] |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N&D | 3 | 8 x 10 | 0.265 | 1.8852, 0.18 |  |  |
+| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N&D | 0 | 8 x 7 | 0.802 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N&D | 1 | 8 x 8 | 0.278 | 1.263, 0.0066 |  |  |
+| sg13g2_lgcp_1 | CLK->GCLK | 0 | 8 x 7 | 0.987 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_lgcp_1 | CLK->GCLK | 1 | 8 x 8 | 0.79 | 2.5074, 0.0066 |  | [0.0066] |
+| sg13g2_lgcp_1 | CLK->GCLK | 2 | 8 x 9 | 0.397 | 1.263, 0.0038 |  |  |
 
 ## Halved time step
 
@@ -49,6 +99,26 @@ Largest move of any crossing when the point is repeated with tmax halved (limit 
 | sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 2.5074 | 0.001 | 0.178 |
 | sg13g2_dlhq_1 | GATE->Q | 2.5074 | 0.001 | 0.0721 |
 | sg13g2_dlhq_1 | D->Q | 2.5074 | 0.001 | 0.0575 |
+| sg13g2_dfrbpq_1 | CLK->Q | 2.5074 | 0.001 | 0.0862 |
+| sg13g2_dfrbpq_1 | RESET_B->Q when !CLK | 2.5074 | 0.001 | 0.0569 |
+| sg13g2_dfrbpq_1 | RESET_B->Q when CLK | 2.5074 | 0.001 | 0.1795 |
+| sg13g2_sdfrbp_1 | CLK->Q | 2.5074 | 0.001 | 0.1547 |
+| sg13g2_sdfrbp_1 | CLK->Q_N | 2.5074 | 0.001 | 0.1488 |
+| sg13g2_sdfrbp_1 | RESET_B->Q when !CLK | 2.5074 | 0.001 | 0.0547 |
+| sg13g2_sdfrbp_1 | RESET_B->Q when CLK | 2.5074 | 0.001 | 0.1772 |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when !CLK | 2.5074 | 0.001 | 0.1467 |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when CLK | 2.5074 | 0.001 | 0.1689 |
+| sg13g2_dllr_1 | GATE_N->Q | 2.5074 | 0.001 | 0.1311 |
+| sg13g2_dllr_1 | GATE_N->Q_N | 2.5074 | 0.001 | 0.1085 |
+| sg13g2_dllr_1 | D->Q | 2.5074 | 0.001 | 0.0736 |
+| sg13g2_dllr_1 | D->Q_N | 2.5074 | 0.001 | 0.0624 |
+| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 2.5074 | 0.001 | 0.1378 |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N | 2.5074 | 0.001 | 0.1463 |
+| sg13g2_dllr_1 | RESET_B->Q_N when GATE_N | 2.5074 | 0.001 | 0.1857 |
+| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N | 2.5074 | 0.001 | 0.1507 |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N&D | 2.5074 | 0.001 | 0.0866 |
+| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N&D | 2.5074 | 0.001 | 0.0923 |
+| sg13g2_lgcp_1 | CLK->GCLK | 2.5074 | 0.001 | 0.0986 |
 
 ## Side states
 
@@ -60,6 +130,16 @@ Each point of a conditional arc takes the side state, among those its when allow
 | sg13g2_dfrbp_2 | RESET_B->Q when CLK | 56 | CLK&!D 17, CLK&D 39 | 0.038 | fall, 0.01, 0.6 | 0 |
 | sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 80 | !CLK&!D 40, !CLK&D 40 | 0.598 | rise, 1.263, 0.6 | 0 |
 | sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 72 | CLK&!D 31, CLK&D 41 | 0.04 | rise, 0.01, 0.01245 | 0 |
+| sg13g2_dfrbpq_1 | RESET_B->Q when !CLK | 56 | !CLK&!D 26, !CLK&D 30 | 0.298 | fall, 1.263, 0.0234 | 0 |
+| sg13g2_dfrbpq_1 | RESET_B->Q when CLK | 56 | CLK&!D 28, CLK&D 28 | 0.041 | fall, 0.01, 0.001 | 0 |
+| sg13g2_sdfrbp_1 | CLK->Q | 144 | !SCE&!SCD 48, !SCE&SCD 23, SCE&!D 27, SCE&D 46 | 0.07 | fall, 0.01, 0.0234 | 0 |
+| sg13g2_sdfrbp_1 | CLK->Q_N | 160 | !SCE&!SCD 18, !SCE&SCD 66, SCE&!D 17, SCE&D 59 | 0.076 | rise, 0.01, 0.108 | 0 |
+| sg13g2_sdfrbp_1 | RESET_B->Q when !CLK | 64 | !CLK&!D&!SCD&!SCE 7, !CLK&D&!SCD&!SCE 10, !CLK&!D&SCD&!SCE 7, !CLK&D&SCD&!SCE 8, !CLK&!D&!SCD&SCE 11, !CLK&D&!SCD&SCE 7, !CLK&!D&SCD&SCE 3, !CLK&D&SCD&SCE 11 | 0.542 | fall, 1.263, 0.3 | 0 |
+| sg13g2_sdfrbp_1 | RESET_B->Q when CLK | 56 | CLK&!D&!SCD&!SCE 7, CLK&D&!SCD&!SCE 4, CLK&!D&SCD&!SCE 10, CLK&D&SCD&!SCE 6, CLK&!D&!SCD&SCE 1, CLK&D&!SCD&SCE 10, CLK&!D&SCD&SCE 4, CLK&D&SCD&SCE 14 | 0.032 | fall, 0.01, 0.18 | 0 |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when !CLK | 72 | !CLK&!D&!SCD&!SCE 10, !CLK&D&!SCD&!SCE 14, !CLK&!D&SCD&!SCE 9, !CLK&D&SCD&!SCE 7, !CLK&!D&!SCD&SCE 10, !CLK&D&!SCD&SCE 7, !CLK&!D&SCD&SCE 7, !CLK&D&SCD&SCE 8 | 0.525 | rise, 1.263, 0.0648 | 0 |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when CLK | 56 | CLK&!D&!SCD&!SCE 7, CLK&D&!SCD&!SCE 8, CLK&!D&SCD&!SCE 7, CLK&D&SCD&!SCE 3, CLK&!D&!SCD&SCE 7, CLK&D&!SCD&SCE 7, CLK&!D&SCD&SCE 7, CLK&D&SCD&SCE 10 | 0.047 | rise, 0.01, 0.001 | 0 |
+| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 80 | GATE_N&!D 65, GATE_N&D 15 | 0.024 | fall, 2.5074, 0.0648 | 0 |
+| sg13g2_dllr_1 | RESET_B->Q_N when GATE_N | 72 | GATE_N&!D 47, GATE_N&D 25 | 0.022 | rise, 0.01, 0.001 | 0 |
 
 ## Constraint searches
 
@@ -70,8 +150,8 @@ Each point is bracketed at 30 % around its neighbour's result and narrowed by re
 | sg13g2_dfrbp_2 | setup_rising:D rise |  | 16 | -34.8 | 577.2 | 7.4 | 8 | 17.76 |
 | sg13g2_dfrbp_2 | setup_rising:D fall |  | 16 | -165.7 | 635.0 | 7.7 | 8 | 23.38 |
 | sg13g2_dfrbp_2 | hold_rising:D rise | !Q | 16 | -489.6 | 40.5 | 8.0 | 8 | 10.22 |
-| sg13g2_dfrbp_2 | hold_rising:D rise | Q | 16 | -303.5 | 67.3 | 6.9 | 8 | 0.82 |
-| sg13g2_dfrbp_2 | hold_rising:D fall | !Q | 16 | -315.2 | 214.9 | 7.5 | 8 | 9.46 |
+| sg13g2_dfrbp_2 | hold_rising:D rise | Q | 16 | -303.4 | 67.2 | 7.1 | 8 | 0.95 |
+| sg13g2_dfrbp_2 | hold_rising:D fall | !Q | 16 | -315.2 | 214.9 | 7.5 | 8 | 9.48 |
 | sg13g2_dfrbp_2 | hold_rising:D fall | Q | 16 | -577.7 | 185.1 | 8.0 | 8 | 11.09 |
 | sg13g2_dfrbp_2 | recovery_rising:RESET_B rise |  | 16 | -25.7 | 618.7 | 7.4 | 8 | 11.40 |
 | sg13g2_dfrbp_2 | removal_rising:RESET_B rise |  | 16 | -537.4 | 30.8 | 8.0 | 8 | 14.37 |
@@ -84,6 +164,72 @@ Each point is bracketed at 30 % around its neighbour's result and narrowed by re
 | sg13g2_dlhq_1 | hold_falling:D rise |  | 16 | -366.0 | -13.5 | 8.0 | 8 | 10.56 |
 | sg13g2_dlhq_1 | hold_falling:D fall |  | 16 | -268.8 | 233.2 | 8.0 | 8 | 10.08 |
 | sg13g2_dlhq_1 | min_pulse_width:GATE rise |  | 4 | 79.0 | 463.8 | 7.8 | 8 | 3.25 |
+| sg13g2_dfrbpq_1 | setup_rising:D rise |  | 16 | -36.9 | 569.7 | 7.2 | 8 | 16.84 |
+| sg13g2_dfrbpq_1 | setup_rising:D fall |  | 16 | -168.4 | 619.7 | 7.4 | 8 | 21.57 |
+| sg13g2_dfrbpq_1 | hold_rising:D rise | !Q | 16 | -479.8 | 42.7 | 8.0 | 8 | 14.62 |
+| sg13g2_dfrbpq_1 | hold_rising:D rise | Q | 16 | -321.8 | 63.5 | 6.9 | 8 | 5.98 |
+| sg13g2_dfrbpq_1 | hold_rising:D fall | !Q | 16 | -326.1 | 216.8 | 7.6 | 8 | 9.15 |
+| sg13g2_dfrbpq_1 | hold_rising:D fall | Q | 16 | -573.3 | 193.7 | 8.0 | 8 | 30.48 |
+| sg13g2_dfrbpq_1 | recovery_rising:RESET_B rise |  | 16 | -27.7 | 606.9 | 7.3 | 8 | 10.23 |
+| sg13g2_dfrbpq_1 | removal_rising:RESET_B rise |  | 16 | -531.3 | 33.8 | 7.9 | 8 | 35.92 |
+| sg13g2_dfrbpq_1 | min_pulse_width:CLK rise |  | 4 | 82.2 | 579.0 | 7.8 | 8 | 12.30 |
+| sg13g2_dfrbpq_1 | min_pulse_width:CLK fall |  | 4 | 137.2 | 442.3 | 7.5 | 8 | 9.77 |
+| sg13g2_dfrbpq_1 | min_pulse_width:RESET_B fall | !CLK | 4 | 82.8 | 622.9 | 7.8 | 8 | 13.90 |
+| sg13g2_dfrbpq_1 | min_pulse_width:RESET_B fall | CLK | 4 | 110.5 | 858.2 | 7.0 | 8 | 2.37 |
+| sg13g2_sdfrbp_1 | setup_rising:D rise | !SCD | 16 | 43.1 | 518.1 | 7.9 | 8 | 9.23 |
+| sg13g2_sdfrbp_1 | setup_rising:D rise | SCD | 16 | 39.6 | 499.9 | 7.8 | 8 | 16.14 |
+| sg13g2_sdfrbp_1 | setup_rising:D fall | !SCD | 16 | -63.7 | 564.8 | 7.9 | 8 | 15.95 |
+| sg13g2_sdfrbp_1 | setup_rising:D fall | SCD | 16 | -59.8 | 571.6 | 7.8 | 8 | 16.65 |
+| sg13g2_sdfrbp_1 | hold_rising:D rise | !SCD&!Q | 16 | -483.4 | -37.7 | 8.0 | 8 | 21.96 |
+| sg13g2_sdfrbp_1 | hold_rising:D rise | !SCD&Q | 16 | -429.7 | -13.2 | 7.6 | 8 | 6.41 |
+| sg13g2_sdfrbp_1 | hold_rising:D rise | SCD&!Q | 16 | -465.0 | -33.2 | 8.0 | 8 | 21.32 |
+| sg13g2_sdfrbp_1 | hold_rising:D rise | SCD&Q | 16 | -400.6 | -8.2 | 7.3 | 8 | 10.82 |
+| sg13g2_sdfrbp_1 | hold_rising:D fall | !SCD&!Q | 16 | -447.8 | 113.2 | 7.6 | 8 | 7.78 |
+| sg13g2_sdfrbp_1 | hold_rising:D fall | !SCD&Q | 16 | -539.8 | 84.0 | 8.0 | 8 | 32.32 |
+| sg13g2_sdfrbp_1 | hold_rising:D fall | SCD&!Q | 16 | -459.0 | 108.6 | 7.9 | 8 | 10.37 |
+| sg13g2_sdfrbp_1 | hold_rising:D fall | SCD&Q | 16 | -547.8 | 81.0 | 8.0 | 8 | 22.58 |
+| sg13g2_sdfrbp_1 | setup_rising:SCD rise | !D | 16 | 42.8 | 518.0 | 7.9 | 8 | 9.23 |
+| sg13g2_sdfrbp_1 | setup_rising:SCD rise | D | 16 | 39.6 | 499.9 | 7.8 | 8 | 16.13 |
+| sg13g2_sdfrbp_1 | setup_rising:SCD fall | !D | 16 | -63.8 | 564.8 | 7.9 | 8 | 15.95 |
+| sg13g2_sdfrbp_1 | setup_rising:SCD fall | D | 16 | -59.9 | 571.6 | 7.7 | 8 | 16.86 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD rise | !D&!Q | 16 | -483.8 | -37.5 | 8.0 | 8 | 21.92 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD rise | !D&Q | 16 | -429.6 | -12.9 | 7.6 | 8 | 6.44 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD rise | D&!Q | 16 | -465.5 | -33.3 | 8.0 | 8 | 21.33 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD rise | D&Q | 16 | -400.9 | -8.3 | 7.4 | 8 | 10.80 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD fall | !D&!Q | 16 | -448.0 | 113.3 | 7.7 | 8 | 8.06 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD fall | !D&Q | 16 | -539.8 | 84.0 | 8.0 | 8 | 32.32 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD fall | D&!Q | 16 | -458.7 | 108.6 | 7.9 | 8 | 10.80 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD fall | D&Q | 16 | -548.0 | 81.0 | 8.0 | 8 | 22.57 |
+| sg13g2_sdfrbp_1 | setup_rising:SCE rise | !D&SCD | 16 | 47.4 | 527.7 | 7.8 | 8 | 10.75 |
+| sg13g2_sdfrbp_1 | setup_rising:SCE rise | D&!SCD | 16 | -27.4 | 545.9 | 7.8 | 8 | 16.16 |
+| sg13g2_sdfrbp_1 | setup_rising:SCE fall | !D&SCD | 16 | -53.5 | 546.4 | 7.8 | 8 | 17.43 |
+| sg13g2_sdfrbp_1 | setup_rising:SCE fall | D&!SCD | 16 | 80.8 | 482.0 | 7.4 | 8 | 13.57 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE rise | !D&SCD&!Q | 16 | -493.0 | -42.3 | 8.0 | 8 | 22.83 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE rise | !D&SCD&Q | 16 | -439.5 | -16.3 | 7.4 | 8 | 6.44 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE rise | D&!SCD&!Q | 16 | -436.4 | 77.6 | 7.5 | 8 | 9.12 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE rise | D&!SCD&Q | 16 | -520.5 | 49.1 | 8.0 | 8 | 21.21 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE fall | !D&SCD&!Q | 16 | -435.7 | 102.6 | 7.8 | 8 | 9.81 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE fall | !D&SCD&Q | 16 | -522.4 | 73.5 | 7.9 | 8 | 22.57 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE fall | D&!SCD&!Q | 16 | -445.6 | -74.2 | 8.0 | 8 | 26.36 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE fall | D&!SCD&Q | 16 | -389.0 | -48.1 | 7.4 | 8 | 5.68 |
+| sg13g2_sdfrbp_1 | recovery_rising:RESET_B rise |  | 16 | -23.8 | 615.9 | 7.4 | 8 | 6.71 |
+| sg13g2_sdfrbp_1 | removal_rising:RESET_B rise |  | 16 | -532.6 | 31.6 | 8.0 | 8 | 12.79 |
+| sg13g2_sdfrbp_1 | min_pulse_width:CLK rise |  | 4 | 109.2 | 613.2 | 7.8 | 8 | 16.38 |
+| sg13g2_sdfrbp_1 | min_pulse_width:CLK fall |  | 4 | 139.4 | 443.9 | 7.5 | 8 | 9.73 |
+| sg13g2_sdfrbp_1 | min_pulse_width:RESET_B fall | !CLK | 4 | 94.6 | 637.6 | 7.8 | 8 | 17.95 |
+| sg13g2_sdfrbp_1 | min_pulse_width:RESET_B fall | CLK | 4 | 112.8 | 867.6 | 6.8 | 8 | 2.94 |
+| sg13g2_dllr_1 | setup_rising:D rise |  | 16 | -121.0 | 366.3 | 7.4 | 8 | 11.35 |
+| sg13g2_dllr_1 | setup_rising:D fall |  | 16 | 97.7 | 349.5 | 7.4 | 8 | 6.48 |
+| sg13g2_dllr_1 | hold_rising:D rise |  | 16 | -356.8 | 130.6 | 8.0 | 8 | 13.38 |
+| sg13g2_dllr_1 | hold_rising:D fall |  | 16 | -316.4 | -64.3 | 8.0 | 8 | 7.13 |
+| sg13g2_dllr_1 | recovery_rising:RESET_B rise |  | 16 | -231.4 | 201.0 | 7.4 | 8 | 8.74 |
+| sg13g2_dllr_1 | removal_rising:RESET_B rise |  | 16 | -182.4 | 260.2 | 7.8 | 8 | 11.62 |
+| sg13g2_dllr_1 | min_pulse_width:GATE_N fall |  | 4 | 116.3 | 474.3 | 7.5 | 8 | 8.69 |
+| sg13g2_dllr_1 | min_pulse_width:RESET_B fall |  | 4 | 88.8 | 571.1 | 7.8 | 8 | 21.02 |
+| sg13g2_lgcp_1 | setup_rising:GATE rise |  | 16 | 62.4 | 450.4 | 6.6 | 8 | 1.01 |
+| sg13g2_lgcp_1 | setup_rising:GATE fall |  | 16 | -140.3 | 315.8 | 7.1 | 8 | 6.41 |
+| sg13g2_lgcp_1 | hold_rising:GATE rise |  | 16 | -383.2 | -34.1 | 7.9 | 8 | 9.96 |
+| sg13g2_lgcp_1 | hold_rising:GATE fall |  | 16 | -255.8 | 161.5 | 7.9 | 8 | 8.02 |
 
 ## Leakage
 
@@ -109,10 +255,94 @@ Power of every source at the DC operating point of each state.
 | sg13g2_dlhq_1 | !GATE&!D&Q | 317.4 |
 | sg13g2_dlhq_1 | !GATE&D&!Q | 395.0 |
 | sg13g2_dlhq_1 | !GATE&D&Q | 328.7 |
+| sg13g2_dfrbpq_1 | !CLK&!D&!RESET_B | 413.6 |
+| sg13g2_dfrbpq_1 | !CLK&D&!RESET_B | 412.7 |
+| sg13g2_dfrbpq_1 | CLK&!D&!RESET_B | 412.9 |
+| sg13g2_dfrbpq_1 | CLK&D&!RESET_B | 411.9 |
+| sg13g2_dfrbpq_1 | !CLK&!D&RESET_B&!Q | 441.2 |
+| sg13g2_dfrbpq_1 | !CLK&!D&RESET_B&Q | 531.1 |
+| sg13g2_dfrbpq_1 | !CLK&D&RESET_B&!Q | 552.2 |
+| sg13g2_dfrbpq_1 | !CLK&D&RESET_B&Q | 506.6 |
+| sg13g2_dfrbpq_1 | CLK&!D&RESET_B&!Q | 445.6 |
+| sg13g2_dfrbpq_1 | CLK&!D&RESET_B&Q | 514.7 |
+| sg13g2_dfrbpq_1 | CLK&D&RESET_B&!Q | 520.9 |
+| sg13g2_dfrbpq_1 | CLK&D&RESET_B&Q | 525.2 |
+| sg13g2_sdfrbp_1 | !CLK&!D&!SCD&!SCE&!RESET_B | 661.4 |
+| sg13g2_sdfrbp_1 | !CLK&!D&!SCD&SCE&!RESET_B | 693.0 |
+| sg13g2_sdfrbp_1 | !CLK&!D&SCD&!SCE&!RESET_B | 655.0 |
+| sg13g2_sdfrbp_1 | !CLK&!D&SCD&SCE&!RESET_B | 708.2 |
+| sg13g2_sdfrbp_1 | !CLK&D&!SCD&!SCE&!RESET_B | 676.7 |
+| sg13g2_sdfrbp_1 | !CLK&D&!SCD&SCE&!RESET_B | 686.6 |
+| sg13g2_sdfrbp_1 | !CLK&D&SCD&!SCE&!RESET_B | 672.8 |
+| sg13g2_sdfrbp_1 | !CLK&D&SCD&SCE&!RESET_B | 704.3 |
+| sg13g2_sdfrbp_1 | CLK&!D&!SCD&!SCE&!RESET_B | 660.7 |
+| sg13g2_sdfrbp_1 | CLK&!D&!SCD&SCE&!RESET_B | 692.2 |
+| sg13g2_sdfrbp_1 | CLK&!D&SCD&!SCE&!RESET_B | 654.3 |
+| sg13g2_sdfrbp_1 | CLK&!D&SCD&SCE&!RESET_B | 707.5 |
+| sg13g2_sdfrbp_1 | CLK&D&!SCD&!SCE&!RESET_B | 675.9 |
+| sg13g2_sdfrbp_1 | CLK&D&!SCD&SCE&!RESET_B | 685.8 |
+| sg13g2_sdfrbp_1 | CLK&D&SCD&!SCE&!RESET_B | 672.0 |
+| sg13g2_sdfrbp_1 | CLK&D&SCD&SCE&!RESET_B | 703.6 |
+| sg13g2_sdfrbp_1 | !CLK&!D&!SCD&!SCE&RESET_B&!Q | 689.0 |
+| sg13g2_sdfrbp_1 | !CLK&!D&!SCD&!SCE&RESET_B&Q | 814.5 |
+| sg13g2_sdfrbp_1 | !CLK&!D&!SCD&SCE&RESET_B&!Q | 720.6 |
+| sg13g2_sdfrbp_1 | !CLK&!D&!SCD&SCE&RESET_B&Q | 846.1 |
+| sg13g2_sdfrbp_1 | !CLK&!D&SCD&!SCE&RESET_B&!Q | 682.6 |
+| sg13g2_sdfrbp_1 | !CLK&!D&SCD&!SCE&RESET_B&Q | 808.1 |
+| sg13g2_sdfrbp_1 | !CLK&!D&SCD&SCE&RESET_B&!Q | 847.8 |
+| sg13g2_sdfrbp_1 | !CLK&!D&SCD&SCE&RESET_B&Q | 837.8 |
+| sg13g2_sdfrbp_1 | !CLK&D&!SCD&!SCE&RESET_B&!Q | 816.3 |
+| sg13g2_sdfrbp_1 | !CLK&D&!SCD&!SCE&RESET_B&Q | 806.3 |
+| sg13g2_sdfrbp_1 | !CLK&D&!SCD&SCE&RESET_B&!Q | 714.2 |
+| sg13g2_sdfrbp_1 | !CLK&D&!SCD&SCE&RESET_B&Q | 839.7 |
+| sg13g2_sdfrbp_1 | !CLK&D&SCD&!SCE&RESET_B&!Q | 812.4 |
+| sg13g2_sdfrbp_1 | !CLK&D&SCD&!SCE&RESET_B&Q | 802.4 |
+| sg13g2_sdfrbp_1 | !CLK&D&SCD&SCE&RESET_B&!Q | 843.9 |
+| sg13g2_sdfrbp_1 | !CLK&D&SCD&SCE&RESET_B&Q | 833.9 |
+| sg13g2_sdfrbp_1 | CLK&!D&!SCD&!SCE&RESET_B&!Q | 693.4 |
+| sg13g2_sdfrbp_1 | CLK&!D&!SCD&!SCE&RESET_B&Q | 798.2 |
+| sg13g2_sdfrbp_1 | CLK&!D&!SCD&SCE&RESET_B&!Q | 724.9 |
+| sg13g2_sdfrbp_1 | CLK&!D&!SCD&SCE&RESET_B&Q | 829.7 |
+| sg13g2_sdfrbp_1 | CLK&!D&SCD&!SCE&RESET_B&!Q | 687.0 |
+| sg13g2_sdfrbp_1 | CLK&!D&SCD&!SCE&RESET_B&Q | 791.8 |
+| sg13g2_sdfrbp_1 | CLK&!D&SCD&SCE&RESET_B&!Q | 816.5 |
+| sg13g2_sdfrbp_1 | CLK&!D&SCD&SCE&RESET_B&Q | 856.5 |
+| sg13g2_sdfrbp_1 | CLK&D&!SCD&!SCE&RESET_B&!Q | 784.9 |
+| sg13g2_sdfrbp_1 | CLK&D&!SCD&!SCE&RESET_B&Q | 825.0 |
+| sg13g2_sdfrbp_1 | CLK&D&!SCD&SCE&RESET_B&!Q | 718.5 |
+| sg13g2_sdfrbp_1 | CLK&D&!SCD&SCE&RESET_B&Q | 823.3 |
+| sg13g2_sdfrbp_1 | CLK&D&SCD&!SCE&RESET_B&!Q | 781.0 |
+| sg13g2_sdfrbp_1 | CLK&D&SCD&!SCE&RESET_B&Q | 821.1 |
+| sg13g2_sdfrbp_1 | CLK&D&SCD&SCE&RESET_B&!Q | 812.6 |
+| sg13g2_sdfrbp_1 | CLK&D&SCD&SCE&RESET_B&Q | 852.6 |
+| sg13g2_dllr_1 | !D&!GATE_N&!RESET_B | 459.6 |
+| sg13g2_dllr_1 | !D&GATE_N&!RESET_B | 435.7 |
+| sg13g2_dllr_1 | D&!GATE_N&!RESET_B | 454.1 |
+| sg13g2_dllr_1 | D&GATE_N&!RESET_B | 502.4 |
+| sg13g2_dllr_1 | !D&!GATE_N&RESET_B | 477.3 |
+| sg13g2_dllr_1 | D&!GATE_N&RESET_B | 532.1 |
+| sg13g2_dllr_1 | !D&GATE_N&RESET_B&!Q | 453.5 |
+| sg13g2_dllr_1 | !D&GATE_N&RESET_B&Q | 497.7 |
+| sg13g2_dllr_1 | D&GATE_N&RESET_B&!Q | 520.1 |
+| sg13g2_dllr_1 | D&GATE_N&RESET_B&Q | 515.7 |
+| sg13g2_lgcp_1 | !CLK&!GATE | 357.9 |
+| sg13g2_lgcp_1 | !CLK&GATE | 353.1 |
+| sg13g2_lgcp_1 | CLK&!GATE&!GCLK | 358.2 |
+| sg13g2_lgcp_1 | CLK&!GATE&GCLK | 423.8 |
+| sg13g2_lgcp_1 | CLK&GATE&!GCLK | 371.7 |
+| sg13g2_lgcp_1 | CLK&GATE&GCLK | 388.7 |
 
 ## Notes
 
 - sg13g2_dfrbp_2: constraint searches: 144 in 62 rounds
-- sg13g2_dfrbp_2: 2981 points simulated in 464 s
+- sg13g2_dfrbp_2: 266 points simulated in 76 s
 - sg13g2_dlhq_1: constraint searches: 68 in 61 rounds
-- sg13g2_dlhq_1: 975 points simulated in 298 s
+- sg13g2_dlhq_1: 0 points simulated in 1 s
+- sg13g2_dfrbpq_1: constraint searches: 144 in 62 rounds
+- sg13g2_dfrbpq_1: 263 points simulated in 54 s
+- sg13g2_sdfrbp_1: constraint searches: 624 in 62 rounds
+- sg13g2_sdfrbp_1: 0 points simulated in 18 s
+- sg13g2_dllr_1: constraint searches: 104 in 62 rounds
+- sg13g2_dllr_1: 0 points simulated in 5 s
+- sg13g2_lgcp_1: constraint searches: 64 in 62 rounds
+- sg13g2_lgcp_1: 0 points simulated in 1 s
