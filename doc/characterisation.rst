@@ -54,7 +54,7 @@ Only tt is characterised so far.
 Decks
 -----
 
-Each arc family has a deck template in ``ovlet/decks/``. The cell's subcircuit is copied into the deck from the kit's SPICE netlist, so the deck that ngspice reads is complete apart from the corner section. Every deck runs with ``reltol=1e-4 chgtol=1e-16``. The measured output carries the load and the other output is left open.
+Each arc family has a deck template in ``ovlet/decks/``. The cell's subcircuit is copied into the deck from the kit's SPICE netlist, so the deck that ngspice reads is complete apart from the corner section. Every deck runs with ``reltol=1e-4 chgtol=1e-16``. The measured output carries the load and the other output is left open. The other output's load is not an index of the table, and it matters most for RESET_B to Q_N of sg13g2_dllr_1: at 329 ps and 23.4 fF that delay is 281.8 ps with Q open and 273.5 ps with 23.4 fF on Q too, so the tables take the slower case.
 
 .. list-table::
    :header-rows: 1
@@ -69,11 +69,17 @@ Each arc family has a deck template in ``ovlet/decks/``. The cell's subcircuit i
      - RESET_B to Q (``clear``) and Q_N (``preset``)
      - reset, capture 1 with a clock edge, set the side state, assert RESET_B
    * - ``latch_gate.sp``
-     - GATE to Q, rise and fall
+     - GATE to Q, GATE_N to Q and Q_N, rise and fall
      - store 0 with a full gate pulse, open on D high, close, open on D low
    * - ``latch_data.sp``
-     - D to Q through the open latch
+     - D to Q and Q_N through the open latch
      - open the latch on D low, then move D up and down
+   * - ``latch_reset.sp``
+     - RESET_B to Q (``clear``) and Q_N (``preset``) of the latch
+     - release RESET_B, store 1 through the open latch, set the side state, assert RESET_B
+   * - ``gate_clock.sp``
+     - CLK to GCLK of the clock gate, rise and fall
+     - GATE high throughout, one clock pulse
    * - ``pin_cap.sp``
      - input capacitance
      - the pin rises and falls while the other inputs keep every output still
@@ -87,9 +93,11 @@ Each arc family has a deck template in ``ovlet/decks/``. The cell's subcircuit i
      - setup, hold, recovery, removal and pulse width probes
      - per constraint kind, in the table under Constraints
 
+The flop decks write one source line for each pin of the data function (``next_state``), and the latch decks take the gate's pin and its open level from ``enable``, so the same templates serve sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and sg13g2_sdfrbp_1, and sg13g2_dlhq_1 (GATE) and sg13g2_dllr_1 (GATE_N). A latch with a reset holds RESET_B high in its gate and data decks. The decks of sg13g2_dfrbp_2 and sg13g2_dlhq_1 came through this unchanged byte for byte, apart from the flop hold probes described under Constraints, and ``tests/test_deck_fingerprints.py`` holds every deck of those two cells to ``tests/cases/deck_fingerprints.json`` (written by that test file when run as a script).
+
 The edge that a table indexes is a straight ramp whose 20 % to 80 % time is the table's slew. Other edges take 20 ps. After each edge the deck waits 0.5 ns plus 4 ns times the load over the pin's ``max_capacitance`` (scaled by 1.8 at ss), so the 98 % crossing lies well inside the window. A point whose output has not reached the other rail when its window closes runs again with that settling time doubled, at most twice, and the report names the points that needed it. None of the committed tables did, while the planted fault's weakened cell did at 22 points.
 
-The reset of sg13g2_dfrbp_2 is slower with CLK low for fast RESET_B edges and with CLK high for slow ones (281 against 254 ps at 10 ps and 1 fF, 652 against 772 ps at 2.5 ns). Each clock level therefore has its own timing group with ``when`` and ``sdf_cond``. Within a group every point is simulated with D low and with D high. At each point and output edge the table takes the data level whose output crosses the delay threshold later, with that level's whole waveform, so the delay, the slew and the supply energy of a point all come from one state. The ECSM file records the state taken at each point (``states``, a row a slew), and the refinement midpoints and the halved ``tmax`` repeat run in every state too. A state that fails to simulate fails the table; the other state is never used in its place. The characterisation report gives, per arc, the points each state won, the largest spread between the states and the points where that spread exceeds the 5 % or 2 ps bound. In the run that made the committed files (reports/characterization.md, 7 workers) the two data levels differ by at most 0.62 ps (RESET_B to Q with CLK low, at 1.263 ns and 0.6 pF), no point comes near the bound, and each level is the slower one at some points of every group.
+The reset of sg13g2_dfrbp_2 is slower with CLK low for fast RESET_B edges and with CLK high for slow ones (281 against 254 ps at 10 ps and 1 fF, 652 against 772 ps at 2.5 ns). The same holds for sg13g2_dfrbpq_1 and sg13g2_sdfrbp_1, and the latch's reset is split the same way by the level of GATE_N. Each clock level therefore has its own timing group with ``when`` and ``sdf_cond``. Within a group every point is simulated with D low and with D high. At each point and output edge the table takes the data level whose output crosses the delay threshold later, with that level's whole waveform, so the delay, the slew and the supply energy of a point all come from one state. The ECSM file records the state taken at each point (``states``, a row a slew), and the refinement midpoints and the halved ``tmax`` repeat run in every state too. A state that fails to simulate fails the table; the other state is never used in its place. The characterisation report gives, per arc, the points each state won, the largest spread between the states and the points where that spread exceeds the 5 % or 2 ps bound. In the run that made the committed files (reports/characterization.md, 7 workers) the two data levels differ by at most 0.62 ps (RESET_B to Q with CLK low, at 1.263 ns and 0.6 pF), no point comes near the bound, and each level is the slower one at some points of every group.
 
 Simulation
 ----------
@@ -144,14 +152,35 @@ Every constraint table is indexed by the kit's 4 × 4 constraint index of the ce
    * - Pulse width (``min_pulse_width``)
      - write the opposite state, then one pulse of the given width
      - as for setup, timed from the pulse's own edge (CLK high, GATE high and RESET_B low from its first edge, CLK low from the rising edge that ends it)
-   * - Latch setup (``setup_falling``)
+   * - Latch setup (``setup_falling``, ``setup_rising`` for GATE_N)
      - store the opposite value with a gate pulse, open, move D, then close the gate
-     - Q stores the new value after the gate closes and D to Q is at most 10 % above its value with ample margin
-   * - Latch hold (``hold_falling``)
+     - every output stores the new value after the gate closes and D to output is at most 10 % above its value with ample margin
+   * - Latch hold (``hold_falling``, ``hold_rising`` for GATE_N)
      - store the value with a gate pulse, open, close the gate, then move D away
-     - Q still holds the old value when the probe ends
+     - every output still holds the old value when the probe ends
+   * - Latch recovery (``recovery_rising``)
+     - reset from the start with the latch open on D high, release RESET_B, then close the gate
+     - every output stores 1 (Q) and RESET_B to output is at most 10 % above its value with ample margin
+   * - Latch removal (``removal_rising``)
+     - reset from the start with the latch open on D high, close the gate, then release RESET_B
+     - every output keeps the reset value and moves by less than 10 % of the swing
+   * - Latch reset pulse width (``min_pulse_width``)
+     - store 1 with a gate pulse, then one RESET_B low pulse with the latch closed
+     - as for setup, timed from the pulse's falling edge
+   * - Clock gate setup and hold (``setup_rising``, ``hold_rising`` of GATE)
+     - a clock pulse with the old enable, then GATE moves before (setup) or after (hold) the measured clock edge, and CLK stays high to the end
+     - where the enable at the edge is high, GCLK rises at most 10 % later than with ample margin and falls back by less than 10 % of the swing before the probe ends, so the pulse has its full width; where it is low, GCLK moves by less than 10 % of the swing
 
-The ample-margin probe puts 1 ns between the two ramps (2 ns plus the ramp for a pulse), and each timed point runs one such probe. Every output of the cell carries 1 fF during a probe. Two tables are searched in more than one side state and take the larger value at each point: the hold of D of sg13g2_dfrbp_2 (Q held and Q changing at the edge) and the RESET_B pulse width (CLK low and high). The ECSM file records the side state that each point took.
+The ample-margin probe puts 1 ns between the two ramps (2 ns plus the ramp for a pulse), and each timed point runs one such probe. Every output of the cell carries 1 fF during a probe. Where a hold probe first stores the value that the edge will change, the data pins move back to the probe's levels while the clock of that cycle is still high, 0.3 ns after its rising edge, so the master's input has settled when it opens. With the move 0.15 ns after the falling edge, the scan flop's mux had not settled by the measured edge and the ample-margin probe failed to store.
+
+A probe is timed against the ample-margin probe whenever its outputs must move, and judged by excursion where they must stay. Tables searched in more than one side state take the larger value at each point, and the ECSM file records the side state that each point took:
+
+* the hold of a flop's data pin, with Q held and with Q changing at the edge;
+* the RESET_B pulse width of a flop, with CLK low and high;
+* D and SCD of sg13g2_sdfrbp_1 (with SCE low and high, as the pin needs) with the other data input at either level;
+* SCE of sg13g2_sdfrbp_1 with D and SCD apart both ways, so that the select pin is searched storing either level.
+
+The clock gate's setup of GATE rising at the table's first point is held to a second, hand-written deck in batch ngspice (``tests/cases/second_run_gate_setup.sp``), whose own limit is bisected to 0.25 ps. Both sequences begin with one clock pulse with GATE low. Starting the second run from the operating point instead leaves the latch's stack nodes elsewhere and moved the limit by 2.5 ps.
 
 A search starts from the result of its neighbouring point: down the first column of the table, then along each row, where the values move less. The first two probes lie 30 % below and above that result (at least 10 ps each way). Where both pass or both fail the bracket is extended towards the limit, by the secant through the two probes nearest it or by the slope that the neighbour's search ended with, whichever is shorter, and by no less than the first bracket's width nor more than twice the last one's. Once a fail lies below a pass, regula falsi (Illinois form) narrows the bracket on the logarithm of the push-out or excursion over its limit, because far from the limit both fall roughly exponentially with the margin. A probe that stores the wrong value has no margin, and the step is then a bisection. A search stops at a bracket of 1 ps or after 8 probes, and its value is the passing end of the last bracket. A search that finds no pass and fail within 8 probes, a pass below a fail, or a pulse that passes at 1 ps raises, and no table is written. The first point of a table starts from a fixed guess per kind.
 
@@ -191,15 +220,47 @@ An input pin that switches with no output change rises and falls in the sequence
      - D
      - ``!GATE``
      - Q low
+   * - sg13g2_dfrbpq_1
+     - CLK, D, RESET_B
+     - as sg13g2_dfrbp_2
+     - as sg13g2_dfrbp_2
+   * - sg13g2_sdfrbp_1
+     - CLK, RESET_B
+     -
+     - as sg13g2_dfrbp_2, with SCD and SCE low
+   * - sg13g2_sdfrbp_1
+     - D, SCD, SCE
+     - ``!CLK`` and ``CLK``
+     - the state where the pin moves the master: D with SCE low, SCD with SCE high, SCE with D low and SCD high
+   * - sg13g2_dllr_1
+     - GATE_N
+     -
+     - RESET_B high, D and Q low
+   * - sg13g2_dllr_1
+     - D
+     - ``GATE_N``
+     - RESET_B high, Q low
+   * - sg13g2_dllr_1
+     - RESET_B
+     -
+     - D and Q low, latch closed
+   * - sg13g2_lgcp_1
+     - CLK
+     - ``!GATE``
+     - GATE and GCLK low
+   * - sg13g2_lgcp_1
+     - GATE
+     - ``!CLK`` and ``CLK``
+     - GCLK low (with CLK high, the latch closed on GATE low)
 
-The internal energy of an output arc comes from the supply charge of each delay point over its event window, less leakage over the window and less C V² where the output rises and the supply charges the load. An STA tool adds the related pin's own energy on every edge of that pin and each output's energy on each of its transitions, so the related pin's energy at that slew is taken off where its table applies in the event's state (CLK, RESET_B and GATE always, D of the latch never, since its table holds for a closed latch only), and the rest is split equally between the outputs that switch together (Q and Q_N of the flop). A capture on sg13g2_dfrbp_2 then adds up to its supply energy once.
+The internal energy of an output arc comes from the supply charge of each delay point over its event window, less leakage over the window and less C V² where the output rises and the supply charges the load. An STA tool adds the related pin's own energy on every edge of that pin and each output's energy on each of its transitions, so the related pin's energy at that slew is taken off where its table applies in the event's state (CLK of the flops, RESET_B, GATE and GATE_N always, D of the latches never, since its table holds for a closed latch only, and CLK of the clock gate never, since its table holds with GATE low only), and the rest is split equally between the outputs that switch together (Q and Q_N of the flop). A capture on sg13g2_dfrbp_2 then adds up to its supply energy once.
 
 Files
 -----
 
 ``ecsm/<corner>/<cell>.json`` holds the header units, the fractions, the pin capacitances and one record a table: pin, related pin, ``timing_type``, ``timing_sense``, ``when``, input and output edge, the two indices (ns and pF), the crossing times in ns and, for a conditional arc, the side state taken at each point. Interpolation is bilinear in slew and load on each fraction, after which the times are made monotonic in voltage. A point outside the grid is refused. The file also holds the constraint tables (values in ns, the probes each search took, the side state taken), the energy tables in fJ and the leakage of each state in pW, and ``ovlet liberty`` writes the Liberty from this file alone.
 
-``lib/<corner>/<cell>.lib`` is built from liberty-parser's group and attribute objects. Its library is named ``ovlet_<cell>_<corner>`` so that OpenSTA reads several files together. It carries the kit's units and thresholds, the corner's operating conditions, ``voltage_map``, one template per kind and index size (``lu_table_template`` for delay and constraint tables, ``power_lut_template`` for energy), ``cell_leakage_power`` and a ``leakage_power`` group with ``when`` for each state, ``pg_pin`` for VDD and VSS, the ``ff`` or ``latch`` group, input capacitances, the timing groups and the ``internal_power`` groups.
+``lib/<corner>/<cell>.lib`` is built from liberty-parser's group and attribute objects. Its library is named ``ovlet_<cell>_<corner>`` so that OpenSTA reads several files together. It carries the kit's units and thresholds, the corner's operating conditions, ``voltage_map``, one template per kind and index size (``lu_table_template`` for delay and constraint tables, ``power_lut_template`` for energy), ``cell_leakage_power`` and a ``leakage_power`` group with ``when`` for each state, ``pg_pin`` for VDD and VSS, the ``ff``, ``latch`` or ``statetable`` group, input capacitances, the timing groups and the ``internal_power`` groups.
 
 .. list-table::
    :header-rows: 1
@@ -248,16 +309,78 @@ Files
      - GATE high
      - ``min_pulse_width``
      -
+   * - sg13g2_dfrbpq_1
+     - as sg13g2_dfrbp_2 without Q_N
+     -
+     -
+   * - sg13g2_sdfrbp_1
+     - as sg13g2_dfrbp_2, with SCD and SCE to CLK, rise and fall
+     - as sg13g2_dfrbp_2, and ``setup_rising``, ``hold_rising``
+     -
+   * - sg13g2_dllr_1
+     - GATE_N to Q and Q_N
+     - ``falling_edge``
+     - ``non_unate``
+   * - sg13g2_dllr_1
+     - D to Q, D to Q_N
+     - ``combinational``
+     - ``positive_unate``, ``negative_unate``
+   * - sg13g2_dllr_1
+     - RESET_B to Q and Q_N, when GATE_N and when !GATE_N
+     - ``clear``, ``preset``
+     - ``positive_unate``, ``negative_unate``
+   * - sg13g2_dllr_1
+     - RESET_B released to Q and Q_N, when !GATE_N&D
+     - ``combinational_rise``, ``combinational_fall``
+     - ``positive_unate``, ``negative_unate``
+   * - sg13g2_dllr_1
+     - D and RESET_B to GATE_N, GATE_N low, RESET_B low
+     - ``setup_rising``, ``hold_rising``, ``recovery_rising``, ``removal_rising``, ``min_pulse_width``
+     -
+   * - sg13g2_lgcp_1
+     - CLK to GCLK
+     - ``combinational``
+     - ``positive_unate``
+   * - sg13g2_lgcp_1
+     - GATE to CLK, rise and fall
+     - ``setup_rising``, ``hold_rising``
+     -
 
 A pulse width group sits on its own pin with that pin as ``related_pin``, ``rise_constraint`` for the high pulse and ``fall_constraint`` for the low one.
 
-RESET_B to Q_N is a ``preset`` arc because OpenSTA builds a ``clear`` arc from its fall table only and drops one that has rise tables alone without a message.
+RESET_B to Q_N is a ``preset`` arc because OpenSTA builds a ``clear`` arc from its fall table only and drops one that has rise tables alone without a message. For the same reason the release of the latch's reset is written as ``combinational_rise`` (Q) and ``combinational_fall`` (Q_N): a plain ``combinational`` group with one edge's tables is dropped too.
+
+The scan flop's ``ff`` group has ``next_state : "(D&!SCE)|(SCD&SCE)"``, its data pins carry ``nextstate_type`` (``data``, ``scan_in``, ``scan_enable``), and a ``test_cell`` holds the flop without its mux, with ``signal_type`` on SCD, SCE, Q and Q_N. OpenSTA reads the roles back from it. Yosys maps no plain flop to the scan flop, because ``dfflibmap`` does not take a muxed ``next_state``.
+
+The latch with GATE_N has ``enable : "!GATE_N"`` and ``clear : "!RESET_B"``. OpenSTA 3.1.0 takes the sense of a latch's D to output arc from ``data_in`` alone, so it lists D to Q_N as rise to rise and fall to fall although Q_N's function is ``IQN`` and the group is ``negative_unate``. The file is written as the standard has it, and the difference stands as a listed case in ``signoff/pending``.
+
+The clock gate has ``clock_gating_integrated_cell : "latch_posedge"``, an internal pin ``int_GATE`` and a ``statetable`` with the latch open while CLK is low. GCLK carries ``clock_gate_out_pin`` and ``state_function : "CLK&int_GATE"`` with no ``function``, so that logic mapping never takes the cell for an AND gate, CLK carries ``clock_gate_clock_pin`` and GATE ``clock_gate_enable_pin``.
 
 Sign-off
 --------
 
 ``signoff run signoff/ovlet.toml`` judges the committed Liberty against fresh ngspice runs, OpenSTA and Yosys, and the kit's own tables. The configuration includes the locked ``signoff/ovlet.limits.toml`` and adds the tt Liberty files, the ``[[rebuilt]]`` pairs and the planted fault. Only a last line of ``SIGNOFF PASS`` is signed off. Whatever is not built or not met stands on ``signoff/pending``, and ``ovlet check pending`` refuses the list if a row names an accuracy gate.
 
-CI rebuilds a fixed sample from an empty cache: every delay arc (each conditional arc in all its side states), energy, leakage and capacitance of both cells, the setup of D of sg13g2_dfrbp_2 and the hold of D of sg13g2_dlhq_1. The other constraint tables would add about 1,230 probes, some 6 minutes on two cores, which the sample's 12-minute slot leaves out to keep room for slower hosts. ``[[rebuilt]]`` holds the sample to ``lib/sample/tt/``, which ``make characterize`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. The constraint tables outside the sample are judged by sign-off's ``arcs`` check only.
+CI rebuilds a fixed sample from an empty cache, with every conditional arc in all its side states and every cell's energy, leakage and capacitance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Tables of the sample
+   * - sg13g2_dfrbp_2
+     - every delay arc, setup of D
+   * - sg13g2_dlhq_1
+     - every delay arc, hold of D
+   * - sg13g2_dfrbpq_1
+     - every delay arc, recovery of RESET_B
+   * - sg13g2_sdfrbp_1
+     - CLK to Q and Q_N, pulse width of CLK
+   * - sg13g2_dllr_1
+     - GATE_N and D to Q and Q_N, RESET_B to Q (assertion and release), recovery of RESET_B
+   * - sg13g2_lgcp_1
+     - CLK to GCLK, setup of GATE
+
+The reset arcs of the scan flop (about 1,900 points in sixteen side states), RESET_B to Q_N of the latch and the other constraint tables are left out to keep the run inside its slot on two cores (``reports/ci-budget.md``). ``[[rebuilt]]`` holds the sample to ``lib/sample/tt/``, which ``make characterize`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. The tables outside the sample are judged by sign-off's ``arcs`` check only.
 
 The planted fault ``tests/faults/q_driver_length_doubled.patch`` doubles the channel length of XP16, the pull-up transistor of Q in sg13g2_dfrbp_2, where ``ovlet/kit.py`` loads the netlist. Its build (``make fault-q-driver``) characterises CLK to Q again at tt from an empty cache, and sign-off must fail ``arcs:sg13g2_dfrbp_2/tt/delay/CLK-Q/rise`` on that copy. The Makefile runs the package as ``python -m ovlet.cli`` from the project's root, because the installed console script would import the original tree instead of the patched copy.

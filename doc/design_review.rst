@@ -38,8 +38,8 @@ Findings of the first review
      - Sign-off would see 2 of the 30 cell-corners.
      - Only the two sample cells at tt were built and committed.
      - high
-     - Sign-off judges the committed ``lib/`` files, and ``[[rebuilt]]`` holds the CI rebuild of both cells to them. The other cells and corners are not characterised yet.
-     - sign-off ``rebuilt``; pending ``ovlet:liberty:sg13g2_dfrbpq_1/tt/present`` and the other ``present`` rows
+     - Sign-off judges the committed ``lib/`` files, and ``[[rebuilt]]`` holds the CI rebuild of every cell to them. All six cells are characterised at tt, and the other corners are not yet.
+     - sign-off ``rebuilt``; pending ``ovlet:liberty:ss/present`` and the other corners' ``present`` rows
    * - 5
      - The CI sample overran its slot.
      - About 2,700 runs for both cells' full constraint tables, 22 minutes on two cores against 12.
@@ -56,8 +56,8 @@ Findings of the first review
      - The load grid stopped at half the rated load, and the slew grid above the clock gate's edges.
      - dfrbp_2 is rated to 0.6 pF; lgcp_1 drives 13 ps edges at ff.
      - medium
-     - The load index runs to each pin's ``max_capacitance`` in the kit and the slew index starts at 0.01 ns. The clock gate is not built yet.
-     - ``test_grid.py``; the committed ``lib/tt`` files; pending ``arcs:sg13g2_lgcp_1/*``
+     - The load index runs to each pin's ``max_capacitance`` in the kit and the slew index starts at 0.01 ns.
+     - ``test_grid.py``; the committed ``lib/tt`` files, sg13g2_lgcp_1 among them
    * - 8
      - The cache key missed inputs that change results.
      - A new OSDI file, a changed cell netlist or a changed measurement kept every key.
@@ -116,8 +116,8 @@ Each case was run as a short ngspice transient at tt, and each held. The decks a
      - pending ``delay:neighbour-swing``
    * - 2
      - Clock-gate setup has no delay limit. On sg13g2_lgcp_1 GCLK still passed at a GATE-to-CLK separation of 70 ps with CLK to GCLK 113 % late and its pulse 146 ps short. A 10 % push-out limit is met at 91.6 ps.
-     - An enabling GATE probe also needs CLK to GCLK within 10 % of its value with ample margin (GATE early by a fixed amount) and a full-width GCLK pulse.
-     - pending ``arcs:sg13g2_lgcp_1/*``
+     - An enabling GATE probe also needs CLK to GCLK within 10 % of its value with ample margin (GATE early by a fixed amount) and a full-width GCLK pulse. The probe ends with CLK still high, so a pulse cut short shows as GCLK falling back from the rail.
+     - ``probes.gate_probe`` judged by ``constraints.judge``; ``test_gate_setup.py`` holds the setup of GATE rising at the table's first point to a batch ngspice run within 1.5 ps
    * - 3
      - Internal energy of a cell with Q and Q_N is counted twice. A capture of 1 on sg13g2_dfrbp_2 took 30.67 fJ, of which 7.21 fJ is clock-only; full-event tables on both outputs and the CLK pin add up to 68.55 fJ.
      - The output tables hold the event energy less the clock-pin energy, split between Q and Q_N, and OpenSTA's total for a toggling cell is checked against the supply energy of one ngspice run. That check also showed that a D edge with the clock high costs its energy at the next falling clock edge, which the D table for that state now holds.

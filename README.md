@@ -26,6 +26,7 @@ runs the unit and simulation tests, rebuilds the fixed sample from an empty cach
 | ngspice 45 shared library (`/usr/local/lib/libngspice.so`) | every simulation |
 | `ngspice` | the second, independent batch runs of the tests |
 | OpenSTA (`sta`) | reading the written Liberty in the tests |
+| Yosys | reading each written Liberty and mapping flops and latches to it in the tests |
 | `patch` | applying the planted fault in a test |
 | `signoff` | the project's sign-off, which judges the committed Liberty against fresh ngspice runs |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | netlists, device models, Liberty headers and LEF |
