@@ -143,18 +143,25 @@ def flop_clock(slew_ns, load_pf, max_load_pf, output, header, corner, side=None,
     return values, events, line.now
 
 
-def flop_reset(slew_ns, load_pf, max_load_pf, output, header, corner, side, stretch=1.0, cell_spec=None):
+def _reset_line(slew_ns, load_pf, max_load_pf, header, corner, stretch, store):
+    """Release the reset, store 1 with a pulse whose edges are named by store,
+    set the side state, then assert the reset with the table's slew."""
     fast = ramp_time(FAST_SLEW_NS, header, True)
     ramp = ramp_time(slew_ns, header, False)
     settle = settle_time(load_pf, max_load_pf, corner) * stretch
     line = Timeline()
     line.mark("release", fast)
-    line.mark("rise1", fast, gap=0.3 * NS)
+    line.mark(store[0], fast, gap=0.3 * NS)
     line.wait(settle)
-    line.mark("fall1", fast)
+    line.mark(store[1], fast)
     line.mark("data", fast, gap=0.3 * NS)
     start = line.mark("assert", ramp, gap=0.3 * NS)
     line.wait(settle)
+    return line, start
+
+
+def flop_reset(slew_ns, load_pf, max_load_pf, output, header, corner, side, stretch=1.0, cell_spec=None):
+    line, start = _reset_line(slew_ns, load_pf, max_load_pf, header, corner, stretch, ("rise1", "fall1"))
     values = dict(line.values)
     pins = cell_spec.data_pins
     missing = [pin for pin in ("CLK", *pins) if pin not in side]
@@ -220,17 +227,7 @@ def latch_data(slew_ns, load_pf, max_load_pf, output, header, corner, side=None,
 
 
 def latch_reset(slew_ns, load_pf, max_load_pf, output, header, corner, side, stretch=1.0, cell_spec=None):
-    fast = ramp_time(FAST_SLEW_NS, header, True)
-    ramp = ramp_time(slew_ns, header, False)
-    settle = settle_time(load_pf, max_load_pf, corner) * stretch
-    line = Timeline()
-    line.mark("release", fast)
-    line.mark("open1", fast, gap=0.3 * NS)
-    line.wait(settle)
-    line.mark("close1", fast)
-    line.mark("data", fast, gap=0.3 * NS)
-    start = line.mark("assert", ramp, gap=0.3 * NS)
-    line.wait(settle)
+    line, start = _reset_line(slew_ns, load_pf, max_load_pf, header, corner, stretch, ("open1", "close1"))
     values = {**line.values, **_gate(cell_spec, header)}
     values["gate_level"] = rail(header, side[cell_spec.clock])
     values["data_level"] = rail(header, side["D"])
