@@ -9,6 +9,7 @@ from ovlet.characterize.constraints import PointTask
 from ovlet.characterize.logic import evaluate
 from ovlet.characterize.power import PowerError, leakage_condition, leakage_sources
 from ovlet.characterize.probes import BUILDERS, ProbeError, flop_probe, gate_probe, latch_probe
+from test_constraints import crossings
 
 NS = 1e-9
 NEW = ("sg13g2_dfrbpq_1", "sg13g2_sdfrbp_1", "sg13g2_dllr_1", "sg13g2_lgcp_1")
@@ -30,15 +31,6 @@ def characterizer(kit):
     characterizer = Characterizer(kit, "tt", runner=None)
     characterizer.setup(list(NEW))
     return characterizer
-
-
-def crossings(points, level=0.5):
-    """Times and senses at which straight lines through the points cross level."""
-    found = []
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if v0 < level <= v1 or v0 > level >= v1:
-            found.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), v1 > v0))
-    return found
 
 
 def level_at(source, time):
