@@ -1,18 +1,28 @@
 # CI time on two cores
 
-The figures come from one run of `.ci/run` on 2026-12-20, in a fresh clone of commit "Take the slowest side state at each point of a conditional arc, and record it in the ECSM file", started as `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`. The step times are the differences between the `==` time stamps that `make test` prints. The machine's other six cores ran no simulation during the run.
+The figures come from one run of `.ci/run` on 2026-12-20, in a fresh clone of commit "Describe the four new cells' decks, constraints, energy states and Liberty groups in the manual", started as `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`. The step times are the differences between the `==` time stamps that `make test` prints. The machine's other six cores ran no simulation during the run. The two commits after it change no deck (the rendered decks of all six cells were compared) and no figure.
 
 | Step | Budget | Measured |
 |---|---|---|
 | Install (fresh virtual environment) | 3 min | 0 min 36 s |
-| Unit and simulation tests (357) | 3 min | 0 min 59 s |
-| Fixed sample, empty cache | 12 min | 7 min 26 s |
-| Sign-off, whole, with the planted fault (`signoff run signoff/ovlet.toml`) | 25 min | 2 min 36 s |
+| Unit and simulation tests (623) | 3 min | 1 min 3 s |
+| Fixed sample, empty cache | 30 min | 19 min 17 s |
+| Sign-off, whole, with the planted fault (`signoff run signoff/ovlet.toml`) | 20 min | 3 min 52 s |
 | Pending list | | 2 s |
-| Whole run | under 60 min, aiming at 50 | 11 min 39 s |
+| Whole run | under 60 min, aiming at 50 | 24 min 50 s |
 
-The fixed sample is every delay arc of both cells at tt (CLK to Q and Q_N, RESET_B to Q and Q_N under each clock level, GATE to Q, D to Q) with their internal power, every input capacitance, input pin energy and leakage state, the setup of D of sg13g2_dfrbp_2 and the hold of D of sg13g2_dlhq_1. Each point of a conditional arc (the four RESET_B groups) is simulated with D low and with D high. It simulated 1,447 points (1,023 for sg13g2_dfrbp_2 in 351 s and 424 for sg13g2_dlhq_1 in 88 s) with two workers, which is 0.61 s of one core a point. The previous run, which simulated the RESET_B groups in one data state and checked the other at the grid's corners only, took 5 min 4 s for 1,195 points. The sample takes each delay table's index from the committed ECSM files and skips the midpoint rounds.
+The fixed sample of each cell is listed in `doc/characterisation.rst`. Every point of a conditional arc is simulated in each of its side states, and so is every point of the scan flop's CLK arcs (four states). The sample took each delay table's index from the committed ECSM files and skipped the midpoint rounds.
 
-Sign-off judged two cell-corners. Its `faults` check took 121 s, most of it the fault's build, which characterises CLK to Q of sg13g2_dfrbp_2 again from an empty cache (132 points).
+| Cell | Points | Seconds | Core-seconds a point |
+|---|---|---|---|
+| sg13g2_dfrbp_2 | 1,023 | 303 | 0.59 |
+| sg13g2_dlhq_1 | 424 | 74 | 0.35 |
+| sg13g2_dfrbpq_1 | 493 | 131 | 0.53 |
+| sg13g2_sdfrbp_1 | 850 | 394 | 0.93 |
+| sg13g2_dllr_1 | 734 | 175 | 0.48 |
+| sg13g2_lgcp_1 | 347 | 69 | 0.40 |
+| All | 3,871 | 1,146 | 0.59 |
 
-The offline run that made the committed files simulated 3,956 points (`reports/characterization.md`), about 1,750 of them constraint probes (counted from its search table, with one ample-margin probe for each timed point), in 12 min 45 s on seven workers. The constraint tables outside the sample would add about 1,230 probes, some 6 minutes on two cores at the sample's rate. They are left out of the sample to keep room in its slot and are judged by sign-off's `arcs` check only.
+Sign-off judged six cell-corners: rebuilt 6 of 6, logic 9 of 9, arcs 280 of 280, faults 1 of 1, and the four other corners open on `signoff/pending`. Its `faults` check took 117 s, most of it the fault's build, which characterises CLK to Q of sg13g2_dfrbp_2 again from an empty cache.
+
+The reset arcs of the scan flop, RESET_B to Q_N of the latch and the constraint tables outside the sample are left out. The scan flop's four reset groups alone hold about 1,900 points in sixteen side states, some 15 minutes on two cores at that cell's rate, and its constraint tables took 5,224 probes in the offline run.
