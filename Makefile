@@ -10,7 +10,7 @@ FLOP = sg13g2_dfrbp_2
 CELLS = sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dfrbpq_1 sg13g2_sdfrbp_1 sg13g2_dllr_1 sg13g2_lgcp_1
 
 # tables of the fixed sample: the delay arcs and one constraint table or two a
-# cell; the reset arcs of the scan flop (1,900 points in 16 side states) and
+# cell; the reset arcs of the scan flop (1,984 points in 16 side states) and
 # RESET_B to Q_N of the latch are left out to keep the slot
 SAMPLE_sg13g2_dfrbp_2 = --arc 'CLK->Q' --arc 'CLK->Q_N' --arc 'RESET_B->Q' --arc 'RESET_B->Q_N' --arc setup_rising:D
 SAMPLE_sg13g2_dlhq_1 = --arc 'GATE->Q' --arc 'D->Q' --arc hold_falling:D

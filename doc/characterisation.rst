@@ -381,6 +381,6 @@ CI rebuilds a fixed sample from an empty cache, with every conditional arc in al
    * - sg13g2_lgcp_1
      - CLK to GCLK, setup of GATE
 
-The reset arcs of the scan flop (about 1,900 points in sixteen side states), RESET_B to Q_N of the latch and the other constraint tables are left out to keep the run inside its slot on two cores (``reports/ci-budget.md``). ``[[rebuilt]]`` holds the sample to ``lib/sample/tt/``, which ``make characterize`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. The tables outside the sample are judged by sign-off's ``arcs`` check only.
+The reset arcs of the scan flop (1,984 points in eight side states a clock level), RESET_B to Q_N of the latch and the other constraint tables are left out to keep the run inside its slot on two cores (``reports/ci-budget.md``). ``[[rebuilt]]`` holds the sample to ``lib/sample/tt/``, which ``make characterize`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. The tables outside the sample are judged by sign-off's ``arcs`` check only.
 
 The planted fault ``tests/faults/q_driver_length_doubled.patch`` doubles the channel length of XP16, the pull-up transistor of Q in sg13g2_dfrbp_2, where ``ovlet/kit.py`` loads the netlist. Its build (``make fault-q-driver``) characterises CLK to Q again at tt from an empty cache, and sign-off must fail ``arcs:sg13g2_dfrbp_2/tt/delay/CLK-Q/rise`` on that copy. The Makefile runs the package as ``python -m ovlet.cli`` from the project's root, because the installed console script would import the original tree instead of the patched copy.

@@ -21,8 +21,8 @@ The fixed sample of each cell is listed in `doc/characterisation.rst`. Every poi
 | sg13g2_sdfrbp_1 | 850 | 394 | 0.93 |
 | sg13g2_dllr_1 | 734 | 175 | 0.48 |
 | sg13g2_lgcp_1 | 347 | 69 | 0.40 |
-| All | 3,871 | 1,146 | 0.59 |
+| All | 3,871 | 1,147 | 0.59 |
 
 Sign-off judged six cell-corners: rebuilt 6 of 6, logic 9 of 9, arcs 280 of 280, faults 1 of 1, and the four other corners open on `signoff/pending`. Its `faults` check took 117 s, most of it the fault's build, which characterises CLK to Q of sg13g2_dfrbp_2 again from an empty cache.
 
-The reset arcs of the scan flop, RESET_B to Q_N of the latch and the constraint tables outside the sample are left out. The scan flop's four reset groups alone hold about 1,900 points in sixteen side states, some 15 minutes on two cores at that cell's rate, and its constraint tables took 5,224 probes in the offline run.
+The reset arcs of the scan flop, RESET_B to Q_N of the latch and the constraint tables outside the sample are left out. The scan flop's four reset groups alone hold 1,984 points (248 grid points in eight side states each), some 15 minutes on two cores at that cell's rate, and its constraint tables hold 624 searches.
