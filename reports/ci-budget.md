@@ -1,6 +1,6 @@
 # CI time on two cores
 
-The figures come from one run of `.ci/run` on 2026-12-20, in a fresh clone of commit "Describe the four new cells' decks, constraints, energy states and Liberty groups in the manual", started as `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`. The step times are the differences between the `==` time stamps that `make test` prints. The machine's other six cores ran no simulation during the run. The two commits after it change no deck (the rendered decks of all six cells were compared) and no figure.
+The figures come from one run of `.ci/run` on 2026-12-20, in a fresh clone of commit "Describe the four new cells' decks, constraints, energy states and Liberty groups in the manual", started as `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`. The step times are the differences between the `==` time stamps that `make test` prints. The machine's other six cores ran no simulation during the run. The commits after it change no deck (the rendered decks of all six cells were compared before and after the one that touches the decks) and no figure.
 
 | Step | Budget | Measured |
 |---|---|---|
