@@ -54,7 +54,7 @@ Only tt is characterised so far.
 Decks
 -----
 
-Each arc family has a deck template in ``ovlet/decks/``. The cell's subcircuit is copied into the deck from the kit's SPICE netlist, so the deck that ngspice reads is complete apart from the corner section. Every deck runs with ``reltol=1e-4 chgtol=1e-16``. The measured output carries the load and the other output is left open. The other output's load is not an index of the table, and it matters most for RESET_B to Q_N of sg13g2_dllr_1: at 329 ps and 23.4 fF that delay is 281.8 ps with Q open and 273.5 ps with 23.4 fF on Q too, so the tables take the slower case.
+Each arc family has a deck template in ``ovlet/decks/``. The cell's subcircuit is copied into the deck from the kit's SPICE netlist, so the deck that ngspice reads is complete apart from the corner section. Every deck runs with ``reltol=1e-4 chgtol=1e-16``. Every output of the cell carries the table's load, the measured one and the other alike. The other output's load is no index of the table, yet it moves the delay: CLK to Q of sg13g2_dfrbp_2 at 10 ps and 78 fF was 332.5 ps with Q_N open and 311.8 ps with Q_N loaded as Q (6.2 %), and RESET_B to Q_N of sg13g2_dllr_1 at 329 ps and 23.4 fF 281.8 against 273.5 ps. Sign-off's own decks load both outputs alike, and with Q_N open the table of CLK to Q was 4.2 % above its figure at the grid point it took (640.8 ps, 78 fF), so at 10 ps and 78 fF it would have been over its 5 % bound.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +253,7 @@ An input pin that switches with no output change rises and falls in the sequence
      - ``!CLK`` and ``CLK``
      - GCLK low (with CLK high, the latch closed on GATE low)
 
-The internal energy of an output arc comes from the supply charge of each delay point over its event window, less leakage over the window and less C V² where the output rises and the supply charges the load. An STA tool adds the related pin's own energy on every edge of that pin and each output's energy on each of its transitions, so the related pin's energy at that slew is taken off where its table applies in the event's state (CLK of the flops, RESET_B, GATE and GATE_N always, D of the latches never, since its table holds for a closed latch only, and CLK of the clock gate never, since its table holds with GATE low only), and the rest is split equally between the outputs that switch together (Q and Q_N of the flop). A capture on sg13g2_dfrbp_2 then adds up to its supply energy once.
+The internal energy of an output arc comes from the supply charge of each delay point over its event window, less leakage over the window and less C V² for each output that rises in the event, since the supply charges its load (one of Q and Q_N in every event of the two-output cells). An STA tool adds the related pin's own energy on every edge of that pin and each output's energy on each of its transitions, so the related pin's energy at that slew is taken off where its table applies in the event's state (CLK of the flops, RESET_B, GATE and GATE_N always, D of the latches never, since its table holds for a closed latch only, and CLK of the clock gate never, since its table holds with GATE low only), and the rest is split equally between the outputs that switch together (Q and Q_N of the flop). A capture on sg13g2_dfrbp_2 then adds up to its supply energy once.
 
 Files
 -----

@@ -22,6 +22,7 @@ def latch_values(**changes):
         "open": "1.2",
         "closed": "0",
         "others": "",
+        "other_loads": "",
         "open0": 1e-9,
         "open0_end": 1.1e-9,
         "rise": 3e-9,

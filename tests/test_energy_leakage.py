@@ -69,10 +69,10 @@ def test_doubled_load_adds_cv2_to_the_rising_event(characterizer_tt, runner):
                 - power.supply_energy(single[f"{edge}_supply"]["charge"], VDD))
 
     # 3 % covers the output stage's short-circuit charge, which shifts as the
-    # heavier load slows the edge
+    # heavier load slows the edge; Q_N carries the load too and rises where Q falls
     full = load * families.PF * VDD ** 2
     assert added("rise") == pytest.approx(full, rel=0.03)
-    assert abs(added("fall")) < 0.05 * full
+    assert added("fall") == pytest.approx(full, rel=0.03)
 
 
 @pytest.mark.parametrize("cell, state, prefix", LEAKAGE_STATES)

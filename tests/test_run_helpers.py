@@ -244,3 +244,28 @@ def test_a_state_that_fails_fails_the_table(kit, fail):
     with pytest.raises(SimulationError, match=f"{fail} slew"):
         characterizer.arc_tables("sg13g2_dfrbp_2", reset_arc(), result)
     assert result.tables == []
+
+
+# loads charged in an event, every output carrying the table's load
+@pytest.mark.parametrize("cell, output, edge, count", [
+    ("sg13g2_dfrbp_2", "Q", "rise", 1), ("sg13g2_dfrbp_2", "Q", "fall", 1),
+    ("sg13g2_dfrbp_2", "Q_N", "rise", 1), ("sg13g2_dllr_1", "Q_N", "fall", 1),
+    ("sg13g2_dlhq_1", "Q", "rise", 1), ("sg13g2_dlhq_1", "Q", "fall", 0),
+    ("sg13g2_lgcp_1", "GCLK", "rise", 1), ("sg13g2_lgcp_1", "GCLK", "fall", 0),
+])
+def test_rising_outputs(cell, output, edge, count):
+    from ovlet.characterize.cells import spec
+    from ovlet.characterize.run import rising_outputs
+
+    assert rising_outputs(spec(cell), output, edge) == count
+
+
+def test_every_output_of_a_delay_deck_carries_the_load(characterizer_tt):
+    from ovlet.characterize.cells import spec
+
+    arc = spec("sg13g2_dfrbp_2").arcs[0]
+    deck = characterizer_tt.delay_point("sg13g2_dfrbp_2", arc, "Q", None, 0.1, 0.05)["deck"]
+    assert "cload Q 0 5.0000000e-14" in deck and "cq_n Q_N 0 5.0000000e-14" in deck
+    single = spec("sg13g2_dlhq_1").arcs[0]
+    deck = characterizer_tt.delay_point("sg13g2_dlhq_1", single, "Q", None, 0.1, 0.05)["deck"]
+    assert [line for line in deck.splitlines() if line.startswith("c")] == ["cload Q 0 5.0000000e-14"]

@@ -89,14 +89,15 @@ def applies(when, state):
     return all((state[term.lstrip("!")] == 0) == term.startswith("!") for term in terms)
 
 
-def arc_energy(event, leakage, window, load, vdd, output_rising, pin_energy, outputs):
+def arc_energy(event, leakage, window, load, vdd, rising_outputs, pin_energy, outputs):
     """Internal energy of one output of an event, in J.
 
-    The supply energy of the event less leakage over its window, the load's
-    share and the energy the related pin's own table already counts, shared
-    between the outputs that switch together.
+    The supply energy of the event less leakage over its window, the share
+    of the loads on the rising_outputs outputs that rise, and the energy the
+    related pin's own table already counts, shared between the outputs that
+    switch together.
     """
-    internal = event - leakage * window - load_share(load, vdd, output_rising) - pin_energy
+    internal = event - leakage * window - rising_outputs * load_share(load, vdd, True) - pin_energy
     return internal / outputs
 
 

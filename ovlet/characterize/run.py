@@ -130,6 +130,17 @@ def side_summary(labels, delays, chosen, points):
     }
 
 
+def rising_outputs(cell_spec, output, edge):
+    """How many outputs rise in an event where output makes the given edge.
+
+    Every output carries the same load, and an output whose function is the
+    complement of this one's moves the other way.
+    """
+    rising = edge == "rise"
+    return sum(1 for other in cell_spec.outputs
+               if (cell_spec.functions[other] == cell_spec.functions[output]) == rising)
+
+
 def pwl_source(pin, values):
     """Voltage source line that drives a pin along PWL (time, volts) values."""
     return f"v{pin.lower()} {pin} 0 pwl({' '.join(number(x) for x in values)})"
@@ -192,7 +203,12 @@ class Characterizer:
         max_load = self.kit.cell(cell, self.corner_name).max_capacitance[output]
         values, events, stop = schedule(slew, load, max_load, output, self.header, self.corner_name, side,
                                         stretch=stretch, cell_spec=spec(cell))
-        deck_values = {**self._common(cell), **values, "output": output, "load": load * families.PF}
+        # every output carries the table's load, since the other output's load moved
+        # the delay of Q of sg13g2_dfrbp_2 by up to 6 %
+        other_loads = "".join(f"\nc{other.lower()} {other} 0 {number(load * families.PF)}"
+                              for other in spec(cell).outputs if other != output)
+        deck_values = {**self._common(cell), **values, "output": output, "load": load * families.PF,
+                       "other_loads": other_loads}
         deck = render(arc.family, deck_values)
         request = {
             "tran": [tmax, stop, tmax],
@@ -610,7 +626,8 @@ class Characterizer:
                         pin_energy = getattr(related[0], event["input_edge"])[index.index(slew)] * power.FJ
                     energy[i, j] = power.arc_energy(
                         event["energy"][i, j], leakage, event["window"][i, j], load * families.PF,
-                        self.corner.vdd, event["edge"] == "rise", pin_energy, len(cell_spec.outputs)) / power.FJ
+                        self.corner.vdd, rising_outputs(cell_spec, arc.output, event["edge"]), pin_energy,
+                        len(cell_spec.outputs)) / power.FJ
             grouped.setdefault((arc.output, arc.related, arc.when), {})[event["edge"]] = (event, energy)
         for (output, related, when), edges in grouped.items():
             first = next(iter(edges.values()))[0]

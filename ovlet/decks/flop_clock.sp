@@ -13,5 +13,5 @@ vclk CLK 0 pwl(0 0 $rise1 0 $rise1_end $vdd $fall1 $vdd $fall1_end 0 $rise2 0 $r
 $data_sources
 
 x1 $ports $cell
-cload $output 0 $load
+cload $output 0 $load$other_loads
 .end

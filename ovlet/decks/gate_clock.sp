@@ -12,5 +12,5 @@ vclk CLK 0 pwl(0 0 $rise 0 $rise_end $vdd $fall $vdd $fall_end 0)
 vgate GATE 0 $vdd
 
 x1 $ports $cell
-cload $output 0 $load
+cload $output 0 $load$other_loads
 .end

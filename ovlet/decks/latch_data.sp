@@ -12,5 +12,5 @@ v$gate_source $gate 0 pwl(0 $closed $open0 $closed $open0_end $open)
 vd D 0 pwl(0 0 $rise 0 $rise_end $vdd $fall $vdd $fall_end 0)$others
 
 x1 $ports $cell
-cload $output 0 $load
+cload $output 0 $load$other_loads
 .end

@@ -12,5 +12,5 @@ v$gate_source $gate 0 pwl(0 $closed $open0 $closed $open0_end $open $close0 $ope
 vd D 0 pwl(0 0 $data1 0 $data1_end $vdd $data2 $vdd $data2_end 0)$others
 
 x1 $ports $cell
-cload $output 0 $load
+cload $output 0 $load$other_loads
 .end

@@ -13,5 +13,5 @@ v$gate_source $gate 0 $gate_level
 vd D 0 $data_level
 
 x1 $ports $cell
-cload $output 0 $load
+cload $output 0 $load$other_loads
 .end

@@ -13,5 +13,5 @@ v$gate_source $gate 0 pwl(0 $closed $open1 $closed $open1_end $open $close1 $ope
 vd D 0 pwl(0 $vdd $data $vdd $data_end $data_level)
 
 x1 $ports $cell
-cload $output 0 $load
+cload $output 0 $load$other_loads
 .end

@@ -1,4 +1,4 @@
-* second run, sg13g2_dfrbp_2 clock to Q at tt, clock slew 100 ps, 50 fF on Q
+* second run, sg13g2_dfrbp_2 clock to Q at tt, clock slew 100 ps, 50 fF on Q and on Q_N
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .option reltol=1e-4 chgtol=1e-16
@@ -14,6 +14,7 @@ vclk CLK 0 pulse(0 1.2 1n 166.667p 166.667p 2.5n 5n)
 
 x1 Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_2
 cq Q 0 50f
+cqn Q_N 0 50f
 
 .tran 5p 9n 0 20p
 

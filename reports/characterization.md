@@ -1,15 +1,15 @@
 # Characterisation run
 
-Made by `ovlet characterize --cell sg13g2_dfrbp_2 --cell sg13g2_dlhq_1 --cell sg13g2_dfrbpq_1 --cell sg13g2_sdfrbp_1 --cell sg13g2_dllr_1 --cell sg13g2_lgcp_1 --corner tt --jobs 7 --out . --report reports/characterization.md` on 2026-12-20 with 7 worker processes, in 167 s of wall time.
+Made by `ovlet characterize --cell sg13g2_dfrbp_2 --cell sg13g2_dlhq_1 --cell sg13g2_dfrbpq_1 --cell sg13g2_sdfrbp_1 --cell sg13g2_dllr_1 --cell sg13g2_lgcp_1 --corner tt --jobs 7 --out . --report reports/characterization.md` on 2026-12-20 with 7 worker processes, in 1299 s of wall time.
 
 | Cell | Corner | Points simulated | Cache hits | Seconds |
 |---|---|---|---|---|
-| sg13g2_dfrbp_2 | tt | 266 | 4386 | 79.5 |
-| sg13g2_dlhq_1 | tt | 0 | 1257 | 3.6 |
-| sg13g2_dfrbpq_1 | tt | 263 | 1986 | 55.5 |
-| sg13g2_sdfrbp_1 | tt | 0 | 16884 | 19.4 |
-| sg13g2_dllr_1 | tt | 0 | 5102 | 6.6 |
-| sg13g2_lgcp_1 | tt | 0 | 935 | 1.9 |
+| sg13g2_dfrbp_2 | tt | 1862 | 2663 | 219.0 |
+| sg13g2_dlhq_1 | tt | 0 | 1257 | 2.2 |
+| sg13g2_dfrbpq_1 | tt | 0 | 2249 | 3.3 |
+| sg13g2_sdfrbp_1 | tt | 7080 | 9236 | 858.4 |
+| sg13g2_dllr_1 | tt | 2216 | 2460 | 214.1 |
+| sg13g2_lgcp_1 | tt | 0 | 935 | 2.2 |
 
 ## Index refinement
 
@@ -17,22 +17,21 @@ Worst interpolation error at the midpoints, as a share of the 5 % or 2 ps bound,
 
 | Cell | Arc | Round | Grid | Worst share | At (ns, pF) | Added slews | Added loads |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | CLK->Q | 0 | 8 x 7 | 0.947 | 2.5074, 0.0239 |  | [0.0239] |
-| sg13g2_dfrbp_2 | CLK->Q | 1 | 8 x 8 | 0.547 | 2.5074, 0.01245 |  | [0.01245] |
-| sg13g2_dfrbp_2 | CLK->Q | 2 | 8 x 9 | 0.22 | 1.8852, 0.001 |  |  |
-| sg13g2_dfrbp_2 | CLK->Q_N | 0 | 8 x 7 | 1.584 | 0.3294, 0.0239 |  | [0.0239] |
-| sg13g2_dfrbp_2 | CLK->Q_N | 1 | 8 x 8 | 1.097 | 0.3294, 0.01245 |  | [0.01245] |
-| sg13g2_dfrbp_2 | CLK->Q_N | 2 | 8 x 9 | 0.669 | 0.0186, 0.006725 |  | [0.006725] |
-| sg13g2_dfrbp_2 | CLK->Q_N | 3 | 8 x 10 | 0.365 | 0.174, 0.0038625 |  |  |
-| sg13g2_dfrbp_2 | RESET_B->Q when !CLK | 0 | 8 x 7 | 0.376 | 0.01, 0.0239 |  |  |
-| sg13g2_dfrbp_2 | RESET_B->Q when CLK | 0 | 8 x 7 | 0.308 | 0.01, 0.0239 |  |  |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 0 | 8 x 7 | 0.947 | 0.174, 0.0239 |  | [0.0239] |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 1 | 8 x 8 | 0.955 | 0.174, 0.01245 |  | [0.01245] |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 2 | 8 x 9 | 0.668 | 0.6408, 0.006725 |  | [0.006725] |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 3 | 8 x 10 | 0.332 | 2.5074, 0.0038625 |  |  |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 0 | 8 x 7 | 0.624 | 0.01, 0.0239 |  | [0.0239] |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 1 | 8 x 8 | 0.529 | 0.0186, 0.01245 |  | [0.01245] |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 2 | 8 x 9 | 0.436 | 1.263, 0.006725 |  |  |
+| sg13g2_dfrbp_2 | CLK->Q | 0 | 8 x 7 | 0.758 | 1.263, 0.0239 |  | [0.0239] |
+| sg13g2_dfrbp_2 | CLK->Q | 1 | 8 x 8 | 0.332 | 0.01, 0.01245 |  |  |
+| sg13g2_dfrbp_2 | CLK->Q_N | 0 | 8 x 7 | 1.764 | 0.3294, 0.0239 |  | [0.0239] |
+| sg13g2_dfrbp_2 | CLK->Q_N | 1 | 8 x 8 | 1.029 | 0.3294, 0.01245 |  | [0.01245] |
+| sg13g2_dfrbp_2 | CLK->Q_N | 2 | 8 x 9 | 0.595 | 0.0186, 0.006725 |  | [0.006725] |
+| sg13g2_dfrbp_2 | CLK->Q_N | 3 | 8 x 10 | 0.372 | 0.174, 0.0038625 |  |  |
+| sg13g2_dfrbp_2 | RESET_B->Q when !CLK | 0 | 8 x 7 | 0.268 | 0.01, 0.0239 |  |  |
+| sg13g2_dfrbp_2 | RESET_B->Q when CLK | 0 | 8 x 7 | 0.253 | 1.8852, 0.001 |  |  |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 0 | 8 x 7 | 1.12 | 0.3294, 0.0239 |  | [0.0239] |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 1 | 8 x 8 | 0.919 | 0.174, 0.01245 |  | [0.01245] |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 2 | 8 x 9 | 0.615 | 1.263, 0.006725 |  | [0.006725] |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 3 | 8 x 10 | 0.302 | 2.5074, 0.0038625 |  |  |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 0 | 8 x 7 | 0.602 | 0.01, 0.0239 |  | [0.0239] |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 1 | 8 x 8 | 0.501 | 0.0186, 0.01245 |  | [0.01245] |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 2 | 8 x 9 | 0.411 | 1.263, 0.006725 |  |  |
 | sg13g2_dlhq_1 | GATE->Q | 0 | 8 x 7 | 0.653 | 2.5074, 0.0122 |  | [0.0122] |
 | sg13g2_dlhq_1 | GATE->Q | 1 | 8 x 8 | 0.533 | 2.5074, 0.0066 |  | [0.0066] |
 | sg13g2_dlhq_1 | GATE->Q | 2 | 8 x 9 | 0.281 | 1.8852, 0.001 |  |  |
@@ -43,44 +42,41 @@ Worst interpolation error at the midpoints, as a share of the 5 % or 2 ps bound,
 | sg13g2_dfrbpq_1 | CLK->Q | 2 | 8 x 9 | 0.254 | 1.8852, 0.001 |  |  |
 | sg13g2_dfrbpq_1 | RESET_B->Q when !CLK | 0 | 8 x 7 | 0.369 | 2.5074, 0.0122 |  |  |
 | sg13g2_dfrbpq_1 | RESET_B->Q when CLK | 0 | 8 x 7 | 0.308 | 1.263, 0.0122 |  |  |
-| sg13g2_sdfrbp_1 | CLK->Q | 0 | 8 x 7 | 0.833 | 2.5074, 0.0122 |  | [0.0122] |
-| sg13g2_sdfrbp_1 | CLK->Q | 1 | 8 x 8 | 0.705 | 2.5074, 0.0066 |  | [0.0066] |
-| sg13g2_sdfrbp_1 | CLK->Q | 2 | 8 x 9 | 0.277 | 2.5074, 0.0038 |  |  |
-| sg13g2_sdfrbp_1 | CLK->Q_N | 0 | 8 x 7 | 1.527 | 0.3294, 0.0122 |  | [0.0122] |
-| sg13g2_sdfrbp_1 | CLK->Q_N | 1 | 8 x 8 | 0.951 | 0.3294, 0.0066 |  | [0.0066] |
-| sg13g2_sdfrbp_1 | CLK->Q_N | 2 | 8 x 9 | 0.54 | 0.174, 0.0038 |  | [0.0038] |
-| sg13g2_sdfrbp_1 | CLK->Q_N | 3 | 8 x 10 | 0.27 | 1.8852, 0.001 |  |  |
-| sg13g2_sdfrbp_1 | RESET_B->Q when !CLK | 0 | 8 x 7 | 0.515 | 2.5074, 0.0122 |  | [0.0122] |
-| sg13g2_sdfrbp_1 | RESET_B->Q when !CLK | 1 | 8 x 8 | 0.223 | 0.174, 0.0066 |  |  |
-| sg13g2_sdfrbp_1 | RESET_B->Q when CLK | 0 | 8 x 7 | 0.389 | 2.5074, 0.0122 |  |  |
-| sg13g2_sdfrbp_1 | RESET_B->Q_N when !CLK | 0 | 8 x 7 | 0.77 | 0.174, 0.0122 |  | [0.0122] |
-| sg13g2_sdfrbp_1 | RESET_B->Q_N when !CLK | 1 | 8 x 8 | 0.659 | 0.3294, 0.0066 |  | [0.0066] |
-| sg13g2_sdfrbp_1 | RESET_B->Q_N when !CLK | 2 | 8 x 9 | 0.495 | 0.3294, 0.0038 |  |  |
-| sg13g2_sdfrbp_1 | RESET_B->Q_N when CLK | 0 | 8 x 7 | 0.465 | 0.01, 0.0122 |  |  |
-| sg13g2_dllr_1 | GATE_N->Q | 0 | 8 x 7 | 0.453 | 0.01, 0.0122 |  |  |
-| sg13g2_dllr_1 | GATE_N->Q_N | 0 | 8 x 7 | 0.389 | 2.5074, 0.0122 |  |  |
-| sg13g2_dllr_1 | D->Q | 0 | 8 x 7 | 0.45 | 0.01, 0.0122 |  |  |
-| sg13g2_dllr_1 | D->Q_N | 0 | 8 x 7 | 0.381 | 2.5074, 0.0122 |  |  |
-| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 0 | 8 x 7 | 2.832 | 2.5074, 0.0122 |  | [0.0122] |
-| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 1 | 8 x 8 | 1.494 | 2.5074, 0.0066 |  | [0.0066] |
-| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 2 | 8 x 9 | 0.563 | 1.263, 0.0038 |  | [0.0038] |
-| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 3 | 8 x 10 | 0.405 | 2.5074, 0.0094 |  |  |
-| sg13g2_dllr_1 | RESET_B->Q when !GATE_N | 0 | 8 x 7 | 1.651 | 2.5074, 0.0122 |  | [0.0122] |
-| sg13g2_dllr_1 | RESET_B->Q when !GATE_N | 1 | 8 x 8 | 0.939 | 2.5074, 0.0066 |  | [0.0066] |
-| sg13g2_dllr_1 | RESET_B->Q when !GATE_N | 2 | 8 x 9 | 0.563 | 1.263, 0.0038 |  | [0.0038] |
-| sg13g2_dllr_1 | RESET_B->Q when !GATE_N | 3 | 8 x 10 | 0.338 | 1.8852, 0.039 |  |  |
-| sg13g2_dllr_1 | RESET_B->Q_N when GATE_N | 0 | 8 x 7 | 1.23 | 2.5074, 0.0122 |  | [0.0122] |
-| sg13g2_dllr_1 | RESET_B->Q_N when GATE_N | 1 | 8 x 8 | 0.766 | 1.263, 0.0066 |  | [0.0066] |
-| sg13g2_dllr_1 | RESET_B->Q_N when GATE_N | 2 | 8 x 9 | 0.311 | 1.8852, 0.0122 |  |  |
-| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N | 0 | 8 x 7 | 1.281 | 2.5074, 0.0122 |  | [0.0122] |
-| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N | 1 | 8 x 8 | 0.79 | 1.263, 0.0066 |  | [0.0066] |
-| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N | 2 | 8 x 9 | 0.31 | 1.8852, 0.0066 |  |  |
-| sg13g2_dllr_1 | RESET_B->Q when !GATE_N&D | 0 | 8 x 7 | 1.662 | 2.5074, 0.0122 |  | [0.0122] |
-| sg13g2_dllr_1 | RESET_B->Q when !GATE_N&D | 1 | 8 x 8 | 1.059 | 2.5074, 0.0066 |  | [0.0066] |
-| sg13g2_dllr_1 | RESET_B->Q when !GATE_N&D | 2 | 8 x 9 | 0.613 | 1.263, 0.0038 |  | [0.0038] |
+| sg13g2_sdfrbp_1 | CLK->Q | 0 | 8 x 7 | 0.96 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_sdfrbp_1 | CLK->Q | 1 | 8 x 8 | 0.787 | 2.5074, 0.0066 |  | [0.0066] |
+| sg13g2_sdfrbp_1 | CLK->Q | 2 | 8 x 9 | 0.235 | 1.8852, 0.0066 |  |  |
+| sg13g2_sdfrbp_1 | CLK->Q_N | 0 | 8 x 7 | 1.629 | 0.174, 0.0122 |  | [0.0122] |
+| sg13g2_sdfrbp_1 | CLK->Q_N | 1 | 8 x 8 | 1.139 | 0.174, 0.0066 |  | [0.0066] |
+| sg13g2_sdfrbp_1 | CLK->Q_N | 2 | 8 x 9 | 0.486 | 0.174, 0.0038 |  |  |
+| sg13g2_sdfrbp_1 | RESET_B->Q when !CLK | 0 | 8 x 7 | 0.671 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_sdfrbp_1 | RESET_B->Q when !CLK | 1 | 8 x 8 | 0.334 | 1.263, 0.0066 |  |  |
+| sg13g2_sdfrbp_1 | RESET_B->Q when CLK | 0 | 8 x 7 | 0.448 | 1.263, 0.0122 |  |  |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when !CLK | 0 | 8 x 7 | 0.862 | 0.174, 0.0122 |  | [0.0122] |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when !CLK | 1 | 8 x 8 | 0.838 | 0.3294, 0.0066 |  | [0.0066] |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when !CLK | 2 | 8 x 9 | 0.433 | 0.3294, 0.0038 |  |  |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when CLK | 0 | 8 x 7 | 0.474 | 0.01, 0.0122 |  |  |
+| sg13g2_dllr_1 | GATE_N->Q | 0 | 8 x 7 | 0.458 | 0.01, 0.0122 |  |  |
+| sg13g2_dllr_1 | GATE_N->Q_N | 0 | 8 x 7 | 0.44 | 2.5074, 0.0122 |  |  |
+| sg13g2_dllr_1 | D->Q | 0 | 8 x 7 | 0.44 | 0.01, 0.0122 |  |  |
+| sg13g2_dllr_1 | D->Q_N | 0 | 8 x 7 | 0.426 | 2.5074, 0.0122 |  |  |
+| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 0 | 8 x 7 | 2.938 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 1 | 8 x 8 | 1.698 | 2.5074, 0.0066 |  | [0.0066] |
+| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 2 | 8 x 9 | 0.483 | 2.5074, 0.0038 |  |  |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N | 0 | 8 x 7 | 1.803 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N | 1 | 8 x 8 | 1.163 | 2.5074, 0.0066 |  | [0.0066] |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N | 2 | 8 x 9 | 0.473 | 1.263, 0.0038 |  |  |
+| sg13g2_dllr_1 | RESET_B->Q_N when GATE_N | 0 | 8 x 7 | 1.411 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_dllr_1 | RESET_B->Q_N when GATE_N | 1 | 8 x 8 | 0.72 | 1.263, 0.0066 |  | [0.0066] |
+| sg13g2_dllr_1 | RESET_B->Q_N when GATE_N | 2 | 8 x 9 | 0.329 | 2.5074, 0.0038 |  |  |
+| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N | 0 | 8 x 7 | 1.502 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N | 1 | 8 x 8 | 0.802 | 1.263, 0.0066 |  | [0.0066] |
+| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N | 2 | 8 x 9 | 0.309 | 1.8852, 0.0122 |  |  |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N&D | 0 | 8 x 7 | 1.76 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N&D | 1 | 8 x 8 | 1.231 | 2.5074, 0.0066 |  | [0.0066] |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N&D | 2 | 8 x 9 | 0.541 | 2.5074, 0.0038 |  | [0.0038] |
 | sg13g2_dllr_1 | RESET_B->Q when !GATE_N&D | 3 | 8 x 10 | 0.265 | 1.8852, 0.18 |  |  |
-| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N&D | 0 | 8 x 7 | 0.802 | 2.5074, 0.0122 |  | [0.0122] |
-| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N&D | 1 | 8 x 8 | 0.278 | 1.263, 0.0066 |  |  |
+| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N&D | 0 | 8 x 7 | 1.085 | 2.5074, 0.0122 |  | [0.0122] |
+| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N&D | 1 | 8 x 8 | 0.386 | 2.5074, 0.0066 |  |  |
 | sg13g2_lgcp_1 | CLK->GCLK | 0 | 8 x 7 | 0.987 | 2.5074, 0.0122 |  | [0.0122] |
 | sg13g2_lgcp_1 | CLK->GCLK | 1 | 8 x 8 | 0.79 | 2.5074, 0.0066 |  | [0.0066] |
 | sg13g2_lgcp_1 | CLK->GCLK | 2 | 8 x 9 | 0.397 | 1.263, 0.0038 |  |  |
@@ -91,33 +87,33 @@ Largest move of any crossing when the point is repeated with tmax halved (limit 
 
 | Cell | Arc | Slew (ns) | Load (pF) | Moved (ps) |
 |---|---|---|---|---|
-| sg13g2_dfrbp_2 | CLK->Q | 2.5074 | 0.001 | 0.0896 |
-| sg13g2_dfrbp_2 | CLK->Q_N | 2.5074 | 0.001 | 0.1507 |
-| sg13g2_dfrbp_2 | RESET_B->Q when !CLK | 2.5074 | 0.001 | 0.0828 |
-| sg13g2_dfrbp_2 | RESET_B->Q when CLK | 2.5074 | 0.001 | 0.1388 |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 2.5074 | 0.001 | 0.1332 |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 2.5074 | 0.001 | 0.178 |
+| sg13g2_dfrbp_2 | CLK->Q | 2.5074 | 0.001 | 0.0909 |
+| sg13g2_dfrbp_2 | CLK->Q_N | 2.5074 | 0.001 | 0.1508 |
+| sg13g2_dfrbp_2 | RESET_B->Q when !CLK | 2.5074 | 0.001 | 0.1069 |
+| sg13g2_dfrbp_2 | RESET_B->Q when CLK | 2.5074 | 0.001 | 0.1583 |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 2.5074 | 0.001 | 0.1393 |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 2.5074 | 0.001 | 0.1778 |
 | sg13g2_dlhq_1 | GATE->Q | 2.5074 | 0.001 | 0.0721 |
 | sg13g2_dlhq_1 | D->Q | 2.5074 | 0.001 | 0.0575 |
 | sg13g2_dfrbpq_1 | CLK->Q | 2.5074 | 0.001 | 0.0862 |
 | sg13g2_dfrbpq_1 | RESET_B->Q when !CLK | 2.5074 | 0.001 | 0.0569 |
 | sg13g2_dfrbpq_1 | RESET_B->Q when CLK | 2.5074 | 0.001 | 0.1795 |
-| sg13g2_sdfrbp_1 | CLK->Q | 2.5074 | 0.001 | 0.1547 |
-| sg13g2_sdfrbp_1 | CLK->Q_N | 2.5074 | 0.001 | 0.1488 |
-| sg13g2_sdfrbp_1 | RESET_B->Q when !CLK | 2.5074 | 0.001 | 0.0547 |
-| sg13g2_sdfrbp_1 | RESET_B->Q when CLK | 2.5074 | 0.001 | 0.1772 |
-| sg13g2_sdfrbp_1 | RESET_B->Q_N when !CLK | 2.5074 | 0.001 | 0.1467 |
-| sg13g2_sdfrbp_1 | RESET_B->Q_N when CLK | 2.5074 | 0.001 | 0.1689 |
-| sg13g2_dllr_1 | GATE_N->Q | 2.5074 | 0.001 | 0.1311 |
-| sg13g2_dllr_1 | GATE_N->Q_N | 2.5074 | 0.001 | 0.1085 |
-| sg13g2_dllr_1 | D->Q | 2.5074 | 0.001 | 0.0736 |
-| sg13g2_dllr_1 | D->Q_N | 2.5074 | 0.001 | 0.0624 |
-| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 2.5074 | 0.001 | 0.1378 |
-| sg13g2_dllr_1 | RESET_B->Q when !GATE_N | 2.5074 | 0.001 | 0.1463 |
-| sg13g2_dllr_1 | RESET_B->Q_N when GATE_N | 2.5074 | 0.001 | 0.1857 |
-| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N | 2.5074 | 0.001 | 0.1507 |
-| sg13g2_dllr_1 | RESET_B->Q when !GATE_N&D | 2.5074 | 0.001 | 0.0866 |
-| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N&D | 2.5074 | 0.001 | 0.0923 |
+| sg13g2_sdfrbp_1 | CLK->Q | 2.5074 | 0.001 | 0.148 |
+| sg13g2_sdfrbp_1 | CLK->Q_N | 2.5074 | 0.001 | 0.1478 |
+| sg13g2_sdfrbp_1 | RESET_B->Q when !CLK | 2.5074 | 0.001 | 0.0875 |
+| sg13g2_sdfrbp_1 | RESET_B->Q when CLK | 2.5074 | 0.001 | 0.185 |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when !CLK | 2.5074 | 0.001 | 0.1436 |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when CLK | 2.5074 | 0.001 | 0.1688 |
+| sg13g2_dllr_1 | GATE_N->Q | 2.5074 | 0.001 | 0.1181 |
+| sg13g2_dllr_1 | GATE_N->Q_N | 2.5074 | 0.001 | 0.135 |
+| sg13g2_dllr_1 | D->Q | 2.5074 | 0.001 | 0.0609 |
+| sg13g2_dllr_1 | D->Q_N | 2.5074 | 0.001 | 0.066 |
+| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 2.5074 | 0.001 | 0.0808 |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N | 2.5074 | 0.001 | 0.075 |
+| sg13g2_dllr_1 | RESET_B->Q_N when GATE_N | 2.5074 | 0.001 | 0.0986 |
+| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N | 2.5074 | 0.001 | 0.0839 |
+| sg13g2_dllr_1 | RESET_B->Q when !GATE_N&D | 2.5074 | 0.001 | 0.0873 |
+| sg13g2_dllr_1 | RESET_B->Q_N when !GATE_N&D | 2.5074 | 0.001 | 0.065 |
 | sg13g2_lgcp_1 | CLK->GCLK | 2.5074 | 0.001 | 0.0986 |
 
 ## Side states
@@ -126,20 +122,20 @@ Each point of a conditional arc takes the side state, among those its when allow
 
 | Cell | Arc | Points | Points won | Largest spread (ps) | At (edge, ns, pF) | Points over the bound |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | RESET_B->Q when !CLK | 56 | !CLK&!D 28, !CLK&D 28 | 0.622 | fall, 1.263, 0.6 | 0 |
-| sg13g2_dfrbp_2 | RESET_B->Q when CLK | 56 | CLK&!D 17, CLK&D 39 | 0.038 | fall, 0.01, 0.6 | 0 |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 80 | !CLK&!D 40, !CLK&D 40 | 0.598 | rise, 1.263, 0.6 | 0 |
-| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 72 | CLK&!D 31, CLK&D 41 | 0.04 | rise, 0.01, 0.01245 | 0 |
+| sg13g2_dfrbp_2 | RESET_B->Q when !CLK | 56 | !CLK&!D 28, !CLK&D 28 | 0.609 | fall, 1.263, 0.078 | 0 |
+| sg13g2_dfrbp_2 | RESET_B->Q when CLK | 56 | CLK&!D 25, CLK&D 31 | 0.038 | fall, 0.01, 0.078 | 0 |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when !CLK | 80 | !CLK&!D 40, !CLK&D 40 | 0.594 | rise, 1.263, 0.6 | 0 |
+| sg13g2_dfrbp_2 | RESET_B->Q_N when CLK | 72 | CLK&!D 31, CLK&D 41 | 0.044 | rise, 0.01, 0.01245 | 0 |
 | sg13g2_dfrbpq_1 | RESET_B->Q when !CLK | 56 | !CLK&!D 26, !CLK&D 30 | 0.298 | fall, 1.263, 0.0234 | 0 |
 | sg13g2_dfrbpq_1 | RESET_B->Q when CLK | 56 | CLK&!D 28, CLK&D 28 | 0.041 | fall, 0.01, 0.001 | 0 |
-| sg13g2_sdfrbp_1 | CLK->Q | 144 | !SCE&!SCD 48, !SCE&SCD 23, SCE&!D 27, SCE&D 46 | 0.07 | fall, 0.01, 0.0234 | 0 |
-| sg13g2_sdfrbp_1 | CLK->Q_N | 160 | !SCE&!SCD 18, !SCE&SCD 66, SCE&!D 17, SCE&D 59 | 0.076 | rise, 0.01, 0.108 | 0 |
-| sg13g2_sdfrbp_1 | RESET_B->Q when !CLK | 64 | !CLK&!D&!SCD&!SCE 7, !CLK&D&!SCD&!SCE 10, !CLK&!D&SCD&!SCE 7, !CLK&D&SCD&!SCE 8, !CLK&!D&!SCD&SCE 11, !CLK&D&!SCD&SCE 7, !CLK&!D&SCD&SCE 3, !CLK&D&SCD&SCE 11 | 0.542 | fall, 1.263, 0.3 | 0 |
-| sg13g2_sdfrbp_1 | RESET_B->Q when CLK | 56 | CLK&!D&!SCD&!SCE 7, CLK&D&!SCD&!SCE 4, CLK&!D&SCD&!SCE 10, CLK&D&SCD&!SCE 6, CLK&!D&!SCD&SCE 1, CLK&D&!SCD&SCE 10, CLK&!D&SCD&SCE 4, CLK&D&SCD&SCE 14 | 0.032 | fall, 0.01, 0.18 | 0 |
-| sg13g2_sdfrbp_1 | RESET_B->Q_N when !CLK | 72 | !CLK&!D&!SCD&!SCE 10, !CLK&D&!SCD&!SCE 14, !CLK&!D&SCD&!SCE 9, !CLK&D&SCD&!SCE 7, !CLK&!D&!SCD&SCE 10, !CLK&D&!SCD&SCE 7, !CLK&!D&SCD&SCE 7, !CLK&D&SCD&SCE 8 | 0.525 | rise, 1.263, 0.0648 | 0 |
-| sg13g2_sdfrbp_1 | RESET_B->Q_N when CLK | 56 | CLK&!D&!SCD&!SCE 7, CLK&D&!SCD&!SCE 8, CLK&!D&SCD&!SCE 7, CLK&D&SCD&!SCE 3, CLK&!D&!SCD&SCE 7, CLK&D&!SCD&SCE 7, CLK&!D&SCD&SCE 7, CLK&D&SCD&SCE 10 | 0.047 | rise, 0.01, 0.001 | 0 |
-| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 80 | GATE_N&!D 65, GATE_N&D 15 | 0.024 | fall, 2.5074, 0.0648 | 0 |
-| sg13g2_dllr_1 | RESET_B->Q_N when GATE_N | 72 | GATE_N&!D 47, GATE_N&D 25 | 0.022 | rise, 0.01, 0.001 | 0 |
+| sg13g2_sdfrbp_1 | CLK->Q | 144 | !SCE&!SCD 22, !SCE&SCD 48, SCE&!D 11, SCE&D 63 | 0.075 | fall, 0.01, 0.0122 | 0 |
+| sg13g2_sdfrbp_1 | CLK->Q_N | 144 | !SCE&!SCD 23, !SCE&SCD 43, SCE&!D 13, SCE&D 65 | 0.084 | rise, 0.01, 0.0122 | 0 |
+| sg13g2_sdfrbp_1 | RESET_B->Q when !CLK | 64 | !CLK&!D&!SCD&!SCE 8, !CLK&D&!SCD&!SCE 15, !CLK&!D&SCD&!SCE 8, !CLK&D&SCD&!SCE 5, !CLK&!D&!SCD&SCE 9, !CLK&D&!SCD&SCE 8, !CLK&!D&SCD&SCE 3, !CLK&D&SCD&SCE 8 | 0.503 | fall, 1.263, 0.3 | 0 |
+| sg13g2_sdfrbp_1 | RESET_B->Q when CLK | 56 | CLK&!D&!SCD&!SCE 7, CLK&D&!SCD&!SCE 10, CLK&!D&SCD&!SCE 8, CLK&D&SCD&!SCE 6, CLK&!D&!SCD&SCE 6, CLK&D&!SCD&SCE 8, CLK&!D&SCD&SCE 6, CLK&D&SCD&SCE 5 | 0.044 | fall, 0.0966, 0.0648 | 0 |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when !CLK | 72 | !CLK&!D&!SCD&!SCE 9, !CLK&D&!SCD&!SCE 11, !CLK&!D&SCD&!SCE 6, !CLK&D&SCD&!SCE 8, !CLK&!D&!SCD&SCE 13, !CLK&D&!SCD&SCE 8, !CLK&!D&SCD&SCE 9, !CLK&D&SCD&SCE 8 | 0.521 | rise, 1.263, 0.0234 | 0 |
+| sg13g2_sdfrbp_1 | RESET_B->Q_N when CLK | 56 | CLK&!D&!SCD&!SCE 8, CLK&D&!SCD&!SCE 9, CLK&!D&SCD&!SCE 9, CLK&D&SCD&!SCE 8, CLK&!D&!SCD&SCE 7, CLK&D&!SCD&SCE 6, CLK&!D&SCD&SCE 6, CLK&D&SCD&SCE 3 | 0.048 | rise, 0.01, 0.001 | 0 |
+| sg13g2_dllr_1 | RESET_B->Q when GATE_N | 72 | GATE_N&!D 58, GATE_N&D 14 | 0.024 | fall, 2.5074, 0.0648 | 0 |
+| sg13g2_dllr_1 | RESET_B->Q_N when GATE_N | 72 | GATE_N&!D 51, GATE_N&D 21 | 0.031 | rise, 1.263, 0.0066 | 0 |
 
 ## Constraint searches
 
@@ -335,14 +331,14 @@ Power of every source at the DC operating point of each state.
 ## Notes
 
 - sg13g2_dfrbp_2: constraint searches: 144 in 62 rounds
-- sg13g2_dfrbp_2: 266 points simulated in 76 s
+- sg13g2_dfrbp_2: 1862 points simulated in 216 s
 - sg13g2_dlhq_1: constraint searches: 68 in 61 rounds
 - sg13g2_dlhq_1: 0 points simulated in 1 s
 - sg13g2_dfrbpq_1: constraint searches: 144 in 62 rounds
-- sg13g2_dfrbpq_1: 263 points simulated in 54 s
+- sg13g2_dfrbpq_1: 0 points simulated in 2 s
 - sg13g2_sdfrbp_1: constraint searches: 624 in 62 rounds
-- sg13g2_sdfrbp_1: 0 points simulated in 18 s
+- sg13g2_sdfrbp_1: 7080 points simulated in 857 s
 - sg13g2_dllr_1: constraint searches: 104 in 62 rounds
-- sg13g2_dllr_1: 0 points simulated in 5 s
+- sg13g2_dllr_1: 2216 points simulated in 213 s
 - sg13g2_lgcp_1: constraint searches: 64 in 62 rounds
 - sg13g2_lgcp_1: 0 points simulated in 1 s
