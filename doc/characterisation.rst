@@ -97,7 +97,7 @@ The flop decks write one source line for each pin of the data function (``next_s
 
 The edge that a table indexes is a straight ramp whose 20 % to 80 % time is the table's slew. Other edges take 20 ps. After each edge the deck waits 0.5 ns plus 4 ns times the load over the pin's ``max_capacitance`` (scaled by 1.8 at ss), so the 98 % crossing lies well inside the window. A point whose output has not reached the other rail when its window closes runs again with that settling time doubled, at most twice, and the report names the points that needed it. None of the committed tables did, while the planted fault's weakened cell did at 22 points.
 
-The reset of sg13g2_dfrbp_2 is slower with CLK low for fast RESET_B edges and with CLK high for slow ones (281 against 254 ps at 10 ps and 1 fF, 652 against 772 ps at 2.5 ns). The same holds for sg13g2_dfrbpq_1 and sg13g2_sdfrbp_1, and the latch's reset is split the same way by the level of GATE_N. Each clock level therefore has its own timing group with ``when`` and ``sdf_cond``. Within a group every point is simulated with D low and with D high. At each point and output edge the table takes the data level whose output crosses the delay threshold later, with that level's whole waveform, so the delay, the slew and the supply energy of a point all come from one state. The ECSM file records the state taken at each point (``states``, a row a slew), and the refinement midpoints and the halved ``tmax`` repeat run in every state too. A state that fails to simulate fails the table; the other state is never used in its place. The characterisation report gives, per arc, the points each state won, the largest spread between the states and the points where that spread exceeds the 5 % or 2 ps bound. In the run that made the committed files (reports/characterization.md, 7 workers) the two data levels differ by at most 0.62 ps (RESET_B to Q with CLK low, at 1.263 ns and 0.6 pF), no point comes near the bound, and each level is the slower one at some points of every group.
+The reset of sg13g2_dfrbp_2 is slower with CLK low for fast RESET_B edges and with CLK high for slow ones (281 against 254 ps at 10 ps and 1 fF, 652 against 772 ps at 2.5 ns). Each clock level therefore has its own timing group with ``when`` and ``sdf_cond``, and so do those of sg13g2_dfrbpq_1 and sg13g2_sdfrbp_1 and the two levels of GATE_N of the latch. Within a group every point is simulated in every state of the data pins (D low and high, or all eight levels of D, SCD and SCE for the scan flop), and the scan flop's CLK arcs in their four states. At each point and output edge the table takes the state whose output crosses the delay threshold last, with that state's whole waveform, so the delay, the slew and the supply energy of a point all come from one state. The ECSM file records the state taken at each point (``states``, a row a slew), and the refinement midpoints and the halved ``tmax`` repeat run in every state too. A state that fails to simulate fails the table, and no other state is used in its place. The characterisation report gives, per arc, the points each state won, the largest spread between the states and the points where that spread exceeds the 5 % or 2 ps bound. In the run that made the committed files (reports/characterization.md, 7 workers) the states of an arc differ by at most 0.61 ps (RESET_B to Q of sg13g2_dfrbp_2 with CLK low, at 1.263 ns and 78 fF), no point comes near the bound, and every state is the slower one at some points of its group.
 
 Simulation
 ----------
