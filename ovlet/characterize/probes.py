@@ -199,11 +199,7 @@ def flop_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, head
             start = middle - ramp / 2
         else:
             clock.move(0.4 * NS, 1, fast)
-            zero = logic.setting(function, one, 0)
-            data = {name: Source(level) for name, level in zero.items()}
-            for name, level in one.items():
-                if level != zero[name]:
-                    data[name].move(0.7 * NS, level, fast)
+            data = _data_sources(cell_spec, one, 0, 0.7 * NS, fast)
             middle = 1.0 * NS + fast + ramp / 2
             clock.pulse(middle, width, 0, ramp)
             # the reference is the rising edge that ends the low pulse
