@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass, field
 
 from ovlet.characterize import logic
@@ -219,14 +220,9 @@ SCAN_POWER = (
     PinPower("RESET_B", None, SCAN_CAPS["RESET_B"]),
 )
 
-SCAN_INPUTS = ("CLK", "D", "SCD", "SCE")
-SCAN_LEAKAGE = tuple(
-    ({**dict(zip(SCAN_INPUTS, bits)), "RESET_B": 0}, 0)
-    for bits in ((c, d, scd, sce) for c in (0, 1) for d in (0, 1) for scd in (0, 1) for sce in (0, 1))
-) + tuple(
-    ({**dict(zip(SCAN_INPUTS, bits)), "RESET_B": 1}, q)
-    for bits in ((c, d, scd, sce) for c in (0, 1) for d in (0, 1) for scd in (0, 1) for sce in (0, 1))
-    for q in (0, 1)
+SCAN_INPUTS = [dict(zip(("CLK", "D", "SCD", "SCE"), bits)) for bits in itertools.product((0, 1), repeat=4)]
+SCAN_LEAKAGE = tuple(({**inputs, "RESET_B": 0}, 0) for inputs in SCAN_INPUTS) + tuple(
+    ({**inputs, "RESET_B": 1}, q) for inputs in SCAN_INPUTS for q in (0, 1)
 )
 
 
