@@ -4,16 +4,107 @@ import sys
 import time
 from pathlib import Path
 
+import ovlet
 from ovlet import __version__
 from ovlet.characterize.cells import CELLS, spec
 from ovlet.kit import CORNERS, Kit, KitError
-from ovlet.models import ecsm, liberty
-from ovlet.spice import measure
+from ovlet.models import ecsm
+from ovlet.models.ecsm import GridError
+from ovlet.progress import Progress
 
 DEFAULT_CELL = "sg13g2_dfrbp_2"
 DEFAULT_ARC = "CLK->Q"
 DEFAULT_SLEW_NS = 0.1
 DEFAULT_LOAD_PF = 0.01
+
+
+class CommandError(Exception):
+    """A cell, corner, arc or model that the command cannot find, told in one line."""
+
+    def __init__(self, message, status=1):
+        super().__init__(message)
+        self.status = status
+
+
+def default_models():
+    """The committed ecsm/ beside the package, wherever the command is run from."""
+    return Path(ovlet.__file__).resolve().parent.parent / "ecsm"
+
+
+def make_command(cell, corner, models=None):
+    """The characterisation that writes a cell's model into the models folder."""
+    command = f"ovlet characterize --cell {cell} --corner {corner}"
+    if models is not None and Path(models).name == "ecsm":
+        return f"{command} --out {Path(models).parent}"
+    return f"{command} --out <dir> and read it with --models <dir>/ecsm"
+
+
+def check_corners(corners):
+    for corner in corners:
+        if corner not in CORNERS:
+            raise CommandError(f"unknown corner {corner}; the corners are {' '.join(CORNERS)}", status=2)
+
+
+def check_cells(cells):
+    for cell in cells:
+        if cell not in CELLS:
+            raise CommandError(f"Ovlet does not characterise {cell}; its cells are {' '.join(CELLS)}", status=2)
+
+
+def arc_names(cell):
+    """Names that --arc takes for a cell: its arcs, with and without their when, and its constraints."""
+    names = {}
+    for arc in spec(cell).arcs:
+        names[arc.name.split(" when ")[0]] = None
+        names[arc.name] = None
+    for item in spec(cell).constraints:
+        names[item.name] = None
+    return list(names)
+
+
+def table_names(result, constraints=True):
+    names = [f"{t.related_pin}->{t.pin}" for t in result.tables]
+    if constraints:
+        names += [f"{t.timing_type}:{t.pin}" for t in result.constraints]
+    return list(dict.fromkeys(names))
+
+
+def check_tables(result, names, found, known, models, what="arc or constraint"):
+    """One line for the first name that has no table in the model.
+
+    known holds the names that a characterisation of the cell makes, so a
+    missing one comes with the command that makes it.
+    """
+    has = ", ".join(found) or "none"
+    where = f"the model of {result.cell} at {result.corner}"
+    for name in names:
+        if name in found:
+            continue
+        if name in known:
+            raise CommandError(f"{where} has no table for {name}, only {has}; make it with: "
+                               f"{make_command(result.cell, result.corner, models)}")
+        raise CommandError(f"{result.cell} has no {what} {name}; {where} has {has}", status=2)
+
+
+def load_model(models, cell, corner):
+    """A cell's model at a corner, read from <models>/<corner>/<cell>.json."""
+    models = Path(models)
+    if not models.is_dir():
+        raise CommandError(f"no models folder at {models}; give the folder that holds <corner>/<cell>.json "
+                           f"with --models, or make one with: {make_command(cell, corner)}")
+    path = models / corner / f"{cell}.json"
+    if not path.is_file():
+        raise CommandError(f"no model of {cell} at {corner} in {models}; make it with: "
+                           f"{make_command(cell, corner, models)}")
+    try:
+        result = result_from_ecsm(path)
+    except (ValueError, KeyError, TypeError, IndexError, AttributeError, GridError) as error:
+        reason = f"no {error.args[0]}" if isinstance(error, KeyError) else str(error)
+        raise CommandError(f"the model {path} cannot be read ({reason}); make it again with: "
+                           f"{make_command(cell, corner, models)}") from None
+    if (result.cell, result.corner) != (cell, corner):
+        raise CommandError(f"the model {path} holds {result.cell} at {result.corner}, not {cell} at {corner}")
+    return result
 
 
 def _paths(root, cell, corner):
@@ -104,6 +195,9 @@ def write_report(path, reports, argv, cores, wall):
 
 
 def write_models(kit, cell, corner, result, root, arcs=None):
+    from ovlet.models import liberty
+    from ovlet.spice import measure
+
     header, _ = kit.header(corner, (cell,))
     ecsm_path, lib_path = _paths(root, cell, corner)
     info = {
@@ -155,13 +249,26 @@ def cmd_characterize(args, argv):
     from ovlet.spice.cache import Cache
     from ovlet.spice.runner import Runner
 
-    kit = Kit()
     cells = args.cell or [DEFAULT_CELL]
-    kit.check_cells(cells)
+    check_cells(cells)
     for cell in cells:
-        spec(cell)
+        known = arc_names(cell)
+        for name in args.arc or ():
+            if name not in known:
+                raise CommandError(f"{cell} has no arc or constraint {name}; its arcs and constraints are "
+                                   f"{', '.join(known)}", status=2)
+    if args.index_from:
+        models = Path(args.index_from) / "ecsm"
+        for corner in args.corner:
+            for cell in cells:
+                if not (models / corner / f"{cell}.json").is_file():
+                    raise CommandError(f"no model of {cell} at {corner} in {models} to take the index from; "
+                                       f"make it with: {make_command(cell, corner, models)}")
+    kit = Kit()
+    kit.check_cells(cells)
     runner = Runner(kit, workers=args.jobs, cache=Cache(args.cache) if args.cache else None,
                     run_root=Path(args.out) / "build" / "run")
+    runner.progress = Progress.to(sys.stderr, args.quiet)
     reports = []
     started_run = time.time()
     try:
@@ -213,13 +320,21 @@ def select(result, names):
 
 
 def cmd_liberty(args, argv):
+    from ovlet.models import liberty
+
+    cells = args.cell or sorted(CELLS)
+    check_cells(cells)
     kit = Kit()
     for corner in args.corner:
-        for cell in args.cell or sorted(CELLS):
-            ecsm_path, lib_path = _paths(args.out, cell, corner)
+        for cell in cells:
+            _, lib_path = _paths(args.out, cell, corner)
             if args.lib_dir:
                 lib_path = Path(args.lib_dir) / corner / f"{cell}.lib"
-            result = select(result_from_ecsm(ecsm_path), args.arc)
+            models = args.models or default_models()
+            result = load_model(models, cell, corner)
+            known = [name for name in arc_names(cell) if " when " not in name]
+            check_tables(result, args.arc or (), table_names(result), known, models)
+            result = select(result, args.arc)
             header, _ = kit.header(corner, (cell,))
             library = liberty.library_group(spec(cell), kit.cell(cell, corner), result, header,
                                             kit.corner(corner), _generator("liberty", cell, corner, args.arc))
@@ -228,22 +343,19 @@ def cmd_liberty(args, argv):
     return 0
 
 
-def find_tables(tables, arc):
-    related, output = arc.split("->")
-    found = [t for t in tables if t.related_pin == related and t.pin == output]
-    if not found:
-        raise KeyError(f"no table for {arc}")
-    return found
-
-
 def cmd_delay(args, argv):
+    corner = args.corner[0]
+    check_cells([args.cell])
+    models = args.models or default_models()
+    result = load_model(models, args.cell, corner)
+    known = [arc.name.split(" when ")[0] for arc in spec(args.cell).arcs]
+    check_tables(result, [args.arc], table_names(result, constraints=False), known, models, "delay arc")
+    tables = [t for t in result.tables if f"{t.related_pin}->{t.pin}" == args.arc]
     kit = Kit()
-    header, _ = kit.header(args.corner[0], (args.cell,))
-    ecsm_path, _ = _paths(args.out, args.cell, args.corner[0])
-    _, tables = ecsm.read(ecsm_path)
+    header, _ = kit.header(corner, (args.cell,))
     derate = header.slew_derate
-    print(f"{args.cell} {args.arc} at {args.corner[0]}, input slew {args.slew} ns, load {args.load} pF")
-    for table in find_tables(tables, args.arc):
+    print(f"{args.cell} {args.arc} at {corner}, input slew {args.slew} ns, load {args.load} pF")
+    for table in tables:
         edge = table.output_edge
         lower = header.pct(f"slew_lower_threshold_pct_{edge}")
         upper = header.pct(f"slew_upper_threshold_pct_{edge}")
@@ -280,6 +392,7 @@ def cmd_default(args, argv):
         return code
     args.cell = DEFAULT_CELL
     args.arc = DEFAULT_ARC
+    args.models = Path(args.out) / "ecsm"
     args.slew = DEFAULT_SLEW_NS
     args.load = DEFAULT_LOAD_PF
     return cmd_delay(args, argv)
@@ -288,27 +401,35 @@ def cmd_default(args, argv):
 def build_parser():
     parser = argparse.ArgumentParser(prog="ovlet")
     parser.set_defaults(handler=cmd_default, corner=["tt"], out=os.environ.get("OVLET_OUT", "build/demo"),
-                        jobs=None, cache=None, report=None, index_from=None)
+                        jobs=None, cache=None, report=None, index_from=None, models=None)
+    parser.add_argument("--quiet", action="store_true", help="show no progress")
     commands = parser.add_subparsers(dest="command")
 
     def common(sub, many_cells=True):
-        sub.add_argument("--corner", action="append", choices=sorted(CORNERS))
-        sub.add_argument("--out", default=".", help="folder that receives ecsm/ and lib/")
+        sub.add_argument("--corner", action="append", help=f"one of {' '.join(CORNERS)} (default: tt)")
         if many_cells:
             sub.add_argument("--cell", action="append", help="cell name, repeatable")
 
+    def models(sub):
+        sub.add_argument("--models", help="folder that holds <corner>/<cell>.json "
+                         "(default: the committed ecsm/ beside the package)")
+
     sub = commands.add_parser("characterize", help="simulate cells and write ECSM and Liberty")
     common(sub)
+    sub.add_argument("--out", default=".", help="folder that receives ecsm/ and lib/")
     sub.add_argument("--arc", action="append", help="arc such as CLK->Q, repeatable")
+    sub.add_argument("--quiet", action="store_true", help="show no progress on standard error")
     sub.add_argument("--jobs", type=int, help="worker processes (default: one a core)")
     sub.add_argument("--cache", help="result cache folder (default: $OVLET_CACHE or build/cache)")
-    sub.add_argument("--report", help="JSON summary of the run")
+    sub.add_argument("--report", help="Markdown report of the run")
     sub.add_argument("--index-from", help="take each table's index from ecsm/ under this folder "
                      "and add no points")
     sub.set_defaults(handler=cmd_characterize)
 
     sub = commands.add_parser("liberty", help="write Liberty from committed ECSM files")
     common(sub)
+    models(sub)
+    sub.add_argument("--out", default=".", help="folder that receives lib/")
     sub.add_argument("--arc", action="append", help="keep only these arcs and constraints, repeatable")
     sub.add_argument("--lib-dir", help="folder that receives <corner>/<cell>.lib (default: lib/ under --out)")
     sub.set_defaults(handler=cmd_liberty)
@@ -320,6 +441,7 @@ def build_parser():
 
     sub = commands.add_parser("delay", help="delay and slew of an arc from its ECSM table")
     common(sub, many_cells=False)
+    models(sub)
     sub.add_argument("--cell", required=True)
     sub.add_argument("--arc", required=True, help="such as CLK->Q")
     sub.add_argument("--slew", type=float, required=True, help="input slew in ns")
@@ -333,16 +455,22 @@ def main(argv=None):
     args = build_parser().parse_args(argv)
     if not args.corner:
         args.corner = ["tt"]
-    from ovlet.characterize.run import TableError
-    from ovlet.models.ecsm import GridError
-    from ovlet.spice.runner import SimulationError
-
     try:
+        check_corners(args.corner)
         return args.handler(args, argv)
+    except CommandError as error:
+        print(f"ovlet: {error}", file=sys.stderr)
+        return error.status
     except KitError as error:
         print(f"ovlet: {error}", file=sys.stderr)
         return 2
-    except (SimulationError, TableError, GridError, KeyError) as error:
+    except Exception as error:
+        # imported on failure only, because the simulation modules take seconds to load
+        from ovlet.characterize.run import TableError
+        from ovlet.spice.runner import SimulationError
+
+        if not isinstance(error, (SimulationError, TableError, GridError, KeyError)):
+            raise
         print(f"ovlet: {error}", file=sys.stderr)
         return 1
 

@@ -5,8 +5,6 @@ from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
 
-from liberty.parser import LibertyParser
-
 KIT_NAME = "ihp-sg13g2"
 
 STDCELL = "libs.ref/sg13g2_stdcell"
@@ -158,6 +156,9 @@ def read_liberty_header(path, cells=()):
     path = Path(path)
     if not path.is_file():
         raise KitError(f"Liberty file {path} is missing")
+    # imported on first use, so that a command refused for a missing model does not wait a second for it
+    from liberty.parser import LibertyParser
+
     wanted = set(cells)
     parser = LibertyParser()
     parser.set_cell_name_filter(lambda name: name in wanted)

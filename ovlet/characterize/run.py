@@ -758,15 +758,21 @@ class Characterizer:
         unknown = sorted(set(arcs or ()) - known)
         if unknown:
             raise TableError(f"{cell} has no arc or constraint {', '.join(unknown)}")
+        progress = self.runner.progress
+        label = f"{cell} {self.corner_name}"
         for arc in cell_spec.arcs:
             if arcs is None or arc.name in arcs or arc.name.split(" when ")[0] in arcs:
-                self.arc_tables(cell, arc, result)
-        self.capacitances(cell, result)
-        self.leakages(cell, result)
+                with progress.table(f"{label} {arc.name}"):
+                    self.arc_tables(cell, arc, result)
+        with progress.table(f"{label} pin capacitance"):
+            self.capacitances(cell, result)
+        with progress.table(f"{label} leakage"):
+            self.leakages(cell, result)
         slews = sorted({s for table in result.tables for s in table.index_1})
         if not slews:
             slews = grid.slew_index(self.kit.cell(cell, self.corner_name).kit_index[cell_spec.outputs[0]][0])
-        self.pin_energies(cell, slews, result)
+        with progress.table(f"{label} pin energy"):
+            self.pin_energies(cell, slews, result)
         self.arc_energies(cell, result)
         chosen = [item for item in cell_spec.constraints if arcs is None or item.name in arcs]
         if chosen:

@@ -3,6 +3,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
+from ovlet.progress import Progress
 from ovlet.spice import measure
 from ovlet.spice.cache import Cache
 from ovlet.spice.worker import run_job
@@ -27,7 +28,9 @@ class Runner:
     """Sends jobs of points to an executor and keeps their results in the cache.
 
     Any executor with submit() works. Without one, a local process pool with a
-    worker per core is made, and replaced whenever a worker leaves.
+    worker per core is made, and replaced whenever a worker leaves. Every
+    point is counted on progress when it is planned and again when it is
+    done, whether simulated, failed or taken from the cache.
     """
 
     def __init__(self, kit, executor=None, workers=None, cache=None, run_root="build/run"):
@@ -38,6 +41,7 @@ class Runner:
         self.cache = cache if cache is not None else Cache()
         self.run_root = str(Path(run_root).resolve())
         self.simulated = 0
+        self.progress = Progress()
 
     def _pool(self):
         if self.executor is None:
@@ -69,6 +73,8 @@ class Runner:
         Any failure raises, unless a failures list is given, which then
         receives (point, answer) for each point that failed.
         """
+        jobs = [list(points) for points in jobs]
+        self.progress.plan(sum(len(points) for points in jobs))
         results = {}
         pending = []
         for points in jobs:
@@ -81,6 +87,7 @@ class Runner:
                     results[point["key"]] = cached
             if missing:
                 pending.append(missing)
+            self.progress.advance(len(points) - len(missing))
 
         found_failures = []
         attempts = {}
@@ -108,12 +115,14 @@ class Runner:
                         self.simulated += 1
                         self.cache.put(point["key"], answer["result"])
                         results[point["key"]] = answer["result"]
+                self.progress.advance(len(points) - len(retry))
                 if retry:
                     first = retry[0]["key"]
                     attempts[first] = attempts.get(first, 0) + 1
                     if attempts[first] >= ATTEMPTS:
                         for point in retry:
                             found_failures.append((point, {"error": f"no result after {ATTEMPTS} attempts"}))
+                        self.progress.advance(len(retry))
                     else:
                         pending.append(retry)
             if broken and self.own_pool:

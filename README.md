@@ -38,9 +38,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | Command | Does |
 |---|---|
 | `ovlet` | the default job of `make demo` |
-| `ovlet characterize --cell C --corner K` | simulate a cell's arcs, constraints, energy and leakage and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out`; `--arc` (such as `CLK->Q` or `setup_rising:D`) limits the arcs and constraints |
-| `ovlet liberty --cell C --corner K` | write the Liberty again from the ECSM file; `--arc` and `--lib-dir` write a view with some tables only |
-| `ovlet delay --cell C --arc CLK->Q --slew S --load L` | delay and output slew from the ECSM table |
+| `ovlet characterize --cell C --corner K` | simulate a cell's arcs, constraints, energy and leakage and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out`, showing the progress on standard error; `--arc` (such as `CLK->Q` or `setup_rising:D`) limits the arcs and constraints, and `--quiet` hides the progress |
+| `ovlet liberty --cell C --corner K` | write `lib/K/C.lib` under `--out` again from `K/C.json` in `--models`; `--arc` and `--lib-dir` write a view with some tables only |
+| `ovlet delay --cell C --arc CLK->Q --slew S --load L` | delay and output slew from the table in `K/C.json` in `--models` |
 | `ovlet check pending signoff/pending` | refuse a pending list that names an accuracy gate |
+
+`--models` is the folder that holds `<corner>/<cell>.json`. By default it is the committed `ecsm/` beside the package, so `ovlet delay` and `ovlet liberty` give the same answer from any working folder. A cell, corner, arc or model that is not there ends the command with one line on standard error and a non-zero exit status. The line names what is missing and, where Ovlet can make it, the `ovlet characterize` command that does.
+
+The progress of `ovlet characterize` is counted per cell and table, in points done of points planned, and points taken from the cache count as done. On a terminal it is a bar with the elapsed time. Elsewhere (a CI log) exactly one line is written when each table ends, such as `sg13g2_dfrbp_2 tt CLK->Q: 312 of 312 points, 41 s`.
 
 The committed `ecsm/` and `lib/` files are made by `make characterize`, and the report of that run is `reports/characterization.md`. The same target writes `lib/sample/`, the views of the tables that the fixed sample rebuilds in CI. `make fault-q-driver` is the build of the planted fault, which sign-off runs in its own copy of the project.
