@@ -6,6 +6,7 @@ from pathlib import Path
 
 import ovlet
 from ovlet import __version__
+from ovlet.characterize import search
 from ovlet.characterize.cells import CELLS, spec
 from ovlet.kit import CORNERS, Kit, KitError
 from ovlet.models import ecsm
@@ -165,9 +166,10 @@ def write_report(path, reports, argv, cores, wall):
     searches = [(item["cell"], row) for item in reports for row in item["searches"]]
     if searches:
         lines += ["", "## Constraint searches", "",
-                  "Each point is bracketed at 30 % around its neighbour's result and narrowed by regula falsi "
-                  "in at most 8 probes; the value is the passing end of the last bracket. Timed kinds run one "
-                  "more probe with ample margin as the push-out reference.", "",
+                  f"Each point starts from the table's finished points and is narrowed by the ITP method to a "
+                  f"bracket of at most {1e3 * search.TOLERANCE_NS:g} ps within {search.PROBES} probes. The value "
+                  f"is the passing end of that bracket. Timed kinds run one more probe with ample margin as the "
+                  f"push-out reference, which the counts leave out.", "",
                   "| Cell | Table | Side | Points | Least (ps) | Greatest (ps) | Probes (mean) | Probes (most) "
                   "| Widest bracket (ps) |", "|---|---|---|---|---|---|---|---|---|"]
         tables = {}

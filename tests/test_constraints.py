@@ -6,12 +6,12 @@ import numpy as np
 import pytest
 
 from ovlet.characterize.cells import spec
-from ovlet.characterize.constraints import (EXCURSION, FIRST_GUESS_NS, LOG_FLOOR, PUSH_OUT, ConstraintError,
-                                            ConstraintTable, PointTask, judge, judge_kept, judge_push_out,
-                                            judge_stored, log_margin, neighbour_of, run_searches,
-                                            slowest_side, stored)
+from ovlet.characterize.constraints import (EXCURSION, FIRST_GUESS_NS, LOG_FLOOR, PUSH_OUT, RAIL, ConstraintError,
+                                            ConstraintTable, PointTask, judge, judge_full_swing, judge_kept,
+                                            judge_push_out, judge_stored, log_margin, prerequisites, run_searches,
+                                            slowest_side, start_of, stored)
 from ovlet.characterize.probes import TOP_S, ProbeError, Source, flop_probe, latch_probe
-from ovlet.characterize.search import PROBES
+from ovlet.characterize.search import FIRST_STEP_NS, PROBES, STEP_FLOOR_NS, STEP_SHARE, TOLERANCE_NS
 
 NS = 1e-9
 FLOP = spec("sg13g2_dfrbp_2")
@@ -122,10 +122,71 @@ def test_excursion_takes_the_worse_output():
         assert outcome.margin == pytest.approx(np.log(0.1 / 0.2))
 
 
-def test_kept_output_that_lost_its_level_fails():
-    outcome = judge_kept(bench(0.0, Q=output(None, 0.0, 0.01), Q_N=output(0.2, 0.0, 0.05)), {"Q": 0, "Q_N": 1})
+def test_kept_output_that_lost_its_level_fails_with_no_margin():
+    outcome = judge_kept(bench(0.0, Q=output(None, 0.0, 0.01), Q_N=output(0.2, 0.0, 1.0)), {"Q": 0, "Q_N": 1})
     assert not outcome.passed
+    assert outcome.margin is None
     assert "Q_N" in outcome.note
+
+
+# full-swing judge of a clock gate's pulse
+SWING_STARTS = {"GCLK": 0, "x1.int_GATE": 1}
+
+
+def test_swing_of_exactly_ninety_percent_passes():
+    outcome = judge_full_swing(bench(0.0, GCLK=output(None, 0.0, 1 - RAIL), **{"x1.int_GATE": output(None, 1.0)}),
+                               SWING_STARTS, ("GCLK",))
+    assert outcome.passed
+    assert outcome.margin == pytest.approx(0.0, abs=1e-12)
+
+
+def test_swing_just_short_of_ninety_percent_fails():
+    outcome = judge_full_swing(bench(0.0, GCLK=output(None, 0.0, 0.8999), **{"x1.int_GATE": output(None, 1.0)}),
+                               SWING_STARTS, ("GCLK",))
+    assert not outcome.passed
+    assert outcome.margin < 0
+
+
+def test_swing_that_does_not_return_fails():
+    outcome = judge_full_swing(bench(0.0, GCLK=output(None, 0.2, 1.0), **{"x1.int_GATE": output(None, 1.0)}),
+                               SWING_STARTS, ("GCLK",))
+    assert not outcome.passed and outcome.margin is None
+    assert "GCLK" in outcome.note
+
+
+def test_swing_with_a_lost_enable_fails():
+    outcome = judge_full_swing(bench(0.0, GCLK=output(None, 0.0, 1.0), **{"x1.int_GATE": output(None, 0.85)}),
+                               SWING_STARTS, ("GCLK",))
+    assert not outcome.passed
+    assert "int_GATE" in outcome.note
+
+
+def test_swing_takes_the_shorter_node_in_both_orders():
+    starts = {"A": 0, "B": 1}
+    for first, second in [(0.95, 0.85), (0.85, 0.95)]:
+        probe = bench(0.0, A=output(None, 0.0, first), B=output(None, 1.0, second))
+        outcome = judge_full_swing(probe, starts, ("A", "B"))
+        assert not outcome.passed
+        assert outcome.margin == pytest.approx(np.log(0.85 / 0.9))
+
+
+def test_swing_with_no_node_named_fails():
+    with pytest.raises(ConstraintError, match="names no node"):
+        judge_full_swing(bench(0.0, GCLK=output(None, 0.0, 1.0)), {"GCLK": 0}, ())
+
+
+def test_clock_gate_pulse_that_takes_a_new_enable_is_timed():
+    starts = {"GCLK": 1, "x1.int_GATE": 1}
+    targets = {"GCLK": 0, "x1.int_GATE": 0}
+    reference = bench(1000.0, GCLK=output(1050.0, 0.0, 1.0), **{"x1.int_GATE": output(1100.0, 0.0, 1.0)})
+    taken = bench(1000.0, GCLK=output(1050.0, 0.0, 1.0), **{"x1.int_GATE": output(1105.0, 0.0, 1.0)})
+    outcome = judge("gate_pulse", taken, reference, starts, targets, ("GCLK",))
+    assert outcome.passed and outcome.margin == pytest.approx(np.log(0.1 / 0.05))
+
+    glitch = bench(1000.0, GCLK=output(1050.0, 0.0, 1.0, relapse=0.3), **{"x1.int_GATE": output(1105.0, 0.0, 1.0)})
+    assert not judge("gate_pulse", glitch, reference, starts, targets, ("GCLK",)).passed
+    missed = bench(1000.0, GCLK=output(1050.0, 1.0, 1.0), **{"x1.int_GATE": output(None, 1.0, 0.3)})
+    assert not judge("gate_pulse", missed, reference, starts, targets, ("GCLK",)).passed
 
 
 def test_stored_judge():
@@ -225,28 +286,76 @@ def test_slowest_side_rejects_bad_input(sides):
         slowest_side(sides)
 
 
-# neighbours
-def test_neighbours_in_two_dimensions():
-    assert neighbour_of((0, 0)) is None
-    assert neighbour_of((1, 0)) == (0, 0)
-    assert neighbour_of((4, 0)) == (3, 0)
-    assert neighbour_of((0, 1)) == (0, 0)
-    assert neighbour_of((2, 3)) == (2, 2)
+# search order and starting points
+def test_prerequisites_in_two_dimensions():
+    assert prerequisites((0, 0)) == []
+    assert prerequisites((1, 0)) == [(0, 0)]
+    assert prerequisites((3, 0)) == [(2, 0)]
+    assert prerequisites((0, 1)) == [(0, 0)]
+    assert prerequisites((0, 3)) == [(0, 2)]
+    assert prerequisites((2, 3)) == [(2, 2), (1, 3)]
 
 
-def test_neighbours_in_one_dimension():
-    assert neighbour_of((0,)) is None
-    assert neighbour_of((1,)) == (0,)
-    assert neighbour_of((5,)) == (4,)
+def test_prerequisites_in_one_dimension():
+    assert prerequisites((0,)) == []
+    assert prerequisites((1,)) == [(0,)]
+    assert prerequisites((5,)) == [(4,)]
 
 
-def test_every_point_reaches_the_first_one():
-    for start in [(3, 4), (0, 4), (3, 0), (6,)]:
-        point, steps = start, 0
-        while point is not None:
-            point = neighbour_of(point)
-            steps += 1
-        assert steps == sum(start) + 1
+def test_every_point_waits_on_points_finished_before_it():
+    order = []
+    pending = [(i, j) for i in range(4) for j in range(4)]
+    while pending:
+        ready = [point for point in pending if all(p in order for p in prerequisites(point))]
+        assert ready
+        order += ready
+        pending = [point for point in pending if point not in ready]
+    assert len(order) == 16
+
+
+SLEWS = [0.0186, 0.51636, 1.263, 2.5074]
+
+
+def test_inner_point_moves_as_the_row_above_did():
+    found = {(0, 0): 0.100, (0, 1): 0.140, (1, 0): 0.210}
+    guess, step = start_of((1, 1), found, (SLEWS, SLEWS))
+    assert guess == pytest.approx(0.250)
+    assert step == pytest.approx(STEP_SHARE * 0.040)
+
+
+def test_inner_point_step_is_floored():
+    found = {(0, 0): 0.100, (0, 1): 0.1001, (1, 0): 0.210}
+    guess, step = start_of((1, 1), found, (SLEWS, SLEWS))
+    assert guess == pytest.approx(0.2101)
+    assert step == STEP_FLOOR_NS
+
+
+def test_first_column_extrapolates_in_slew():
+    found = {(0, 0): 0.100, (1, 0): 0.200}
+    guess, step = start_of((2, 0), found, (SLEWS, SLEWS))
+    change = 0.100 * (1.263 - 0.51636) / (0.51636 - 0.0186)
+    assert guess == pytest.approx(0.200 + change)
+    assert step == pytest.approx(STEP_SHARE * change)
+
+
+def test_first_row_extrapolates_in_the_related_slew():
+    related = [0.1, 0.2, 0.4, 0.8]
+    found = {(0, 0): 0.300, (0, 1): 0.280, (0, 2): 0.250}
+    guess, step = start_of((0, 3), found, (SLEWS, related))
+    assert guess == pytest.approx(0.250 - 0.030 * 2)
+    assert step == pytest.approx(STEP_SHARE * 0.060)
+
+
+def test_second_point_of_a_line_starts_at_the_first():
+    guess, step = start_of((1, 0), {(0, 0): -0.2}, (SLEWS, SLEWS))
+    assert guess == -0.2 and step == pytest.approx(STEP_SHARE * 0.2)
+    guess, step = start_of((1,), {(0,): 0.001}, (SLEWS,))
+    assert guess == 0.001 and step == STEP_FLOOR_NS
+
+
+def test_start_without_its_points_fails():
+    with pytest.raises(KeyError):
+        start_of((1, 1), {(0, 0): 0.1, (0, 1): 0.2}, (SLEWS, SLEWS))
 
 
 # searches driven in rounds
@@ -278,8 +387,8 @@ def tasks_of(constraint, side=None):
         least = None
     # the hold here has no side on Q, so it keeps its output and is the only one not timed
     timed = constraint.kind in ("setup", "pulse")
-    return [PointTask(constraint, "rise", side, point, slews, neighbour_of(point), least, timed)
-            for point, slews in grid]
+    index = (PULSE_INDEX,) if constraint.kind == "pulse" else (INDEX, INDEX)
+    return [PointTask(constraint, "rise", side, point, slews, index, least, timed) for point, slews in grid]
 
 
 class FakeBench:
@@ -346,19 +455,45 @@ def test_searches_find_every_limit():
         assert len(search.history) <= PROBES
 
 
-def test_searches_start_from_their_neighbour():
+def test_searches_start_from_the_points_before_them():
     tasks = tasks_of(SETUP) + tasks_of(PULSE)
     run(tasks, FakeBench(limits()))
 
-    found = {(task.constraint.name, task.point): task for task in tasks}
     for task in tasks:
-        if task.neighbour is None:
+        if not task.after:
             assert task.search.guess == FIRST_GUESS_NS[task.constraint.kind]
-            assert task.search.slope is None
+            assert task.search.step == FIRST_STEP_NS
         else:
-            neighbour = found[(task.constraint.name, task.neighbour)]
-            assert task.search.guess == neighbour.value
-            assert task.search.slope == neighbour.search.final_slope()
+            found = {other.point: other.value for other in tasks if other.constraint is task.constraint}
+            guess, step = start_of(task.point, found, task.index)
+            assert task.search.guess == max(guess, task.least or guess)
+            assert task.search.step == step
+
+
+def test_every_search_ends_within_the_tolerance():
+    tasks = tasks_of(SETUP) + tasks_of(HOLD) + tasks_of(PULSE)
+    run(tasks, FakeBench(limits()))
+    for task in tasks:
+        assert task.search.width <= TOLERANCE_NS * (1 + 1e-9)
+
+
+def test_each_table_reports_its_counts_and_ends_once():
+    tasks = tasks_of(SETUP) + tasks_of(HOLD)
+    reports = []
+    fake = FakeBench(limits())
+    run_searches(tasks, fake.simulate, fake.probe_point, guess_of, on_round=lambda *counts: reports.append(counts))
+
+    for name in (SETUP.name, HOLD.name):
+        label = f"{name} rise"
+        mine = [counts for counts in reports if counts[0] == label]
+        assert all(planned == 4 for _, _, planned, _ in mine)
+        finished = [done for _, done, _, _ in mine]
+        probes = [count for _, _, _, count in mine]
+        assert finished == sorted(finished) and probes == sorted(probes)
+        assert finished.count(4) == 1 and finished[-1] == 4
+        assert len(set(zip(finished, probes))) == len(mine)
+        assert probes[-1] == sum(len(task.search.history) for task in tasks if task.constraint is
+                                 (SETUP if name == SETUP.name else HOLD))
 
 
 def test_rounds_hold_one_probe_of_each_search():

@@ -5,7 +5,7 @@ import pytest
 
 from ovlet.characterize import families
 from ovlet.characterize.cells import SELECTS, spec
-from ovlet.characterize.constraints import PointTask
+from ovlet.characterize.constraints import PULSES, PointTask
 from ovlet.characterize.logic import evaluate
 from ovlet.characterize.power import PowerError, leakage_condition, leakage_sources
 from ovlet.characterize.probes import BUILDERS, ProbeError, flop_probe, gate_probe, latch_probe
@@ -262,6 +262,49 @@ def test_gate_probe_of_unknown_kind_raises(kind, header):
         gate_probe("GATE", kind, "rise", 0.1, 0.1, 0.1, None, header, "tt", GATE)
 
 
+@pytest.mark.parametrize("edge, width", [("rise", 0.3), ("rise", 0.01), ("fall", 0.3), ("fall", 0.01)])
+def test_gate_clock_pulse_is_width_wide_with_the_enable_held(edge, width, header):
+    probe = gate_probe("CLK", "gate_pulse", edge, 0.1, 0.1, width, {"GATE": 1}, header, "tt", GATE)
+    high = edge == "rise"
+    (start, starting), (end, ending) = crossings(probe.sources["CLK"].points)[-2:]
+    assert (starting, ending) == (high, not high)
+    assert end - start == pytest.approx(width * NS, abs=1e-18)
+    assert probe.sources["GATE"].points == [(0.0, 1.0)]
+    levels = {"GCLK": 0 if high else 1, "x1.int_GATE": 1}
+    assert probe.outputs == levels and probe.targets == levels
+    assert probe.swings == ("GCLK",)
+    assert (probe.reference, probe.reference_rising) == ("CLK", high)
+    assert probe.start < start < end < probe.stop
+
+
+@pytest.mark.parametrize("width", [0.3, 0.01])
+def test_gate_low_clock_pulse_after_the_enable_fell_must_take_it(width, header):
+    probe = gate_probe("CLK", "gate_pulse", "fall", 0.1, 0.1, width, {"GATE": 0}, header, "tt", GATE)
+    *_, (raised, _), (start, starting), (end, ending) = crossings(probe.sources["CLK"].points)
+    [(lowered, rising)] = crossings(probe.sources["GATE"].points)
+    assert not rising and raised < lowered < start
+    assert (starting, ending) == (False, True)
+    assert end - start == pytest.approx(width * NS, abs=1e-18)
+    assert probe.outputs == {"GCLK": 1, "x1.int_GATE": 1}
+    assert probe.targets == {"GCLK": 0, "x1.int_GATE": 0}
+    assert (probe.reference, probe.reference_rising) == ("CLK", False)
+
+
+@pytest.mark.parametrize("pin, slews, edge, side", [("GATE", (0.1, 0.1), "rise", None), ("CLK", (0.1, 0.2), "rise", None),
+                                                    ("CLK", (0.1, 0.1), "rise", {"GATE": 0})])
+def test_gate_clock_pulse_that_cannot_be_probed_raises(pin, slews, edge, side, header):
+    with pytest.raises(ProbeError):
+        gate_probe(pin, "gate_pulse", edge, *slews, 0.2, side, header, "tt", GATE)
+
+
+def test_clock_gate_has_both_clock_pulse_widths():
+    pulses = [c for c in GATE.constraints if c.timing_type == "min_pulse_width"]
+    assert [(c.pin, c.related, c.kind, c.edges, c.sides) for c in pulses] == [
+        ("CLK", "CLK", "gate_pulse", ("rise",), ({"GATE": 1},)),
+        ("CLK", "CLK", "gate_pulse", ("fall",), ({"GATE": 1}, {"GATE": 0})),
+    ]
+
+
 @pytest.mark.parametrize("cell, builder", [
     ("sg13g2_dfrbpq_1", flop_probe), ("sg13g2_sdfrbp_1", flop_probe),
     ("sg13g2_dllr_1", latch_probe), ("sg13g2_lgcp_1", gate_probe),
@@ -286,7 +329,7 @@ def test_every_delay_and_probe_deck_builds(cell, characterizer):
             point = characterizer.delay_point(cell, arc, arc.output, side, 0.1, 0.01)
             drives_every_input(point["deck"], ports, cell_spec.outputs)
     for constraint in cell_spec.constraints:
-        slews = (0.0186,) if constraint.kind == "pulse" else (0.0186, 0.0186)
+        slews = (0.0186,) if constraint.kind in PULSES else (0.0186, 0.0186)
         for side in constraint.sides:
             for edge in constraint.edges:
                 task = PointTask(constraint, edge, side, (0,) * len(slews), slews, None, None)

@@ -305,6 +305,10 @@ GATE_LEAKAGE = tuple(
 GATE_CONSTRAINTS = (
     Constraint("GATE", "CLK", "setup_rising", "setup", ("rise", "fall")),
     Constraint("GATE", "CLK", "hold_rising", "hold", ("rise", "fall")),
+    # a high clock pulse is probed with the gate enabled; a low one also after the
+    # enable has fallen, where the open latch must take it
+    Constraint("CLK", "CLK", "min_pulse_width", "gate_pulse", ("rise",), ({"GATE": 1},)),
+    Constraint("CLK", "CLK", "min_pulse_width", "gate_pulse", ("fall",), ({"GATE": 1}, {"GATE": 0})),
 )
 
 CELLS = {

@@ -2,7 +2,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from ovlet.characterize.search import BracketError, Outcome, Search
+from ovlet.characterize.search import (FIRST_STEP_NS, STEP_FLOOR_NS, STEP_SHARE, BracketError, Outcome,
+                                       Search)
 
 # push-out as a share of the ample-margin delay, excursion and the band around
 # a rail that counts as stored, both as shares of the swing
@@ -18,7 +19,7 @@ LOG_FLOOR = 1e-4
 CLIPPED = 0.99 * float(np.log(min(PUSH_OUT, EXCURSION) / LOG_FLOOR))
 
 # starting guesses for the first point of a table, in ns; every other point
-# starts from its neighbour's result
+# starts from the table's finished points
 FIRST_GUESS_NS = {
     "setup": 0.1,
     "hold": 0.0,
@@ -29,7 +30,10 @@ FIRST_GUESS_NS = {
     "latch_hold": 0.0,
     "latch_recovery": 0.1,
     "latch_removal": 0.1,
+    "gate_pulse": 0.05,
 }
+
+PULSES = ("pulse", "gate_pulse")
 
 
 class ConstraintError(Exception):
@@ -72,11 +76,15 @@ def judge_push_out(probe, reference, levels):
 
 
 def judge_kept(probe, levels):
-    """Old value kept on every output, none moving by EXCURSION of the swing or more."""
+    """Old value kept on every output, none moving by EXCURSION of the swing or more.
+
+    An output that lost its value has swung the whole way whatever the
+    distance to the limit, so that probe has no margin.
+    """
     worst = max(probe["outputs"][node]["excursion"] for node in levels)
     for node, level in levels.items():
         if not stored(probe["outputs"][node], level):
-            return Outcome(False, log_margin(EXCURSION, worst), f"{node} lost {level}")
+            return Outcome(False, None, f"{node} lost {level}")
     return Outcome(worst < EXCURSION, log_margin(EXCURSION, worst), f"excursion {100 * worst:.2f} % of the swing")
 
 
@@ -88,13 +96,31 @@ def judge_stored(probe, levels):
     return Outcome(True, None, "kept")
 
 
-def judge(kind, probe, reference, starts, targets):
+def judge_full_swing(probe, levels, swings):
+    """Each node in swings leaves its rail and comes within RAIL of the other one
+    before it returns, and every node ends where it started.
+
+    The margin is the log of the worst swing's reach over 1 - RAIL.
+    """
+    if not swings:
+        raise ConstraintError("a full-swing probe names no node that must swing")
+    for node, level in levels.items():
+        if not stored(probe["outputs"][node], level):
+            return Outcome(False, None, f"{node} did not end at {level}")
+    reach = min(probe["outputs"][node]["excursion"] for node in swings)
+    margin = float(np.log(max(reach, LOG_FLOOR) / (1 - RAIL)))
+    return Outcome(reach >= 1 - RAIL, margin, f"swing {100 * reach:.2f} % of the rails")
+
+
+def judge(kind, probe, reference, starts, targets, swings=()):
     """Outcome of a probe; starts and targets map each output to the level it
     starts from and the one it must hold at the end.
 
     A probe whose outputs must move is judged by push-out against the
     ample-margin reference. One whose outputs must stay is judged by their
-    excursion, except a latch hold, which needs only the old value at the end.
+    excursion, except a latch hold, which needs only the old value at the
+    end, and a clock gate's pulse, where the nodes in swings must swing out
+    and back.
     """
     if kind not in FIRST_GUESS_NS:
         raise ConstraintError(f"no rule for constraint kind {kind!r}")
@@ -102,6 +128,8 @@ def judge(kind, probe, reference, starts, targets):
         return judge_push_out(probe, reference, targets)
     if kind == "latch_hold":
         return judge_stored(probe, starts)
+    if kind == "gate_pulse":
+        return judge_full_swing(probe, starts, swings)
     return judge_kept(probe, starts)
 
 
@@ -152,8 +180,9 @@ class ConstraintTable:
 class PointTask:
     """One search: a constraint, edge, side and index point.
 
-    timed says that its probes move the outputs, so each is judged against
-    an ample-margin reference.
+    index holds the table's index vectors (one for a pulse width). timed
+    says that its probes move the outputs, so each is judged against an
+    ample-margin reference.
     """
 
     constraint: object
@@ -161,12 +190,16 @@ class PointTask:
     side: dict | None
     point: tuple
     slews: tuple
-    neighbour: tuple | None
+    index: tuple
     least: float | None
     timed: bool = False
     search: Search | None = None
     reference: dict | None = None
     value: float | None = None
+
+    @property
+    def after(self):
+        return prerequisites(self.point)
 
     @property
     def label(self):
@@ -177,18 +210,46 @@ class PointTask:
         return f"{self.constraint.name} {self.edge}{side} at {slews}"
 
 
-def neighbour_of(point):
-    """The point whose result starts a search: down the first column, along each row elsewhere.
-
-    Values move less along the related slew than along the constrained one,
-    and after the first column every row can run side by side.
-    """
+def prerequisites(point):
+    """Points that must be finished before a search starts: the one before it
+    down the first column or along its row, and inside the table the one
+    above it too."""
     if len(point) == 1:
-        return None if point[0] == 0 else (point[0] - 1,)
+        return [] if point[0] == 0 else [(point[0] - 1,)]
     i, j = point
     if j == 0:
-        return None if i == 0 else (i - 1, 0)
-    return (i, j - 1)
+        return [] if i == 0 else [(i - 1, 0)]
+    if i == 0:
+        return [(0, j - 1)]
+    return [(i, j - 1), (i - 1, j)]
+
+
+def _along(values, index, k):
+    """Guess and step at position k of a line from the finished values before it."""
+    if k == 1:
+        return values[0], max(STEP_FLOOR_NS, STEP_SHARE * abs(values[0]))
+    change = (values[k - 1] - values[k - 2]) * (index[k] - index[k - 1]) / (index[k - 1] - index[k - 2])
+    return values[k - 1] + change, max(STEP_FLOOR_NS, STEP_SHARE * abs(change))
+
+
+def start_of(point, found, index):
+    """Guess and first step of a search from the table's finished points.
+
+    found maps points to values in ns. Inside the table the point before it
+    along the row moves by what the row above moved over the same step;
+    along the first row or column the last two points are extrapolated
+    linearly in slew. The step is a share of the change the guess assumes.
+    """
+    if len(point) == 1:
+        (i,) = point
+        return _along([found[(k,)] for k in range(i)], index[0], i)
+    i, j = point
+    if j == 0:
+        return _along([found[(k, 0)] for k in range(i)], index[0], i)
+    if i == 0:
+        return _along([found[(0, k)] for k in range(j)], index[1], j)
+    change = found[(i - 1, j)] - found[(i - 1, j - 1)]
+    return found[(i, j - 1)] + change, max(STEP_FLOOR_NS, STEP_SHARE * abs(change))
 
 
 def slowest_side(values_by_side):
@@ -205,29 +266,46 @@ def slowest_side(values_by_side):
     return stack.max(axis=0), stack.argmax(axis=0)
 
 
-def run_searches(tasks, simulate, probe_point, guess_of):
+def run_searches(tasks, simulate, probe_point, guess_of, on_round=None):
     """Drive every search in rounds, one probe of each ready search a round.
 
     simulate runs a list of points and returns results by key; probe_point
-    builds the point of a task at a value. A search that cannot bracket its
-    limit raises ConstraintError naming the point.
+    builds the point of a task at a value, and guess_of gives the first
+    guess of a table's first point. on_round, where given, is called after
+    each round for every table whose counts moved, with the table's label,
+    its searches finished and planned, and its probes so far. A search that
+    cannot finish raises ConstraintError naming the point.
     """
-    done = {}
-    slopes = {}
+    found = {}
     waiting = list(tasks)
     active = []
+    planned = {}
+    for task in tasks:
+        planned[_table_label(task)] = planned.get(_table_label(task), 0) + 1
+    counts = {label: [0, 0] for label in planned}
+    shown = {}
     rounds = 0
+
+    def report():
+        for label, (finished, probes) in counts.items():
+            if on_round is not None and shown.get(label) != (finished, probes):
+                shown[label] = (finished, probes)
+                on_round(label, finished, planned[label], probes)
+
     while waiting or active:
         for task in list(waiting):
-            key = _task_key(task)
-            neighbour = key[:3] + (task.neighbour,)
-            if task.neighbour is None or neighbour in done:
-                guess = guess_of(task) if task.neighbour is None else done[neighbour]
-                task.search = Search(guess, least=task.least, clipped=CLIPPED, slope=slopes.get(neighbour))
-                waiting.remove(task)
-                active.append(task)
+            table = found.setdefault(_table_key(task), {})
+            if any(point not in table for point in task.after):
+                continue
+            if task.after:
+                guess, step = start_of(task.point, table, task.index)
+            else:
+                guess, step = guess_of(task), FIRST_STEP_NS
+            task.search = Search(guess, step, least=task.least, clipped=CLIPPED)
+            waiting.remove(task)
+            active.append(task)
         if not active:
-            raise ConstraintError("searches wait on neighbours that never finish")
+            raise ConstraintError("searches wait on points that never finish")
 
         batch = []
         for task in list(active):
@@ -240,9 +318,9 @@ def run_searches(tasks, simulate, probe_point, guess_of):
                 raise ConstraintError(f"{task.label}: {error}") from error
             if value is None:
                 task.value = task.search.result()
-                done[_task_key(task)] = task.value
-                slopes[_task_key(task)] = task.search.final_slope()
+                found[_table_key(task)][task.point] = task.value
                 active.remove(task)
+                counts[_table_label(task)][0] += 1
                 continue
             batch.append((task, value, probe_point(task, value)))
         if not batch:
@@ -255,17 +333,25 @@ def run_searches(tasks, simulate, probe_point, guess_of):
             if value is None:
                 task.reference = answer
                 continue
+            counts[_table_label(task)][1] += 1
             request = point["measure"][0]
             try:
-                outcome = judge(task.constraint.kind, answer, task.reference, request["outputs"], request["targets"])
+                outcome = judge(task.constraint.kind, answer, task.reference, request["outputs"],
+                                request["targets"], request.get("swings", ()))
                 task.search.record(value, outcome)
             except (BracketError, ConstraintError) as error:
                 raise ConstraintError(f"{task.label}: {error}") from error
+        report()
+    report()
     return rounds
 
 
-def _task_key(task):
-    return (task.constraint.name, task.edge, _side_key(task.side), task.point)
+def _table_label(task):
+    return f"{task.constraint.name} {task.edge}"
+
+
+def _table_key(task):
+    return (task.constraint.name, task.edge, _side_key(task.side))
 
 
 def _side_key(side):

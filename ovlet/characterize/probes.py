@@ -26,6 +26,9 @@ SEQUENCES = {
     "reset_pulse": "store 1 with a gate pulse, then one reset pulse of the given width",
     "gate_setup": "a clock pulse with the old enable, move the enable, then the measured clock edge",
     "gate_hold": "a clock pulse with the old enable, the measured clock edge, then move the enable away",
+    "gate_pulse": "store the enable high with the clock low, then one clock pulse of the given width",
+    "gate_pulse_capture": "store the enable high, lower it with the clock high, then one low clock pulse of the "
+                          "given width",
 }
 
 
@@ -84,6 +87,7 @@ class Probe:
     start: float
     stop: float
     sequence: str
+    swings: tuple = ()
 
 
 def _edge_pair(related, related_level, related_ramp, constrained, constrained_level, constrained_ramp,
@@ -286,21 +290,57 @@ def latch_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, hea
 
 
 def gate_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, header, corner, cell_spec, held=None):
-    """Setup or hold of a clock gate's enable to the clock edge that ends the latch's open phase.
+    """Setup or hold of a clock gate's enable to the clock edge that ends the latch's open phase,
+    or a pulse of its clock.
 
-    The gated clock must then pass the pulse, or block it with no glitch,
-    as the enable seen at the edge says. The probe ends with the clock
-    still high, so a pulse cut short shows as a fall back from the rail.
+    For setup and hold the gated clock must then pass the pulse, or block it
+    with no glitch, as the enable seen at the edge says. The probe ends with
+    the clock still high, so a pulse cut short shows as a fall back from the
+    rail. A clock pulse is taken with the enable held high, and the gated
+    clock must follow it out and back while the latch keeps its enable.
     """
-    if kind not in ("setup", "hold"):
-        raise ProbeError(f"no clock gate probe for {kind!r}")
     fast = ramp_time(FAST_SLEW_NS, header, True)
     settle = PROBE_SETTLE_NS * SETTLE_SCALE[corner] * NS
     value = value_ns * NS
+    clock_pin = cell_spec.clock
+    enable_pin = cell_spec.data_pins[0]
+    (output,) = cell_spec.outputs
+
+    if kind == "gate_pulse":
+        if pin != clock_pin:
+            raise ProbeError(f"no clock gate pulse probe for pin {pin}")
+        if constrained_ns != related_ns:
+            raise ProbeError("a pulse width is indexed by its own pin's slew only")
+        high = edge == "rise"
+        enabled = (side or {}).get(enable_pin, 1)
+        if high and not enabled:
+            raise ProbeError("a high clock pulse is probed with the enable high only")
+        width = max(value, LEAST_PULSE_NS * NS)
+        ramp = _setting(header, constrained_ns, high)
+        clock, enable = Source(0), Source(1)
+        if high:
+            middle = 0.6 * NS + ramp / 2
+        else:
+            clock.move(0.4 * NS, 1, fast)
+            if not enabled:
+                # the enable falls while the latch is closed, so the low pulse must let it in
+                enable.move(0.7 * NS, 0, fast)
+            middle = 1.0 * NS + fast + ramp / 2
+        clock.pulse(middle, width, 1 if high else 0, ramp)
+        stop = middle + width + ramp / 2 + settle
+        # the latch's node is probed by its name in the cell's netlist
+        node = f"x1.{cell_spec.storage['state']}"
+        starts = {output: 0 if high else 1, node: 1}
+        if enabled:
+            return Probe({clock_pin: clock, enable_pin: enable}, clock_pin, high, starts, dict(starts),
+                         middle - ramp / 2, stop, SEQUENCES[kind], swings=(output,))
+        return Probe({clock_pin: clock, enable_pin: enable}, clock_pin, False, starts, {output: 0, node: 0},
+                     middle - ramp / 2, stop, SEQUENCES["gate_pulse_capture"])
+
+    if kind not in ("setup", "hold"):
+        raise ProbeError(f"no clock gate probe for {kind!r}")
     rising = edge == "rise"
     old = 0 if rising else 1
-    clock_pin = cell_spec.clock
-    (output,) = cell_spec.outputs
     ramp_enable = _setting(header, constrained_ns, rising)
     ramp_clock = _setting(header, related_ns, True)
     clock, enable = Source(0), Source(old)
@@ -322,6 +362,6 @@ def ample(kind, constrained_ns, related_ns, header, edge):
     rising = edge == "rise"
     con = ramp_time(constrained_ns, header, rising) / NS
     rel = ramp_time(related_ns, header, True) / NS
-    if kind == "pulse":
+    if kind in ("pulse", "gate_pulse"):
         return con + 2 * AMPLE_NS
     return con / 2 + rel / 2 + AMPLE_NS

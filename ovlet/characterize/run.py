@@ -659,12 +659,12 @@ class Characterizer:
         deck = render("constraint", {
             **self._common(cell), "title": f"{constraint.timing_type} {constraint.pin} to {constraint.related}",
             "sequence": probe.sequence, "sources": sources, "loads": loads})
-        request = {
-            "tran": [families.TMAX_S, probe.stop, families.TMAX_S],
-            "measure": [{"kind": "probe", "name": "probe", "reference": probe.reference,
-                         "reference_rising": probe.reference_rising, "outputs": probe.outputs,
-                         "targets": probe.targets, "start": probe.start, "stop": probe.stop}],
-        }
+        measured = {"kind": "probe", "name": "probe", "reference": probe.reference,
+                    "reference_rising": probe.reference_rising, "outputs": probe.outputs,
+                    "targets": probe.targets, "start": probe.start, "stop": probe.stop}
+        if probe.swings:
+            measured["swings"] = list(probe.swings)
+        request = {"tran": [families.TMAX_S, probe.stop, families.TMAX_S], "measure": [measured]}
         return {"key": point_key(self.context, deck, request),
                 "label": f"{cell} {task.label} value {value:.6g} ns", "deck": deck, "vdd": vdd, **request}
 
@@ -676,8 +676,9 @@ class Characterizer:
         index_1, index_2 = kit_cell.constraint_index
         tasks = []
         for constraint in chosen:
-            pulse = constraint.kind == "pulse"
+            pulse = constraint.kind in constraints.PULSES
             least = probes.LEAST_PULSE_NS if pulse else None
+            index = (list(index_1),) if pulse else (list(index_1), list(index_2))
             for side in constraint.sides:
                 for edge in constraint.edges:
                     if pulse:
@@ -685,8 +686,7 @@ class Characterizer:
                     else:
                         grid_points = [((i, j), (s, r)) for i, s in enumerate(index_1) for j, r in enumerate(index_2)]
                     for point, slews in grid_points:
-                        task = constraints.PointTask(constraint, edge, side, point, slews,
-                                                     constraints.neighbour_of(point), least)
+                        task = constraints.PointTask(constraint, edge, side, point, slews, index, least)
                         # a probe whose outputs must move is timed against an ample-margin one
                         probe = self.probe(cell, task, constraints.FIRST_GUESS_NS[constraint.kind])
                         task.timed = probe.targets != probe.outputs
@@ -696,12 +696,14 @@ class Characterizer:
             unique = list({p["key"]: p for p in points}.values())
             return self.runner.run(self.runner.split(sorted(unique, key=lambda p: p["deck"][:120])))
 
+        progress = self.runner.progress
         rounds = constraints.run_searches(
             tasks, simulate, lambda task, value: self.probe_point(cell, task, value),
-            lambda task: constraints.FIRST_GUESS_NS[task.constraint.kind])
+            lambda task: constraints.FIRST_GUESS_NS[task.constraint.kind],
+            lambda table, *counts: progress.searches(f"{cell} {self.corner_name} {table}", *counts))
 
         for constraint in chosen:
-            pulse = constraint.kind == "pulse"
+            pulse = constraint.kind in constraints.PULSES
             shape = (len(index_1),) if pulse else (len(index_1), len(index_2))
             for edge in constraint.edges:
                 by_side = []

@@ -1,14 +1,29 @@
+import math
 from dataclasses import dataclass, field
 
-PROBES = 8
-BRACKET_SHARE = 0.3
-# half-width of the first bracket where the neighbour's value is near zero
-BRACKET_FLOOR_NS = 0.01
+# probe limit of one search, set from the most that any search of the six cells
+# at tt took (reports/characterization.md) with a margin
+PROBES = 20
 TOLERANCE_NS = 0.001
+
+# first step away from the guess: a share of the change that the table's
+# slope predicts, at least the floor
+STEP_SHARE = 0.25
+STEP_FLOOR_NS = 0.005
+# first step of a table's first point, which starts from a fixed guess
+FIRST_STEP_NS = 0.05
+# farthest a probe may lie from the guess; a limit beyond it is no limit of a working cell
+REACH_NS = 5.0
+
+# interpolate, truncate and project: the truncation is ITP_SHARE of the bracket
+# squared over the first bracket, and ITP_SLACK probes more than bisection's
+# count are allowed before the step must be a bisection
+ITP_SHARE = 0.2
+ITP_SLACK = 1
 
 
 class BracketError(Exception):
-    """A search that found no pass and fail on either side of its limit."""
+    """A search that found no pass and fail on either side of its limit, or ran out of probes."""
 
 
 @dataclass
@@ -25,138 +40,125 @@ class Outcome:
 class Search:
     """Smallest passing value of a probe whose outcome passes above some limit.
 
-    The first two probes lie at the guess plus and minus 30 % (at least
-    BRACKET_FLOOR_NS). Where both pass or both fail, the bracket is extended on
-    the side of the limit by twice its width, and it may be extended until the
-    probe count runs out. Once a fail lies below a pass, regula falsi on the
-    margins (Illinois form) narrows it, with bisection where a margin is
-    missing. The result is the passing end of the last bracket.
+    The first probe lies at the guess and the second one step away from it,
+    towards the limit as the first outcome says. While every probe passes (or
+    every one fails) the step doubles. Once a fail lies below a pass, the
+    bracket is narrowed by the ITP method (Oliveira and Takahashi, 2020):
+    regula falsi on the margins, truncated towards the middle and projected
+    into the interval that keeps the count within ITP_SLACK of bisection's.
+    A missing or clipped margin makes the step a bisection. The result is
+    the passing end of a bracket no wider than the tolerance, and a search
+    that reaches its probe limit before that raises.
     """
 
     guess: float
+    step: float = FIRST_STEP_NS
     least: float | None = None
     probes: int = PROBES
     tolerance: float = TOLERANCE_NS
     clipped: float = float("inf")
-    slope: float | None = None
     history: list = field(default_factory=list)
 
     def __post_init__(self):
-        half = max(BRACKET_SHARE * abs(self.guess), BRACKET_FLOOR_NS)
-        self.low = self.guess - half
-        self.high = self.guess + half
+        if not self.step > 0 or not self.tolerance > 0 or self.probes < 2:
+            raise BracketError(f"a search needs a positive step and tolerance and two probes "
+                               f"(step {self.step}, tolerance {self.tolerance}, probes {self.probes})")
         if self.least is not None:
-            self.low = max(self.low, self.least)
-            self.high = max(self.high, self.low + BRACKET_FLOOR_NS)
-        self.span = self.high - self.low
+            self.guess = max(self.guess, self.least)
         self.failing = None
         self.passing = None
-        self._last = None
-        self._queue = [self.high, self.low]
+        self._reach = self.step
+        self._first_width = None
+        self._narrowed = 0
 
     @property
     def bracketed(self):
         return self.failing is not None and self.passing is not None
 
     @property
+    def width(self):
+        return self.passing[0] - self.failing[0] if self.bracketed else float("inf")
+
+    @property
     def done(self):
-        if not self.bracketed:
-            return False
-        return self.passing[0] - self.failing[0] <= self.tolerance or len(self.history) >= self.probes
+        # the slack absorbs rounding of values that are tolerance apart
+        return self.width <= self.tolerance * (1 + 1e-9)
 
     def next(self):
         """Value of the next probe, or None when the search has finished."""
         if self.done:
             return None
         if len(self.history) >= self.probes:
-            raise BracketError(self._story("no pass and fail bracket the limit"))
-        if self._queue:
-            return self._queue[-1]
+            what = "no pass and fail bracket the limit" if not self.bracketed else \
+                f"the bracket is still {1e3 * self.width:.3g} ps wide"
+            raise BracketError(self._story(f"{what} after the limit of {self.probes} probes"))
+        if not self.history:
+            return self.guess
         if not self.bracketed:
             return self._extend()
         return self._narrow()
 
     def record(self, value, outcome):
-        if self._queue and value == self._queue[-1]:
-            self._queue.pop()
         self.history.append((value, outcome))
+        if self.bracketed:
+            self._narrowed += 1
         if outcome.passed:
             if self.failing is not None and value <= self.failing[0]:
                 raise BracketError(self._story(f"passes at {value:.6g} below a fail at {self.failing[0]:.6g}"))
             if self.passing is None or value < self.passing[0]:
-                # Illinois: the end that stayed twice keeps half its margin
-                if self._last == "pass" and self.failing is not None and self.failing[1] is not None:
-                    self.failing = (self.failing[0], 0.5 * self.failing[1])
                 self.passing = (value, outcome.margin)
-                self._last = "pass"
         else:
             if self.passing is not None and value >= self.passing[0]:
                 raise BracketError(self._story(f"fails at {value:.6g} above a pass at {self.passing[0]:.6g}"))
             if self.failing is None or value > self.failing[0]:
-                if self._last == "fail" and self.passing is not None and self.passing[1] is not None:
-                    self.passing = (self.passing[0], 0.5 * self.passing[1])
                 self.failing = (value, outcome.margin)
-                self._last = "fail"
+        if self.bracketed and self._first_width is None:
+            self._first_width = self.width
 
     def _extend(self):
-        """Next probe beyond the bracket, on the side where the limit lies.
-
-        The step reaches 10 % past the root of the secant through the two
-        probes nearest the limit, where both margins are known and point that
-        way, and of the slope that the neighbouring search ended with; the
-        shorter of the two is taken, because far from the limit the margin
-        flattens and the secant overshoots. The step is never shorter than the
-        first bracket nor longer than twice the last one.
-        """
-        width = self.high - self.low
+        """Next probe beyond every probe so far, on the side where the limit lies."""
         upward = self.passing is None
-        if not upward and self.least is not None and self.low <= self.least:
-            raise BracketError(self._story(f"passes at the least value {self.least:.6g}"))
-        step = 2 * width
-        near = sorted(self.history, key=lambda item: item[0], reverse=upward)[:2]
-        usable = [o.margin is not None and abs(o.margin) < self.clipped for _, o in near]
-        distances = []
-        if len(near) == 2 and all(usable) and near[0][1].margin != near[1][1].margin:
-            (x0, o0), (x1, o1) = near
-            root = x0 - o0.margin * (x1 - x0) / (o1.margin - o0.margin)
-            distances.append((root - x0) if upward else (x0 - root))
-        if usable and usable[0] and self.slope:
-            distances.append(abs(near[0][1].margin) / self.slope)
-        distances = [d for d in distances if d > 0]
-        if distances:
-            step = min(max(1.1 * min(distances), self.span), 2 * width)
         if upward:
-            value = self.high + step
-            self.low, self.high = self.high, value
-            return value
-        value = self.low - step
-        if self.least is not None:
-            value = max(value, self.least)
-        self.high, self.low = self.low, value
+            value = self.failing[0] + self._reach
+        else:
+            if self.least is not None and self.passing[0] <= self.least:
+                raise BracketError(self._story(f"passes at the least value {self.least:.6g}"))
+            value = self.passing[0] - self._reach
+            if self.least is not None:
+                value = max(value, self.least)
+        if abs(value - self.guess) > REACH_NS:
+            raise BracketError(self._story(f"no pass and fail bracket the limit within {REACH_NS:g} ns "
+                                           "of the guess"))
+        self._reach *= 2
         return value
 
     def _narrow(self):
         low, low_margin = self.failing
         high, high_margin = self.passing
         width = high - low
-        if low_margin is None or high_margin is None or high_margin <= low_margin:
-            return 0.5 * (low + high)
-        value = high - high_margin * width / (high_margin - low_margin)
-        # stay clear of the ends so the bracket always shrinks
-        edge = 0.05 * width
-        return min(max(value, low + edge), high - edge)
+        middle = 0.5 * (low + high)
+        informative = all(m is not None and abs(m) < self.clipped for m in (low_margin, high_margin))
+        if not informative or high_margin <= low_margin:
+            return middle
 
-    def final_slope(self):
-        """Margin gained per unit of value across the last bracket, where both ends have one."""
-        if not self.bracketed or self.failing[1] is None or self.passing[1] is None:
-            return None
-        width = self.passing[0] - self.failing[0]
-        gained = self.passing[1] - self.failing[1]
-        return gained / width if width > 0 and gained > 0 else None
+        # interpolate
+        falsi = high - high_margin * width / (high_margin - low_margin)
+
+        # truncate
+        sense = 1.0 if middle >= falsi else -1.0
+        shift = ITP_SHARE / self._first_width * width ** 2
+        trial = falsi + sense * shift if shift <= abs(middle - falsi) else middle
+
+        # project
+        most = math.ceil(math.log2(self._first_width / self.tolerance)) + ITP_SLACK
+        radius = 0.5 * self.tolerance * 2.0 ** (most - self._narrowed) - 0.5 * width
+        if abs(trial - middle) <= radius:
+            return trial
+        return middle - sense * max(radius, 0.0)
 
     def result(self):
-        if not self.bracketed:
-            raise BracketError(self._story("no pass and fail bracket the limit"))
+        if not self.done:
+            raise BracketError(self._story("the search has not met its tolerance"))
         return self.passing[0]
 
     def _story(self, what):
