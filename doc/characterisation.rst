@@ -170,6 +170,9 @@ Every constraint table is indexed by the kit's 4 × 4 constraint index of the ce
    * - Clock gate setup and hold (``setup_rising``, ``hold_rising`` of GATE)
      - a clock pulse with the old enable, then GATE moves before (setup) or after (hold) the measured clock edge, and CLK stays high to the end
      - where the enable at the edge is high, GCLK rises at most 10 % later than with ample margin and falls back by less than 10 % of the swing before the probe ends, so the pulse has its full width; where it is low, GCLK moves by less than 10 % of the swing
+   * - Clock gate pulse width (``min_pulse_width`` of CLK)
+     - GATE high from the start, so the open latch holds 1, then one CLK pulse of the given width (high from CLK low, low from CLK high)
+     - GCLK leaves its rail and comes within 10 % of the other one before it returns, GCLK ends where it started, and the latch's node ``int_GATE`` still holds 1 when the probe ends
 
 The ample-margin probe puts 1 ns between the two ramps (2 ns plus the ramp for a pulse), and each timed point runs one such probe. Every output of the cell carries 1 fF during a probe. Where a hold probe first stores the value that the edge will change, the data pins move back to the probe's levels while the clock of that cycle is still high, 0.3 ns after its rising edge, so the master's input has settled when it opens. With the move 0.15 ns after the falling edge, the scan flop's mux had not settled by the measured edge and the ample-margin probe failed to store.
 
@@ -182,7 +185,15 @@ A probe is timed against the ample-margin probe whenever its outputs must move, 
 
 The clock gate's setup of GATE rising at the table's first point is held to a second, hand-written deck in batch ngspice (``tests/cases/second_run_gate_setup.sp``), whose own limit is bisected to 0.25 ps. Both sequences begin with one clock pulse with GATE low. Starting the second run from the operating point instead leaves the latch's stack nodes elsewhere and moved the limit by 2.5 ps.
 
-A search starts from the result of its neighbouring point: down the first column of the table, then along each row, where the values move less. The first two probes lie 30 % below and above that result (at least 10 ps each way). Where both pass or both fail the bracket is extended towards the limit, by the secant through the two probes nearest it or by the slope that the neighbour's search ended with, whichever is shorter, and by no less than the first bracket's width nor more than twice the last one's. Once a fail lies below a pass, regula falsi (Illinois form) narrows the bracket on the logarithm of the push-out or excursion over its limit, because far from the limit both fall roughly exponentially with the margin. A probe that stores the wrong value has no margin, and the step is then a bisection. A search stops at a bracket of 1 ps or after 8 probes, and its value is the passing end of the last bracket. A search that finds no pass and fail within 8 probes, a pass below a fail, or a pulse that passes at 1 ps raises, and no table is written. The first point of a table starts from a fixed guess per kind.
+The removal of RESET_B of sg13g2_dfrbpq_1 at the table's first point is held the same way to ``tests/cases/second_run_removal.sp``, whose limit must lie within 2 ps of the committed value. The flop is held in reset from the operating point with D high, CLK rises and RESET_B is released, and the probe passes while Q stays within 10 % of the swing from 0 and ends there.
+
+A search starts from the table's finished points and ends with a bracket of at most 1 ps, whose passing end is the committed value. Inside the table, a point waits for the one before it along its row and the one above it, and its first guess moves from the point before it by what the row above moved over the same step. Along the first row and column the last two points are extrapolated linearly in slew, and the second point of a line starts at the first. The first point of a table starts from a fixed guess per kind. Inside the table this guess missed the value committed before the change by 2.8 ps (median of 360 points), where the neighbour's value alone missed by 59 ps.
+
+The first probe lies at the guess and the second one step towards the limit, a quarter of the change that the guess assumes (at least 5 ps, and 50 ps at a table's first point). The step doubles until a fail lies below a pass, and a search whose probes would move more than 5 ns from the guess raises. The bracket is then narrowed with the ITP method (interpolate, truncate, project; I. F. D. Oliveira and R. H. C. Takahashi, ACM Transactions on Mathematical Software 47, 2020). Its regula falsi step works on the logarithm of the push-out, excursion or swing over its limit, is pulled towards the middle by a fifth of the bracket squared over the first bracket, and is kept within the interval that lets the search finish in at most one probe more than bisection would. A probe that stores the wrong value, or an output that lost its value, has no margin, and the step is then a bisection.
+
+The previous search narrowed a 30 % bracket with regula falsi in Illinois form and stopped after 8 probes, taking the passing end of whatever bracket it had, and most points reached that count first with brackets of up to 36 ps. Its hold and removal searches of sg13g2_dfrbpq_1 at tt were run again with their probe histories kept (80 searches, 646 probes), and they show the cause. A hold or removal probe either keeps Q within about 0.1 % of its rail (a margin of 4.4 to 6.3) or loses it outright (an excursion of the whole swing, −2.3 every time), so the margin says nothing about the distance to the limit. Regula falsi between two such plateaus lands about a third of the way in from the failing end, and with a limit near the passing end it crept up from the failing side by a third of the bracket per probe. Setup probes have usable margins once they store, but those that do not store have none, and a poor first bracket spent most of the 8 probes on extending it.
+
+A search that reaches its limit of 20 probes without a bracket of 1 ps raises, as does a pass below a fail or a pulse that passes at 1 ps, and no table is written. The limit is set from the most that any search of the six cells at tt took in the run of ``reports/characterization.md``, which also gives the probes of every table (mean and most) and its widest final bracket.
 
 Energy and leakage
 ------------------
@@ -344,6 +355,10 @@ Files
    * - sg13g2_lgcp_1
      - GATE to CLK, rise and fall
      - ``setup_rising``, ``hold_rising``
+     -
+   * - sg13g2_lgcp_1
+     - CLK high and low
+     - ``min_pulse_width``
      -
 
 A pulse width group sits on its own pin with that pin as ``related_pin``, ``rise_constraint`` for the high pulse and ``fall_constraint`` for the low one.

@@ -1,15 +1,15 @@
 # Characterisation run
 
-Made by `ovlet characterize --cell sg13g2_dfrbp_2 --cell sg13g2_dlhq_1 --cell sg13g2_dfrbpq_1 --cell sg13g2_sdfrbp_1 --cell sg13g2_dllr_1 --cell sg13g2_lgcp_1 --corner tt --jobs 7 --out . --report reports/characterization.md` on 2026-12-20 with 7 worker processes, in 1299 s of wall time.
+Made by `ovlet characterize --cell sg13g2_dfrbp_2 --cell sg13g2_dlhq_1 --cell sg13g2_dfrbpq_1 --cell sg13g2_sdfrbp_1 --cell sg13g2_dllr_1 --cell sg13g2_lgcp_1 --corner tt --jobs 7 --out . --report reports/characterization.md` on 2026-12-20 with 7 worker processes, in 63 s of wall time.
 
 | Cell | Corner | Points simulated | Cache hits | Seconds |
 |---|---|---|---|---|
-| sg13g2_dfrbp_2 | tt | 1862 | 2663 | 219.0 |
-| sg13g2_dlhq_1 | tt | 0 | 1257 | 2.2 |
-| sg13g2_dfrbpq_1 | tt | 0 | 2249 | 3.3 |
-| sg13g2_sdfrbp_1 | tt | 7080 | 9236 | 858.4 |
-| sg13g2_dllr_1 | tt | 2216 | 2460 | 214.1 |
-| sg13g2_lgcp_1 | tt | 0 | 935 | 2.2 |
+| sg13g2_dfrbp_2 | tt | 0 | 4454 | 7.8 |
+| sg13g2_dlhq_1 | tt | 0 | 1246 | 3.6 |
+| sg13g2_dfrbpq_1 | tt | 0 | 2188 | 4.3 |
+| sg13g2_sdfrbp_1 | tt | 0 | 15649 | 23.3 |
+| sg13g2_dllr_1 | tt | 0 | 4621 | 7.4 |
+| sg13g2_lgcp_1 | tt | 43 | 986 | 16.3 |
 
 ## Index refinement
 
@@ -139,93 +139,96 @@ Each point of a conditional arc takes the side state, among those its when allow
 
 ## Constraint searches
 
-Each point is bracketed at 30 % around its neighbour's result and narrowed by regula falsi in at most 8 probes; the value is the passing end of the last bracket. Timed kinds run one more probe with ample margin as the push-out reference.
+Each point starts from the table's finished points and is narrowed by the ITP method to a bracket of at most 1 ps within 20 probes. The value is the passing end of that bracket. Timed kinds run one more probe with ample margin as the push-out reference, which the counts leave out.
 
 | Cell | Table | Side | Points | Least (ps) | Greatest (ps) | Probes (mean) | Probes (most) | Widest bracket (ps) |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | setup_rising:D rise |  | 16 | -34.8 | 577.2 | 7.4 | 8 | 17.76 |
-| sg13g2_dfrbp_2 | setup_rising:D fall |  | 16 | -165.7 | 635.0 | 7.7 | 8 | 23.38 |
-| sg13g2_dfrbp_2 | hold_rising:D rise | !Q | 16 | -489.6 | 40.5 | 8.0 | 8 | 10.22 |
-| sg13g2_dfrbp_2 | hold_rising:D rise | Q | 16 | -303.4 | 67.2 | 7.1 | 8 | 0.95 |
-| sg13g2_dfrbp_2 | hold_rising:D fall | !Q | 16 | -315.2 | 214.9 | 7.5 | 8 | 9.48 |
-| sg13g2_dfrbp_2 | hold_rising:D fall | Q | 16 | -577.7 | 185.1 | 8.0 | 8 | 11.09 |
-| sg13g2_dfrbp_2 | recovery_rising:RESET_B rise |  | 16 | -25.7 | 618.7 | 7.4 | 8 | 11.40 |
-| sg13g2_dfrbp_2 | removal_rising:RESET_B rise |  | 16 | -537.4 | 30.8 | 8.0 | 8 | 14.37 |
-| sg13g2_dfrbp_2 | min_pulse_width:CLK rise |  | 4 | 142.6 | 640.1 | 7.8 | 8 | 13.12 |
-| sg13g2_dfrbp_2 | min_pulse_width:CLK fall |  | 4 | 139.1 | 445.2 | 7.5 | 8 | 9.91 |
-| sg13g2_dfrbp_2 | min_pulse_width:RESET_B fall | !CLK | 4 | 107.0 | 646.9 | 7.0 | 8 | 18.26 |
-| sg13g2_dfrbp_2 | min_pulse_width:RESET_B fall | CLK | 4 | 114.2 | 874.3 | 7.2 | 8 | 3.27 |
-| sg13g2_dlhq_1 | setup_falling:D rise |  | 16 | 93.9 | 371.5 | 7.3 | 8 | 5.85 |
-| sg13g2_dlhq_1 | setup_falling:D fall |  | 16 | -210.4 | 276.3 | 8.0 | 8 | 10.36 |
-| sg13g2_dlhq_1 | hold_falling:D rise |  | 16 | -366.0 | -13.5 | 8.0 | 8 | 10.56 |
-| sg13g2_dlhq_1 | hold_falling:D fall |  | 16 | -268.8 | 233.2 | 8.0 | 8 | 10.08 |
-| sg13g2_dlhq_1 | min_pulse_width:GATE rise |  | 4 | 79.0 | 463.8 | 7.8 | 8 | 3.25 |
-| sg13g2_dfrbpq_1 | setup_rising:D rise |  | 16 | -36.9 | 569.7 | 7.2 | 8 | 16.84 |
-| sg13g2_dfrbpq_1 | setup_rising:D fall |  | 16 | -168.4 | 619.7 | 7.4 | 8 | 21.57 |
-| sg13g2_dfrbpq_1 | hold_rising:D rise | !Q | 16 | -479.8 | 42.7 | 8.0 | 8 | 14.62 |
-| sg13g2_dfrbpq_1 | hold_rising:D rise | Q | 16 | -321.8 | 63.5 | 6.9 | 8 | 5.98 |
-| sg13g2_dfrbpq_1 | hold_rising:D fall | !Q | 16 | -326.1 | 216.8 | 7.6 | 8 | 9.15 |
-| sg13g2_dfrbpq_1 | hold_rising:D fall | Q | 16 | -573.3 | 193.7 | 8.0 | 8 | 30.48 |
-| sg13g2_dfrbpq_1 | recovery_rising:RESET_B rise |  | 16 | -27.7 | 606.9 | 7.3 | 8 | 10.23 |
-| sg13g2_dfrbpq_1 | removal_rising:RESET_B rise |  | 16 | -531.3 | 33.8 | 7.9 | 8 | 35.92 |
-| sg13g2_dfrbpq_1 | min_pulse_width:CLK rise |  | 4 | 82.2 | 579.0 | 7.8 | 8 | 12.30 |
-| sg13g2_dfrbpq_1 | min_pulse_width:CLK fall |  | 4 | 137.2 | 442.3 | 7.5 | 8 | 9.77 |
-| sg13g2_dfrbpq_1 | min_pulse_width:RESET_B fall | !CLK | 4 | 82.8 | 622.9 | 7.8 | 8 | 13.90 |
-| sg13g2_dfrbpq_1 | min_pulse_width:RESET_B fall | CLK | 4 | 110.5 | 858.2 | 7.0 | 8 | 2.37 |
-| sg13g2_sdfrbp_1 | setup_rising:D rise | !SCD | 16 | 43.1 | 518.1 | 7.9 | 8 | 9.23 |
-| sg13g2_sdfrbp_1 | setup_rising:D rise | SCD | 16 | 39.6 | 499.9 | 7.8 | 8 | 16.14 |
-| sg13g2_sdfrbp_1 | setup_rising:D fall | !SCD | 16 | -63.7 | 564.8 | 7.9 | 8 | 15.95 |
-| sg13g2_sdfrbp_1 | setup_rising:D fall | SCD | 16 | -59.8 | 571.6 | 7.8 | 8 | 16.65 |
-| sg13g2_sdfrbp_1 | hold_rising:D rise | !SCD&!Q | 16 | -483.4 | -37.7 | 8.0 | 8 | 21.96 |
-| sg13g2_sdfrbp_1 | hold_rising:D rise | !SCD&Q | 16 | -429.7 | -13.2 | 7.6 | 8 | 6.41 |
-| sg13g2_sdfrbp_1 | hold_rising:D rise | SCD&!Q | 16 | -465.0 | -33.2 | 8.0 | 8 | 21.32 |
-| sg13g2_sdfrbp_1 | hold_rising:D rise | SCD&Q | 16 | -400.6 | -8.2 | 7.3 | 8 | 10.82 |
-| sg13g2_sdfrbp_1 | hold_rising:D fall | !SCD&!Q | 16 | -447.8 | 113.2 | 7.6 | 8 | 7.78 |
-| sg13g2_sdfrbp_1 | hold_rising:D fall | !SCD&Q | 16 | -539.8 | 84.0 | 8.0 | 8 | 32.32 |
-| sg13g2_sdfrbp_1 | hold_rising:D fall | SCD&!Q | 16 | -459.0 | 108.6 | 7.9 | 8 | 10.37 |
-| sg13g2_sdfrbp_1 | hold_rising:D fall | SCD&Q | 16 | -547.8 | 81.0 | 8.0 | 8 | 22.58 |
-| sg13g2_sdfrbp_1 | setup_rising:SCD rise | !D | 16 | 42.8 | 518.0 | 7.9 | 8 | 9.23 |
-| sg13g2_sdfrbp_1 | setup_rising:SCD rise | D | 16 | 39.6 | 499.9 | 7.8 | 8 | 16.13 |
-| sg13g2_sdfrbp_1 | setup_rising:SCD fall | !D | 16 | -63.8 | 564.8 | 7.9 | 8 | 15.95 |
-| sg13g2_sdfrbp_1 | setup_rising:SCD fall | D | 16 | -59.9 | 571.6 | 7.7 | 8 | 16.86 |
-| sg13g2_sdfrbp_1 | hold_rising:SCD rise | !D&!Q | 16 | -483.8 | -37.5 | 8.0 | 8 | 21.92 |
-| sg13g2_sdfrbp_1 | hold_rising:SCD rise | !D&Q | 16 | -429.6 | -12.9 | 7.6 | 8 | 6.44 |
-| sg13g2_sdfrbp_1 | hold_rising:SCD rise | D&!Q | 16 | -465.5 | -33.3 | 8.0 | 8 | 21.33 |
-| sg13g2_sdfrbp_1 | hold_rising:SCD rise | D&Q | 16 | -400.9 | -8.3 | 7.4 | 8 | 10.80 |
-| sg13g2_sdfrbp_1 | hold_rising:SCD fall | !D&!Q | 16 | -448.0 | 113.3 | 7.7 | 8 | 8.06 |
-| sg13g2_sdfrbp_1 | hold_rising:SCD fall | !D&Q | 16 | -539.8 | 84.0 | 8.0 | 8 | 32.32 |
-| sg13g2_sdfrbp_1 | hold_rising:SCD fall | D&!Q | 16 | -458.7 | 108.6 | 7.9 | 8 | 10.80 |
-| sg13g2_sdfrbp_1 | hold_rising:SCD fall | D&Q | 16 | -548.0 | 81.0 | 8.0 | 8 | 22.57 |
-| sg13g2_sdfrbp_1 | setup_rising:SCE rise | !D&SCD | 16 | 47.4 | 527.7 | 7.8 | 8 | 10.75 |
-| sg13g2_sdfrbp_1 | setup_rising:SCE rise | D&!SCD | 16 | -27.4 | 545.9 | 7.8 | 8 | 16.16 |
-| sg13g2_sdfrbp_1 | setup_rising:SCE fall | !D&SCD | 16 | -53.5 | 546.4 | 7.8 | 8 | 17.43 |
-| sg13g2_sdfrbp_1 | setup_rising:SCE fall | D&!SCD | 16 | 80.8 | 482.0 | 7.4 | 8 | 13.57 |
-| sg13g2_sdfrbp_1 | hold_rising:SCE rise | !D&SCD&!Q | 16 | -493.0 | -42.3 | 8.0 | 8 | 22.83 |
-| sg13g2_sdfrbp_1 | hold_rising:SCE rise | !D&SCD&Q | 16 | -439.5 | -16.3 | 7.4 | 8 | 6.44 |
-| sg13g2_sdfrbp_1 | hold_rising:SCE rise | D&!SCD&!Q | 16 | -436.4 | 77.6 | 7.5 | 8 | 9.12 |
-| sg13g2_sdfrbp_1 | hold_rising:SCE rise | D&!SCD&Q | 16 | -520.5 | 49.1 | 8.0 | 8 | 21.21 |
-| sg13g2_sdfrbp_1 | hold_rising:SCE fall | !D&SCD&!Q | 16 | -435.7 | 102.6 | 7.8 | 8 | 9.81 |
-| sg13g2_sdfrbp_1 | hold_rising:SCE fall | !D&SCD&Q | 16 | -522.4 | 73.5 | 7.9 | 8 | 22.57 |
-| sg13g2_sdfrbp_1 | hold_rising:SCE fall | D&!SCD&!Q | 16 | -445.6 | -74.2 | 8.0 | 8 | 26.36 |
-| sg13g2_sdfrbp_1 | hold_rising:SCE fall | D&!SCD&Q | 16 | -389.0 | -48.1 | 7.4 | 8 | 5.68 |
-| sg13g2_sdfrbp_1 | recovery_rising:RESET_B rise |  | 16 | -23.8 | 615.9 | 7.4 | 8 | 6.71 |
-| sg13g2_sdfrbp_1 | removal_rising:RESET_B rise |  | 16 | -532.6 | 31.6 | 8.0 | 8 | 12.79 |
-| sg13g2_sdfrbp_1 | min_pulse_width:CLK rise |  | 4 | 109.2 | 613.2 | 7.8 | 8 | 16.38 |
-| sg13g2_sdfrbp_1 | min_pulse_width:CLK fall |  | 4 | 139.4 | 443.9 | 7.5 | 8 | 9.73 |
-| sg13g2_sdfrbp_1 | min_pulse_width:RESET_B fall | !CLK | 4 | 94.6 | 637.6 | 7.8 | 8 | 17.95 |
-| sg13g2_sdfrbp_1 | min_pulse_width:RESET_B fall | CLK | 4 | 112.8 | 867.6 | 6.8 | 8 | 2.94 |
-| sg13g2_dllr_1 | setup_rising:D rise |  | 16 | -121.0 | 366.3 | 7.4 | 8 | 11.35 |
-| sg13g2_dllr_1 | setup_rising:D fall |  | 16 | 97.7 | 349.5 | 7.4 | 8 | 6.48 |
-| sg13g2_dllr_1 | hold_rising:D rise |  | 16 | -356.8 | 130.6 | 8.0 | 8 | 13.38 |
-| sg13g2_dllr_1 | hold_rising:D fall |  | 16 | -316.4 | -64.3 | 8.0 | 8 | 7.13 |
-| sg13g2_dllr_1 | recovery_rising:RESET_B rise |  | 16 | -231.4 | 201.0 | 7.4 | 8 | 8.74 |
-| sg13g2_dllr_1 | removal_rising:RESET_B rise |  | 16 | -182.4 | 260.2 | 7.8 | 8 | 11.62 |
-| sg13g2_dllr_1 | min_pulse_width:GATE_N fall |  | 4 | 116.3 | 474.3 | 7.5 | 8 | 8.69 |
-| sg13g2_dllr_1 | min_pulse_width:RESET_B fall |  | 4 | 88.8 | 571.1 | 7.8 | 8 | 21.02 |
-| sg13g2_lgcp_1 | setup_rising:GATE rise |  | 16 | 62.4 | 450.4 | 6.6 | 8 | 1.01 |
-| sg13g2_lgcp_1 | setup_rising:GATE fall |  | 16 | -140.3 | 315.8 | 7.1 | 8 | 6.41 |
-| sg13g2_lgcp_1 | hold_rising:GATE rise |  | 16 | -383.2 | -34.1 | 7.9 | 8 | 9.96 |
-| sg13g2_lgcp_1 | hold_rising:GATE fall |  | 16 | -255.8 | 161.5 | 7.9 | 8 | 8.02 |
+| sg13g2_dfrbp_2 | setup_rising:D rise |  | 16 | -34.4 | 577.1 | 5.9 | 8 | 0.96 |
+| sg13g2_dfrbp_2 | setup_rising:D fall |  | 16 | -166.1 | 635.0 | 6.6 | 12 | 0.92 |
+| sg13g2_dfrbp_2 | hold_rising:D rise | !Q | 16 | -492.3 | 39.4 | 7.7 | 11 | 0.95 |
+| sg13g2_dfrbp_2 | hold_rising:D rise | Q | 16 | -303.4 | 67.1 | 6.2 | 9 | 0.82 |
+| sg13g2_dfrbp_2 | hold_rising:D fall | !Q | 16 | -315.2 | 213.8 | 7.0 | 10 | 0.98 |
+| sg13g2_dfrbp_2 | hold_rising:D fall | Q | 16 | -585.0 | 184.1 | 8.6 | 13 | 0.97 |
+| sg13g2_dfrbp_2 | recovery_rising:RESET_B rise |  | 16 | -25.7 | 618.7 | 6.1 | 9 | 0.97 |
+| sg13g2_dfrbp_2 | removal_rising:RESET_B rise |  | 16 | -542.4 | 29.9 | 7.8 | 12 | 0.92 |
+| sg13g2_dfrbp_2 | min_pulse_width:CLK rise |  | 4 | 142.9 | 641.0 | 7.5 | 10 | 0.98 |
+| sg13g2_dfrbp_2 | min_pulse_width:CLK fall |  | 4 | 139.2 | 443.5 | 9.8 | 13 | 0.68 |
+| sg13g2_dfrbp_2 | min_pulse_width:RESET_B fall | !CLK | 4 | 107.2 | 646.9 | 7.8 | 10 | 0.44 |
+| sg13g2_dfrbp_2 | min_pulse_width:RESET_B fall | CLK | 4 | 114.2 | 874.4 | 7.8 | 9 | 0.72 |
+| sg13g2_dlhq_1 | setup_falling:D rise |  | 16 | 94.0 | 371.5 | 7.4 | 12 | 0.96 |
+| sg13g2_dlhq_1 | setup_falling:D fall |  | 16 | -210.4 | 275.6 | 7.6 | 12 | 0.87 |
+| sg13g2_dlhq_1 | hold_falling:D rise |  | 16 | -370.2 | -14.3 | 7.1 | 11 | 0.99 |
+| sg13g2_dlhq_1 | hold_falling:D fall |  | 16 | -269.8 | 228.6 | 8.3 | 12 | 0.99 |
+| sg13g2_dlhq_1 | min_pulse_width:GATE rise |  | 4 | 76.4 | 463.9 | 8.8 | 11 | 1.00 |
+| sg13g2_dfrbpq_1 | setup_rising:D rise |  | 16 | -36.9 | 569.2 | 5.9 | 8 | 0.93 |
+| sg13g2_dfrbpq_1 | setup_rising:D fall |  | 16 | -168.7 | 619.8 | 6.3 | 10 | 0.72 |
+| sg13g2_dfrbpq_1 | hold_rising:D rise | !Q | 16 | -484.0 | 42.7 | 7.7 | 11 | 0.94 |
+| sg13g2_dfrbpq_1 | hold_rising:D rise | Q | 16 | -321.9 | 63.8 | 6.2 | 8 | 0.90 |
+| sg13g2_dfrbpq_1 | hold_rising:D fall | !Q | 16 | -326.0 | 217.5 | 6.6 | 11 | 0.99 |
+| sg13g2_dfrbpq_1 | hold_rising:D fall | Q | 16 | -578.9 | 186.0 | 8.6 | 13 | 0.97 |
+| sg13g2_dfrbpq_1 | recovery_rising:RESET_B rise |  | 16 | -27.4 | 606.8 | 6.0 | 9 | 0.86 |
+| sg13g2_dfrbpq_1 | removal_rising:RESET_B rise |  | 16 | -534.3 | 33.7 | 7.8 | 12 | 0.93 |
+| sg13g2_dfrbpq_1 | min_pulse_width:CLK rise |  | 4 | 82.2 | 579.0 | 8.8 | 10 | 0.77 |
+| sg13g2_dfrbpq_1 | min_pulse_width:CLK fall |  | 4 | 137.5 | 442.2 | 9.5 | 13 | 0.62 |
+| sg13g2_dfrbpq_1 | min_pulse_width:RESET_B fall | !CLK | 4 | 82.6 | 622.9 | 8.8 | 10 | 0.33 |
+| sg13g2_dfrbpq_1 | min_pulse_width:RESET_B fall | CLK | 4 | 110.5 | 858.2 | 8.2 | 10 | 0.35 |
+| sg13g2_sdfrbp_1 | setup_rising:D rise | !SCD | 16 | 42.9 | 518.2 | 5.9 | 9 | 1.00 |
+| sg13g2_sdfrbp_1 | setup_rising:D rise | SCD | 16 | 39.4 | 500.0 | 6.0 | 9 | 0.96 |
+| sg13g2_sdfrbp_1 | setup_rising:D fall | !SCD | 16 | -64.1 | 564.1 | 6.2 | 9 | 0.71 |
+| sg13g2_sdfrbp_1 | setup_rising:D fall | SCD | 16 | -60.1 | 571.5 | 6.3 | 10 | 0.79 |
+| sg13g2_sdfrbp_1 | hold_rising:D rise | !SCD&!Q | 16 | -485.0 | -38.4 | 7.8 | 12 | 0.96 |
+| sg13g2_sdfrbp_1 | hold_rising:D rise | !SCD&Q | 16 | -429.8 | -13.4 | 5.7 | 11 | 0.96 |
+| sg13g2_sdfrbp_1 | hold_rising:D rise | SCD&!Q | 16 | -467.1 | -34.6 | 7.8 | 12 | 0.96 |
+| sg13g2_sdfrbp_1 | hold_rising:D rise | SCD&Q | 16 | -401.0 | -8.6 | 5.7 | 10 | 0.76 |
+| sg13g2_sdfrbp_1 | hold_rising:D fall | !SCD&!Q | 16 | -447.8 | 113.2 | 5.9 | 10 | 1.00 |
+| sg13g2_sdfrbp_1 | hold_rising:D fall | !SCD&Q | 16 | -540.4 | 82.1 | 8.4 | 12 | 0.96 |
+| sg13g2_sdfrbp_1 | hold_rising:D fall | SCD&!Q | 16 | -467.5 | 107.5 | 6.1 | 10 | 0.94 |
+| sg13g2_sdfrbp_1 | hold_rising:D fall | SCD&Q | 16 | -547.7 | 78.2 | 8.4 | 12 | 0.96 |
+| sg13g2_sdfrbp_1 | setup_rising:SCD rise | !D | 16 | 42.8 | 518.1 | 5.9 | 9 | 0.92 |
+| sg13g2_sdfrbp_1 | setup_rising:SCD rise | D | 16 | 39.6 | 500.0 | 6.0 | 9 | 0.96 |
+| sg13g2_sdfrbp_1 | setup_rising:SCD fall | !D | 16 | -64.1 | 564.1 | 6.2 | 8 | 0.73 |
+| sg13g2_sdfrbp_1 | setup_rising:SCD fall | D | 16 | -60.0 | 571.6 | 6.2 | 9 | 0.64 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD rise | !D&!Q | 16 | -485.0 | -38.2 | 7.8 | 12 | 0.96 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD rise | !D&Q | 16 | -429.7 | -13.1 | 5.7 | 11 | 1.00 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD rise | D&!Q | 16 | -467.1 | -34.6 | 7.8 | 12 | 0.96 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD rise | D&Q | 16 | -401.3 | -8.8 | 5.6 | 9 | 0.84 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD fall | !D&!Q | 16 | -448.0 | 113.3 | 6.1 | 12 | 0.99 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD fall | !D&Q | 16 | -540.4 | 82.0 | 8.4 | 12 | 0.96 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD fall | D&!Q | 16 | -467.5 | 107.4 | 6.0 | 9 | 0.98 |
+| sg13g2_sdfrbp_1 | hold_rising:SCD fall | D&Q | 16 | -548.0 | 77.7 | 8.4 | 12 | 0.96 |
+| sg13g2_sdfrbp_1 | setup_rising:SCE rise | !D&SCD | 16 | 47.0 | 528.1 | 5.8 | 8 | 0.91 |
+| sg13g2_sdfrbp_1 | setup_rising:SCE rise | D&!SCD | 16 | -27.9 | 546.4 | 6.3 | 9 | 0.83 |
+| sg13g2_sdfrbp_1 | setup_rising:SCE fall | !D&SCD | 16 | -53.9 | 546.8 | 6.1 | 8 | 0.99 |
+| sg13g2_sdfrbp_1 | setup_rising:SCE fall | D&!SCD | 16 | 79.2 | 482.0 | 6.1 | 9 | 0.91 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE rise | !D&SCD&!Q | 16 | -494.9 | -42.3 | 7.7 | 12 | 0.95 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE rise | !D&SCD&Q | 16 | -439.7 | -16.3 | 5.8 | 11 | 0.82 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE rise | D&!SCD&!Q | 16 | -436.6 | 77.1 | 5.7 | 9 | 0.96 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE rise | D&!SCD&Q | 16 | -522.1 | 46.0 | 8.4 | 12 | 0.96 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE fall | !D&SCD&!Q | 16 | -442.3 | 102.6 | 5.6 | 9 | 0.99 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE fall | !D&SCD&Q | 16 | -522.5 | 71.6 | 8.4 | 12 | 0.96 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE fall | D&!SCD&!Q | 16 | -449.5 | -74.3 | 7.6 | 12 | 0.96 |
+| sg13g2_sdfrbp_1 | hold_rising:SCE fall | D&!SCD&Q | 16 | -389.2 | -48.1 | 5.3 | 10 | 0.60 |
+| sg13g2_sdfrbp_1 | recovery_rising:RESET_B rise |  | 16 | -25.2 | 615.9 | 6.1 | 9 | 0.97 |
+| sg13g2_sdfrbp_1 | removal_rising:RESET_B rise |  | 16 | -538.8 | 30.2 | 7.8 | 12 | 0.93 |
+| sg13g2_sdfrbp_1 | min_pulse_width:CLK rise |  | 4 | 109.4 | 613.2 | 7.8 | 8 | 0.81 |
+| sg13g2_sdfrbp_1 | min_pulse_width:CLK fall |  | 4 | 139.6 | 442.8 | 9.5 | 12 | 0.70 |
+| sg13g2_sdfrbp_1 | min_pulse_width:RESET_B fall | !CLK | 4 | 94.5 | 637.5 | 9.2 | 10 | 0.83 |
+| sg13g2_sdfrbp_1 | min_pulse_width:RESET_B fall | CLK | 4 | 113.4 | 867.6 | 7.5 | 9 | 0.78 |
+| sg13g2_dllr_1 | setup_rising:D rise |  | 16 | -120.9 | 365.2 | 7.0 | 11 | 0.94 |
+| sg13g2_dllr_1 | setup_rising:D fall |  | 16 | 97.8 | 350.0 | 6.6 | 9 | 0.80 |
+| sg13g2_dllr_1 | hold_rising:D rise |  | 16 | -357.9 | 130.8 | 8.0 | 11 | 0.95 |
+| sg13g2_dllr_1 | hold_rising:D fall |  | 16 | -316.3 | -64.4 | 6.9 | 11 | 0.98 |
+| sg13g2_dllr_1 | recovery_rising:RESET_B rise |  | 16 | -230.7 | 199.8 | 5.9 | 10 | 0.95 |
+| sg13g2_dllr_1 | removal_rising:RESET_B rise |  | 16 | -182.2 | 260.3 | 7.8 | 11 | 1.00 |
+| sg13g2_dllr_1 | min_pulse_width:GATE_N fall |  | 4 | 116.3 | 475.1 | 7.8 | 9 | 0.90 |
+| sg13g2_dllr_1 | min_pulse_width:RESET_B fall |  | 4 | 86.1 | 570.8 | 8.8 | 10 | 0.77 |
+| sg13g2_lgcp_1 | setup_rising:GATE rise |  | 16 | 62.4 | 450.5 | 5.9 | 9 | 0.86 |
+| sg13g2_lgcp_1 | setup_rising:GATE fall |  | 16 | -140.3 | 314.4 | 6.6 | 11 | 0.95 |
+| sg13g2_lgcp_1 | hold_rising:GATE rise |  | 16 | -386.7 | -34.0 | 7.7 | 12 | 0.90 |
+| sg13g2_lgcp_1 | hold_rising:GATE fall |  | 16 | -255.7 | 157.6 | 7.8 | 12 | 0.82 |
+| sg13g2_lgcp_1 | min_pulse_width:CLK rise | GATE | 4 | 67.3 | 483.4 | 10.0 | 14 | 1.00 |
+| sg13g2_lgcp_1 | min_pulse_width:CLK fall | GATE | 4 | 57.0 | 471.3 | 8.8 | 11 | 1.00 |
+| sg13g2_lgcp_1 | min_pulse_width:CLK fall | !GATE | 4 | 100.0 | 492.9 | 9.8 | 11 | 0.90 |
 
 ## Leakage
 
@@ -330,15 +333,15 @@ Power of every source at the DC operating point of each state.
 
 ## Notes
 
-- sg13g2_dfrbp_2: constraint searches: 144 in 62 rounds
-- sg13g2_dfrbp_2: 1862 points simulated in 216 s
-- sg13g2_dlhq_1: constraint searches: 68 in 61 rounds
-- sg13g2_dlhq_1: 0 points simulated in 1 s
-- sg13g2_dfrbpq_1: constraint searches: 144 in 62 rounds
+- sg13g2_dfrbp_2: constraint searches: 144 in 71 rounds
+- sg13g2_dfrbp_2: 0 points simulated in 5 s
+- sg13g2_dlhq_1: constraint searches: 68 in 67 rounds
+- sg13g2_dlhq_1: 0 points simulated in 2 s
+- sg13g2_dfrbpq_1: constraint searches: 144 in 71 rounds
 - sg13g2_dfrbpq_1: 0 points simulated in 2 s
-- sg13g2_sdfrbp_1: constraint searches: 624 in 62 rounds
-- sg13g2_sdfrbp_1: 7080 points simulated in 857 s
-- sg13g2_dllr_1: constraint searches: 104 in 62 rounds
-- sg13g2_dllr_1: 2216 points simulated in 213 s
-- sg13g2_lgcp_1: constraint searches: 64 in 62 rounds
-- sg13g2_lgcp_1: 0 points simulated in 1 s
+- sg13g2_sdfrbp_1: constraint searches: 624 in 69 rounds
+- sg13g2_sdfrbp_1: 0 points simulated in 22 s
+- sg13g2_dllr_1: constraint searches: 104 in 66 rounds
+- sg13g2_dllr_1: 0 points simulated in 5 s
+- sg13g2_lgcp_1: constraint searches: 76 in 63 rounds
+- sg13g2_lgcp_1: 43 points simulated in 14 s
