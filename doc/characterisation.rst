@@ -170,9 +170,12 @@ Every constraint table is indexed by the kit's 4 × 4 constraint index of the ce
    * - Clock gate setup and hold (``setup_rising``, ``hold_rising`` of GATE)
      - a clock pulse with the old enable, then GATE moves before (setup) or after (hold) the measured clock edge, and CLK stays high to the end
      - where the enable at the edge is high, GCLK rises at most 10 % later than with ample margin and falls back by less than 10 % of the swing before the probe ends, so the pulse has its full width; where it is low, GCLK moves by less than 10 % of the swing
-   * - Clock gate pulse width (``min_pulse_width`` of CLK)
+   * - Clock gate pulse width (``min_pulse_width`` of CLK), GATE held high
      - GATE high from the start, so the open latch holds 1, then one CLK pulse of the given width (high from CLK low, low from CLK high)
      - GCLK leaves its rail and comes within 10 % of the other one before it returns, GCLK ends where it started, and the latch's node ``int_GATE`` still holds 1 when the probe ends
+   * - Clock gate low pulse width, GATE falling
+     - GATE high with CLK low, CLK rises, GATE falls 0.3 ns later while the latch is closed, then one CLK low pulse of the given width
+     - ``int_GATE`` and GCLK store 0, GCLK falls at most 10 % later than with an ample pulse, and it stays within 10 % of the swing from 0 once CLK is high again
 
 The ample-margin probe puts 1 ns between the two ramps (2 ns plus the ramp for a pulse), and each timed point runs one such probe. Every output of the cell carries 1 fF during a probe. Where a hold probe first stores the value that the edge will change, the data pins move back to the probe's levels while the clock of that cycle is still high, 0.3 ns after its rising edge, so the master's input has settled when it opens. With the move 0.15 ns after the falling edge, the scan flop's mux had not settled by the measured edge and the ample-margin probe failed to store.
 
@@ -181,9 +184,12 @@ A probe is timed against the ample-margin probe whenever its outputs must move, 
 * the hold of a flop's data pin, with Q held and with Q changing at the edge;
 * the RESET_B pulse width of a flop, with CLK low and high;
 * D and SCD of sg13g2_sdfrbp_1 (with SCE low and high, as the pin needs) with the other data input at either level;
-* SCE of sg13g2_sdfrbp_1 with D and SCD apart both ways, so that the select pin is searched storing either level.
+* SCE of sg13g2_sdfrbp_1 with D and SCD apart both ways, so that the select pin is searched storing either level;
+* the low CLK pulse of sg13g2_lgcp_1, with GATE held high and with GATE falling before the pulse. The second case sets every point of the committed table (100.0 ps at the first slew, where the first case gives 57.0 ps).
 
 The clock gate's setup of GATE rising at the table's first point is held to a second, hand-written deck in batch ngspice (``tests/cases/second_run_gate_setup.sp``), whose own limit is bisected to 0.25 ps. Both sequences begin with one clock pulse with GATE low. Starting the second run from the operating point instead leaves the latch's stack nodes elsewhere and moved the limit by 2.5 ps.
+
+Sign-off simulates the clock gate's low CLK pulse from CLK high with GATE low, which is the second case above, and notes the high pulse as not simulated because no input sequence it allows shows it. The high pulse at the table's first slew is therefore held to ``tests/cases/second_run_gate_pulse.sp``, whose limit, bisected to 0.25 ps, must lie within 2 ps of the committed value (67.25 ps at 18.6 ps in the run of ``reports/characterization.md``).
 
 The removal of RESET_B of sg13g2_dfrbpq_1 at the table's first point is held the same way to ``tests/cases/second_run_removal.sp``, whose limit must lie within 2 ps of the committed value. The flop is held in reset from the operating point with D high, CLK rises and RESET_B is released, and the probe passes while Q stays within 10 % of the swing from 0 and ends there.
 

@@ -296,8 +296,10 @@ def gate_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, head
     For setup and hold the gated clock must then pass the pulse, or block it
     with no glitch, as the enable seen at the edge says. The probe ends with
     the clock still high, so a pulse cut short shows as a fall back from the
-    rail. A clock pulse is taken with the enable held high, and the gated
-    clock must follow it out and back while the latch keeps its enable.
+    rail. A clock pulse with the enable held high must reach GCLK out and
+    back while the latch keeps its enable. A low pulse after the enable has
+    fallen must let the latch take it, so GCLK stays low once the clock is
+    high again.
     """
     fast = ramp_time(FAST_SLEW_NS, header, True)
     settle = PROBE_SETTLE_NS * SETTLE_SCALE[corner] * NS
