@@ -1,12 +1,9 @@
 import json
-import os
-import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT, require
+from conftest import ROOT
+from second_run import AGREEMENT_NS, agreement, batch, limit_near
 
 pytestmark = pytest.mark.spice
 
@@ -22,10 +19,6 @@ SETTLE_NS = 1.5
 TOP_NS = 0.05e-3
 # band around a rail, as a share of the swing
 RAIL = 0.10
-REACH_NS = 0.020
-WIDEST_NS = 0.640
-RESOLUTION_NS = 0.00025
-AGREEMENT_NS = 0.002
 
 
 def committed_pulse():
@@ -52,24 +45,16 @@ def clock_pulse(width_ns):
 
 def run(width_ns, kit, folder):
     """Measurements of the deck with one CLK pulse width_ns wide at 50 %, from plain batch ngspice."""
-    require("ngspice")
     rise_start, rise_end, top, fall_start, fall_end = clock_pulse(width_ns)
     stop = fall_end + SETTLE_NS
 
-    text = (CASES / "second_run_gate_pulse.sp").read_text().format(
-        width_ps=f"{1e3 * width_ns:.3f}", top=f"{top:.6f}",
-        rise_start=f"{rise_start:.6f}", rise_end=f"{rise_end:.6f}",
-        fall_start=f"{fall_start:.6f}", fall_end=f"{fall_end:.6f}",
-        stop=f"{stop:.6f}", finish=f"{stop + 0.010:.6f}")
-    shutil.copyfile(kit.path("libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
-    (folder / "pulse.sp").write_text(text)
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(kit.root.parent), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", done.stdout, re.M)}
+    values = batch("second_run_gate_pulse.sp", {
+        "width_ps": f"{1e3 * width_ns:.3f}", "top": f"{top:.6f}",
+        "rise_start": f"{rise_start:.6f}", "rise_end": f"{rise_end:.6f}",
+        "fall_start": f"{fall_start:.6f}", "fall_end": f"{fall_end:.6f}",
+        "stop": f"{stop:.6f}", "finish": f"{stop + 0.010:.6f}"}, kit, folder)
     missing = {"clk_rise", "clk_fall", "gclk_before", "latch_before"} - values.keys()
-    assert not missing, f"no {sorted(missing)} measured\n{done.stdout[-2000:]}"
+    assert not missing, f"no {sorted(missing)} measured"
 
     # pulse placed as asked, on a cell holding the enable with GCLK low
     placed = 1e9 * (values["clk_fall"] - values["clk_rise"])
@@ -89,57 +74,10 @@ def passes(values):
     return reached and returned and kept
 
 
-def bracket(value, trail, judge):
-    """Failing and passing widths 20 ps either side of value, doubled outward while the outcome is wrong."""
-    below = above = REACH_NS
-    passing = failing = None
-    while judge(value - below, trail):
-        passing = value - below
-        below *= 2
-        assert value - below > 0, f"a CLK pulse {1e3 * passing:.3f} ps wide still passes"
-    failing = value - below
-    if passing is None:
-        while not judge(value + above, trail):
-            failing = value + above
-            above *= 2
-            assert above <= WIDEST_NS, f"a CLK pulse {1e3 * WIDEST_NS:.0f} ps above the table still fails"
-        passing = value + above
-    return failing, passing, below, above
-
-
-def halve(failing, passing, trail, judge):
-    while passing - failing > RESOLUTION_NS:
-        middle = (passing + failing) / 2
-        if judge(middle, trail):
-            passing = middle
-        else:
-            failing = middle
-    return failing, passing
-
-
 def test_clock_pulse_width_against_a_second_run(kit, tmp_path):
     value = committed_pulse()
-    trail = []
-
-    def judge(width_ns, trail):
-        kept = passes(run(width_ns, kit, tmp_path))
-        trail.append(f"{1e3 * width_ns:.3f} {'pass' if kept else 'fail'}")
-        return kept
-
-    # bracket the second run's own limit around the table, then halve it
-    failing, passing, below, above = bracket(value, trail, judge)
-    failing, passing = halve(failing, passing, trail, judge)
-
-    widened = ""
-    if below > REACH_NS:
-        widened = f", the failing end was widened to {1e3 * below:.0f} ps below the committed value"
-    if above > REACH_NS:
-        widened = f", the passing end was widened to {1e3 * above:.0f} ps above the committed value"
-    if widened:
-        widened += f" because the limit lies more than {1e3 * REACH_NS:.0f} ps from it"
-    assert abs(value - passing) <= AGREEMENT_NS, (
-        f"committed {1e3 * value:.2f} ps, second run's limit {1e3 * passing:.2f} ps "
-        f"(fails at {1e3 * failing:.2f} ps){widened}; runs in ps: {', '.join(trail)}")
+    failing, passing, trail, widened = limit_near(value, lambda x: passes(run(x, kit, tmp_path)), least=0.0)
+    assert abs(value - passing) <= AGREEMENT_NS, agreement(value, failing, passing, trail, widened)
 
 
 def test_a_short_pulse_keeps_its_crossings_apart():
