@@ -197,9 +197,9 @@ A search starts from the table's finished points and ends with a bracket of at m
 
 The first probe lies at the guess and the second one step towards the limit, a quarter of the change that the guess assumes (at least 5 ps, and 50 ps at a table's first point). The step doubles until a fail lies below a pass, and a search whose probes would move more than 5 ns from the guess raises. The bracket is then narrowed with the ITP method (interpolate, truncate, project; I. F. D. Oliveira and R. H. C. Takahashi, ACM Transactions on Mathematical Software 47, 2020). Its regula falsi step works on the logarithm of the push-out, excursion or swing over its limit, is pulled towards the middle by a fifth of the bracket squared over the first bracket, and is kept within the interval that lets the search finish in at most one probe more than bisection would. A probe that stores the wrong value, or an output that lost its value, has no margin, and the step is then a bisection.
 
-The previous search narrowed a 30 % bracket with regula falsi in Illinois form and stopped after 8 probes, taking the passing end of whatever bracket it had, and most points reached that count first with brackets of up to 36 ps. Its hold and removal searches of sg13g2_dfrbpq_1 at tt were run again with their probe histories kept (80 searches, 646 probes), and they show the cause. A hold or removal probe either keeps Q within about 0.1 % of its rail (a margin of 4.4 to 6.3) or loses it outright (an excursion of the whole swing, −2.3 every time), so the margin says nothing about the distance to the limit. Regula falsi between two such plateaus lands about a third of the way in from the failing end, and with a limit near the passing end it crept up from the failing side by a third of the bracket per probe. Setup probes have usable margins once they store, but those that do not store have none, and a poor first bracket spent most of the 8 probes on extending it.
+The previous search narrowed a 30 % bracket with regula falsi in Illinois form and stopped after 8 probes, taking the passing end of whatever bracket it had, and most points reached that count first with brackets of up to 36 ps. Its hold and removal searches of sg13g2_dfrbpq_1 at tt were run again with their probe histories kept (80 searches, 646 ngspice runs with the ample-margin references), and they show the cause. A hold or removal probe either keeps Q within about 0.1 % of its rail (a margin of 4.4 to 6.3) or loses it outright (an excursion of the whole swing, −2.3 every time), so the margin says nothing about the distance to the limit. Regula falsi between two such plateaus lands about a third of the way in from the failing end, and with a limit near the passing end it crept up from the failing side by a third of the bracket per probe. In the same run of its setup, recovery and CLK pulse-width searches (56 searches, 468 runs) the probes had usable margins once they stored, but those that did not store had none, and where the 30 % bracket missed the limit most of the 8 probes went on extending it.
 
-A search that reaches its limit of 20 probes without a bracket of 1 ps raises, as does a pass below a fail or a pulse that passes at 1 ps, and no table is written. The limit is set from the most that any search of the six cells at tt took in the run of ``reports/characterization.md``, which also gives the probes of every table (mean and most) and its widest final bracket.
+A search that reaches its limit of 20 probes without a bracket of 1 ps raises, as does a pass below a fail or a pulse that passes at 1 ps, and no table is written. The limit is the most that any search of the six cells at tt took in the run of ``reports/characterization.md`` (14, for the high CLK pulse of sg13g2_lgcp_1 at 0.51636 ns) with a margin of six. That report also gives the probes of every table (mean and most) and its widest final bracket.
 
 Energy and leakage
 ------------------
