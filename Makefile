@@ -24,7 +24,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: demo test venv unit sample signoff pending clean characterize fault-q-driver
+.PHONY: demo test venv unit sample signoff pending clean characterize fault-q-driver wire-report
 
 demo: venv
 	$(OVLET)
@@ -82,6 +82,10 @@ characterize: venv
 	$(OVLET) characterize $(foreach cell,$(CELLS),--cell $(cell)) --corner tt --jobs $(JOBS) --out . \
 		--report reports/characterization.md
 	$(foreach cell,$(CELLS),$(call sample_views,$(cell)))
+
+# one core, so the report's CPU times are those of a single solve
+wire-report: venv
+	OMP_NUM_THREADS=1 $(OVLET) cap --report reports/wire-capacitance.md
 
 # build of the planted fault in sign-off's copy: CLK to Q of the flop again,
 # from an empty cache

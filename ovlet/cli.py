@@ -385,6 +385,59 @@ def cmd_check(args, argv):
     return 2
 
 
+def _cap_section(args):
+    from ovlet.wire.files import read_section
+    from ovlet.wire.section import offset_lines, stack_lines
+    from ovlet.wire.stack import kit_stack, read_itf
+
+    if args.file:
+        if args.layer or args.upper:
+            raise CommandError("give a cross-section either with --file or with --layer, not both", status=2)
+        return read_section(args.file), f"cross-section of {args.file}"
+    if not args.layer:
+        raise CommandError("give --layer (with --width, --spacing, --neighbours or --upper) or --file", status=2)
+    stack = read_itf(args.stack) if args.stack else kit_stack()
+    if args.upper:
+        if args.offset is None:
+            raise CommandError("--upper needs --offset, the distance from the lower line's right edge "
+                               "to the upper's left (negative overlaps)", status=2)
+        section = offset_lines(stack, args.layer, args.upper, args.offset, args.width, args.width_upper)
+        line = section.lines
+        return section, (f"{line[0].name} on {args.layer} ({line[0].width:g} um) and {line[1].name} on "
+                         f"{args.upper} ({line[1].width:g} um), offset {args.offset:g} um")
+    if args.neighbours < 0:
+        raise CommandError("--neighbours counts lines on each side and can't be negative", status=2)
+    names = ["line"] if args.neighbours == 0 else None
+    section = stack_lines(stack, args.layer, args.width, args.spacing, args.neighbours, names)
+    line = section.lines[args.neighbours]
+    spacing = "" if args.neighbours == 0 else (
+        f", spacing {section.lines[args.neighbours + 1].x - line.right:.4g} um, "
+        f"{args.neighbours} neighbour{'s' if args.neighbours > 1 else ''} each side")
+    return section, f"line on {args.layer}, width {line.width:g} um{spacing}"
+
+
+def cmd_cap(args, argv):
+    from ovlet.wire import WireError
+    from ovlet.wire.extract import extract
+    from ovlet.wire.report import extraction_text, write_wire_report
+
+    try:
+        if args.report:
+            text = write_wire_report(args.report, "ovlet " + " ".join(argv))
+            print(f"wrote {args.report}")
+            return 0
+        section, title = _cap_section(args)
+        if args.margin is not None:
+            section = section.with_margin(args.margin)
+        extraction = extract(section)
+    except WireError as error:
+        raise CommandError(str(error)) from None
+    print(title)
+    for line in extraction_text(extraction):
+        print(line)
+    return 0
+
+
 def cmd_default(args, argv):
     """Characterise the default arc, write its Liberty and print one point."""
     args.cell = [DEFAULT_CELL]
@@ -440,6 +493,22 @@ def build_parser():
     sub.add_argument("what", choices=["pending"])
     sub.add_argument("path")
     sub.set_defaults(handler=cmd_check)
+
+    sub = commands.add_parser("cap", help="capacitance per length of a wire cross-section")
+    sub.add_argument("--layer", help="metal of the line, such as Metal2")
+    sub.add_argument("--width", type=float, help="line width in um (default: the layer's minimum)")
+    sub.add_argument("--spacing", type=float, help="spacing to the neighbours in um (default: the minimum)")
+    sub.add_argument("--neighbours", type=int, default=1, help="lines on each side (default: 1)")
+    sub.add_argument("--upper", help="layer of a second line above, for an offset pair")
+    sub.add_argument("--offset", type=float, help="lower line's right edge to the upper's left in um")
+    sub.add_argument("--width-upper", type=float, help="width of the upper line in um")
+    sub.add_argument("--stack", help="ITF file (default: the kit's sg13g2_typ.itf)")
+    sub.add_argument("--file", help="TOML file with [[line]] tables")
+    sub.add_argument("--margin", type=float, help="distance to the natural sides and top in um "
+                     "(default: doubled until no value moves by more than 0.5 %%)")
+    sub.add_argument("--report", help="write the Markdown report of the reference structures and "
+                     "routing layers here, and nothing else")
+    sub.set_defaults(handler=cmd_cap)
 
     sub = commands.add_parser("delay", help="delay and slew of an arc from its ECSM table")
     common(sub, many_cells=False)

@@ -1,0 +1,2 @@
+class WireError(Exception):
+    """A stack, cross-section, mesh or solve that can't give a capacitance."""

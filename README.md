@@ -1,6 +1,6 @@
 # Ovlet
 
-Ovlet characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes ECSM crossing-time tables and NLDM Liberty that OpenSTA and Yosys read: delay and slew, setup, hold, recovery, removal and pulse width, internal power and leakage. Every number in its models comes from its own ngspice runs on the kit's transistor netlists. The reference manual is in `doc/`.
+Ovlet characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes ECSM crossing-time tables and NLDM Liberty that OpenSTA and Yosys read: delay and slew, setup, hold, recovery, removal and pulse width, internal power and leakage. Every number in its models comes from its own ngspice runs on the kit's transistor netlists. Its own two-dimensional field solver gives the capacitance per length of wire cross-sections on the kit's layer stack. The reference manual is in `doc/`.
 
 ## Set-up
 
@@ -29,7 +29,8 @@ runs the unit and simulation tests, rebuilds the fixed sample from an empty cach
 | Yosys | reading each written Liberty and mapping flops and latches to it in the tests |
 | `patch` | applying the planted fault in a test |
 | `signoff` | the project's sign-off, which judges the committed Liberty against fresh ngspice runs |
-| IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | netlists, device models, Liberty headers and LEF |
+| IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | netlists, device models, Liberty headers, LEF and the layer stack (`sg13g2_typ.itf`) |
+| Triangle (the `triangle` Python package, installed into the virtual environment) | meshing wire cross-sections |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which lists every cell, corner, arc and part that is not built or not met yet.
 
@@ -41,10 +42,14 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `ovlet characterize --cell C --corner K` | simulate a cell's arcs, constraints, energy and leakage and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out`, showing the progress on standard error; `--arc` (such as `CLK->Q` or `setup_rising:D`) limits the arcs and constraints, and `--quiet` hides the progress |
 | `ovlet liberty --cell C --corner K` | write `lib/K/C.lib` under `--out` again from `K/C.json` in `--models`; `--arc` and `--lib-dir` write a view with some tables only |
 | `ovlet delay --cell C --arc CLK->Q --slew S --load L` | delay and output slew from the table in `K/C.json` in `--models` |
+| `ovlet cap --layer Metal2` | Maxwell matrix, ground and coupling per length in aF/µm of a line with neighbours on a layer of the stack; `--width`, `--spacing`, `--neighbours`, `--upper` with `--offset` for a line on the layer above, or `--file` for a cross-section in TOML |
+| `ovlet cap --report reports/wire-capacitance.md` | write the report of the solver's closed forms, convergence, the routing layers and the comparison with the first reference document |
 | `ovlet check pending signoff/pending` | refuse a pending list that names an accuracy gate |
 
 `--models` is the folder that holds `<corner>/<cell>.json`. By default it is the committed `ecsm/` beside the package, so `ovlet delay` and `ovlet liberty` give the same answer from any working folder. A cell, corner, arc or model that is not there ends the command with one line on standard error and a non-zero exit status. The line names what is missing and, where Ovlet can make it, the `ovlet characterize` command that does.
 
 The progress of `ovlet characterize` is counted per cell and table, in points done of points planned, and points taken from the cache count as done. On a terminal it is a bar with the elapsed time. Elsewhere (a CI log) exactly one line is written when each table ends, such as `sg13g2_dfrbp_2 tt CLK->Q: 312 of 312 points, 41 s`.
+
+`reports/wire-capacitance.md` is made by `make wire-report`, which runs on one core in about two minutes. `doc/wire.rst` describes the stack, the mesh and the checks.
 
 The committed `ecsm/` and `lib/` files are made by `make characterize`, and the report of that run is `reports/characterization.md`. The same target writes `lib/sample/`, the views of the tables that the fixed sample rebuilds in CI. `make fault-q-driver` is the build of the planted fault, which sign-off runs in its own copy of the project.
