@@ -124,13 +124,14 @@ The mesh is then refined uniformly until no reported value moves by more than 0.
 The command
 -----------
 
-``ovlet cap`` takes a cross-section on the command line or from a TOML file and prints the Maxwell matrix, the per-length values, the symmetry of the charge solves, the domain steps and each mesh level with its elements, nodes and CPU time.
+``ovlet cap`` takes a cross-section on the command line or from a TOML file and prints the Maxwell matrix, the per-length values, the symmetry of the charge solves, the domain steps and each mesh level with its elements, nodes and CPU time. With ``--length`` it also prints each line's totals over that length in fF, and for lines on the stack the resistance, the ITF's ``RPSQ`` times the length over the width.
 
 .. code-block:: text
 
    ovlet cap --layer Metal2                      # line with one neighbour each side, minimum width and spacing
    ovlet cap --layer Metal2 --width 0.4 --spacing 0.3 --neighbours 2
    ovlet cap --layer Metal2 --neighbours 0       # isolated line
+   ovlet cap --layer Metal2 --length 1000        # also totals over 1 mm
    ovlet cap --layer Metal2 --upper Metal3 --offset -0.1
    ovlet cap --file section.toml
    ovlet cap --report reports/wire-capacitance.md

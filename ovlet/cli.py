@@ -423,17 +423,19 @@ def cmd_cap(args, argv):
 
     try:
         if args.report:
-            text = write_wire_report(args.report, "ovlet " + " ".join(argv))
+            write_wire_report(args.report, "ovlet " + " ".join(argv))
             print(f"wrote {args.report}")
             return 0
         section, title = _cap_section(args)
+        if args.length is not None and not args.length > 0:
+            raise CommandError(f"--length {args.length:g} must be positive", status=2)
         if args.margin is not None:
             section = section.with_margin(args.margin)
         extraction = extract(section)
     except WireError as error:
         raise CommandError(str(error)) from None
     print(title)
-    for line in extraction_text(extraction):
+    for line in extraction_text(extraction, section, args.length):
         print(line)
     return 0
 
@@ -504,6 +506,8 @@ def build_parser():
     sub.add_argument("--width-upper", type=float, help="width of the upper line in um")
     sub.add_argument("--stack", help="ITF file (default: the kit's sg13g2_typ.itf)")
     sub.add_argument("--file", help="TOML file with [[line]] tables")
+    sub.add_argument("--length", type=float, help="also print totals over this length in um, "
+                     "in fF, with the resistance of lines on the stack")
     sub.add_argument("--margin", type=float, help="distance to the natural sides and top in um "
                      "(default: doubled until no value moves by more than 0.5 %%)")
     sub.add_argument("--report", help="write the Markdown report of the reference structures and "

@@ -269,3 +269,21 @@ def test_file_run_prints_the_free_lines(tmp_path, capsys):
     assert not re.search(r"^  b:", out, re.M)
     assert "margin 4 um as given" in lines
     assert re.search(r"^reported: level \d+", out, re.M)
+
+
+def test_length_gives_totals_and_resistance(capsys):
+    assert run(["cap", "--layer", "Metal2", "--neighbours", "0", "--margin", "12", "--length", "500"]) == 0
+    out, _ = capsys.readouterr()
+    per_length = float(re.search(r"^  line: ground (\S+)  total", out, re.M).group(1))
+    total = re.search(r"^  line: ground (\S+)  total (\S+)  resistance (\S+)$",
+                      out.split("over 500 um (fF, ohm)")[1], re.M)
+    assert total, out
+    # 500 um of aF/um is per_length / 2 fF, and 0.088 ohm a square over 0.2 um is 220 ohm
+    assert float(total.group(1)) == pytest.approx(per_length / 2, abs=1e-3)
+    assert float(total.group(3)) == pytest.approx(220.0)
+
+
+@pytest.mark.parametrize("length", ["0", "-5"])
+def test_length_must_be_positive(capsys, length):
+    assert run(["cap", "--layer", "Metal2", "--length", length]) == 2
+    assert capsys.readouterr().err.startswith("ovlet: --length")

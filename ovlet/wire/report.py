@@ -42,9 +42,27 @@ def per_length_text(result):
     return lines
 
 
-def extraction_text(extraction):
+def length_text(result, section, length):
+    """Totals over a length in fF, and the resistance of lines that have a sheet resistance."""
+    lines = [f"over {length:g} um (fF, ohm)"]
+    widths = {line.name: line for line in section.lines}
+    for name in result.names:
+        couplings = "  ".join(f"to {other} {result.coupling(name, other) * length / 1000:.4f}"
+                              for other in result.names if other != name)
+        line = widths[name]
+        resistance = ("" if line.sheet_resistance is None
+                      else f"  resistance {line.sheet_resistance * length / line.width:.2f}")
+        lines.append(f"  {name}: ground {result.ground(name) * length / 1000:.4f}  "
+                     f"total {result.total(name) * length / 1000:.4f}"
+                     + (f"  coupling {couplings}" if couplings else "") + resistance)
+    return lines
+
+
+def extraction_text(extraction, section=None, length=None):
     result = extraction.result
     lines = matrix_text(result) + per_length_text(result)
+    if length is not None:
+        lines += length_text(result, section, length)
     lines.append(f"largest |C_ij - C_ji| / C_ii between the charge solves: {result.asymmetry():.2e}")
     if extraction.margins:
         steps = ", ".join(f"{margin:.4g} um" + (f" ({change[0]} moved {100 * change[1]:.3f} %)" if change else "")
@@ -186,9 +204,9 @@ def closed_forms():
            "a dielectric of 3.9.", ""]
     rows = []
     for label, (solved, exact) in (
-            ("plates, 0.5 um of 3.9, 2 um wide", plates(2.0, [(0.5, 3.9)])),
-            ("plates, 0.3 um of 3.9 under 0.2 um of 7.0, 2 um wide", plates(2.0, [(0.3, 3.9), (0.2, 7.0)])),
-            ("coaxial line, radii 1 and 3 um, 2.0", coax(1.0, 3.0, 2.0)),
+            ("plates 2 um wide, 0.5 um of permittivity 3.9", plates(2.0, [(0.5, 3.9)])),
+            ("plates 2 um wide, 0.3 um of 3.9 under 0.2 um of 7.0", plates(2.0, [(0.3, 3.9), (0.2, 7.0)])),
+            ("coaxial line, radii 1 and 3 um, permittivity 2.0", coax(1.0, 3.0, 2.0)),
             ("two wires of radius 1 um, 4 um apart, level 1", two_wire(1.0, 4.0, 200.0, level=1))):
         rows.append((label, f"{solved:.3f}", f"{exact:.3f}", f"{100 * (solved / exact - 1):+.4f}"))
     line = extract(Section([Line("line", 0.0, 1.0, 1.0, 1.0)], uniform(3.9, 2.0))).result

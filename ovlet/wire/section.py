@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -31,6 +31,7 @@ class Line:
     bottom: float
     thickness: float
     layer: str | None = None
+    sheet_resistance: float | None = None
 
     @property
     def right(self):
@@ -62,7 +63,6 @@ class Section:
     corner_share: float = 0.125
     near_scale: float = 2.0
     growth: float = 0.15
-    notes: list = field(default_factory=list)
 
     def __post_init__(self):
         self.validate()
@@ -113,6 +113,8 @@ class Section:
         if not [name for name in names if name not in self.grounded]:
             raise SectionError("every line is grounded, so there is nothing to solve")
         for line in self.lines:
+            if not (math.isfinite(line.x) and math.isfinite(line.bottom)):
+                raise SectionError(f"line {line.name} has no finite position")
             for value, what in ((line.width, "width"), (line.thickness, "thickness")):
                 if not (math.isfinite(value) and value > 0):
                     raise SectionError(f"line {line.name} has {what} {value}, which must be positive")
@@ -140,9 +142,6 @@ class Section:
             raise SectionError(f"the margin is {self.margin} um and must be positive and finite")
         if self.ceiling is not None and not math.isfinite(self.ceiling):
             raise SectionError(f"the top plane at {self.ceiling} um must be finite")
-        for line in self.lines:
-            if not (math.isfinite(line.x) and math.isfinite(line.bottom)):
-                raise SectionError(f"line {line.name} has no finite position")
 
     def with_margin(self, margin):
         return replace(self, margin=margin)
@@ -225,7 +224,7 @@ def stack_bands(stack):
 
 def stack_line(stack, name, layer, x, width):
     conductor = stack.layer(layer)
-    return Line(name, x, width, conductor.bottom, conductor.thickness, layer)
+    return Line(name, x, width, conductor.bottom, conductor.thickness, layer, conductor.sheet_resistance)
 
 
 def neighbour_names(neighbours):

@@ -42,7 +42,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `ovlet characterize --cell C --corner K` | simulate a cell's arcs, constraints, energy and leakage and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out`, showing the progress on standard error; `--arc` (such as `CLK->Q` or `setup_rising:D`) limits the arcs and constraints, and `--quiet` hides the progress |
 | `ovlet liberty --cell C --corner K` | write `lib/K/C.lib` under `--out` again from `K/C.json` in `--models`; `--arc` and `--lib-dir` write a view with some tables only |
 | `ovlet delay --cell C --arc CLK->Q --slew S --load L` | delay and output slew from the table in `K/C.json` in `--models` |
-| `ovlet cap --layer Metal2` | Maxwell matrix, ground and coupling per length in aF/µm of a line with neighbours on a layer of the stack; `--width`, `--spacing`, `--neighbours`, `--upper` with `--offset` for a line on the layer above, or `--file` for a cross-section in TOML |
+| `ovlet cap --layer Metal2` | Maxwell matrix, ground and coupling per length in aF/µm of a line with neighbours on a layer of the stack; `--width`, `--spacing`, `--neighbours`, `--upper` with `--offset` for a line on the layer above, or `--file` for a cross-section in TOML; `--length` adds totals in fF and the resistance |
 | `ovlet cap --report reports/wire-capacitance.md` | write the report of the solver's closed forms, convergence, the routing layers and the comparison with the first reference document |
 | `ovlet check pending signoff/pending` | refuse a pending list that names an accuracy gate |
 

@@ -8,11 +8,11 @@ A line at minimum width with one neighbour on each side at minimum spacing, on t
 
 | Layer | Width (um) | Spacing (um) | Thickness (um) | Bottom (um) | Ground (aF/um) | Coupling left (aF/um) | Coupling right (aF/um) | Total (aF/um) | Isolated line (aF/um) | Resistance (ohm/um) | Level | Elements | CPU of the level (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Metal1 | 0.16 | 0.18 | 0.42 | 1.480 | 20.51 | 121.45 | 121.45 | 263.41 | 79.42 | 0.688 | 1 | 90684 | 1.4 |
-| Metal2 | 0.2 | 0.21 | 0.49 | 2.400 | 17.46 | 123.50 | 123.50 | 264.46 | 71.10 | 0.440 | 1 | 87316 | 1.4 |
-| Metal3 | 0.2 | 0.21 | 0.49 | 3.430 | 15.06 | 124.46 | 124.46 | 263.98 | 63.77 | 0.440 | 1 | 92528 | 1.2 |
+| Metal1 | 0.16 | 0.18 | 0.42 | 1.480 | 20.51 | 121.45 | 121.45 | 263.41 | 79.42 | 0.688 | 1 | 90684 | 1.1 |
+| Metal2 | 0.2 | 0.21 | 0.49 | 2.400 | 17.46 | 123.50 | 123.50 | 264.46 | 71.10 | 0.440 | 1 | 87316 | 1.2 |
+| Metal3 | 0.2 | 0.21 | 0.49 | 3.430 | 15.06 | 124.46 | 124.46 | 263.98 | 63.77 | 0.440 | 1 | 92528 | 1.1 |
 | Metal4 | 0.2 | 0.21 | 0.49 | 4.460 | 13.65 | 125.03 | 125.03 | 263.71 | 59.12 | 0.440 | 1 | 143472 | 2.4 |
-| Metal5 | 0.2 | 0.21 | 0.49 | 5.490 | 12.66 | 125.43 | 125.43 | 263.53 | 55.74 | 0.440 | 1 | 152920 | 1.7 |
+| Metal5 | 0.2 | 0.21 | 0.49 | 5.490 | 12.66 | 125.43 | 125.43 | 263.53 | 55.74 | 0.440 | 1 | 152920 | 2.7 |
 
 ## Stack against the LEF
 
@@ -54,9 +54,9 @@ The solver's tests hold the first four cases to 2 % of their closed forms and th
 
 | Case | Ovlet (aF/um) | Closed form (aF/um) | Error (%) |
 |---|---|---|---|
-| plates, 0.5 um of 3.9, 2 um wide | 138.125 | 138.125 | +0.0000 |
-| plates, 0.3 um of 3.9 under 0.2 um of 7.0, 2 um wide | 167.861 | 167.861 | +0.0000 |
-| coaxial line, radii 1 and 3 um, 2.0 | 101.866 | 101.278 | +0.5804 |
+| plates 2 um wide, 0.5 um of permittivity 3.9 | 138.125 | 138.125 | +0.0000 |
+| plates 2 um wide, 0.3 um of 3.9 under 0.2 um of 7.0 | 167.861 | 167.861 | +0.0000 |
+| coaxial line, radii 1 and 3 um, permittivity 2.0 | 101.866 | 101.278 | +0.5804 |
 | two wires of radius 1 um, 4 um apart, level 1 | 21.299 | 21.122 | +0.8379 |
 | line over a plane, against the fit | 136.597 | 136.399 | +0.1456 |
 
@@ -66,11 +66,11 @@ The Metal2 lines of the first table at the margin the domain rule took (23.12 um
 
 | Level | Elements | Nodes | Ground, line | Coupling, line to left | Coupling, left to right | Ground, left | Change (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 21829 | 11204 | 17.460 | 124.058 | 14.271 | 38.212 |  | 0.23 |
-| 1 | 87316 | 44239 | 17.464 | 123.500 | 14.243 | 38.130 | 0.453 (coupling line right) | 0.94 |
-| 2 | 349264 | 175796 | 17.465 | 123.346 | 14.236 | 38.109 | 0.125 (coupling line right) | 4.60 |
-| 3 | 1397056 | 700858 | 17.465 | 123.304 | 14.234 | 38.103 | 0.034 (coupling line right) | 39.28 |
+| 0 | 21829 | 11204 | 17.460 | 124.058 | 14.271 | 38.212 |  | 0.33 |
+| 1 | 87316 | 44239 | 17.464 | 123.500 | 14.243 | 38.130 | 0.453 (coupling line right) | 1.28 |
+| 2 | 349264 | 175796 | 17.465 | 123.346 | 14.236 | 38.109 | 0.125 (coupling line right) | 6.71 |
+| 3 | 1397056 | 700858 | 17.465 | 123.304 | 14.234 | 38.103 | 0.034 (coupling line right) | 48.71 |
 
-Values in aF/um. `ovlet cap --layer Metal2` reports level 1. On one core its solve of that level took 0.99 s of CPU time, the levels up to it 1.23 s and the domain rule's solves before them 3.27 s.
+Values in aF/um. `ovlet cap --layer Metal2` reports level 1. On one core its solve of that level took 1.49 s of CPU time, the levels up to it 1.84 s and the domain rule's solves before them 5.28 s.
 
-The whole report took 135 s of wall time.
+The whole report took 154 s of wall time.
