@@ -136,7 +136,7 @@ The command
    ovlet cap --file section.toml
    ovlet cap --report reports/wire-capacitance.md
 
-A TOML file has ``[[line]]`` tables with ``name``, ``x`` (left edge), ``width`` and either ``layer`` (on the kit's stack, or on the ITF that a top-level ``stack`` names relative to the file) or ``bottom`` and ``thickness`` (in one dielectric of the top-level ``permittivity``, with an optional grounded ``ceiling``). ``grounded = true`` makes a line a shield, and a top-level ``margin`` fixes the distance to the natural sides and top.
+A TOML file has ``[[line]]`` tables with ``name``, ``x`` (left edge), ``width`` and either ``layer`` (on the kit's stack, or on the ITF that a top-level ``stack`` names relative to the file) or ``bottom`` and ``thickness`` (in one dielectric of the top-level ``permittivity``, with an optional grounded ``ceiling``). ``grounded = true`` makes a line a shield, and a top-level ``margin`` fixes the distance to the natural sides and top. The example below is ``tests/cases/wire_shielded_line.toml``, which a test runs.
 
 .. code-block:: toml
 

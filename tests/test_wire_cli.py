@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import pytest
 
@@ -287,3 +288,16 @@ def test_length_gives_totals_and_resistance(capsys):
 def test_length_must_be_positive(capsys, length):
     assert run(["cap", "--layer", "Metal2", "--length", length]) == 2
     assert capsys.readouterr().err.startswith("ovlet: --length")
+
+
+def test_manual_example_runs(capsys):
+    path = Path(__file__).parent / "cases" / "wire_shielded_line.toml"
+    section = read_section(path)
+    assert section.names == ["q"]
+    assert section.grounded == ("shield",)
+    assert section.lines[1].x - section.lines[0].right == pytest.approx(0.21)
+    assert run(["cap", "--file", str(path), "--margin", "12"]) == 0
+    out, _ = capsys.readouterr()
+    found = re.search(r"^  q: ground (\S+)  total (\S+)$", out, re.M)
+    # the shield is ground, so all of q's capacitance is ground capacitance
+    assert found and found.group(1) == found.group(2)
