@@ -24,12 +24,13 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: demo test venv unit sample signoff pending clean characterize fault-q-driver wire-report
+.PHONY: demo test venv unit sample coupled-net signoff pending clean characterize fault-q-driver wire-report \
+	coupled-net-report check-miller
 
 demo: venv
 	$(OVLET)
 
-test: venv unit sample signoff pending
+test: venv unit sample coupled-net signoff pending
 	@echo "== done $$(date +%T)"
 
 venv:
@@ -56,6 +57,15 @@ sample:
 	@echo "== sample $$(date +%T)"
 	rm -rf $(SAMPLE)
 	$(foreach cell,$(CELLS),$(call sample_cell,$(cell)))
+
+# the coupled-net comparison matrix against direct runs, from an empty cache;
+# refused cases must stand on the pending list under their key
+COUPLED = $(OVLET) check coupled-net signoff/pending --jobs $(JOBS)
+
+coupled-net:
+	@echo "== coupled-net $$(date +%T)"
+	rm -rf build/coupled
+	$(COUPLED) --cache build/coupled/cache --run-root build/coupled --report build/coupled/coupled-net.md
 
 signoff:
 	@echo "== signoff $$(date +%T)"
@@ -93,3 +103,14 @@ fault-q-driver:
 	rm -rf build/fault
 	OVLET_CACHE=build/fault/cache $(OVLET) characterize --cell $(FLOP) --arc 'CLK->Q' --corner tt \
 		--jobs $(JOBS) --index-from . --out . --report build/fault/report.md
+
+# the committed report of the comparison, from an empty cache
+coupled-net-report: venv
+	rm -rf build/coupled-report
+	$(COUPLED) --cache build/coupled-report/cache --run-root build/coupled-report --report reports/coupled-net.md
+
+# command of the planted Miller fault: the Miller mode on the coupling-dominated
+# geometry, which fails on the patched copy
+check-miller:
+	rm -rf build/miller
+	$(COUPLED) --kinds miller --geometry coupling --cache build/miller/cache --run-root build/miller

@@ -348,13 +348,27 @@ def cmd_liberty(args, argv):
 def cmd_delay(args, argv):
     corner = args.corner[0]
     check_cells([args.cell])
+    wired = args.layer is not None
+    if wired == (args.load is not None):
+        raise CommandError("give either --load in pF, or a wire with --layer and --length", status=2)
+    if not wired:
+        for option in ("length", "width", "spacing", "pin_cap", "receiver", "neighbour"):
+            if getattr(args, option):
+                raise CommandError(f"--{option.replace('_', '-')} belongs to a wire given with --layer", status=2)
+        if not args.load > 0:
+            raise CommandError(f"--load {args.load:g} pF must be positive", status=2)
+    if not args.slew > 0:
+        raise CommandError(f"--slew {args.slew:g} ns must be positive", status=2)
     models = args.models or default_models()
     result = load_model(models, args.cell, corner)
     known = [arc.name.split(" when ")[0] for arc in spec(args.cell).arcs]
     check_tables(result, [args.arc], table_names(result, constraints=False), known, models, "delay arc")
-    tables = [t for t in result.tables if f"{t.related_pin}->{t.pin}" == args.arc]
+    arc_tables = [t for t in result.tables if f"{t.related_pin}->{t.pin}" == args.arc]
+    tables = [t for t in arc_tables if not args.edge or t.output_edge == args.edge]
     kit = Kit()
     header, _ = kit.header(corner, (args.cell,))
+    if wired:
+        return _coupled_delay(args, corner, tables, arc_tables, header)
     derate = header.slew_derate
     print(f"{args.cell} {args.arc} at {corner}, input slew {args.slew} ns, load {args.load} pF")
     for table in tables:
@@ -366,6 +380,92 @@ def cmd_delay(args, argv):
         slew = table.slew(args.slew, args.load, round(lower, 6), round(upper, 6), derate)
         condition = f"  when {table.when}" if table.when else ""
         print(f"  {edge:4s}  delay {delay * 1e3:8.2f} ps  slew {slew * 1e3:8.2f} ps{condition}")
+    return 0
+
+
+def _receiver(args, corner):
+    """Receiving pin capacitance in pF, given or read from Ovlet's Liberty of the receiving cell."""
+    from ovlet.dcalc.net import receiver_capacitance
+
+    if args.pin_cap is not None and args.receiver:
+        raise CommandError("give the receiving pin either with --pin-cap or with --receiver", status=2)
+    if args.pin_cap is not None:
+        if not args.pin_cap >= 0:
+            raise CommandError(f"--pin-cap {args.pin_cap:g} pF can't be negative", status=2)
+        return args.pin_cap, f"{args.pin_cap * 1e3:.3f} fF as given"
+    if not args.receiver:
+        raise CommandError("give the receiving pin with --receiver CELL/PIN or --pin-cap in pF", status=2)
+    cell, _, pin = args.receiver.partition("/")
+    if not pin:
+        raise CommandError(f"--receiver {args.receiver!r} must read CELL/PIN", status=2)
+    root = Path(args.models).parent if args.models else default_models().parent
+    lib = root / "lib" / corner / f"{cell}.lib"
+    return receiver_capacitance(lib, cell, pin), f"{args.receiver} from lib/{corner}/{cell}.lib"
+
+
+def _coupled_delay(args, corner, tables, arc_tables, header):
+    from ovlet.dcalc import DelayError
+    from ovlet.dcalc.calculator import Thresholds, miller
+    from ovlet.dcalc.net import Wire, wire_net
+    from ovlet.dcalc.neighbour import parse
+    from ovlet.dcalc.waveform import hold_conductance, waveform
+
+    try:
+        wire = Wire(args.layer, args.length, args.width, args.spacing)
+        pin, pin_text = _receiver(args, corner)
+        couplings = {"left": 0.0, "right": 0.0}
+        neighbours = [parse(text, couplings) for text in args.neighbour or ()]
+        names = [n.name for n in neighbours]
+        if len(set(names)) < len(names):
+            raise CommandError("each neighbour may be given once", status=2)
+        ramps = any(n.is_ramp for n in neighbours)
+        mode = args.mode or ("waveform" if ramps else "miller")
+        if mode == "miller" and ramps:
+            raise CommandError("the Miller mode takes quiet, same or opposite neighbours; "
+                               "ramps need --mode waveform", status=2)
+    except DelayError as error:
+        raise CommandError(str(error), status=2) from None
+    try:
+        net = wire_net(wire, pin)
+    except DelayError as error:
+        raise CommandError(str(error), status=2) from None
+    neighbours = [type(n)(n.name, net.couplings[n.name], n.activity, n.edge, n.arrival, n.slew) for n in neighbours]
+    thresholds = {edge: Thresholds.from_header(header, edge) for edge in ("rise", "fall")}
+
+    print(f"{args.cell} {args.arc} at {corner}, input slew {args.slew:g} ns, {mode} mode")
+    print(f"net: {net.title}, receiving pin {pin_text}")
+    couplings = "  ".join(f"coupling {name} {value * 1e3:.3f} fF" for name, value in net.couplings.items())
+    print(f"  ground {net.ground * 1e3:.3f} fF  pin {net.pin * 1e3:.3f} fF  {couplings}  "
+          f"total {net.total * 1e3:.3f} fF  resistance {net.resistance:.2f} ohm")
+    print("  neighbours: " + ", ".join(n.label() for n in neighbours) if neighbours else "  neighbours: quiet")
+    results = []
+    for table in tables:
+        try:
+            if mode == "miller":
+                results.append(miller(table, args.slew, net, neighbours, thresholds[table.output_edge]))
+            else:
+                other = [t for t in arc_tables if t.output_edge != table.output_edge and t.when == table.when]
+                if len(other) != 1:
+                    raise DelayError(f"the model has no single {table.related_pin}->{table.pin} table of the "
+                                     f"other edge, which the waveform mode needs for the holding conductance")
+                hold = hold_conductance(other[0], args.slew)
+                results.append(waveform(table, args.slew, net, neighbours, thresholds, hold))
+        except DelayError as error:
+            raise CommandError(f"{table.output_edge} edge: {error}") from None
+    print(f"  {'edge':4s}  {'delay ps':>9s}  {'slew ps':>8s}  {'C_eff fF':>8s}  "
+          + "  ".join(f"{'k ' + name:>7s}" for name in net.couplings) + f"  {'R C_eff ps':>10s}")
+    for item in results:
+        factors = "  ".join(f"{item.factors[name]:7.2f}" for name in net.couplings)
+        load = net.miller_load(item.factors)
+        flag = "  over 1 % of the delay" if item.flagged else ""
+        print(f"  {item.edge:4s}  {item.delay * 1e3:9.2f}  {item.slew * 1e3:8.2f}  {load * 1e3:8.3f}  {factors}  "
+              f"{item.rc * 1e3:10.3f}{flag}")
+    print("  crossings after the input's 50 % crossing, ps:")
+    print(f"  {'fraction':>7s} " + " ".join(f"{fraction:7g}" for fraction in results[0].fractions))
+    for item in results:
+        print(f"  {item.edge:>7s} " + " ".join(f"{t * 1e3:7.2f}" for t in item.times))
+    if any(item.flagged for item in results):
+        print("  note: R_wire C_eff exceeds 1 % of the cell delay, and the wire is treated as lumped")
     return 0
 
 
@@ -382,7 +482,66 @@ def cmd_check(args, argv):
             print(f"ovlet: {problem}", file=sys.stderr)
         print(f"{len(rows)} pending rows, {len(problems)} problems")
         return 1 if problems else 0
-    return 2
+    return check_coupled_net(args, argv)
+
+
+def check_coupled_net(args, argv):
+    """The coupled-net comparison matrix against direct runs; fails on a missed bound."""
+    from ovlet import pending
+    from ovlet.characterize.run import Characterizer
+    from ovlet.dcalc import compare
+    from ovlet.spice.cache import Cache
+    from ovlet.spice.runner import Runner
+
+    kinds = args.kinds.split(",") if args.kinds else ["miller", "waveform", "driven"]
+    unknown = set(kinds) - {"miller", "waveform", "driven"}
+    if unknown:
+        raise CommandError(f"--kinds takes miller, waveform and driven, not {', '.join(sorted(unknown))}", status=2)
+    geometries = args.geometry.split(",") if args.geometry else None
+    if geometries and set(geometries) - set(compare.GEOMETRIES):
+        raise CommandError(f"--geometry takes {', '.join(compare.GEOMETRIES)}", status=2)
+    try:
+        rows = pending.read(args.path)
+    except pending.PendingError as error:
+        raise CommandError(str(error), status=2) from None
+    root = Path(ovlet.__file__).resolve().parent.parent
+    kit = Kit()
+    started = time.time()
+    runner = Runner(kit, workers=args.jobs, cache=Cache(args.cache) if args.cache else None,
+                    run_root=os.path.join(args.run_root, "run"))
+    try:
+        characterizer = Characterizer(kit, "tt", runner)
+        characterizer.setup([cell for cell, _ in compare.VICTIMS])
+        outcomes, nets = compare.run(compare.matrix([k for k in kinds if k != "driven"], geometries), root,
+                                     runner, characterizer)
+        if "driven" in kinds:
+            outcomes += compare.run_driven_cases(root, runner, characterizer)
+        other_output = None
+        if args.report and "miller" in kinds and "coupling" in nets:
+            other_output = compare.other_output_runs(root, runner, characterizer, nets["coupling"])
+    finally:
+        runner.close()
+    wall = time.time() - started
+    for line in compare.summary_lines(outcomes):
+        print(line)
+    complete = set(kinds) == {"miller", "waveform", "driven"} and geometries is None
+    problems = compare.verdict(outcomes, {row.key for row in rows}, complete)
+    for kind in kinds:
+        found = compare.class_worst(outcomes, kind)
+        worst = "  ".join(f"worst {name} {100 * found[name][0]:+.2f} % ({found[name][1]})"
+                          for name in ("delay", "slew") if name in found)
+        print(f"{kind}: {found['cases']} cases, {found['answered']} answered, {found['refused']} refused  {worst}")
+    print(f"{runner.simulated} direct runs simulated, {len(outcomes)} cases, {wall:.0f} s")
+    if args.report:
+        run_text = (f"{' '.join(['ovlet', *argv])}, {runner.workers} workers, {runner.simulated} direct runs "
+                    f"simulated, {wall:.0f} s wall, {time.strftime('%Y-%m-%d')}")
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(compare.report_text(outcomes, nets, run_text, other_output) + "\n")
+        print(f"wrote {args.report}")
+    for problem in problems:
+        print(f"ovlet: {problem}", file=sys.stderr)
+    print(f"coupled-net comparison: {len(problems)} problems")
+    return 1 if problems else 0
 
 
 def _cap_section(args):
@@ -458,7 +617,9 @@ def cmd_default(args, argv):
 def build_parser():
     parser = argparse.ArgumentParser(prog="ovlet")
     parser.set_defaults(handler=cmd_default, corner=["tt"], out=os.environ.get("OVLET_OUT", "build/demo"),
-                        jobs=None, cache=None, report=None, index_from=None, models=None)
+                        jobs=None, cache=None, report=None, index_from=None, models=None,
+                        edge=None, layer=None, length=None, width=None, spacing=None, receiver=None,
+                        pin_cap=None, neighbour=None, mode=None)
     parser.add_argument("--quiet", action="store_true", help="show no progress")
     commands = parser.add_subparsers(dest="command")
 
@@ -492,8 +653,14 @@ def build_parser():
     sub.set_defaults(handler=cmd_liberty)
 
     sub = commands.add_parser("check", help="own checks")
-    sub.add_argument("what", choices=["pending"])
-    sub.add_argument("path")
+    sub.add_argument("what", choices=["pending", "coupled-net"])
+    sub.add_argument("path", help="the pending list, signoff/pending")
+    sub.add_argument("--kinds", help="coupled-net: classes to run, of miller,waveform,driven (default: all)")
+    sub.add_argument("--geometry", help="coupled-net: geometries to run, of coupling,ground (default: both)")
+    sub.add_argument("--report", help="coupled-net: write the Markdown report here")
+    sub.add_argument("--jobs", type=int, help="coupled-net: worker processes (default: one a core)")
+    sub.add_argument("--cache", help="coupled-net: result cache folder (default: $OVLET_CACHE or build/cache)")
+    sub.add_argument("--run-root", default="build/coupled", help="coupled-net: folder of the run folders")
     sub.set_defaults(handler=cmd_check)
 
     sub = commands.add_parser("cap", help="capacitance per length of a wire cross-section")
@@ -520,7 +687,19 @@ def build_parser():
     sub.add_argument("--cell", required=True)
     sub.add_argument("--arc", required=True, help="such as CLK->Q")
     sub.add_argument("--slew", type=float, required=True, help="input slew in ns")
-    sub.add_argument("--load", type=float, required=True, help="load in pF")
+    sub.add_argument("--load", type=float, help="lumped load in pF, when no wire is given")
+    sub.add_argument("--edge", choices=["rise", "fall"], help="output edge (default: both)")
+    sub.add_argument("--layer", help="metal of the victim wire, such as Metal2")
+    sub.add_argument("--length", type=float, help="wire length in um")
+    sub.add_argument("--width", type=float, help="wire width in um (default: the layer's minimum)")
+    sub.add_argument("--spacing", type=float, help="spacing to the left and right neighbours in um "
+                     "(default: the layer's minimum)")
+    sub.add_argument("--receiver", help="receiving pin as CELL/PIN, its capacitance read from lib/")
+    sub.add_argument("--pin-cap", type=float, help="receiving pin capacitance in pF")
+    sub.add_argument("--neighbour", action="append", help="left or right as NAME=quiet|same|opposite, or "
+                     "a ramp as NAME=rise|fall,ARRIVAL,SLEW in ns (default: quiet), repeatable")
+    sub.add_argument("--mode", choices=["miller", "waveform"], help="default: waveform when a neighbour "
+                     "is a ramp, else miller")
     sub.set_defaults(handler=cmd_delay)
     return parser
 

@@ -44,3 +44,30 @@ def test_patch_doubles_the_length_of_one_q_driver(kit, tmp_path):
     assert "l=130.00n" in before and "l=260.00n" in after
     assert before.replace("l=130.00n", "l=260.00n") == after
     assert latch.strip() == kit.netlist("sg13g2_dlhq_1")[1].strip()
+
+
+MILLER_PATCH = ROOT / "tests" / "faults" / "miller_opposite_zero.patch"
+
+FACTORS = """
+from ovlet.dcalc.neighbour import MILLER
+print(MILLER["quiet"], MILLER["same"], MILLER["opposite"])
+"""
+
+
+def test_miller_patch_says_it_is_a_test_bug():
+    assert MILLER_PATCH.read_text().splitlines()[0].startswith("deliberate test bug")
+
+
+def test_miller_patch_sets_only_the_opposite_factor_to_zero(tmp_path):
+    shutil.copytree(ROOT / "ovlet", tmp_path / "ovlet")
+    require("patch")
+    done = subprocess.run(["patch", "-p1", "-i", str(MILLER_PATCH)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    found = subprocess.run([sys.executable, "-c", FACTORS], cwd=tmp_path, capture_output=True, text=True,
+                           env={**os.environ, "PYTHONPATH": ""})
+    clean = subprocess.run([sys.executable, "-c", FACTORS], cwd=ROOT, capture_output=True, text=True,
+                           env={**os.environ, "PYTHONPATH": ""})
+    assert found.returncode == 0 and clean.returncode == 0, found.stderr + clean.stderr
+    assert clean.stdout.split() == ["1.0", "0.0", "2.0"]
+    assert found.stdout.split() == ["1.0", "0.0", "0.0"]

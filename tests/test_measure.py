@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ovlet.spice.measure import MeasureError, crossing, edge_times, measure_edge
+from ovlet.spice.measure import MeasureError, crossing, edge_times, last_crossing, measure_edge
 
 NS = 1e-9
 VDD = 1.2
@@ -159,3 +159,36 @@ def test_measure_edge_output_never_reaches_other_rail():
     with pytest.raises(MeasureError, match="other rail"):
         measure_edge(EDGE_TIME, INPUT, half_way, VDD, True, False,
                      (0.2, 0.5, 0.8), 1.0 * NS, 2.0 * NS)
+
+
+# rises through 0.48 V, falls back below it, then rises for good: three crossings of 40 %
+TRIPLE_TIME = np.array([0.0, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 2.0]) * NS
+TRIPLE = np.array([0.0, 0.0, 0.6, 0.3, 0.3, 0.9, VDD, VDD])
+
+
+def test_last_crossing_takes_the_third_of_three():
+    level = 0.4 * VDD
+    first = crossing(TRIPLE_TIME, TRIPLE, level, True)
+    last = last_crossing(TRIPLE_TIME, TRIPLE, level, True)
+    falling = last_crossing(TRIPLE_TIME, TRIPLE, level, False)
+    assert first == pytest.approx(1.08 * NS, abs=1e-18)
+    assert falling == pytest.approx(1.14 * NS, abs=1e-18)
+    assert last == pytest.approx(1.33 * NS, abs=1e-18)
+
+
+def test_last_crossing_of_each_fraction_is_in_order():
+    times = edge_times(TRIPLE_TIME, TRIPLE, VDD, True, (0.2, 0.4, 0.6, 0.9), smooth=False, last=True)
+    first = edge_times(TRIPLE_TIME, TRIPLE, VDD, True, (0.2,), smooth=False)
+    assert times[0] == pytest.approx(1.04 * NS, abs=1e-18)
+    assert times[1] == pytest.approx(1.33 * NS, abs=1e-18)
+    assert times[3] == pytest.approx(1.46 * NS, abs=1e-18)
+    assert first[0] == pytest.approx(times[0], abs=1e-18)
+
+
+def test_last_crossing_before_the_window_is_refused():
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        last_crossing(TRIPLE_TIME, TRIPLE, 0.4 * VDD, True, start=1.6 * NS)
+    with pytest.raises(MeasureError, match="no falling crossing"):
+        last_crossing(TRIPLE_TIME, TRIPLE, 0.4 * VDD, False, stop=1.05 * NS)
+    with pytest.raises(MeasureError, match="differ in shape"):
+        last_crossing(TRIPLE_TIME, TRIPLE[:-1], 0.4 * VDD, True)

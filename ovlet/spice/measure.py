@@ -52,16 +52,49 @@ def crossing(time, volts, level, rising, start=None, stop=None, smooth=False):
     return float(brentq(lambda t: spline(t) - level, low, high, xtol=1e-18))
 
 
-def edge_times(time, volts, vdd, rising, fractions, start=None, stop=None, smooth=True):
+def last_crossing(time, volts, level, rising, start=None, stop=None, smooth=False):
+    """Last time in the window that the waveform crosses level in the given sense.
+
+    A coupled output can cross a level several times when a neighbour pushes it
+    back, and the edge is over only at its last crossing.
+    """
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.shape != volts.shape or len(time) < 2:
+        raise MeasureError("time and voltage vectors differ in shape or are too short")
+    inside = np.ones(len(time), dtype=bool)
+    if stop is not None:
+        inside &= time <= stop
+    last = int(np.nonzero(inside)[0][-1]) if inside.any() else 0
+    if rising:
+        hits = (volts[:last] < level) & (volts[1:last + 1] >= level)
+    else:
+        hits = (volts[:last] > level) & (volts[1:last + 1] <= level)
+    found = np.nonzero(hits)[0]
+    if len(found) == 0:
+        sense = "rising" if rising else "falling"
+        raise MeasureError(f"no {sense} crossing of {level:.4g} V in the window")
+    after = found[-1]
+    if start is not None and time[after + 1] < start:
+        sense = "rising" if rising else "falling"
+        raise MeasureError(f"no {sense} crossing of {level:.4g} V in the window")
+    return crossing(time, volts, level, rising, start=float(time[after]), stop=stop, smooth=smooth)
+
+
+def edge_times(time, volts, vdd, rising, fractions, start=None, stop=None, smooth=True, last=False):
     """Times at which an edge completes each fraction of the swing.
 
     A rising edge reaches fraction f at f*vdd, a falling one at (1-f)*vdd, so the
-    times grow with f for both senses.
+    times grow with f for both senses. With last set each fraction takes its
+    last crossing in the window.
     """
     times = []
     for fraction in fractions:
         level = fraction * vdd if rising else (1.0 - fraction) * vdd
-        times.append(crossing(time, volts, level, rising, start, stop, smooth))
+        if last:
+            times.append(last_crossing(time, volts, level, rising, start, stop, smooth))
+        else:
+            times.append(crossing(time, volts, level, rising, start, stop, smooth))
     times = np.array(times)
     if np.any(np.diff(times) < 0):
         raise MeasureError("crossing times are not in order; the edge is not monotonic")
@@ -90,6 +123,24 @@ def measure_edge(time, input_volts, output_volts, vdd, input_rising, output_risi
     if not settled(time, output_volts, stop, end, rail_tolerance * vdd):
         raise MeasureError("output did not reach the other rail before the window closed")
     times = edge_times(time, output_volts, vdd, output_rising, fractions, start, stop)
+    return t_in, times - t_in
+
+
+def measure_coupled_edge(time, input_volts, output_volts, vdd, input_rising, output_rising,
+                         fractions, start, stop, rail_tolerance=0.1):
+    """Crossing times of an output edge on a coupled net from the input's 50 % crossing.
+
+    As measure_edge, but each fraction takes its last crossing in the window,
+    since a switching neighbour can push the output back across a level.
+    """
+    t_in = crossing(time, input_volts, 0.5 * vdd, input_rising, start, stop)
+    begin = 0.0 if output_rising else vdd
+    end = vdd if output_rising else 0.0
+    if not settled(time, output_volts, start, begin, rail_tolerance * vdd):
+        raise MeasureError("output was not at its starting rail when the input edge began")
+    if not settled(time, output_volts, stop, end, rail_tolerance * vdd):
+        raise MeasureError("output did not reach the other rail before the window closed")
+    times = edge_times(time, output_volts, vdd, output_rising, fractions, start, stop, last=True)
     return t_in, times - t_in
 
 

@@ -73,6 +73,19 @@ def _measure(engine, request, vdd, fractions):
             request["stop"],
         )
         return {"t_in": t_in, "times": [float(x) for x in times]}
+    if kind == "coupled_edge":
+        t_in, times = measure.measure_coupled_edge(
+            time,
+            engine.vector(request["input"].lower()),
+            engine.vector(request["output"].lower()),
+            vdd,
+            request["input_rising"],
+            request["output_rising"],
+            fractions,
+            request["start"],
+            request["stop"],
+        )
+        return {"t_in": t_in, "times": [float(x) for x in times]}
     if kind == "charge":
         current = engine.vector(f"{request['source'].lower()}#branch")
         return {"charge": measure.window_integral(time, current, request["start"], request["stop"])}

@@ -1,6 +1,6 @@
 # Ovlet
 
-Ovlet characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes ECSM crossing-time tables and NLDM Liberty that OpenSTA and Yosys read: delay and slew, setup, hold, recovery, removal and pulse width, internal power and leakage. Every number in its models comes from its own ngspice runs on the kit's transistor netlists. Its own two-dimensional field solver gives the capacitance per length of wire cross-sections on the kit's layer stack. The reference manual is in `doc/`.
+Ovlet characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes ECSM crossing-time tables and NLDM Liberty that OpenSTA and Yosys read: delay and slew, setup, hold, recovery, removal and pulse width, internal power and leakage. Every number in its models comes from its own ngspice runs on the kit's transistor netlists. Its own two-dimensional field solver gives the capacitance per length of wire cross-sections on the kit's layer stack. From those capacitances and the ECSM tables it gives the delay of a flop or latch output into a wire with switching neighbours, and CI compares that delay with direct ngspice runs. The reference manual is in `doc/`.
 
 ## Set-up
 
@@ -16,7 +16,7 @@ characterises `sg13g2_dfrbp_2` CLK to Q at tt, writes `build/demo/lib/tt/sg13g2_
 make test
 ```
 
-runs the unit and simulation tests, rebuilds the fixed sample from an empty cache, runs `signoff run signoff/ovlet.toml` (with the planted fault) and prints `signoff/pending`. This is what `.ci/run` calls.
+runs the unit and simulation tests, rebuilds the fixed sample from an empty cache, runs the coupled-net comparison, runs `signoff run signoff/ovlet.toml` (with the planted faults) and prints `signoff/pending`. This is what `.ci/run` calls.
 
 ## Tools
 
@@ -42,13 +42,17 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `ovlet characterize --cell C --corner K` | simulate a cell's arcs, constraints, energy and leakage and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out`, showing the progress on standard error; `--arc` (such as `CLK->Q` or `setup_rising:D`) limits the arcs and constraints, and `--quiet` hides the progress |
 | `ovlet liberty --cell C --corner K` | write `lib/K/C.lib` under `--out` again from `K/C.json` in `--models`; `--arc` and `--lib-dir` write a view with some tables only |
 | `ovlet delay --cell C --arc CLK->Q --slew S --load L` | delay and output slew from the table in `K/C.json` in `--models` |
+| `ovlet delay --cell C --arc CLK->Q --slew S --layer Metal2 --length L --receiver sg13g2_dfrbp_2/D --neighbour left=opposite` | delay and output slew into a line with a neighbour line on each side, from the field solver and the ECSM table. Each `--neighbour` is `quiet`, `same`, `opposite` or a ramp such as `left=fall,0.2,0.3` (arrival and slew in ns), and `--width`, `--spacing`, `--pin-cap`, `--edge` and `--mode` are optional |
 | `ovlet cap --layer Metal2` | Maxwell matrix, ground and coupling per length in aF/µm of a line with neighbours on a layer of the stack; `--width`, `--spacing`, `--neighbours`, `--upper` with `--offset` for a line on the layer above, or `--file` for a cross-section in TOML; `--length` adds totals in fF and the resistance |
 | `ovlet cap --report reports/wire-capacitance.md` | write the report of the solver's closed forms, convergence, the routing layers and the comparison with the first reference document |
 | `ovlet check pending signoff/pending` | refuse a pending list that names an accuracy gate |
+| `ovlet check coupled-net signoff/pending` | compare the coupled-net delay with direct ngspice runs and fail on a missed bound or on a refusal with no pending row. `--report` writes the report |
 
 `--models` is the folder that holds `<corner>/<cell>.json`. By default it is the committed `ecsm/` beside the package, so `ovlet delay` and `ovlet liberty` give the same answer from any working folder. A cell, corner, arc or model that is not there ends the command with one line on standard error and a non-zero exit status. The line names what is missing and, where Ovlet can make it, the `ovlet characterize` command that does.
 
 The progress of `ovlet characterize` is counted per cell and table, in points done of points planned, and points taken from the cache count as done. On a terminal it is a bar with the elapsed time. Elsewhere (a CI log) exactly one line is written when each table ends, such as `sg13g2_dfrbp_2 tt CLK->Q: 312 of 312 points, 41 s`.
+
+`make coupled-net`, part of `make test`, runs the coupled-net comparison from an empty cache. `make coupled-net-report` writes `reports/coupled-net.md`, and `make check-miller` is the command of the planted Miller fault. `doc/dcalc.rst` describes the calculator.
 
 `reports/wire-capacitance.md` is made by `make wire-report`, which runs on one core in about two minutes. `doc/wire.rst` describes the stack, the mesh and the checks.
 
