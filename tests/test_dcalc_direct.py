@@ -13,7 +13,7 @@ from ovlet.dcalc.neighbour import Neighbour
 from ovlet.dcalc.net import Net
 from ovlet.models import ecsm
 from ovlet.spice.cache import Cache, point_key
-from ovlet.spice.measure import FRACTIONS, MeasureError, measure_coupled_edge, measure_edge
+from ovlet.spice.measure import FRACTIONS, MeasureError, measure_edge
 from ovlet.spice.runner import Runner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -218,7 +218,8 @@ def drawn_edge(dip_to=0.3):
 
 def test_drawn_dip_is_measured_at_the_last_crossings():
     time, input_volts, output_volts = drawn_edge()
-    t_in, times = measure_coupled_edge(time, input_volts, output_volts, 1.2, True, True, FRACTIONS, 0.0, 400 * PS)
+    t_in, times = measure_edge(time, input_volts, output_volts, 1.2, True, True, FRACTIONS, 0.0, 400 * PS,
+                               last=True)
     assert t_in == pytest.approx(20 * PS, abs=1e-16)
     expected = [(30 + 100 * f if 1.2 * f < 0.3 else 180 + 100 * (1.2 * f - 0.3) / 0.9) * PS - t_in
                 for f in FRACTIONS]
@@ -230,10 +231,10 @@ def test_drawn_dip_is_measured_at_the_last_crossings():
 def test_drawn_edge_that_does_not_settle_raises():
     time, input_volts, output_volts = drawn_edge()
     with pytest.raises(MeasureError, match="other rail"):
-        measure_coupled_edge(time, input_volts, output_volts, 1.2, True, True, FRACTIONS, 0.0, 200 * PS)
+        measure_edge(time, input_volts, output_volts, 1.2, True, True, FRACTIONS, 0.0, 200 * PS, last=True)
     with pytest.raises(MeasureError, match="starting rail"):
-        measure_coupled_edge(time, input_volts, np.maximum(output_volts, 0.13), 1.2, True, True, FRACTIONS, 0.0,
-                             400 * PS)
+        measure_edge(time, input_volts, np.maximum(output_volts, 0.13), 1.2, True, True, FRACTIONS, 0.0,
+                     400 * PS, last=True)
 
 
 # ngspice runs

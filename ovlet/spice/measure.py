@@ -108,12 +108,13 @@ def settled(time, volts, at, level, tolerance):
 
 
 def measure_edge(time, input_volts, output_volts, vdd, input_rising, output_rising,
-                 fractions, start, stop, rail_tolerance=0.1):
+                 fractions, start, stop, rail_tolerance=0.1, last=False):
     """Crossing times of an output edge from the input's 50 % crossing.
 
     The window opens where the input ramp starts. The output must lie within
     rail_tolerance of its starting rail there and within it of the other rail
-    at stop.
+    at stop. On a coupled net, where a neighbour can push the output back
+    across a level, last takes each fraction's last crossing in the window.
     """
     t_in = crossing(time, input_volts, 0.5 * vdd, input_rising, start, stop)
     begin = 0.0 if output_rising else vdd
@@ -122,25 +123,7 @@ def measure_edge(time, input_volts, output_volts, vdd, input_rising, output_risi
         raise MeasureError("output was not at its starting rail when the input edge began")
     if not settled(time, output_volts, stop, end, rail_tolerance * vdd):
         raise MeasureError("output did not reach the other rail before the window closed")
-    times = edge_times(time, output_volts, vdd, output_rising, fractions, start, stop)
-    return t_in, times - t_in
-
-
-def measure_coupled_edge(time, input_volts, output_volts, vdd, input_rising, output_rising,
-                         fractions, start, stop, rail_tolerance=0.1):
-    """Crossing times of an output edge on a coupled net from the input's 50 % crossing.
-
-    As measure_edge, but each fraction takes its last crossing in the window,
-    since a switching neighbour can push the output back across a level.
-    """
-    t_in = crossing(time, input_volts, 0.5 * vdd, input_rising, start, stop)
-    begin = 0.0 if output_rising else vdd
-    end = vdd if output_rising else 0.0
-    if not settled(time, output_volts, start, begin, rail_tolerance * vdd):
-        raise MeasureError("output was not at its starting rail when the input edge began")
-    if not settled(time, output_volts, stop, end, rail_tolerance * vdd):
-        raise MeasureError("output did not reach the other rail before the window closed")
-    times = edge_times(time, output_volts, vdd, output_rising, fractions, start, stop, last=True)
+    times = edge_times(time, output_volts, vdd, output_rising, fractions, start, stop, last=last)
     return t_in, times - t_in
 
 

@@ -60,7 +60,7 @@ def _measure(engine, request, vdd, fractions):
     if kind == "op_level":
         return {"volts": float(engine.vector(request["node"].lower())[0])}
     time = engine.vector("time")
-    if kind == "edge":
+    if kind in ("edge", "coupled_edge"):
         t_in, times = measure.measure_edge(
             time,
             engine.vector(request["input"].lower()),
@@ -71,19 +71,7 @@ def _measure(engine, request, vdd, fractions):
             fractions,
             request["start"],
             request["stop"],
-        )
-        return {"t_in": t_in, "times": [float(x) for x in times]}
-    if kind == "coupled_edge":
-        t_in, times = measure.measure_coupled_edge(
-            time,
-            engine.vector(request["input"].lower()),
-            engine.vector(request["output"].lower()),
-            vdd,
-            request["input_rising"],
-            request["output_rising"],
-            fractions,
-            request["start"],
-            request["stop"],
+            last=kind == "coupled_edge",
         )
         return {"t_in": t_in, "times": [float(x) for x in times]}
     if kind == "charge":
