@@ -9,28 +9,41 @@ SAMPLE = build/sample
 FLOP = sg13g2_dfrbp_2
 CELLS = sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dfrbpq_1 sg13g2_sdfrbp_1 sg13g2_dllr_1 sg13g2_lgcp_1
 
-# tables of the fixed sample: the delay arcs and one constraint table or two a
-# cell; the reset arcs of the scan flop (1,984 points in 16 side states) and
-# RESET_B to Q_N of the latch are left out to keep the slot
-SAMPLE_sg13g2_dfrbp_2 = --arc 'CLK->Q' --arc 'CLK->Q_N' --arc 'RESET_B->Q' --arc 'RESET_B->Q_N' --arc setup_rising:D
+CORNERS = tt ss ff sf fs
+
+# fixed sample: each cell is rebuilt at one corner, so that every cell and
+# every corner is rebuilt once, with its clock arc, one constraint table and
+# the capacitance, leakage and pin energy that every run makes
+SAMPLE_tt = sg13g2_dfrbp_2 sg13g2_sdfrbp_1
+SAMPLE_ss = sg13g2_dlhq_1
+SAMPLE_ff = sg13g2_lgcp_1
+SAMPLE_sf = sg13g2_dfrbpq_1
+SAMPLE_fs = sg13g2_dllr_1
+SAMPLE_sg13g2_dfrbp_2 = --arc 'CLK->Q' --arc 'CLK->Q_N' --arc setup_rising:D
 SAMPLE_sg13g2_dlhq_1 = --arc 'GATE->Q' --arc 'D->Q' --arc hold_falling:D
-SAMPLE_sg13g2_dfrbpq_1 = --arc 'CLK->Q' --arc 'RESET_B->Q' --arc recovery_rising:RESET_B
-SAMPLE_sg13g2_sdfrbp_1 = --arc 'CLK->Q' --arc 'CLK->Q_N' --arc min_pulse_width:CLK
-SAMPLE_sg13g2_dllr_1 = --arc 'GATE_N->Q' --arc 'GATE_N->Q_N' --arc 'D->Q' --arc 'D->Q_N' --arc 'RESET_B->Q' \
-	--arc recovery_rising:RESET_B
+SAMPLE_sg13g2_dfrbpq_1 = --arc 'CLK->Q' --arc recovery_rising:RESET_B
+SAMPLE_sg13g2_sdfrbp_1 = --arc 'CLK->Q' --arc min_pulse_width:CLK
+SAMPLE_sg13g2_dllr_1 = --arc 'GATE_N->Q' --arc 'GATE_N->Q_N' --arc setup_rising:D
 SAMPLE_sg13g2_lgcp_1 = --arc 'CLK->GCLK' --arc setup_rising:GATE
+# the clock arc of each sampled cell, checked at its unseen points
+UNSEEN_sg13g2_dfrbp_2 = --arc 'CLK->Q'
+UNSEEN_sg13g2_dlhq_1 = --arc 'GATE->Q'
+UNSEEN_sg13g2_dfrbpq_1 = --arc 'CLK->Q'
+UNSEEN_sg13g2_sdfrbp_1 = --arc 'CLK->Q'
+UNSEEN_sg13g2_dllr_1 = --arc 'GATE_N->Q'
+UNSEEN_sg13g2_lgcp_1 = --arc 'CLK->GCLK'
 
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: demo test venv unit sample coupled-net signoff pending clean characterize fault-q-driver wire-report \
+.PHONY: demo test venv unit sample unseen coupled-net signoff pending clean characterize unseen-all fault-q-driver wire-report \
 	coupled-net-report check-miller
 
 demo: venv
 	$(OVLET)
 
-test: venv unit sample coupled-net signoff pending
+test: venv unit sample unseen coupled-net signoff pending
 	@echo "== done $$(date +%T)"
 
 venv:
@@ -47,16 +60,29 @@ unit:
 # fixed sample, rebuilt from an empty cache on the committed index and held to
 # the committed sample views in lib/sample by [[rebuilt]]
 define sample_cell
-@echo "== sample $(1) $$(date +%T)"
-OVLET_CACHE=$(SAMPLE)/cache $(OVLET) characterize --cell $(1) $(SAMPLE_$(1)) --corner tt --jobs $(JOBS) \
-	--index-from . --out $(SAMPLE) --report $(SAMPLE)/$(1).md
+@echo "== sample $(2) $(1) $$(date +%T)"
+OVLET_CACHE=$(SAMPLE)/cache $(OVLET) characterize --cell $(1) $(SAMPLE_$(1)) --corner $(2) --jobs $(JOBS) \
+	--index-from . --out $(SAMPLE) --report $(SAMPLE)/$(2)-$(1).md
 
 endef
 
 sample:
 	@echo "== sample $$(date +%T)"
 	rm -rf $(SAMPLE)
-	$(foreach cell,$(CELLS),$(call sample_cell,$(cell)))
+	$(foreach corner,$(CORNERS),$(foreach cell,$(SAMPLE_$(corner)),$(call sample_cell,$(cell),$(corner))))
+
+# committed tables of the sample's clock arcs against direct runs at points
+# that no characterisation simulated, from an empty cache
+define unseen_cell
+$(OVLET) check unseen signoff/pending --cell $(1) $(UNSEEN_$(1)) --corner $(2) --jobs $(JOBS) \
+	--cache build/unseen/cache --run-root build/unseen --csv build/unseen/$(2)-$(1).csv
+
+endef
+
+unseen:
+	@echo "== unseen $$(date +%T)"
+	rm -rf build/unseen
+	$(foreach corner,$(CORNERS),$(foreach cell,$(SAMPLE_$(corner)),$(call unseen_cell,$(cell),$(corner))))
 
 # the coupled-net comparison matrix against direct runs, from an empty cache;
 # refused cases must stand on the pending list under their key
@@ -81,17 +107,25 @@ pending:
 clean:
 	rm -rf build
 
-# offline run that makes the committed ecsm/ and lib/ files, and the sample
-# views that the CI rebuild is held to
+# offline run that makes the committed ecsm/ and lib/ files of one corner
+# (CORNER=ss), and the sample views that the CI rebuild is held to
+CORNER ?= tt
 define sample_views
-$(OVLET) liberty --cell $(1) --corner tt $(SAMPLE_$(1)) --lib-dir lib/sample
+$(OVLET) liberty --cell $(1) --corner $(2) $(SAMPLE_$(1)) --lib-dir lib/sample
 
 endef
 
 characterize: venv
-	$(OVLET) characterize $(foreach cell,$(CELLS),--cell $(cell)) --corner tt --jobs $(JOBS) --out . \
-		--report reports/characterization.md
-	$(foreach cell,$(CELLS),$(call sample_views,$(cell)))
+	$(OVLET) characterize $(foreach cell,$(CELLS),--cell $(cell)) --corner $(CORNER) --jobs $(JOBS) --out . \
+		--report reports/characterization-$(CORNER).md
+	$(foreach cell,$(SAMPLE_$(CORNER)),$(call sample_views,$(cell),$(CORNER)))
+
+# every unseen point of every table at every corner, the offline run of the gate
+unseen-all: venv
+	rm -rf build/unseen-all
+	$(foreach corner,$(CORNERS),$(OVLET) check unseen signoff/pending --corner $(corner) --jobs $(JOBS) \
+		--cache build/unseen-all/cache --run-root build/unseen-all --csv build/unseen-all/$(corner).csv
+	)
 
 # one core, so the report's CPU times are those of a single solve
 wire-report: venv

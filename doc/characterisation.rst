@@ -5,7 +5,7 @@ Ovlet simulates each arc of a cell with ngspice on the kit's transistor netlist,
 
 #. The kit is read. The cell must have a ``.SUBCKT`` in the kit's CDL, or the run stops before any simulation. Units, thresholds and ``slew_derate_from_library`` come from the shipped Liberty of the corner through liberty-parser, the load index and ``max_capacitance`` from the same cell there, and the area from the kit's LEF.
 #. Each arc's grid is simulated in every side state that its ``when`` allows, each point takes the slowest of them, and points are added where interpolation misses.
-#. One point of every table is repeated with ``tmax`` halved.
+#. One point of every table is repeated with ``tmax`` halved, and a table whose crossings move too far is simulated again at the halved step.
 #. Pin capacitances are measured.
 #. Leakage is taken at the operating point of every input and state combination.
 #. The energy of each input pin that switches with no output change is measured over the slew index, and the internal energy of each output arc follows from the supply charge of its delay points.
@@ -49,12 +49,12 @@ Corners
      - 25
      - ``sg13g2_stdcell_typ_1p20V_25C``
 
-Only tt is characterised so far.
+All six cells are characterised at all five corners, and the committed ``lib/<corner>/`` and ``ecsm/<corner>/`` files of each corner come from one ``ovlet characterize`` run of all six cells, the command of ``make characterize CORNER=<corner>`` with its output in ``build/corners/<corner>``, from where the files were copied unchanged. ``reports/characterization.md`` lists the five runs (date, cores, wall time, points simulated and cache hits) and the unseen-point check of each corner, and ``reports/characterization-<corner>.md`` is the full report of each run.
 
 Decks
 -----
 
-Each arc family has a deck template in ``ovlet/decks/``. The cell's subcircuit is copied into the deck from the kit's SPICE netlist, so the deck that ngspice reads is complete apart from the corner section. Every deck runs with ``reltol=1e-4 chgtol=1e-16``. Every output of the cell carries the table's load, the measured one and the other alike. The other output's load is no index of the table, yet it moves the delay: CLK to Q of sg13g2_dfrbp_2 at 10 ps and 78 fF was 332.5 ps with Q_N open and 311.8 ps with Q_N loaded as Q (6.2 %), and RESET_B to Q_N of sg13g2_dllr_1 at 329 ps and 23.4 fF 281.8 against 273.5 ps. Sign-off's own decks load both outputs alike, and with Q_N open the table of CLK to Q was 4.2 % above its figure at the grid point it took (640.8 ps, 78 fF), so at 10 ps and 78 fF it would have been over its 5 % bound.
+Each arc family has a deck template in ``ovlet/decks/``. The cell's subcircuit is copied into the deck from the kit's SPICE netlist, so the deck that ngspice reads is complete apart from the corner section. Every deck runs with ``reltol=1e-5 chgtol=1e-16``, a tenth of sign-off's ``reltol``. At ``reltol=1e-4`` the 2 % and 98 % crossings of slow edges moved by up to 0.3 ps as ``tmax`` went from 20 ps to 10 ps and 5 ps (CLK to Q_N of sg13g2_dfrbp_2 at ss and RESET_B to Q_N at tt, 2.5074 ns and 1 fF), so halving the step never settled them within 0.2 ps. At ``reltol=1e-5`` they moved by 0.06 ps at most, and a run took about 1.5 times as long. Every output of the cell carries the table's load, the measured one and the other alike. The other output's load is no index of the table, yet it moves the delay: CLK to Q of sg13g2_dfrbp_2 at 10 ps and 78 fF was 332.5 ps with Q_N open and 311.8 ps with Q_N loaded as Q (6.2 %), and RESET_B to Q_N of sg13g2_dllr_1 at 329 ps and 23.4 fF 281.8 against 273.5 ps. Sign-off's own decks load both outputs alike, and with Q_N open the table of CLK to Q was 4.2 % above its figure at the grid point it took (640.8 ps, 78 fF), so at 10 ps and 78 fF it would have been over its 5 % bound.
 
 .. list-table::
    :header-rows: 1
@@ -95,14 +95,14 @@ Each arc family has a deck template in ``ovlet/decks/``. The cell's subcircuit i
 
 The flop decks write one source line for each pin of the data function (``next_state``), and the latch decks take the gate's pin and its open level from ``enable``, so the same templates serve sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and sg13g2_sdfrbp_1, and sg13g2_dlhq_1 (GATE) and sg13g2_dllr_1 (GATE_N). A latch with a reset holds RESET_B high in its gate and data decks. The decks of sg13g2_dfrbp_2 and sg13g2_dlhq_1 came through this unchanged byte for byte, apart from the flop hold probes described under Constraints, and ``tests/test_deck_fingerprints.py`` holds every deck of those two cells to ``tests/cases/deck_fingerprints.json`` (written by that test file when run as a script).
 
-The edge that a table indexes is a straight ramp whose 20 % to 80 % time is the table's slew. Other edges take 20 ps. After each edge the deck waits 0.5 ns plus 4 ns times the load over the pin's ``max_capacitance`` (scaled by 1.8 at ss), so the 98 % crossing lies well inside the window. A point whose output has not reached the other rail when its window closes runs again with that settling time doubled, at most twice, and the report names the points that needed it. None of the committed tables did, while the planted fault's weakened cell did at 22 points.
+The edge that a table indexes is a straight ramp whose 20 % to 80 % time is the table's slew. Other edges take 20 ps. A data, store or reset release edge comes 1 ns ahead of the next edge of the deck. With 0.3 ns the scan flop failed to store D through its mux at ss (it stored with 0.46 ns), and at tt its CLK to Q was pushed out by 0.64 ps against a lead of 1 ns or 3 ns, which agreed. After each edge the deck waits 0.5 ns plus 4 ns times the load over the pin's ``max_capacitance`` (scaled by 1.8 at ss), so the 98 % crossing lies well inside the window. A point whose output has not reached the other rail when its window closes runs again with that settling time doubled, at most twice, and the report names the points that needed it. None of the committed tables did, while the planted fault's weakened cell did at 22 points.
 
-The reset of sg13g2_dfrbp_2 is slower with CLK low for fast RESET_B edges and with CLK high for slow ones (281 against 254 ps at 10 ps and 1 fF, 652 against 772 ps at 2.5 ns). Each clock level therefore has its own timing group with ``when`` and ``sdf_cond``, and so do those of sg13g2_dfrbpq_1 and sg13g2_sdfrbp_1 and the two levels of GATE_N of the latch. Within a group every point is simulated in every state of the data pins (D low and high, or all eight levels of D, SCD and SCE for the scan flop), and the scan flop's CLK arcs in their four states. At each point and output edge the table takes the state whose output crosses the delay threshold last, with that state's whole waveform, so the delay, the slew and the supply energy of a point all come from one state. The ECSM file records the state taken at each point (``states``, a row a slew), and the refinement midpoints and the halved ``tmax`` repeat run in every state too. A state that fails to simulate fails the table, and no other state is used in its place. The characterisation report gives, per arc, the points each state won, the largest spread between the states and the points where that spread exceeds the 5 % or 2 ps bound. In the run that made the committed files (reports/characterization.md, 7 workers) the states of an arc differ by at most 0.61 ps (RESET_B to Q of sg13g2_dfrbp_2 with CLK low, at 1.263 ns and 78 fF), no point comes near the bound, and every state is the slower one at some points of its group.
+The reset of sg13g2_dfrbp_2 is slower with CLK low for fast RESET_B edges and with CLK high for slow ones (281 against 254 ps at 10 ps and 1 fF, 652 against 772 ps at 2.5 ns). Each clock level therefore has its own timing group with ``when`` and ``sdf_cond``, and so do those of sg13g2_dfrbpq_1 and sg13g2_sdfrbp_1 and the two levels of GATE_N of the latch. Within a group every point is simulated in every state of the data pins (D low and high, or all eight levels of D, SCD and SCE for the scan flop), and the scan flop's CLK arcs in their four states. At each point and output edge the table takes the state whose output crosses the delay threshold last, with that state's whole waveform, so the delay, the slew and the supply energy of a point all come from one state. The ECSM file records the state taken at each point (``states``, a row a slew), and the refinement midpoints and the halved ``tmax`` repeat run in every state too. A state that fails to simulate fails the table, and no other state is used in its place. The characterisation report gives, per arc, the points each state won, the largest spread between the states and the points where that spread exceeds the 5 % or 2 ps bound. In the run that made the committed tt files (``reports/characterization-tt.md``) the states of an arc differ by at most 0.36 ps (RESET_B to Q_N of sg13g2_dfrbp_2 with CLK low, at 2.5074 ns and 0.6 pF), no point comes near the bound, and every state is the slower one at some points of its group. The other corners' reports give the same figures for their runs, with 0.54 ps at most (ss).
 
 Simulation
 ----------
 
-``ovlet/spice/ngspice.py`` binds ``libngspice.so`` with ctypes and uses ``ngSpice_Init``, ``ngSpice_Circ``, ``ngSpice_Command``, ``ngGet_Vec_Info`` and the output and exit callbacks. A worker is one process. Its first job claims a run folder ``build/run/w<N>`` by a lock file, copies the kit's ``.spiceinit`` there, changes into it, sets ``PDK=ihp-sg13g2`` and ``OMP_NUM_THREADS=1``, loads the library and sets ``num_threads=1``. A job is a list of points of one deck. The worker loads the deck once, and for each point sets the PWL sources and the load with ``alter``, runs ``tran`` with ``tmax`` of 20 ps, reads the vectors and destroys the plot. A point whose deck differs in anything other than source values and capacitances reloads the circuit.
+``ovlet/spice/ngspice.py`` binds ``libngspice.so`` with ctypes and uses ``ngSpice_Init``, ``ngSpice_Circ``, ``ngSpice_Command``, ``ngGet_Vec_Info`` and the output and exit callbacks. A worker is one process. Its first job claims a run folder ``build/run/w<N>`` by a lock file, copies the kit's ``.spiceinit`` there, changes into it, sets ``PDK=ihp-sg13g2`` and ``OMP_NUM_THREADS=1``, loads the library and sets ``num_threads=1``. A job is a list of points of one deck. The worker loads the deck once, and for each point sets the PWL sources and the load with ``alter``, runs ``tran`` with the table's ``tmax``, reads the vectors and destroys the plot. A point whose deck differs in anything other than source values and capacitances reloads the circuit.
 
 A failed point (an ngspice error, a missing crossing, an output that does not start or end at a rail) comes back with its error. The run then stops with the deck and the log tail, and no table is written. After ngspice's exit callback the worker reports its job as failed and leaves at its next job; the local pool is replaced and the lost points sent again, at most three times.
 
@@ -122,9 +122,32 @@ Charges and mean powers are integrals of the source's branch current over a wind
 Index and refinement
 --------------------
 
-The slew index is the kit's seven points and 0.01 ns. The load index is the kit's points of that pin, up to its ``max_capacitance``. The midpoint of every interval on each axis is simulated on every grid line of the other axis, and the bilinear estimate there is compared with the simulation for all 11 crossing times and the slew. Where the error exceeds half of the bound (5 % or 2 ps, whichever is larger) the midpoint joins the index. This repeats at most three more times, and a table that still misses is refused.
+The slew index is the kit's seven points and 0.01 ns. The load index is the kit's points of that pin, up to its ``max_capacitance``. The midpoint of every interval on each axis is simulated on every grid line of the other axis, and so is the geometric midpoint of an interval whose ends differ by more than 3 to 1. The bilinear estimate there is compared with the simulation for all 11 crossing times and the slew. Where the error exceeds half of the bound (5 % or 2 ps, whichever is larger) the probe joins the index. This repeats at most five more times, and a table that still misses is refused. The geometric probes were added because the bound is relative and the tables bend most at their low end. With arithmetic midpoints alone, RESET_B to Q of sg13g2_dfrbp_2 with CLK low at ss kept the kit's first load interval (1 fF to 46.8 fF), and at 24 ps and 4.8 fF its fall slew came out 4.99 % (0.997 of the bound) below a direct run.
 
-The offline run (``make characterize``) makes the committed files and ``reports/characterization.md``. CI rebuilds the fixed sample with ``--index-from .``, which takes each table's index from the committed ECSM file and skips the midpoint rounds.
+The time step limit ``tmax`` is 20 ps, or 5 ps and 10 ps for the families whose outputs follow a slow input closely (the clock gate, and the latch's reset assertion and release). The point of largest slew and smallest load is then repeated in every side state with ``tmax`` halved. If any crossing moves by more than 0.2 ps, the whole table, refinement included, is simulated again at the halved step and repeated at half of that, at most twice. A table that still moves is refused. The step each table took is written to the ECSM file as ``tmax_ps``, and a run with ``--index-from`` takes it from there. A table of a file written before ``tmax_ps`` was recorded ran at its family's step. The report lists every repeat with its step, and the notes name each table that ran again.
+
+The offline run of a corner (``make characterize CORNER=<corner>``) makes its committed files and ``reports/characterization-<corner>.md``. CI rebuilds the fixed sample with ``--index-from .``, which takes each table's index from the committed ECSM file and skips the midpoint rounds.
+
+Unseen points
+-------------
+
+``ovlet check unseen`` compares the written tables with direct runs at points that no characterisation simulated. Every point a run simulates has its slew or its load on the final index, because the refinement probes midpoints on the grid lines and only ever adds points, so a point off both index lines is unseen. Each delay table gets three kinds of point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Points
+   * - ``centre``
+     - the centre of every cell of the grid
+   * - ``last``
+     - three quarters of the way along the last slew interval at every load midpoint, and along the last load interval at every other slew midpoint
+   * - ``list``
+     - eight points drawn evenly in log slew and log load, from a generator seeded with 1481 and a hash of the cell, corner and arc
+
+Every point is simulated in every side state that the arc's ``when`` allows, with the table's own deck and ``tmax``, and the slowest state at the delay threshold is taken, as in the table. The ECSM estimate (bilinear on each fraction, then monotonic) and the NLDM estimate (bilinear on the delay and slew tables read back from the written Liberty) are compared with the direct run for delay and slew on both output edges. A comparison misses when its error exceeds 5 % of the direct value or 2 ps, whichever is larger. Any miss fails the command, and so does a cell, corner or arc of the specification that the written files lack while ``signoff/pending`` has no row for it (``ovlet:liberty:<cell>/<corner>/present`` for a cell, ``arcs:<cell>/<corner>/<arc>`` for an arc). ``--csv`` writes every comparison.
+
+``make unseen`` runs the check in CI from an empty cache on the clock arc of each cell of the fixed sample, at the corner where the sample rebuilds it. ``make unseen-all`` runs every table of every cell and corner.
 
 Constraints
 -----------
@@ -189,7 +212,7 @@ A probe is timed against the ample-margin probe whenever its outputs must move, 
 
 The clock gate's setup of GATE rising at the table's first point is held to a second, hand-written deck in batch ngspice (``tests/cases/second_run_gate_setup.sp``), whose own limit is bisected to 0.25 ps. Both sequences begin with one clock pulse with GATE low. Starting the second run from the operating point instead leaves the latch's stack nodes elsewhere and moved the limit by 2.5 ps.
 
-Sign-off simulates the clock gate's low CLK pulse from CLK high with GATE low, which is the second case above, and notes the high pulse as not simulated because no input sequence it allows shows it. The high pulse at the table's first slew is therefore held to ``tests/cases/second_run_gate_pulse.sp``, whose limit, bisected to 0.25 ps, must lie within 2 ps of the committed value (67.25 ps at 18.6 ps in the run of ``reports/characterization.md``).
+Sign-off simulates the clock gate's low CLK pulse from CLK high with GATE low, which is the second case above, and notes the high pulse as not simulated because no input sequence it allows shows it. The high pulse at the table's first slew is therefore held to ``tests/cases/second_run_gate_pulse.sp``, whose limit, bisected to 0.25 ps, must lie within 2 ps of the committed value (67.23 ps at 18.6 ps in the run of ``reports/characterization-tt.md``).
 
 The removal of RESET_B of sg13g2_dfrbpq_1 at the table's first point is held the same way to ``tests/cases/second_run_removal.sp``, whose limit must lie within 2 ps of the committed value. The flop is held in reset from the operating point with D high, CLK rises and RESET_B is released, and the probe passes while Q stays within 10 % of the swing from 0 and ends there.
 
@@ -199,7 +222,7 @@ The first probe lies at the guess and the second one step towards the limit, a q
 
 The previous search narrowed a 30 % bracket with regula falsi in Illinois form and stopped after 8 probes, taking the passing end of whatever bracket it had, and most points reached that count first with brackets of up to 36 ps. Its hold and removal searches of sg13g2_dfrbpq_1 at tt were run again with their probe histories kept (80 searches, 646 ngspice runs with the ample-margin references), and they show the cause. A hold or removal probe either keeps Q within about 0.1 % of its rail (a margin of 4.4 to 6.3) or loses it outright (an excursion of the whole swing, −2.3 every time), so the margin says nothing about the distance to the limit. Regula falsi between two such plateaus lands about a third of the way in from the failing end, and with a limit near the passing end it crept up from the failing side by a third of the bracket per probe. In the same run of its setup, recovery and CLK pulse-width searches (56 searches, 468 runs) the probes had usable margins once they stored, but those that did not store had none, and where the 30 % bracket missed the limit most of the 8 probes went on extending it.
 
-A search that reaches its limit of 20 probes without a bracket of 1 ps raises, as does a pass below a fail or a pulse that passes at 1 ps, and no table is written. The limit is the most that any search of the six cells at tt took in the run of ``reports/characterization.md`` (14, for the high CLK pulse of sg13g2_lgcp_1 at 0.51636 ns) with a margin of six. That report also gives the probes of every table (mean and most) and its widest final bracket.
+A search that reaches its limit of 20 probes without a bracket of 1 ps raises, as does a pass below a fail or a pulse that passes at 1 ps, and no table is written. The limit was set from the most that any search of the six cells at tt took when the search was written (14, for the high CLK pulse of sg13g2_lgcp_1 at 0.51636 ns), with a margin of six. In the runs of all five corners (``reports/characterization-<corner>.md``) no search took more than 14 either. Each report also gives the probes of every table (mean and most) and its widest final bracket.
 
 Energy and leakage
 ------------------
@@ -208,7 +231,7 @@ Liberty's energy unit is the voltage unit squared times the load unit (1 pJ), an
 
 Leakage is the power of every source (VDD and the inputs) at the DC operating point of each input and state combination. A 3 ns transient writes the state, and every node's voltage at its end seeds ``.nodeset`` of an operating point with the inputs still. After the inputs stop moving, charge left on stacked nodes relaxes for hundreds of ns, so the mean of a transient from 5 to 6 ns was up to 31 times too high (sg13g2_dlhq_1 with GATE high and D low). Each state must hold its outputs within 10 % of the rails. ``cell_leakage_power`` is the mean over the states.
 
-An input pin that switches with no output change rises and falls in the sequence of its capacitance deck, at each slew of the cell's delay index, and its energy is the supply energy over each edge and the 0.5 ns after it, less leakage over that window. D of sg13g2_dfrbp_2 with the clock high is the exception: the master takes the new value only at the next falling clock edge, so each D edge is followed by a 20 ps falling clock edge, and the energy of that edge less the energy of a falling clock edge with nothing to update is added to D's. Without it OpenSTA's total for a toggling flop came out 6.7 % below the supply energy of the same activity. An energy can be negative where an edge couples charge back into the supply through gate overlap (RESET_B rising, about −2.5 fJ, with as much taken on its fall).
+An input pin that switches with no output change rises and falls in the sequence of its capacitance deck, at each slew of the cell's delay index, and its energy is the supply energy over each edge and the 0.5 ns after it, less leakage over that window. D of sg13g2_dfrbp_2 with the clock high is the exception: the master takes the new value only at the next falling clock edge, so each D edge is followed by a 20 ps falling clock edge, and the energy of that edge less the energy of a falling clock edge with nothing to update is added to D's. Without it OpenSTA's total for a toggling flop came out 6.7 % below the supply energy of the same activity. ``tests/test_power_sta.py`` holds that total to the supply energy within 4 % at every corner. Sign-off's ``arcs`` check takes a pin's energy from its own edges only, so where it judges the ``when CLK`` group (D of the three flops and SCD of the scan flop, at ss, ff, sf and fs for some of them) the item fails by the update energy, and each stands on ``signoff/pending`` as a ``tool:`` row with its figures. An energy can be negative where an edge couples charge back into the supply through gate overlap (RESET_B rising, about −2.5 fJ, with as much taken on its fall).
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +298,7 @@ The internal energy of an output arc comes from the supply charge of each delay 
 Files
 -----
 
-``ecsm/<corner>/<cell>.json`` holds the header units, the fractions, the pin capacitances and one record a table: pin, related pin, ``timing_type``, ``timing_sense``, ``when``, input and output edge, the two indices (ns and pF), the crossing times in ns and, for a conditional arc, the side state taken at each point. Interpolation is bilinear in slew and load on each fraction, after which the times are made monotonic in voltage. A point outside the grid is refused. The file also holds the constraint tables (values in ns, the probes each search took, the side state taken), the energy tables in fJ and the leakage of each state in pW, and ``ovlet liberty`` writes the Liberty from this file alone.
+``ecsm/<corner>/<cell>.json`` holds the header units, the fractions, the pin capacitances and one record a table: pin, related pin, ``timing_type``, ``timing_sense``, ``when``, input and output edge, the two indices (ns and pF), the crossing times in ns, the ``tmax`` of its runs in ps and, for a conditional arc, the side state taken at each point. Interpolation is bilinear in slew and load on each fraction, after which the times are made monotonic in voltage. A point outside the grid is refused. The file also holds the constraint tables (values in ns, the probes each search took, the side state taken), the energy tables in fJ and the leakage of each state in pW, and ``ovlet liberty`` writes the Liberty from this file alone.
 
 ``lib/<corner>/<cell>.lib`` is built from liberty-parser's group and attribute objects. Its library is named ``ovlet_<cell>_<corner>`` so that OpenSTA reads several files together. It carries the kit's units and thresholds, the corner's operating conditions, ``voltage_map``, one template per kind and index size (``lu_table_template`` for delay and constraint tables, ``power_lut_template`` for energy), ``cell_leakage_power`` and a ``leakage_power`` group with ``when`` for each state, ``pg_pin`` for VDD and VSS, the ``ff``, ``latch`` or ``statetable`` group, input capacitances, the timing groups and the ``internal_power`` groups.
 
@@ -380,28 +403,35 @@ The clock gate has ``clock_gating_integrated_cell : "latch_posedge"``, an intern
 Sign-off
 --------
 
-``signoff run signoff/ovlet.toml`` judges the committed Liberty against fresh ngspice runs, OpenSTA and Yosys, and the kit's own tables. The configuration includes the locked ``signoff/ovlet.limits.toml`` and adds the tt Liberty files, the ``[[rebuilt]]`` pairs and the planted fault. Only a last line of ``SIGNOFF PASS`` is signed off. Whatever is not built or not met stands on ``signoff/pending``, and ``ovlet check pending`` refuses the list if a row names an accuracy gate.
+``signoff run signoff/ovlet.toml`` judges the committed Liberty of all five corners against fresh ngspice runs, OpenSTA and Yosys, and the kit's own tables at tt, ss and ff. The configuration includes the locked ``signoff/ovlet.limits.toml`` and adds the Liberty files of each corner, the ``[[rebuilt]]`` pairs and the planted faults. Only a last line of ``SIGNOFF PASS`` is signed off. Whatever is not built or not met stands on ``signoff/pending``, and ``ovlet check pending`` refuses the list if a row names an accuracy gate.
 
-CI rebuilds a fixed sample from an empty cache, with every conditional arc in all its side states and every cell's energy, leakage and capacitance:
+CI rebuilds a fixed sample from an empty cache. Each cell is rebuilt at one corner, so that every cell and every corner is rebuilt once, with its clock arc, one constraint table, and the capacitance, leakage and pin energy that every run makes:
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell
+   * - Corner
+     - Cell
      - Tables of the sample
-   * - sg13g2_dfrbp_2
-     - every delay arc, setup of D
-   * - sg13g2_dlhq_1
-     - every delay arc, hold of D
-   * - sg13g2_dfrbpq_1
-     - every delay arc, recovery of RESET_B
-   * - sg13g2_sdfrbp_1
-     - CLK to Q and Q_N, pulse width of CLK
-   * - sg13g2_dllr_1
-     - GATE_N and D to Q and Q_N, RESET_B to Q (assertion and release), recovery of RESET_B
-   * - sg13g2_lgcp_1
+   * - tt
+     - sg13g2_dfrbp_2
+     - CLK to Q and Q_N, setup of D
+   * - tt
+     - sg13g2_sdfrbp_1
+     - CLK to Q in its four states, pulse width of CLK
+   * - ss
+     - sg13g2_dlhq_1
+     - GATE and D to Q, hold of D
+   * - ff
+     - sg13g2_lgcp_1
      - CLK to GCLK, setup of GATE
+   * - sf
+     - sg13g2_dfrbpq_1
+     - CLK to Q, recovery of RESET_B
+   * - fs
+     - sg13g2_dllr_1
+     - GATE_N to Q and Q_N, setup of D
 
-The reset arcs of the scan flop (1,984 points in eight side states a clock level), RESET_B to Q_N of the latch and the other constraint tables are left out to keep the run inside its slot on two cores (``reports/ci-budget.md``). ``[[rebuilt]]`` holds the sample to ``lib/sample/tt/``, which ``make characterize`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. The tables outside the sample are judged by sign-off's ``arcs`` check only.
+The other tables are left out to keep the run inside its slot on two cores (``reports/ci-budget.md``). ``[[rebuilt]]`` holds the sample to ``lib/sample/<corner>/``, which ``make characterize CORNER=<corner>`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. ``make unseen`` then checks the clock arc of each sampled cell at its unseen points. The tables outside the sample are judged by sign-off's ``arcs`` check and by the offline run of the unseen-point check.
 
 The planted fault ``tests/faults/q_driver_length_doubled.patch`` doubles the channel length of XP16, the pull-up transistor of Q in sg13g2_dfrbp_2, where ``ovlet/kit.py`` loads the netlist. Its build (``make fault-q-driver``) characterises CLK to Q again at tt from an empty cache, and sign-off must fail ``arcs:sg13g2_dfrbp_2/tt/delay/CLK-Q/rise`` on that copy. The Makefile runs the package as ``python -m ovlet.cli`` from the project's root, because the installed console script would import the original tree instead of the patched copy.

@@ -156,7 +156,7 @@ Refusals
 
 The waveform mode refuses two kinds of case, each listed on ``signoff/pending`` with its measured error.
 
-The strength of a ramp is its coupling over C_tot times the quiet 20 % to 80 % slew of the victim at C_tot over the slew of the ramp, and the strengths of all ramps are summed. Above 0.4 the mode refuses. In the comparison the weakest ramp that missed 5 % or 2 ps had a strength of 0.477, and 0.390 was the strongest below it, which met its bound. The refused range is row ``delay:waveform-strength``.
+The strength of a ramp is its coupling over C_tot times the quiet 20 % to 80 % slew of the victim at C_tot over the slew of the ramp, and the strengths of all ramps are summed. Above 0.36 the mode refuses. In the comparison on the committed tt tables the weakest ramp that missed 5 % or 2 ps had a strength of 0.370 (sg13g2_dfrbp_2 CLK to Q rising, ground geometry, 20 ps ramps switching the same way before the edge, slew −5.83 %), and 0.354 was the strongest below it, which met its bound. The limit was 0.4 on the earlier tables, characterised at ``reltol=1e-4``, where that case left the table's load range and was refused for it. The refused range is row ``delay:waveform-strength``.
 
 A trajectory that leaves the load range of the table is refused with the time, the share of the swing and the neighbours then moving, and is never clamped. These cases are row ``delay:waveform-load-range``.
 

@@ -20,8 +20,8 @@ Findings of the first review
      - The time step did not resolve the output edge.
      - sg13g2_dfrbp_2 at tt, CLK slew 2.5074 ns, 1 fF, ``tmax`` of a twentieth of the input ramp: Q slew 83 ps against 21 ps converged.
      - high
-     - Every deck runs with ``reltol=1e-4 chgtol=1e-16`` and ``tmax`` of 20 ps. One point of every table (largest slew, smallest load) is repeated with ``tmax`` halved, and the table is refused if a crossing moves by more than 0.2 ps. Output crossings are read from a cubic spline through the samples around them, because straight-line interpolation between samples moved by up to 0.6 ps between repeats on the Q_N edge.
-     - ``test_spice.py::test_halved_tmax_moves_no_crossing_at_review_point``, ``test_spice.py::test_default_charge_tolerance_misses_the_fast_edge``, the repeat of every table in ``reports/characterization.md``
+     - Every deck runs with ``reltol=1e-5 chgtol=1e-16`` and its family's ``tmax`` (20 ps for flop and latch clock arcs). One point of every table (largest slew, smallest load) is repeated with ``tmax`` halved; if a crossing moves by more than 0.2 ps the whole table runs again at the halved step, at most twice, and is then refused. Output crossings are read from a cubic spline through the samples around them, because straight-line interpolation between samples moved by up to 0.6 ps between repeats on the Q_N edge.
+     - ``test_spice.py::test_halved_tmax_moves_no_crossing_at_review_point``, ``test_spice.py::test_default_charge_tolerance_misses_the_fast_edge``, ``test_run_helpers.py`` (the halving), the repeat of every table in ``reports/characterization-<corner>.md``
    * - 2
      - Constraint probes that fail to store aborted the search, latches have no push-out plateau, and the power-up state of sg13g2_dlhq_1 depends on the corner.
      - dfrbp_2 setup probe at 90 ps with no Q edge; dlhq_1 setup with push-out gave 556 ps; dlhq_1 holds 1 at tt and 0 at ss with GATE low.
@@ -38,14 +38,14 @@ Findings of the first review
      - Sign-off would see 2 of the 30 cell-corners.
      - Only the two sample cells at tt were built and committed.
      - high
-     - Sign-off judges the committed ``lib/`` files, and ``[[rebuilt]]`` holds the CI rebuild of every cell to them. All six cells are characterised at tt, and the other corners are not yet.
-     - sign-off ``rebuilt``; pending ``ovlet:liberty:ss/present`` and the other corners' ``present`` rows
+     - Sign-off judges the committed ``lib/`` files of all six cells at all five corners (30 cell-corners), and ``[[rebuilt]]`` holds the CI rebuild of the fixed sample to its views in ``lib/sample/``.
+     - sign-off ``liberty``, ``arcs`` and ``rebuilt``
    * - 5
      - The CI sample overran its slot.
      - About 2,700 runs for both cells' full constraint tables, 22 minutes on two cores against 12.
      - medium
-     - CI rebuilds the sample on the index of the committed files and skips the midpoint rounds, which the offline run makes. Constraint tables use the kit's 4 × 4 index, each search starts at 30 % around its neighbour's result and stops after 8 probes, and the sample holds one setup and one hold table. The time on two cores is measured and recorded.
-     - ``reports/ci-budget.md``, ``reports/characterization.md`` (probes per search)
+     - CI rebuilds the sample on the index of the committed files and skips the midpoint rounds, which the offline run makes. Constraint tables use the kit's 4 × 4 index, and each search starts from the table's finished points and is narrowed by the ITP method to a bracket of 1 ps within 20 probes. The sample holds seven cell-corners with two or three arcs each (``doc/characterisation.rst``, Sign-off). The time on two cores is measured and recorded.
+     - ``reports/ci-budget.md``, ``reports/characterization-<corner>.md`` (probes per search)
    * - 6
      - The 3D crossover could never meet the domain rule.
      - Both lines leave the box, so their totals doubled with the box.

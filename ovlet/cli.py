@@ -143,12 +143,13 @@ def write_report(path, reports, argv, cores, wall):
                          f"| {row['worst_share_of_bound']} | {at} | {row['added_slews'] or ''} "
                          f"| {row['added_loads'] or ''} |")
     lines += ["", "## Halved time step", "",
-              "Largest move of any crossing when the point is repeated with tmax halved (limit 0.2 ps).", "",
-              "| Cell | Arc | Slew (ns) | Load (pF) | Moved (ps) |", "|---|---|---|---|---|"]
+              "Largest move of any crossing when the point is repeated with tmax halved (limit 0.2 ps). A "
+              "table that misses runs again whole at the halved step, so it has a row for each step.", "",
+              "| Cell | Arc | tmax (ps) | Slew (ns) | Load (pF) | Moved (ps) |", "|---|---|---|---|---|---|"]
     for item in reports:
         for row in item["repeats"]:
-            lines.append(f"| {item['cell']} | {row['arc']} | {row['point'][0]} | {row['point'][1]} "
-                         f"| {row['moved_ps']} |")
+            lines.append(f"| {item['cell']} | {row['arc']} | {row['tmax_ps']:g} | {row['point'][0]} "
+                         f"| {row['point'][1]} | {row['moved_ps']} |")
     sides = [(item["cell"], arc, side) for item in reports for arc, side in item["sides"].items()]
     if sides:
         lines += ["", "## Side states", "",
@@ -482,7 +483,113 @@ def cmd_check(args, argv):
             print(f"ovlet: {problem}", file=sys.stderr)
         print(f"{len(rows)} pending rows, {len(problems)} problems")
         return 1 if problems else 0
+    if args.what == "unseen":
+        return check_unseen(args, argv)
     return check_coupled_net(args, argv)
+
+
+def cmd_report(args, argv):
+    import shlex
+
+    from ovlet import report
+
+    if not args.signoff and not args.unseen:
+        raise CommandError("give sign-off's output folder with --signoff, an unseen-point CSV with --unseen, "
+                           "or both", status=2)
+    try:
+        written = report.write(args.out, args.run, shlex.join(["ovlet", *argv]), signoff=args.signoff,
+                               unseen=args.unseen or [])
+    except report.ReportError as error:
+        raise CommandError(str(error)) from None
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def check_unseen(args, argv):
+    """ECSM and NLDM delay and slew against direct runs at points no characterisation simulated."""
+    from fnmatch import fnmatchcase
+
+    from ovlet import pending
+    from ovlet.characterize import unseen
+    from ovlet.characterize.run import Characterizer
+    from ovlet.spice.cache import Cache
+    from ovlet.spice.runner import Runner
+
+    kinds = tuple(args.points.split(",")) if args.points else unseen.KINDS
+    if set(kinds) - set(unseen.KINDS) or not kinds:
+        raise CommandError(f"--points takes {','.join(unseen.KINDS)}", status=2)
+    cells = args.cell or sorted(CELLS)
+    check_cells(cells)
+    for cell in cells:
+        known = arc_names(cell)
+        for name in args.arc or ():
+            if name not in known:
+                raise CommandError(f"{cell} has no arc {name}", status=2)
+    try:
+        keys = [row.key for row in pending.read(args.path)]
+    except pending.PendingError as error:
+        raise CommandError(str(error), status=2) from None
+
+    def listed(*candidates):
+        return any(fnmatchcase(candidate, key) for key in keys for candidate in candidates)
+
+    root = Path(args.models_root) if args.models_root else Path(ovlet.__file__).resolve().parent.parent
+    kit = Kit()
+    started = time.time()
+    runner = Runner(kit, workers=args.jobs, cache=Cache(args.cache) if args.cache else None,
+                    run_root=os.path.join(args.run_root or "build/unseen", "run"))
+    rows, problems = [], []
+    runner.progress = Progress.to(sys.stderr, True)
+    try:
+        for corner in args.corner:
+            characterizer = Characterizer(kit, corner, runner)
+            for cell in cells:
+                if not (root / "ecsm" / corner / f"{cell}.json").is_file():
+                    if args.cell or not listed(f"ovlet:liberty:{cell}/{corner}/present",
+                                               f"ovlet:liberty:{corner}/present"):
+                        problems.append(f"{cell} at {corner} has no model in {root / 'ecsm'} and no pending row")
+                    continue
+                try:
+                    found, absent = unseen.check_cell(characterizer, root, cell, args.arc, kinds)
+                except unseen.UnseenError as error:
+                    raise CommandError(str(error)) from None
+                rows += found
+                for name in absent:
+                    if not listed(f"arcs:{cell}/{corner}/{name.split(' when ')[0]}"):
+                        problems.append(f"{cell} at {corner} has no table for {name} and no pending row")
+    finally:
+        runner.close()
+    wall = time.time() - started
+    if not rows:
+        for problem in problems + ["no unseen point was compared"]:
+            print(f"ovlet: {problem}", file=sys.stderr)
+        return 1
+
+    print(f"{'corner':6s} {'cell':16s} {'arc':32s} {'points':>6s}  worst")
+    for corner, cell, arc, points, top in unseen.summary(rows):
+        print(f"{corner:6s} {cell:16s} {arc:32s} {points:6d}  {top.model} {top.quantity} {top.edge} "
+              f"{top.error_ps:+.2f} ps ({top.error_pct:+.2f} %) at {top.slew_ns:g} ns, {top.load_pf:g} pF, "
+              f"{top.share:.2f} of the bound")
+    top = unseen.worst(rows)
+    print(f"worst: {top.cell} {top.corner} {top.arc}{' when ' + top.when if top.when else ''} {top.model} "
+          f"{top.quantity} {top.edge} {top.error_ps:+.2f} ps ({top.error_pct:+.2f} %) at {top.slew_ns:g} ns, "
+          f"{top.load_pf:g} pF, {top.share:.3f} of the bound")
+    missed = unseen.misses(rows)
+    for row in missed:
+        problems.append(f"{row.cell} {row.corner} {row.arc}{' when ' + row.when if row.when else ''} {row.model} "
+                        f"{row.quantity} {row.edge} at {row.slew_ns:g} ns, {row.load_pf:g} pF: "
+                        f"{row.error_ps:+.2f} ps ({row.error_pct:+.2f} %), outside 5 % or 2 ps")
+    points = len({(r.corner, r.cell, r.arc, r.when, r.slew_ns, r.load_pf) for r in rows})
+    print(f"{points} unseen points, {len(rows)} comparisons, {runner.simulated} direct runs simulated, "
+          f"{wall:.0f} s")
+    if args.csv:
+        unseen.write_csv(args.csv, rows)
+        print(f"wrote {args.csv}")
+    for problem in problems:
+        print(f"ovlet: {problem}", file=sys.stderr)
+    print(f"unseen points: {len(missed)} outside the bound, {len(problems)} problems")
+    return 1 if problems else 0
 
 
 def check_coupled_net(args, argv):
@@ -508,7 +615,7 @@ def check_coupled_net(args, argv):
     kit = Kit()
     started = time.time()
     runner = Runner(kit, workers=args.jobs, cache=Cache(args.cache) if args.cache else None,
-                    run_root=os.path.join(args.run_root, "run"))
+                    run_root=os.path.join(args.run_root or "build/coupled", "run"))
     try:
         characterizer = Characterizer(kit, "tt", runner)
         characterizer.setup([cell for cell, _ in compare.VICTIMS])
@@ -653,14 +760,23 @@ def build_parser():
     sub.set_defaults(handler=cmd_liberty)
 
     sub = commands.add_parser("check", help="own checks")
-    sub.add_argument("what", choices=["pending", "coupled-net"])
+    sub.add_argument("what", choices=["pending", "coupled-net", "unseen"])
     sub.add_argument("path", help="the pending list, signoff/pending")
     sub.add_argument("--kinds", help="coupled-net: classes to run, of miller,waveform,driven (default: all)")
     sub.add_argument("--geometry", help="coupled-net: geometries to run, of coupling,ground (default: both)")
     sub.add_argument("--report", help="coupled-net: write the Markdown report here")
     sub.add_argument("--jobs", type=int, help="coupled-net: worker processes (default: one a core)")
     sub.add_argument("--cache", help="coupled-net: result cache folder (default: $OVLET_CACHE or build/cache)")
-    sub.add_argument("--run-root", default="build/coupled", help="coupled-net: folder of the run folders")
+    sub.add_argument("--run-root", help="coupled-net, unseen: folder of the run folders "
+                     "(default: build/coupled or build/unseen)")
+    sub.add_argument("--corner", action="append", help=f"unseen: one of {' '.join(CORNERS)} (default: tt)")
+    sub.add_argument("--cell", action="append", help="unseen: cell name, repeatable (default: all six)")
+    sub.add_argument("--arc", action="append", help="unseen: arc such as CLK->Q, repeatable (default: every arc "
+                     "of the model)")
+    sub.add_argument("--points", help="unseen: kinds of point, of centre,last,list (default: all)")
+    sub.add_argument("--models-root", help="unseen: folder that holds ecsm/ and lib/ (default: the committed "
+                     "files beside the package)")
+    sub.add_argument("--csv", help="unseen: write every comparison to this CSV file")
     sub.set_defaults(handler=cmd_check)
 
     sub = commands.add_parser("cap", help="capacitance per length of a wire cross-section")
@@ -701,6 +817,16 @@ def build_parser():
     sub.add_argument("--mode", choices=["miller", "waveform"], help="default: waveform when a neighbour "
                      "is a ramp, else miller")
     sub.set_defaults(handler=cmd_delay)
+
+    sub = commands.add_parser("report", help="histograms of the table errors against the kit, sign-off "
+                              "and direct runs")
+    sub.add_argument("--signoff", help="sign-off's output folder, such as build/signoff/ovlet")
+    sub.add_argument("--unseen", action="append", help="CSV written by ovlet check unseen, repeatable")
+    sub.add_argument("--out", default="reports/errors.md", help="Markdown report; a PNG a corner is "
+                     "placed beside it (default: reports/errors.md)")
+    sub.add_argument("--run", required=True, help="the run or runs that made the inputs, written into "
+                     "the report")
+    sub.set_defaults(handler=cmd_report)
     return parser
 
 

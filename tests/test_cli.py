@@ -66,7 +66,7 @@ def outside(tmp_path_factory):
     cases = {
         "committed": (DELAY, ROOT),
         "models": (DELAY + ["--models", str(models)], ROOT),
-        "corner": (delay_with(corner="ss"), ROOT),
+        "corner": (delay_with(corner="ss", models=str(models)), ROOT),
         "cell": (delay_with(cell="sg13g2_nocell_1"), ROOT),
         "arc": (delay_with(arc="CLK->D"), ROOT),
         "unknown corner": (delay_with(corner="xx"), ROOT),
@@ -117,8 +117,9 @@ def test_delay_reads_the_folder_given_with_models(outside):
 
 
 def test_model_missing_at_another_corner(outside):
-    one_line(outside.done["corner"], f"no model of {FLOP} at ss in {ROOT / 'ecsm'}",
-             f"make it with: ovlet characterize --cell {FLOP} --corner ss --out {ROOT}")
+    models = outside.models
+    one_line(outside.done["corner"], f"no model of {FLOP} at ss in {models}",
+             f"make it with: ovlet characterize --cell {FLOP} --corner ss --out <dir>")
 
 
 def test_unknown_cell(outside):
@@ -181,8 +182,10 @@ def test_model_of_another_cell(tmp_path, capsys, monkeypatch):
 
 def test_liberty_of_a_missing_model_writes_nothing(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    done = run_main(["liberty", "--cell", FLOP, "--corner", "ff", "--lib-dir", str(tmp_path)], capsys)
-    one_line(done, f"no model of {FLOP} at ff", f"--corner ff --out {ROOT}")
+    models = copy_model(tmp_path / "ecsm")
+    done = run_main(["liberty", "--cell", FLOP, "--corner", "ff", "--models", str(models),
+                     "--lib-dir", str(tmp_path)], capsys)
+    one_line(done, f"no model of {FLOP} at ff", f"--corner ff --out {tmp_path}")
     assert not any(tmp_path.rglob("*.lib"))
 
 
@@ -196,10 +199,11 @@ def test_liberty_of_a_missing_table(tmp_path, capsys, monkeypatch):
 
 def test_characterize_without_the_index_model(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    done = run_main(["characterize", "--cell", FLOP, "--corner", "sf", "--index-from", str(ROOT),
+    models = copy_model(tmp_path / "root" / "ecsm")
+    done = run_main(["characterize", "--cell", FLOP, "--corner", "sf", "--index-from", str(models.parent),
                      "--out", str(tmp_path)], capsys)
-    one_line(done, f"no model of {FLOP} at sf in {ROOT / 'ecsm'} to take the index from",
-             f"--corner sf --out {ROOT}")
+    one_line(done, f"no model of {FLOP} at sf in {models} to take the index from",
+             f"--corner sf --out {models.parent}")
 
 
 def test_characterize_of_an_unknown_arc_names_the_arcs(tmp_path, capsys, monkeypatch):

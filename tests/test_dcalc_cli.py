@@ -157,7 +157,9 @@ def test_waveform_mode_with_a_ramp(capsys):
     row = found["rise"]
     # an opposite ramp during the edge
     assert row.left == 1.0 and row.right > 1.0
-    assert row.load == pytest.approx(pin + ground + row.left * left + row.right * right, abs=0.003)
+    # the factors are printed to 0.01 and the loads to 0.001 fF
+    assert row.load == pytest.approx(pin + ground + row.left * left + row.right * right,
+                                     abs=0.002 + 0.005 * (left + right))
     times = crossings(done.out)["rise"]
     assert times[5] == row.delay
     assert row.slew == pytest.approx(times[8] - times[2], abs=0.02)

@@ -1,3 +1,4 @@
+import json
 import re
 from functools import cache
 from pathlib import Path
@@ -443,9 +444,13 @@ def test_rc_flag_turns_on_just_past_one_percent():
 
 def test_receiver_capacitance_from_the_liberty():
     lib = ROOT / "lib" / "tt" / f"{FLOP}.lib"
-    assert receiver_capacitance(lib, FLOP, "D") == pytest.approx(0.00172044, abs=1e-12)
-    assert receiver_capacitance(lib, FLOP, "D", "rise") == pytest.approx(0.00172034, abs=1e-12)
-    assert receiver_capacitance(lib, FLOP, "D", "fall") == pytest.approx(0.00172054, abs=1e-12)
+    # the Liberty is written from the model's pin capacitances, rounded to 1e-9 pF
+    stored = json.loads((ROOT / "ecsm" / "tt" / f"{FLOP}.json").read_text())["pin_capacitance"]["D"]
+    assert receiver_capacitance(lib, FLOP, "D") == pytest.approx(0.5 * (stored["rise"] + stored["fall"]), abs=1e-9)
+    assert receiver_capacitance(lib, FLOP, "D", "rise") == pytest.approx(stored["rise"], abs=1e-9)
+    assert receiver_capacitance(lib, FLOP, "D", "fall") == pytest.approx(stored["fall"], abs=1e-9)
+    assert stored["rise"] != stored["fall"]
+    assert 0.001 < stored["rise"] < 0.003
     for pin in ("E", "Q"):
         with pytest.raises(DelayError, match=f"no input pin {pin}"):
             receiver_capacitance(lib, FLOP, pin)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ovlet.characterize.grid import (REFINE_SHARE, allowed, check_points, load_index, slew_index,
+from ovlet.characterize.grid import (REFINE_SHARE, allowed, check_points, load_index, probe_positions, slew_index,
                                      worst_misses)
 
 KIT_SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
@@ -37,10 +37,26 @@ def test_allowed_share():
 def test_check_points_count():
     slews, loads = [0.01, 0.1, 0.5], [0.001, 0.01, 0.1, 0.3]
     points = check_points(slews, loads)
-    assert len(points) == 2 * 4 + 3 * 3
+    # both slew intervals and the first two load intervals span more than 3 to 1
+    assert len(points) == 4 * 4 + 5 * 3
     assert len(set(points)) == len(points)
     assert (0.055, 0.001) in points
     assert (0.5, 0.2) in points
+    assert (0.0316228, 0.3) in points
+    assert (0.01, 0.0031623) in points
+
+
+@pytest.mark.parametrize("high, geometric", [(2.999, False), (3.0, False), (3.001, True), (100.0, True)])
+def test_geometric_probe_just_past_its_ratio(high, geometric):
+    positions = probe_positions([1.0, high])
+    assert positions[0] == pytest.approx(0.5 * (1.0 + high))
+    assert (len(positions) == 2) is geometric
+    if geometric:
+        assert positions[1] == pytest.approx(high ** 0.5, abs=1e-7)
+
+
+def test_no_geometric_probe_from_zero():
+    assert probe_positions([0.0, 1.0]) == [0.5]
 
 
 # linear in both axes, so bilinear estimates are exact and every value lies

@@ -1,19 +1,21 @@
 import os
 import re
+import shutil
 import subprocess
 
 import pytest
 
 from conftest import CASES, ROOT, require
-from test_spice import batch
+from ovlet.kit import CORNERS
 
 pytestmark = [pytest.mark.spice, pytest.mark.sta]
 
-LIBERTY = ROOT / "lib" / "tt" / "sg13g2_dfrbp_2.lib"
 SCRIPT = CASES / "power_sta" / "power.tcl"
-DECK = "power_sta/flop_toggle.sp"
+DECK = CASES / "power_sta" / "flop_toggle.sp"
+# the deck is written for tt; every corner takes its section, temperature and supply
+DECK_VDD = 1.2
+DECK_VOLTS = re.compile(r"(?<![\d.])1\.2(?![\d])")
 
-VDD = 1.2
 PERIOD = 10e-9
 CYCLES = 8
 LOAD = 10e-15
@@ -50,12 +52,18 @@ def parse_power(text):
     return rows
 
 
+@pytest.fixture(scope="module", params=list(CORNERS))
+def corner(request):
+    return CORNERS[request.param]
+
+
 @pytest.fixture(scope="module")
-def opensta():
+def opensta(corner):
     require("sta")
-    assert LIBERTY.is_file(), LIBERTY
+    liberty = ROOT / "lib" / corner.name / "sg13g2_dfrbp_2.lib"
+    assert liberty.is_file(), liberty
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)],
-                          env={**os.environ, "OVLET_LIBERTY": str(LIBERTY)}, capture_output=True, text=True)
+                          env={**os.environ, "OVLET_LIBERTY": str(liberty)}, capture_output=True, text=True)
     assert done.returncode == 0 and done.stderr == "", done.stdout + done.stderr
     rows = parse_power(done.stdout)
     assert list(rows) == ["flop"], done.stdout
@@ -64,41 +72,62 @@ def opensta():
     return {"internal": internal, "switching": switching, "leakage": leakage, "total": total}
 
 
+def corner_deck(corner):
+    text = DECK.read_text()
+    for old, new in (("mos_tt", corner.section), (".temp 25", f".temp {corner.temp:g}")):
+        assert old in text, old
+        text = text.replace(old, new)
+    return DECK_VOLTS.sub(f"{corner.vdd:g}", text)
+
+
 @pytest.fixture(scope="module")
-def ngspice(kit, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("power_sta")
-    (folder / "power_sta").mkdir()
-    return batch(DECK, kit, folder)
+def ngspice(kit, corner, tmp_path_factory):
+    require("ngspice")
+    folder = tmp_path_factory.mktemp(f"power_sta_{corner.name}")
+    shutil.copyfile(kit.path("libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
+    (folder / "flop_toggle.sp").write_text(corner_deck(corner))
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(kit.root.parent), "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "flop_toggle.sp"], cwd=folder, env=environment, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", done.stdout, re.M)}
 
 
-def supply_power(values):
-    return -values["charge"] * VDD / (CYCLES * PERIOD)
+def supply_power(values, vdd):
+    return -values["charge"] * vdd / (CYCLES * PERIOD)
 
 
-def load_power():
+def load_power(vdd):
     # each output rises once every two toggles, and the supply spends C V^2 on each rise
-    return 2 * LOAD * VDD**2 * OUTPUT_TOGGLES / 2
+    return 2 * LOAD * vdd**2 * OUTPUT_TOGGLES / 2
 
 
-def test_flop_toggles_on_every_rising_clock(ngspice):
+def test_corner_deck_moves_every_supply_level():
+    deck = corner_deck(CORNERS["ss"])
+    assert "mos_ss" in deck and ".temp 125" in deck
+    assert not DECK_VOLTS.search(deck)
+    assert deck.count("1.08") == DECK.read_text().count(f"{DECK_VDD:g}")
+
+
+def test_flop_toggles_on_every_rising_clock(ngspice, corner):
     for index, time in enumerate(SAMPLES):
         high, low = ("q", "qn") if index % 2 else ("qn", "q")
-        assert ngspice[f"{high}_{time}"] > 0.9 * VDD, (time, ngspice[f"{high}_{time}"])
-        assert ngspice[f"{low}_{time}"] < 0.1 * VDD, (time, ngspice[f"{low}_{time}"])
+        assert ngspice[f"{high}_{time}"] > 0.9 * corner.vdd, (time, ngspice[f"{high}_{time}"])
+        assert ngspice[f"{low}_{time}"] < 0.1 * corner.vdd, (time, ngspice[f"{low}_{time}"])
 
 
-def test_opensta_switching_is_the_load_power(opensta):
-    assert opensta["switching"] == pytest.approx(load_power(), rel=1e-4)
+def test_opensta_switching_is_the_load_power(opensta, corner):
+    assert opensta["switching"] == pytest.approx(load_power(corner.vdd), rel=1e-4)
     assert 0 < opensta["leakage"] < 1e-3 * opensta["total"]
 
 
-def test_opensta_total_matches_supply_power(opensta, ngspice):
-    supply = supply_power(ngspice)
+def test_opensta_total_matches_supply_power(opensta, ngspice, corner):
+    supply = supply_power(ngspice, corner.vdd)
     assert opensta["total"] / supply == pytest.approx(1, abs=TOTAL_BOUND), (opensta, supply)
 
 
-def test_opensta_internal_matches_supply_less_loads(opensta, ngspice):
-    rest = supply_power(ngspice) - load_power() - opensta["leakage"]
+def test_opensta_internal_matches_supply_less_loads(opensta, ngspice, corner):
+    rest = supply_power(ngspice, corner.vdd) - load_power(corner.vdd) - opensta["leakage"]
     assert opensta["internal"] / rest == pytest.approx(1, abs=INTERNAL_BOUND), (opensta, rest)
 
 

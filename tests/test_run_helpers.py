@@ -269,3 +269,70 @@ def test_every_output_of_a_delay_deck_carries_the_load(characterizer_tt):
     single = spec("sg13g2_dlhq_1").arcs[0]
     deck = characterizer_tt.delay_point("sg13g2_dlhq_1", single, "Q", None, 0.1, 0.05)["deck"]
     assert [line for line in deck.splitlines() if line.startswith("c")] == ["cload Q 0 5.0000000e-14"]
+
+
+# a table whose halved-step repeat moves too far runs again at the halved step
+
+class SteppedRunner(AnsweringRunner):
+    """Answers as AnsweringRunner, every crossing late by shift_per_ps ps for each ps of tmax."""
+
+    def __init__(self, shift_per_ps):
+        super().__init__()
+        self.shift = shift_per_ps
+
+    def run(self, jobs, failures=None):
+        found = super().run(jobs, failures)
+        for point in (p for job in jobs for p in job):
+            words = point["label"].split()
+            tmax_ps = float(words[words.index("tmax") + 1]) / PS
+            late = self.shift * tmax_ps * PS
+            for edge in ("rise", "fall"):
+                result = found[point["key"]][edge]
+                found[point["key"]] = {**found[point["key"]],
+                                       edge: {**result, "times": [t + late for t in result["times"]]}}
+        return found
+
+
+def stepped_tables(kit, shift_per_ps):
+    runner = SteppedRunner(shift_per_ps)
+    characterizer = Characterizer(kit, "tt", runner, index_from=ROOT)
+    characterizer.setup(["sg13g2_dfrbp_2"])
+    result = CellResult("sg13g2_dfrbp_2", "tt")
+    characterizer.arc_tables("sg13g2_dfrbp_2", reset_arc(), result)
+    return result
+
+
+@pytest.mark.parametrize("moved_at_20_ps, steps", [
+    (0.199, [20]), (0.201, [20, 10]), (0.399, [20, 10]), (0.401, [20, 10, 5]),
+])
+def test_halved_step_repeat_just_past_its_limit(kit, moved_at_20_ps, steps):
+    # the repeat at tmax / 2 moves every crossing by shift x tmax / 2
+    result = stepped_tables(kit, moved_at_20_ps / 10.0)
+    assert [row["tmax_ps"] for row in result.repeats] == steps
+    assert result.tables[0].tmax_ps == steps[-1]
+    assert result.repeats[-1]["moved_ps"] <= TMAX_REPEAT_PS
+    assert sum("ran again at" in note for note in result.notes) == len(steps) - 1
+
+
+def test_table_still_moving_after_the_last_halving_is_refused(kit):
+    with pytest.raises(TableError, match="halving tmax from 5 ps moved a crossing by 0.201"):
+        stepped_tables(kit, 0.804 / 10.0)
+
+
+def test_table_step_is_written_to_and_read_from_the_model(kit):
+    result = stepped_tables(kit, 0.201 / 10.0)
+    table = result.tables[0]
+    record = table.to_json()
+    assert record["tmax_ps"] == 10.0
+    assert EcsmTable.from_json(record, table.fractions).tmax_ps == 10.0
+
+
+@pytest.mark.parametrize("value", [0, -5.0, "10", True, float("nan")])
+def test_garbled_table_step_fails(kit, value):
+    from ovlet.models.ecsm import GridError
+
+    table = stepped_tables(kit, 0.0).tables[0]
+    record = table.to_json()
+    record["tmax_ps"] = value
+    with pytest.raises(GridError, match="tmax_ps"):
+        EcsmTable.from_json(record, table.fractions)

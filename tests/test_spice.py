@@ -10,7 +10,7 @@ from conftest import CASES, require
 from ovlet.characterize import families
 from ovlet.characterize.cells import spec
 from ovlet.characterize.run import CAP_SLEW_NS, repeat_moved
-from ovlet.spice.deck import render
+from ovlet.spice.deck import SPICE_OPTIONS, render
 
 pytestmark = pytest.mark.spice
 
@@ -99,12 +99,12 @@ def test_halved_tmax_moves_no_crossing_at_review_point(characterizer_tt, runner)
 
 
 def test_default_charge_tolerance_misses_the_fast_edge(characterizer_tt, runner):
-    # without chgtol=1e-16 the step grows across the fast Q edge; this keeps the
-    # reason for the option in view
+    # at sign-off's reltol and without chgtol=1e-16 the step grows across the
+    # fast Q edge; this keeps the reason for the option in view
     clock_arc = arc("sg13g2_dfrbp_2", "CLK->Q")
     good = characterizer_tt.delay_point("sg13g2_dfrbp_2", clock_arc, "Q", None, 2.5074, 0.001)
     loose = dict(good)
-    loose["deck"] = good["deck"].replace(".option reltol=1e-4 chgtol=1e-16", ".option reltol=1e-4")
+    loose["deck"] = good["deck"].replace(f".option {SPICE_OPTIONS}", ".option reltol=1e-4")
     assert loose["deck"] != good["deck"]
     step = 2.5074e-9 / 0.6 / 20
     loose["tran"] = [step, good["tran"][1], step]

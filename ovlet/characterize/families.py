@@ -14,6 +14,11 @@ SETTLE_NS = 0.5
 SETTLE_NS_AT_MAX_LOAD = 4.0
 SETTLE_SCALE = {"tt": 1.0, "ss": 1.8, "ff": 0.8, "sf": 1.3, "fs": 1.3}
 
+# time from a data, store or release edge to the next edge of the deck; at ss the
+# scan flop took D through its mux only 0.46 ns ahead of CLK (0.3 ns failed to
+# store), and at tt a 0.3 ns lead still pushed its clock to Q out by 0.64 ps
+LEAD_NS = 1.0
+
 TMAX_S = 20e-12
 # outputs that follow a slow input ramp closely need a finer step: at 2.5 ns
 # input slew and 1 fF, halving the step from 10 ps moved a crossing of the
@@ -124,12 +129,12 @@ def flop_clock(slew_ns, load_pf, max_load_pf, output, header, corner, side=None,
     settle = settle_time(load_pf, max_load_pf, corner) * stretch
     line = Timeline()
     line.mark("release", fast)
-    first = line.mark("rise1", ramp, gap=0.3 * NS)
+    first = line.mark("rise1", ramp, gap=LEAD_NS * NS)
     line.wait(settle)
     stop1 = line.now
     line.mark("fall1", fast)
-    line.mark("data", fast, gap=0.3 * NS)
-    second = line.mark("rise2", ramp, gap=0.3 * NS)
+    line.mark("data", fast, gap=LEAD_NS * NS)
+    second = line.mark("rise2", ramp, gap=LEAD_NS * NS)
     line.wait(settle)
     values = dict(line.values)
     one, zero = capture_levels(cell_spec, side)
@@ -151,11 +156,11 @@ def _reset_line(slew_ns, load_pf, max_load_pf, header, corner, stretch, store):
     settle = settle_time(load_pf, max_load_pf, corner) * stretch
     line = Timeline()
     line.mark("release", fast)
-    line.mark(store[0], fast, gap=0.3 * NS)
+    line.mark(store[0], fast, gap=LEAD_NS * NS)
     line.wait(settle)
     line.mark(store[1], fast)
-    line.mark("data", fast, gap=0.3 * NS)
-    start = line.mark("assert", ramp, gap=0.3 * NS)
+    line.mark("data", fast, gap=LEAD_NS * NS)
+    start = line.mark("assert", ramp, gap=LEAD_NS * NS)
     line.wait(settle)
     return line, start
 
@@ -186,13 +191,13 @@ def latch_gate(slew_ns, load_pf, max_load_pf, output, header, corner, side=None,
     line.mark("open0", fast)
     line.wait(settle)
     line.mark("close0", fast)
-    line.mark("data1", fast, gap=0.3 * NS)
-    first = line.mark("open1", ramp, gap=0.3 * NS)
+    line.mark("data1", fast, gap=LEAD_NS * NS)
+    first = line.mark("open1", ramp, gap=LEAD_NS * NS)
     line.wait(settle)
     stop1 = line.now
     line.mark("close1", fast)
-    line.mark("data2", fast, gap=0.3 * NS)
-    second = line.mark("open2", ramp, gap=0.3 * NS)
+    line.mark("data2", fast, gap=LEAD_NS * NS)
+    second = line.mark("open2", ramp, gap=LEAD_NS * NS)
     line.wait(settle)
     values = {**line.values, **_gate(cell_spec, header), "others": _held(header, _released(cell_spec))}
     rises = _stores_one_first(cell_spec, output)
@@ -240,7 +245,7 @@ def latch_release(slew_ns, load_pf, max_load_pf, output, header, corner, side, s
     ramp = ramp_time(slew_ns, header, True)
     settle = settle_time(load_pf, max_load_pf, corner) * stretch
     line = Timeline()
-    start = line.mark("release", ramp, gap=0.3 * NS)
+    start = line.mark("release", ramp, gap=LEAD_NS * NS)
     line.wait(settle)
     values = {**line.values, "gate": cell_spec.clock, "gate_source": cell_spec.clock.lower()}
     values["gate_level"] = rail(header, side[cell_spec.clock])

@@ -9,7 +9,13 @@ ERROR_PCT = 5.0
 ERROR_PS = 2.0
 # points are added until interpolation is within this share of the bound
 REFINE_SHARE = 0.5
-REFINE_ROUNDS = 3
+REFINE_ROUNDS = 5
+# an interval whose ends differ by more than this ratio is also probed at its
+# geometric midpoint, because the bound is relative and tables bend most at
+# their low end: at ss a point at a tenth of the first load interval of
+# sg13g2_dfrbp_2 (1 fF to 46.8 fF) missed its slew by 0.997 of the bound
+# while the interval's midpoint was within half of it
+GEOMETRIC_RATIO = 3.0
 
 
 def slew_index(kit_slews):
@@ -29,16 +35,26 @@ def midpoints(index):
     return [round(0.5 * (a + b), 7) for a, b in zip(index, index[1:])]
 
 
+def probe_positions(index):
+    """Midpoint of every interval, with the geometric one where the interval spans more than GEOMETRIC_RATIO."""
+    positions = []
+    for a, b in zip(index, index[1:]):
+        positions.append(round(0.5 * (a + b), 7))
+        if a > 0 and b / a > GEOMETRIC_RATIO:
+            positions.append(round((a * b) ** 0.5, 7))
+    return positions
+
+
 def allowed(value_ns, share=1.0):
     return share * max(ERROR_PCT / 100.0 * abs(value_ns), ERROR_PS * 1e-3)
 
 
 def check_points(slews, loads):
-    """Midpoints of every interval along each axis, on the other axis's grid lines."""
+    """Probe positions of every interval along each axis, on the other axis's grid lines."""
     points = []
-    for slew in midpoints(slews):
+    for slew in probe_positions(slews):
         points += [(slew, load) for load in loads]
-    for load in midpoints(loads):
+    for load in probe_positions(loads):
         points += [(slew, load) for slew in slews]
     return points
 

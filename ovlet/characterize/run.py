@@ -16,6 +16,7 @@ from ovlet.spice.runner import raise_failures
 CAP_SLEW_NS = 0.1
 CAP_SETTLE_NS = 0.5
 TMAX_REPEAT_PS = 0.2
+TMAX_HALVINGS = 2
 # load on every output while a constraint is probed, the first point of the load index
 PROBE_LOAD_PF = 0.001
 # a delay point whose output is still moving when its window closes runs again
@@ -173,7 +174,8 @@ class Characterizer:
         for table in tables:
             if (table.pin, table.related_pin, table.timing_type, table.when) == \
                     (arc.output, arc.related, arc.timing_type, arc.when):
-                return list(table.index_1), list(table.index_2)
+                tmax = None if table.tmax_ps is None else table.tmax_ps * 1e-12
+                return list(table.index_1), list(table.index_2), tmax
         raise TableError(f"{path} has no table for {arc.name}")
 
     def setup(self, cells):
@@ -288,20 +290,9 @@ class Characterizer:
         raw.update(self._simulate(cell, arc, output, items, tmax=tmax, result=result))
         return merge_sides(arc.edges, len(arc.sides), coordinates, raw, self._thresholds(arc.edges))
 
-    def arc_tables(self, cell, arc, result):
-        """Tables of an arc; at each point and edge the slowest side state its when allows is taken."""
-        kit_cell = self.kit.cell(cell, self.corner_name)
-        output = arc.output
-        kit_slews, kit_loads = kit_cell.kit_index[output]
-        slews = grid.slew_index(kit_slews)
-        loads = grid.load_index(kit_loads, kit_cell.max_capacitance[output])
-
-        rounds = grid.REFINE_ROUNDS + 1
-        if self.index_from:
-            slews, loads = self.committed_index(cell, arc)
-            rounds = 0
+    def _arc_grid(self, cell, arc, output, slews, loads, rounds, tmax, result):
+        """Every point of the index at one tmax, with the midpoint rounds that add points."""
         raw = {}
-        tmax = families.tmax(arc.family)
         values = self._sides(cell, arc, output, [(s, c) for s in slews for c in loads], raw, tmax=tmax,
                              result=result)
         for round_number in range(rounds):
@@ -326,18 +317,49 @@ class Characterizer:
             loads = sorted(set(loads) | set(add_loads))
             missing = [(s, c) for s in slews for c in loads if (s, c) not in values]
             values.update(self._sides(cell, arc, output, missing, raw, tmax=tmax, result=result))
+        return slews, loads, values, raw
 
-        # halved time step repeat, of every side state
-        corner_point = (slews[-1], loads[0])
-        repeat = {}
-        self._sides(cell, arc, output, [corner_point], repeat, tmax=tmax / 2, result=result)
-        moved = max(repeat_moved(raw[(k, *corner_point)], repeat[(k, *corner_point)], arc.edges)
-                    for k in range(len(arc.sides)))
-        result.repeats.append({"arc": arc.name, "point": corner_point, "moved_ps": round(moved, 4)})
-        if moved > TMAX_REPEAT_PS:
-            raise TableError(
-                f"{cell} {arc.name}: halving tmax moved a crossing by {moved:.3f} ps "
-                f"(limit {TMAX_REPEAT_PS} ps) at slew {corner_point[0]} ns, load {corner_point[1]} pF")
+    def arc_tables(self, cell, arc, result):
+        """Tables of an arc; at each point and edge the slowest side state its when allows is taken."""
+        kit_cell = self.kit.cell(cell, self.corner_name)
+        output = arc.output
+        kit_slews, kit_loads = kit_cell.kit_index[output]
+        slews = grid.slew_index(kit_slews)
+        loads = grid.load_index(kit_loads, kit_cell.max_capacitance[output])
+
+        rounds = grid.REFINE_ROUNDS + 1
+        tmax = families.tmax(arc.family)
+        if self.index_from:
+            slews, loads, committed_tmax = self.committed_index(cell, arc)
+            tmax = committed_tmax or tmax
+            rounds = 0
+
+        # a table whose halved-step repeat moves a crossing too far is run again
+        # whole at the halved step, since the slow corner's edges need it
+        for halving in range(TMAX_HALVINGS + 1):
+            refined = len(result.refinement)
+            slews, loads, values, raw = self._arc_grid(cell, arc, output, slews, loads, rounds, tmax, result)
+            corner_point = (slews[-1], loads[0])
+            repeat = {}
+            self._sides(cell, arc, output, [corner_point], repeat, tmax=tmax / 2, result=result)
+            moved = max(repeat_moved(raw[(k, *corner_point)], repeat[(k, *corner_point)], arc.edges)
+                        for k in range(len(arc.sides)))
+            result.repeats.append({"arc": arc.name, "point": corner_point, "moved_ps": round(moved, 4),
+                                   "tmax_ps": round(tmax * 1e12, 4)})
+            if moved <= TMAX_REPEAT_PS:
+                break
+            if halving == TMAX_HALVINGS:
+                raise TableError(
+                    f"{cell} {arc.name}: halving tmax from {tmax * 1e12:g} ps moved a crossing by {moved:.3f} ps "
+                    f"(limit {TMAX_REPEAT_PS} ps) at slew {corner_point[0]} ns, load {corner_point[1]} pF")
+            result.notes.append(
+                f"{arc.name}: halving tmax from {tmax * 1e12:g} ps moved a crossing by {moved:.3f} ps at slew "
+                f"{corner_point[0]} ns, load {corner_point[1]} pF, so the table ran again at {tmax * 5e11:g} ps")
+            if not self.index_from:
+                slews = grid.slew_index(kit_slews)
+                loads = grid.load_index(kit_loads, kit_cell.max_capacitance[output])
+                del result.refinement[refined:]
+            tmax /= 2
 
         if len(arc.sides) > 1:
             self._record_sides(arc, slews, loads, values, raw, result)
@@ -353,7 +375,8 @@ class Characterizer:
                 states = [[_side_label(arc.sides[values[(s, c)]["side"][edge]]) for c in loads] for s in slews]
             result.tables.append(EcsmTable(
                 output, arc.related, arc.timing_type, arc.timing_sense, edge,
-                list(slews), list(loads), list(measure.FRACTIONS), times, arc.when, input_edges[edge], states))
+                list(slews), list(loads), list(measure.FRACTIONS), times, arc.when, input_edges[edge], states,
+                round(tmax * 1e12, 6)))
 
             # supply energy of the event and its window, for the internal power tables,
             # from the side state taken at each point

@@ -13,8 +13,10 @@ END = 0.98
 SAMPLES_PER_PS = 20
 RTOL = 1e-8
 ATOL = 1e-10
-# largest ramp strength at which the waveform mode answers
-STRENGTH_LIMIT = 0.4
+# largest ramp strength at which the waveform mode answers; on the tt tables
+# of reltol=1e-5 the weakest miss of the comparison lies at 0.370 and the
+# strongest case met below it at 0.354
+STRENGTH_LIMIT = 0.36
 
 
 class Trajectories:

@@ -58,6 +58,9 @@ class EcsmTable:
     input_edge: str | None = None
     # the side state taken at each point, for a conditional arc with more than one
     states: list | None = None
+    # transient step limit of the table's runs; files written before it was
+    # recorded ran at their family's step
+    tmax_ps: float | None = None
 
     def waveform(self, slew, load):
         return monotonic(bilinear(self.index_1, self.index_2, self.times, slew, load))
@@ -99,6 +102,8 @@ class EcsmTable:
             record["input_edge"] = self.input_edge
         if self.states is not None:
             record["states"] = [list(row) for row in self.states]
+        if self.tmax_ps is not None:
+            record["tmax_ps"] = float(self.tmax_ps)
         return record
 
     @classmethod
@@ -111,9 +116,14 @@ class EcsmTable:
                                    or any(len(row) != times.shape[1] for row in states)
                                    or not all(isinstance(x, str) and x for row in states for x in row)):
             raise GridError(f"table {record['related_pin']}->{record['pin']} has states of the wrong shape")
+        tmax_ps = record.get("tmax_ps")
+        if tmax_ps is not None and (isinstance(tmax_ps, bool) or not isinstance(tmax_ps, (int, float))
+                                    or not 0 < tmax_ps < float("inf")):
+            raise GridError(f"table {record['related_pin']}->{record['pin']} has a tmax_ps of {tmax_ps!r}")
         return cls(record["pin"], record["related_pin"], record["timing_type"], record["timing_sense"],
                    record["output_edge"], list(record["index_1"]), list(record["index_2"]),
-                   list(fractions), times, record.get("when"), record.get("input_edge"), states)
+                   list(fractions), times, record.get("when"), record.get("input_edge"), states,
+                   None if tmax_ps is None else float(tmax_ps))
 
 
 SECTIONS = ("constraints", "power", "leakage")

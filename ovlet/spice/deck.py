@@ -2,7 +2,10 @@ import re
 from importlib import resources
 from string import Template
 
-SPICE_OPTIONS = "reltol=1e-4 chgtol=1e-16"
+# a tenth of sign-off's reltol: at 1e-4 the 2 % and 98 % crossings of slow
+# edges moved by up to 0.3 ps between step limits of 20, 10 and 5 ps, at 1e-5
+# by 0.06 ps at most, for about half as much time again a run
+SPICE_OPTIONS = "reltol=1e-5 chgtol=1e-16"
 
 _PWL = re.compile(r"^(v\S+)\s+(\S+)\s+(\S+)\s+pwl\((.*)\)\s*$", re.I)
 _CAP = re.compile(r"^(c\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)

@@ -1,0 +1,66 @@
+import re
+import tomllib
+
+from conftest import ROOT
+from ovlet.characterize.cells import CELLS
+from ovlet.kit import CORNERS
+
+
+def make_variables():
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    return {name: value.strip() for name, value in re.findall(r"^(\w+)\s*=\s*(.*)$", text, re.M)}
+
+
+def sample_pairs():
+    variables = make_variables()
+    return [(corner, cell) for corner in variables["CORNERS"].split()
+            for cell in variables.get(f"SAMPLE_{corner}", "").split()]
+
+
+def test_every_cell_and_corner_is_rebuilt_once():
+    pairs = sample_pairs()
+    assert make_variables()["CORNERS"].split() == list(CORNERS)
+    assert sorted(cell for _, cell in pairs) == sorted(CELLS)
+    assert {corner for corner, _ in pairs} == set(CORNERS)
+
+
+def test_rebuilt_pairs_are_the_sample():
+    config = tomllib.loads((ROOT / "signoff" / "ovlet.toml").read_text())
+    found = [(item["committed"], item["built"]) for item in config["rebuilt"]]
+    want = [(f"lib/sample/{corner}/{cell}.lib", f"build/sample/lib/{corner}/{cell}.lib")
+            for corner, cell in sample_pairs()]
+    assert sorted(found) == sorted(want)
+    for committed, _ in found:
+        assert (ROOT / committed).is_file(), committed
+    assert sorted(p.relative_to(ROOT).as_posix() for p in (ROOT / "lib" / "sample").rglob("*.lib")) == \
+        sorted(committed for committed, _ in found)
+
+
+def test_sample_views_hold_the_sample_arcs():
+    variables = make_variables()
+    for corner, cell in sample_pairs():
+        arcs = re.findall(r"--arc '?([^' ]+)'?", variables[f"SAMPLE_{cell}"])
+        text = (ROOT / "lib" / "sample" / corner / f"{cell}.lib").read_text()
+        types = set(re.findall(r"timing_type : (\w+);", text))
+        constraint_types = {arc.split(":")[0] for arc in arcs if ":" in arc}
+        delay_types = types - constraint_types
+        assert constraint_types <= types, (corner, cell)
+        assert delay_types and delay_types <= {"rising_edge", "falling_edge", "combinational"}, (corner, cell)
+        related = set(re.findall(r'related_pin : "(\w+)"', text))
+        assert {arc.split("->")[0] for arc in arcs if "->" in arc} <= related, (corner, cell)
+
+
+def test_unseen_step_checks_a_clock_arc_of_every_sampled_cell():
+    variables = make_variables()
+    for _, cell in sample_pairs():
+        arcs = re.findall(r"--arc '?([^' ]+)'?", variables[f"UNSEEN_{cell}"])
+        assert len(arcs) == 1 and arcs[0] in variables[f"SAMPLE_{cell}"], cell
+
+
+def test_signoff_judges_every_corner():
+    config = tomllib.loads((ROOT / "signoff" / "ovlet.toml").read_text())
+    corners = {item["name"]: item["lib"] for item in config["corner"]}
+    assert set(corners) == set(CORNERS)
+    for corner, globs in corners.items():
+        assert globs == [f"lib/{corner}/*.lib"]
+        assert sorted(p.stem for p in (ROOT / "lib" / corner).glob("*.lib")) == sorted(CELLS), corner

@@ -16,7 +16,7 @@ characterises `sg13g2_dfrbp_2` CLK to Q at tt, writes `build/demo/lib/tt/sg13g2_
 make test
 ```
 
-runs the unit and simulation tests, rebuilds the fixed sample from an empty cache, runs the coupled-net comparison, runs `signoff run signoff/ovlet.toml` (with the planted faults) and prints `signoff/pending`. This is what `.ci/run` calls.
+runs the unit and simulation tests, rebuilds the fixed sample from an empty cache, checks the sample's clock arcs at unseen points, runs the coupled-net comparison, runs `signoff run signoff/ovlet.toml` (with the planted faults) and prints `signoff/pending`. This is what `.ci/run` calls.
 
 ## Tools
 
@@ -47,6 +47,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `ovlet cap --report reports/wire-capacitance.md` | write the report of the solver's closed forms, convergence, the routing layers and the comparison with the first reference document |
 | `ovlet check pending signoff/pending` | refuse a pending list that names an accuracy gate |
 | `ovlet check coupled-net signoff/pending` | compare the coupled-net delay with direct ngspice runs and fail on a missed bound or on a refusal with no pending row. `--report` writes the report |
+| `ovlet check unseen signoff/pending --corner K` | compare the written ECSM and NLDM delay and slew with direct ngspice runs at points that no characterisation simulated, and fail on an error above 5 % or 2 ps or on a cell, corner or arc that the written files lack with no pending row. `--cell`, `--arc` and `--points` narrow it, and `--csv` writes every comparison |
+| `ovlet report --signoff build/signoff/ovlet --unseen FILE.csv --run TEXT` | write histograms of the error of the delay, slew and constraint tables against the kit's tables, sign-off's ngspice runs and the direct runs at unseen points, a Markdown table per corner and source in `--out` (default `reports/errors.md`) and a PNG a corner beside it. `--unseen` is repeatable, at least one source must be given, and `--run` names the runs that made the inputs |
 
 `--models` is the folder that holds `<corner>/<cell>.json`. By default it is the committed `ecsm/` beside the package, so `ovlet delay` and `ovlet liberty` give the same answer from any working folder. A cell, corner, arc or model that is not there ends the command with one line on standard error and a non-zero exit status. The line names what is missing and, where Ovlet can make it, the `ovlet characterize` command that does.
 
@@ -56,4 +58,4 @@ The progress of `ovlet characterize` is counted per cell and table, in points do
 
 `reports/wire-capacitance.md` is made by `make wire-report`, which runs on one core in about two minutes. `doc/wire.rst` describes the stack, the mesh and the checks.
 
-The committed `ecsm/` and `lib/` files are made by `make characterize`, and the report of that run is `reports/characterization.md`. The same target writes `lib/sample/`, the views of the tables that the fixed sample rebuilds in CI. `make fault-q-driver` is the build of the planted fault, which sign-off runs in its own copy of the project.
+The committed `ecsm/` and `lib/` files of a corner are made by `make characterize CORNER=K`, and the report of that run is `reports/characterization-K.md`. The same target writes the corner's part of `lib/sample/`, the views of the tables that the fixed sample rebuilds in CI. `make unseen` is the CI step of the unseen-point check, and `make unseen-all` checks every table of every corner. `reports/characterization.md` gives the runs of every corner and the unseen-point check, and `reports/errors.md` the error histograms made by `ovlet report`. `make fault-q-driver` is the build of the planted fault, which sign-off runs in its own copy of the project.
