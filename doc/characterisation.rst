@@ -97,7 +97,7 @@ The flop decks write one source line for each pin of the data function (``next_s
 
 The edge that a table indexes is a straight ramp whose 20 % to 80 % time is the table's slew. Other edges take 20 ps. A data, store or reset release edge comes 1 ns ahead of the next edge of the deck. With 0.3 ns the scan flop failed to store D through its mux at ss (it stored with 0.46 ns), and at tt its CLK to Q was pushed out by 0.64 ps against a lead of 1 ns or 3 ns, which agreed. After each edge the deck waits 0.5 ns plus 4 ns times the load over the pin's ``max_capacitance`` (scaled by 1.8 at ss), so the 98 % crossing lies well inside the window. A point whose output has not reached the other rail when its window closes runs again with that settling time doubled, at most twice, and the report names the points that needed it. None of the committed tables did, while the planted fault's weakened cell did at 22 points.
 
-The reset of sg13g2_dfrbp_2 is slower with CLK low for fast RESET_B edges and with CLK high for slow ones (281 against 254 ps at 10 ps and 1 fF, 652 against 772 ps at 2.5 ns). Each clock level therefore has its own timing group with ``when`` and ``sdf_cond``, and so do those of sg13g2_dfrbpq_1 and sg13g2_sdfrbp_1 and the two levels of GATE_N of the latch. Within a group every point is simulated in every state of the data pins (D low and high, or all eight levels of D, SCD and SCE for the scan flop), and the scan flop's CLK arcs in their four states. At each point and output edge the table takes the state whose output crosses the delay threshold last, with that state's whole waveform, so the delay, the slew and the supply energy of a point all come from one state. The ECSM file records the state taken at each point (``states``, a row a slew), and the refinement midpoints and the halved ``tmax`` repeat run in every state too. A state that fails to simulate fails the table, and no other state is used in its place. The characterisation report gives, per arc, the points each state won, the largest spread between the states and the points where that spread exceeds the 5 % or 2 ps bound. In the run that made the committed tt files (``reports/characterization-tt.md``) the states of an arc differ by at most 0.36 ps (RESET_B to Q_N of sg13g2_dfrbp_2 with CLK low, at 2.5074 ns and 0.6 pF), no point comes near the bound, and every state is the slower one at some points of its group. The other corners' reports give the same figures for their runs, with 0.54 ps at most (ss).
+The reset of sg13g2_dfrbp_2 is slower with CLK low for fast RESET_B edges and with CLK high for slow ones (281 against 254 ps at 10 ps and 1 fF, 652 against 772 ps at 2.5 ns). Each clock level therefore has its own timing group with ``when`` and ``sdf_cond``, and so do those of sg13g2_dfrbpq_1 and sg13g2_sdfrbp_1 and the two levels of GATE_N of the latch. Within a group every point is simulated in every state of the data pins (D low and high, or all eight levels of D, SCD and SCE for the scan flop), and the scan flop's CLK arcs in their four states. At each point and output edge the table takes the state whose output crosses the delay threshold last, with that state's whole waveform, so the delay, the slew and the supply energy of a point all come from one state. The ECSM file records the state taken at each point (``states``, a row a slew), and the refinement midpoints and the halved ``tmax`` repeat run in every state too. A state that fails to simulate fails the table, and no other state is used in its place. The characterisation report gives, per arc, the points each state won, the largest spread between the states and the points where that spread exceeds the 5 % or 2 ps bound. In the run that made the committed tt files (``reports/characterization-tt.md``) the states of an arc differ by at most 0.36 ps (RESET_B to Q_N of sg13g2_dfrbp_2 with CLK low, at 2.5074 ns and 0.6 pF), no point comes near the bound, and every state is the slower one at some points of its group. The other corners' reports give the same figures for their runs, with 0.54 ps at most (ss). At ff some states never win: D high in the CLK-low reset groups of sg13g2_dfrbp_2 and sg13g2_dfrbpq_1, and four of the eight states in those of sg13g2_sdfrbp_1 (``reports/characterization-ff.md``), and they are still simulated at every point.
 
 Simulation
 ----------
@@ -148,6 +148,8 @@ Unseen points
 Every point is simulated in every side state that the arc's ``when`` allows, with the table's own deck and ``tmax``, and the slowest state at the delay threshold is taken, as in the table. The ECSM estimate (bilinear on each fraction, then monotonic) and the NLDM estimate (bilinear on the delay and slew tables read back from the written Liberty) are compared with the direct run for delay and slew on both output edges. A comparison misses when its error exceeds 5 % of the direct value or 2 ps, whichever is larger. Any miss fails the command, and so does a cell, corner or arc of the specification that the written files lack while ``signoff/pending`` has no row for it (``ovlet:liberty:<cell>/<corner>/present`` for a cell, ``arcs:<cell>/<corner>/<arc>`` for an arc). ``--csv`` writes every comparison.
 
 ``make unseen`` runs the check in CI from an empty cache on the clock arc of each cell of the fixed sample, at the corner where the sample rebuilds it. ``make unseen-all`` runs every table of every cell and corner.
+
+In the offline runs of every table at the five corners (``reports/characterization.md``, 2026-12-21) no comparison was outside the bound, and the worst was 0.660 of it: ECSM delay of sg13g2_dllr_1 D to Q falling at ff, -4.91 ps (-3.30 %) at 0.0576 ns and 12.2 fF. ``ovlet report`` turns those runs' CSV files, with sign-off's ``reference.<corner>.csv`` and the ngspice values of its ``arcs`` items, into histograms of the error per arc and corner (``reports/errors.md`` and a PNG a corner beside it). Sign-off's kit median per corner is copied into the same report from its ``report.json``.
 
 Constraints
 -----------
@@ -405,7 +407,7 @@ Sign-off
 
 ``signoff run signoff/ovlet.toml`` judges the committed Liberty of all five corners against fresh ngspice runs, OpenSTA and Yosys, and the kit's own tables at tt, ss and ff. The configuration includes the locked ``signoff/ovlet.limits.toml`` and adds the Liberty files of each corner, the ``[[rebuilt]]`` pairs and the planted faults. Only a last line of ``SIGNOFF PASS`` is signed off. Whatever is not built or not met stands on ``signoff/pending``, and ``ovlet check pending`` refuses the list if a row names an accuracy gate.
 
-CI rebuilds a fixed sample from an empty cache. Each cell is rebuilt at one corner, so that every cell and every corner is rebuilt once, with its clock arc, one constraint table, and the capacitance, leakage and pin energy that every run makes:
+CI rebuilds a fixed sample from an empty cache. Each cell is rebuilt at one corner, so that every cell and every corner is rebuilt once, with its clock arc, for most cells a reset or data arc, one or two constraint tables, and the capacitance, leakage and pin energy that every run makes:
 
 .. list-table::
    :header-rows: 1
@@ -415,22 +417,22 @@ CI rebuilds a fixed sample from an empty cache. Each cell is rebuilt at one corn
      - Tables of the sample
    * - tt
      - sg13g2_dfrbp_2
-     - CLK to Q and Q_N, setup of D
+     - CLK to Q and Q_N, RESET_B to Q in both clock groups, setup of D
    * - tt
      - sg13g2_sdfrbp_1
      - CLK to Q in its four states, pulse width of CLK
    * - ss
      - sg13g2_dlhq_1
-     - GATE and D to Q, hold of D
+     - GATE and D to Q, setup and hold of D
    * - ff
      - sg13g2_lgcp_1
-     - CLK to GCLK, setup of GATE
+     - CLK to GCLK, setup and hold of GATE
    * - sf
      - sg13g2_dfrbpq_1
-     - CLK to Q, recovery of RESET_B
+     - CLK to Q, RESET_B to Q in both clock groups, recovery and removal of RESET_B
    * - fs
      - sg13g2_dllr_1
-     - GATE_N to Q and Q_N, setup of D
+     - GATE_N to Q and Q_N, D to Q, setup of D
 
 The other tables are left out to keep the run inside its slot on two cores (``reports/ci-budget.md``). ``[[rebuilt]]`` holds the sample to ``lib/sample/<corner>/``, which ``make characterize CORNER=<corner>`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. ``make unseen`` then checks the clock arc of each sampled cell at its unseen points. The tables outside the sample are judged by sign-off's ``arcs`` check and by the offline run of the unseen-point check.
 

@@ -253,6 +253,6 @@ Limits
 - The waveform mode refuses strong ramps and trajectories that leave the load range of the table (``delay:waveform-strength``, ``delay:waveform-load-range``).
 - The wire is lumped. Its resistance is reported and flagged, and it does not enter the delay.
 - Only the two neighbour lines of one three-line cross-section couple to the victim.
-- Only tt has tables, and the comparison runs at tt only.
+- The tables of all five corners are written, and the comparison runs at tt only.
 - The model assumes that the other output of the cell carries the load at which the table is read.
 - In the waveform mode the crossings of fractions below the start level are those of the held waveform, which is the quiet trajectory plus an offset.

@@ -44,7 +44,7 @@ Findings of the first review
      - The CI sample overran its slot.
      - About 2,700 runs for both cells' full constraint tables, 22 minutes on two cores against 12.
      - medium
-     - CI rebuilds the sample on the index of the committed files and skips the midpoint rounds, which the offline run makes. Constraint tables use the kit's 4 × 4 index, and each search starts from the table's finished points and is narrowed by the ITP method to a bracket of 1 ps within 20 probes. The sample holds seven cell-corners with two or three arcs each (``doc/characterisation.rst``, Sign-off). The time on two cores is measured and recorded.
+     - CI rebuilds the sample on the index of the committed files and skips the midpoint rounds, which the offline run makes. Constraint tables use the kit's 4 × 4 index, and each search starts from the table's finished points and is narrowed by the ITP method to a bracket of 1 ps within 20 probes. The sample holds six cell-corners with two to four tables each (``doc/characterisation.rst``, Sign-off). The time on two cores is measured and recorded.
      - ``reports/ci-budget.md``, ``reports/characterization-<corner>.md`` (probes per search)
    * - 6
      - The 3D crossover could never meet the domain rule.

@@ -45,7 +45,8 @@ def test_sample_views_hold_the_sample_arcs():
         constraint_types = {arc.split(":")[0] for arc in arcs if ":" in arc}
         delay_types = types - constraint_types
         assert constraint_types <= types, (corner, cell)
-        assert delay_types and delay_types <= {"rising_edge", "falling_edge", "combinational"}, (corner, cell)
+        assert delay_types and delay_types <= {"rising_edge", "falling_edge", "combinational", "clear", "preset"}, \
+            (corner, cell)
         related = set(re.findall(r'related_pin : "(\w+)"', text))
         assert {arc.split("->")[0] for arc in arcs if "->" in arc} <= related, (corner, cell)
 
