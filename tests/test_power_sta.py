@@ -3,6 +3,8 @@ import re
 import shutil
 import subprocess
 
+from dataclasses import dataclass
+
 import pytest
 
 from conftest import CASES, ROOT, require
@@ -11,10 +13,33 @@ from ovlet.kit import CORNERS
 pytestmark = [pytest.mark.spice, pytest.mark.sta]
 
 SCRIPT = CASES / "power_sta" / "power.tcl"
-DECK = CASES / "power_sta" / "flop_toggle.sp"
-# the deck is written for tt; every corner takes its section, temperature and supply
+# each deck is written for tt; every corner takes its section, temperature and supply
 DECK_VDD = 1.2
 DECK_VOLTS = re.compile(r"(?<![\d.])1\.2(?![\d])")
+
+
+@dataclass(frozen=True)
+class Toggle:
+    """A flop whose data input moves once a clock period, so that its output toggles on every rising clock."""
+
+    cell: str
+    deck: str
+    top: str
+    toggle: str
+    still: tuple
+    outputs: tuple
+
+
+# each cell with a `when CLK` energy group on a data pin, with that pin moving
+# in the state where Ovlet measures it (D with SCE low, SCD with SCE high)
+TOGGLES = {
+    "dfrbp_2-D": Toggle("sg13g2_dfrbp_2", "flop_toggle.sp", "flop_toggle", "D", (("RESET_B", 1),), ("Q", "Q_N")),
+    "dfrbpq_1-D": Toggle("sg13g2_dfrbpq_1", "dfrbpq_toggle.sp", "dfrbpq_toggle", "D", (("RESET_B", 1),), ("Q",)),
+    "sdfrbp_1-D": Toggle("sg13g2_sdfrbp_1", "sdfrbp_d_toggle.sp", "sdfrbp_toggle", "D",
+                         (("RESET_B", 1), ("SCD", 0), ("SCE", 0)), ("Q", "Q_N")),
+    "sdfrbp_1-SCD": Toggle("sg13g2_sdfrbp_1", "sdfrbp_scd_toggle.sp", "sdfrbp_toggle", "SCD",
+                           (("RESET_B", 1), ("D", 0), ("SCE", 1)), ("Q", "Q_N")),
+}
 
 PERIOD = 10e-9
 CYCLES = 8
@@ -57,13 +82,17 @@ def corner(request):
     return CORNERS[request.param]
 
 
-@pytest.fixture(scope="module")
-def opensta(corner):
-    require("sta")
-    liberty = ROOT / "lib" / corner.name / "sg13g2_dfrbp_2.lib"
-    assert liberty.is_file(), liberty
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)],
-                          env={**os.environ, "OVLET_LIBERTY": str(liberty)}, capture_output=True, text=True)
+@pytest.fixture(scope="module", params=list(TOGGLES))
+def toggle(request):
+    return TOGGLES[request.param]
+
+
+def run_opensta(liberty, toggle):
+    environment = {**os.environ, "OVLET_LIBERTY": str(liberty), "OVLET_TOP": toggle.top,
+                   "OVLET_TOGGLE": toggle.toggle, "OVLET_STILL": " ".join(f"{pin} {level}" for pin, level in toggle.still),
+                   "OVLET_OUTPUTS": " ".join(toggle.outputs)}
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment,
+                          capture_output=True, text=True)
     assert done.returncode == 0 and done.stderr == "", done.stdout + done.stderr
     rows = parse_power(done.stdout)
     assert list(rows) == ["flop"], done.stdout
@@ -72,8 +101,16 @@ def opensta(corner):
     return {"internal": internal, "switching": switching, "leakage": leakage, "total": total}
 
 
-def corner_deck(corner):
-    text = DECK.read_text()
+@pytest.fixture(scope="module")
+def opensta(corner, toggle):
+    require("sta")
+    liberty = ROOT / "lib" / corner.name / f"{toggle.cell}.lib"
+    assert liberty.is_file(), liberty
+    return run_opensta(liberty, toggle)
+
+
+def corner_deck(corner, toggle):
+    text = (CASES / "power_sta" / toggle.deck).read_text()
     for old, new in (("mos_tt", corner.section), (".temp 25", f".temp {corner.temp:g}")):
         assert old in text, old
         text = text.replace(old, new)
@@ -81,13 +118,13 @@ def corner_deck(corner):
 
 
 @pytest.fixture(scope="module")
-def ngspice(kit, corner, tmp_path_factory):
+def ngspice(kit, corner, toggle, tmp_path_factory):
     require("ngspice")
-    folder = tmp_path_factory.mktemp(f"power_sta_{corner.name}")
+    folder = tmp_path_factory.mktemp(f"power_sta_{corner.name}_{toggle.top}_{toggle.toggle}")
     shutil.copyfile(kit.path("libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
-    (folder / "flop_toggle.sp").write_text(corner_deck(corner))
+    (folder / toggle.deck).write_text(corner_deck(corner, toggle))
     environment = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(kit.root.parent), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "flop_toggle.sp"], cwd=folder, env=environment, capture_output=True,
+    done = subprocess.run(["ngspice", "-b", toggle.deck], cwd=folder, env=environment, capture_output=True,
                           text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     return {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", done.stdout, re.M)}
@@ -97,27 +134,35 @@ def supply_power(values, vdd):
     return -values["charge"] * vdd / (CYCLES * PERIOD)
 
 
-def load_power(vdd):
+def load_power(vdd, outputs):
     # each output rises once every two toggles, and the supply spends C V^2 on each rise
-    return 2 * LOAD * vdd**2 * OUTPUT_TOGGLES / 2
+    return len(outputs) * LOAD * vdd**2 * OUTPUT_TOGGLES / 2
 
 
-def test_corner_deck_moves_every_supply_level():
-    deck = corner_deck(CORNERS["ss"])
+@pytest.mark.parametrize("name", list(TOGGLES))
+def test_corner_deck_moves_every_supply_level(name):
+    toggle = TOGGLES[name]
+    deck = corner_deck(CORNERS["ss"], toggle)
     assert "mos_ss" in deck and ".temp 125" in deck
     assert not DECK_VOLTS.search(deck)
-    assert deck.count("1.08") == DECK.read_text().count(f"{DECK_VDD:g}")
+    assert deck.count("1.08") == (CASES / "power_sta" / toggle.deck).read_text().count(f"{DECK_VDD:g}")
+    assert f" {toggle.cell}\n" in deck
 
 
-def test_flop_toggles_on_every_rising_clock(ngspice, corner):
+def test_flop_toggles_on_every_rising_clock(ngspice, corner, toggle):
     for index, time in enumerate(SAMPLES):
-        high, low = ("q", "qn") if index % 2 else ("qn", "q")
-        assert ngspice[f"{high}_{time}"] > 0.9 * corner.vdd, (time, ngspice[f"{high}_{time}"])
-        assert ngspice[f"{low}_{time}"] < 0.1 * corner.vdd, (time, ngspice[f"{low}_{time}"])
+        q_high = bool(index % 2)
+        q = ngspice[f"q_{time}"]
+        assert (q > 0.9 * corner.vdd) if q_high else (q < 0.1 * corner.vdd), (time, q)
+        if "Q_N" in toggle.outputs:
+            q_n = ngspice[f"qn_{time}"]
+            assert (q_n < 0.1 * corner.vdd) if q_high else (q_n > 0.9 * corner.vdd), (time, q_n)
+        else:
+            assert f"qn_{time}" not in ngspice
 
 
-def test_opensta_switching_is_the_load_power(opensta, corner):
-    assert opensta["switching"] == pytest.approx(load_power(corner.vdd), rel=1e-4)
+def test_opensta_switching_is_the_load_power(opensta, corner, toggle):
+    assert opensta["switching"] == pytest.approx(load_power(corner.vdd, toggle.outputs), rel=1e-4)
     assert 0 < opensta["leakage"] < 1e-3 * opensta["total"]
 
 
@@ -126,8 +171,8 @@ def test_opensta_total_matches_supply_power(opensta, ngspice, corner):
     assert opensta["total"] / supply == pytest.approx(1, abs=TOTAL_BOUND), (opensta, supply)
 
 
-def test_opensta_internal_matches_supply_less_loads(opensta, ngspice, corner):
-    rest = supply_power(ngspice, corner.vdd) - load_power(corner.vdd) - opensta["leakage"]
+def test_opensta_internal_matches_supply_less_loads(opensta, ngspice, corner, toggle):
+    rest = supply_power(ngspice, corner.vdd) - load_power(corner.vdd, toggle.outputs) - opensta["leakage"]
     assert opensta["internal"] / rest == pytest.approx(1, abs=INTERNAL_BOUND), (opensta, rest)
 
 
