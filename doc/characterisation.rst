@@ -233,7 +233,7 @@ Liberty's energy unit is the voltage unit squared times the load unit (1 pJ), an
 
 Leakage is the power of every source (VDD and the inputs) at the DC operating point of each input and state combination. A 3 ns transient writes the state, and every node's voltage at its end seeds ``.nodeset`` of an operating point with the inputs still. After the inputs stop moving, charge left on stacked nodes relaxes for hundreds of ns, so the mean of a transient from 5 to 6 ns was up to 31 times too high (sg13g2_dlhq_1 with GATE high and D low). Each state must hold its outputs within 10 % of the rails. ``cell_leakage_power`` is the mean over the states.
 
-An input pin that switches with no output change rises and falls in the sequence of its capacitance deck, at each slew of the cell's delay index, and its energy is the supply energy over each edge and the 0.5 ns after it, less leakage over that window. D of sg13g2_dfrbp_2 with the clock high is the exception: the master takes the new value only at the next falling clock edge, so each D edge is followed by a 20 ps falling clock edge, and the energy of that edge less the energy of a falling clock edge with nothing to update is added to D's. The same holds for D of sg13g2_dfrbpq_1, D of sg13g2_sdfrbp_1 with SCE low and SCD with SCE high. Without it OpenSTA's total for a toggling sg13g2_dfrbp_2 came out 6.7 % below the supply energy of the same activity. ``tests/test_power_sta.py`` toggles each of the four pins once a clock period (D of the two plain flops, D and SCD of the scan flop) and holds OpenSTA's total power to the supply power in ngspice within 4 % at every corner; on 2026-12-21 the totals were 0.9 % to 1.4 % below it in all twenty cases. Sign-off's ``arcs`` check takes a pin's energy from its own edges only, so where it judges the ``when CLK`` group (D of the three flops and SCD of the scan flop, at ss, ff, sf and fs for some of them) the item fails by the update energy, and each stands on ``signoff/pending`` as a ``tool:`` row with its figures. An energy can be negative where an edge couples charge back into the supply through gate overlap (RESET_B rising, about −2.5 fJ, with as much taken on its fall).
+An input pin that switches with no output change rises and falls in the sequence of its capacitance deck, at each slew of the cell's delay index, and its energy is the supply energy over each edge and the 0.5 ns after it, less leakage over that window. D of sg13g2_dfrbp_2 with the clock high is the exception: the master takes the new value only at the next falling clock edge, so each D edge is followed by a 20 ps falling clock edge, and the energy of that edge less the energy of a falling clock edge with nothing to update is added to D's. The same holds for D of sg13g2_dfrbpq_1, D of sg13g2_sdfrbp_1 with SCE low and SCD with SCE high. Without it OpenSTA's total for a toggling sg13g2_dfrbp_2 came out 6.7 % below the supply energy of the same activity. ``tests/test_power_sta.py`` toggles each of the four pins once a clock period (D of the two plain flops, D and SCD of the scan flop) and holds OpenSTA's total power to the supply power in ngspice within 4 % at every corner; on 2026-12-21 the totals were 0.9 % to 1.4 % below it in all twenty cases. The groups of D and SCD of the scan flop name only the clock in their ``when``, and each is measured with SCE selecting its own pin, so when the mux passes the other pin OpenSTA charges master updates that do not happen: with D moving in scan mode, or SCD with SCE low, its total is 94 % to 96 % above the supply power at all five corners. The same test runs both cases, and they stand on ``signoff/pending`` as ``cases:power-sta/sg13g2_sdfrbp_1/D-scan-mode`` and ``SCD-functional-mode`` until the groups carry SCE in their ``when``. Sign-off's ``arcs`` check takes a pin's energy from its own edges only, so where it judges the ``when CLK`` group (D of the three flops and SCD of the scan flop, at ss, ff, sf and fs for some of them) the item fails by the update energy, and each stands on ``signoff/pending`` as a ``tool:`` row with its figures. An energy can be negative where an edge couples charge back into the supply through gate overlap (RESET_B rising, about −2.5 fJ, with as much taken on its fall).
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import pytest
 
-from conftest import CASES, ROOT, require
+from conftest import CASES, ROOT, misses_are_listed, require
 from ovlet.kit import CORNERS
 
 pytestmark = [pytest.mark.spice, pytest.mark.sta]
@@ -28,6 +28,8 @@ class Toggle:
     toggle: str
     still: tuple
     outputs: tuple
+    # outputs that stay put, with their levels; empty where they toggle
+    output_levels: tuple = ()
 
 
 # each cell with a `when CLK` energy group on a data pin, with that pin moving
@@ -39,6 +41,17 @@ TOGGLES = {
                          (("RESET_B", 1), ("SCD", 0), ("SCE", 0)), ("Q", "Q_N")),
     "sdfrbp_1-SCD": Toggle("sg13g2_sdfrbp_1", "sdfrbp_scd_toggle.sp", "sdfrbp_toggle", "SCD",
                            (("RESET_B", 1), ("D", 0), ("SCE", 1)), ("Q", "Q_N")),
+}
+
+# a data pin of the scan flop moving while the mux passes the other one, so
+# the master never takes it: D's groups are measured with SCE low and SCD's with
+# SCE high, and their when names only CLK, so OpenSTA charges master updates
+# that do not happen
+UNSELECTED = {
+    "D-scan-mode": Toggle("sg13g2_sdfrbp_1", "sdfrbp_d_scan.sp", "sdfrbp_toggle", "D",
+                          (("RESET_B", 1), ("SCD", 0), ("SCE", 1)), ("Q", "Q_N"), (("Q", 0), ("Q_N", 1))),
+    "SCD-functional-mode": Toggle("sg13g2_sdfrbp_1", "sdfrbp_scd_functional.sp", "sdfrbp_toggle", "SCD",
+                                  (("RESET_B", 1), ("D", 0), ("SCE", 0)), ("Q", "Q_N"), (("Q", 0), ("Q_N", 1))),
 }
 
 PERIOD = 10e-9
@@ -91,6 +104,8 @@ def run_opensta(liberty, toggle):
     environment = {**os.environ, "OVLET_LIBERTY": str(liberty), "OVLET_TOP": toggle.top,
                    "OVLET_TOGGLE": toggle.toggle, "OVLET_STILL": " ".join(f"{pin} {level}" for pin, level in toggle.still),
                    "OVLET_OUTPUTS": " ".join(toggle.outputs)}
+    if toggle.output_levels:
+        environment["OVLET_OUTPUT_LEVELS"] = " ".join(f"{pin} {level}" for pin, level in toggle.output_levels)
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment,
                           capture_output=True, text=True)
     assert done.returncode == 0 and done.stderr == "", done.stdout + done.stderr
@@ -117,10 +132,8 @@ def corner_deck(corner, toggle):
     return DECK_VOLTS.sub(f"{corner.vdd:g}", text)
 
 
-@pytest.fixture(scope="module")
-def ngspice(kit, corner, toggle, tmp_path_factory):
+def run_ngspice(kit, corner, toggle, folder):
     require("ngspice")
-    folder = tmp_path_factory.mktemp(f"power_sta_{corner.name}_{toggle.top}_{toggle.toggle}")
     shutil.copyfile(kit.path("libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
     (folder / toggle.deck).write_text(corner_deck(corner, toggle))
     environment = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(kit.root.parent), "OMP_NUM_THREADS": "1"}
@@ -128,6 +141,12 @@ def ngspice(kit, corner, toggle, tmp_path_factory):
                           text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     return {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", done.stdout, re.M)}
+
+
+@pytest.fixture(scope="module")
+def ngspice(kit, corner, toggle, tmp_path_factory):
+    folder = tmp_path_factory.mktemp(f"power_sta_{corner.name}_{toggle.top}_{toggle.toggle}")
+    return run_ngspice(kit, corner, toggle, folder)
 
 
 def supply_power(values, vdd):
@@ -174,6 +193,24 @@ def test_opensta_total_matches_supply_power(opensta, ngspice, corner):
 def test_opensta_internal_matches_supply_less_loads(opensta, ngspice, corner, toggle):
     rest = supply_power(ngspice, corner.vdd) - load_power(corner.vdd, toggle.outputs) - opensta["leakage"]
     assert opensta["internal"] / rest == pytest.approx(1, abs=INTERNAL_BOUND), (opensta, rest)
+
+
+def test_unselected_scan_input_power_is_a_listed_miss(kit, tmp_path):
+    require("sta")
+    misses = {}
+    for name, toggle in UNSELECTED.items():
+        for corner in CORNERS.values():
+            folder = tmp_path / f"{name}_{corner.name}"
+            folder.mkdir()
+            values = run_ngspice(kit, corner, toggle, folder)
+            for time in SAMPLES:
+                assert values[f"q_{time}"] < 0.1 * corner.vdd and values[f"qn_{time}"] > 0.9 * corner.vdd, (time, values)
+            opensta = run_opensta(ROOT / "lib" / corner.name / f"{toggle.cell}.lib", toggle)
+            assert opensta["switching"] == 0
+            error = opensta["total"] / supply_power(values, corner.vdd) - 1
+            if abs(error) > TOTAL_BOUND:
+                misses.setdefault(f"cases:power-sta/{toggle.cell}/{name}", []).append(f"{corner.name} {error:+.1%}")
+    misses_are_listed(misses, "cases:power-sta/")
 
 
 def test_parser_refuses_an_unknown_line():

@@ -4,6 +4,7 @@
 #   OVLET_TOGGLE   the data input that moves once a clock period
 #   OVLET_STILL    the inputs held still, with their levels: "RESET_B 1 SCE 0"
 #   OVLET_OUTPUTS  the outputs: "Q Q_N"
+# and, for outputs that stay put, OVLET_OUTPUT_LEVELS with their levels: "Q 0 Q_N 1"
 read_liberty $env(OVLET_LIBERTY)
 read_verilog [file join [file dirname [info script]] flop.v]
 link_design $env(OVLET_TOP)
@@ -30,10 +31,16 @@ foreach {port level} $env(OVLET_STILL) {
 # the outputs are set here rather than carried from the data input through the
 # flop, so the sum does not depend on how OpenSTA propagates activity across a
 # register.
-set pins {}
-foreach output $outputs {
-    lappend pins flop/$output
+if {[info exists env(OVLET_OUTPUT_LEVELS)]} {
+    foreach {output level} $env(OVLET_OUTPUT_LEVELS) {
+        set_power_activity -pins [get_pins flop/$output] -activity 0 -duty $level
+    }
+} else {
+    set pins {}
+    foreach output $outputs {
+        lappend pins flop/$output
+    }
+    set_power_activity -pins [get_pins $pins] -activity 1 -duty 0.5
 }
-set_power_activity -pins [get_pins $pins] -activity 1 -duty 0.5
 
 report_power -instances [get_cells flop] -digits 6
