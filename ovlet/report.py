@@ -9,6 +9,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ovlet.characterize.cells import CELLS
+from ovlet.characterize.unseen import CSV_COLUMNS as UNSEEN_COLUMNS
+from ovlet.characterize.unseen import KINDS, bound_ps
 from ovlet.kit import CORNERS
 
 # a value on an edge counts in the bin above it
@@ -16,8 +18,6 @@ EDGES = (-10.0, -5.0, -2.0, 0.0, 2.0, 5.0, 10.0)
 BIN_NAMES = ("< -10", "-10..-5", "-5..-2", "-2..0", "0..2", "2..5", "5..10", "≥ 10")
 
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
-UNSEEN_COLUMNS = ("corner", "cell", "arc", "when", "edge", "kind", "slew_ns", "load_pf", "quantity", "model",
-                  "direct_ps", "model_ps", "error_ps", "error_pct", "bound_ps")
 KIT_TABLES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew",
               "rise_constraint": "constraint", "fall_constraint": "constraint"}
 QUANTITIES = ("delay", "slew", "constraint")
@@ -312,7 +312,7 @@ def unseen_source(paths):
             if "->" not in row["arc"]:
                 raise ReportError(f"{where}: arc {row['arc']!r} is not FROM->TO")
             edge = _choice(row["edge"], ("rise", "fall"), where, "edge")
-            kind = _choice(row["kind"], ("centre", "last", "list"), where, "kind")
+            kind = _choice(row["kind"], KINDS, where, "kind")
             quantity = _choice(row["quantity"], ("delay", "slew"), where, "quantity")
             model = _choice(row["model"], ("ecsm", "nldm"), where, "model")
             numbers = {name: _number(row[name], where, name) for name in
@@ -327,7 +327,7 @@ def unseen_source(paths):
             if not _close(numbers["error_pct"], 100 * numbers["error_ps"] / direct, 0.01 + 1.0 / abs(direct)):
                 raise ReportError(f"{where}: error_pct {numbers['error_pct']:g} is not "
                                   f"100 error_ps / direct_ps")
-            if not _close(numbers["bound_ps"], max(0.05 * abs(direct), 2.0), 0.01):
+            if not _close(numbers["bound_ps"], bound_ps(direct), 0.01):
                 raise ReportError(f"{where}: bound_ps {numbers['bound_ps']:g} is not the larger of 5 % "
                                   f"and 2 ps")
 
