@@ -34,17 +34,25 @@ UNSEEN_sg13g2_sdfrbp_1 = --arc 'CLK->Q'
 UNSEEN_sg13g2_dllr_1 = --arc 'GATE_N->Q'
 UNSEEN_sg13g2_lgcp_1 = --arc 'CLK->GCLK'
 
+# the sample's delay arcs, played back at tt into the two receivers
+PLAYBACK_sg13g2_dfrbp_2 = --arc 'CLK->Q' --arc 'CLK->Q_N' --arc 'RESET_B->Q'
+PLAYBACK_sg13g2_dlhq_1 = --arc 'GATE->Q' --arc 'D->Q'
+PLAYBACK_sg13g2_dfrbpq_1 = --arc 'CLK->Q' --arc 'RESET_B->Q'
+PLAYBACK_sg13g2_sdfrbp_1 = --arc 'CLK->Q'
+PLAYBACK_sg13g2_dllr_1 = --arc 'GATE_N->Q' --arc 'GATE_N->Q_N' --arc 'D->Q'
+PLAYBACK_sg13g2_lgcp_1 = --arc 'CLK->GCLK'
+
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export TMPDIR ?= /tmp
 
 .PHONY: demo test venv unit sample unseen coupled-net signoff pending clean characterize unseen-all fault-q-driver wire-report \
-	coupled-net-report check-miller
+	coupled-net-report check-miller check-opensta playback fault-ecsm-swap check-playback-flop
 
 demo: venv
 	$(OVLET)
 
-test: venv unit sample unseen coupled-net signoff pending
+test: venv unit sample unseen coupled-net playback signoff pending
 	@echo "== done $$(date +%T)"
 
 venv:
@@ -94,6 +102,18 @@ coupled-net:
 	rm -rf build/coupled
 	$(COUPLED) --cache build/coupled/cache --run-root build/coupled --report build/coupled/coupled-net.md
 
+# ECSM playback of the sample's delay arcs at tt, from an empty cache
+define playback_cell
+$(OVLET) playback --cell $(1) $(PLAYBACK_$(1)) --corner tt --jobs $(JOBS) \
+	--cache build/playback/cache --run-root build/playback --csv build/playback/$(1).csv
+
+endef
+
+playback:
+	@echo "== playback $$(date +%T)"
+	rm -rf build/playback
+	$(foreach cell,$(CELLS),$(call playback_cell,$(cell)))
+
 signoff:
 	@echo "== signoff $$(date +%T)"
 	signoff run signoff/ovlet.toml | tee build/signoff.log
@@ -139,13 +159,35 @@ fault-q-driver:
 	OVLET_CACHE=build/fault/cache $(OVLET) characterize --cell $(FLOP) --arc 'CLK->Q' --corner tt \
 		--jobs $(JOBS) --index-from . --out . --report build/fault/report.md
 
-# the committed report of the comparison, from an empty cache
+# the committed report of the comparison and of the playback of every delay
+# arc at tt, each from an empty cache
 coupled-net-report: venv
-	rm -rf build/coupled-report
+	rm -rf build/coupled-report build/playback-all
 	$(COUPLED) --cache build/coupled-report/cache --run-root build/coupled-report --report reports/coupled-net.md
+	$(OVLET) playback --corner tt --jobs $(JOBS) --cache build/playback-all/cache --run-root build/playback-all \
+		--csv build/playback-all/tt.csv --report build/playback-all/playback.md
+	cat build/playback-all/playback.md >> reports/coupled-net.md
 
 # command of the planted Miller fault: the Miller mode on the coupling-dominated
 # geometry, which fails on the patched copy
 check-miller:
 	rm -rf build/miller
 	$(COUPLED) --kinds miller --geometry coupling --cache build/miller/cache --run-root build/miller
+
+# command of the planted SPEF fault: OpenSTA reading the coupling geometry's
+# SPEF files, whose quiet cases fail on the patched copy
+check-opensta:
+	rm -rf build/opensta
+	$(COUPLED) --kinds opensta --geometry coupling --cache build/opensta/cache --run-root build/opensta
+
+# build and command of the planted ECSM fault: the flop's clock arcs written
+# again from an empty cache, then played back
+fault-ecsm-swap:
+	rm -rf build/fault-ecsm
+	OVLET_CACHE=build/fault-ecsm/cache $(OVLET) characterize --cell $(FLOP) --arc 'CLK->Q' --arc 'CLK->Q_N' \
+		--corner tt --jobs $(JOBS) --index-from . --out . --report build/fault-ecsm/report.md
+
+check-playback-flop:
+	rm -rf build/playback-flop
+	$(OVLET) playback --cell $(FLOP) --arc 'CLK->Q' --arc 'CLK->Q_N' --corner tt --jobs $(JOBS) \
+		--cache build/playback-flop/cache --run-root build/playback-flop

@@ -437,3 +437,91 @@ CI rebuilds a fixed sample from an empty cache. Each cell is rebuilt at one corn
 The other tables are left out to keep the run inside its slot on two cores (``reports/ci-budget.md``). ``[[rebuilt]]`` holds the sample to ``lib/sample/<corner>/``, which ``make characterize CORNER=<corner>`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. ``make unseen`` then checks the clock arc of each sampled cell at its unseen points. The tables outside the sample are judged by sign-off's ``arcs`` check and by the offline run of the unseen-point check.
 
 The planted fault ``tests/faults/q_driver_length_doubled.patch`` doubles the channel length of XP16, the pull-up transistor of Q in sg13g2_dfrbp_2, where ``ovlet/kit.py`` loads the netlist. Its build (``make fault-q-driver``) characterises CLK to Q again at tt from an empty cache, and sign-off must fail ``arcs:sg13g2_dfrbp_2/tt/delay/CLK-Q/rise`` on that copy. The Makefile runs the package as ``python -m ovlet.cli`` from the project's root, because the installed console script would import the original tree instead of the patched copy.
+
+ECSM playback
+-------------
+
+``ovlet playback`` checks that the ECSM waveforms hold when they drive a real receiver. At points that no characterisation simulated, the interpolated waveform of a table is played back by a voltage source into a net that carries two receivers, and the same cell is simulated directly into that net. The crossings of the net and the delay through a receiver must agree between the two runs.
+
+The net carries D of a second sg13g2_dfrbp_2 and A of the kit inverter sg13g2_inv_1. Both subcircuits come from the kit's SPICE netlist, and each is defined once in a deck, also when the driver is sg13g2_dfrbp_2 itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Receiver
+     - Pins
+     - Load
+   * - sg13g2_dfrbp_2
+     - D on the net, CLK on VSS, RESET_B on VDD
+     - 1 fF on Q and on Q_N
+   * - sg13g2_inv_1
+     - A on the net
+     - 4 fF on Y (node ``rcv_y``)
+
+With its clock low the flop's master follows D and its slave holds, as in a flop that receives data between clock edges.
+
+The receivers' capacitance is measured at each corner and edge in ``receiver_cap.sp``. A source ramps the net up and down with a 0.1 ns slew and nothing else on it, and the capacitance is the charge the source delivers over each edge and the 0.5 ns after it, divided by VDD, as for pin capacitance. At tt it is 5.469 fF rising and 5.470 fF falling. A batch ngspice run of the same receivers (``tests/cases/second_run_receiver_cap.sp``, with ``.meas ... integ``) must agree within 3 %, and gives 5.457 and 5.471 fF. A point of load L puts a capacitor of L less the mean of the two values on the net, and a load that does not exceed the receivers' capacitance is refused. Each edge's table is then read at the capacitor plus the receivers' capacitance of that edge, which is the total that edge sees.
+
+Each delay table is played back at three points, none of them on an index line. The slew midpoint is that of the middle slew interval, and the low load is the midpoint of the lowest interior load interval that is at least twice the receivers' capacitance, so the net's own capacitor carries at least half of the load there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Slew
+     - Load
+   * - ``centre``
+     - slew midpoint
+     - low load
+   * - ``last-slew``
+     - three quarters of the way along the last slew interval
+     - low load
+   * - ``last-load``
+     - slew midpoint
+     - three quarters of the way along the last load interval
+
+A table with fewer than four points on an axis has no interior cell, and a table without an interior load interval at twice the receivers' capacitance can't be placed. Both fail the command.
+
+The direct run is the table's own deck at the point (input slew s, load L), with the output's capacitor cut to L less the receivers' capacitance and the receivers on the output. Every other output carries L, as in the tables. One run gives both edges, and the runs of every arc of a cell go to the workers as one batch. Conditional arcs run every side state that their ``when`` allows and take the state whose output crosses its delay threshold last, as the tables do. The run measures the output's crossing at every fraction and the inverter output's 50 % crossing, both from the input's 50 % crossing.
+
+The playback run (``playback.sp``) drives the net from a PWL source through the table's 11 crossing times at that point, interpolated bilinearly and then made monotonic. The source starts at its first rail, and its first and last segments (2 % to 10 % and 90 % to 98 %) are carried straight on to 0 % and 100 %, after which it holds the other rail. A falling edge reaches fraction f at (1 − f) VDD. A reference source rises in 20 ps, and its 50 % crossing is the table's time origin, so both runs are measured the same way. The net's capacitor is in the playback deck too, although it does not change the voltage that an ideal source sets. A waveform whose times do not rise strictly with the fraction is refused. Both runs use the table's ``tmax``.
+
+Each point compares the net's crossing at all 11 fractions and the receiver delay (the inverter output's 50 % crossing less the net's 50 % crossing) between playback and the direct run. A comparison misses when the difference exceeds 5 % of the direct value or 2 ps, whichever is larger. The command prints the worst comparison of each arc and edge as a share of that bound, and a last line with the points, comparisons, misses, runs simulated and wall time. It exits with 1 on any miss (each printed on standard error with ``outside 5 % or 2 ps``), on a missing or unreadable model, on an arc that the model lacks, and on any run that fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+     - Default
+   * - ``--cell``
+     - cell, repeatable
+     - all six
+   * - ``--arc``
+     - delay arc such as ``CLK->Q``, repeatable
+     - every delay arc of the cell
+   * - ``--corner``
+     - corner, repeatable
+     - tt
+   * - ``--models-root``
+     - folder that holds ``ecsm/`` (only the ECSM files are read)
+     - the committed files beside the package
+   * - ``--jobs``
+     - worker processes
+     - one a core
+   * - ``--cache``
+     - result cache folder
+     - ``$OVLET_CACHE`` or ``build/cache``
+   * - ``--run-root``
+     - folder of the run folders
+     - ``build/playback``
+   * - ``--csv``
+     - file that receives every comparison
+     -
+   * - ``--report``
+     - file that receives the Markdown section of the run
+     -
+
+The run of ``make coupled-net-report`` on 2026-12-21 played back every delay arc of the six cells at tt from an empty cache with 6 workers: 120 points and 1440 comparisons from 331 runs in 201 s. No comparison was outside the bound. The worst was 0.80 of it, the 98 % crossing of CLK to GCLK of sg13g2_lgcp_1 falling at the centre point (0.2517 ns, 17.8 fF), where playback came 11.15 ps (3.98 %) early. In every arc and edge the worst net crossing is the 90 % or 98 % crossing, where playback comes earlier than the direct run, and it lies at the centre point except for RESET_B to Q with CLK high of the three flops (at the last-slew point). The worst receiver delay was 0.43 of the bound (GATE_N to Q_N and D to Q_N of sg13g2_dllr_1 falling, +0.94 ps on 43.44 ps). The section of ``reports/coupled-net.md`` gives the worst comparison of every arc and edge.
+
+``make playback``, a step of ``make test``, plays back the delay arcs of the fixed sample (``PLAYBACK_<cell>`` in the Makefile, the delay arcs of ``SAMPLE_<cell>``) of all six cells at tt from an empty cache, both edges at the three points. ``make coupled-net-report`` plays back every delay arc of the six cells at tt and adds the section of that run to ``reports/coupled-net.md``. ``make check-playback-flop`` plays back CLK to Q and CLK to Q_N of sg13g2_dfrbp_2 at tt. The planted fault ``tests/faults/ecsm_rise_fall_swapped.patch`` swaps the rise and fall crossing times of every table of sg13g2_dfrbp_2 with both output edges where ``write_models`` writes the ECSM file. Its build (``make fault-ecsm-swap``) characterises CLK to Q and CLK to Q_N again at tt from an empty cache, and ``make check-playback-flop`` must then fail on the item ``sg13g2_dfrbp_2 tt CLK->Q rise centre``. The unseen-point check of ``make unseen`` reads the same file and fails on it too.

@@ -122,34 +122,95 @@ Below these the crossings of all eleven fractions are printed for each edge. A r
      ground 1.746 fF  pin 1.720 fF  coupling left 12.350 fF  coupling right 12.350 fF  total 28.167 fF  resistance 44.00 ohm
      neighbours: left=opposite
      edge   delay ps   slew ps  C_eff fF   k left  k right  R C_eff ps
-     rise     299.83     91.22    40.517     2.00     1.00       1.783
-     fall     265.08     71.72    40.517     2.00     1.00       1.783
+     rise     299.85     91.11    40.517     2.00     1.00       1.783
+     fall     265.02     71.54    40.517     2.00     1.00       1.783
      crossings after the input's 50 % crossing, ps:
      fraction    0.02     0.1     0.2     0.3     0.4     0.5     0.6     0.7     0.8     0.9    0.98
-        rise  229.86  245.83  259.95  273.01  286.15  299.83  314.52  331.01  351.17  381.27  444.17
-        fall  206.08  219.25  231.59  242.86  253.90  265.08  276.66  289.09  303.31  322.59  359.10
+        rise  229.96  245.89  259.99  273.05  286.18  299.85  314.51  330.96  351.10  381.23  444.26
+        fall  206.10  219.23  231.55  242.81  253.85  265.02  276.60  288.97  303.08  322.30  359.23
 
-A falling ramp on the left line, with its 50 % crossing 0.2 ns after that of the input and a slew of 0.3 ns, against the rising edge of Q:
+A falling ramp on the left line, with its 50 % crossing 0.2 ns after that of the input and a slew of 0.3 ns:
 
 .. code-block:: text
 
    $ ovlet delay --cell sg13g2_dfrbp_2 --arc 'CLK->Q' --slew 0.0966 --layer Metal2 --length 100 \
-         --receiver sg13g2_dfrbp_2/D --neighbour left=fall,0.2,0.3 --edge rise
+         --receiver sg13g2_dfrbp_2/D --neighbour left=fall,0.2,0.3
    sg13g2_dfrbp_2 CLK->Q at tt, input slew 0.0966 ns, waveform mode
    net: Metal2, width 0.2 um, spacing 0.21 um, length 100 um, receiving pin sg13g2_dfrbp_2/D from lib/tt/sg13g2_dfrbp_2.lib
      ground 1.746 fF  pin 1.720 fF  coupling left 12.350 fF  coupling right 12.350 fF  total 28.167 fF  resistance 44.00 ohm
      neighbours: left=fall,0.2,0.3
      edge   delay ps   slew ps  C_eff fF   k left  k right  R C_eff ps
-     rise     288.18     73.49    31.147     1.24     1.00       1.370
+     rise     287.83     73.59    31.124     1.24     1.00       1.369
+     fall     248.27     52.02    25.797     0.81     1.00       1.135
      crossings after the input's 50 % crossing, ps:
      fraction    0.02     0.1     0.2     0.3     0.4     0.5     0.6     0.7     0.8     0.9    0.98
-        rise  231.39  244.47  256.15  266.78  277.30  288.18  299.86  313.09  329.64  356.42  448.27
+        rise  231.49  244.33  255.66  266.38  276.93  287.83  299.50  312.71  329.26  356.07  448.43
+        fall  204.79  212.37  223.02  231.82  240.10  248.27  256.56  265.29  275.04  287.78  308.83
 
-Without ``--edge`` the same command prints no result, because on the falling edge of Q the ramp moves the same way and holds the victim ahead of the lightest load:
+SPEF
+----
+
+``ovlet delay ... --spef FILE`` also writes the victim net as IEEE 1481 SPEF, so that a static timing analyser can time the same net. ``--spef`` needs ``--receiver``, because the file names the receiving pin. The writer is ``ovlet/dcalc/spef.py``.
+
+The net is written as a lumped capacitance in fF. The ground part of the wire sits on the driver's output pin, and each neighbour with a Miller factor of 1 (quiet) has a ``*CAP`` coupling entry between that pin and the neighbour's net, named ``left`` or ``right``. A neighbour with any other factor is written decoupled, with k times its coupling added to the ground part, because OpenSTA 3.1.0 takes every non-zero ``-coupling_reduction_factor`` as 1. Read back on 2026-12-21 with factors 0.5, 1 and 2, the SPEF of the coupling geometry (24.70 fF of coupling) gave 28.17 fF of net capacitance each time, and 3.47 fF with factor 0. A ramp neighbour keeps its coupling entry, since its factor is not a constant.
+
+.. list-table:: Contents of the written SPEF
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Item
+     - Written as
+   * - units
+     - ``*T_UNIT 1 NS``, ``*C_UNIT 1 FF``, ``*R_UNIT 1 OHM``
+   * - pin capacitance
+     - ``*DESIGN_FLOW "PIN_CAP NONE"``, because the analyser takes the receiving pin's capacitance from its Liberty; the writer can also include it (``PIN_CAP INPUT_ONLY``) on the receiver's pin node
+   * - design and nets
+     - ``*DESIGN "coupled_<cell>_<output>"``, the victim ``victim``, the driver instance ``driver`` and the receiver instance ``receiver``, as in ``ovlet/tcl/coupled_net.v``
+   * - ``*CONN``
+     - the driver's output (``O``) and the receiver's input (``I``), each with its cell
+   * - ``*CAP``
+     - the ground part on the driver's pin, then one coupling entry per quiet neighbour
+   * - ``*RES``
+     - one 0 Ω resistor from the driver's pin to the receiver's pin
+   * - comments
+     - the arc, the mode, the wire, the neighbours and the wire resistance that is left out
+
+The 0 Ω resistor is needed because OpenSTA reduces a net from its driver through resistors. In a run of 2026-12-21 with the receiver's pin unconnected, OpenSTA 3.1.0 left its pin capacitance out of the load (26.45 fF instead of 28.17 fF for the coupling geometry) with or without ``-pin_cap_included``. With the resistor it adds the pin capacitance from the Liberty, or leaves it out when ``read_spef -pin_cap_included`` is given. The wire's own resistance is not written, since release one treats the wire as lumped.
+
+The first example above with ``--spef build/victim.spef`` adds the line ``wrote build/victim.spef: 38.796 fF on net victim, without the receiving pin (sg13g2_dfrbp_2/D from lib/tt/sg13g2_dfrbp_2.lib)`` and writes:
 
 .. code-block:: text
 
-   ovlet: fall edge: waveform mode refused: at 0.2048 ns the victim, at 4.7 % of its swing, is lighter than the table's lightest load (1 fF) while neighbour left (left=fall,0.2,0.3) moves; the trajectory left the table's load range
+   *SPEF "IEEE 1481-1998"
+   *DESIGN "coupled_sg13g2_dfrbp_2_Q"
+   *DATE "Mon Dec 21 05:41:41 2026"
+   *VENDOR "ovlet"
+   *PROGRAM "ovlet delay"
+   *VERSION "0.1.0"
+   *DESIGN_FLOW "PIN_CAP NONE"
+   *DIVIDER /
+   *DELIMITER :
+   *BUS_DELIMITER [ ]
+   *T_UNIT 1 NS
+   *C_UNIT 1 FF
+   *R_UNIT 1 OHM
+   *L_UNIT 1 HENRY
+
+   // sg13g2_dfrbp_2 CLK->Q, miller mode, Metal2, width 0.2 um, spacing 0.21 um, length 100 um
+   // neighbours: left=opposite
+   // lumped: the wire's 44.00 ohm is not written, and the 0 ohm resistor joins the receiving pin
+   // the receiver's pin capacitance is not included
+
+   *D_NET victim 38.7963
+   *CONN
+   *I driver:Q O *D sg13g2_dfrbp_2
+   *I receiver:D I *D sg13g2_dfrbp_2
+   *CAP
+   1 driver:Q 26.4463
+   2 driver:Q right 12.35
+   *RES
+   1 driver:Q receiver:D 0
+   *END
 
 Refusals
 --------
@@ -216,7 +277,7 @@ The cases use Metal2 lines 100 µm long at the minimum width of 0.2 µm, the rec
      - 14
      - 10 % or 2 ps
 
-A case is met when its delay and its slew both lie within the bound. ``reports/coupled-net.md`` lists every case and, for a refused one, what the waveform mode gives with the strength limit lifted. The committed report was made by ``make coupled-net-report`` with 8 workers (183 direct runs, 72 s wall).
+A case is met when its delay and its slew both lie within the bound. ``reports/coupled-net.md`` lists every case and, for a refused one, what the waveform mode gives with the strength limit lifted. The committed report was made by ``make coupled-net-report`` with 6 workers on 2026-12-21 (195 direct runs with the OpenSTA cases, 129 s wall).
 
 .. list-table:: Worst errors in reports/coupled-net.md
    :header-rows: 1
@@ -230,22 +291,46 @@ A case is met when its delay and its slew both lie within the bound. ``reports/c
    * - Miller
      - 24
      - 0
-     - −0.52 % (sg13g2_dfrbp_2 CLK to Q rising, coupling, same)
-     - −3.59 % (sg13g2_dfrbp_2 CLK to Q falling, ground, same)
+     - +0.30 % (sg13g2_dfrbp_2 CLK to Q rising, ground, opposite)
+     - −0.66 % (sg13g2_dfrbp_2 CLK to Q falling, ground, same)
    * - Waveform, ideal ramps
-     - 80
-     - 64
-     - −3.13 % (sg13g2_dlhq_1 GATE to Q rising, coupling, opposite 300 ps during)
-     - −5.22 %, or −1.84 ps (sg13g2_dfrbp_2 CLK to Q rising, ground, same 100 ps during)
+     - 77
+     - 67
+     - −3.12 % (sg13g2_dlhq_1 GATE to Q rising, coupling, opposite 300 ps during)
+     - +3.56 % (sg13g2_dfrbp_2 CLK to Q falling, ground, same 20 ps during)
    * - Waveform, cell-driven
      - 1
      - 13
-     - −0.55 % (rising, flop opposite with 0.1 pF)
-     - +1.14 % (the same case)
+     - −0.73 % (rising, flop opposite with 0.1 pF)
+     - +1.47 % (the same case)
 
-Of the refused ideal-ramp cases 54 lie above the strength limit and 10 leave the load range. Of the cell-driven cases 12 lie above the strength limit and 1 leaves the load range.
+Of the refused ideal-ramp cases 66 lie above the strength limit and 1 leaves the load range. All 13 refused cell-driven cases lie above the strength limit.
 
 ``make coupled-net`` runs the whole matrix from an empty cache as part of ``make test``. It fails on an answered case outside its bound, on a refused case whose row is missing from ``signoff/pending``, and on a refusal row of ``signoff/pending`` under which no case is refused, because that row must then be dropped. The planted fault ``miller_opposite_zero`` sets the factor of an opposite neighbour to 0, and ``make check-miller``, which runs the Miller cases of the coupling geometry, fails on it.
+
+OpenSTA
+-------
+
+``ovlet check coupled-net`` with the class ``opensta`` (part of the default) times every Miller case of the matrix with OpenSTA, for the victims sg13g2_dfrbp_2 CLK to Q, sg13g2_dfrbp_2 CLK to Q_N and sg13g2_dlhq_1 GATE to Q, both edges, both geometries and quiet, same and opposite neighbours (36 cases). For each case the SPEF is written by the writer above. ``ovlet/tcl/coupled_dcalc.tcl`` reads the written Liberty of the driving and receiving cells at tt, the netlist ``ovlet/tcl/coupled_net.v`` and the SPEF, sets the input slew on the driver's input port and runs ``report_net`` on the victim and ``report_dcalc`` on the driver's arc. Each case must meet three bounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Against
+     - Bound
+   * - total capacitance of ``report_net``, at both ends of its range (rise and fall pin capacitance)
+     - Ovlet's C_eff, pin included
+     - 0.1 %
+   * - delay and slew of ``report_dcalc``
+     - Ovlet's Miller mode
+     - 5 % or 2 ps
+   * - delay and slew of ``report_dcalc``
+     - the direct run of the same case
+     - 5 % or 2 ps
+
+The comparison fails when OpenSTA is missing, ends with an error, prints any line that starts with ``Warning`` or ``Error``, or leaves out a section or figure of its report, and when a SPEF has no readable ``*C_UNIT`` or ``PIN_CAP`` in its header. The SPEF files and OpenSTA's logs are kept under ``opensta/`` in the run folder. ``make check-opensta`` runs the coupling geometry alone and is the command of the planted fault ``spef_coupling_in_pf``, which writes each coupling entry in pF under the fF header. OpenSTA then reads 3.49 fF for the 28.17 fF net, and the item ``sg13g2_dfrbp_2 CLK->Q rise, coupling, quiet`` fails on its net capacitance.
 
 Limits
 ------

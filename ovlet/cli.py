@@ -353,8 +353,8 @@ def cmd_delay(args, argv):
     if wired == (args.load is not None):
         raise CommandError("give either --load in pF, or a wire with --layer and --length", status=2)
     if not wired:
-        for option in ("length", "width", "spacing", "pin_cap", "receiver", "neighbour"):
-            if getattr(args, option):
+        for option in ("length", "width", "spacing", "pin_cap", "receiver", "neighbour", "spef"):
+            if getattr(args, option, None):
                 raise CommandError(f"--{option.replace('_', '-')} belongs to a wire given with --layer", status=2)
         if not args.load > 0:
             raise CommandError(f"--load {args.load:g} pF must be positive", status=2)
@@ -424,6 +424,9 @@ def _coupled_delay(args, corner, tables, arc_tables, header):
         if mode == "miller" and ramps:
             raise CommandError("the Miller mode takes quiet, same or opposite neighbours; "
                                "ramps need --mode waveform", status=2)
+        if args.spef and not args.receiver:
+            raise CommandError("--spef needs the receiving pin as --receiver CELL/PIN, which the SPEF names",
+                               status=2)
     except DelayError as error:
         raise CommandError(str(error), status=2) from None
     try:
@@ -467,7 +470,32 @@ def _coupled_delay(args, corner, tables, arc_tables, header):
         print(f"  {item.edge:>7s} " + " ".join(f"{t * 1e3:7.2f}" for t in item.times))
     if any(item.flagged for item in results):
         print("  note: R_wire C_eff exceeds 1 % of the cell delay, and the wire is treated as lumped")
+    if args.spef:
+        _write_spef(args, net, neighbours, mode, pin_text)
     return 0
+
+
+def _write_spef(args, net, neighbours, mode, pin_text):
+    """The victim net as SPEF in fF, a neighbour with a Miller factor other than 1 decoupled."""
+    from ovlet.dcalc import DelayError, spef
+    from ovlet.dcalc.neighbour import MILLER
+
+    # a ramp's factor is no constant, so it keeps its coupling entry
+    factors = {n.name: MILLER[n.activity] for n in neighbours if not n.is_ramp}
+    output = args.arc.split("->")[1]
+    cell, _, pin = args.receiver.partition("/")
+    comments = [f"{args.cell} {args.arc}, {mode} mode, {net.title}",
+                "neighbours: " + (", ".join(n.label() for n in neighbours) or "quiet"),
+                f"lumped: the wire's {net.resistance:.2f} ohm is not written, and the 0 ohm resistor joins the "
+                f"receiving pin"]
+    try:
+        spef.write(args.spef, net, factors, spef.Pin(spef.DRIVER, args.cell, output),
+                   spef.Pin(spef.RECEIVER, cell, pin), spef.design_name(args.cell, output), comments=comments)
+    except (DelayError, OSError) as error:
+        raise CommandError(f"SPEF {args.spef}: {error}") from None
+    written = spef.total(net, factors)
+    print(f"wrote {args.spef}: {written * 1e3:.3f} fF on net {spef.VICTIM}, without the receiving pin "
+          f"({pin_text})")
 
 
 def cmd_check(args, argv):
@@ -596,14 +624,15 @@ def check_coupled_net(args, argv):
     """The coupled-net comparison matrix against direct runs; fails on a missed bound."""
     from ovlet import pending
     from ovlet.characterize.run import Characterizer
-    from ovlet.dcalc import compare
+    from ovlet.dcalc import compare, opensta
     from ovlet.spice.cache import Cache
     from ovlet.spice.runner import Runner
 
-    kinds = args.kinds.split(",") if args.kinds else ["miller", "waveform", "driven"]
-    unknown = set(kinds) - {"miller", "waveform", "driven"}
+    classes = ["miller", "waveform", "driven", "opensta"]
+    kinds = args.kinds.split(",") if args.kinds else classes
+    unknown = set(kinds) - set(classes)
     if unknown:
-        raise CommandError(f"--kinds takes miller, waveform and driven, not {', '.join(sorted(unknown))}", status=2)
+        raise CommandError(f"--kinds takes {', '.join(classes)}, not {', '.join(sorted(unknown))}", status=2)
     geometries = args.geometry.split(",") if args.geometry else None
     if geometries and set(geometries) - set(compare.GEOMETRIES):
         raise CommandError(f"--geometry takes {', '.join(compare.GEOMETRIES)}", status=2)
@@ -619,31 +648,48 @@ def check_coupled_net(args, argv):
     try:
         characterizer = Characterizer(kit, "tt", runner)
         characterizer.setup([cell for cell, _ in compare.VICTIMS])
-        outcomes, nets = compare.run(compare.matrix([k for k in kinds if k != "driven"], geometries), root,
-                                     runner, characterizer)
+        outcomes, nets = compare.run(compare.matrix([k for k in kinds if k in ("miller", "waveform")], geometries),
+                                     root, runner, characterizer)
         if "driven" in kinds:
             outcomes += compare.run_driven_cases(root, runner, characterizer)
+        sta_outcomes = []
+        if "opensta" in kinds:
+            chosen = geometries or list(compare.GEOMETRIES)
+            nets = {**compare.nets(root, [g for g in chosen if g not in nets]), **nets}
+            try:
+                sta_outcomes = opensta.run(opensta.matrix(chosen), root, runner, characterizer, nets,
+                                           Path(args.run_root or "build/coupled") / "opensta")
+            except opensta.StaError as error:
+                raise CommandError(f"OpenSTA comparison: {error}") from None
         other_output = None
         if args.report and "miller" in kinds and "coupling" in nets:
             other_output = compare.other_output_runs(root, runner, characterizer, nets["coupling"])
     finally:
         runner.close()
     wall = time.time() - started
-    for line in compare.summary_lines(outcomes):
+    for line in compare.summary_lines(outcomes) + opensta.summary_lines(sta_outcomes):
         print(line)
-    complete = set(kinds) == {"miller", "waveform", "driven"} and geometries is None
-    problems = compare.verdict(outcomes, {row.key for row in rows}, complete)
-    for kind in kinds:
+    complete = {"miller", "waveform", "driven"} <= set(kinds) and geometries is None
+    problems = compare.verdict(outcomes, {row.key for row in rows}, complete) + opensta.verdict(sta_outcomes)
+    for kind in [k for k in kinds if k != "opensta"]:
         found = compare.class_worst(outcomes, kind)
         worst = "  ".join(f"worst {name} {100 * found[name][0]:+.2f} % ({found[name][1]})"
                           for name in ("delay", "slew") if name in found)
         print(f"{kind}: {found['cases']} cases, {found['answered']} answered, {found['refused']} refused  {worst}")
-    print(f"{runner.simulated} direct runs simulated, {len(outcomes)} cases, {wall:.0f} s")
+    if sta_outcomes:
+        worst = "  ".join(f"worst {quantity} {100 * found[0]:+.2f} % to {reference} ({found[1]})"
+                          for quantity in ("delay", "slew") for reference in ("ovlet", "direct")
+                          for found in [opensta.worst(sta_outcomes, quantity, reference)])
+        print(f"opensta: {len(sta_outcomes)} cases, {sum(o.passed for o in sta_outcomes)} met  {worst}")
+    print(f"{runner.simulated} direct runs simulated, {len(outcomes) + len(sta_outcomes)} cases, {wall:.0f} s")
     if args.report:
         run_text = (f"{' '.join(['ovlet', *argv])}, {runner.workers} workers, {runner.simulated} direct runs "
                     f"simulated, {wall:.0f} s wall, {time.strftime('%Y-%m-%d')}")
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(compare.report_text(outcomes, nets, run_text, other_output) + "\n")
+        text = compare.report_text(outcomes, nets, run_text, other_output)
+        if sta_outcomes:
+            text += "\n" + "\n".join(opensta.report_lines(sta_outcomes, f"the same run ({run_text})"))
+        Path(args.report).write_text(text + "\n")
         print(f"wrote {args.report}")
     for problem in problems:
         print(f"ovlet: {problem}", file=sys.stderr)
@@ -721,6 +767,79 @@ def cmd_default(args, argv):
     return cmd_delay(args, argv)
 
 
+def cmd_playback(args, argv):
+    """ECSM waveforms played back into two receivers against direct runs of the cell into the same net."""
+    from ovlet.characterize import playback
+    from ovlet.characterize.run import Characterizer
+    from ovlet.spice.cache import Cache
+    from ovlet.spice.runner import Runner
+
+    cells = args.cell or sorted(CELLS)
+    check_cells(cells)
+    for cell in cells:
+        known = {name for arc in spec(cell).arcs for name in (arc.name, arc.name.split(" when ")[0])}
+        for name in args.arc or ():
+            if name not in known:
+                raise CommandError(f"{cell} has no delay arc {name}", status=2)
+    root = Path(args.models_root) if args.models_root else Path(ovlet.__file__).resolve().parent.parent
+
+    # every model is read before the first run, so a missing one fails at once
+    for corner in args.corner:
+        for cell in cells:
+            try:
+                playback.read_model(root, cell, corner)
+            except playback.PlaybackError as error:
+                raise CommandError(str(error)) from None
+
+    kit = Kit()
+    started = time.time()
+    runner = Runner(kit, workers=args.jobs, cache=Cache(args.cache) if args.cache else None,
+                    run_root=os.path.join(args.run_root, "run"))
+    runner.progress = Progress.to(sys.stderr, True)
+    rows = []
+    measured = {}
+    try:
+        for corner in args.corner:
+            characterizer = Characterizer(kit, corner, runner)
+            characterizer.setup(cells)
+            try:
+                receivers = measured[corner] = playback.receiver_capacitance(characterizer)
+                print(f"{corner}: receivers {receivers['rise'] * 1e3:.3f} fF rising, "
+                      f"{receivers['fall'] * 1e3:.3f} fF falling")
+                for cell in cells:
+                    rows += playback.check_cell(characterizer, root, cell, args.arc, receivers=receivers)
+            except playback.PlaybackError as error:
+                raise CommandError(str(error)) from None
+    finally:
+        runner.close()
+    wall = time.time() - started
+
+    print(f"{'corner':6s} {'cell':16s} {'arc':32s} {'edge':4s} {'points':>6s}  worst")
+    for corner, cell, arc, edge, points, top in playback.summary(rows):
+        print(f"{corner:6s} {cell:16s} {arc:32s} {edge:4s} {points:6d}  {top.quantity} {top.error_ps:+.2f} ps "
+              f"({top.error_pct:+.2f} %) at {top.kind} {top.slew_ns:g} ns, {top.load_pf:g} pF, "
+              f"{top.share:.2f} of the bound")
+    if args.csv:
+        playback.write_csv(args.csv, rows)
+        print(f"wrote {args.csv}")
+    missed = playback.misses(rows)
+    for row in missed:
+        condition = f" when {row.when}" if row.when else ""
+        print(f"ovlet: {row.cell} {row.corner} {row.arc}{condition} {row.edge} {row.kind} at {row.slew_ns:g} ns, "
+              f"{row.load_pf:g} pF: {row.quantity} {row.error_ps:+.2f} ps ({row.error_pct:+.2f} %), "
+              f"outside 5 % or 2 ps", file=sys.stderr)
+    points = len({(r.corner, r.cell, r.arc, r.when, r.edge, r.slew_ns, r.load_pf) for r in rows})
+    print(f"playback: {points} points, {len(rows)} comparisons, {len(missed)} outside the bound, "
+          f"{runner.simulated} runs simulated, {wall:.0f} s")
+    if args.report:
+        run_text = (f"`{' '.join(['ovlet', *argv])}`, {runner.workers} workers, {runner.simulated} runs simulated, "
+                    f"{wall:.0f} s wall, {time.strftime('%Y-%m-%d')}")
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text("\n".join(playback.report_lines(rows, measured, run_text)) + "\n")
+        print(f"wrote {args.report}")
+    return 1 if missed else 0
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="ovlet")
     parser.set_defaults(handler=cmd_default, corner=["tt"], out=os.environ.get("OVLET_OUT", "build/demo"),
@@ -762,7 +881,7 @@ def build_parser():
     sub = commands.add_parser("check", help="own checks")
     sub.add_argument("what", choices=["pending", "coupled-net", "unseen"])
     sub.add_argument("path", help="the pending list, signoff/pending")
-    sub.add_argument("--kinds", help="coupled-net: classes to run, of miller,waveform,driven (default: all)")
+    sub.add_argument("--kinds", help="coupled-net: classes to run, of miller,waveform,driven,opensta (default: all)")
     sub.add_argument("--geometry", help="coupled-net: geometries to run, of coupling,ground (default: both)")
     sub.add_argument("--report", help="coupled-net: write the Markdown report here")
     sub.add_argument("--jobs", type=int, help="coupled-net: worker processes (default: one a core)")
@@ -814,6 +933,7 @@ def build_parser():
     sub.add_argument("--pin-cap", type=float, help="receiving pin capacitance in pF")
     sub.add_argument("--neighbour", action="append", help="left or right as NAME=quiet|same|opposite, or "
                      "a ramp as NAME=rise|fall,ARRIVAL,SLEW in ns (default: quiet), repeatable")
+    sub.add_argument("--spef", help="write the victim net as SPEF in fF to this file (needs --receiver)")
     sub.add_argument("--mode", choices=["miller", "waveform"], help="default: waveform when a neighbour "
                      "is a ramp, else miller")
     sub.set_defaults(handler=cmd_delay)
@@ -827,6 +947,21 @@ def build_parser():
     sub.add_argument("--run", required=True, help="the run or runs that made the inputs, written into "
                      "the report")
     sub.set_defaults(handler=cmd_report)
+
+    sub = commands.add_parser("playback", help="ECSM waveforms played back into receivers against direct runs")
+    sub.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
+    sub.add_argument("--arc", action="append", help="delay arc such as CLK->Q, repeatable (default: every "
+                     "delay arc of the cell)")
+    sub.add_argument("--corner", action="append", help=f"one of {' '.join(CORNERS)} (default: tt)")
+    sub.add_argument("--models-root", help="folder that holds ecsm/, as the project's root does (default: the "
+                     "committed files beside the package)")
+    sub.add_argument("--jobs", type=int, help="worker processes (default: one a core)")
+    sub.add_argument("--cache", help="result cache folder (default: $OVLET_CACHE or build/cache)")
+    sub.add_argument("--run-root", default="build/playback", help="folder of the run folders "
+                     "(default: build/playback)")
+    sub.add_argument("--csv", help="write every comparison to this CSV file")
+    sub.add_argument("--report", help="write the Markdown section of the run, worst error per arc and edge")
+    sub.set_defaults(handler=cmd_playback)
     return parser
 
 

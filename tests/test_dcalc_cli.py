@@ -168,3 +168,31 @@ def test_waveform_mode_with_a_ramp(capsys):
 def test_strong_ramp_is_refused(capsys):
     done = run(RECEIVED + ["--edge", "rise", "--neighbour", "left=rise,0.28,0.01"], capsys)
     refused(done, 1, "rise edge", "strength", "left=rise,0.28,0.01")
+
+
+def test_spef_is_written_with_the_miller_factors(capsys, tmp_path):
+    from ovlet.dcalc import spef
+
+    path = tmp_path / "victim.spef"
+    done = run(RECEIVED + ["--neighbour", "left=opposite", "--spef", str(path)], capsys)
+    assert done.code == 0, done.err
+    ground, pin, left, right, total, _ = (float(x) for x in NET_LINE.search(done.out).groups())
+    body = path.read_text()
+    assert spef.read_header(path) == (1e-3, False)
+    assert '*DESIGN "coupled_sg13g2_dfrbp_2_Q"' in body
+    entries = body.split("*CAP\n", 1)[1].split("*RES", 1)[0].split("\n")
+    assert entries[0].split()[:2] == ["1", "driver:Q"]
+    assert float(entries[0].split()[2]) == pytest.approx(ground + 2 * left, abs=2e-3)
+    assert entries[1].split()[2] == "right"
+    assert float(entries[1].split()[3]) == pytest.approx(right, abs=1e-3)
+    assert "left" not in body.split("*CAP", 1)[1]
+    loads = {item.load for item in edges(done.out).values()}
+    assert len(loads) == 1
+    assert float(body.split("*D_NET victim ", 1)[1].split()[0]) + pin == pytest.approx(loads.pop(), abs=2e-3)
+    assert f"wrote {path}" in done.out
+
+
+def test_spef_needs_a_receiving_cell(capsys, tmp_path):
+    refused(run(WIRE + ["--spef", str(tmp_path / "x.spef")], capsys), 2, "--receiver")
+    refused(run(DELAY + ["--load", "0.01", "--spef", str(tmp_path / "x.spef")], capsys), 2, "--spef")
+    assert not (tmp_path / "x.spef").exists()

@@ -16,7 +16,7 @@ characterises `sg13g2_dfrbp_2` CLK to Q at tt, writes `build/demo/lib/tt/sg13g2_
 make test
 ```
 
-runs the unit and simulation tests, rebuilds the fixed sample from an empty cache, checks the sample's clock arcs at unseen points, runs the coupled-net comparison, runs `signoff run signoff/ovlet.toml` (with the planted faults) and prints `signoff/pending`. This is what `.ci/run` calls.
+runs the unit and simulation tests, rebuilds the fixed sample from an empty cache, checks the sample's clock arcs at unseen points, runs the coupled-net comparison with OpenSTA's, plays back the sample's delay arcs at tt, runs `signoff run signoff/ovlet.toml` (with the planted faults) and prints `signoff/pending`. This is what `.ci/run` calls.
 
 ## Tools
 
@@ -25,7 +25,7 @@ runs the unit and simulation tests, rebuilds the fixed sample from an empty cach
 | Python 3.11 with `venv` | the package and its tests |
 | ngspice 45 shared library (`/usr/local/lib/libngspice.so`) | every simulation |
 | `ngspice` | the second, independent batch runs of the tests |
-| OpenSTA (`sta`) | reading the written Liberty in the tests |
+| OpenSTA (`sta`) | reading the written Liberty in the tests, and timing the coupled net's SPEF in the coupled-net comparison |
 | Yosys | reading each written Liberty and mapping flops and latches to it in the tests |
 | `patch` | applying the planted fault in a test |
 | `signoff` | the project's sign-off, which judges the committed Liberty against fresh ngspice runs |
@@ -42,19 +42,20 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `ovlet characterize --cell C --corner K` | simulate a cell's arcs, constraints, energy and leakage and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out`, showing the progress on standard error; `--arc` (such as `CLK->Q` or `setup_rising:D`) limits the arcs and constraints, and `--quiet` hides the progress |
 | `ovlet liberty --cell C --corner K` | write `lib/K/C.lib` under `--out` again from `K/C.json` in `--models`; `--arc` and `--lib-dir` write a view with some tables only |
 | `ovlet delay --cell C --arc CLK->Q --slew S --load L` | delay and output slew from the table in `K/C.json` in `--models` |
-| `ovlet delay --cell C --arc CLK->Q --slew S --layer Metal2 --length L --receiver sg13g2_dfrbp_2/D --neighbour left=opposite` | delay and output slew into a line with a neighbour line on each side, from the field solver and the ECSM table. Each `--neighbour` is `quiet`, `same`, `opposite` or a ramp such as `left=fall,0.2,0.3` (arrival and slew in ns), and `--width`, `--spacing`, `--pin-cap`, `--edge` and `--mode` are optional |
+| `ovlet delay --cell C --arc CLK->Q --slew S --layer Metal2 --length L --receiver sg13g2_dfrbp_2/D --neighbour left=opposite` | delay and output slew into a line with a neighbour line on each side, from the field solver and the ECSM table. Each `--neighbour` is `quiet`, `same`, `opposite` or a ramp such as `left=fall,0.2,0.3` (arrival and slew in ns), and `--width`, `--spacing`, `--pin-cap`, `--edge` and `--mode` are optional. `--spef FILE` also writes the net as SPEF in fF, for which `--receiver` is needed |
 | `ovlet cap --layer Metal2` | Maxwell matrix, ground and coupling per length in aF/µm of a line with neighbours on a layer of the stack; `--width`, `--spacing`, `--neighbours`, `--upper` with `--offset` for a line on the layer above, or `--file` for a cross-section in TOML; `--length` adds totals in fF and the resistance |
 | `ovlet cap --report reports/wire-capacitance.md` | write the report of the solver's closed forms, convergence, the routing layers and the comparison with the first reference document |
 | `ovlet check pending signoff/pending` | refuse a pending list that names an accuracy gate |
-| `ovlet check coupled-net signoff/pending` | compare the coupled-net delay with direct ngspice runs and fail on a missed bound or on a refusal with no pending row. `--report` writes the report |
+| `ovlet check coupled-net signoff/pending` | compare the coupled-net delay with direct ngspice runs, and OpenSTA's delay on the written SPEF with both, and fail on a missed bound or on a refusal with no pending row. `--kinds` and `--geometry` narrow it, and `--report` writes the report |
 | `ovlet check unseen signoff/pending --corner K` | compare the written ECSM and NLDM delay and slew with direct ngspice runs at points that no characterisation simulated, and fail on an error above 5 % or 2 ps or on a cell, corner or arc that the written files lack with no pending row. `--cell`, `--arc` and `--points` narrow it, and `--csv` writes every comparison |
+| `ovlet playback --cell C --arc CLK->Q` | play back the ECSM waveform of each delay arc at three unseen points into D of sg13g2_dfrbp_2 and a kit inverter, and compare every crossing of the net and the receiver's delay with a direct ngspice run of the cell into the same net; it fails on an error above 5 % or 2 ps. `--corner`, `--csv` and `--report` as for the checks |
 | `ovlet report --signoff build/signoff/ovlet --unseen FILE.csv --run TEXT` | write histograms of the error of the delay, slew and constraint tables against the kit's tables, sign-off's ngspice runs and the direct runs at unseen points, a Markdown table per corner and source in `--out` (default `reports/errors.md`) and a PNG a corner beside it. `--unseen` is repeatable, at least one source must be given, and `--run` names the runs that made the inputs |
 
 `--models` is the folder that holds `<corner>/<cell>.json`. By default it is the committed `ecsm/` beside the package, so `ovlet delay` and `ovlet liberty` give the same answer from any working folder. A cell, corner, arc or model that is not there ends the command with one line on standard error and a non-zero exit status. The line names what is missing and, where Ovlet can make it, the `ovlet characterize` command that does.
 
 The progress of `ovlet characterize` is counted per cell and table, in points done of points planned, and points taken from the cache count as done. On a terminal it is a bar with the elapsed time. Elsewhere (a CI log) exactly one line is written when each table ends, such as `sg13g2_dfrbp_2 tt CLK->Q: 312 of 312 points, 41 s`.
 
-`make coupled-net`, part of `make test`, runs the coupled-net comparison from an empty cache. `make coupled-net-report` writes `reports/coupled-net.md`, and `make check-miller` is the command of the planted Miller fault. `doc/dcalc.rst` describes the calculator.
+`make coupled-net`, part of `make test`, runs the coupled-net comparison from an empty cache. `make coupled-net-report` writes `reports/coupled-net.md`, and `make check-miller` and `make check-opensta` are the commands of the planted Miller and SPEF faults. `make playback`, part of `make test`, plays back the sample's delay arcs at tt, and `make fault-ecsm-swap` with `make check-playback-flop` are the build and command of the planted ECSM fault. `doc/dcalc.rst` describes the calculator.
 
 `reports/wire-capacitance.md` is made by `make wire-report`, which runs on one core in about two minutes. `doc/wire.rst` describes the stack, the mesh and the checks.
 
