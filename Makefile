@@ -180,14 +180,14 @@ check-opensta:
 	rm -rf build/opensta
 	$(COUPLED) --kinds opensta --geometry coupling --cache build/opensta/cache --run-root build/opensta
 
-# build and command of the planted ECSM fault: the flop's clock arcs written
-# again from an empty cache, then played back
+# build and command of the planted ECSM fault: the flop's CLK to Q tables
+# written again from an empty cache, then played back
 fault-ecsm-swap:
 	rm -rf build/fault-ecsm
-	OVLET_CACHE=build/fault-ecsm/cache $(OVLET) characterize --cell $(FLOP) --arc 'CLK->Q' --arc 'CLK->Q_N' \
-		--corner tt --jobs $(JOBS) --index-from . --out . --report build/fault-ecsm/report.md
+	OVLET_CACHE=build/fault-ecsm/cache $(OVLET) characterize --cell $(FLOP) --arc 'CLK->Q' --corner tt \
+		--jobs $(JOBS) --index-from . --out . --report build/fault-ecsm/report.md
 
 check-playback-flop:
 	rm -rf build/playback-flop
-	$(OVLET) playback --cell $(FLOP) --arc 'CLK->Q' --arc 'CLK->Q_N' --corner tt --jobs $(JOBS) \
+	$(OVLET) playback --cell $(FLOP) --arc 'CLK->Q' --corner tt --jobs $(JOBS) \
 		--cache build/playback-flop/cache --run-root build/playback-flop

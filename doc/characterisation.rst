@@ -524,4 +524,4 @@ Each point compares the net's crossing at all 11 fractions and the receiver dela
 
 The run of ``make coupled-net-report`` on 2026-12-21 played back every delay arc of the six cells at tt from an empty cache with 6 workers: 120 points and 1440 comparisons from 331 runs in 201 s. No comparison was outside the bound. The worst was 0.80 of it, the 98 % crossing of CLK to GCLK of sg13g2_lgcp_1 falling at the centre point (0.2517 ns, 17.8 fF), where playback came 11.15 ps (3.98 %) early. In every arc and edge the worst net crossing is the 90 % or 98 % crossing, where playback comes earlier than the direct run, and it lies at the centre point except for RESET_B to Q with CLK high of the three flops (at the last-slew point). The worst receiver delay was 0.43 of the bound (GATE_N to Q_N and D to Q_N of sg13g2_dllr_1 falling, +0.94 ps on 43.44 ps). The section of ``reports/coupled-net.md`` gives the worst comparison of every arc and edge.
 
-``make playback``, a step of ``make test``, plays back the delay arcs of the fixed sample (``PLAYBACK_<cell>`` in the Makefile, the delay arcs of ``SAMPLE_<cell>``) of all six cells at tt from an empty cache, both edges at the three points. ``make coupled-net-report`` plays back every delay arc of the six cells at tt and adds the section of that run to ``reports/coupled-net.md``. ``make check-playback-flop`` plays back CLK to Q and CLK to Q_N of sg13g2_dfrbp_2 at tt. The planted fault ``tests/faults/ecsm_rise_fall_swapped.patch`` swaps the rise and fall crossing times of every table of sg13g2_dfrbp_2 with both output edges where ``write_models`` writes the ECSM file. Its build (``make fault-ecsm-swap``) characterises CLK to Q and CLK to Q_N again at tt from an empty cache, and ``make check-playback-flop`` must then fail on the item ``sg13g2_dfrbp_2 tt CLK->Q rise centre``. The unseen-point check of ``make unseen`` reads the same file and fails on it too.
+``make playback``, a step of ``make test``, plays back the delay arcs of the fixed sample (``PLAYBACK_<cell>`` in the Makefile, the delay arcs of ``SAMPLE_<cell>``) of all six cells at tt from an empty cache, both edges at the three points. ``make coupled-net-report`` plays back every delay arc of the six cells at tt and adds the section of that run to ``reports/coupled-net.md``. ``make check-playback-flop`` plays back CLK to Q of sg13g2_dfrbp_2 at tt. The planted fault ``tests/faults/ecsm_rise_fall_swapped.patch`` swaps the rise and fall crossing times of every table of sg13g2_dfrbp_2 with both output edges where ``write_models`` writes the ECSM file. Its build (``make fault-ecsm-swap``) characterises CLK to Q again at tt from an empty cache, and ``make check-playback-flop`` must then fail on the item ``sg13g2_dfrbp_2 tt CLK->Q rise centre``. The unseen-point check of ``make unseen`` reads the same file and fails on it too.

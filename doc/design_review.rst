@@ -166,8 +166,8 @@ The review of the coupled-net delay change worked the method first planned, a pe
      - OpenSTA 3.1.0 takes any non-zero ``-coupling_reduction_factor`` as 1.
      - 30 fF of coupling: ``report_net`` gave 47.5 fF at factors 0.5, 1 and 2, and ``report_dcalc`` 0.2860 ns at 1 and 2 against about 0.332 ns at k = 2.
      - medium
-     - Not built yet. The SPEF is to carry coupling entries for quiet neighbours only, with k C_c on ground for the other factors, and the net capacitance is to be read back with ``report_net`` before delays are compared.
-     - pending ``delay:spef-writer``
+     - ``ovlet/dcalc/spef.py`` writes a coupling entry for a quiet neighbour only and k C_c on ground for the other factors. The OpenSTA comparison reads the net capacitance back with ``report_net`` (within 0.1 % of Ovlet's C_eff) before it compares delay and slew. Read back on 2026-12-21, the SPEF of the coupling geometry gave 28.17 fF at factors 0.5, 1 and 2 and 3.47 fF at 0, so the tool's behaviour still stands.
+     - the ``opensta`` class of ``make coupled-net``, ``tests/test_spef.py``
 
 Suspected and not shown by the review of the coupled-net delay change
 ---------------------------------------------------------------------
@@ -180,8 +180,8 @@ Suspected and not shown by the review of the coupled-net delay change
      - Fix, or the reason for none
      - Covered by
    * - A SPEF may or may not include the receiving pin in the net capacitance (OpenSTA reported 17.5 fF without ``-pin_cap_included``).
-     - Not built yet.
-     - pending ``delay:spef-writer``
+     - Shown, with another cause. With no resistor to the receiver's pin, OpenSTA 3.1.0 never reaches that pin from the driver and leaves its capacitance out with or without ``-pin_cap_included``. The writer joins the pin with a 0 Ω resistor and says in ``*DESIGN_FLOW`` whether the pin is included, and the comparison passes ``-pin_cap_included`` when it is.
+     - ``tests/test_spef.py`` (read back in both units, with and without the pin), the ``opensta`` class of ``make coupled-net``
    * - Falling victims and sg13g2_dlhq_1 were not run.
      - Both edges of sg13g2_dfrbp_2 CLK to Q and of sg13g2_dlhq_1 GATE to Q are in the comparison matrix.
      - ``make coupled-net``, ``reports/coupled-net.md``
