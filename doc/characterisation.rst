@@ -92,6 +92,12 @@ Each arc family has a deck template in ``ovlet/decks/``. The cell's subcircuit i
    * - ``constraint.sp``
      - setup, hold, recovery, removal and pulse width probes
      - per constraint kind, in the table under Constraints
+   * - ``receiver_cap.sp``
+     - capacitance of the playback receivers
+     - the net with only the receivers on it ramps up and down (ECSM playback)
+   * - ``playback.sp``
+     - an ECSM waveform played back into the receivers
+     - a reference edge marks the time origin, and the net follows the table's crossing times (ECSM playback)
 
 The flop decks write one source line for each pin of the data function (``next_state``), and the latch decks take the gate's pin and its open level from ``enable``, so the same templates serve sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and sg13g2_sdfrbp_1, and sg13g2_dlhq_1 (GATE) and sg13g2_dllr_1 (GATE_N). A latch with a reset holds RESET_B high in its gate and data decks. The decks of sg13g2_dfrbp_2 and sg13g2_dlhq_1 came through this unchanged byte for byte, apart from the flop hold probes described under Constraints, and ``tests/test_deck_fingerprints.py`` holds every deck of those two cells to ``tests/cases/deck_fingerprints.json`` (written by that test file when run as a script).
 
