@@ -1,5 +1,3 @@
-import csv
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,7 +7,8 @@ from ovlet.characterize import families
 from ovlet.characterize.cells import CAP_EDGES_NS, spec
 from ovlet.characterize.run import (CAP_SETTLE_NS, CAP_SLEW_NS, WINDOW_ERRORS, WINDOW_RETRIES, Characterizer,
                                     merge_sides)
-from ovlet.characterize.unseen import LAST_AT, _arc_label, _model_tables, bound_ps
+from ovlet.characterize import unseen
+from ovlet.characterize.unseen import LAST_AT, BoundedError, _arc_label, arc_tables, misses
 from ovlet.models import ecsm
 from ovlet.models.ecsm import GridError
 from ovlet.spice import measure
@@ -302,7 +301,7 @@ def net_capacitance(load, receiver_pf):
 
 # comparison
 @dataclass
-class Row:
+class Row(BoundedError):
     corner: str
     cell: str
     arc: str
@@ -320,19 +319,6 @@ class Row:
     def error_ps(self):
         return self.playback_ps - self.direct_ps
 
-    @property
-    def error_pct(self):
-        return 100.0 * self.error_ps / self.direct_ps if self.direct_ps else math.inf
-
-    @property
-    def bound_ps(self):
-        return bound_ps(self.direct_ps)
-
-    @property
-    def share(self):
-        """Error as a share of the bound; above 1 misses."""
-        return abs(self.error_ps) / self.bound_ps
-
     def csv_row(self):
         return [self.corner, self.cell, self.arc, self.when, self.edge, self.kind, f"{self.slew_ns:g}",
                 f"{self.load_pf:g}", f"{self.net_cap_pf:g}", self.quantity, f"{self.direct_ps:.4f}",
@@ -343,15 +329,7 @@ def worst(rows):
     """The row whose error is the largest share of its bound; the first such row on a tie."""
     if not rows:
         raise PlaybackError("no playback was compared")
-    top = rows[0]
-    for row in rows[1:]:
-        if row.share > top.share:
-            top = row
-    return top
-
-
-def misses(rows):
-    return [row for row in rows if row.share > 1.0]
+    return unseen.worst(rows)
 
 
 def quantities(fractions):
@@ -408,14 +386,10 @@ def check_cell(characterizer, root, cell, arcs=None, kinds=KINDS, receivers=None
             raise PlaybackError(f"{cell} has no delay arc {', '.join(unknown)}")
     plans = []
     for arc in chosen:
-        found = _model_tables(tables, arc)
+        found = arc_tables(tables, arc, path, PlaybackError)
         if not found:
             raise PlaybackError(f"{path} has no table for {arc.name}")
-        if sorted(t.output_edge for t in found) != sorted(arc.edges):
-            raise PlaybackError(f"{path}: {arc.name} has tables for {[t.output_edge for t in found]}")
         first = found[0]
-        if any(list(t.index_1) != list(first.index_1) or list(t.index_2) != list(first.index_2) for t in found):
-            raise PlaybackError(f"{path}: the edges of {arc.name} have different indices")
         name = f"{cell}/{corner}/{arc.name}"
         points = [p for p in playback_points(first.index_1, first.index_2, name,
                                              max(receivers[t.output_edge] for t in found)) if p[0] in kinds]
@@ -465,13 +439,7 @@ def check_cell(characterizer, root, cell, arcs=None, kinds=KINDS, receivers=None
 
 
 def write_csv(path, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(CSV_COLUMNS)
-        for row in rows:
-            writer.writerow(row.csv_row())
+    unseen.write_csv(path, rows, CSV_COLUMNS)
 
 
 def summary(rows):

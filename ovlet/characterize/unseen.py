@@ -148,8 +148,28 @@ def read_nldm(path, cell):
     return tables
 
 
+class BoundedError:
+    """Error of a figure against its direct run, as a share of the 5 % or 2 ps bound.
+
+    The row gives error_ps and direct_ps.
+    """
+
+    @property
+    def error_pct(self):
+        return 100.0 * self.error_ps / self.direct_ps if self.direct_ps else math.inf
+
+    @property
+    def bound_ps(self):
+        return bound_ps(self.direct_ps)
+
+    @property
+    def share(self):
+        """Error as a share of the bound; above 1 misses."""
+        return abs(self.error_ps) / self.bound_ps
+
+
 @dataclass
-class Row:
+class Row(BoundedError):
     corner: str
     cell: str
     arc: str
@@ -166,19 +186,6 @@ class Row:
     @property
     def error_ps(self):
         return self.model_ps - self.direct_ps
-
-    @property
-    def error_pct(self):
-        return 100.0 * self.error_ps / self.direct_ps if self.direct_ps else math.inf
-
-    @property
-    def bound_ps(self):
-        return bound_ps(self.direct_ps)
-
-    @property
-    def share(self):
-        """Error as a share of the bound; above 1 misses."""
-        return abs(self.error_ps) / self.bound_ps
 
     def csv_row(self):
         return [self.corner, self.cell, self.arc, self.when, self.edge, self.kind, f"{self.slew_ns:g}",
@@ -210,6 +217,19 @@ def _model_tables(tables, arc):
             == (arc.output, arc.related, arc.timing_type, arc.when)]
 
 
+def arc_tables(tables, arc, path, error=UnseenError):
+    """The model's tables of an arc, one an output edge on a common index; empty when it lacks the arc."""
+    found = _model_tables(tables, arc)
+    if not found:
+        return found
+    if sorted(t.output_edge for t in found) != sorted(arc.edges):
+        raise error(f"{path}: {arc.name} has tables for {[t.output_edge for t in found]}")
+    first = found[0]
+    if any(list(t.index_1) != list(first.index_1) or list(t.index_2) != list(first.index_2) for t in found):
+        raise error(f"{path}: the edges of {arc.name} have different indices")
+    return found
+
+
 def check_cell(characterizer, root, cell, arcs=None, kinds=KINDS):
     """Rows comparing the written ECSM and NLDM tables of a cell with direct runs at unseen points.
 
@@ -236,17 +256,13 @@ def check_cell(characterizer, root, cell, arcs=None, kinds=KINDS):
     for arc in spec(cell).arcs:
         if arcs is not None and arc.name not in arcs and arc.name.split(" when ")[0] not in arcs:
             continue
-        found = _model_tables(tables, arc)
+        found = arc_tables(tables, arc, ecsm_path)
         if not found:
             if arcs is not None:
                 raise UnseenError(f"{ecsm_path} has no table for {arc.name}")
             absent.append(arc.name)
             continue
-        if sorted(t.output_edge for t in found) != sorted(arc.edges):
-            raise UnseenError(f"{ecsm_path}: {arc.name} has tables for {[t.output_edge for t in found]}")
         first = found[0]
-        if any(list(t.index_1) != list(first.index_1) or list(t.index_2) != list(first.index_2) for t in found):
-            raise UnseenError(f"{ecsm_path}: the edges of {arc.name} have different indices")
         for t in found:
             if (arc.output, arc.related, arc.timing_type, arc.when, t.output_edge) not in nldm:
                 raise UnseenError(f"the Liberty of {cell} at {corner} has no {t.output_edge} tables of {arc.name}")
@@ -279,12 +295,12 @@ def check_cell(characterizer, root, cell, arcs=None, kinds=KINDS):
     return rows, absent
 
 
-def write_csv(path, rows):
+def write_csv(path, rows, columns=CSV_COLUMNS):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(CSV_COLUMNS)
+        writer.writerow(columns)
         for row in rows:
             writer.writerow(row.csv_row())
 
