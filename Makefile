@@ -47,12 +47,13 @@ export PDK = ihp-sg13g2
 export TMPDIR ?= /tmp
 
 .PHONY: demo test venv unit sample unseen coupled-net signoff pending clean characterize unseen-all fault-q-driver wire-report \
-	coupled-net-report check-miller check-opensta playback fault-ecsm-swap check-playback-flop
+	coupled-net-report check-miller check-opensta playback fault-ecsm-swap check-playback-flop recordings \
+	recordings-rebuild cuts
 
 demo: venv
 	$(OVLET)
 
-test: venv unit sample unseen coupled-net playback signoff pending
+test: venv unit sample unseen recordings-rebuild coupled-net playback signoff pending
 	@echo "== done $$(date +%T)"
 
 venv:
@@ -102,6 +103,13 @@ coupled-net:
 	rm -rf build/coupled
 	$(COUPLED) --cache build/coupled/cache --run-root build/coupled --report build/coupled/coupled-net.md
 
+# one arc's stage recordings rebuilt from an empty cache and held to the committed ones
+recordings-rebuild:
+	@echo "== recordings-rebuild $$(date +%T)"
+	rm -rf build/record
+	$(OVLET) record --cell $(FLOP) --arc 'CLK->Q' --corner tt --compare --jobs $(JOBS) \
+		--cache build/record/cache --run-root build/record
+
 # ECSM playback of the sample's delay arcs at tt, from an empty cache
 define playback_cell
 $(OVLET) playback --cell $(1) $(PLAYBACK_$(1)) --corner tt --jobs $(JOBS) \
@@ -147,6 +155,20 @@ unseen-all: venv
 	$(foreach corner,$(CORNERS),$(OVLET) check unseen signoff/pending --corner $(corner) --jobs $(JOBS) \
 		--cache build/unseen-all/cache --run-root build/unseen-all --csv build/unseen-all/$(corner).csv
 	)
+
+# offline run that makes the committed stage recordings ecsm/<corner>/<cell>.stage.json
+# of every delay arc, and their report
+recordings: venv
+	rm -rf build/recordings
+	$(OVLET) record $(foreach corner,$(CORNERS),--corner $(corner)) --jobs $(JOBS) --spread \
+		--cache build/recordings/cache --run-root build/recordings --report reports/stage-recordings.md
+
+# offline study of the stage-mode cuts of every output; fails where the cell
+# table's cut is not the one the study picks
+cuts: venv
+	rm -rf build/cuts
+	$(OVLET) check cuts signoff/pending --jobs $(JOBS) --cache build/cuts/cache --run-root build/cuts \
+		--report reports/cuts.md
 
 # one core, so the report's CPU times are those of a single solve
 wire-report: venv

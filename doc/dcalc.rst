@@ -1,7 +1,7 @@
 Coupled-net delay
 =================
 
-``ovlet delay`` with a wire gives the delay and output slew of a cell arc that drives a victim net coupled to two neighbour lines. The capacitances of the net come from the field solver, and the behaviour of the driver comes from the ECSM table of the arc at tt. A neighbour that is still, follows the victim or mirrors it is handled by the Miller mode, which reads the table at an effective load. A neighbour that moves as a ramp with its own arrival and slew is handled by the waveform mode, which integrates the victim's waveform against a current taken from the table. The code is in ``ovlet/dcalc/``. Inside the package loads are in pF and times in ns, as in the ECSM files, and the command prints fF and ps.
+``ovlet delay`` with a wire gives the delay and output slew of a cell arc that drives a victim net coupled to two neighbour lines. The capacitances of the net come from the field solver, and the behaviour of the driver comes from the ECSM table of the arc at tt. A neighbour that is still, follows the victim or mirrors it is handled by the Miller mode, which reads the table at an effective load. A neighbour that moves as a ramp with its own arrival and slew, or a neighbour line driven by a second cell, is handled by the stage mode, which simulates the output side of the cell at transistor level and takes the front of the cell from recorded waveforms. The code is in ``ovlet/dcalc/``. Inside the package loads are in pF and times in ns, as in the ECSM files, and the command prints fF and ps.
 
 Net
 ---
@@ -23,31 +23,108 @@ Each neighbour is quiet, switches the same way as the victim or switches opposit
 
 and the delay, the slew and the crossing of every fraction are read from the ECSM table at (input slew, C_eff) by its bilinear interpolation. A point off the grid of the table is refused, and so is a ramp neighbour.
 
-Waveform mode
--------------
+Stage mode
+----------
 
-Each load C of the table defines a trajectory, the crossing time plotted against the share u of the swing, and along that trajectory the cell delivers the current C du/dt. At the input slew the crossing times are interpolated in slew. Between two loads of the index the crossing time at a given level is taken as linear in the load, as in the bilinear interpolation of the table, and between fractions a monotone cubic (PCHIP) through the crossing times gives dT/du. At a point (t, u) the load whose trajectory passes through it is found between the two loads whose trajectories lie either side, and the current I(t, u) is that load divided by its dT/du. The victim then follows
+The ECSM table records how the output moves into a plain load, and it says nothing about how the cell answers a neighbour that pushes the output off those trajectories. The stage mode therefore keeps the output side of the cell at transistor level. Each output has a cut, a set of internal nodes named in the cell table (``CellSpec.cuts`` in ``ovlet/characterize/cells.py``). ``region`` in ``ovlet/dcalc/cut.py`` takes from the kit netlist every transistor of the output's connected part once the cut nodes, the rails and the input pins are taken out, with the lines exactly as the netlist writes them. The reduced deck (``ovlet/decks/stage.sp``, built by ``stage_point`` in ``ovlet/dcalc/stage.py``) holds that subcircuit and drives each cut node, and each input pin that the region touches, with a PWL source of its recorded waveform. The output drives the victim net, any other output inside the region drives its own load, and each neighbour node is an ideal source (quiet, equal, mirror or ramp) or the output of a second cell's reduced deck. A ``.nodeset`` of every inside node from the recording puts the latches of the region in the recorded state. One ngspice run of the reduced deck for each edge, through the libngspice session and result cache of the characterisation, gives the victim's crossings, each fraction taking its last crossing in the window as in the direct runs.
 
-.. code-block:: text
+Cuts
+   Each cut was chosen by ``ovlet check cuts`` (``make cuts``, report ``reports/cuts.md``). For each candidate cut one deck holds a quiet cell at the recordings' victim load, the whole cell driving the coupled net, and the reduced deck driving a copy of that net with its cut nodes copied from the quiet cell by voltage-controlled sources, so the cut's own error is seen apart from the recordings. The cases are the coupling geometry at 0.0966 ns input slew with both lines ramps of 10, 20 or 100 ps, the same way or opposite, before, during or after the victim's edge, and for a cell with two outputs a 20 ps ramp on the other output's own net. The cut taken is the one with the fewest transistors whose worst delay and slew errors lie within 1 %, leaving the rest of the 5 % bound to the recordings. The check fails when the cell table names another cut or another swing. The committed report was written on 2026-12-21 from the result cache of two earlier runs of the same study that day, which simulated its 1152 decks on 8 workers (912 of them in 699 s, then the 10 ps cases).
 
-   C_tot du/dt = I(t, u) + Σ c_i du_i/dt
+.. list-table:: Cuts at tt, from reports/cuts.md
+   :header-rows: 1
+   :widths: 16 8 22 10 12 16 16
 
-where c_i is the coupling to neighbour i and u_i is the share of its swing, counted in the sense of the victim. A ramp neighbour moves linearly between 0 and 100 % of its swing, centred on its arrival. A neighbour given as same or opposite instead of as a ramp takes its coupling off C_tot or counts it twice. With every neighbour quiet the victim follows the trajectory of the table at C_tot, so the mode then gives the crossings of the table at that load.
+   * - Cell
+     - Output
+     - Cut
+     - Transistors
+     - Outputs inside
+     - Worst delay
+     - Worst slew
+   * - sg13g2_dfrbp_2
+     - Q
+     - net4, clkpos, clkneg
+     - 16
+     - Q, Q_N
+     - +0.11 % (rise, Q_N net same 20 ps before)
+     - +0.32 % (fall, Q_N net same 20 ps before)
+   * - sg13g2_dfrbp_2
+     - Q_N
+     - net6, clkpos, clkneg
+     - 23
+     - Q, Q_N
+     - −0.04 % (fall, opposite 20 ps during)
+     - −0.21 % (fall, opposite 10 ps after)
+   * - sg13g2_dfrbpq_1
+     - Q
+     - net5
+     - 4
+     - Q
+     - +0.14 % (rise, same 100 ps before)
+     - +0.14 % (fall, same 100 ps before)
+   * - sg13g2_sdfrbp_1
+     - Q
+     - net5
+     - 4
+     - Q
+     - +0.22 % (rise, Q_N net same 20 ps before)
+     - +0.17 % (rise, same 100 ps before)
+   * - sg13g2_sdfrbp_1
+     - Q_N
+     - net6, clkpos, clkneg
+     - 23
+     - Q, Q_N
+     - −0.02 % (fall, opposite 100 ps after)
+     - −0.04 % (fall, opposite 20 ps after)
+   * - sg13g2_dlhq_1
+     - Q
+     - qint, GATE_BB, GATE_B
+     - 8
+     - Q
+     - +0.12 % (rise, same 100 ps before)
+     - +0.12 % (fall, same 100 ps before)
+   * - sg13g2_dllr_1
+     - Q
+     - qint, gnb, gnbb
+     - 14
+     - Q, Q_N
+     - +0.07 % (fall, same 100 ps before)
+     - +0.12 % (rise, same 100 ps before)
+   * - sg13g2_dllr_1
+     - Q_N
+     - qint_b
+     - 4
+     - Q_N
+     - +0.11 % (fall, Q net same 20 ps before)
+     - +0.17 % (fall, same 100 ps before)
+   * - sg13g2_lgcp_1
+     - GCLK
+     - int_GATE
+     - 6
+     - GCLK
+     - +0.03 % (rise, same 100 ps before)
+     - +0.03 % (rise, same 100 ps before)
 
-Start of the integration
-   At light loads a kick of the output stage delays the first crossings. Q of sg13g2_dfrbp_2 rising at 0.0966 ns input slew crosses 2 % at 231.3 ps with 1 fF and at 227.9 ps with 23.9 fF, so the trajectories cross and the current is no function of (t, u) there. The integration therefore starts at the first fraction from which every heavier load crosses every level later. At 0.0966 ns this is 10 % for two arcs of sg13g2_dfrbp_2 (CLK to Q rising, and RESET_B to Q with CLK low) and 2 % for every other arc of sg13g2_dfrbp_2 and sg13g2_dlhq_1. The start time is the crossing of that fraction which the table gives at C_tot.
+   A one-stage cut (net1 of the flop's Q, qint_b of the latches' Q, net3 of GCLK) misses the slew for a fast neighbour, because its node moves from the recording through the output stage's gate-drain capacitance. Q_N of the flops is one stage from net5, the slave latch's node, so its cut must reach the master latch. A cut that leaves the other output outside the region ignores a neighbour on that output's net, and the study's cases with such a neighbour measure what that costs.
 
-Held phase
-   Before the start the coupled charge is taken to flow through the transistor that holds the victim at its starting rail. The waveform there is the trajectory of the table at C_tot plus an offset that follows C_tot du/dt = −G u + push, where push is the current coupled in by the ramps and G is the holding conductance. G is read from the table of the other edge. Across the last interval (90 % to 98 %) of its heaviest load the current divided by the mean distance to the rail gives the conductance. A neighbour that has settled well before the start therefore counts as quiet at its new level, and one still moving leaves an offset from which the integration starts. With the offset set to zero (``held_offsets`` returning zeros, a run of the comparison against the same direct runs that is not kept in the report) the first miss came at strength 0.269 with 60 ideal-ramp cases answered below it, against 0.477 and 80 with the offset.
+Swing
+   The study's 10 ps ramps push the victim up to 0.73 of vdd beyond a rail, further than any case of the comparison. Each cut carries the largest excursion of its study, rounded down to 0.01, and a stage run whose victim (or second cell) goes further beyond a rail is refused, because the cut was not measured there.
 
-Current outside the fractions
-   Below the start level the current of that level is taken, because the driver is still in saturation there. Above 98 % the current falls in proportion to what is left of the swing.
+Recordings
+   ``ovlet record`` runs the whole cell in the characterisation's own testbench at every input slew of the table's slew index and at three loads of the other outputs (open, the middle of the table's load index and its largest load), with the victim at 20 fF, and keeps the waveforms of the cut nodes and of the input pins the region touches. An arc with several side states takes at each point the state whose victim crosses its middle last, as the tables do. Each waveform is kept from 50 ps before the input ramp to the end of the edge's window, in ns from the input's 50 % crossing, reduced to the points that keep every sample within 0.03 % of vdd, and written as whole steps of 10 fs and 1e-4 of vdd. The files are ``ecsm/<corner>/<cell>.stage.json`` (format ``ovlet-stage-recordings``, version 1, with the command that made them). The 30 files of the six cells at the five corners hold 4.8 MB. ``make recordings`` writes all of them and ``reports/stage-recordings.md``, which gives the runs, time and spread of the committed ones. In CI ``make recordings-rebuild`` rebuilds sg13g2_dfrbp_2 CLK to Q at tt and fails when any sample moves by more than 2 mV per volt of vdd.
 
-Crossings
-   Each fraction takes the last upward crossing, in the sense of the victim, of the integrated waveform, as the direct runs do. Fractions below the start level take their crossings from the held waveform.
+Interpolation
+   Between recordings the stage mode interpolates linearly in input slew and in the load of the other outputs. Each waveform is resampled at 1000 equal steps of its cumulative voltage travel, so two monotonic edges blend into the edge whose crossing time at every level is the linear blend of theirs, as in the bilinear interpolation of an ECSM table, and flat stretches keep their length. A slew or load outside the recorded index is refused, never clamped.
 
-Effective Miller factor
-   For each ramp k = 1 − Δu_i / Δu, where Δu_i is the move of the neighbour and Δu that of the victim, both in the sense of the victim, from the 2 % crossing of the table at C_tot to the 50 % crossing of the victim. A quiet neighbour gives 1, one equal to the victim 0 and a mirror 2. The C_eff of the R_wire × C_eff product is formed with these factors.
+Other outputs
+   ``--other-load`` gives the load on the other outputs. Its default is the tables' convention, every output at the net's quiet total, and the command prints which was used. Q of sg13g2_dfrbp_2 rising takes 290.1 ps with Q_N open and 273.8 ps with Q_N at the 28.17 fF quiet total, so the recordings are looked up at that load. An other output inside the region drives its load in the reduced deck, and one outside reaches the victim only through the recordings.
+
+Second cell
+   A neighbour line driven by a second cell is a second reduced deck in the same run, from that cell's own recordings at its input slew and offset, with its line's own ground, pin and outer coupling. Both victims and their coupling are solved together, so there is no outer iteration.
+
+Quiet check
+   With every neighbour quiet and the other outputs at the tables' convention the stage mode must give the ECSM table's crossings at the total load within 1 % or 1 ps, at every fraction. ``tests/test_stage_quiet.py`` checks it at a grid point (0.0966 ns, 23.9 fF) and off the grid (0.13 ns, 35 fF) for sg13g2_dfrbp_2 CLK to Q, and off the grid (0.13 ns, 18 fF) for sg13g2_dlhq_1 GATE to Q and sg13g2_lgcp_1 CLK to GCLK, both edges, and holds the same runs to the whole cell at the same point within the same bound. Every case meets the whole cell. sg13g2_lgcp_1 GCLK falling misses the table by 1.3 % at 2, 10 and 20 %, where the whole cell agrees with the stage mode within 0.02 ps, so the miss is the table's bilinear interpolation at that point. It stands on ``signoff/pending`` as ``cases:stage-quiet/sg13g2_lgcp_1/CLK->GCLK/fall``.
 
 The command
 -----------
@@ -86,13 +163,19 @@ The command
      - receiving pin capacitance in pF
      - as above
    * - ``--neighbour``
-     - ``NAME=quiet``, ``NAME=same`` or ``NAME=opposite``, or a ramp ``NAME=rise,ARRIVAL,SLEW`` or ``NAME=fall,ARRIVAL,SLEW``, given at most once for each of ``left`` and ``right``
+     - ``NAME=quiet``, ``NAME=same`` or ``NAME=opposite``, a ramp ``NAME=rise,ARRIVAL,SLEW`` or ``NAME=fall,ARRIVAL,SLEW``, or the left line driven by a second cell ``left=CELL:ARC,same,OFFSET[,SLEW]`` or ``left=CELL:ARC,opposite,OFFSET[,SLEW]``, given at most once for each of ``left`` and ``right``
      - quiet
    * - ``--mode``
-     - ``miller`` or ``waveform``
-     - ``waveform`` when a neighbour is a ramp, else ``miller``
+     - ``miller`` or ``stage``
+     - ``stage`` when a neighbour is a ramp or a second cell, else ``miller``
+   * - ``--other-load``
+     - stage mode: load in pF on the other outputs of the cell, as ``PF`` for all of them or ``PIN=PF``, and on a second cell's as ``left.PIN=PF``, repeatable
+     - the net's quiet total, the tables' convention
+   * - ``--cache``, ``--run-root``
+     - stage mode: result cache and run folders
+     - ``$OVLET_CACHE`` or ``build/cache``, ``build/delay``
 
-The arrival of a ramp is its 50 % crossing in ns after the 50 % crossing of the victim's input, and may be negative. Its slew, which must be positive, is measured between the slew thresholds of the library (20 % and 80 %).
+The arrival of a ramp is its 50 % crossing in ns after the 50 % crossing of the victim's input, and may be negative. Its slew, which must be positive, is measured between the slew thresholds of the library (20 % and 80 %). A second cell's offset is its input's 50 % crossing after the victim's, and its input slew defaults to the victim's. With ``same`` its output edge follows the victim's, and with ``opposite`` it makes the other edge. The stage mode takes unconditional arcs and the recordings of the corner under the models folder.
 
 .. list-table:: Result columns
    :header-rows: 1
@@ -105,11 +188,11 @@ The arrival of a ramp is its 50 % crossing in ns after the 50 % crossing of the 
    * - ``slew ps``
      - 20 % to 80 % time times ``slew_derate_from_library``
    * - ``C_eff fF``
-     - the load the table was read at in the Miller mode, the load formed with the effective factors in the waveform mode
+     - the load the table was read at in the Miller mode, ``-`` in the stage mode
    * - ``k left``, ``k right``
-     - Miller factor of each neighbour, effective in the waveform mode
+     - Miller factor of each neighbour in the Miller mode, ``-`` in the stage mode
    * - ``R C_eff ps``
-     - R_wire × C_eff, marked ``over 1 % of the delay`` when flagged
+     - R_wire × C_eff (the quiet total in the stage mode), marked ``over 1 % of the delay`` when flagged
 
 Below these the crossings of all eleven fractions are printed for each edge. A refusal ends the command with one line on standard error and exit status 1, and an option that does not fit ends it with status 2.
 
@@ -129,23 +212,48 @@ Below these the crossings of all eleven fractions are printed for each edge. A r
         rise  229.96  245.89  259.99  273.05  286.18  299.85  314.51  330.96  351.10  381.23  444.26
         fall  206.10  219.23  231.55  242.81  253.85  265.02  276.60  288.97  303.08  322.30  359.23
 
-A falling ramp on the left line, with its 50 % crossing 0.2 ns after that of the input and a slew of 0.3 ns:
+A falling ramp on the left line, with its 50 % crossing 0.2 ns after that of the input and a slew of 0.3 ns, in the stage mode (run on 2026-12-21 with the committed recordings):
 
 .. code-block:: text
 
    $ ovlet delay --cell sg13g2_dfrbp_2 --arc 'CLK->Q' --slew 0.0966 --layer Metal2 --length 100 \
          --receiver sg13g2_dfrbp_2/D --neighbour left=fall,0.2,0.3
-   sg13g2_dfrbp_2 CLK->Q at tt, input slew 0.0966 ns, waveform mode
+   sg13g2_dfrbp_2 CLK->Q at tt, input slew 0.0966 ns, stage mode
    net: Metal2, width 0.2 um, spacing 0.21 um, length 100 um, receiving pin sg13g2_dfrbp_2/D from lib/tt/sg13g2_dfrbp_2.lib
      ground 1.746 fF  pin 1.720 fF  coupling left 12.350 fF  coupling right 12.350 fF  total 28.167 fF  resistance 44.00 ohm
      neighbours: left=fall,0.2,0.3
+     other output Q_N: 28.167 fF (the tables' convention, the net's quiet total)
      edge   delay ps   slew ps  C_eff fF   k left  k right  R C_eff ps
-     rise     287.83     73.59    31.124     1.24     1.00       1.369
-     fall     248.27     52.02    25.797     0.81     1.00       1.135
+     rise     293.12     72.85         -        -        -       1.239
+     fall     247.49     52.01         -        -        -       1.239
      crossings after the input's 50 % crossing, ps:
      fraction    0.02     0.1     0.2     0.3     0.4     0.5     0.6     0.7     0.8     0.9    0.98
-        rise  231.49  244.33  255.66  266.38  276.93  287.83  299.50  312.71  329.26  356.07  448.43
-        fall  204.79  212.37  223.02  231.82  240.10  248.27  256.56  265.29  275.04  287.78  308.83
+        rise  238.43  250.16  261.48  271.91  282.32  293.12  304.74  317.88  334.33  360.69  455.94
+        fall  195.68  211.40  222.13  231.03  239.34  247.49  255.75  264.43  274.14  286.89  307.66
+     the stage mode reads no C_eff; R C_eff uses the net's quiet total
+
+The left line driven by sg13g2_dlhq_1, whose GATE opens 0.1 ns after the victim's clock and whose Q moves opposite to the victim, both reduced decks in one run:
+
+.. code-block:: text
+
+   $ ovlet delay --cell sg13g2_dfrbp_2 --arc 'CLK->Q' --slew 0.0966 --layer Metal2 --length 100 \
+         --receiver sg13g2_dfrbp_2/D --neighbour 'left=sg13g2_dlhq_1:GATE->Q,opposite,0.1'
+   sg13g2_dfrbp_2 CLK->Q at tt, input slew 0.0966 ns, stage mode
+   net: Metal2, width 0.2 um, spacing 0.21 um, length 100 um, receiving pin sg13g2_dfrbp_2/D from lib/tt/sg13g2_dfrbp_2.lib
+     ground 1.746 fF  pin 1.720 fF  coupling left 12.350 fF  coupling right 12.350 fF  total 28.167 fF  resistance 44.00 ohm
+     neighbours: left=sg13g2_dlhq_1:GATE->Q,opposite,0.1
+     other output Q_N: 28.167 fF (the tables' convention, the net's quiet total)
+     edge   delay ps   slew ps  C_eff fF   k left  k right  R C_eff ps
+     rise     279.67     89.38         -        -        -       1.239
+     fall     247.55     49.98         -        -        -       1.239
+     crossings after the input's 50 % crossing, ps:
+     fraction    0.02     0.1     0.2     0.3     0.4     0.5     0.6     0.7     0.8     0.9    0.98
+        rise  228.02  240.79  251.15  259.98  269.06  279.67  293.22  311.53  340.53  411.51  484.50
+        fall  204.43  214.87  224.28  232.49  240.15  247.55  255.04  263.33  274.27  296.63  452.28
+     crossings of the left line, driven by sg13g2_dlhq_1, by its own edge, ps:
+        fall  313.69  323.15  334.51  345.59  356.60  367.73  379.23  391.60  406.05  427.29  478.33
+        rise  312.66  321.99  333.68  345.61  357.98  371.04  385.23  401.40  421.63  452.93  520.83
+     the stage mode reads no C_eff; R C_eff uses the net's quiet total
 
 SPEF
 ----
@@ -215,46 +323,40 @@ The first example above with ``--spef build/victim.spef`` adds the line ``wrote 
 Refusals
 --------
 
-The waveform mode refuses two kinds of case, each listed on ``signoff/pending`` with its measured error.
-
-The strength of a ramp is its coupling over C_tot times the quiet 20 % to 80 % slew of the victim at C_tot over the slew of the ramp, and the strengths of all ramps are summed. Above 0.36 the mode refuses. In the comparison on the committed tt tables the weakest ramp that missed 5 % or 2 ps had a strength of 0.370 (sg13g2_dfrbp_2 CLK to Q rising, ground geometry, 20 ps ramps switching the same way before the edge, slew −5.83 %), and 0.354 was the strongest below it, which met its bound. The limit was 0.4 on the earlier tables, characterised at ``reltol=1e-4``, where that case left the table's load range and was refused for it. The refused range is row ``delay:waveform-strength``.
-
-A trajectory that leaves the load range of the table is refused with the time, the share of the swing and the neighbours then moving, and is never clamped. These cases are row ``delay:waveform-load-range``.
-
-The Miller mode and the waveform mode also refuse an input slew off the table, a C_eff or C_tot outside its loads, and a neighbour that the net does not have.
-
-Neighbour driven by a cell
---------------------------
-
-When the neighbour line is driven by a second cell, its ramp depends on the victim as much as the victim depends on it. ``pair`` in ``ovlet/dcalc/mutual.py`` computes both nets in the waveform mode, each with the other as a ramp whose arrival and slew come from the result of the other. The first ramp of the neighbour is read from its own table at its quiet total. The rounds repeat until neither 50 % crossing moves by more than 0.2 ps. A pair that has not settled after 6 rounds is refused under the key ``delay:pair-settling``, which has no row on ``signoff/pending``, so such a case fails the comparison.
+The Miller mode refuses an input slew off the table, a C_eff outside its loads and a ramp neighbour. The stage mode refuses an input slew or other-output load outside the recordings, a recording made with another cut than the cell table names, a neighbour on an output that its cut leaves outside the reduced deck, and a victim or second cell that goes further beyond a rail than its cut was measured at. Both modes refuse a neighbour that the net does not have. Each refusal names the case and is never clamped. A refused case of the comparison must stand on ``signoff/pending`` under ``delay:stage-recording-range`` or ``delay:stage-swing``.
 
 Comparison with direct runs
 ---------------------------
 
-``ovlet check coupled-net signoff/pending`` runs both modes against direct ngspice runs of the kit netlists. ``ovlet/dcalc/direct.py`` renders the decks ``coupled_flop_clock.sp`` and ``coupled_latch_gate.sp`` of ``ovlet/decks/``, and ``ovlet/dcalc/driven.py`` renders ``coupled_two_cells.sp`` for the cell-driven cases. The victim output drives ``cground`` (ground of the wire plus the pin) and a capacitor to each neighbour node. A quiet neighbour node is a 0 V source, an equal one a VCVS that follows the output, a mirror a VCVS that gives VDD minus the output, and a ramp a PWL source. The crossings are measured with ``edge_times(..., last=True)`` of ``ovlet/spice/measure.py``, which takes the last crossing of each fraction in the window.
+``ovlet check coupled-net signoff/pending`` runs both modes against direct ngspice runs of the kit netlists. ``ovlet/dcalc/direct.py`` renders the decks ``coupled_flop_clock.sp`` and ``coupled_latch_gate.sp`` of ``ovlet/decks/``, and ``ovlet/dcalc/driven.py`` renders ``coupled_two_cells.sp`` for the cell-driven cases. The victim output drives ``cground`` (ground of the wire plus the pin) and a capacitor to each neighbour node. A quiet neighbour node is a 0 V source, an equal one a VCVS that follows the output, a mirror a VCVS that gives VDD minus the output, and a ramp a PWL source. For the case with a neighbour on Q_N's net, Q_N drives a copy of the victim's net whose left line is a ramp. The crossings are measured with ``edge_times(..., last=True)`` of ``ovlet/spice/measure.py``, which takes the last crossing of each fraction in the window, from the start of the victim's input ramp. The direct runs and the stage runs of a comparison go to the workers as one batch.
 
-In the direct runs the other output of the flop (Q_N) carries the load at which the model reads the table, which is C_eff in the Miller mode and C_tot in the waveform mode. The tables were made with both outputs at the table load, and Q moves with the load on Q_N (``doc/characterisation.rst``, Decks). Q rising into 3.47 fF took 257.7 ps with Q_N at the same load and 244.2 ps with Q_N at the 28.2 fF quiet total (section Load on Q_N of ``reports/coupled-net.md``).
+In the direct runs the other output of the flop (Q_N) carries the load at which the model reads the table, which is C_eff in the Miller mode and C_tot in the stage mode, unless the case leaves it open. The tables were made with both outputs at the table load, and Q moves with the load on Q_N (``doc/characterisation.rst``, Decks). Q rising into 3.47 fF took 257.7 ps with Q_N at the same load and 244.2 ps with Q_N at the 28.2 fF quiet total (section Load on Q_N of ``reports/coupled-net.md``).
 
-The cases use Metal2 lines 100 µm long at the minimum width of 0.2 µm, the receiving pin D of sg13g2_dfrbp_2 (1.72 fF) and an input slew of 0.0966 ns, which is a grid slew of both tables.
+The cases use Metal2 lines 100 µm long at the minimum width of 0.2 µm, the receiving pin D of sg13g2_dfrbp_2 (1.72 fF) and an input slew of 0.0966 ns, which is a grid slew of both tables, unless a case names its own. One case pair uses Metal3 at 250 µm.
 
 .. list-table:: Geometries
    :header-rows: 1
 
    * - Geometry
-     - Spacing (µm)
+     - Wire
      - Ground (fF)
      - Coupling, both sides (fF)
      - C_tot (fF)
    * - coupling
-     - 0.21
+     - Metal2, 100 µm, spacing 0.21 µm
      - 1.75
      - 24.70
      - 28.17
    * - ground
-     - 4
+     - Metal2, 100 µm, spacing 4 µm
      - 5.48
      - 1.91
      - 9.11
+   * - metal3
+     - Metal3, 250 µm, spacing 0.21 µm
+     - 3.77
+     - 62.23
+     - 67.72
 
 .. list-table:: Cases and bounds
    :header-rows: 1
@@ -265,19 +367,19 @@ The cases use Metal2 lines 100 µm long at the minimum width of 0.2 µm, the rec
      - Count
      - Bound
    * - Miller
-     - sg13g2_dfrbp_2 CLK to Q and sg13g2_dlhq_1 GATE to Q, both edges, both geometries, both neighbours quiet, same or opposite
+     - sg13g2_dfrbp_2 CLK to Q and sg13g2_dlhq_1 GATE to Q, both edges, the coupling and ground geometries, both neighbours quiet, same or opposite
      - 24
      - 5 % or 2 ps
-   * - Waveform, ideal ramps
-     - the same arcs, edges and geometries, both neighbours ramps of 20, 100 or 300 ps, the same way or opposite, arriving before (at the victim's quiet 2 % crossing), during (halfway from 2 % to 50 %) or after (halfway from 50 % to 90 %)
-     - 144
+   * - Stage, ideal ramps
+     - the same arcs, edges and geometries, both neighbours ramps of 20, 100 or 300 ps, the same way or opposite, arriving before (at the victim's quiet 2 % crossing), during (halfway from 2 % to 50 %) or after (halfway from 50 % to 90 %), 144 cases; input slews of 0.0143 and 1.8852 ns, in the first and the last interval of the slew index, with 20 ps ramps during the edge, 16 cases; sg13g2_dfrbp_2 CLK to Q, both edges, on Metal3 at 250 µm (opposite), with Q_N open (same and opposite), and with the victim's lines quiet and a 20 ps ramp on Q_N's own net, 8 cases
+     - 168
      - 5 % or 2 ps
-   * - Waveform, cell-driven
-     - sg13g2_dfrbp_2 CLK to Q, both edges, the left line driven by a second sg13g2_dfrbp_2 on the same clock (same way or opposite, with no extra load or 0.1 pF) or by sg13g2_dlhq_1 opening 0.1 ns before, with or 0.1 ns after the clock (opposite)
-     - 14
-     - 10 % or 2 ps
+   * - Stage, cell-driven
+     - sg13g2_dfrbp_2 CLK to Q, both edges, the left line driven by a second sg13g2_dfrbp_2 on the same clock (same way or opposite, with no extra load or 0.1 pF), by sg13g2_dlhq_1 opening 0.1 ns before, with or 0.1 ns after the clock (opposite), or by sg13g2_lgcp_1 GCLK, its clock 0.1 or 0.2 ns after the victim's (same way or opposite), both decks in one run
+     - 22
+     - 5 % or 2 ps
 
-A case is met when its delay and its slew both lie within the bound. ``reports/coupled-net.md`` lists every case and, for a refused one, what the waveform mode gives with the strength limit lifted. The committed report was made by ``make coupled-net-report`` with 6 workers on 2026-12-21 (195 direct runs with the OpenSTA cases, 129 s wall).
+A case is met when its delay and its slew both lie within the bound. ``reports/coupled-net.md`` lists every case with the model, the direct run, the error and the CPU time of the stage run, the cut table and the recordings used. The committed report was made by ``make coupled-net-report JOBS=6`` on 2026-12-21 (417 direct and stage runs with the OpenSTA cases, 156 s wall). Its 190 stage runs took 0.22 to 2.6 s of CPU each in their transients.
 
 .. list-table:: Worst errors in reports/coupled-net.md
    :header-rows: 1
@@ -293,18 +395,16 @@ A case is met when its delay and its slew both lie within the bound. ``reports/c
      - 0
      - +0.30 % (sg13g2_dfrbp_2 CLK to Q rising, ground, opposite)
      - −0.66 % (sg13g2_dfrbp_2 CLK to Q falling, ground, same)
-   * - Waveform, ideal ramps
-     - 77
-     - 67
-     - −3.12 % (sg13g2_dlhq_1 GATE to Q rising, coupling, opposite 300 ps during)
-     - +3.56 % (sg13g2_dfrbp_2 CLK to Q falling, ground, same 20 ps during)
-   * - Waveform, cell-driven
-     - 1
-     - 13
-     - −0.73 % (rising, flop opposite with 0.1 pF)
-     - +1.47 % (the same case)
-
-Of the refused ideal-ramp cases 66 lie above the strength limit and 1 leaves the load range. All 13 refused cell-driven cases lie above the strength limit.
+   * - Stage, ideal ramps
+     - 168
+     - 0
+     - +1.09 % (sg13g2_dfrbp_2 CLK to Q rising, coupling, opposite 100 ps after)
+     - −3.19 % (sg13g2_dfrbp_2 CLK to Q rising, coupling, same 20 ps after)
+   * - Stage, cell-driven
+     - 22
+     - 0
+     - +1.02 % (rising, latch opening 0.1 ns after the clock)
+     - +1.93 % (rising, clock gate the same way, 0.1 ns after the clock)
 
 ``make coupled-net`` runs the whole matrix from an empty cache as part of ``make test``. It fails on an answered case outside its bound, on a refused case whose row is missing from ``signoff/pending``, and on a refusal row of ``signoff/pending`` under which no case is refused, because that row must then be dropped. The planted fault ``miller_opposite_zero`` sets the factor of an opposite neighbour to 0, and ``make check-miller``, which runs the Miller cases of the coupling geometry, fails on it.
 
@@ -335,9 +435,9 @@ The comparison fails when OpenSTA is missing, ends with an error, prints any lin
 Limits
 ------
 
-- The waveform mode refuses strong ramps and trajectories that leave the load range of the table (``delay:waveform-strength``, ``delay:waveform-load-range``).
 - The wire is lumped. Its resistance is reported and flagged, and it does not enter the delay.
-- Only the two neighbour lines of one three-line cross-section couple to the victim.
-- The tables of all five corners are written, and the comparison runs at tt only.
-- The model assumes that the other output of the cell carries the load at which the table is read.
-- In the waveform mode the crossings of fractions below the start level are those of the held waveform, which is the quiet trajectory plus an offset.
+- Only the two neighbour lines of one three-line cross-section couple to the victim, and a second cell drives the left line only.
+- The comparison runs at tt only. The stage recordings are written for every corner.
+- The Miller mode assumes that the other output of the cell carries the load at which the table is read. The stage mode takes that load as an input.
+- The stage mode takes unconditional arcs from the command line, and a second cell's output edge follows or mirrors the victim's.
+- A stage run costs one ngspice transient of the reduced deck for each edge, 0.3 to 3 s of one core in the comparison.

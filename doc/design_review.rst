@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from a review of the plan made before any design work, in which each pass hunted one kind of failure, from a second reading that raised three more cases, and from the review of the coupled-net delay change (findings 10 to 14). This table records each finding against the design as it stands. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds it. Test names refer to files under ``tests/``.
+The findings below come from a review of the plan made before any design work, in which each pass hunted one kind of failure, from a second reading that raised three more cases, and from the review of the coupled-net delay change (findings 10 to 14) and from the review of the stage mode (findings 15 to 17). This table records each finding against the design as it stands. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds it. Test names refer to files under ``tests/``.
 
 Findings of the first review
 ----------------------------
@@ -113,7 +113,7 @@ Each case was run as a short ngspice transient at tt, and each held. The decks a
    * - 1
      - The Miller factor of 2 understates the delay when the opposite neighbour switches faster than the victim. With a 20 ps neighbour edge on sg13g2_dfrbp_2 Q (10 fF to ground, 10 fF coupling) the effective factor was 2.72 and the delay 10.1 ps longer than with k = 2. A fast same-direction neighbour gave k = -0.30, not 0.
      - The factor follows the neighbour's arrival and slew, from its swing up to the victim's crossing, between -1 and 3. A direct run with a faster, cell-driven neighbour in both directions comes with the calculator.
-     - The Miller mode (k of 1, 0 or 2) and the waveform mode, whose result gives the effective Miller factor of each ramp neighbour, the quantity this case measured (``doc/dcalc.rst``). The cell-driven cases of ``make coupled-net`` in ``reports/coupled-net.md``. The fast-neighbour range is refused and listed in pending ``delay:waveform-strength``.
+     - The Miller mode (k of 1, 0 or 2) for still neighbours, and the stage mode for ramps and cell-driven neighbours, which simulates the output side and so needs no factor (``doc/dcalc.rst``). The 20 ps ramps and the cell-driven cases of ``make coupled-net`` in ``reports/coupled-net.md``.
    * - 2
      - Clock-gate setup has no delay limit. On sg13g2_lgcp_1 GCLK still passed at a GATE-to-CLK separation of 70 ps with CLK to GCLK 113 % late and its pulse 146 ps short. A 10 % push-out limit is met at 91.6 ps.
      - An enabling GATE probe also needs CLK to GCLK within 10 % of its value with ample margin (GATE early by a fixed amount) and a full-width GCLK pulse. The probe ends with CLK still high, so a pulse cut short shows as GCLK falling back from the rail.
@@ -126,7 +126,7 @@ Each case was run as a short ngspice transient at tt, and each held. The decks a
 Findings of the review of the coupled-net delay change
 ------------------------------------------------------
 
-The review of the coupled-net delay change worked the method first planned, a per-fraction equivalent load, on the table of sg13g2_dfrbp_2 CLK to Q rising at tt (input slew 0.0966 ns, 19.2 fF to ground, 30 fF of coupling) against direct ngspice runs with an ideal ramp on the neighbour. That method was replaced by the integration of the current of the table described in ``doc/dcalc.rst``, and the rows below record each finding against it. A 20 ps ramp on the net of the review has a strength of about 3.3, so the failing cases themselves now lie in the refused range.
+The review of the coupled-net delay change worked the method first planned, a per-fraction equivalent load, on the table of sg13g2_dfrbp_2 CLK to Q rising at tt (input slew 0.0966 ns, 19.2 fF to ground, 30 fF of coupling) against direct ngspice runs with an ideal ramp on the neighbour. That method was replaced by an integration of the current of the table, and that in turn by the stage mode described in ``doc/dcalc.rst``, which simulates the output side of the cell. The rows below record each finding against the stage mode.
 
 .. list-table::
    :header-rows: 1
@@ -142,26 +142,26 @@ The review of the coupled-net delay change worked the method first planned, a pe
      - The swing of the neighbour was counted from the input's 50 % crossing, before the output moves, while the holding transistor of the cell absorbs that charge.
      - Opposite neighbour at 0.10 ns with 20 ps slew: direct 50 % crossing 0.3329 ns (quiet 0.3296 ns), method 0.4124 ns (+24 %), and an equivalent load of 1549 fF at 2 %.
      - high
-     - The integration starts at the first fraction from which the trajectories of the table are ordered (10 % for CLK to Q rising of sg13g2_dfrbp_2, 2 % for the other arcs of the comparison), at the time the table gives at the quiet total. Before that the victim is held through the conductance read from the other edge, so a neighbour settled well before the start counts as quiet at its new level.
-     - The ``before`` cases of the ideal-ramp matrix in ``reports/coupled-net.md`` (``make coupled-net``). The fast ones are refused under pending ``delay:waveform-strength`` and ``delay:waveform-load-range``.
+     - The holding transistors are simulated in the reduced deck, so a neighbour that moves before the output does is absorbed by them as in the cell.
+     - The ``before`` cases of the stage-mode matrix in ``reports/coupled-net.md`` (``make coupled-net``).
    * - 11
      - Refusing any equivalent load outside the table refused cases that have a valid answer.
      - At 2 % an opposite swing gives C_g + 51 C_c, outside the table for any coupling above 11.8 fF, and a same-direction swing makes it negative.
      - high
-     - No equivalent load is formed. The current at each point is read from the trajectories either side, and only a trajectory that leaves the load range of the table is refused, with the time, the share of the swing and the moving neighbours named. It is not clamped.
-     - ``make coupled-net``. The refused cases are listed in pending ``delay:waveform-load-range``.
+     - No equivalent load is formed. The stage mode drives the victim net from transistors, and refuses only a victim that goes further beyond a rail than its cut was measured at, or a slew or load outside its recordings, never clamping either.
+     - ``make coupled-net``; ``tests/test_stage_mode.py`` for the refusals
    * - 12
      - An opposite neighbour gave several solutions for one fraction.
      - Neighbour at 0.34 ns: roots 0.3133, 0.3302 and 0.3946 ns at 40 %, so the slew was 0.202 or 0.123 ns (direct 0.191 or 0.106 ns).
      - medium
-     - One waveform is integrated, and each fraction takes its last crossing, in the model and in the direct run alike.
+     - One waveform is simulated, and each fraction takes its last crossing, in the model and in the direct run alike.
      - ``test_measure.py::test_last_crossing_takes_the_third_of_three``, ``test_dcalc_direct.py::test_drawn_dip_is_measured_at_the_last_crossings``, ``test_dcalc_direct.py::test_ramp_against_the_edge_is_measured_at_its_last_crossings``
    * - 13
      - A per-fraction load spreads the Miller charge over the whole edge, so the slew misses even where the delay holds.
      - Same-direction neighbour at 0.26 ns with 20 ps slew: slew −16 %, 98 % crossing −13.5 %, delay within 0.7 ps.
      - high
-     - The current of the cell is integrated, so once the neighbour stops the rest of the edge sees the plain total capacitance.
-     - The ``during`` and ``after`` cases of the ideal-ramp matrix in ``reports/coupled-net.md`` (``make coupled-net``). The fast ones are refused under pending ``delay:waveform-strength``.
+     - The output stage is simulated, so once the neighbour stops the rest of the edge sees the plain total capacitance.
+     - The ``during`` and ``after`` cases of the stage-mode matrix in ``reports/coupled-net.md`` (``make coupled-net``).
    * - 14
      - OpenSTA 3.1.0 takes any non-zero ``-coupling_reduction_factor`` as 1.
      - 30 fF of coupling: ``report_net`` gave 47.5 fF at factors 0.5, 1 and 2, and ``report_dcalc`` 0.2860 ns at 1 and 2 against about 0.332 ns at k = 2.
@@ -186,5 +186,39 @@ Suspected and not shown by the review of the coupled-net delay change
      - Both edges of sg13g2_dfrbp_2 CLK to Q and of sg13g2_dlhq_1 GATE to Q are in the comparison matrix.
      - ``make coupled-net``, ``reports/coupled-net.md``
    * - Metal2 lines longer than about 250 µm raise the resistance flag while the comparison still treats the wire as lumped.
-     - The wire stays lumped, and a result whose R_wire × C_eff exceeds 1 % of the cell delay is flagged. The comparison uses 100 µm, where the product stays below 1 % of the delay in every answered case (``reports/coupled-net.md``, Worst errors).
-     - not exercised
+     - The wire stays lumped, and a result whose R_wire × C_eff exceeds 1 % of the cell delay is flagged. The comparison uses 100 µm of Metal2, where the product stays below 1 % of the delay, and one pair of cases on Metal3 at 250 µm, where it reaches 1.77 % and both are flagged while the direct runs treat the wire as lumped too (``reports/coupled-net.md``, Worst errors).
+     - the Metal3 cases of ``make coupled-net``; the resistive wire itself is not exercised
+
+Findings of the review of the stage mode
+----------------------------------------
+
+The waveform mode, a current taken from the table's trajectories, refused 64 of the 144 ideal-ramp cases and 13 of the 14 cell-driven ones of its own matrix. The plan replaced it by a current-source model of the output stage, which a review worked on sg13g2_dfrbp_2 at tt with a quiet cell, the coupled cell and the output transistors alone, driven by an exact copy of the quiet cell's internal node, in one deck. The stage mode as built keeps the output side at transistor level, with the cut chosen by the same kind of harness (``ovlet check cuts``, ``reports/cuts.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 7 35 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 15
+     - A fixed waveform on the output stage's input misses the slew for a fast neighbour switching the same way.
+     - Q falling, a 20 ps same-direction neighbour halfway between the 2 % and 50 % crossings: slew 27.63 against 31.08 ps (−11.1 %), Q_N −11.9 %. net1 moves up to 100 mV from its recording through the stage's gate-drain capacitance.
+     - high
+     - The cut moves back so that the stage's input is simulated. In the cut study the one-stage cut net1 of Q missed the slew by up to −57.7 % (falling, opposite 20 ps ramps after the 50 % crossing), net5 by up to +1.11 % once a neighbour on Q_N's net moved, and the cut taken for Q of sg13g2_dfrbp_2 (net4, clkpos and clkneg, 16 transistors, Q_N inside) stays within +0.11 % on delay and +0.32 % on slew. The table version with constant capacitances is not used.
+     - ``make cuts`` (``reports/cuts.md``), the stage-mode classes of ``make coupled-net``
+   * - 16
+     - The recorded waveform assumed that Q_N carries the quiet total, and the comparison hid it because the direct runs load Q_N the same way.
+     - Q rising with Q_N open: 290.1 ps against 273.8 ps with Q_N at 28.17 fF. A 20 ps neighbour on Q_N's own net moved Q by about 8 ps.
+     - high
+     - The recordings are indexed by the load of the other outputs (open, the table's middle and largest load) and looked up at it, ``--other-load`` gives it with the tables' convention as default, and the cut of Q keeps Q_N in the reduced deck, so a neighbour on Q_N's net acts through the transistors.
+     - the cases with Q_N open and with a neighbour on Q_N's net in ``make coupled-net``; ``tests/test_dcalc_cli.py::test_stage_mode_reads_the_other_load``
+   * - 17
+     - The plan's faster kit buffer as a neighbour could not be computed, because no kit buffer is characterised.
+     - The cell-driven row named a buffer with no recording or table in the project.
+     - medium
+     - The fastest neighbour is sg13g2_lgcp_1 GCLK, already characterised, beside sg13g2_dfrbp_2 and sg13g2_dlhq_1.
+     - the clock-gate cases of the cell-driven class of ``make coupled-net``

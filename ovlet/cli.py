@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 import time
@@ -9,7 +10,7 @@ from ovlet import __version__
 from ovlet.characterize import search
 from ovlet.characterize.cells import CELLS, spec
 from ovlet.kit import CORNERS, Kit, KitError
-from ovlet.models import ecsm
+from ovlet.models import default_models, ecsm
 from ovlet.models.ecsm import GridError
 from ovlet.progress import Progress
 
@@ -25,11 +26,6 @@ class CommandError(Exception):
     def __init__(self, message, status=1):
         super().__init__(message)
         self.status = status
-
-
-def default_models():
-    """The committed ecsm/ beside the package, wherever the command is run from."""
-    return Path(ovlet.__file__).resolve().parent.parent / "ecsm"
 
 
 def make_command(cell, corner, models=None):
@@ -404,26 +400,58 @@ def _receiver(args, corner):
     return receiver_capacitance(lib, cell, pin), f"{args.receiver} from lib/{corner}/{cell}.lib"
 
 
+def _cell_neighbour(text, wire, pin, slew):
+    """NAME=CELL:ARC,same|opposite,OFFSET[,SLEW] as a second cell driving that line."""
+    from ovlet.dcalc import DelayError
+    from ovlet.dcalc.stage import neighbour_line
+
+    name, _, rest = text.partition("=")
+    cell, _, rest = rest.partition(":")
+    parts = [part.strip() for part in rest.split(",")]
+    if name.strip() != "left" or len(parts) not in (3, 4) or parts[1] not in ("same", "opposite"):
+        raise DelayError(f"neighbour {text!r}: a second cell is written left=CELL:ARC,same|opposite,OFFSET[,SLEW] "
+                         f"in ns, and drives the left line")
+    check_cells([cell])
+    arc = next((a for a in spec(cell).arcs if a.name == parts[0]), None)
+    if arc is None:
+        raise DelayError(f"neighbour {text!r}: {cell} has no arc {parts[0]}")
+    try:
+        offset = float(parts[2])
+        own_slew = float(parts[3]) if len(parts) == 4 else slew
+    except ValueError:
+        raise DelayError(f"neighbour {text!r}: offset and slew must be numbers in ns") from None
+    if not (math.isfinite(offset) and math.isfinite(own_slew) and own_slew > 0):
+        raise DelayError(f"neighbour {text!r}: the offset must be finite and the slew positive")
+    return {"name": "left", "cell": cell, "arc": arc, "activity": parts[1], "offset": offset, "slew": own_slew,
+            "net": neighbour_line(wire, pin), "text": text}
+
+
 def _coupled_delay(args, corner, tables, arc_tables, header):
     from ovlet.dcalc import DelayError
     from ovlet.dcalc.calculator import Thresholds, miller
     from ovlet.dcalc.net import Wire, wire_net
     from ovlet.dcalc.neighbour import parse
-    from ovlet.dcalc.waveform import hold_conductance, waveform
 
     try:
         wire = Wire(args.layer, args.length, args.width, args.spacing)
         pin, pin_text = _receiver(args, corner)
         couplings = {"left": 0.0, "right": 0.0}
-        neighbours = [parse(text, couplings) for text in args.neighbour or ()]
-        names = [n.name for n in neighbours]
+        texts = args.neighbour or ()
+        cells = [text for text in texts if ":" in text.partition("=")[2]]
+        neighbours = [parse(text, couplings) for text in texts if text not in cells]
+        if len(cells) > 1:
+            raise CommandError("one neighbour may be driven by a second cell", status=2)
+        names = [n.name for n in neighbours] + [text.partition("=")[0].strip() for text in cells]
         if len(set(names)) < len(names):
             raise CommandError("each neighbour may be given once", status=2)
-        ramps = any(n.is_ramp for n in neighbours)
-        mode = args.mode or ("waveform" if ramps else "miller")
-        if mode == "miller" and ramps:
+        moving = any(n.is_ramp for n in neighbours) or bool(cells)
+        mode = args.mode or ("stage" if moving else "miller")
+        if mode == "miller" and moving:
             raise CommandError("the Miller mode takes quiet, same or opposite neighbours; "
-                               "ramps need --mode waveform", status=2)
+                               "ramps and second cells need --mode stage", status=2)
+        if args.other_load and mode == "miller":
+            raise CommandError("--other-load belongs to the stage mode; the Miller mode reads the tables, whose "
+                               "other outputs carry the same load", status=2)
         if args.spef and not args.receiver:
             raise CommandError("--spef needs the receiving pin as --receiver CELL/PIN, which the SPEF names",
                                status=2)
@@ -431,6 +459,8 @@ def _coupled_delay(args, corner, tables, arc_tables, header):
         raise CommandError(str(error), status=2) from None
     try:
         net = wire_net(wire, pin)
+        second = _cell_neighbour(cells[0], wire, pin, args.slew) if cells else None
+        loads = _other_loads(args, second) if mode == "stage" else {}
     except DelayError as error:
         raise CommandError(str(error), status=2) from None
     neighbours = [type(n)(n.name, net.couplings[n.name], n.activity, n.edge, n.arrival, n.slew) for n in neighbours]
@@ -441,38 +471,103 @@ def _coupled_delay(args, corner, tables, arc_tables, header):
     couplings = "  ".join(f"coupling {name} {value * 1e3:.3f} fF" for name, value in net.couplings.items())
     print(f"  ground {net.ground * 1e3:.3f} fF  pin {net.pin * 1e3:.3f} fF  {couplings}  "
           f"total {net.total * 1e3:.3f} fF  resistance {net.resistance:.2f} ohm")
-    print("  neighbours: " + ", ".join(n.label() for n in neighbours) if neighbours else "  neighbours: quiet")
-    results = []
-    for table in tables:
+    shown = [n.label() for n in neighbours] + ([second["text"]] if second else [])
+    print("  neighbours: " + ", ".join(shown) if shown else "  neighbours: quiet")
+    if mode == "miller":
         try:
-            if mode == "miller":
-                results.append(miller(table, args.slew, net, neighbours, thresholds[table.output_edge]))
-            else:
-                other = [t for t in arc_tables if t.output_edge != table.output_edge and t.when == table.when]
-                if len(other) != 1:
-                    raise DelayError(f"the model has no single {table.related_pin}->{table.pin} table of the "
-                                     f"other edge, which the waveform mode needs for the holding conductance")
-                hold = hold_conductance(other[0], args.slew)
-                results.append(waveform(table, args.slew, net, neighbours, thresholds, hold))
+            results = [miller(table, args.slew, net, neighbours, thresholds[table.output_edge]) for table in tables]
         except DelayError as error:
-            raise CommandError(f"{table.output_edge} edge: {error}") from None
+            raise CommandError(f"{error}") from None
+    else:
+        results = _stage_delay(args, corner, tables, net, neighbours, second, loads)
     print(f"  {'edge':4s}  {'delay ps':>9s}  {'slew ps':>8s}  {'C_eff fF':>8s}  "
           + "  ".join(f"{'k ' + name:>7s}" for name in net.couplings) + f"  {'R C_eff ps':>10s}")
     for item in results:
-        factors = "  ".join(f"{item.factors[name]:7.2f}" for name in net.couplings)
-        load = net.miller_load(item.factors)
+        if mode == "miller":
+            factors = "  ".join(f"{item.factors[name]:7.2f}" for name in net.couplings)
+            load = f"{net.miller_load(item.factors) * 1e3:8.3f}"
+        else:
+            factors = "  ".join(f"{'-':>7s}" for _ in net.couplings)
+            load = f"{'-':>8s}"
         flag = "  over 1 % of the delay" if item.flagged else ""
-        print(f"  {item.edge:4s}  {item.delay * 1e3:9.2f}  {item.slew * 1e3:8.2f}  {load * 1e3:8.3f}  {factors}  "
+        print(f"  {item.edge:4s}  {item.delay * 1e3:9.2f}  {item.slew * 1e3:8.2f}  {load}  {factors}  "
               f"{item.rc * 1e3:10.3f}{flag}")
     print("  crossings after the input's 50 % crossing, ps:")
     print(f"  {'fraction':>7s} " + " ".join(f"{fraction:7g}" for fraction in results[0].fractions))
     for item in results:
         print(f"  {item.edge:>7s} " + " ".join(f"{t * 1e3:7.2f}" for t in item.times))
+    if second:
+        print(f"  crossings of the {second['name']} line, driven by {second['cell']}, by its own edge, ps:")
+        for item in results:
+            own = item.edge if second["activity"] == "same" else {"rise": "fall", "fall": "rise"}[item.edge]
+            print(f"  {own:>7s} " + item.notes[0])
+    if mode == "stage":
+        print("  the stage mode reads no C_eff; R C_eff uses the net's quiet total")
     if any(item.flagged for item in results):
         print("  note: R_wire C_eff exceeds 1 % of the cell delay, and the wire is treated as lumped")
     if args.spef:
         _write_spef(args, net, neighbours, mode, pin_text)
     return 0
+
+
+def _stage_arc(args):
+    arc = next((a for a in spec(args.cell).arcs if a.name == args.arc), None)
+    if arc is None:
+        raise CommandError(f"the stage mode takes an unconditional arc, and {args.cell} {args.arc} has conditions",
+                           status=2)
+    return arc
+
+
+def _other_loads(args, second):
+    from ovlet.dcalc import stage
+
+    arc = _stage_arc(args)
+    return stage.parse_other_loads(args.other_load, args.cell, arc.output, second and second["name"],
+                                   second and second["cell"], second and second["arc"].output)
+
+
+def _stage_delay(args, corner, tables, net, neighbours, second, loads):
+    """Both edges (or the one asked) in the stage mode, one reduced-deck run an edge."""
+    from ovlet.characterize.run import Characterizer
+    from ovlet.dcalc import DelayError, stage
+    from ovlet.spice.cache import Cache
+    from ovlet.spice.runner import Runner
+
+    arc = _stage_arc(args)
+    root = Path(args.models).parent if args.models else default_models().parent
+    others = [o for o in spec(args.cell).outputs if o != arc.output]
+    if len({loads.get((None, o), net.total) for o in others}) > 1:
+        raise CommandError(f"the stage mode takes one load for {', '.join(others)}", status=2)
+    other_load = loads.get((None, others[0]), net.total) if others else None
+    for other in others:
+        given = (None, other) in loads
+        text = "as given" if given else "the tables' convention, the net's quiet total"
+        print(f"  other output {other}: {other_load * 1e3:.3f} fF ({text})")
+    packed = None
+    if second:
+        line = second["net"]
+        second_others = [o for o in spec(second["cell"]).outputs if o != second["arc"].output]
+        second_load = loads.get((second["name"], second_others[0]), line.total) if second_others else None
+        for other in second_others:
+            given = (second["name"], other) in loads
+            text = "as given" if given else "the tables' convention, its net's quiet total"
+            print(f"  other output {second['name']}.{other}: {second_load * 1e3:.3f} fF ({text})")
+        edge = "rise" if second["activity"] == "same" else "fall"
+        packed = (second["name"], second["cell"], second["arc"], edge, second["offset"], second["slew"], line,
+                  second_load)
+    edges = [table.output_edge for table in tables if not table.when]
+    kit = Kit()
+    runner = Runner(kit, workers=min(2, len(edges)), cache=Cache(args.cache) if args.cache else None,
+                    run_root=os.path.join(args.run_root, "run"))
+    try:
+        characterizer = Characterizer(kit, corner, runner)
+        characterizer.setup(sorted({args.cell} | ({second["cell"]} if second else set())))
+        return stage.delay(characterizer, runner, root, args.cell, arc, edges, args.slew, net, neighbours,
+                           other_load, packed)
+    except DelayError as error:
+        raise CommandError(str(error)) from None
+    finally:
+        runner.close()
 
 
 def _write_spef(args, net, neighbours, mode, pin_text):
@@ -513,7 +608,50 @@ def cmd_check(args, argv):
         return 1 if problems else 0
     if args.what == "unseen":
         return check_unseen(args, argv)
+    if args.what == "cuts":
+        return check_cuts(args, argv)
     return check_coupled_net(args, argv)
+
+
+def _check_runner(args, run_root):
+    """The kit and a runner of a check, with its cache and run folders from the options."""
+    from ovlet.spice.cache import Cache
+    from ovlet.spice.runner import Runner
+
+    kit = Kit()
+    return kit, Runner(kit, workers=args.jobs, cache=Cache(args.cache) if args.cache else None,
+                       run_root=os.path.join(args.run_root or run_root, "run"))
+
+
+def check_cuts(args, argv):
+    """Candidate cuts of every output against the whole cell; fails where the cell table's cut is not the pick."""
+    from ovlet.characterize.run import Characterizer
+    from ovlet.dcalc import cutstudy
+
+    root = Path(ovlet.__file__).resolve().parent.parent
+    kit, runner = _check_runner(args, "build/cuts")
+    started = time.time()
+    try:
+        characterizer = Characterizer(kit, "tt", runner)
+        characterizer.setup(sorted({cell for cell, _ in cutstudy.CANDIDATES}))
+        results, net = cutstudy.run_study(characterizer, runner, root)
+    finally:
+        runner.close()
+    wall = time.time() - started
+    problems = cutstudy.problems(cutstudy.chosen(results), CELLS)
+    total = sum(len(result.rows) for result in results)
+    run_text = (f"{' '.join(['ovlet', *argv])}, {runner.workers} workers, {runner.simulated} of {total} runs "
+                f"simulated and the rest read from the cache, {wall:.0f} s wall, {time.strftime('%Y-%m-%d')}")
+    lines = cutstudy.report_lines(results, net, run_text)
+    print("\n".join(lines))
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text("\n".join(lines) + "\n")
+        print(f"wrote {args.report}")
+    for problem in problems:
+        print(f"ovlet: {problem}", file=sys.stderr)
+    print(f"cut study: {len(problems)} problems")
+    return 1 if problems else 0
 
 
 def cmd_report(args, argv):
@@ -624,11 +762,9 @@ def check_coupled_net(args, argv):
     """The coupled-net comparison matrix against direct runs; fails on a missed bound."""
     from ovlet import pending
     from ovlet.characterize.run import Characterizer
-    from ovlet.dcalc import compare, opensta
-    from ovlet.spice.cache import Cache
-    from ovlet.spice.runner import Runner
+    from ovlet.dcalc import compare, driven, opensta, stage
 
-    classes = ["miller", "waveform", "driven", "opensta"]
+    classes = ["miller", "stage", "driven", "opensta"]
     kinds = args.kinds.split(",") if args.kinds else classes
     unknown = set(kinds) - set(classes)
     if unknown:
@@ -641,20 +777,18 @@ def check_coupled_net(args, argv):
     except pending.PendingError as error:
         raise CommandError(str(error), status=2) from None
     root = Path(ovlet.__file__).resolve().parent.parent
-    kit = Kit()
+    kit, runner = _check_runner(args, "build/coupled")
     started = time.time()
-    runner = Runner(kit, workers=args.jobs, cache=Cache(args.cache) if args.cache else None,
-                    run_root=os.path.join(args.run_root or "build/coupled", "run"))
     try:
         characterizer = Characterizer(kit, "tt", runner)
-        characterizer.setup([cell for cell, _ in compare.VICTIMS])
-        outcomes, nets = compare.run(compare.matrix([k for k in kinds if k in ("miller", "waveform")], geometries),
+        characterizer.setup(sorted({cell for cell, _ in compare.VICTIMS} | set(driven.INPUTS)))
+        outcomes, nets = compare.run(compare.matrix([k for k in kinds if k in ("miller", "stage")], geometries),
                                      root, runner, characterizer)
         if "driven" in kinds:
             outcomes += compare.run_driven_cases(root, runner, characterizer)
         sta_outcomes = []
         if "opensta" in kinds:
-            chosen = geometries or list(compare.GEOMETRIES)
+            chosen = [g for g in geometries or compare.MATRIX_GEOMETRIES if g in compare.MATRIX_GEOMETRIES]
             nets = {**compare.nets(root, [g for g in chosen if g not in nets]), **nets}
             try:
                 sta_outcomes = opensta.run(opensta.matrix(chosen), root, runner, characterizer, nets,
@@ -669,7 +803,7 @@ def check_coupled_net(args, argv):
     wall = time.time() - started
     for line in compare.summary_lines(outcomes) + opensta.summary_lines(sta_outcomes):
         print(line)
-    complete = {"miller", "waveform", "driven"} <= set(kinds) and geometries is None
+    complete = {"miller", "stage", "driven"} <= set(kinds) and geometries is None
     problems = compare.verdict(outcomes, {row.key for row in rows}, complete) + opensta.verdict(sta_outcomes)
     for kind in [k for k in kinds if k != "opensta"]:
         found = compare.class_worst(outcomes, kind)
@@ -681,12 +815,14 @@ def check_coupled_net(args, argv):
                           for quantity in ("delay", "slew") for reference in ("ovlet", "direct")
                           for found in [opensta.worst(sta_outcomes, quantity, reference)])
         print(f"opensta: {len(sta_outcomes)} cases, {sum(o.passed for o in sta_outcomes)} met  {worst}")
-    print(f"{runner.simulated} direct runs simulated, {len(outcomes) + len(sta_outcomes)} cases, {wall:.0f} s")
+    print(f"{runner.simulated} direct and stage runs simulated, {len(outcomes) + len(sta_outcomes)} cases, "
+          f"{wall:.0f} s")
     if args.report:
-        run_text = (f"{' '.join(['ovlet', *argv])}, {runner.workers} workers, {runner.simulated} direct runs "
-                    f"simulated, {wall:.0f} s wall, {time.strftime('%Y-%m-%d')}")
+        run_text = (f"{' '.join(['ovlet', *argv])}, {runner.workers} workers, {runner.simulated} direct and stage "
+                    f"runs simulated, {wall:.0f} s wall, {time.strftime('%Y-%m-%d')}")
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        text = compare.report_text(outcomes, nets, run_text, other_output)
+        text = compare.report_text(outcomes, nets, run_text, other_output, stage.cut_rows(kit),
+                                   stage.recording_rows(root, compare.CORNER, outcomes))
         if sta_outcomes:
             text += "\n" + "\n".join(opensta.report_lines(sta_outcomes, f"the same run ({run_text})"))
         Path(args.report).write_text(text + "\n")
@@ -765,6 +901,71 @@ def cmd_default(args, argv):
     args.slew = DEFAULT_SLEW_NS
     args.load = DEFAULT_LOAD_PF
     return cmd_delay(args, argv)
+
+
+def cmd_record(args, argv):
+    """Stage recordings of whole cells, written under ecsm/<corner>/ or compared with the committed ones."""
+    from ovlet.characterize.run import Characterizer
+    from ovlet.dcalc import DelayError, stage
+    from ovlet.dcalc.recording import RecordingError, read, write
+    from ovlet.spice.cache import Cache
+    from ovlet.spice.runner import Runner
+
+    cells = args.cell or list(CELLS)
+    check_cells(cells)
+    root = Path(args.models_root) if args.models_root else Path(ovlet.__file__).resolve().parent.parent
+    out = Path(args.out) if args.out else root
+    kit = Kit()
+    runner = Runner(kit, workers=args.jobs, cache=Cache(args.cache) if args.cache else None,
+                    run_root=os.path.join(args.run_root, "run"))
+    problems, costs, spreads = [], [], []
+    try:
+        for corner in args.corner:
+            characterizer = Characterizer(kit, corner, runner)
+            characterizer.setup(cells)
+            for cell in cells:
+                started, before = time.time(), runner.simulated
+                generator = " ".join(["ovlet", *argv])
+                try:
+                    found = stage.record_cell(characterizer, runner, root, cell, args.arc, generator)
+                except DelayError as error:
+                    raise CommandError(f"{cell} at {corner}: {error}") from None
+                costs.append((corner, cell, len(found.arcs), runner.simulated - before, time.time() - started))
+                committed = stage.recordings_path(root, corner, cell)
+                if args.compare:
+                    try:
+                        gap, where = stage.difference(found, read(committed))
+                    except RecordingError as error:
+                        raise CommandError(f"{cell} at {corner}: {error}") from None
+                    problem = stage.rebuild_problem(gap, where)
+                    print(f"{cell} {corner}: rebuilt recordings differ from {committed} by at most "
+                          f"{gap * 1e3:.3f} mV/V ({where}), {'outside' if problem else 'within'} "
+                          f"{stage.REBUILD_LIMIT * 1e3:g} mV/V")
+                    if problem:
+                        problems.append(f"{cell} {corner}: {problem}")
+                    continue
+                path = stage.recordings_path(out, corner, cell)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                if args.arc and path.exists():
+                    # a run of some arcs replaces those arcs in the file and keeps the others
+                    try:
+                        found = stage.merged(read(path), found)
+                    except RecordingError as error:
+                        raise CommandError(f"{path}: {error}") from None
+                write(path, found)
+                print(f"wrote {path}: {len(found.arcs)} arc edges, {costs[-1][3]} runs simulated")
+                if args.spread:
+                    spreads += stage.spread_rows(characterizer, runner, root, cell)
+    finally:
+        runner.close()
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text("\n".join(stage.record_report(costs, spreads, " ".join(["ovlet", *argv]),
+                                                                      runner.workers)) + "\n")
+        print(f"wrote {args.report}")
+    for problem in problems:
+        print(f"ovlet: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 def cmd_playback(args, argv):
@@ -879,10 +1080,10 @@ def build_parser():
     sub.set_defaults(handler=cmd_liberty)
 
     sub = commands.add_parser("check", help="own checks")
-    sub.add_argument("what", choices=["pending", "coupled-net", "unseen"])
+    sub.add_argument("what", choices=["pending", "coupled-net", "unseen", "cuts"])
     sub.add_argument("path", help="the pending list, signoff/pending")
-    sub.add_argument("--kinds", help="coupled-net: classes to run, of miller,waveform,driven,opensta (default: all)")
-    sub.add_argument("--geometry", help="coupled-net: geometries to run, of coupling,ground (default: both)")
+    sub.add_argument("--kinds", help="coupled-net: classes to run, of miller,stage,driven,opensta (default: all)")
+    sub.add_argument("--geometry", help="coupled-net: geometries to run, of coupling,ground,metal3 (default: all)")
     sub.add_argument("--report", help="coupled-net: write the Markdown report here")
     sub.add_argument("--jobs", type=int, help="coupled-net: worker processes (default: one a core)")
     sub.add_argument("--cache", help="coupled-net: result cache folder (default: $OVLET_CACHE or build/cache)")
@@ -931,11 +1132,18 @@ def build_parser():
                      "(default: the layer's minimum)")
     sub.add_argument("--receiver", help="receiving pin as CELL/PIN, its capacitance read from lib/")
     sub.add_argument("--pin-cap", type=float, help="receiving pin capacitance in pF")
-    sub.add_argument("--neighbour", action="append", help="left or right as NAME=quiet|same|opposite, or "
-                     "a ramp as NAME=rise|fall,ARRIVAL,SLEW in ns (default: quiet), repeatable")
+    sub.add_argument("--neighbour", action="append", help="left or right as NAME=quiet|same|opposite, a ramp as "
+                     "NAME=rise|fall,ARRIVAL,SLEW in ns, or the left line driven by a second cell as "
+                     "left=CELL:ARC,same|opposite,OFFSET[,SLEW] in ns (default: quiet), repeatable")
     sub.add_argument("--spef", help="write the victim net as SPEF in fF to this file (needs --receiver)")
-    sub.add_argument("--mode", choices=["miller", "waveform"], help="default: waveform when a neighbour "
-                     "is a ramp, else miller")
+    sub.add_argument("--mode", choices=["miller", "stage"], help="default: stage when a neighbour is a ramp "
+                     "or a second cell, else miller")
+    sub.add_argument("--other-load", action="append", help="stage mode: load in pF on the cell's other outputs, "
+                     "as PF or PIN=PF, and on a second cell's as left.PIN=PF, repeatable (default: the net's quiet "
+                     "total, the tables' convention)")
+    sub.add_argument("--cache", help="stage mode: result cache folder (default: $OVLET_CACHE or build/cache)")
+    sub.add_argument("--run-root", default="build/delay", help="stage mode: folder of the run folders "
+                     "(default: build/delay)")
     sub.set_defaults(handler=cmd_delay)
 
     sub = commands.add_parser("report", help="histograms of the table errors against the kit, sign-off "
@@ -948,13 +1156,31 @@ def build_parser():
                      "the report")
     sub.set_defaults(handler=cmd_report)
 
+    def arcs_at_corners(sub):
+        sub.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
+        sub.add_argument("--arc", action="append", help="delay arc such as CLK->Q, repeatable (default: every "
+                         "delay arc of the cell)")
+        sub.add_argument("--corner", action="append", help=f"one of {' '.join(CORNERS)} (default: tt)")
+        sub.add_argument("--models-root", help="folder that holds ecsm/, as the project's root does (default: the "
+                         "committed files beside the package)")
+
+    sub = commands.add_parser("record", help="stage-mode recordings of the cut nodes of whole cells")
+    arcs_at_corners(sub)
+    sub.add_argument("--out", help="folder that receives ecsm/<corner>/<cell>.stage.json (default: the models "
+                     "root)")
+    sub.add_argument("--compare", action="store_true", help="rebuild and compare with the committed recordings "
+                     "instead of writing")
+    sub.add_argument("--spread", action="store_true", help="also run each output's cut over the victim's own "
+                     "load, for the report")
+    sub.add_argument("--report", help="write the Markdown table of runs, time and spread here")
+    sub.add_argument("--jobs", type=int, help="worker processes (default: one a core)")
+    sub.add_argument("--cache", help="result cache folder (default: $OVLET_CACHE or build/cache)")
+    sub.add_argument("--run-root", default="build/record", help="folder of the run folders "
+                     "(default: build/record)")
+    sub.set_defaults(handler=cmd_record)
+
     sub = commands.add_parser("playback", help="ECSM waveforms played back into receivers against direct runs")
-    sub.add_argument("--cell", action="append", help="cell name, repeatable (default: all six)")
-    sub.add_argument("--arc", action="append", help="delay arc such as CLK->Q, repeatable (default: every "
-                     "delay arc of the cell)")
-    sub.add_argument("--corner", action="append", help=f"one of {' '.join(CORNERS)} (default: tt)")
-    sub.add_argument("--models-root", help="folder that holds ecsm/, as the project's root does (default: the "
-                     "committed files beside the package)")
+    arcs_at_corners(sub)
     sub.add_argument("--jobs", type=int, help="worker processes (default: one a core)")
     sub.add_argument("--cache", help="result cache folder (default: $OVLET_CACHE or build/cache)")
     sub.add_argument("--run-root", default="build/playback", help="folder of the run folders "

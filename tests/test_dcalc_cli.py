@@ -58,8 +58,9 @@ def edges(out):
     return found
 
 
-def crossings(out):
-    _, rows = out.split(CROSSING_HEAD + "\n")
+def crossings(out, head=CROSSING_HEAD):
+    _, rows = out.split(head + "\n")
+    rows = rows.split("\n  crossings of the")[0]
     return {edge: [float(value) for value in values.split()] for edge, values in CROSSING_LINE.findall(rows)}
 
 
@@ -85,13 +86,35 @@ USAGE = {
     "negative pin capacitance": DELAY + ["--layer", "Metal2", "--length", "100", "--pin-cap", "-0.002"],
     "neighbour named twice": WIRE + ["--neighbour", "left=quiet", "--neighbour", "left=opposite"],
     "ramp in the Miller mode": WIRE + ["--mode", "miller", "--neighbour", "left=rise,0.28,0.1"],
+    "second cell in the Miller mode": WIRE + ["--mode", "miller", "--neighbour",
+                                              "left=sg13g2_dlhq_1:GATE->Q,opposite,0.1"],
+    "second cell on the right": WIRE + ["--neighbour", "right=sg13g2_dlhq_1:GATE->Q,opposite,0.1"],
+    "second cell of a wrong kit": WIRE + ["--neighbour", "left=nokit_dff:CLK->Q,same,0"],
+    "second cell with no such arc": WIRE + ["--neighbour", "left=sg13g2_dlhq_1:CLK->Q,same,0"],
+    "second cell moving sideways": WIRE + ["--neighbour", "left=sg13g2_dlhq_1:GATE->Q,up,0.1"],
+    "other load in the Miller mode": WIRE + ["--other-load", "0.01"],
+    "other load of the victim": WIRE + ["--neighbour", "left=rise,0.28,0.1", "--other-load", "Q=0.01"],
+    "other load of an unknown pin": WIRE + ["--neighbour", "left=rise,0.28,0.1", "--other-load", "QB=0.01"],
+    "negative other load": WIRE + ["--neighbour", "left=rise,0.28,0.1", "--other-load", "-0.01"],
+    "other load given twice": WIRE + ["--neighbour", "left=rise,0.28,0.1", "--other-load", "0.01",
+                                      "--other-load", "Q_N=0.02"],
 }
 WORDS = {
     "unknown layer": "Metal9",
     "receiver pin the cell lacks": "no input pin E",
     "receiver pin an output": "no input pin Q",
     "neighbour named twice": "once",
-    "ramp in the Miller mode": "--mode waveform",
+    "ramp in the Miller mode": "--mode stage",
+    "second cell in the Miller mode": "--mode stage",
+    "second cell on the right": "left=CELL:ARC",
+    "second cell of a wrong kit": "nokit_dff",
+    "second cell with no such arc": "no arc CLK->Q",
+    "second cell moving sideways": "same|opposite",
+    "other load in the Miller mode": "stage mode",
+    "other load of the victim": "not another output",
+    "other load of an unknown pin": "not another output",
+    "negative other load": "zero or positive",
+    "other load given twice": "twice",
 }
 
 
@@ -144,30 +167,70 @@ def test_miller_mode_on_metal2(capsys):
         assert crossings(done.out)[edge][5] == row.delay
 
 
-def test_waveform_mode_with_a_ramp(capsys):
+STAGE_LINE = re.compile(r"^  (rise|fall) +(\S+) +(\S+) +- +- +- +(\S+)( +over 1 % of the delay)?$", re.M)
+OTHER_LINE = re.compile(r"^  other output (\S+): (\S+) fF \((.*)\)$", re.M)
+
+
+def stage_rows(out):
+    return {edge: (float(delay), float(slew)) for edge, delay, slew, _, _ in STAGE_LINE.findall(out)}
+
+
+def test_stage_mode_with_a_ramp(capsys):
     done = run(RECEIVED + ["--edge", "rise", "--neighbour", "right=fall,0.3,0.2"], capsys)
     assert done.code == 0, done.err
     assert done.err == ""
-    assert "waveform mode" in done.out.splitlines()[0]
+    assert "stage mode" in done.out.splitlines()[0]
     assert "  neighbours: right=fall,0.3,0.2" in done.out.splitlines()
-    ground, pin, left, right, _, _ = (float(value) for value in NET_LINE.search(done.out).groups())
-
-    found = edges(done.out)
-    assert list(found) == ["rise"]
-    row = found["rise"]
-    # an opposite ramp during the edge
-    assert row.left == 1.0 and row.right > 1.0
-    # the factors are printed to 0.01 and the loads to 0.001 fF
-    assert row.load == pytest.approx(pin + ground + row.left * left + row.right * right,
-                                     abs=0.002 + 0.005 * (left + right))
+    total = float(NET_LINE.search(done.out).group(5))
+    assert OTHER_LINE.findall(done.out) == [("Q_N", f"{total:.3f}", "the tables' convention, the net's quiet total")]
+    rows = stage_rows(done.out)
+    assert list(rows) == ["rise"]
+    delay, slew = rows["rise"]
     times = crossings(done.out)["rise"]
-    assert times[5] == row.delay
-    assert row.slew == pytest.approx(times[8] - times[2], abs=0.02)
+    assert times[5] == delay
+    assert slew == pytest.approx(times[8] - times[2], abs=0.02)
+    # an opposite ramp during the edge slows it against the quiet net
+    assert delay > table("rise").delay(SLEW, total * 1e-3, 0.5) * 1e3
 
 
-def test_strong_ramp_is_refused(capsys):
-    done = run(RECEIVED + ["--edge", "rise", "--neighbour", "left=rise,0.28,0.01"], capsys)
-    refused(done, 1, "rise edge", "strength", "left=rise,0.28,0.01")
+def test_stage_mode_reads_the_other_load(capsys):
+    ramp = ["--edge", "rise", "--neighbour", "right=fall,0.3,0.2"]
+    open_q_n = run(RECEIVED + ramp + ["--other-load", "Q_N=0"], capsys)
+    assert open_q_n.code == 0, open_q_n.err
+    assert OTHER_LINE.findall(open_q_n.out) == [("Q_N", "0.000", "as given")]
+    loaded = run(RECEIVED + ramp, capsys)
+    # Q of the flop is slower with Q_N open than with Q_N at the net's quiet total
+    assert stage_rows(open_q_n.out)["rise"][0] > stage_rows(loaded.out)["rise"][0] + 5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stage_mode_other_loads_of_two_cells_in_both_orders(capsys, order):
+    loads = [["--other-load", "Q_N=0.01"], ["--other-load", "left.Q_N=0.03"]][::order]
+    done = run(RECEIVED + ["--edge", "fall", "--neighbour", "left=sg13g2_dfrbp_2:CLK->Q,opposite,0"]
+               + loads[0] + loads[1], capsys)
+    assert done.code == 0, done.err
+    assert OTHER_LINE.findall(done.out) == [("Q_N", "10.000", "as given"), ("left.Q_N", "30.000", "as given")]
+    assert "fall" in stage_rows(done.out)
+
+
+def test_stage_mode_with_a_second_cell(capsys):
+    done = run(RECEIVED + ["--neighbour", "left=sg13g2_dlhq_1:GATE->Q,opposite,0.1"], capsys)
+    assert done.code == 0, done.err
+    assert "stage mode" in done.out.splitlines()[0]
+    rows = stage_rows(done.out)
+    assert set(rows) == {"rise", "fall"}
+    for edge, (delay, _) in rows.items():
+        assert crossings(done.out)[edge][5] == delay
+    # the latch's Q moves opposite to the victim, after its gate opens 0.1 ns after the clock
+    line = crossings(done.out, "  crossings of the left line, driven by sg13g2_dlhq_1, by its own edge, ps:")
+    assert set(line) == {"rise", "fall"}
+    assert all(times == sorted(times) and times[5] > 100 for times in line.values())
+
+
+def test_stage_mode_refuses_a_slew_off_the_recordings(capsys):
+    done = run(["delay", "--cell", FLOP, "--arc", "CLK->Q", "--slew", "3.0", "--layer", "Metal2", "--length", "100",
+                "--receiver", f"{FLOP}/D", "--neighbour", "left=rise,0.3,0.02"], capsys)
+    refused(done, 1, "outside the recorded index", "3")
 
 
 def test_spef_is_written_with_the_miller_factors(capsys, tmp_path):

@@ -2,16 +2,18 @@ from types import SimpleNamespace
 
 import pytest
 
-from ovlet.dcalc.compare import BOUNDS, REFUSALS, Case, Outcome, class_worst, matrix, refusal_key, verdict, worst
+from ovlet.dcalc import DelayError
+from ovlet.dcalc.compare import (BOUNDS, EDGE_SLEWS, INPUT_SLEW, REFUSALS, Case, Outcome, class_worst, matrix,
+                                  refusal_key, verdict, worst)
+from ovlet.dcalc.recording import ArcRecording, Wave
+from ovlet.dcalc.stage import swing_refusal
 
-STRENGTH = "delay:waveform-strength"
-LOAD_RANGE = "delay:waveform-load-range"
-SETTLING = "delay:pair-settling"
+RANGE = "delay:stage-recording-range"
+SWING = "delay:stage-swing"
 MESSAGES = {
-    STRENGTH: "waveform mode refused: the ramps (left=rise,0.2,0.02) have strength 0.917, above 0.4",
-    LOAD_RANGE: "waveform mode refused: at 0.2385 ns the victim is lighter than the lightest load, 1 fF of the "
-                "table while neighbour left (left=rise,0.24,0.005) moves; the trajectory left the table's load range",
-    SETTLING: "the pair did not settle in 6 rounds; the last round moved a 50 % crossing by 0.31 ps",
+    RANGE: "sg13g2_dfrbp_2 CLK->Q rise: input slew 2.5 ns lies outside the recorded index, 0.01 to 1.8852 ns",
+    SWING: "stage mode refused: sg13g2_dfrbp_2 Q went 3.2 % of vdd beyond a rail, past the 0 % over which its "
+           "cut was measured, so its reduced deck does not represent that swing",
 }
 
 
@@ -28,7 +30,7 @@ def outcome(delay, slew=None, direct=(0.1, 0.05), kind="miller", activity="quiet
 # bounds
 
 def test_bounds():
-    assert BOUNDS == {"miller": (0.05, 0.002), "waveform": (0.05, 0.002), "driven": (0.10, 0.002)}
+    assert BOUNDS == {"miller": (0.05, 0.002), "stage": (0.05, 0.002), "driven": (0.05, 0.002)}
 
 
 @pytest.mark.parametrize("delay, passed", [
@@ -51,36 +53,50 @@ def test_floor_just_past_each_side(slew, passed):
     assert found.passed is passed
 
 
-def test_driven_bound_is_ten_percent():
-    assert outcome(0.109, kind="driven").errors()["delay"][1]
-    assert not outcome(0.111, kind="driven").errors()["delay"][1]
+@pytest.mark.parametrize("kind", ["stage", "driven"])
+@pytest.mark.parametrize("delay, passed", [
+    (0.105 + 1e-6, False), (0.105 - 1e-6, True), (0.095 + 1e-6, True), (0.095 - 1e-6, False),
+])
+def test_stage_and_driven_bounds_are_five_percent(kind, delay, passed):
+    assert outcome(delay, kind=kind).errors()["delay"][1] is passed
 
 
 def test_refused_outcome_has_not_passed():
-    assert not outcome(None, refused=MESSAGES[STRENGTH]).passed
+    assert not outcome(None, refused=MESSAGES[SWING]).passed
 
 
 # refusals
 
-@pytest.mark.parametrize("key", [STRENGTH, LOAD_RANGE, SETTLING])
+@pytest.mark.parametrize("key", [RANGE, SWING])
 def test_refusal_key(key):
     assert refusal_key(MESSAGES[key]) == key
-    assert refusal_key(f"round 2, neighbour left: {MESSAGES[key]}") == key
+    assert refusal_key(f"fall edge: {MESSAGES[key]}") == key
+
+
+def test_refusal_keys_of_the_messages_as_made():
+    waves = [[{"net4": Wave([-0.1, 1.0], [1.0, 1.0])}] for _ in range(2)]
+    recording = ArcRecording(arc="CLK->Q", output="Q", edge="rise", input="CLK", input_rising=True, side={},
+                             cut=("net4",), boundary=("net4",), initial={}, victim_load=0.02, slews=(0.01, 1.8852),
+                             other_loads=(), waves=waves, window=(-0.1, 1.0))
+    with pytest.raises(DelayError) as error:
+        recording.at(1.8852 * (1 + 1e-6))
+    assert refusal_key(str(error.value)) == RANGE
+    assert refusal_key(swing_refusal("sg13g2_dfrbp_2", "Q", 1.0)) == SWING
 
 
 def test_unknown_refusal_has_no_key():
-    assert refusal_key("waveform mode: the integration failed at 0.2500 ns") is None
+    assert refusal_key("stage mode: ngspice stopped at 0.2500 ns") is None
 
 
 def test_refusals_cover_the_keys():
-    assert [key for _, key in REFUSALS] == [STRENGTH, LOAD_RANGE, SETTLING]
+    assert [key for _, key in REFUSALS] == [RANGE, SWING]
 
 
 # verdict
 
 def test_verdict_clean():
-    outcomes = [outcome(0.1), outcome(None, refused=MESSAGES[STRENGTH])]
-    assert verdict(outcomes, {STRENGTH}, complete=False) == []
+    outcomes = [outcome(0.1), outcome(None, refused=MESSAGES[SWING])]
+    assert verdict(outcomes, {SWING}, complete=False) == []
 
 
 def test_missed_bound_is_a_problem():
@@ -90,25 +106,25 @@ def test_missed_bound_is_a_problem():
 
 
 def test_refusal_without_its_pending_row_is_a_problem():
-    problems = verdict([outcome(None, refused=MESSAGES[LOAD_RANGE])], {STRENGTH}, complete=False)
+    problems = verdict([outcome(None, refused=MESSAGES[RANGE])], {SWING}, complete=False)
     assert len(problems) == 1
-    assert LOAD_RANGE in problems[0]
+    assert RANGE in problems[0]
 
 
 def test_unknown_refusal_is_a_problem():
-    message = "waveform mode: the integration failed at 0.2500 ns"
-    problems = verdict([outcome(None, refused=message)], {STRENGTH, LOAD_RANGE, SETTLING}, complete=False)
+    message = "stage mode: ngspice stopped at 0.2500 ns"
+    problems = verdict([outcome(None, refused=message)], {RANGE, SWING}, complete=False)
     assert len(problems) == 1
     assert message in problems[0]
 
 
 @pytest.mark.parametrize("complete", [True, False])
 def test_pending_row_with_nothing_refused(complete):
-    outcomes = [outcome(0.1), outcome(None, refused=MESSAGES[STRENGTH])]
-    problems = verdict(outcomes, {STRENGTH, LOAD_RANGE, "delay:spef-writer"}, complete=complete)
+    outcomes = [outcome(0.1), outcome(None, refused=MESSAGES[SWING])]
+    problems = verdict(outcomes, {SWING, RANGE, "delay:spef-writer"}, complete=complete)
     if complete:
         assert len(problems) == 1
-        assert LOAD_RANGE in problems[0]
+        assert RANGE in problems[0]
     else:
         assert problems == []
 
@@ -124,7 +140,7 @@ def test_worst_takes_the_largest_magnitude(order):
 
 
 def test_worst_skips_refused_and_other_kinds():
-    outcomes = [outcome(0.101), outcome(None, refused=MESSAGES[STRENGTH], activity="same"),
+    outcomes = [outcome(0.101), outcome(None, refused=MESSAGES[SWING], activity="same"),
                 outcome(0.2, kind="driven", activity="opposite")]
     assert worst(outcomes, "miller") == {"delay": (pytest.approx(0.01), case().label),
                                          "slew": (0.0, case().label)}
@@ -132,7 +148,7 @@ def test_worst_skips_refused_and_other_kinds():
 
 
 def test_class_worst_counts():
-    outcomes = [outcome(0.101), outcome(None, refused=MESSAGES[STRENGTH], activity="same"),
+    outcomes = [outcome(0.101), outcome(None, refused=MESSAGES[RANGE], activity="same"),
                 outcome(0.097, activity="opposite"), outcome(0.2, kind="driven")]
     found = class_worst(outcomes, "miller")
     assert (found["cases"], found["answered"], found["refused"]) == (3, 2, 1)
@@ -142,10 +158,14 @@ def test_class_worst_counts():
 # comparison matrix
 
 def test_matrix_counts():
-    assert len(matrix(("miller",))) == 24
-    assert len(matrix(("waveform",))) == 144
-    assert len(matrix()) == 168
-    assert len(matrix(geometries=("coupling",))) == 84
+    # every victim edge has 6 Miller cases, 36 stage cases and 4 at the edge slews, and every flop edge 4 more
+    assert len(matrix(("miller",))) == 4 * 6 == 24
+    assert len(matrix(("stage",))) == 4 * (36 + 4) + 2 * 4 == 168
+    assert len(matrix()) == 192
+    assert len(matrix(geometries=("coupling",))) == 4 * 3 + 4 * (18 + 4) + 2 * 3 == 106
+    assert len(matrix(geometries=("ground",))) == 4 * 3 + 4 * 18 == 84
+    assert len(matrix(geometries=("metal3",))) == 2
+    assert len(matrix(("stage",), ("coupling", "ground"))) == 168 - 2
 
 
 def test_matrix_order_and_labels():
@@ -156,6 +176,26 @@ def test_matrix_order_and_labels():
     assert labels[:4] == ["sg13g2_dfrbp_2 CLK->Q rise, coupling, quiet", "sg13g2_dfrbp_2 CLK->Q rise, coupling, same",
                           "sg13g2_dfrbp_2 CLK->Q rise, coupling, opposite", "sg13g2_dfrbp_2 CLK->Q rise, ground, quiet"]
     assert labels[6] == "sg13g2_dfrbp_2 CLK->Q rise, coupling, same 20 ps before"
-    assert labels[-1] == "sg13g2_dlhq_1 GATE->Q fall, ground, opposite 300 ps after"
+    assert labels[42:44] == ["sg13g2_dfrbp_2 CLK->Q rise, coupling, input 0.0143 ns, same 20 ps during",
+                             "sg13g2_dfrbp_2 CLK->Q rise, coupling, input 0.0143 ns, opposite 20 ps during"]
+    assert labels[-4:] == ["sg13g2_dfrbp_2 CLK->Q fall, metal3, opposite 20 ps during",
+                           "sg13g2_dfrbp_2 CLK->Q fall, coupling, Q_N open, same 20 ps during",
+                           "sg13g2_dfrbp_2 CLK->Q fall, coupling, Q_N open, opposite 20 ps during",
+                           "sg13g2_dfrbp_2 CLK->Q fall, coupling, opposite 20 ps during on Q_N's net"]
     assert [item for item in cases if item.kind == "miller"] == matrix(("miller",))
-    assert [item for item in cases if item.kind == "waveform"] == matrix(("waveform",))
+    assert [item for item in cases if item.kind == "stage"] == matrix(("stage",))
+    assert {item.kind for item in cases} == {"miller", "stage"}
+
+
+def test_latch_has_no_flop_cases():
+    cases = [item for item in matrix() if item.cell == "sg13g2_dlhq_1"]
+    assert len(cases) == 2 * (6 + 40)
+    assert not [item for item in cases if item.geometry == "metal3" or item.other or item.other_net]
+
+
+def test_edge_slews_lie_in_the_first_and_last_table_interval():
+    assert EDGE_SLEWS == (0.0143, 1.8852)
+    edge_cases = [item for item in matrix() if item.input_slew != INPUT_SLEW]
+    assert len(edge_cases) == 16
+    assert {(item.input_slew, item.geometry, item.slew, item.arrival) for item in edge_cases} == {
+        (slew, "coupling", 0.02, "during") for slew in EDGE_SLEWS}

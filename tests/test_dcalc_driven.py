@@ -34,7 +34,7 @@ def case(label):
 @pytest.fixture(scope="module")
 def characterizer(kit):
     characterizer = Characterizer(kit, "tt", runner=None)
-    characterizer.setup([driven.FLOP, driven.LATCH])
+    characterizer.setup([driven.FLOP, driven.LATCH, driven.CLOCK_GATE])
     return characterizer
 
 
@@ -62,6 +62,10 @@ def rising_middles(times, volts):
     return found
 
 
+def falling_middles(times, volts):
+    return rising_middles(times, VDD - np.asarray(volts))
+
+
 def stored(deck, at):
     """Values held by the victim and the neighbour at a time, from the deck's sources alone."""
     level = {name: wave(deck, name) for name in ("vd", "vd2")}
@@ -79,17 +83,30 @@ def stored(deck, at):
     for t in opens:
         if t < at:
             neighbour = high("vd2", t)
+    # the clock gate is enabled throughout, so GCLK follows CLK2
+    if any(line.startswith("vclk2 ") for line in top_lines(deck)):
+        level["vclk2"] = wave(deck, "vclk2")
+        neighbour = high("vclk2", at)
     return victim, neighbour
 
 
 # case list
 
-def test_fourteen_cases_with_their_own_labels():
+def test_twenty_two_cases_with_their_own_labels():
     labels = [item.label for item in CASES]
-    assert len(CASES) == 14
-    assert len(set(labels)) == 14
+    assert len(CASES) == 22
+    assert len(set(labels)) == 22
+    assert sum(item.edge == "rise" for item in CASES) == 11
+    assert sum(item.neighbour == driven.FLOP for item in CASES) == 8
     assert sum(item.neighbour == driven.LATCH for item in CASES) == 6
+    assert sum(item.neighbour == driven.CLOCK_GATE for item in CASES) == 8
     assert sum(item.extra == driven.HEAVY_PF for item in CASES) == 4
+    gates = [item for item in CASES if item.neighbour == driven.CLOCK_GATE]
+    assert {(item.edge, item.activity, item.offset) for item in gates} == {
+        (edge, activity, offset) for edge in ("rise", "fall") for activity in ("same", "opposite")
+        for offset in driven.CLOCK_GATE_OFFSETS_NS}
+    assert all(offset > 0 for offset in driven.CLOCK_GATE_OFFSETS_NS)
+    assert {(item.input, item.output) for item in gates} == {("CLK", "GCLK")}
 
 
 def test_neighbour_edge_follows_the_activity():
@@ -98,6 +115,10 @@ def test_neighbour_edge_follows_the_activity():
     assert case("rise flop same heavy").neighbour_edge == "rise"
     assert case("fall flop same light").neighbour_edge == "fall"
     assert case("fall latch -0.1 ns").neighbour_edge == "rise"
+    assert case("rise clock gate opposite +0.1 ns").neighbour_edge == "fall"
+    assert case("rise clock gate same +0.2 ns").neighbour_edge == "rise"
+    assert case("fall clock gate opposite +0.2 ns").neighbour_edge == "rise"
+    assert case("fall clock gate same +0.1 ns").neighbour_edge == "fall"
 
 
 # schedule
@@ -130,6 +151,36 @@ def test_gate_opens_at_its_offset_inside_the_window(characterizer, label):
     assert start == pytest.approx(min(gate[0], clock[0]) - ramp / 2, abs=1e-15)
 
 
+@pytest.mark.parametrize("label", [item.label for item in CASES if item.neighbour == driven.CLOCK_GATE])
+def test_clock_gate_clock_moves_once_at_its_offset(characterizer, label):
+    item = case(label)
+    point = driven_points(characterizer, [item], HAND_NETS)[0]
+    deck = point["deck"]
+    start, stop = point["measure"][0]["start"], point["measure"][0]["stop"]
+    times, volts = wave(deck, "vclk2")
+    clock = [t for t in rising_middles(*wave(deck, "vclk")) if start <= t <= stop]
+    rises = [t for t in rising_middles(times, volts) if start <= t <= stop]
+    falls = [t for t in falling_middles(times, volts) if start <= t <= stop]
+    moving, still = (rises, falls) if item.neighbour_edge == "rise" else (falls, rises)
+    assert len(clock) == 1 and len(moving) == 1 and still == []
+    assert (moving[0] - clock[0]) / families.NS == pytest.approx(item.offset, abs=1e-9)
+    before = np.interp(start, times, volts)
+    assert before == (0.0 if item.neighbour_edge == "rise" else VDD)
+    assert np.interp(stop, times, volts) == VDD - before
+    assert times[-1] < stop
+    ramp = families.ramp_time(driven.SLEW_NS, characterizer.header, True)
+    assert start == pytest.approx(clock[0] - ramp / 2, abs=1e-15)
+
+
+def test_clock_gate_is_enabled_and_clocked_on_its_own(characterizer):
+    deck = driven_points(characterizer, [case("rise clock gate same +0.1 ns")], HAND_NETS)[0]["deck"]
+    assert "x2 nleft CLK2 VDD VDD VSS sg13g2_lgcp_1" in top_lines(deck)
+    assert "x1 Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_2" in top_lines(deck)
+    assert ".subckt sg13g2_lgcp_1 " in deck
+    assert not [line for line in top_lines(deck) if line.startswith("cq_n2")]
+    assert not [line for line in top_lines(deck) if line.startswith("vgate ")]
+
+
 def test_window_settles_the_slower_net(characterizer, kit):
     ramp = families.ramp_time(driven.SLEW_NS, characterizer.header, True)
     victim, neighbour = HAND_NETS["victim"], HAND_NETS["neighbour"]
@@ -160,11 +211,11 @@ def test_every_other_output_carries_its_own_net(characterizer):
 
 # model ramp
 
-def hand_lookup(cell, related, edge, load):
+def hand_lookup(cell, related, edge, load, output="Q"):
     """50 % crossing and 20-80 % slew by straight interpolation in load at the grid slew."""
     record = json.loads((MODELS / "tt" / f"{cell}.json").read_text())
     table = next(t for t in record["tables"]
-                 if (t["pin"], t["related_pin"], t["output_edge"]) == ("Q", related, edge) and not t.get("when"))
+                 if (t["pin"], t["related_pin"], t["output_edge"]) == (output, related, edge) and not t.get("when"))
     row = np.array(table["times"][table["index_1"].index(driven.SLEW_NS)])
     loads = table["index_2"]
     j = int(np.searchsorted(loads, load)) - 1
@@ -173,22 +224,24 @@ def hand_lookup(cell, related, edge, load):
     return times[5], times[8] - times[2]
 
 
-@pytest.mark.parametrize("label, cell, related, edge", [
-    ("rise flop opposite heavy", driven.FLOP, "CLK", "fall"),
-    ("fall latch -0.1 ns", driven.LATCH, "GATE", "rise"),
+@pytest.mark.parametrize("label, cell, related, edge, output", [
+    ("rise flop opposite heavy", driven.FLOP, "CLK", "fall", "Q"),
+    ("fall latch -0.1 ns", driven.LATCH, "GATE", "rise", "Q"),
+    ("rise clock gate same +0.2 ns", driven.CLOCK_GATE, "CLK", "rise", "GCLK"),
+    ("rise clock gate opposite +0.1 ns", driven.CLOCK_GATE, "CLK", "fall", "GCLK"),
 ])
-def test_ramp_is_read_at_the_neighbour_load(characterizer, label, cell, related, edge):
+def test_ramp_is_read_at_the_neighbour_load(characterizer, label, cell, related, edge, output):
     item = case(label)
     load = HAND_NETS["neighbour"].total + item.extra
     ramp = neighbour_ramp(item, MODELS, characterizer.header, HAND_NETS)
-    delay, slew = hand_lookup(cell, related, edge, load)
+    delay, slew = hand_lookup(cell, related, edge, load, output)
     assert (ramp.edge, ramp.coupling) == (edge, 0.01235)
     assert ramp.arrival == pytest.approx(delay + item.offset, abs=1e-9)
     assert ramp.slew == pytest.approx(slew, abs=1e-9)
 
     # a doubled load or the other edge would have been caught
     other = "rise" if edge == "fall" else "fall"
-    for wrong in (hand_lookup(cell, related, edge, 2 * load), hand_lookup(cell, related, other, load)):
+    for wrong in (hand_lookup(cell, related, edge, 2 * load, output), hand_lookup(cell, related, other, load, output)):
         assert abs(wrong[0] + item.offset - ramp.arrival) > 1e-3 or abs(wrong[1] - ramp.slew) > 1e-3
 
 
@@ -219,6 +272,11 @@ def test_unknown_case_raises(characterizer):
         Case("odd", "rise", driven.LATCH, "same")
     with pytest.raises(DelayError, match="no offset"):
         Case("odd", "rise", driven.FLOP, "same", offset=0.1)
+    with pytest.raises(DelayError, match="must lag"):
+        Case("odd", "rise", driven.CLOCK_GATE, "same", offset=0.0)
+    with pytest.raises(DelayError, match="must lag"):
+        Case("odd", "rise", driven.CLOCK_GATE, "opposite", offset=-1e-9)
+    assert Case("odd", "rise", driven.CLOCK_GATE, "same", offset=1e-9).output == "GCLK"
     stray = replace(case("rise flop opposite heavy"), extra=0.05)
     with pytest.raises(DelayError, match="unknown case"):
         neighbour_ramp(stray, MODELS, characterizer.header, HAND_NETS)

@@ -1,6 +1,6 @@
 import pytest
 
-from ovlet.spice.deck import DeckError, alter_commands, alterable, render
+from ovlet.spice.deck import ALTER_PWL_VALUES, DeckError, alter_commands, alterable, render
 
 NETLIST = """.subckt sg13g2_dlhq_1 D GATE Q VDD VSS
 MN0 net1 D VSS VSS sg13_lv_nmos w=0.42u l=0.13u
@@ -100,3 +100,24 @@ def test_alter_commands_text():
         "alter cload = 2.0000000e-14",
         "alter @vd[pwl] = [ 0.0000000e+00 0.0000000e+00 1.0000000e-09 1.2000000e+00 ]",
     ]
+
+
+def _ramp_source(points):
+    values = " ".join(f"{k * 1e-11:.3e} {k * 0.01:.3f}" for k in range(points))
+    return f"va A 0 pwl({values})"
+
+
+def test_long_pwl_stays_in_the_fixed_text():
+    short, short_values = alterable(_ramp_source(ALTER_PWL_VALUES // 2))
+    assert short == f"va A 0 pwl[{ALTER_PWL_VALUES}]"
+    assert "va" in short_values
+    line = _ramp_source(ALTER_PWL_VALUES // 2 + 1)
+    long, long_values = alterable(line)
+    assert long == line
+    assert long_values == {}
+
+
+def test_long_pwl_is_still_checked():
+    line = _ramp_source(ALTER_PWL_VALUES // 2 + 1).replace("0.000e+00 0.000", "5.000e-11 0.000", 1)
+    with pytest.raises(DeckError):
+        alterable(line)

@@ -61,6 +61,15 @@ class PinPower:
 
 
 @dataclass(frozen=True)
+class Cut:
+    """Stage-mode cut of an output, and the largest excursion of the output beyond a
+    rail, as a share of vdd, over which the cut study measured it."""
+
+    nodes: tuple
+    swing: float
+
+
+@dataclass(frozen=True)
 class CellSpec:
     name: str
     kind: str
@@ -72,6 +81,7 @@ class CellSpec:
     pin_power: tuple = ()
     leakage: tuple = ()
     state_output: str = "Q"
+    cuts: dict = field(default_factory=dict)
 
     @property
     def outputs(self):
@@ -311,6 +321,12 @@ GATE_CONSTRAINTS = (
     Constraint("CLK", "CLK", "min_pulse_width", "gate_pulse", ("fall",), ({"GATE": 1}, {"GATE": 0})),
 )
 
+# stage-mode cuts of the flops, chosen by ovlet check cuts (doc/dcalc.rst): the
+# slave latch's input and both clock phases, or the master latch's node; the
+# swing is the largest excursion of the study's cases, rounded down
+SLAVE_CUT = ("net4", "clkpos", "clkneg")
+MASTER_CUT = ("net6", "clkpos", "clkneg")
+
 CELLS = {
     "sg13g2_dfrbp_2": CellSpec(
         name="sg13g2_dfrbp_2",
@@ -329,6 +345,7 @@ CELLS = {
         constraints=FLOP_CONSTRAINTS,
         pin_power=FLOP_POWER,
         leakage=FLOP_LEAKAGE,
+        cuts={"Q": Cut(SLAVE_CUT, 0.65), "Q_N": Cut(MASTER_CUT, 0.64)},
     ),
     "sg13g2_dlhq_1": CellSpec(
         name="sg13g2_dlhq_1",
@@ -343,6 +360,7 @@ CELLS = {
         constraints=LATCH_CONSTRAINTS,
         pin_power=LATCH_POWER,
         leakage=LATCH_LEAKAGE,
+        cuts={"Q": Cut(("qint", "GATE_BB", "GATE_B"), 0.72)},
     ),
     "sg13g2_dfrbpq_1": CellSpec(
         name="sg13g2_dfrbpq_1",
@@ -358,6 +376,7 @@ CELLS = {
         constraints=FLOP_CONSTRAINTS,
         pin_power=FLOP_POWER,
         leakage=FLOP_LEAKAGE,
+        cuts={"Q": Cut(("net5",), 0.72)},
     ),
     "sg13g2_sdfrbp_1": CellSpec(
         name="sg13g2_sdfrbp_1",
@@ -377,6 +396,7 @@ CELLS = {
         constraints=SCAN_CONSTRAINTS,
         pin_power=SCAN_POWER,
         leakage=SCAN_LEAKAGE,
+        cuts={"Q": Cut(("net5",), 0.72), "Q_N": Cut(MASTER_CUT, 0.72)},
     ),
     "sg13g2_dllr_1": CellSpec(
         name="sg13g2_dllr_1",
@@ -402,6 +422,7 @@ CELLS = {
         constraints=LOW_LATCH_CONSTRAINTS,
         pin_power=LOW_LATCH_POWER,
         leakage=LOW_LATCH_LEAKAGE,
+        cuts={"Q": Cut(("qint", "gnb", "gnbb"), 0.72), "Q_N": Cut(("qint_b",), 0.72)},
     ),
     "sg13g2_lgcp_1": CellSpec(
         name="sg13g2_lgcp_1",
@@ -416,6 +437,7 @@ CELLS = {
         pin_power=GATE_POWER,
         leakage=GATE_LEAKAGE,
         state_output="GCLK",
+        cuts={"GCLK": Cut(("int_GATE",), 0.72)},
     ),
 }
 

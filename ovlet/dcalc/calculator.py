@@ -33,9 +33,9 @@ class Result:
     """Delay and slew of one arc and edge into a coupled net, in ns.
 
     times holds the crossing of every fraction after the input's 50 %
-    crossing. factors is the effective Miller factor of each neighbour and load
-    the capacitance that the delay was read at (Miller mode) or the net's
-    quiet total (waveform mode), in pF.
+    crossing. factors is the Miller factor of each neighbour and load the
+    capacitance that the delay was read at (Miller mode) or the net's quiet
+    total (stage mode), in pF.
     """
 
     mode: str
@@ -69,21 +69,20 @@ def summarise(mode, edge, fractions, times, thresholds, factors, load, net, note
     delay = float(times[fractions.index(thresholds.middle)])
     slew = float(times[fractions.index(thresholds.upper)] - times[fractions.index(thresholds.lower)]) \
         * thresholds.derate
-    effective = net.miller_load(factors) if mode == "waveform" else load
     return Result(mode, edge, delay, slew, fractions, times, dict(factors), load, net.resistance,
-                  rc_ns(net.resistance, effective), list(notes))
+                  rc_ns(net.resistance, load), list(notes))
 
 
 def miller(table, slew, net, neighbours, thresholds):
     """Delay into C_eff = C_pin + C_ground + sum of k_i C_couple,i, read from the ECSM table.
 
-    A neighbour left out of the list is quiet. Ramps belong to the waveform mode.
+    A neighbour left out of the list is quiet. Ramps belong to the stage mode.
     """
     factors = {name: MILLER["quiet"] for name in net.couplings}
     for neighbour in neighbours:
         if neighbour.is_ramp:
             raise DelayError(f"neighbour {neighbour.name} is a ramp; the Miller mode takes quiet, same or "
-                             f"opposite, and the waveform mode takes ramps")
+                             f"opposite, and the stage mode takes ramps")
         if neighbour.name not in factors:
             raise DelayError(f"the net has no neighbour {neighbour.name}")
         factors[neighbour.name] = MILLER[neighbour.activity]

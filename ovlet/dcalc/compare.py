@@ -6,31 +6,47 @@ from ovlet.dcalc import DelayError
 from ovlet.dcalc.calculator import Thresholds, miller
 from ovlet.dcalc.net import Net, Wire, receiver_capacitance, wire_net
 from ovlet.dcalc.neighbour import Neighbour
-from ovlet.dcalc.waveform import hold_conductance, waveform
 from ovlet.models import ecsm
 
 CORNER = "tt"
+NS = 1e-9
 # a grid slew of both tables, so the comparison sees the method and not the slew interpolation
 INPUT_SLEW = 0.0966
+# input slews in the first and the last interval of the tables' slew index
+EDGE_SLEWS = (0.0143, 1.8852)
 LENGTH = 100.0
 RECEIVER = ("sg13g2_dfrbp_2", "D")
 VICTIMS = (("sg13g2_dfrbp_2", "CLK->Q"), ("sg13g2_dlhq_1", "GATE->Q"))
+FLOP = VICTIMS[0]
 EDGES = ("rise", "fall")
 GEOMETRIES = {
     "coupling": Wire("Metal2", LENGTH),
     "ground": Wire("Metal2", LENGTH, spacing=4.0),
+    "metal3": Wire("Metal3", 250.0),
 }
+# the geometries of the full matrix; metal3 carries one case of its own
+MATRIX_GEOMETRIES = ("coupling", "ground")
 MILLER_ACTIVITIES = ("quiet", "same", "opposite")
 NEIGHBOUR_SLEWS = (0.02, 0.1, 0.3)
 ARRIVALS = ("before", "during", "after")
 DIRECTIONS = ("same", "opposite")
+FLIP = {"rise": "fall", "fall": "rise"}
 
 # bounds as (share of the direct figure, floor in ns)
-BOUNDS = {"miller": (0.05, 0.002), "waveform": (0.05, 0.002), "driven": (0.10, 0.002)}
+BOUNDS = {"miller": (0.05, 0.002), "stage": (0.05, 0.002), "driven": (0.05, 0.002)}
 
 
 @dataclass(frozen=True)
 class Case:
+    """One comparison case.
+
+    slew is the neighbours' own slew in ns, input_slew the victim input's.
+    other is "open" for the victim cell's other output left open, else that
+    output carries the tables' convention (the net's quiet total); with
+    other_net set, the other output drives a net of its own with one ramp
+    neighbour and the victim's neighbours stay quiet.
+    """
+
     kind: str
     cell: str
     arc: str
@@ -39,23 +55,31 @@ class Case:
     activity: str
     slew: float | None = None
     arrival: str | None = None
+    input_slew: float = INPUT_SLEW
+    other: str | None = None
+    other_net: bool = False
 
     @property
     def label(self):
         victim = f"{self.cell} {self.arc} {self.edge}, {self.geometry}"
+        if self.input_slew != INPUT_SLEW:
+            victim += f", input {self.input_slew:g} ns"
+        if self.other == "open":
+            victim += ", Q_N open"
         if self.kind == "miller":
             return f"{victim}, {self.activity}"
-        return f"{victim}, {self.activity} {self.slew * 1e3:g} ps {self.arrival}"
+        where = "on Q_N's net" if self.other_net else ""
+        return f"{victim}, {self.activity} {self.slew * 1e3:g} ps {self.arrival}" + (f" {where}" if where else "")
 
 
 @dataclass
 class Outcome:
-    case: Case
+    case: object
     direct: dict
     model: object = None
     refused: str | None = None
     neighbours: list = field(default_factory=list)
-    unlimited: object = None
+    seconds: float | None = None
 
     def errors(self):
         """Relative errors of delay and slew, and whether each lies within the bound."""
@@ -73,21 +97,41 @@ class Outcome:
         return self.refused is None and all(ok for _, ok in self.errors().values())
 
 
-def matrix(kinds=("miller", "waveform"), geometries=None):
+def matrix(kinds=("miller", "stage"), geometries=None):
     """The fixed comparison cases, in a fixed order."""
+    chosen = geometries or MATRIX_GEOMETRIES
     cases = []
     for cell, arc in VICTIMS:
         for edge in EDGES:
             if "miller" in kinds:
-                for geometry in geometries or GEOMETRIES:
+                for geometry in chosen:
+                    if geometry not in MATRIX_GEOMETRIES:
+                        continue
                     for activity in MILLER_ACTIVITIES:
                         cases.append(Case("miller", cell, arc, edge, geometry, activity))
-            if "waveform" in kinds:
-                for geometry in geometries or GEOMETRIES:
-                    for slew in NEIGHBOUR_SLEWS:
-                        for arrival in ARRIVALS:
-                            for direction in DIRECTIONS:
-                                cases.append(Case("waveform", cell, arc, edge, geometry, direction, slew, arrival))
+            if "stage" not in kinds:
+                continue
+            for geometry in chosen:
+                if geometry not in MATRIX_GEOMETRIES:
+                    continue
+                for slew in NEIGHBOUR_SLEWS:
+                    for arrival in ARRIVALS:
+                        for direction in DIRECTIONS:
+                            cases.append(Case("stage", cell, arc, edge, geometry, direction, slew, arrival))
+            if "coupling" in chosen:
+                for input_slew in EDGE_SLEWS:
+                    for direction in DIRECTIONS:
+                        cases.append(Case("stage", cell, arc, edge, "coupling", direction, 0.02, "during",
+                                          input_slew=input_slew))
+    if "stage" in kinds:
+        cell, arc = FLOP
+        for edge in EDGES:
+            if "metal3" in chosen or geometries is None:
+                cases.append(Case("stage", cell, arc, edge, "metal3", "opposite", 0.02, "during"))
+            if "coupling" in chosen:
+                for direction in DIRECTIONS:
+                    cases.append(Case("stage", cell, arc, edge, "coupling", direction, 0.02, "during", other="open"))
+                cases.append(Case("stage", cell, arc, edge, "coupling", "opposite", 0.02, "during", other_net=True))
     return cases
 
 
@@ -99,13 +143,13 @@ def table_of(models, cell, arc, edge):
     return found[0]
 
 
-def arrival_time(table, load, where, thresholds):
+def arrival_time(table, load, where, thresholds, slew=INPUT_SLEW):
     """A neighbour's 50 % crossing, placed by the victim's quiet edge at the net's total.
 
     before: at the victim's 2 % crossing; during: halfway from there to its
     50 % crossing; after: halfway from its 50 % to its 90 % crossing.
     """
-    times = table.waveform(INPUT_SLEW, load)
+    times = table.waveform(slew, load)
     fractions = list(table.fractions)
     start = times[0]
     middle = times[fractions.index(thresholds.middle)]
@@ -114,11 +158,29 @@ def arrival_time(table, load, where, thresholds):
 
 
 def neighbours_of(case, net, table, thresholds):
+    """The victim net's neighbours, and for an other-net case the ramp on the other output's net."""
     if case.kind == "miller":
         return [Neighbour(name, coupling, case.activity) for name, coupling in net.couplings.items()]
-    edge = case.edge if case.activity == "same" else ("fall" if case.edge == "rise" else "rise")
-    arrival = round(arrival_time(table, net.total, case.arrival, thresholds[case.edge]), 4)
+    edge = case.edge if case.activity == "same" else FLIP[case.edge]
+    arrival = round(arrival_time(table, net.total, case.arrival, thresholds[case.edge], case.input_slew), 4)
+    if case.other_net:
+        return [Neighbour(name, coupling, "quiet") for name, coupling in net.couplings.items()]
     return [Neighbour(name, coupling, "ramp", edge, arrival, case.slew) for name, coupling in net.couplings.items()]
+
+
+def other_net_of(case, net, table, thresholds):
+    """The other output's own net, a copy of the victim's, with a ramp on its left line.
+
+    The other output moves against the victim, so a same-direction ramp there
+    moves with the other output.
+    """
+    if not case.other_net:
+        return None
+    other_edge = FLIP[case.edge]
+    edge = other_edge if case.activity == "same" else case.edge
+    arrival = round(arrival_time(table, net.total, case.arrival, thresholds[case.edge], case.input_slew), 4)
+    return (Net(net.ground, net.pin, dict(net.couplings), net.resistance),
+            [Neighbour("left", net.couplings["left"], "ramp", edge, arrival, case.slew)])
 
 
 def nets(root, geometries):
@@ -138,64 +200,90 @@ def direct_figures(times, thresholds):
 
 
 def other_load(case, net, neighbours):
-    """Load on every other output of the victim cell in the direct run, in pF.
+    """Load on every other output of the victim cell in pF, the same in the direct run and the model.
 
-    The tables were made with every output at the table's load, and Q of
-    sg13g2_dfrbp_2 moves with the load on Q_N, so the other output carries the
-    load that the model reads the table at: C_eff in the Miller mode, the
-    quiet total in the waveform mode, whose integration starts on that
-    trajectory.
+    The tables were made with every output at the table's load, so by
+    default the other output carries the net's load: C_eff in the Miller
+    mode and the quiet total in the stage mode, unless the case leaves it open.
     """
+    if case.other == "open":
+        return 0.0
     if case.kind == "miller":
         return net.miller_load({n.name: {"quiet": 1.0, "same": 0.0, "opposite": 2.0}[n.activity]
                                 for n in neighbours})
     return net.total
 
 
-def model(case, table, net, neighbours, thresholds, root=".", limit=None):
-    if case.kind == "miller":
-        return miller(table, INPUT_SLEW, net, neighbours, thresholds[case.edge])
-    other = table_of(Path(root) / "ecsm", case.cell, case.arc, "fall" if case.edge == "rise" else "rise")
-    return waveform(table, INPUT_SLEW, net, neighbours, thresholds, hold_conductance(other, INPUT_SLEW), limit)
+def _recordings(root, cache, cell):
+    from ovlet.dcalc.stage import load_recordings
+
+    if cell not in cache:
+        cache[cell] = load_recordings(root, CORNER, cell)
+    return cache[cell]
+
+
+def stage_driver(root, cache, cell, arc_name, edge, slew, other, offset=0.0):
+    from ovlet.dcalc.stage import Driver
+
+    arc = next(a for a in spec(cell).arcs if a.name == arc_name)
+    recording = _recordings(root, cache, cell).find(arc_name, edge)
+    return Driver(cell, arc, edge, slew, other if len(spec(cell).outputs) > 1 else None, recording, offset)
 
 
 def run(cases, root, runner, characterizer):
     """Model and direct run of every case; nothing is dropped, a refusal is kept with its message."""
-    from ovlet.dcalc.direct import coupled_point, run_coupled
+    from ovlet.dcalc.direct import coupled_point
+    from ovlet.dcalc.stage import stage_answers, stage_point, stage_result, swing_refusal
 
     root = Path(root)
     geometries = sorted({case.geometry for case in cases})
     by_geometry = nets(root, geometries)
     thresholds = {edge: Thresholds.from_header(characterizer.header, edge) for edge in EDGES}
-    points = []
-    prepared = []
+    recordings = {}
+    points, stage_points, prepared = [], [], []
     for case in cases:
         net = by_geometry[case.geometry]
         table = table_of(root / "ecsm", case.cell, case.arc, case.edge)
         neighbours = neighbours_of(case, net, table, thresholds)
+        other_net = other_net_of(case, net, table, thresholds)
         arc = next(a for a in spec(case.cell).arcs if a.name == case.arc)
-        points.append(coupled_point(characterizer, case.cell, arc, case.edge, INPUT_SLEW, net, neighbours,
-                                    other_load=other_load(case, net, neighbours)))
-        prepared.append((case, table, net, neighbours))
-    answers = run_coupled(characterizer, runner, points)
-    outcomes = []
-    for (case, table, net, neighbours), answer in zip(prepared, answers):
-        direct = direct_figures(answer["times"], thresholds[case.edge])
-        outcome = Outcome(case, direct, neighbours=neighbours)
-        try:
-            outcome.model = model(case, table, net, neighbours, thresholds, root)
-        except DelayError as error:
-            outcome.refused = str(error)
-        if case.kind != "miller" and outcome.model is not None:
-            outcome.unlimited = outcome.model
-        elif case.kind != "miller":
-            # the same integration with no strength limit, for the error of a refused range
+        load = other_load(case, net, neighbours)
+        points.append(coupled_point(characterizer, case.cell, arc, case.edge, case.input_slew, net, neighbours,
+                                    other_load=load, other_net=other_net))
+        refused = None
+        if case.kind == "stage":
             try:
-                outcome.unlimited = model(case, table, net, neighbours, thresholds, root, limit=float("inf"))
+                driver = stage_driver(root, recordings, case.cell, case.arc, case.edge, case.input_slew, load)
+                stage_points.append(stage_point(characterizer, driver, net, neighbours, other_net=other_net))
             except DelayError as error:
-                outcome.unlimited = str(error)
+                refused = str(error)
+        prepared.append((case, table, net, neighbours, refused))
+    # one batch, so the direct and the stage runs share the workers
+    results = runner.run(runner.split(points + stage_points))
+    direct_answers = [{"times": [t / NS for t in results[point["key"]][point["edge"]]["times"]]}
+                      for point in points]
+    found_stage = iter(stage_answers(results, stage_points))
+    outcomes = []
+    for (case, table, net, neighbours, refused), answer in zip(prepared, direct_answers):
+        direct = direct_figures(answer["times"], thresholds[case.edge])
+        outcome = Outcome(case, direct, neighbours=neighbours, refused=refused)
+        if case.kind == "miller":
+            try:
+                outcome.model = miller(table, case.input_slew, net, neighbours, thresholds[case.edge])
+            except DelayError as error:
+                outcome.refused = str(error)
+        elif refused is None:
+            found = next(found_stage)
+            outcome.seconds = found["seconds"]
+            outcome.refused = swing_refusal(case.cell, arc_output(case.arc), found["swing"])
+            if outcome.refused is None:
+                outcome.model = stage_result(found["times"], case.edge, thresholds[case.edge], net, neighbours)
         outcomes.append(outcome)
     return outcomes, by_geometry
+
+
+def arc_output(arc):
+    return arc.split("->")[1]
 
 
 def other_output_runs(root, runner, characterizer, net):
@@ -265,72 +353,63 @@ class DrivenCase:
         return self.source.edge
 
 
-def driven_sides(case, root, nets):
-    """Victim and neighbour of a cell-driven case as the two sides of a coupled pair."""
+def driven_stage_point(characterizer, case, root, recordings, nets):
+    """The victim's and the neighbour's reduced decks in one run."""
     from ovlet.dcalc import driven
-    from ovlet.dcalc.mutual import Side
+    from ovlet.dcalc.neighbour import Neighbour as Line
+    from ovlet.dcalc.stage import SecondCell, stage_point
 
-    ecsm_dir = Path(root) / "ecsm"
-    other = {"rise": "fall", "fall": "rise"}
-    victim = Side(table_of(ecsm_dir, driven.VICTIM, "CLK->Q", case.edge),
-                  table_of(ecsm_dir, driven.VICTIM, "CLK->Q", other[case.edge]),
-                  nets["victim"], driven.SLEW_NS, "line")
-    arc = f"{case.input}->Q"
+    victim_net = nets["victim"]
     own = nets["neighbour"]
-    load = Net(own.ground + case.extra, own.pin, dict(own.couplings), own.resistance)
-    neighbour = Side(table_of(ecsm_dir, case.neighbour, arc, case.neighbour_edge),
-                     table_of(ecsm_dir, case.neighbour, arc, other[case.neighbour_edge]),
-                     load, driven.SLEW_NS, "left", case.offset)
-    return victim, neighbour
+    loaded = driven.neighbour_load(case, nets)
+    victim = stage_driver(root, recordings, driven.VICTIM, "CLK->Q", case.edge, driven.SLEW_NS, victim_net.total)
+    neighbour = stage_driver(root, recordings, case.neighbour, f"{case.input}->{case.output}", case.neighbour_edge,
+                             driven.SLEW_NS, loaded, case.offset)
+    line = Net(own.ground + case.extra, own.pin, dict(own.couplings), own.resistance)
+    quiet = [Line("right", victim_net.couplings["right"], "quiet")]
+    return stage_point(characterizer, victim, victim_net, quiet, second=SecondCell("left", neighbour, line))
 
 
 def run_driven_cases(root, runner, characterizer, cases=None):
-    """Waveform mode against direct runs with the neighbour driven by a second cell.
-
-    Each net is computed with the other as its ramp until both settle, the
-    neighbour starting from its own table at its quiet total.
-    """
+    """Stage mode against direct runs with the neighbour driven by a second cell, both decks in one run."""
     from ovlet.dcalc import driven
-    from ovlet.dcalc.mutual import pair
+    from ovlet.dcalc.stage import run_stage, stage_result, swing_refusal
 
     root = Path(root)
     cases = list(cases or driven.CASES)
     nets = driven.case_nets(root / "ecsm")
     thresholds = {edge: Thresholds.from_header(characterizer.header, edge) for edge in EDGES}
+    recordings = {}
+    points, refusals = [], []
+    for case in cases:
+        try:
+            points.append(driven_stage_point(characterizer, case, root, recordings, nets))
+            refusals.append(None)
+        except DelayError as error:
+            refusals.append(str(error))
     answers = driven.run_driven(characterizer, runner, cases, nets=nets, models_dir=root / "ecsm")
+    found = iter(run_stage(runner, points))
     outcomes = []
-    for case, answer in zip(cases, answers):
-        victim, neighbour = driven_sides(case, root, nets)
-        outcome = Outcome(DrivenCase(case), direct_figures(answer["victim"]["times"], thresholds[case.edge]))
-        outcome.direct["neighbour"] = direct_figures(answer["neighbour"]["times"],
-                                                     thresholds[case.neighbour_edge])
-        try:
-            outcome.model, ramp, rounds = pair(victim, neighbour, thresholds)
-            outcome.model.notes.append(f"{rounds} rounds, neighbour {ramp.label()}")
-            outcome.neighbours = [ramp]
-        except DelayError as error:
-            outcome.refused = str(error)
-        if outcome.model is not None:
-            outcome.unlimited = outcome.model
-            outcomes.append(outcome)
-            continue
-
-        # the same pair with no strength limit, for the error of a refused range
-        try:
-            outcome.unlimited, ramp, rounds = pair(victim, neighbour, thresholds, float("inf"))
-            outcome.unlimited.notes.append(f"{rounds} rounds, neighbour {ramp.label()}")
-            outcome.neighbours = [ramp]
-        except DelayError as error:
-            outcome.unlimited = str(error)
+    for case, answer, refused in zip(cases, answers, refusals):
+        outcome = Outcome(DrivenCase(case), direct_figures(answer["victim"]["times"], thresholds[case.edge]),
+                          refused=refused)
+        outcome.direct["neighbour"] = direct_figures(answer["neighbour"]["times"], thresholds[case.neighbour_edge])
+        if refused is None:
+            item = next(found)
+            outcome.seconds = item["seconds"]
+            outcome.refused = (swing_refusal(driven.VICTIM, "Q", item["swing"])
+                               or swing_refusal(case.neighbour, case.output, item["neighbour_swing"]))
+            outcome.neighbours = [direct_figures(item["neighbour"], thresholds[case.neighbour_edge])]
+            if outcome.refused is None:
+                outcome.model = stage_result(item["times"], case.edge, thresholds[case.edge], nets["victim"], [])
         outcomes.append(outcome)
     return outcomes
 
 
-# refusals by the part of the method that made them, each the key of its pending row
+# refusals by the part of the stage mode that made them, each the key of its pending row
 REFUSALS = (
-    ("strength", "delay:waveform-strength"),
-    ("load range", "delay:waveform-load-range"),
-    ("did not settle", "delay:pair-settling"),
+    ("outside the recorded index", "delay:stage-recording-range"),
+    ("beyond a rail", "delay:stage-swing"),
 )
 
 
@@ -381,18 +460,14 @@ def _error(model, direct):
 def _row(outcome):
     case = outcome.case
     direct = outcome.direct
+    seconds = f"{outcome.seconds:.2f}" if outcome.seconds is not None else ""
     if outcome.refused is None:
         model = outcome.model
         status = "met" if outcome.passed else "missed"
         return [case.label, _ps(model.delay), _ps(direct["delay"]), _error(model.delay, direct["delay"]),
-                _ps(model.slew), _ps(direct["slew"]), _error(model.slew, direct["slew"]), status]
-    unlimited = outcome.unlimited
+                _ps(model.slew), _ps(direct["slew"]), _error(model.slew, direct["slew"]), seconds, status]
     status = f"refused ({refusal_key(outcome.refused)})"
-    if isinstance(unlimited, str) or unlimited is None:
-        return [case.label, "", _ps(direct["delay"]), "", "", _ps(direct["slew"]), "", status]
-    return [case.label, f"({_ps(unlimited.delay)})", _ps(direct["delay"]),
-            f"({_error(unlimited.delay, direct['delay'])})", f"({_ps(unlimited.slew)})", _ps(direct["slew"]),
-            f"({_error(unlimited.slew, direct['slew'])})", status]
+    return [case.label, "", _ps(direct["delay"]), "", "", _ps(direct["slew"]), "", seconds, status]
 
 
 def _table(rows, head):
@@ -409,19 +484,16 @@ def class_worst(outcomes, kind):
             **worst(chosen, kind)}
 
 
-def report_text(outcomes, nets, run_text, other_output=None):
-    """The comparison as Markdown: geometry, every case with model, direct run and error."""
-    from ovlet.dcalc.waveform import STRENGTH_LIMIT
-
+def report_text(outcomes, nets, run_text, other_output=None, cuts=None, costs=None):
+    """The comparison as Markdown: nets, cuts, recording cost, every case with model, direct run and error."""
     lines = ["# Coupled-net delay against direct runs", "",
              f"Generated by `ovlet check coupled-net --report` ({run_text}).", "",
-             "Every figure below comes from the committed ECSM tables at tt and from direct ngspice runs of "
-             "the kit netlists driving the same capacitances. Delays and slews are in ps, errors in % of "
-             "the direct run. A refused case shows, in parentheses, what the waveform mode gives with "
-             "its strength limit lifted, which is how the error of a refused range was measured.", "",
+             "Every figure below comes from the committed ECSM tables and stage recordings at tt and from direct "
+             "ngspice runs of the kit netlists driving the same capacitances. Delays and slews are in ps, errors "
+             "in % of the direct run, and the stage run's time is the CPU time of its transient in s.", "",
              "## Nets", "",
-             "The victim is the middle of three Metal2 lines, 100 um long, receiving D of sg13g2_dfrbp_2. "
-             f"The input slew is {INPUT_SLEW:g} ns.", ""]
+             "The victim is the middle of three lines, receiving D of sg13g2_dfrbp_2. The input slew is "
+             f"{INPUT_SLEW:g} ns unless a case names its own.", ""]
     rows = []
     for name, net in nets.items():
         per = net.per_length
@@ -433,7 +505,7 @@ def report_text(outcomes, nets, run_text, other_output=None):
                            "pin fF", "coupling fF", "total fF", "R ohm"])
     lines += ["", "## Worst errors", ""]
     rows = []
-    for kind in ("miller", "waveform", "driven"):
+    for kind in ("miller", "stage", "driven"):
         found = class_worst(outcomes, kind)
         if not found["cases"]:
             continue
@@ -446,8 +518,10 @@ def report_text(outcomes, nets, run_text, other_output=None):
                      f"{100 * slew[0]:+.2f} ({slew[1]})" if slew else ""])
     lines += _table(rows, ["class", "bound", "cases", "answered", "refused", "worst delay error %",
                            "worst slew error %"])
-    lines += ["", f"The waveform mode refuses ramps whose strength exceeds {STRENGTH_LIMIT:g}, and any "
-              "trajectory that leaves the table's load range.", ""]
+    timed = [o.seconds for o in outcomes if o.seconds is not None]
+    if timed:
+        lines += ["", f"The {len(timed)} stage runs took {sum(timed):.1f} s of CPU in their transients, "
+                  f"{min(timed):.2f} to {max(timed):.2f} s each.", ""]
     answered = [o.model for o in outcomes if o.model is not None]
     if answered:
         largest = max(answered, key=lambda result: result.rc / result.delay)
@@ -455,30 +529,40 @@ def report_text(outcomes, nets, run_text, other_output=None):
         lines += [f"The wire is lumped. Over the answered cases R_wire C_eff reaches {100 * largest.rc / largest.delay:.2f} % "
                   f"of the cell delay ({largest.rc * 1e3:.2f} ps), and {flagged} of them "
                   f"{'is' if flagged == 1 else 'are'} flagged for exceeding 1 %.", ""]
-    head = ["case", "model delay", "direct delay", "error", "model slew", "direct slew", "error", "status"]
-    titles = {"miller": "Miller mode", "waveform": "Waveform mode, ideal ramps",
-              "driven": "Waveform mode, neighbour driven by a second cell"}
+    if cuts:
+        lines += ["## Cuts", "", "The reduced deck of each output holds the transistors between its cut and "
+                  "the cell's outputs. The cut and its measured errors come from `ovlet check cuts` "
+                  "(reports/cuts.md).", ""]
+        lines += _table(cuts, ["cell", "output", "cut", "transistors", "outputs inside", "swing measured"]) + [""]
+    if costs:
+        lines += ["## Recordings", "", "The recordings of each arc edge used here, from the committed "
+                  "ecsm/tt/*.stage.json:", ""]
+        lines += _table(costs, ["cell", "arc", "edge", "slews", "other loads pF", "recordings", "points"]) + [""]
+    head = ["case", "model delay", "direct delay", "error", "model slew", "direct slew", "error", "stage s",
+            "status"]
+    titles = {"miller": "Miller mode", "stage": "Stage mode, ideal ramps",
+              "driven": "Stage mode, neighbour driven by a second cell"}
     for kind, title in titles.items():
         chosen = [o for o in outcomes if o.case.kind == kind]
         if not chosen:
             continue
         lines += [f"## {title}", ""] + _table([_row(o) for o in chosen], head) + [""]
         if kind == "driven":
-            lines += ["The neighbour's edge as the last round of the pair gave it and as the direct run "
-                      "measured it, from the victim's CLK 50 % crossing, in ps:", ""]
+            lines += ["The neighbour's edge from the second reduced deck and from the direct run, from the "
+                      "victim's CLK 50 % crossing, in ps:", ""]
             rows = []
             for outcome in chosen:
                 measured = outcome.direct["neighbour"]
-                ramp = outcome.neighbours[0] if outcome.neighbours else None
-                rows.append([outcome.case.label, _ps(ramp.arrival) if ramp else "",
-                             _ps(measured["delay"]), _ps(ramp.slew) if ramp else "", _ps(measured["slew"])])
+                model = outcome.neighbours[0] if outcome.neighbours else None
+                rows.append([outcome.case.label, _ps(model["delay"]) if model else "", _ps(measured["delay"]),
+                             _ps(model["slew"]) if model else "", _ps(measured["slew"])])
             lines += _table(rows, ["case", "model 50 %", "direct 50 %", "model slew", "direct slew"]) + [""]
     if other_output:
         case, runs = other_output
         lines += ["## Load on Q_N", "",
                   "The tables were made with Q and Q_N at the same load, so each direct run puts on the "
                   "flop's other output the load that the model reads the table at: C_eff in the Miller mode "
-                  f"and the net's quiet total in the waveform mode. For {case.label} that choice moves "
+                  f"and the net's quiet total in the stage mode. For {case.label} that choice moves "
                   "the direct run as follows.", ""]
         rows = [[name, f"{load * 1e3:.3f}", _ps(found["delay"]), _ps(found["slew"])] for name, load, found in runs]
         lines += _table(rows, ["Q_N load", "fF", "direct delay", "direct slew"]) + [""]

@@ -49,6 +49,17 @@ def _ramp(neighbour, header, input_middle):
     return start, end
 
 
+def still_source(name, node, activity, output):
+    """The source of a neighbour node that is quiet, follows the output or mirrors it."""
+    if activity == "quiet":
+        return f"v{name} {node} 0 0"
+    if activity == "same":
+        return f"e{name} {node} 0 {output} 0 1"
+    if activity == "opposite":
+        return f"e{name} {node} 0 VDD {output} 1"
+    raise DelayError(f"neighbour {name}: {activity!r} is no still activity")
+
+
 def _neighbour_lines(net, given, ramps, output, vdd):
     lines = []
     for name, coupling in net.couplings.items():
@@ -57,12 +68,8 @@ def _neighbour_lines(net, given, ramps, output, vdd):
         node = f"n{name}"
         lines.append(f"c{name} {output} {node} {number(coupling * families.PF)}")
         activity = given[name].activity if name in given else "quiet"
-        if activity == "quiet":
-            lines.append(f"v{name} {node} 0 0")
-        elif activity == "same":
-            lines.append(f"e{name} {node} 0 {output} 0 1")
-        elif activity == "opposite":
-            lines.append(f"e{name} {node} 0 VDD {output} 1")
+        if activity != "ramp":
+            lines.append(still_source(name, node, activity, output))
         else:
             start, end = ramps[name]
             before, after = ("0", vdd) if given[name].edge == "rise" else (vdd, "0")
@@ -77,11 +84,28 @@ def _clashes(deck):
     return sorted({name for name in names if names.count(name) > 1})
 
 
-def coupled_point(characterizer, cell, arc, edge, slew, net, neighbours, other_load=None):
+def _other_net_lines(output, net, neighbours, ramps, vdd):
+    """An other output's own net: ground, pin and couplings to ramps or quiet lines."""
+    lines = [f"co{output.lower()}ground {output} 0 {number((net.ground + net.pin) * families.PF)}"]
+    given = {neighbour.name: neighbour for neighbour in neighbours}
+    for name, coupling in net.couplings.items():
+        node = f"o{name}"
+        lines.append(f"co{name} {output} {node} {number(coupling * families.PF)}")
+        if name in given:
+            start, end = ramps[f"o{name}"]
+            before, after = ("0", vdd) if given[name].edge == "rise" else (vdd, "0")
+            lines.append(f"vo{name} {node} 0 pwl(0 {before} {number(start)} {before} {number(end)} {after})")
+        else:
+            lines.append(f"vo{name} {node} 0 0")
+    return "".join(f"\n{line}" for line in lines)
+
+
+def coupled_point(characterizer, cell, arc, edge, slew, net, neighbours, other_load=None, other_net=None):
     """Deck and request of one arc edge driving the victim net, every neighbour an ideal source.
 
     slew is in ns and other_load, on every other output of the cell, in pF
-    (by default the net's quiet total).
+    (by default the net's quiet total). other_net, as (net, ramp neighbours),
+    replaces that load on the cell's one other output by a net of its own.
     """
     cell_spec = spec(cell)
     if arc not in cell_spec.arcs:
@@ -115,6 +139,8 @@ def coupled_point(characterizer, cell, arc, edge, slew, net, neighbours, other_l
         input_middle = event.start + families.ramp_time(slew, header, event.input_rising) / 2
         ramps = {name: _ramp(neighbour, header, input_middle)
                  for name, neighbour in given.items() if neighbour.is_ramp and net.couplings[name] > 0}
+        if other_net is not None:
+            ramps.update({f"o{n.name}": _ramp(n, header, input_middle) for n in other_net[1] if n.is_ramp})
         short = max((end for _, end in ramps.values()), default=0.0) + settle - event.stop
         if short <= 0:
             break
@@ -122,8 +148,14 @@ def coupled_point(characterizer, cell, arc, edge, slew, net, neighbours, other_l
 
     # deck
     vdd = f"{characterizer.corner.vdd:g}"
-    other_loads = "".join(f"\nc{other.lower()} {other} 0 {number(other_load * families.PF)}"
-                          for other in cell_spec.outputs if other != output)
+    others = [other for other in cell_spec.outputs if other != output]
+    if other_net is not None:
+        if len(others) != 1:
+            raise DelayError(f"{cell} has {len(others)} other outputs, so an other output's net is ambiguous")
+        other_loads = _other_net_lines(others[0], other_net[0], other_net[1], ramps, vdd)
+    else:
+        other_loads = "".join(f"\nc{other.lower()} {other} 0 {number(other_load * families.PF)}"
+                              for other in others)
     deck_values = {**characterizer._common(cell), **values, "output": output,
                    "ground": (net.ground + net.pin) * families.PF,
                    "neighbours": _neighbour_lines(net, given, ramps, output, vdd), "other_loads": other_loads}

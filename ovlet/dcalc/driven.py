@@ -9,7 +9,7 @@ from ovlet.dcalc import DelayError
 from ovlet.dcalc.calculator import Thresholds
 from ovlet.dcalc.neighbour import EDGES, Neighbour
 from ovlet.dcalc.net import AF_PER_UM_TO_PF, Net, Wire, line_capacitance, wire_net
-from ovlet.models import ecsm
+from ovlet.models import default_models, ecsm
 from ovlet.models.ecsm import GridError
 from ovlet.spice.cache import point_key
 from ovlet.spice.deck import number, render
@@ -18,13 +18,18 @@ CORNER = "tt"
 VICTIM = "sg13g2_dfrbp_2"
 FLOP = "sg13g2_dfrbp_2"
 LATCH = "sg13g2_dlhq_1"
+CLOCK_GATE = "sg13g2_lgcp_1"
 OUTPUT = "Q"
-INPUTS = {FLOP: "CLK", LATCH: "GATE"}
+INPUTS = {FLOP: "CLK", LATCH: "GATE", CLOCK_GATE: "CLK"}
+OUTPUTS = {FLOP: "Q", LATCH: "Q", CLOCK_GATE: "GCLK"}
 RECEIVER = (FLOP, "D")
 SLEW_NS = 0.0966
 WIRE = Wire("Metal2", 100.0)
 HEAVY_PF = 0.1
 GATE_OFFSETS_NS = (-0.1, 0.0, 0.1)
+# the clock gate's own clock lags the victim's, so that its fast edge lands
+# before and during the victim's edge
+CLOCK_GATE_OFFSETS_NS = (0.1, 0.2)
 
 DECK = "coupled_two_cells"
 GAP = 0.3 * families.NS
@@ -32,7 +37,11 @@ GAP = 0.3 * families.NS
 WORST_MILLER = 3.0
 
 # nodes of the neighbour cell, by port; unlisted ports share the victim's nodes
-NEIGHBOUR_NODES = {"Q": "nleft", "Q_N": "Q_N2", "D": "D2"}
+NEIGHBOUR_NODES = {
+    FLOP: {"Q": "nleft", "Q_N": "Q_N2", "D": "D2"},
+    LATCH: {"Q": "nleft", "D": "D2"},
+    CLOCK_GATE: {"GCLK": "nleft", "CLK": "CLK2", "GATE": "VDD"},
+}
 
 
 @dataclass(frozen=True)
@@ -62,6 +71,8 @@ class Case:
                              f"not {self.activity!r}")
         if self.neighbour == LATCH and self.activity != "opposite":
             raise DelayError(f"case {self.label}: the latch neighbour only moves opposite to the victim")
+        if self.neighbour == CLOCK_GATE and self.offset <= 0:
+            raise DelayError(f"case {self.label}: the clock gate's clock must lag the victim's")
         if self.neighbour == FLOP and self.offset != 0:
             raise DelayError(f"case {self.label}: the flop neighbour shares the victim's CLK, so it has no offset")
         if not (math.isfinite(self.extra) and self.extra >= 0):
@@ -79,6 +90,10 @@ class Case:
     def input(self):
         return INPUTS[self.neighbour]
 
+    @property
+    def output(self):
+        return OUTPUTS[self.neighbour]
+
 
 def _cases():
     cases = []
@@ -88,6 +103,10 @@ def _cases():
                 cases.append(Case(f"{edge} flop {activity} {weight}", edge, FLOP, activity, extra))
         for offset in GATE_OFFSETS_NS:
             cases.append(Case(f"{edge} latch {offset:+g} ns", edge, LATCH, "opposite", offset=offset))
+        for activity in ("opposite", "same"):
+            for offset in CLOCK_GATE_OFFSETS_NS:
+                cases.append(Case(f"{edge} clock gate {activity} {offset:+g} ns", edge, CLOCK_GATE, activity,
+                                  offset=offset))
     return tuple(cases)
 
 
@@ -141,11 +160,11 @@ def _check(case):
         raise DelayError(f"unknown case {case!r}")
 
 
-def _table(tables, cell, related, edge):
+def _table(tables, cell, related, edge, output=OUTPUT):
     found = [table for table in tables
-             if (table.pin, table.related_pin, table.output_edge, table.when) == (OUTPUT, related, edge, None)]
+             if (table.pin, table.related_pin, table.output_edge, table.when) == (output, related, edge, None)]
     if len(found) != 1:
-        raise DelayError(f"the model of {cell} has {len(found)} tables of {related}->{OUTPUT} {edge}")
+        raise DelayError(f"the model of {cell} has {len(found)} tables of {related}->{output} {edge}")
     return found[0]
 
 
@@ -154,7 +173,7 @@ def neighbour_ramp(case, models_dir, header, nets):
     _check(case)
     _, tables = _model(models_dir, case.neighbour)
     edge = case.neighbour_edge
-    table = _table(tables, case.neighbour, case.input, edge)
+    table = _table(tables, case.neighbour, case.input, edge, case.output)
     thresholds = Thresholds.from_header(header, edge)
     load = neighbour_load(case, nets)
     try:
@@ -180,7 +199,7 @@ def _source(pin, points, vdd):
 
 
 def _settle(kit, cell, load, couplings):
-    max_load = kit.cell(cell, CORNER).max_capacitance[OUTPUT]
+    max_load = kit.cell(cell, CORNER).max_capacitance[OUTPUTS.get(cell, OUTPUT)]
     worst = min(load + (WORST_MILLER - 1) * couplings, max_load)
     return families.settle_time(worst, max_load, CORNER)
 
@@ -212,7 +231,7 @@ def schedule(case, header, settle):
         times[f"gate{index}_end"] = times[f"gate{index}"] + ramp
     measured = 1 if case.edge == "rise" else 2
     start = times[f"rise{measured}"]
-    if case.neighbour == LATCH:
+    if case.neighbour in (LATCH, CLOCK_GATE):
         start = min(start, times[f"gate{measured}"])
     stop = times["fall1"] if measured == 1 else line.now
     return times, start, stop
@@ -234,6 +253,14 @@ def sources(case, at, vdd):
                          (at["gate1"], at["gate1_end"], 1), (at["fall1"], at["fall1_end"], 0),
                          (at["gate2"], at["gate2_end"], 1)])
         lines.append(_source("GATE", gate, vdd))
+    if case.neighbour == CLOCK_GATE:
+        # the gate is enabled throughout, so GCLK follows CLK2, which is moved only around the measured edge
+        measured = 1 if case.edge == "rise" else 2
+        moves = []
+        if case.neighbour_edge == "fall":
+            moves.append((at[f"data{measured}"], at[f"data{measured}_end"], 1))
+        moves.append((at[f"gate{measured}"], at[f"gate{measured}_end"], 1 if case.neighbour_edge == "rise" else 0))
+        lines.append(_source("CLK2", _wave(0, moves), vdd))
     return "\n".join(lines)
 
 
@@ -260,12 +287,12 @@ def driven_point(characterizer, case, nets):
     if case.neighbour != VICTIM:
         common["netlist"] += "\n" + characterizer._common(case.neighbour)["netlist"]
     ports, _ = kit.netlist(case.neighbour)
-    neighbour_ports = " ".join(NEIGHBOUR_NODES.get(port, port) for port in ports)
+    nodes = NEIGHBOUR_NODES[case.neighbour]
+    neighbour_ports = " ".join(nodes.get(port, port) for port in ports)
     other_loads = "".join(f"\nc{other.lower()} {other} 0 {number(victim.total * families.PF)}"
                           for other in spec(VICTIM).outputs if other != OUTPUT)
-    other_loads += "".join(f"\nc{NEIGHBOUR_NODES[other].lower()} {NEIGHBOUR_NODES[other]} 0 "
-                           f"{number(loaded * families.PF)}"
-                           for other in spec(case.neighbour).outputs if other != OUTPUT)
+    other_loads += "".join(f"\nc{nodes[other].lower()} {nodes[other]} 0 {number(loaded * families.PF)}"
+                           for other in spec(case.neighbour).outputs if other != case.output)
     deck = render(DECK, {
         **common,
         "sources": sources(case, times, characterizer.corner.vdd),
@@ -282,9 +309,10 @@ def driven_point(characterizer, case, nets):
 
     # request
     rising = case.edge == "rise"
-    measured = [("victim", OUTPUT, rising), ("neighbour", NEIGHBOUR_NODES[OUTPUT], case.neighbour_edge == "rise")]
+    measured = [("victim", OUTPUT, rising), ("neighbour", nodes[case.output], case.neighbour_edge == "rise")]
+    tmax = min(families.tmax("flop_clock"), families.tmax(spec(case.neighbour).arcs[0].family))
     request = {
-        "tran": [families.TMAX_S, stop, families.TMAX_S],
+        "tran": [tmax, stop, tmax],
         "measure": [{"kind": "coupled_edge", "name": name, "input": "CLK", "input_rising": True,
                      "output": node, "output_rising": output_rising, "start": start, "stop": stop}
                     for name, node, output_rising in measured],
@@ -305,8 +333,6 @@ def driven_points(characterizer, cases, nets):
 def run_driven(characterizer, runner, cases, nets=None, models_dir=None):
     """Victim and neighbour crossings of each case, in ns after the victim's CLK 50 % crossing."""
     if nets is None:
-        from ovlet.cli import default_models
-
         nets = case_nets(models_dir or default_models())
     points = driven_points(characterizer, cases, nets)
     results = runner.run(runner.split(points))

@@ -7,6 +7,11 @@ from string import Template
 # by 0.06 ps at most, for about half as much time again a run
 SPICE_OPTIONS = "reltol=1e-5 chgtol=1e-16"
 
+# ngspice 45 mangles alter of a long PWL vector (a 96-point ramp played back
+# as zero, and a 60-point stage recording lost its edge), so longer sources
+# stay in the fixed text and reload the deck
+ALTER_PWL_VALUES = 64
+
 _PWL = re.compile(r"^(v\S+)\s+(\S+)\s+(\S+)\s+pwl\((.*)\)\s*$", re.I)
 _CAP = re.compile(r"^(c\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
 
@@ -57,6 +62,9 @@ def alterable(deck):
             times = points[0::2]
             if any(b <= a for a, b in zip(times, times[1:])):
                 raise DeckError(f"PWL times do not increase in {line!r}")
+            if len(points) > ALTER_PWL_VALUES:
+                fixed.append(line)
+                continue
             fixed.append(f"{pwl.group(1)} {pwl.group(2)} {pwl.group(3)} pwl[{len(points)}]")
             values[pwl.group(1).lower()] = ("pwl", points)
         elif cap and not line.startswith("*"):

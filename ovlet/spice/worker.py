@@ -1,6 +1,7 @@
 import fcntl
 import os
 import shutil
+import time as time_module
 from pathlib import Path
 
 import numpy as np
@@ -87,10 +88,45 @@ def _measure(engine, request, vdd, fractions):
         return {"watts": measure.mean_power(time, sources, request["start"], request["stop"])}
     if kind == "level":
         return {"volts": float(np.interp(request["at"], time, engine.vector(request["node"].lower())))}
+    if kind == "elapsed":
+        return {"seconds": _state.get("tran_seconds")}
+    if kind == "range":
+        volts = engine.vector(request["node"].lower())
+        inside = (time >= request["start"]) & (time <= request["stop"])
+        if not inside.any():
+            raise MeasureError(f"no sample of {request['node']} in the window")
+        return {"low": float(volts[inside].min()) / vdd, "high": float(volts[inside].max()) / vdd}
+    if kind == "record":
+        return _record(engine, time, request, vdd, fractions)
     if kind == "levels":
         return {node: float(np.interp(request["at"], time, engine.vector(node.lower())))
                 for node in request["nodes"]}
     raise PointError(f"unknown measurement {kind!r}")
+
+
+def _record(engine, time, request, vdd, fractions):
+    """Boundary waveforms of a stage recording from the input's 50 % crossing, and the victim's edge."""
+    from ovlet.dcalc.recording import RecordingError, decimate
+
+    t_in, times = measure.measure_edge(time, engine.vector(request["input"].lower()),
+                                       engine.vector(request["output"].lower()), vdd, request["input_rising"],
+                                       request["output_rising"], fractions, request["start"], request["stop"])
+    begin, stop = request["begin"], request["stop"]
+    inside = (time > begin) & (time < stop)
+    times_kept = np.concatenate([[begin], time[inside], [stop]])
+    waves = {}
+    for name, vector in request["nodes"].items():
+        volts = engine.vector(vector.lower())
+        samples = np.interp(times_kept, time, volts)
+        try:
+            kept_time, kept = decimate((times_kept - t_in) * 1e9, samples / vdd, request["tolerance"])
+        except RecordingError as error:
+            raise MeasureError(f"recording of {name}: {error}") from None
+        waves[name] = {"times": kept_time.tolist(), "shares": kept.tolist()}
+    initial = {name: float(np.interp(request["begin"], time, engine.vector(vector.lower()))) / vdd
+               for name, vector in request["initial"].items()}
+    return {"t_in": t_in, "times": [float(x) for x in times], "waves": waves, "initial": initial,
+            "window": [(request["begin"] - t_in) * 1e9, (request["stop"] - t_in) * 1e9]}
 
 
 def run_point(engine, point, fractions):
@@ -107,7 +143,9 @@ def run_point(engine, point, fractions):
         engine.command("op")
     else:
         step, stop, largest = point["tran"]
+        started = time_module.process_time()
         engine.command(f"tran {step:.6e} {stop:.6e} 0 {largest:.6e}")
+        _state["tran_seconds"] = time_module.process_time() - started
     try:
         results = {}
         for request in point["measure"]:

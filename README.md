@@ -16,7 +16,7 @@ characterises `sg13g2_dfrbp_2` CLK to Q at tt, writes `build/demo/lib/tt/sg13g2_
 make test
 ```
 
-runs the unit and simulation tests, rebuilds the fixed sample from an empty cache, checks the sample's clock arcs at unseen points, runs the coupled-net comparison with OpenSTA's, plays back the sample's delay arcs at tt, runs `signoff run signoff/ovlet.toml` (with the planted faults) and prints `signoff/pending`. This is what `.ci/run` calls.
+runs the unit and simulation tests, rebuilds the fixed sample from an empty cache, checks the sample's clock arcs at unseen points, rebuilds one arc's stage recordings, runs the coupled-net comparison with OpenSTA's, plays back the sample's delay arcs at tt, runs `signoff run signoff/ovlet.toml` (with the planted faults) and prints `signoff/pending`. This is what `.ci/run` calls.
 
 ## Tools
 
@@ -42,7 +42,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `ovlet characterize --cell C --corner K` | simulate a cell's arcs, constraints, energy and leakage and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out`, showing the progress on standard error; `--arc` (such as `CLK->Q` or `setup_rising:D`) limits the arcs and constraints, and `--quiet` hides the progress |
 | `ovlet liberty --cell C --corner K` | write `lib/K/C.lib` under `--out` again from `K/C.json` in `--models`; `--arc` and `--lib-dir` write a view with some tables only |
 | `ovlet delay --cell C --arc CLK->Q --slew S --load L` | delay and output slew from the table in `K/C.json` in `--models` |
-| `ovlet delay --cell C --arc CLK->Q --slew S --layer Metal2 --length L --receiver sg13g2_dfrbp_2/D --neighbour left=opposite` | delay and output slew into a line with a neighbour line on each side, from the field solver and the ECSM table. Each `--neighbour` is `quiet`, `same`, `opposite` or a ramp such as `left=fall,0.2,0.3` (arrival and slew in ns), and `--width`, `--spacing`, `--pin-cap`, `--edge` and `--mode` are optional. `--spef FILE` also writes the net as SPEF in fF, for which `--receiver` is needed |
+| `ovlet delay --cell C --arc CLK->Q --slew S --layer Metal2 --length L --receiver sg13g2_dfrbp_2/D --neighbour left=opposite` | delay and output slew into a line with a neighbour line on each side, from the field solver and the ECSM table (Miller mode) or a transistor-level run of the cell's output side driven by its stage recordings (stage mode). Each `--neighbour` is `quiet`, `same`, `opposite`, a ramp such as `left=fall,0.2,0.3` (arrival and slew in ns) or the left line driven by a second cell such as `left=sg13g2_dlhq_1:GATE->Q,opposite,0.1`, and `--width`, `--spacing`, `--pin-cap`, `--edge`, `--mode` and `--other-load` are optional. `--spef FILE` also writes the net as SPEF in fF, for which `--receiver` is needed |
+| `ovlet record --cell C --corner K` | run the whole cell at every input slew of its tables and three loads of its other outputs and write the waveforms of each output's cut nodes to `ecsm/K/C.stage.json`; `--arc` records some arcs and replaces them in the file, `--compare` rebuilds and compares with the committed file instead, and `--spread --report FILE` adds the cut's spread over the victim's own load |
+| `ovlet check cuts signoff/pending` | run every candidate cut of every output in one deck with the whole cell and fail where the cell table's cut is not the one with the fewest transistors within 1 %; `--report` writes `reports/cuts.md` |
 | `ovlet cap --layer Metal2` | Maxwell matrix, ground and coupling per length in aF/µm of a line with neighbours on a layer of the stack; `--width`, `--spacing`, `--neighbours`, `--upper` with `--offset` for a line on the layer above, or `--file` for a cross-section in TOML; `--length` adds totals in fF and the resistance |
 | `ovlet cap --report reports/wire-capacitance.md` | write the report of the solver's closed forms, convergence, the routing layers and the comparison with the first reference document |
 | `ovlet check pending signoff/pending` | refuse a pending list that names an accuracy gate |
@@ -55,7 +57,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 The progress of `ovlet characterize` is counted per cell and table, in points done of points planned, and points taken from the cache count as done. On a terminal it is a bar with the elapsed time. Elsewhere (a CI log) exactly one line is written when each table ends, such as `sg13g2_dfrbp_2 tt CLK->Q: 312 of 312 points, 41 s`.
 
-`make coupled-net`, part of `make test`, runs the coupled-net comparison from an empty cache. `make coupled-net-report` writes `reports/coupled-net.md`, and `make check-miller` and `make check-opensta` are the commands of the planted Miller and SPEF faults. `make playback`, part of `make test`, plays back the sample's delay arcs at tt, and `make fault-ecsm-swap` with `make check-playback-flop` are the build and command of the planted ECSM fault. `doc/dcalc.rst` describes the calculator.
+`make coupled-net`, part of `make test`, runs the coupled-net comparison from an empty cache, and `make recordings-rebuild`, also part of it, rebuilds the stage recordings of sg13g2_dfrbp_2 CLK to Q at tt and compares them with the committed ones. `make recordings` writes every stage recording at every corner with `reports/stage-recordings.md`, and `make cuts` runs the cut study into `reports/cuts.md`. `make coupled-net-report` writes `reports/coupled-net.md`, and `make check-miller` and `make check-opensta` are the commands of the planted Miller and SPEF faults. `make playback`, part of `make test`, plays back the sample's delay arcs at tt, and `make fault-ecsm-swap` with `make check-playback-flop` are the build and command of the planted ECSM fault. `doc/dcalc.rst` describes the calculator.
 
 `reports/wire-capacitance.md` is made by `make wire-report`, which runs on one core in about two minutes. `doc/wire.rst` describes the stack, the mesh and the checks.
 
