@@ -379,7 +379,7 @@ The cases use Metal2 lines 100 µm long at the minimum width of 0.2 µm, the rec
      - 22
      - 5 % or 2 ps
 
-A case is met when its delay and its slew both lie within the bound. ``reports/coupled-net.md`` lists every case with the model, the direct run, the error and the CPU time of the stage run, the cut table and the recordings used. The committed report was made by ``make coupled-net-report JOBS=6`` on 2026-12-21 (417 direct and stage runs with the OpenSTA cases, 156 s wall). Its 190 stage runs took 0.22 to 2.6 s of CPU each in their transients.
+A case is met when its delay and its slew both lie within the bound. ``reports/coupled-net.md`` lists every case with the model, the direct run, the error and the CPU time of the stage run, the cut table and the recordings used. The committed report was made by ``make coupled-net-report JOBS=6`` on cores 2 to 7 on 2026-12-21, while a CI run used cores 0 and 1 (417 direct and stage runs with the OpenSTA cases, 115 s wall). Its 190 stage runs took 0.21 to 1.58 s of CPU each in their transients, and 0.22 to 2.60 s in the first run of that report that day, with 8 workers on all eight cores.
 
 .. list-table:: Worst errors in reports/coupled-net.md
    :header-rows: 1
@@ -440,4 +440,4 @@ Limits
 - The comparison runs at tt only. The stage recordings are written for every corner.
 - The Miller mode assumes that the other output of the cell carries the load at which the table is read. The stage mode takes that load as an input.
 - The stage mode takes unconditional arcs from the command line, and a second cell's output edge follows or mirrors the victim's.
-- A stage run costs one ngspice transient of the reduced deck for each edge, 0.3 to 3 s of one core in the comparison.
+- A stage run costs one ngspice transient of the reduced deck for each edge, 0.2 to 3 s of one core in the comparison.

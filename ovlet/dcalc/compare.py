@@ -536,8 +536,11 @@ def report_text(outcomes, nets, run_text, other_output=None, cuts=None, costs=No
         lines += _table(cuts, ["cell", "output", "cut", "transistors", "outputs inside", "swing measured"]) + [""]
     if costs:
         lines += ["## Recordings", "", "The recordings of each arc edge used here, from the committed "
-                  "ecsm/tt/*.stage.json:", ""]
-        lines += _table(costs, ["cell", "arc", "edge", "slews", "other loads pF", "recordings", "points"]) + [""]
+                  "ecsm/tt/*.stage.json. Each recording is one run of the whole cell in each side state of "
+                  "the arc, and one run gives both edges of an arc. The wall time of each cell's runs is in "
+                  "reports/stage-recordings.md.", ""]
+        lines += _table(costs, ["cell", "arc", "edge", "slews", "other loads pF", "recordings", "runs",
+                                "points kept"]) + [""]
     head = ["case", "model delay", "direct delay", "error", "model slew", "direct slew", "error", "stage s",
             "status"]
     titles = {"miller": "Miller mode", "stage": "Stage mode, ideal ramps",

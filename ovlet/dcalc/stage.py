@@ -618,10 +618,11 @@ def recording_rows(root, corner, outcomes):
     for cell, arc, edge in sorted(wanted):
         recording = load_recordings(root, corner, cell).find(arc, edge)
         count = sum(len(row) for row in recording.waves)
+        sides = len(next(a for a in spec(cell).arcs if a.name == arc).sides)
         points = sum(len(wave.times) for row in recording.waves for waves in row for wave in waves.values())
         rows.append([cell, arc, edge, str(len(recording.slews)),
                      ", ".join(format(load, "g") for load in recording.other_loads) or "none", str(count),
-                     str(points)])
+                     str(count * sides), str(points)])
     return rows
 
 
