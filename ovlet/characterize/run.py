@@ -200,18 +200,22 @@ class Characterizer:
             "cell": cell,
         }
 
-    def delay_point(self, cell, arc, output, side, slew, load, tmax=families.TMAX_S, stretch=1.0):
+    def testbench(self, cell, arc, output, side, slew, load, other_load, stretch=1.0):
+        """Deck, events and end of the arc's own testbench, the other outputs at other_load (pF)."""
         schedule = families.SCHEDULES[arc.family]
         max_load = self.kit.cell(cell, self.corner_name).max_capacitance[output]
         values, events, stop = schedule(slew, load, max_load, output, self.header, self.corner_name, side,
                                         stretch=stretch, cell_spec=spec(cell))
-        # every output carries the table's load, since the other output's load moved
-        # the delay of Q of sg13g2_dfrbp_2 by up to 6 %
-        other_loads = "".join(f"\nc{other.lower()} {other} 0 {number(load * families.PF)}"
+        other_loads = "".join(f"\nc{other.lower()} {other} 0 {number(other_load * families.PF)}"
                               for other in spec(cell).outputs if other != output)
         deck_values = {**self._common(cell), **values, "output": output, "load": load * families.PF,
                        "other_loads": other_loads}
-        deck = render(arc.family, deck_values)
+        return render(arc.family, deck_values), events, stop
+
+    def delay_point(self, cell, arc, output, side, slew, load, tmax=families.TMAX_S, stretch=1.0):
+        # every output carries the table's load, since the other output's load moved
+        # the delay of Q of sg13g2_dfrbp_2 by up to 6 %
+        deck, events, stop = self.testbench(cell, arc, output, side, slew, load, load, stretch)
         request = {
             "tran": [tmax, stop, tmax],
             "measure": [

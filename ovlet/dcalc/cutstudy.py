@@ -5,8 +5,8 @@ from ovlet.characterize import families
 from ovlet.characterize.cells import spec
 from ovlet.dcalc import DelayError
 from ovlet.dcalc.cut import region
-from ovlet.dcalc.direct import WORST_MILLER, _ramp
-from ovlet.dcalc.stage import RECORD_LOAD_PF, _event, full_cell
+from ovlet.dcalc.direct import WORST_MILLER, _event, _ramp
+from ovlet.dcalc.stage import RECORD_LOAD_PF
 from ovlet.spice.cache import point_key
 from ovlet.spice.deck import number
 
@@ -45,8 +45,8 @@ def harness_point(characterizer, case):
 
     stretch = 1.0
     while True:
-        deck, events, stop = full_cell(characterizer, cell, arc, case.slew, RECORD_LOAD_PF, case.other_load,
-                                       stretch)
+        deck, events, stop = characterizer.testbench(cell, arc, arc.output, arc.sides[0], case.slew,
+                                                     RECORD_LOAD_PF, case.other_load, stretch)
         event = _event(events, edge)
         middle = event.start + families.ramp_time(case.slew, header, event.input_rising) / 2
         ramps = {n.name: _ramp(n, header, middle) for n in case.neighbours}

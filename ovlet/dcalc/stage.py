@@ -9,6 +9,7 @@ from ovlet.characterize.cells import CELLS, spec
 from ovlet.dcalc import DelayError
 from ovlet.dcalc.calculator import summarise
 from ovlet.dcalc.cut import region
+from ovlet.dcalc.direct import WORST_MILLER
 from ovlet.dcalc.neighbour import ramp_span
 from ovlet.dcalc.net import Net
 from ovlet.dcalc.recording import ArcRecording, CellRecordings, RecordingError, Wave, decimate, read
@@ -20,8 +21,6 @@ RECORD_LOAD_PF = 0.02
 TOLERANCE = 3e-4
 # a recording opens this long before the input ramp starts
 BEGIN_NS = 0.05
-# the window is sized for the ground, the pin and this many times every coupling
-WORST_MILLER = 3.0
 # the reference ramp's full swing; its 50 % crossing is the time origin
 REFERENCE_NS = 0.002
 LEAD_NS = 0.1
@@ -68,28 +67,6 @@ def load_recordings(root, corner, cell):
 
 
 # recording runs
-def full_cell(characterizer, cell, arc, slew, victim_load, other_load, stretch=1.0, side=None):
-    """The characterisation's own testbench, with the victim and the other outputs at loads of their own."""
-    cell_spec = spec(cell)
-    output = arc.output
-    max_load = characterizer.kit.cell(cell, characterizer.corner_name).max_capacitance[output]
-    values, events, stop = families.SCHEDULES[arc.family](
-        slew, victim_load, max_load, output, characterizer.header, characterizer.corner_name,
-        side if side is not None else arc.sides[0], stretch=stretch, cell_spec=cell_spec)
-    other_loads = "".join(f"\nc{other.lower()} {other} 0 {number(other_load * families.PF)}"
-                          for other in cell_spec.outputs if other != output)
-    deck = render(arc.family, {**characterizer._common(cell), **values, "output": output,
-                               "load": victim_load * families.PF, "other_loads": other_loads})
-    return deck, events, stop
-
-
-def _event(events, edge):
-    found = [event for event in events if event.output_rising == (edge == "rise")]
-    if len(found) != 1:
-        raise DelayError(f"the schedule has {len(found)} events with a {edge} output")
-    return found[0]
-
-
 def _vector(name, top_level):
     """Vector name of a region node in the whole-cell testbench, whose cell instance is x1."""
     return name if name in top_level else f"x1.{name}"
@@ -100,7 +77,8 @@ def recording_point(characterizer, cell, arc, side, slew, other_load):
     part = cut_region(characterizer.kit, cell, arc.output)
     ports, _ = characterizer.kit.netlist(cell)
     load = 0.0 if other_load is None else other_load
-    deck, events, stop = full_cell(characterizer, cell, arc, slew, RECORD_LOAD_PF, load, side=side)
+    deck, events, stop = characterizer.testbench(cell, arc, arc.output, arc.sides[0] if side is None else side,
+                                                 slew, RECORD_LOAD_PF, load)
     nodes = {name: _vector(name, ports) for name in part.boundary}
     initial = {name: _vector(name, ports) for name in (*part.inside, arc.output)}
     tmax = families.tmax(arc.family)
@@ -533,7 +511,8 @@ def victim_spread(characterizer, runner, cell, arc, loads, slew):
     others = [o for o in spec(cell).outputs if o != arc.output]
     points = []
     for load in loads:
-        deck, events, stop = full_cell(characterizer, cell, arc, slew, load, RECORD_LOAD_PF if others else 0.0)
+        deck, events, stop = characterizer.testbench(cell, arc, arc.output, arc.sides[0], slew, load,
+                                                     RECORD_LOAD_PF if others else 0.0)
         tmax = families.tmax(arc.family)
         ports, _ = characterizer.kit.netlist(cell)
         request = {"tran": [tmax, stop, tmax], "measure": [
