@@ -4,6 +4,7 @@ import tomllib
 from conftest import ROOT
 from ovlet.characterize.cells import CELLS
 from ovlet.kit import CORNERS
+from ovlet.pending import read
 
 
 def make_variables():
@@ -60,8 +61,22 @@ def test_unseen_step_checks_a_clock_arc_of_every_sampled_cell():
 
 def test_signoff_judges_every_corner():
     config = tomllib.loads((ROOT / "signoff" / "ovlet.toml").read_text())
-    corners = {item["name"]: item["lib"] for item in config["corner"]}
-    assert set(corners) == set(CORNERS)
-    for corner, globs in corners.items():
+    limits = tomllib.loads((ROOT / "signoff" / "ovlet.limits.toml").read_text())
+    corners = {item["name"]: item.get("lib") for item in config["corner"]}
+    assert list(corners) == [item["name"] for item in limits["corner"]]
+    written = {corner: globs for corner, globs in corners.items() if globs is not None}
+    assert set(written) == set(CORNERS)
+    for corner, globs in written.items():
         assert globs == [f"lib/{corner}/*.lib"]
         assert sorted(p.stem for p in (ROOT / "lib" / corner).glob("*.lib")) == sorted(CELLS), corner
+
+
+def test_corners_not_written_stand_on_the_pending_list():
+    config = tomllib.loads((ROOT / "signoff" / "ovlet.toml").read_text())
+    keys = {row.key for row in read(ROOT / "signoff" / "pending")}
+    missing = [item["name"] for item in config["corner"] if "lib" not in item]
+    assert missing, "every locked corner is written, so this test and its rows can go"
+    for corner in missing:
+        assert corner not in CORNERS
+        assert f"ovlet:liberty:{corner}/present" in keys, corner
+        assert not (ROOT / "lib" / corner).exists(), corner
