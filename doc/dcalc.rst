@@ -123,6 +123,9 @@ Other outputs
 Second cell
    A neighbour line driven by a second cell is a second reduced deck in the same run, from that cell's own recordings at its input slew and offset, with its line's own ground, pin and outer coupling. Both victims and their coupling are solved together, so there is no outer iteration.
 
+Neighbour moving before the edge
+   A neighbour can be halfway through its swing when the victim's input edge starts, and the victim is then still recovering from its push. The state of the victim is therefore checked where the cell's own sequence set it, at the start of the first neighbour ramp when that lies before the input ramp, and the crossings are searched from there, in the stage runs and in the direct runs alike. A fraction that the push crossed for the last time before the edge takes that crossing, which can lie before the input's 50 % crossing. For sg13g2_lgcp_1 falling at 0.0402 ns into 139.2 µm of Metal4 with a falling neighbour at −0.098 ns and 0.182 ns, GCLK is below 90 % of vdd when the input ramp starts and its 2 % and 10 % crossings come at −234 and −38 ps. The stage mode gives 136.03 ps and 124.87 ps, a direct run 136.04 ps and 124.86 ps.
+
 Quiet check
    With every neighbour quiet and the other outputs at the tables' convention the stage mode must give the ECSM table's crossings at the total load within 1 % or 1 ps, at every fraction. ``tests/test_stage_quiet.py`` checks it at a grid point (0.0966 ns, 23.9 fF) and off the grid (0.13 ns, 35 fF) for sg13g2_dfrbp_2 CLK to Q, and off the grid (0.13 ns, 18 fF) for sg13g2_dlhq_1 GATE to Q and sg13g2_lgcp_1 CLK to GCLK, both edges, and holds the same runs to the whole cell at the same point within the same bound. Every case meets the whole cell. sg13g2_lgcp_1 GCLK falling misses the table by 1.3 % at 2, 10 and 20 %, where the whole cell agrees with the stage mode within 0.02 ps, so the miss is the table's bilinear interpolation at that point. It stands on ``signoff/pending`` as ``cases:stage-quiet/sg13g2_lgcp_1/CLK->GCLK/fall``.
 
@@ -194,7 +197,7 @@ The arrival of a ramp is its 50 % crossing in ns after the 50 % crossing of the 
    * - ``R C_eff ps``
      - R_wire × C_eff (the quiet total in the stage mode), marked ``over 1 % of the delay`` when flagged
 
-Below these the crossings of all eleven fractions are printed for each edge. A refusal ends the command with one line on standard error and exit status 1, and an option that does not fit ends it with status 2.
+Below these the crossings of all eleven fractions are printed for each edge. A refusal ends the command with one line on standard error and exit status 1, and an option that does not fit ends it with status 2. When a run of ngspice fails, the line gives its error and the file under the run root (``--run-root``) that holds the deck and the log of every failed run.
 
 .. code-block:: text
 
@@ -328,7 +331,7 @@ The Miller mode refuses an input slew off the table, a C_eff outside its loads a
 Comparison with direct runs
 ---------------------------
 
-``ovlet check coupled-net signoff/pending`` runs both modes against direct ngspice runs of the kit netlists. ``ovlet/dcalc/direct.py`` renders the decks ``coupled_flop_clock.sp`` and ``coupled_latch_gate.sp`` of ``ovlet/decks/``, and ``ovlet/dcalc/driven.py`` renders ``coupled_two_cells.sp`` for the cell-driven cases. The victim output drives ``cground`` (ground of the wire plus the pin) and a capacitor to each neighbour node. A quiet neighbour node is a 0 V source, an equal one a VCVS that follows the output, a mirror a VCVS that gives VDD minus the output, and a ramp a PWL source. For the case with a neighbour on Q_N's net, Q_N drives a copy of the victim's net whose left line is a ramp. The crossings are measured with ``edge_times(..., last=True)`` of ``ovlet/spice/measure.py``, which takes the last crossing of each fraction in the window, from the start of the victim's input ramp. The direct runs and the stage runs of a comparison go to the workers as one batch.
+``ovlet check coupled-net signoff/pending`` runs both modes against direct ngspice runs of the kit netlists. ``ovlet/dcalc/direct.py`` renders the decks ``coupled_flop_clock.sp``, ``coupled_latch_gate.sp`` and ``coupled_gate_clock.sp`` of ``ovlet/decks/``, and ``ovlet/dcalc/driven.py`` renders ``coupled_two_cells.sp`` for the cell-driven cases. The victim output drives ``cground`` (ground of the wire plus the pin) and a capacitor to each neighbour node. A quiet neighbour node is a 0 V source, an equal one a VCVS that follows the output, a mirror a VCVS that gives VDD minus the output, and a ramp a PWL source. For the case with a neighbour on Q_N's net, Q_N drives a copy of the victim's net whose left line is a ramp. The crossings are measured with ``edge_times(..., last=True)`` of ``ovlet/spice/measure.py``, which takes the last crossing of each fraction in the window, from the start of the victim's input ramp or of an earlier neighbour ramp. The direct runs and the stage runs of a comparison go to the workers as one batch.
 
 In the direct runs the other output of the flop (Q_N) carries the load at which the model reads the table, which is C_eff in the Miller mode and C_tot in the stage mode, unless the case leaves it open. The tables were made with both outputs at the table load, and Q moves with the load on Q_N (``doc/characterisation.rst``, Decks). Q rising into 3.47 fF took 257.7 ps with Q_N at the same load and 244.2 ps with Q_N at the 28.2 fF quiet total (section Load on Q_N of ``reports/coupled-net.md``).
 
@@ -373,6 +376,10 @@ The cases use Metal2 lines 100 µm long at the minimum width of 0.2 µm, the rec
    * - Stage, ideal ramps
      - the same arcs, edges and geometries, both neighbours ramps of 20, 100 or 300 ps, the same way or opposite, arriving before (at the victim's quiet 2 % crossing), during (halfway from 2 % to 50 %) or after (halfway from 50 % to 90 %), 144 cases; input slews of 0.0143 and 1.8852 ns, in the first and the last interval of the slew index, with 20 ps ramps during the edge, 16 cases; sg13g2_dfrbp_2 CLK to Q, both edges, on Metal3 at 250 µm (opposite), with Q_N open (same and opposite), and with the victim's lines quiet and a 20 ps ramp on Q_N's own net, 8 cases
      - 168
+     - 5 % or 2 ps
+   * - Stage, neighbour in mid-swing
+     - sg13g2_dfrbp_2 CLK to Q, sg13g2_dlhq_1 GATE to Q and sg13g2_lgcp_1 CLK to GCLK, both edges, the coupling geometry, both neighbours ramps of 20, 100 or 300 ps, the same way or opposite, with their 50 % crossing at the start of the victim's input ramp
+     - 36
      - 5 % or 2 ps
    * - Stage, cell-driven
      - sg13g2_dfrbp_2 CLK to Q, both edges, the left line driven by a second sg13g2_dfrbp_2 on the same clock (same way or opposite, with no extra load or 0.1 pF), by sg13g2_dlhq_1 opening 0.1 ns before, with or 0.1 ns after the clock (opposite), or by sg13g2_lgcp_1 GCLK, its clock 0.1 or 0.2 ns after the victim's (same way or opposite), both decks in one run

@@ -259,3 +259,20 @@ def test_spef_needs_a_receiving_cell(capsys, tmp_path):
     refused(run(WIRE + ["--spef", str(tmp_path / "x.spef")], capsys), 2, "--receiver")
     refused(run(DELAY + ["--load", "0.01", "--spef", str(tmp_path / "x.spef")], capsys), 2, "--spef")
     assert not (tmp_path / "x.spef").exists()
+
+
+def test_failed_stage_run_is_one_line_with_the_deck_in_a_file(capsys, monkeypatch, tmp_path):
+    from ovlet.spice import measure
+
+    def refuse(*args, **kwargs):
+        raise measure.MeasureError("output was not at its starting rail when the input edge began")
+
+    # the pool's workers are forked after this, so they measure with it too
+    monkeypatch.setattr(measure, "measure_edge", refuse)
+    done = run(RECEIVED + ["--edge", "fall", "--neighbour", "left=fall,0.215,0.02", "--cache", str(tmp_path / "cache"),
+                           "--run-root", str(tmp_path / "run")], capsys)
+    refused(done, 1, "1 point(s) failed", "starting rail", "decks and logs in")
+    path = Path(done.err.split("decks and logs in ")[1].rstrip(")\n"))
+    assert path.is_file() and path.is_relative_to(tmp_path / "run")
+    written = path.read_text()
+    assert "--- deck ---" in written and "* ovlet stage mode" in written and "--- log tail ---" in written

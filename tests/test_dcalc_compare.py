@@ -3,8 +3,9 @@ from types import SimpleNamespace
 import pytest
 
 from ovlet.dcalc import DelayError
-from ovlet.dcalc.compare import (BOUNDS, EDGE_SLEWS, INPUT_SLEW, REFUSALS, Case, Outcome, class_worst, matrix,
-                                  refusal_key, verdict, worst)
+from ovlet.dcalc.calculator import Thresholds
+from ovlet.dcalc.compare import (BOUNDS, EDGE_SLEWS, INPUT_SLEW, MIDSWING, MIDSWING_VICTIMS, REFUSALS, Case, Outcome,
+                                  arrival_time, class_worst, matrix, refusal_key, report_text, verdict, worst)
 from ovlet.dcalc.recording import ArcRecording, Wave
 from ovlet.dcalc.stage import swing_refusal
 
@@ -158,14 +159,38 @@ def test_class_worst_counts():
 # comparison matrix
 
 def test_matrix_counts():
-    # every victim edge has 6 Miller cases, 36 stage cases and 4 at the edge slews, and every flop edge 4 more
+    # every victim edge has 6 Miller cases, 36 stage cases and 4 at the edge slews, every flop edge 4 more,
+    # and each edge of the three midswing victims 6
     assert len(matrix(("miller",))) == 4 * 6 == 24
-    assert len(matrix(("stage",))) == 4 * (36 + 4) + 2 * 4 == 168
-    assert len(matrix()) == 192
-    assert len(matrix(geometries=("coupling",))) == 4 * 3 + 4 * (18 + 4) + 2 * 3 == 106
+    assert len(matrix(("stage",))) == 4 * (36 + 4) + 2 * 4 + 6 * 6 == 204
+    assert len(matrix()) == 228
+    assert len(matrix(geometries=("coupling",))) == 4 * 3 + 4 * (18 + 4) + 2 * 3 + 36 == 142
     assert len(matrix(geometries=("ground",))) == 4 * 3 + 4 * 18 == 84
     assert len(matrix(geometries=("metal3",))) == 2
-    assert len(matrix(("stage",), ("coupling", "ground"))) == 168 - 2
+    assert len(matrix(("stage",), ("coupling", "ground"))) == 204 - 2
+
+
+def test_midswing_class():
+    cases = [item for item in matrix() if item.arrival == MIDSWING]
+    assert len(cases) == 36
+    assert {(item.cell, item.arc) for item in cases} == set(MIDSWING_VICTIMS) == {
+        ("sg13g2_dfrbp_2", "CLK->Q"), ("sg13g2_dlhq_1", "GATE->Q"), ("sg13g2_lgcp_1", "CLK->GCLK")}
+    for cell, arc in MIDSWING_VICTIMS:
+        mine = [item for item in cases if item.cell == cell]
+        assert {(item.edge, item.activity, item.slew) for item in mine} == {
+            (edge, direction, slew) for edge in ("rise", "fall") for direction in ("same", "opposite")
+            for slew in (0.02, 0.1, 0.3)}
+        assert {(item.kind, item.geometry, item.input_slew, item.other) for item in mine} == {
+            ("stage", "coupling", INPUT_SLEW, None)}
+    assert not [item for item in matrix(geometries=("ground",)) if item.arrival == MIDSWING]
+
+
+@pytest.mark.parametrize("input_edge, lower, upper", [("rise", 0.2, 0.8), ("fall", 0.3, 0.7)])
+def test_midswing_neighbour_crosses_half_where_the_input_ramp_starts(input_edge, lower, upper):
+    # the input ramp runs over slew / (upper - lower), so its start lies half of that before its 50 % crossing
+    table = SimpleNamespace(input_edge=input_edge, output_edge="fall")
+    thresholds = {"rise": Thresholds(0.2, 0.5, 0.8), "fall": Thresholds(0.3, 0.5, 0.7)}
+    assert arrival_time(table, 0.02, MIDSWING, thresholds, 0.0966) == pytest.approx(-0.0966 / (upper - lower) / 2)
 
 
 def test_matrix_order_and_labels():
@@ -189,7 +214,7 @@ def test_matrix_order_and_labels():
 
 def test_latch_has_no_flop_cases():
     cases = [item for item in matrix() if item.cell == "sg13g2_dlhq_1"]
-    assert len(cases) == 2 * (6 + 40)
+    assert len(cases) == 2 * (6 + 40 + 6)
     assert not [item for item in cases if item.geometry == "metal3" or item.other or item.other_net]
 
 
@@ -199,3 +224,20 @@ def test_edge_slews_lie_in_the_first_and_last_table_interval():
     assert len(edge_cases) == 16
     assert {(item.input_slew, item.geometry, item.slew, item.arrival) for item in edge_cases} == {
         (slew, "coupling", 0.02, "during") for slew in EDGE_SLEWS}
+
+
+def test_report_gives_the_midswing_class_its_own_rows():
+    ramp = Outcome(case("stage", "same", slew=0.02, arrival="during"), {"delay": 0.1, "slew": 0.05},
+                   SimpleNamespace(delay=0.101, slew=0.05, rc=0.0, flagged=False))
+    midswing = Outcome(case("stage", "opposite", slew=0.1, arrival=MIDSWING), {"delay": 0.1, "slew": 0.05},
+                       SimpleNamespace(delay=0.103, slew=0.05, rc=0.0, flagged=False))
+    driven = Outcome(SimpleNamespace(kind="driven", label="cell-driven", edge="rise"), {"delay": 0.1, "slew": 0.05},
+                     SimpleNamespace(delay=0.098, slew=0.05, rc=0.0, flagged=False))
+    driven.direct["neighbour"] = {"delay": 0.2, "slew": 0.04}
+    text = report_text([midswing, ramp, driven], {}, "a test")
+    rows = [line for line in text.splitlines() if line.startswith("| Stage mode")]
+    assert rows[0].startswith("| Stage mode, ideal ramps | 5 % or 2 ps | 1 | 1 | 0 | +1.00 (")
+    assert rows[1].startswith("| Stage mode, neighbour in mid-swing as the input edge starts | 5 % or 2 ps | 1 | 1 | "
+                              "0 | +3.00 (")
+    assert rows[2].startswith("| Stage mode, neighbour driven by a second cell | 5 % or 2 ps | 1 | 1 | 0 | -2.00 (")
+    assert "## Stage mode, neighbour in mid-swing as the input edge starts" in text

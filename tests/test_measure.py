@@ -154,6 +154,35 @@ def test_measure_edge_output_not_at_starting_rail():
                      (0.2, 0.5, 0.8), 1.0 * NS, 2.0 * NS)
 
 
+# a neighbour pushes the falling output down from 0.6 ns; it is at 0.84 V, still recovering, when
+# the input edge starts at 1 ns, and it has passed 98 % and 90 % of its own fall by then
+PUSHED = np.interp(EDGE_TIME, [0.6 * NS, 0.7 * NS, 1.08 * NS, 1.18 * NS], [VDD, 0.72, 0.84, 0.0])
+
+
+def test_measure_edge_held_before_a_neighbour_that_is_still_moving():
+    with pytest.raises(MeasureError, match="when the input edge began"):
+        measure_edge(EDGE_TIME, INPUT, PUSHED, VDD, True, False, (0.02, 0.1, 0.5, 0.8), 1.0 * NS, 2.0 * NS,
+                     last=True)
+    t_in, times = measure_edge(EDGE_TIME, INPUT, PUSHED, VDD, True, False, (0.02, 0.1, 0.5, 0.8), 1.0 * NS,
+                               2.0 * NS, last=True, held=0.6 * NS)
+    assert t_in == pytest.approx(1.05 * NS, abs=1e-18)
+    # 98 % and 90 % of the swing were last crossed during the push, 50 % and 20 % on the edge itself
+    expected = [0.6 + 0.1 * 0.024 / 0.48, 0.6 + 0.1 * 0.12 / 0.48, 1.08 + 0.1 * 0.24 / 0.84,
+                1.08 + 0.1 * 0.6 / 0.84]
+    assert times == pytest.approx([(x - 1.05) * NS for x in expected], abs=1e-15)
+
+
+def test_measure_edge_held_state_is_checked():
+    off = np.where(EDGE_TIME < 0.65 * NS, 0.9 * VDD - 0.01, PUSHED)
+    with pytest.raises(MeasureError, match="before the first neighbour moved"):
+        measure_edge(EDGE_TIME, INPUT, off, VDD, True, False, (0.5,), 1.0 * NS, 2.0 * NS, last=True, held=0.6 * NS)
+    just_within = np.where(EDGE_TIME < 0.65 * NS, 0.9 * VDD + 0.01, PUSHED)
+    measure_edge(EDGE_TIME, INPUT, just_within, VDD, True, False, (0.5,), 1.0 * NS, 2.0 * NS, last=True,
+                 held=0.6 * NS)
+    with pytest.raises(MeasureError, match="after the input edge began"):
+        measure_edge(EDGE_TIME, INPUT, OUTPUT, VDD, True, False, (0.5,), 1.0 * NS, 2.0 * NS, held=1.01 * NS)
+
+
 def test_measure_edge_output_never_reaches_other_rail():
     half_way = np.interp(EDGE_TIME, [1.08 * NS, 1.18 * NS], [VDD, 0.6])
     with pytest.raises(MeasureError, match="other rail"):

@@ -1,4 +1,5 @@
 import math
+import tempfile
 
 import pytest
 
@@ -182,6 +183,7 @@ class AnsweringRunner:
         self.fail = fail
         self.simulated = 0
         self.labels = []
+        self.run_root = tempfile.mkdtemp(prefix="ovlet-answers-")
 
     def split(self, points):
         return [points]
@@ -241,9 +243,15 @@ def test_a_state_that_fails_fails_the_table(kit, fail):
     characterizer = Characterizer(kit, "tt", AnsweringRunner(fail=fail), index_from=ROOT)
     characterizer.setup(["sg13g2_dfrbp_2"])
     result = CellResult("sg13g2_dfrbp_2", "tt")
-    with pytest.raises(SimulationError, match=f"{fail} slew"):
+    with pytest.raises(SimulationError, match=f"{fail} slew") as raised:
         characterizer.arc_tables("sg13g2_dfrbp_2", reset_arc(), result)
     assert result.tables == []
+    # one line, with every failed point's deck in the file it names
+    message = str(raised.value)
+    assert "\n" not in message and "timestep too small" in message and str(raised.value.path) in message
+    written = raised.value.path.read_text()
+    assert written.count("--- deck ---") == int(message.split()[0]) > 0
+    assert "timestep too small" in written and fail in written
 
 
 # loads charged in an event, every output carrying the table's load

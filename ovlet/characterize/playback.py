@@ -276,7 +276,7 @@ class DirectRuns(Characterizer):
                 break
             short = [(p, a) for p, a in failures if any(mark in a["error"] for mark in WINDOW_ERRORS)]
             if len(short) < len(failures) or attempt == WINDOW_RETRIES:
-                raise_failures(failures)
+                raise_failures(failures, self.runner.run_root)
             keys = {p["key"] for p, _ in short}
             pending = [item for item, point in points.items() if point["key"] in keys]
             for item in pending:

@@ -272,7 +272,7 @@ class Characterizer:
                 return found
             short = [(p, a) for p, a in failures if any(mark in a["error"] for mark in WINDOW_ERRORS)]
             if len(short) < len(failures) or attempt == WINDOW_RETRIES:
-                raise_failures(failures)
+                raise_failures(failures, self.runner.run_root)
             keys = {p["key"] for p, _ in short}
             pending = [item for item, p in points.items() if p["key"] in keys]
             stretch *= 2

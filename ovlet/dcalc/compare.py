@@ -29,6 +29,10 @@ MATRIX_GEOMETRIES = ("coupling", "ground")
 MILLER_ACTIVITIES = ("quiet", "same", "opposite")
 NEIGHBOUR_SLEWS = (0.02, 0.1, 0.3)
 ARRIVALS = ("before", "during", "after")
+# a neighbour halfway through its swing as the victim's input edge starts, so the victim is still
+# moving from the neighbour's push when its own edge begins; the clock gate's GCLK is a victim here too
+MIDSWING = "midswing"
+MIDSWING_VICTIMS = VICTIMS + (("sg13g2_lgcp_1", "CLK->GCLK"),)
 DIRECTIONS = ("same", "opposite")
 FLIP = {"rise": "fall", "fall": "rise"}
 
@@ -123,6 +127,12 @@ def matrix(kinds=("miller", "stage"), geometries=None):
                     for direction in DIRECTIONS:
                         cases.append(Case("stage", cell, arc, edge, "coupling", direction, 0.02, "during",
                                           input_slew=input_slew))
+    if "stage" in kinds and "coupling" in chosen:
+        for cell, arc in MIDSWING_VICTIMS:
+            for edge in EDGES:
+                for slew in NEIGHBOUR_SLEWS:
+                    for direction in DIRECTIONS:
+                        cases.append(Case("stage", cell, arc, edge, "coupling", direction, slew, MIDSWING))
     if "stage" in kinds:
         cell, arc = FLOP
         for edge in EDGES:
@@ -146,9 +156,16 @@ def table_of(models, cell, arc, edge):
 def arrival_time(table, load, where, thresholds, slew=INPUT_SLEW):
     """A neighbour's 50 % crossing, placed by the victim's quiet edge at the net's total.
 
+    thresholds holds those of both edges, by edge.
+
     before: at the victim's 2 % crossing; during: halfway from there to its
-    50 % crossing; after: halfway from its 50 % to its 90 % crossing.
+    50 % crossing; after: halfway from its 50 % to its 90 % crossing;
+    midswing: where the victim's input ramp starts.
     """
+    if where == MIDSWING:
+        edge = thresholds[table.input_edge]
+        return -slew / (edge.derate * (edge.upper - edge.lower)) / 2
+    thresholds = thresholds[table.output_edge]
     times = table.waveform(slew, load)
     fractions = list(table.fractions)
     start = times[0]
@@ -162,7 +179,7 @@ def neighbours_of(case, net, table, thresholds):
     if case.kind == "miller":
         return [Neighbour(name, coupling, case.activity) for name, coupling in net.couplings.items()]
     edge = case.edge if case.activity == "same" else FLIP[case.edge]
-    arrival = round(arrival_time(table, net.total, case.arrival, thresholds[case.edge], case.input_slew), 4)
+    arrival = round(arrival_time(table, net.total, case.arrival, thresholds, case.input_slew), 4)
     if case.other_net:
         return [Neighbour(name, coupling, "quiet") for name, coupling in net.couplings.items()]
     return [Neighbour(name, coupling, "ramp", edge, arrival, case.slew) for name, coupling in net.couplings.items()]
@@ -178,7 +195,7 @@ def other_net_of(case, net, table, thresholds):
         return None
     other_edge = FLIP[case.edge]
     edge = other_edge if case.activity == "same" else case.edge
-    arrival = round(arrival_time(table, net.total, case.arrival, thresholds[case.edge], case.input_slew), 4)
+    arrival = round(arrival_time(table, net.total, case.arrival, thresholds, case.input_slew), 4)
     return (Net(net.ground, net.pin, dict(net.couplings), net.resistance),
             [Neighbour("left", net.couplings["left"], "ramp", edge, arrival, case.slew)])
 
@@ -484,6 +501,15 @@ def class_worst(outcomes, kind):
             **worst(chosen, kind)}
 
 
+# the report's classes: a kind, split where its cases differ in what they test
+REPORT_CLASSES = (
+    ("miller", "Miller mode", lambda case: True),
+    ("stage", "Stage mode, ideal ramps", lambda case: case.arrival != MIDSWING),
+    ("stage", "Stage mode, neighbour in mid-swing as the input edge starts", lambda case: case.arrival == MIDSWING),
+    ("driven", "Stage mode, neighbour driven by a second cell", lambda case: True),
+)
+
+
 def report_text(outcomes, nets, run_text, other_output=None, cuts=None, costs=None):
     """The comparison as Markdown: nets, cuts, recording cost, every case with model, direct run and error."""
     lines = ["# Coupled-net delay against direct runs", "",
@@ -505,14 +531,14 @@ def report_text(outcomes, nets, run_text, other_output=None, cuts=None, costs=No
                            "pin fF", "coupling fF", "total fF", "R ohm"])
     lines += ["", "## Worst errors", ""]
     rows = []
-    for kind in ("miller", "stage", "driven"):
-        found = class_worst(outcomes, kind)
+    for kind, title, takes in REPORT_CLASSES:
+        found = class_worst([o for o in outcomes if o.case.kind == kind and takes(o.case)], kind)
         if not found["cases"]:
             continue
         share, floor = BOUNDS[kind]
         delay = found.get("delay")
         slew = found.get("slew")
-        rows.append([kind, f"{100 * share:g} % or {floor * 1e3:g} ps", str(found["cases"]),
+        rows.append([title, f"{100 * share:g} % or {floor * 1e3:g} ps", str(found["cases"]),
                      str(found["answered"]), str(found["refused"]),
                      f"{100 * delay[0]:+.2f} ({delay[1]})" if delay else "",
                      f"{100 * slew[0]:+.2f} ({slew[1]})" if slew else ""])
@@ -543,10 +569,8 @@ def report_text(outcomes, nets, run_text, other_output=None, cuts=None, costs=No
                                 "points kept"]) + [""]
     head = ["case", "model delay", "direct delay", "error", "model slew", "direct slew", "error", "stage s",
             "status"]
-    titles = {"miller": "Miller mode", "stage": "Stage mode, ideal ramps",
-              "driven": "Stage mode, neighbour driven by a second cell"}
-    for kind, title in titles.items():
-        chosen = [o for o in outcomes if o.case.kind == kind]
+    for kind, title, takes in REPORT_CLASSES:
+        chosen = [o for o in outcomes if o.case.kind == kind and takes(o.case)]
         if not chosen:
             continue
         lines += [f"## {title}", ""] + _table([_row(o) for o in chosen], head) + [""]

@@ -142,7 +142,7 @@ def study_cases(cell, output, cut, net, tables, thresholds):
     for edge in arc.edges:
         for slew in NEIGHBOUR_SLEWS:
             for where in ARRIVALS:
-                arrival = round(arrival_time(tables[edge], net.total, where, thresholds[edge]), 4)
+                arrival = round(arrival_time(tables[edge], net.total, where, thresholds), 4)
                 for direction in ("same", "opposite"):
                     moving = edge if direction == "same" else flip[edge]
                     ramps = tuple(Neighbour(name, coupling, "ramp", moving, arrival, slew)

@@ -7,7 +7,7 @@ from ovlet.dcalc.neighbour import ramp_span
 from ovlet.spice.cache import point_key
 from ovlet.spice.deck import number, render
 
-DECKS = {"flop_clock": "coupled_flop_clock", "latch_gate": "coupled_latch_gate"}
+DECKS = {"flop_clock": "coupled_flop_clock", "latch_gate": "coupled_latch_gate", "gate_clock": "coupled_gate_clock"}
 
 # the window is sized for the ground, the pin and this many times every coupling
 WORST_MILLER = 3.0
@@ -166,12 +166,12 @@ def coupled_point(characterizer, cell, arc, edge, slew, net, neighbours, other_l
 
     # request
     tmax = families.tmax(arc.family)
-    request = {
-        "tran": [tmax, stop, tmax],
-        "measure": [{"kind": "coupled_edge", "name": edge, "input": event.input,
-                     "input_rising": event.input_rising, "output": output,
-                     "output_rising": event.output_rising, "start": event.start, "stop": event.stop}],
-    }
+    measured = {"kind": "coupled_edge", "name": edge, "input": event.input, "input_rising": event.input_rising,
+                "output": output, "output_rising": event.output_rising, "start": event.start, "stop": event.stop}
+    held = min((start for start, _ in ramps.values()), default=event.start)
+    if held < event.start:
+        measured["held"] = held
+    request = {"tran": [tmax, stop, tmax], "measure": [measured]}
     activities = " ".join(neighbour.label() for neighbour in neighbours) or "no neighbour given"
     label = (f"{cell} {arc.name} {edge} slew {slew} ns, ground {net.ground:g} pF, pin {net.pin:g} pF, "
              f"{activities}")

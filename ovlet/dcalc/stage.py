@@ -367,9 +367,18 @@ def stage_point(characterizer, victim, net, neighbours, second=None, other_net=N
     # the window opens where the victim's input ramp starts, as in the direct runs
     tmax = families.tmax(victim.arc.family)
     begin = origin - families.ramp_time(victim.slew, header, victim.recording.input_rising) / 2
-    measures = [{"kind": "coupled_edge", "name": "victim", "input": "REF", "input_rising": True, "output": VICTIM,
-                 "output_rising": victim.edge == "rise", "start": begin, "stop": stop}]
-    measures += [{"kind": "range", "name": "swing", "node": VICTIM, "start": begin, "stop": stop},
+    measured = {"kind": "coupled_edge", "name": "victim", "input": "REF", "input_rising": True, "output": VICTIM,
+                "output_rising": victim.edge == "rise", "start": begin, "stop": stop}
+    # a neighbour already moving as the input edge starts is judged from before its ramp, where the
+    # recording's own sequence set the output
+    held = min([origin + start * families.NS for start, _ in ramps.values()] + [begin])
+    if second is not None:
+        held = min(held, origin + second.driver.offset * families.NS
+                   - families.ramp_time(second.driver.slew, header, second.driver.recording.input_rising) / 2)
+    if held < begin:
+        measured["held"] = held
+    measures = [measured]
+    measures += [{"kind": "range", "name": "swing", "node": VICTIM, "start": held, "stop": stop},
                  {"kind": "elapsed", "name": "elapsed"}]
     if second is not None:
         # the neighbour is measured from the victim's reference too, so its window must hold that crossing

@@ -108,22 +108,33 @@ def settled(time, volts, at, level, tolerance):
 
 
 def measure_edge(time, input_volts, output_volts, vdd, input_rising, output_rising,
-                 fractions, start, stop, rail_tolerance=0.1, last=False):
+                 fractions, start, stop, rail_tolerance=0.1, last=False, held=None):
     """Crossing times of an output edge from the input's 50 % crossing.
 
     The window opens where the input ramp starts. The output must lie within
     rail_tolerance of its starting rail there and within it of the other rail
     at stop. On a coupled net, where a neighbour can push the output back
     across a level, last takes each fraction's last crossing in the window.
+
+    A neighbour that starts to move before the input edge pushes the output
+    off its rail before the window opens. held, no later than start, is then
+    the time before any neighbour moves: the starting rail is checked there,
+    and the crossings are searched from there.
     """
     t_in = crossing(time, input_volts, 0.5 * vdd, input_rising, start, stop)
-    begin = 0.0 if output_rising else vdd
+    first = 0.0 if output_rising else vdd
     end = vdd if output_rising else 0.0
-    if not settled(time, output_volts, start, begin, rail_tolerance * vdd):
-        raise MeasureError("output was not at its starting rail when the input edge began")
+    if held is None:
+        held, moment = start, "when the input edge began"
+    elif held > start:
+        raise MeasureError("the output's state is checked after the input edge began")
+    else:
+        moment = "before the first neighbour moved"
+    if not settled(time, output_volts, held, first, rail_tolerance * vdd):
+        raise MeasureError(f"output was not at its starting rail {moment}")
     if not settled(time, output_volts, stop, end, rail_tolerance * vdd):
         raise MeasureError("output did not reach the other rail before the window closed")
-    times = edge_times(time, output_volts, vdd, output_rising, fractions, start, stop, last=last)
+    times = edge_times(time, output_volts, vdd, output_rising, fractions, held, stop, last=last)
     return t_in, times - t_in
 
 

@@ -12,16 +12,35 @@ ATTEMPTS = 3
 
 
 class SimulationError(Exception):
-    """A point that the tables need did not run. Nothing is written for it."""
+    """A point that the tables need did not run. Nothing is written for it.
+
+    The message is one line; the decks and logs of the failed points are in
+    the file named by path.
+    """
+
+    def __init__(self, message, path=None):
+        super().__init__(message)
+        self.path = path
 
 
-def raise_failures(failures):
+def failure_text(failures):
+    """Label, error, deck and log tail of every failed point."""
+    parts = []
+    for point, answer in failures:
+        parts.append(f"=== {point.get('label', point['key'])}\nkey {point['key']}\n{answer['error']}\n"
+                     f"--- deck ---\n{point.get('deck', '')}\n--- log tail ---\n{answer.get('log', '')}\n")
+    return "\n".join(parts)
+
+
+def raise_failures(failures, run_root):
+    """Raise one line for the failed points, with their decks and logs written to a file under run_root."""
     point, answer = failures[0]
-    raise SimulationError(
-        f"{len(failures)} point(s) failed; first: {point.get('label', point['key'])}\n"
-        f"{answer['error']}\n--- deck ---\n{point['deck']}\n--- log tail ---\n"
-        f"{answer.get('log', '')}"
-    )
+    path = Path(run_root) / f"failed-{point['key'][:16]}.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(failure_text(failures))
+    error = (str(answer["error"]).strip().splitlines() or ["no message"])[0]
+    raise SimulationError(f"{len(failures)} point(s) failed; first: {point.get('label', point['key'])}: {error} "
+                          f"(decks and logs in {path})", path)
 
 
 class Runner:
@@ -131,6 +150,6 @@ class Runner:
 
         if found_failures:
             if failures is None:
-                raise_failures(found_failures)
+                raise_failures(found_failures, self.run_root)
             failures.extend(found_failures)
         return results

@@ -73,6 +73,7 @@ def _measure(engine, request, vdd, fractions):
             request["start"],
             request["stop"],
             last=kind == "coupled_edge",
+            held=request.get("held"),
         )
         return {"t_in": t_in, "times": [float(x) for x in times]}
     if kind == "charge":

@@ -53,7 +53,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `ovlet playback --cell C --arc CLK->Q` | play back the ECSM waveform of each delay arc at three unseen points into D of sg13g2_dfrbp_2 and a kit inverter, and compare every crossing of the net and the receiver's delay with a direct ngspice run of the cell into the same net; it fails on an error above 5 % or 2 ps. `--corner`, `--csv` and `--report` as for the checks |
 | `ovlet report --signoff build/signoff/ovlet --unseen FILE.csv --run TEXT` | write histograms of the error of the delay, slew and constraint tables against the kit's tables, sign-off's ngspice runs and the direct runs at unseen points, a Markdown table per corner and source in `--out` (default `reports/errors.md`) and a PNG a corner beside it. `--unseen` is repeatable, at least one source must be given, and `--run` names the runs that made the inputs |
 
-`--models` is the folder that holds `<corner>/<cell>.json`. By default it is the committed `ecsm/` beside the package, so `ovlet delay` and `ovlet liberty` give the same answer from any working folder. A cell, corner, arc or model that is not there ends the command with one line on standard error and a non-zero exit status. The line names what is missing and, where Ovlet can make it, the `ovlet characterize` command that does.
+`--models` is the folder that holds `<corner>/<cell>.json`. By default it is the committed `ecsm/` beside the package, so `ovlet delay` and `ovlet liberty` give the same answer from any working folder. A cell, corner, arc or model that is not there ends the command with one line on standard error and a non-zero exit status. The line names what is missing and, where Ovlet can make it, the `ovlet characterize` command that does. A simulation that fails also ends the command with one line, which gives the error of the first failed run and the file under the run folder that holds the deck and the log of every failed run.
 
 The progress of `ovlet characterize` is counted per cell and table, in points done of points planned, and points taken from the cache count as done. On a terminal it is a bar with the elapsed time. Elsewhere (a CI log) exactly one line is written when each table ends, such as `sg13g2_dfrbp_2 tt CLK->Q: 312 of 312 points, 41 s`.
 
