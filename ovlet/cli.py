@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import sys
 import time
@@ -365,7 +364,21 @@ def cmd_delay(args, argv):
     kit = Kit()
     header, _ = kit.header(corner, (args.cell,))
     if wired:
-        return _coupled_delay(args, corner, tables, arc_tables, header)
+        from ovlet.dcalc import DelayError, coupled
+
+        request = coupled.Request(args.cell, args.arc, corner, args.slew, args.layer, args.length, Path(models).parent,
+                                  width=args.width, spacing=args.spacing, pin_cap=args.pin_cap,
+                                  receiver=args.receiver, neighbours=tuple(args.neighbour or ()), mode=args.mode,
+                                  other_loads=tuple(args.other_load or ()), spef=args.spef, cache=args.cache,
+                                  run_root=args.run_root)
+        try:
+            for line in coupled.delay(request, tables, kit, header):
+                print(line)
+        except coupled.OptionError as error:
+            raise CommandError(str(error), status=2) from None
+        except DelayError as error:
+            raise CommandError(str(error)) from None
+        return 0
     derate = header.slew_derate
     print(f"{args.cell} {args.arc} at {corner}, input slew {args.slew} ns, load {args.load} pF")
     for table in tables:
@@ -378,219 +391,6 @@ def cmd_delay(args, argv):
         condition = f"  when {table.when}" if table.when else ""
         print(f"  {edge:4s}  delay {delay * 1e3:8.2f} ps  slew {slew * 1e3:8.2f} ps{condition}")
     return 0
-
-
-def _receiver(args, corner):
-    """Receiving pin capacitance in pF, given or read from Ovlet's Liberty of the receiving cell."""
-    from ovlet.dcalc.net import receiver_capacitance
-
-    if args.pin_cap is not None and args.receiver:
-        raise CommandError("give the receiving pin either with --pin-cap or with --receiver", status=2)
-    if args.pin_cap is not None:
-        if not args.pin_cap >= 0:
-            raise CommandError(f"--pin-cap {args.pin_cap:g} pF can't be negative", status=2)
-        return args.pin_cap, f"{args.pin_cap * 1e3:.3f} fF as given"
-    if not args.receiver:
-        raise CommandError("give the receiving pin with --receiver CELL/PIN or --pin-cap in pF", status=2)
-    cell, _, pin = args.receiver.partition("/")
-    if not pin:
-        raise CommandError(f"--receiver {args.receiver!r} must read CELL/PIN", status=2)
-    root = Path(args.models).parent if args.models else default_models().parent
-    lib = root / "lib" / corner / f"{cell}.lib"
-    return receiver_capacitance(lib, cell, pin), f"{args.receiver} from lib/{corner}/{cell}.lib"
-
-
-def _cell_neighbour(text, wire, pin, slew):
-    """NAME=CELL:ARC,same|opposite,OFFSET[,SLEW] as a second cell driving that line."""
-    from ovlet.dcalc import DelayError
-    from ovlet.dcalc.stage import neighbour_line
-
-    name, _, rest = text.partition("=")
-    cell, _, rest = rest.partition(":")
-    parts = [part.strip() for part in rest.split(",")]
-    if name.strip() != "left" or len(parts) not in (3, 4) or parts[1] not in ("same", "opposite"):
-        raise DelayError(f"neighbour {text!r}: a second cell is written left=CELL:ARC,same|opposite,OFFSET[,SLEW] "
-                         f"in ns, and drives the left line")
-    check_cells([cell])
-    arc = next((a for a in spec(cell).arcs if a.name == parts[0]), None)
-    if arc is None:
-        raise DelayError(f"neighbour {text!r}: {cell} has no arc {parts[0]}")
-    try:
-        offset = float(parts[2])
-        own_slew = float(parts[3]) if len(parts) == 4 else slew
-    except ValueError:
-        raise DelayError(f"neighbour {text!r}: offset and slew must be numbers in ns") from None
-    if not (math.isfinite(offset) and math.isfinite(own_slew) and own_slew > 0):
-        raise DelayError(f"neighbour {text!r}: the offset must be finite and the slew positive")
-    return {"name": "left", "cell": cell, "arc": arc, "activity": parts[1], "offset": offset, "slew": own_slew,
-            "net": neighbour_line(wire, pin), "text": text}
-
-
-def _coupled_delay(args, corner, tables, arc_tables, header):
-    from ovlet.dcalc import DelayError
-    from ovlet.dcalc.calculator import Thresholds, miller
-    from ovlet.dcalc.net import Wire, wire_net
-    from ovlet.dcalc.neighbour import parse
-
-    try:
-        wire = Wire(args.layer, args.length, args.width, args.spacing)
-        pin, pin_text = _receiver(args, corner)
-        couplings = {"left": 0.0, "right": 0.0}
-        texts = args.neighbour or ()
-        cells = [text for text in texts if ":" in text.partition("=")[2]]
-        neighbours = [parse(text, couplings) for text in texts if text not in cells]
-        if len(cells) > 1:
-            raise CommandError("one neighbour may be driven by a second cell", status=2)
-        names = [n.name for n in neighbours] + [text.partition("=")[0].strip() for text in cells]
-        if len(set(names)) < len(names):
-            raise CommandError("each neighbour may be given once", status=2)
-        moving = any(n.is_ramp for n in neighbours) or bool(cells)
-        mode = args.mode or ("stage" if moving else "miller")
-        if mode == "miller" and moving:
-            raise CommandError("the Miller mode takes quiet, same or opposite neighbours; "
-                               "ramps and second cells need --mode stage", status=2)
-        if args.other_load and mode == "miller":
-            raise CommandError("--other-load belongs to the stage mode; the Miller mode reads the tables, whose "
-                               "other outputs carry the same load", status=2)
-        if args.spef and not args.receiver:
-            raise CommandError("--spef needs the receiving pin as --receiver CELL/PIN, which the SPEF names",
-                               status=2)
-    except DelayError as error:
-        raise CommandError(str(error), status=2) from None
-    try:
-        net = wire_net(wire, pin)
-        second = _cell_neighbour(cells[0], wire, pin, args.slew) if cells else None
-        loads = _other_loads(args, second) if mode == "stage" else {}
-    except DelayError as error:
-        raise CommandError(str(error), status=2) from None
-    neighbours = [type(n)(n.name, net.couplings[n.name], n.activity, n.edge, n.arrival, n.slew) for n in neighbours]
-    thresholds = {edge: Thresholds.from_header(header, edge) for edge in ("rise", "fall")}
-
-    print(f"{args.cell} {args.arc} at {corner}, input slew {args.slew:g} ns, {mode} mode")
-    print(f"net: {net.title}, receiving pin {pin_text}")
-    couplings = "  ".join(f"coupling {name} {value * 1e3:.3f} fF" for name, value in net.couplings.items())
-    print(f"  ground {net.ground * 1e3:.3f} fF  pin {net.pin * 1e3:.3f} fF  {couplings}  "
-          f"total {net.total * 1e3:.3f} fF  resistance {net.resistance:.2f} ohm")
-    shown = [n.label() for n in neighbours] + ([second["text"]] if second else [])
-    print("  neighbours: " + ", ".join(shown) if shown else "  neighbours: quiet")
-    if mode == "miller":
-        try:
-            results = [miller(table, args.slew, net, neighbours, thresholds[table.output_edge]) for table in tables]
-        except DelayError as error:
-            raise CommandError(f"{error}") from None
-    else:
-        results = _stage_delay(args, corner, tables, net, neighbours, second, loads)
-    print(f"  {'edge':4s}  {'delay ps':>9s}  {'slew ps':>8s}  {'C_eff fF':>8s}  "
-          + "  ".join(f"{'k ' + name:>7s}" for name in net.couplings) + f"  {'R C_eff ps':>10s}")
-    for item in results:
-        if mode == "miller":
-            factors = "  ".join(f"{item.factors[name]:7.2f}" for name in net.couplings)
-            load = f"{net.miller_load(item.factors) * 1e3:8.3f}"
-        else:
-            factors = "  ".join(f"{'-':>7s}" for _ in net.couplings)
-            load = f"{'-':>8s}"
-        flag = "  over 1 % of the delay" if item.flagged else ""
-        print(f"  {item.edge:4s}  {item.delay * 1e3:9.2f}  {item.slew * 1e3:8.2f}  {load}  {factors}  "
-              f"{item.rc * 1e3:10.3f}{flag}")
-    print("  crossings after the input's 50 % crossing, ps:")
-    print(f"  {'fraction':>7s} " + " ".join(f"{fraction:7g}" for fraction in results[0].fractions))
-    for item in results:
-        print(f"  {item.edge:>7s} " + " ".join(f"{t * 1e3:7.2f}" for t in item.times))
-    if second:
-        print(f"  crossings of the {second['name']} line, driven by {second['cell']}, by its own edge, ps:")
-        for item in results:
-            own = item.edge if second["activity"] == "same" else {"rise": "fall", "fall": "rise"}[item.edge]
-            print(f"  {own:>7s} " + item.notes[0])
-    if mode == "stage":
-        print("  the stage mode reads no C_eff; R C_eff uses the net's quiet total")
-    if any(item.flagged for item in results):
-        print("  note: R_wire C_eff exceeds 1 % of the cell delay, and the wire is treated as lumped")
-    if args.spef:
-        _write_spef(args, net, neighbours, mode, pin_text)
-    return 0
-
-
-def _stage_arc(args):
-    arc = next((a for a in spec(args.cell).arcs if a.name == args.arc), None)
-    if arc is None:
-        raise CommandError(f"the stage mode takes an unconditional arc, and {args.cell} {args.arc} has conditions",
-                           status=2)
-    return arc
-
-
-def _other_loads(args, second):
-    from ovlet.dcalc import stage
-
-    arc = _stage_arc(args)
-    return stage.parse_other_loads(args.other_load, args.cell, arc.output, second and second["name"],
-                                   second and second["cell"], second and second["arc"].output)
-
-
-def _stage_delay(args, corner, tables, net, neighbours, second, loads):
-    """Both edges (or the one asked) in the stage mode, one reduced-deck run an edge."""
-    from ovlet.characterize.run import Characterizer
-    from ovlet.dcalc import DelayError, stage
-    from ovlet.spice.cache import Cache
-    from ovlet.spice.runner import Runner
-
-    arc = _stage_arc(args)
-    root = Path(args.models).parent if args.models else default_models().parent
-    others = [o for o in spec(args.cell).outputs if o != arc.output]
-    if len({loads.get((None, o), net.total) for o in others}) > 1:
-        raise CommandError(f"the stage mode takes one load for {', '.join(others)}", status=2)
-    other_load = loads.get((None, others[0]), net.total) if others else None
-    for other in others:
-        given = (None, other) in loads
-        text = "as given" if given else "the tables' convention, the net's quiet total"
-        print(f"  other output {other}: {other_load * 1e3:.3f} fF ({text})")
-    packed = None
-    if second:
-        line = second["net"]
-        second_others = [o for o in spec(second["cell"]).outputs if o != second["arc"].output]
-        second_load = loads.get((second["name"], second_others[0]), line.total) if second_others else None
-        for other in second_others:
-            given = (second["name"], other) in loads
-            text = "as given" if given else "the tables' convention, its net's quiet total"
-            print(f"  other output {second['name']}.{other}: {second_load * 1e3:.3f} fF ({text})")
-        edge = "rise" if second["activity"] == "same" else "fall"
-        packed = (second["name"], second["cell"], second["arc"], edge, second["offset"], second["slew"], line,
-                  second_load)
-    edges = [table.output_edge for table in tables if not table.when]
-    kit = Kit()
-    runner = Runner(kit, workers=min(2, len(edges)), cache=Cache(args.cache) if args.cache else None,
-                    run_root=os.path.join(args.run_root, "run"))
-    try:
-        characterizer = Characterizer(kit, corner, runner)
-        characterizer.setup(sorted({args.cell} | ({second["cell"]} if second else set())))
-        return stage.delay(characterizer, runner, root, args.cell, arc, edges, args.slew, net, neighbours,
-                           other_load, packed)
-    except DelayError as error:
-        raise CommandError(str(error)) from None
-    finally:
-        runner.close()
-
-
-def _write_spef(args, net, neighbours, mode, pin_text):
-    """The victim net as SPEF in fF, a neighbour with a Miller factor other than 1 decoupled."""
-    from ovlet.dcalc import DelayError, spef
-    from ovlet.dcalc.neighbour import MILLER
-
-    # a ramp's factor is no constant, so it keeps its coupling entry
-    factors = {n.name: MILLER[n.activity] for n in neighbours if not n.is_ramp}
-    output = args.arc.split("->")[1]
-    cell, _, pin = args.receiver.partition("/")
-    comments = [f"{args.cell} {args.arc}, {mode} mode, {net.title}",
-                "neighbours: " + (", ".join(n.label() for n in neighbours) or "quiet"),
-                f"lumped: the wire's {net.resistance:.2f} ohm is not written, and the 0 ohm resistor joins the "
-                f"receiving pin"]
-    try:
-        spef.write(args.spef, net, factors, spef.Pin(spef.DRIVER, args.cell, output),
-                   spef.Pin(spef.RECEIVER, cell, pin), spef.design_name(args.cell, output), comments=comments)
-    except (DelayError, OSError) as error:
-        raise CommandError(f"SPEF {args.spef}: {error}") from None
-    written = spef.total(net, factors)
-    print(f"wrote {args.spef}: {written * 1e3:.3f} fF on net {spef.VICTIM}, without the receiving pin "
-          f"({pin_text})")
 
 
 def cmd_check(args, argv):
