@@ -4,8 +4,11 @@ from pathlib import Path
 from ovlet.characterize.cells import spec
 from ovlet.dcalc import DelayError
 from ovlet.dcalc.calculator import Thresholds, miller
+from ovlet.dcalc.cases import DrivenCase, other_load
 from ovlet.dcalc.net import Net, Wire, receiver_capacitance, wire_net
 from ovlet.dcalc.neighbour import Neighbour
+from ovlet.dcalc.stage import (Driver, SecondCell, load_recordings, run_stage, stage_answers, stage_point,
+                               stage_result, swing_refusal)
 from ovlet.models import ecsm
 
 CORNER = "tt"
@@ -199,32 +202,13 @@ def direct_figures(times, thresholds):
     return {"delay": delay, "slew": slew, "times": list(times)}
 
 
-def other_load(case, net, neighbours):
-    """Load on every other output of the victim cell in pF, the same in the direct run and the model.
-
-    The tables were made with every output at the table's load, so by
-    default the other output carries the net's load: C_eff in the Miller
-    mode and the quiet total in the stage mode, unless the case leaves it open.
-    """
-    if case.other == "open":
-        return 0.0
-    if case.kind == "miller":
-        return net.miller_load({n.name: {"quiet": 1.0, "same": 0.0, "opposite": 2.0}[n.activity]
-                                for n in neighbours})
-    return net.total
-
-
 def _recordings(root, cache, cell):
-    from ovlet.dcalc.stage import load_recordings
-
     if cell not in cache:
         cache[cell] = load_recordings(root, CORNER, cell)
     return cache[cell]
 
 
 def stage_driver(root, cache, cell, arc_name, edge, slew, other, offset=0.0):
-    from ovlet.dcalc.stage import Driver
-
     arc = next(a for a in spec(cell).arcs if a.name == arc_name)
     recording = _recordings(root, cache, cell).find(arc_name, edge)
     return Driver(cell, arc, edge, slew, other if len(spec(cell).outputs) > 1 else None, recording, offset)
@@ -233,7 +217,6 @@ def stage_driver(root, cache, cell, arc_name, edge, slew, other, offset=0.0):
 def run(cases, root, runner, characterizer):
     """Model and direct run of every case; nothing is dropped, a refusal is kept with its message."""
     from ovlet.dcalc.direct import coupled_point
-    from ovlet.dcalc.stage import stage_answers, stage_point, stage_result, swing_refusal
 
     root = Path(root)
     geometries = sorted({case.geometry for case in cases})
@@ -337,27 +320,10 @@ def summary_lines(outcomes):
     return lines
 
 
-@dataclass(frozen=True)
-class DrivenCase:
-    """A cell-driven neighbour case of ovlet.dcalc.driven, in the comparison's terms."""
-
-    source: object
-    kind: str = "driven"
-
-    @property
-    def label(self):
-        return f"sg13g2_dfrbp_2 CLK->Q {self.source.label}"
-
-    @property
-    def edge(self):
-        return self.source.edge
-
-
 def driven_stage_point(characterizer, case, root, recordings, nets):
     """The victim's and the neighbour's reduced decks in one run."""
     from ovlet.dcalc import driven
     from ovlet.dcalc.neighbour import Neighbour as Line
-    from ovlet.dcalc.stage import SecondCell, stage_point
 
     victim_net = nets["victim"]
     own = nets["neighbour"]
@@ -373,7 +339,6 @@ def driven_stage_point(characterizer, case, root, recordings, nets):
 def run_driven_cases(root, runner, characterizer, cases=None):
     """Stage mode against direct runs with the neighbour driven by a second cell, both decks in one run."""
     from ovlet.dcalc import driven
-    from ovlet.dcalc.stage import run_stage, stage_result, swing_refusal
 
     root = Path(root)
     cases = list(cases or driven.CASES)

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from ovlet.dcalc import DelayError
+from ovlet.spice.waves import WaveError, is_real, reals, samples
+from ovlet.spice.waves import decimate as decimate_wave
 
 FORMAT = "ovlet-stage-recordings"
 VERSION = 1
@@ -25,36 +27,19 @@ class RecordingError(DelayError):
     """A stage recording that is missing, garbled or asked outside its index."""
 
 
-def _is_real(value):
-    return isinstance(value, numbers.Real) and not isinstance(value, bool)
+def _wave_checked(function, *args):
+    try:
+        return function(*args)
+    except WaveError as error:
+        raise RecordingError(str(error)) from None
 
 
 def _reals(values, what):
-    if isinstance(values, np.ndarray):
-        values = values.tolist()
-    if not isinstance(values, (list, tuple)) or not all(_is_real(value) for value in values):
-        raise RecordingError(f"{what} must be a list of numbers")
-    return tuple(float(value) for value in values)
+    return _wave_checked(reals, values, what)
 
 
 def _samples(times, shares):
-    arrays = []
-    for values, what in ((times, "times"), (shares, "shares")):
-        if not (isinstance(values, np.ndarray) and values.dtype.kind in "iuf"):
-            values = _reals(values, f"wave {what}")
-        arrays.append(np.array(values, dtype=float))
-    times, shares = arrays
-    if times.ndim != 1 or times.shape != shares.shape:
-        raise RecordingError(f"wave has {times.size} times but {shares.size} shares")
-    if times.size < 2:
-        raise RecordingError(f"wave has {times.size} points, at least 2 are needed")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(shares))):
-        raise RecordingError("wave holds a time or share that is not finite")
-    steps = np.flatnonzero(np.diff(times) <= 0)
-    if steps.size:
-        k = steps[0]
-        raise RecordingError(f"wave times must increase, but {times[k + 1]:g} ns follows {times[k]:g} ns")
-    return times, shares
+    return _wave_checked(samples, times, shares)
 
 
 def _index(values, what, unit):
@@ -65,8 +50,8 @@ def _index(values, what, unit):
 
 
 def _bracket(value, index, what, unit):
-    if not (_is_real(value) and index[0] <= value <= index[-1]):
-        shown = f"{value:g}" if _is_real(value) else repr(value)
+    if not (is_real(value) and index[0] <= value <= index[-1]):
+        shown = f"{value:g}" if is_real(value) else repr(value)
         raise RecordingError(f"{what} {shown} {unit} lies outside the recorded index, "
                              f"{index[0]:g} to {index[-1]:g} {unit}")
     value = float(value)
@@ -77,27 +62,7 @@ def _bracket(value, index, what, unit):
 
 def decimate(times, shares, tolerance):
     """Samples kept by Ramer-Douglas-Peucker, measured vertically, so lines between them stay within tolerance."""
-    times, shares = _samples(times, shares)
-    if not (_is_real(tolerance) and math.isfinite(tolerance) and tolerance >= 0):
-        raise RecordingError(f"decimation tolerance {tolerance!r} must be a finite share of at least 0")
-
-    keep = np.zeros(times.size, dtype=bool)
-    keep[[0, -1]] = True
-    spans = [(0, times.size - 1)]
-    while spans:
-        first, last = spans.pop()
-        if last - first < 2:
-            continue
-        inner = slice(first + 1, last)
-        slope = (shares[last] - shares[first]) / (times[last] - times[first])
-        line = shares[first] + slope * (times[inner] - times[first])
-        deviation = np.abs(shares[inner] - line)
-        worst = int(np.argmax(deviation))
-        if deviation[worst] > tolerance:
-            middle = first + 1 + worst
-            keep[middle] = True
-            spans += [(first, middle), (middle, last)]
-    return times[keep], shares[keep]
+    return _wave_checked(decimate_wave, times, shares, tolerance)
 
 
 @dataclass(eq=False)
@@ -141,7 +106,7 @@ def blend(waves, weights, count=COUNT):
     """Weighted point-by-point blend of the resampled waves, in time and in share."""
     if not waves or len(waves) != len(weights):
         raise RecordingError(f"{len(waves)} waves were given with {len(weights)} weights")
-    if not all(_is_real(weight) and weight >= 0 for weight in weights):
+    if not all(is_real(weight) and weight >= 0 for weight in weights):
         raise RecordingError(f"blend weights {list(weights)} must be numbers of at least 0")
     if abs(sum(weights) - 1.0) > 1e-9:
         raise RecordingError(f"blend weights {list(weights)} sum to {sum(weights):g}, not 1")
@@ -197,13 +162,13 @@ class ArcRecording:
                 or len(set(self.boundary)) != len(self.boundary) or not set(self.cut) <= set(self.boundary):
             raise RecordingError(f"boundary {self.boundary} must name every cut node {self.cut} exactly once")
         if not isinstance(self.initial, dict) or not all(
-                isinstance(node, str) and _is_real(share) and math.isfinite(share)
+                isinstance(node, str) and is_real(share) and math.isfinite(share)
                 for node, share in self.initial.items()):
             raise RecordingError("initial levels must map node names to finite shares")
         self.initial = {node: float(share) for node, share in self.initial.items()}
 
         # indices
-        if not (_is_real(self.victim_load) and math.isfinite(self.victim_load) and self.victim_load > 0):
+        if not (is_real(self.victim_load) and math.isfinite(self.victim_load) and self.victim_load > 0):
             raise RecordingError(f"victim load {self.victim_load!r} pF must be positive")
         self.victim_load = float(self.victim_load)
         self.slews = _index(self.slews, "input slew", "ns")
@@ -267,7 +232,7 @@ class CellRecordings:
     arcs: list
 
     def __post_init__(self):
-        if not (_is_real(self.vdd) and math.isfinite(self.vdd) and self.vdd > 0):
+        if not (is_real(self.vdd) and math.isfinite(self.vdd) and self.vdd > 0):
             raise RecordingError(f"vdd {self.vdd!r} V must be positive")
         if not all(isinstance(arc, ArcRecording) for arc in self.arcs):
             raise RecordingError("arcs must be arc recordings")

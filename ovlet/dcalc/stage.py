@@ -8,6 +8,7 @@ from ovlet.characterize import families
 from ovlet.characterize.cells import CELLS, spec
 from ovlet.dcalc import DelayError
 from ovlet.dcalc.calculator import summarise
+from ovlet.dcalc.cases import DrivenCase
 from ovlet.dcalc.cut import region
 from ovlet.dcalc.direct import WORST_MILLER
 from ovlet.dcalc.neighbour import ramp_span
@@ -582,8 +583,6 @@ def cut_rows(kit):
 
 def recording_rows(root, corner, outcomes):
     """Size of the recordings behind the cases of a comparison, an arc edge a row."""
-    from ovlet.dcalc.compare import DrivenCase
-
     wanted = set()
     for outcome in outcomes:
         case = outcome.case

@@ -10,6 +10,7 @@ from ovlet.spice import measure
 from ovlet.spice.deck import alter_commands, alterable
 from ovlet.spice.measure import MeasureError
 from ovlet.spice.ngspice import Ngspice, NgspiceDead, NgspiceError
+from ovlet.spice.waves import WaveError, decimate
 
 WORKER_DIED = 70
 
@@ -106,7 +107,6 @@ def _measure(engine, request, vdd, fractions):
 
 def _record(engine, time, request, vdd, fractions):
     """Boundary waveforms of a stage recording from the input's 50 % crossing, and the victim's edge."""
-    from ovlet.dcalc.recording import RecordingError, decimate
 
     t_in, times = measure.measure_edge(time, engine.vector(request["input"].lower()),
                                        engine.vector(request["output"].lower()), vdd, request["input_rising"],
@@ -120,7 +120,7 @@ def _record(engine, time, request, vdd, fractions):
         samples = np.interp(times_kept, time, volts)
         try:
             kept_time, kept = decimate((times_kept - t_in) * 1e9, samples / vdd, request["tolerance"])
-        except RecordingError as error:
+        except WaveError as error:
             raise MeasureError(f"recording of {name}: {error}") from None
         waves[name] = {"times": kept_time.tolist(), "shares": kept.tolist()}
     initial = {name: float(np.interp(request["begin"], time, engine.vector(vector.lower()))) / vdd
