@@ -48,7 +48,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: demo test venv unit sample unseen coupled-net signoff pending clean characterize unseen-all fault-q-driver wire-report \
 	coupled-net-report check-miller check-opensta playback fault-ecsm-swap check-playback-flop recordings \
-	recordings-rebuild cuts
+	recordings-rebuild cuts update
 
 demo: venv
 	$(OVLET)
@@ -148,6 +148,14 @@ characterize: venv
 	$(OVLET) characterize $(foreach cell,$(CELLS),--cell $(cell)) --corner $(CORNER) --jobs $(JOBS) --out . \
 		--report reports/characterization-$(CORNER).md
 	$(foreach cell,$(SAMPLE_$(CORNER)),$(call sample_views,$(cell),$(CORNER)))
+
+# offline run that makes some parts of one cell's committed models again at
+# every corner (CELL=sg13g2_sdfrbp_1 PARTS='energy:D energy:SCD') and keeps
+# the rest of each file, then writes the cell's sample view again
+update: venv
+	$(OVLET) characterize --cell $(CELL) $(foreach corner,$(CORNERS),--corner $(corner)) \
+		$(foreach part,$(PARTS),--update $(part)) --jobs $(JOBS) --out .
+	$(foreach corner,$(CORNERS),$(if $(filter $(CELL),$(SAMPLE_$(corner))),$(call sample_views,$(CELL),$(corner))))
 
 # every unseen point of every table at every corner, the offline run of the gate
 unseen-all: venv

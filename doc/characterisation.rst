@@ -239,7 +239,13 @@ Liberty's energy unit is the voltage unit squared times the load unit (1 pJ), an
 
 Leakage is the power of every source (VDD and the inputs) at the DC operating point of each input and state combination. A 3 ns transient writes the state, and every node's voltage at its end seeds ``.nodeset`` of an operating point with the inputs still. After the inputs stop moving, charge left on stacked nodes relaxes for hundreds of ns, so the mean of a transient from 5 to 6 ns was up to 31 times too high (sg13g2_dlhq_1 with GATE high and D low). Each state must hold its outputs within 10 % of the rails. ``cell_leakage_power`` is the mean over the states.
 
-An input pin that switches with no output change rises and falls in the sequence of its capacitance deck, at each slew of the cell's delay index, and its energy is the supply energy over each edge and the 0.5 ns after it, less leakage over that window. D of sg13g2_dfrbp_2 with the clock high is the exception: the master takes the new value only at the next falling clock edge, so each D edge is followed by a 20 ps falling clock edge, and the energy of that edge less the energy of a falling clock edge with nothing to update is added to D's. The same holds for D of sg13g2_dfrbpq_1, D of sg13g2_sdfrbp_1 with SCE low and SCD with SCE high. Without it OpenSTA's total for a toggling sg13g2_dfrbp_2 came out 6.7 % below the supply energy of the same activity. ``tests/test_power_sta.py`` toggles each of the four pins once a clock period (D of the two plain flops, D and SCD of the scan flop) and holds OpenSTA's total power to the supply power in ngspice within 4 % at every corner; on 2026-12-21 the totals were 0.9 % to 1.4 % below it in all twenty cases. The groups of D and SCD of the scan flop name only the clock in their ``when``, and each is measured with SCE selecting its own pin, so when the mux passes the other pin OpenSTA charges master updates that do not happen: with D moving in scan mode, or SCD with SCE low, its total is 94 % to 96 % above the supply power at all five corners. The same test runs both cases, and they stand on ``signoff/pending`` as ``cases:power-sta/sg13g2_sdfrbp_1/D-scan-mode`` and ``SCD-functional-mode`` until the groups carry SCE in their ``when``. Sign-off's ``arcs`` check takes a pin's energy from its own edges only, so where it judges the ``when CLK`` group (D of the three flops and SCD of the scan flop, at ss, ff, sf and fs for some of them) the item fails by the update energy, and each stands on ``signoff/pending`` as a ``tool:`` row with its figures. An energy can be negative where an edge couples charge back into the supply through gate overlap (RESET_B rising, about −2.5 fJ, with as much taken on its fall).
+An input pin that switches with no output change rises and falls in the sequence of its capacitance deck, at each slew of the cell's delay index, and its energy is the supply energy over each edge and the 0.5 ns after it, less leakage over that window. D of sg13g2_dfrbp_2 with the clock high is the exception: the master takes the new value only at the next falling clock edge, so each D edge is followed by a 20 ps falling clock edge, and the energy of that edge less the energy of a falling clock edge with nothing to update is added to D's. The same holds for D of sg13g2_dfrbpq_1, D of sg13g2_sdfrbp_1 with SCE low and SCD with SCE high. Without it OpenSTA's total for a toggling sg13g2_dfrbp_2 came out 6.7 % below the supply energy of the same activity. An energy can be negative where an edge couples charge back into the supply through gate overlap (RESET_B rising, about −2.5 fJ, with as much taken on its fall).
+
+The scan flop's D and SCD name SCE in the ``when`` of every energy group, so the update is charged only to the pin that the mux passes. D has ``!CLK&!SCE`` and ``CLK&!SCE``, measured with SCE low like D of the plain flop, and ``SCE``, measured with SCE high. SCD has ``!CLK&SCE`` and ``CLK&SCE`` with SCE high, and ``!SCE`` with SCE low. A pin that the mux does not pass moves nothing beyond the mux, so its group holds the pin's own edges only. At tt D's ``SCE`` group is −1.76 to −1.93 fJ rising and 2.39 to 2.55 fJ falling over the slew index, and SCD's ``!SCE`` group −1.92 to −2.00 fJ and 2.52 to 2.61 fJ, against 15 to 29 fJ where the mux passes the pin. One group serves both clock levels, because such an edge measured with CLK low and with CLK high (after a rising edge that stores SCD or D low) differed by at most 0.043 fJ over the slew index at the five corners, which is 2.9 % of the group at ss and less than 0.3 % of an edge that the mux passes. SCE's own groups name only the clock and are measured with D and SCD apart, so OpenSTA charges an update for each SCE edge also where D equals SCD.
+
+The energy groups of a pin must not overlap, and characterisation refuses a cell where two groups of a pin apply in one combination of the pins that their ``when`` names. A pin that is no arc's related pin has its energy nowhere else, so its groups must also cover every such combination (the four levels of CLK and SCE for D and SCD of the scan flop). D of the latches and CLK of the clock gate have groups for part of the states only, since their other edges are charged to their arcs.
+
+``tests/test_power_sta.py`` moves a data pin once a clock period and holds OpenSTA's total power to the supply power in ngspice within 4 % at every corner. The pins are D of the two plain flops, and D and SCD of the scan flop, each both where the mux passes it (the outputs toggle) and where it passes the other pin (the outputs stay low). In the run on 2026-12-21 with SCE in the groups the totals were 0.9 % to 1.4 % below the supply power with the outputs toggling and 2.4 % to 2.6 % above it with the outputs still, in all thirty cases. With groups that named only the clock the two still cases were 94 % to 96 % above it. Sign-off's ``arcs`` check takes a pin's energy from its own edges only, so where it judges a group that carries the update (D of the three flops and SCD of the scan flop, at ss, ff, sf and fs for some of them) the item fails by the update energy, and each stands on ``signoff/pending`` as a ``tool:`` row with its figures.
 
 .. list-table::
    :header-rows: 1
@@ -277,9 +283,25 @@ An input pin that switches with no output change rises and falls in the sequence
      -
      - as sg13g2_dfrbp_2, with SCD and SCE low
    * - sg13g2_sdfrbp_1
-     - D, SCD, SCE
+     - D
+     - ``!CLK&!SCE`` and ``CLK&!SCE``
+     - as D of sg13g2_dfrbp_2, with SCD and SCE low
+   * - sg13g2_sdfrbp_1
+     - D
+     - ``SCE``
+     - SCE high, CLK, SCD and Q low
+   * - sg13g2_sdfrbp_1
+     - SCD
+     - ``!CLK&SCE`` and ``CLK&SCE``
+     - as D of sg13g2_dfrbp_2, with D low and SCE high
+   * - sg13g2_sdfrbp_1
+     - SCD
+     - ``!SCE``
+     - CLK, D, SCE and Q low
+   * - sg13g2_sdfrbp_1
+     - SCE
      - ``!CLK`` and ``CLK``
-     - the state where the pin moves the master: D with SCE low, SCD with SCE high, SCE with D low and SCD high
+     - D low and SCD high (with the clock high, up to the next falling clock edge)
    * - sg13g2_dllr_1
      - GATE_N
      -
@@ -307,6 +329,8 @@ Files
 -----
 
 ``ecsm/<corner>/<cell>.json`` holds the header units, the fractions, the pin capacitances and one record a table: pin, related pin, ``timing_type``, ``timing_sense``, ``when``, input and output edge, the two indices (ns and pF), the crossing times in ns, the ``tmax`` of its runs in ps and, for a conditional arc, the side state taken at each point. Interpolation is bilinear in slew and load on each fraction, after which the times are made monotonic in voltage. A point outside the grid is refused. The file also holds the constraint tables (values in ns, the probes each search took, the side state taken), the energy tables in fJ and the leakage of each state in pW, and ``ovlet liberty`` writes the Liberty from this file alone.
+
+``ovlet characterize --update energy:<pin>`` makes the energy groups of one input pin again and writes them into the model that ``ecsm/<corner>/<cell>.json`` under ``--out`` already holds. The groups take the place of the pin's old ones, and every other record of the file is written back as it was read, byte for byte. The run takes the slew index from the file's delay tables and the leakage from its states, as a whole characterisation does, so a group made again by an unchanged deck comes out equal to the last digit. A file that is missing or cannot be read, that does not name its generator or that lacks a group to be kept is refused, and nothing is written. Only a pin that is no arc's related pin can be updated (D of the three flops, SCD and SCE of the scan flop and GATE of the clock gate), because an arc's output energy is taken less its related pin's energy. The generator line keeps the command that made the file and adds the update (``generated by ovlet characterize --cell sg13g2_sdfrbp_1 --corner tt (ovlet 0.1.0), pin energy of D and SCD updated by ovlet characterize --cell sg13g2_sdfrbp_1 --corner tt --update energy:D --update energy:SCD (ovlet 0.1.0)``), and the Liberty is then written from the file with that line, as after a whole run. ``make update CELL=<cell> PARTS='energy:D energy:SCD'`` runs the update at every corner and writes the cell's sample view again. The committed models of sg13g2_sdfrbp_1 took SCE into the groups of D and SCD this way, from an empty cache, with 48 points in 22 to 27 s on two workers a corner, against 6,200 to 7,600 s for the whole cell (``reports/characterization-<corner>.md``).
 
 ``lib/<corner>/<cell>.lib`` is built from liberty-parser's group and attribute objects. Its library is named ``ovlet_<cell>_<corner>`` so that OpenSTA reads several files together. It carries the kit's units and thresholds, the corner's operating conditions, ``voltage_map``, one template per kind and index size (``lu_table_template`` for delay and constraint tables, ``power_lut_template`` for energy), ``cell_leakage_power`` and a ``leakage_power`` group with ``when`` for each state, ``pg_pin`` for VDD and VSS, the ``ff``, ``latch`` or ``statetable`` group, input capacitances, the timing groups and the ``internal_power`` groups.
 

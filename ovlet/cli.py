@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import os
 import sys
@@ -93,9 +94,11 @@ def load_model(models, cell, corner):
     if not path.is_file():
         raise CommandError(f"no model of {cell} at {corner} in {models}; make it with: "
                            f"{make_command(cell, corner, models)}")
+    from ovlet.characterize.power import PowerError
+
     try:
         result = result_from_ecsm(path)
-    except (ValueError, KeyError, TypeError, IndexError, AttributeError, GridError) as error:
+    except (ValueError, KeyError, TypeError, IndexError, AttributeError, GridError, PowerError) as error:
         reason = f"no {error.args[0]}" if isinstance(error, KeyError) else str(error)
         raise CommandError(f"the model {path} cannot be read ({reason}); make it again with: "
                            f"{make_command(cell, corner, models)}") from None
@@ -109,8 +112,8 @@ def _paths(root, cell, corner):
     return root / "ecsm" / corner / f"{cell}.json", root / "lib" / corner / f"{cell}.lib"
 
 
-def _generator(command, cell, corner, arcs=None):
-    chosen = "".join(f" --arc {arc}" for arc in arcs or ())
+def _generator(command, cell, corner, arcs=None, updates=()):
+    chosen = "".join(f" --arc {arc}" for arc in arcs or ()) + "".join(f" --update {part}" for part in updates)
     return f"ovlet {command} --cell {cell} --corner {corner}{chosen} (ovlet {__version__})"
 
 
@@ -194,7 +197,6 @@ def write_report(path, reports, argv, cores, wall):
 
 
 def write_models(kit, cell, corner, result, root, arcs=None):
-    from ovlet.models import liberty
     from ovlet.spice import measure
 
     header, _ = kit.header(corner, (cell,))
@@ -220,13 +222,86 @@ def write_models(kit, cell, corner, result, root, arcs=None):
         "leakage": [{"when": state["when"], "power_pw": round(state["power_pw"], 6)} for state in result.leakage],
     }
     ecsm.write(ecsm_path, cell, corner, info, fractions, result.tables, generator, sections)
+    write_liberty(kit, cell, corner, ecsm_path, lib_path, generator)
+    return ecsm_path, lib_path
+
+
+def write_liberty(kit, cell, corner, ecsm_path, lib_path, generator):
+    from ovlet.models import liberty
 
     # the Liberty is made from the file as written, so `ovlet liberty` gives the same text
+    header, _ = kit.header(corner, (cell,))
     written = result_from_ecsm(ecsm_path)
     library = liberty.library_group(spec(cell), kit.cell(cell, corner), written, header,
                                     kit.corner(corner), generator)
     liberty.write(lib_path, library)
-    return ecsm_path, lib_path
+
+
+def update_parts(cell, names):
+    """Pins whose energy groups --update names (energy:D), in the order given.
+
+    An arc's output energy is taken less its related pin's energy, so only
+    a pin that is no arc's related pin can be made again on its own.
+    """
+    cell_spec = spec(cell)
+    related = {arc.related for arc in cell_spec.arcs}
+    pins = [item.pin for item in cell_spec.pin_power if item.pin not in related]
+    parts = [f"energy:{pin}" for pin in dict.fromkeys(pins)]
+    for name in names:
+        if name not in parts:
+            raise CommandError(f"{cell} has no part {name} to update; its parts are {', '.join(parts)}", status=2)
+    return [name.split(":", 1)[1] for name in dict.fromkeys(names)]
+
+
+def merge_energy(cell_spec, records, fresh, pins, path):
+    """The power section of a model with the energy groups of pins taken from fresh.
+
+    Groups are in the order of the cell's list, followed by the output
+    energy tables as the file has them. A kept group that the file lacks,
+    or a group in the file that the list does not have, is refused.
+    """
+    found = {(item["pin"], item.get("when")): item for item in records if "related_pin" not in item}
+    made = {(item["pin"], item.get("when")): item for item in fresh}
+    power = []
+    for group in cell_spec.pin_power:
+        key = (group.pin, group.when)
+        if group.pin in pins:
+            power.append(made[key])
+            found.pop(key, None)
+        elif key in found:
+            power.append(found.pop(key))
+        else:
+            condition = f" when {group.when}" if group.when else ""
+            raise CommandError(f"the model {path} has no energy group of {group.pin}{condition}; "
+                               f"update energy:{group.pin} too, or characterise the cell again")
+    stale = [f"{pin} when {when}" if when else pin for (pin, when) in found if pin not in pins]
+    if stale:
+        raise CommandError(f"the model {path} has energy groups that {cell_spec.name} no longer has "
+                           f"({', '.join(stale)}); characterise the cell again")
+    return power + [item for item in records if "related_pin" in item]
+
+
+def update_model(kit, characterizer, cell, corner, pins, root):
+    """Make the energy groups of pins again and write them into the cell's model under root.
+
+    Every other record of the file is written back as it was read, and its
+    generator line names the run that made the file and this one.
+    """
+    ecsm_path, lib_path = _paths(root, cell, corner)
+    model = load_model(ecsm_path.parent.parent, cell, corner)
+    record = json.loads(ecsm_path.read_text())
+    comment = record.get("comment", "")
+    if not comment.startswith("generated by "):
+        raise CommandError(f"the model {ecsm_path} does not name its generator, so it cannot be updated; "
+                           f"make it again with: {make_command(cell, corner, ecsm_path.parent.parent)}")
+    result = characterizer.update_pin_energy(cell, pins, model)
+    record["power"] = merge_energy(spec(cell), record.get("power", []), [t.to_json() for t in result.power],
+                                   pins, ecsm_path)
+    update = _generator("characterize", cell, corner, updates=[f"energy:{pin}" for pin in pins])
+    record["comment"] = f"{comment}, pin energy of {' and '.join(pins)} updated by {update}"
+    ecsm.write_record(ecsm_path, record)
+    write_liberty(kit, cell, corner, ecsm_path, lib_path, record["comment"].removeprefix("generated by "))
+    return result, (ecsm_path, lib_path)
 
 
 def result_from_ecsm(path):
@@ -250,6 +325,16 @@ def cmd_characterize(args, argv):
 
     cells = args.cell or [DEFAULT_CELL]
     check_cells(cells)
+    pins = {}
+    if args.update:
+        if args.arc or args.index_from:
+            raise CommandError("--update takes no --arc or --index-from", status=2)
+        for cell in cells:
+            pins[cell] = update_parts(cell, args.update)
+            for corner in args.corner:
+                if not _paths(args.out, cell, corner)[0].is_file():
+                    raise CommandError(f"no model of {cell} at {corner} in {Path(args.out) / 'ecsm'} to update; "
+                                       f"make it with: {make_command(cell, corner, Path(args.out) / 'ecsm')}")
     for cell in cells:
         known = arc_names(cell)
         for name in args.arc or ():
@@ -276,15 +361,18 @@ def cmd_characterize(args, argv):
             for cell in cells:
                 started = time.time()
                 hits = runner.cache.hits
-                result = characterizer.characterize(cell, args.arc)
-                paths = write_models(kit, cell, corner, result, args.out, args.arc)
+                if args.update:
+                    result, paths = update_model(kit, characterizer, cell, corner, pins[cell], args.out)
+                else:
+                    result = characterizer.characterize(cell, args.arc)
+                    paths = write_models(kit, cell, corner, result, args.out, args.arc)
                 reports.append({
                     "cell": cell, "corner": corner, "points": result.points,
                     "cache_hits": runner.cache.hits - hits,
                     "seconds": round(time.time() - started, 1),
                     "refinement": result.refinement, "repeats": result.repeats,
                     "sides": result.sides, "notes": result.notes, "searches": result.searches,
-                    "leakage": result.leakage,
+                    "leakage": [] if args.update else result.leakage,
                     "files": [str(p) for p in paths],
                 })
                 print(f"{cell} {corner}: {result.points} points simulated, "
@@ -1044,7 +1132,7 @@ def cmd_playback(args, argv):
 def build_parser():
     parser = argparse.ArgumentParser(prog="ovlet")
     parser.set_defaults(handler=cmd_default, corner=["tt"], out=os.environ.get("OVLET_OUT", "build/demo"),
-                        jobs=None, cache=None, report=None, index_from=None, models=None,
+                        jobs=None, cache=None, report=None, index_from=None, update=None, models=None,
                         edge=None, layer=None, length=None, width=None, spacing=None, receiver=None,
                         pin_cap=None, neighbour=None, mode=None)
     parser.add_argument("--quiet", action="store_true", help="show no progress")
@@ -1069,6 +1157,8 @@ def build_parser():
     sub.add_argument("--report", help="Markdown report of the run")
     sub.add_argument("--index-from", help="take each table's index from ecsm/ under this folder "
                      "and add no points")
+    sub.add_argument("--update", action="append", help="make only this part again, such as energy:D, write it "
+                     "into the model in ecsm/ under --out and keep the rest of the file; repeatable")
     sub.set_defaults(handler=cmd_characterize)
 
     sub = commands.add_parser("liberty", help="write Liberty from committed ECSM files")

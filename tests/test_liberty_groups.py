@@ -4,8 +4,8 @@ from liberty.parser import parse_liberty
 from conftest import ROOT
 
 
-def cell_group(cell):
-    path = ROOT / "lib" / "tt" / f"{cell}.lib"
+def cell_group(cell, corner="tt"):
+    path = ROOT / "lib" / corner / f"{cell}.lib"
     assert path.is_file(), f"{path} is missing"
     library = parse_liberty(path.read_text())
     [group] = [g for g in library.get_groups("cell") if str(g.args[0]).strip('"') == cell]
@@ -58,6 +58,17 @@ def test_scan_flop_groups():
     for name in ("D", "SCD", "SCE"):
         kinds = {text(t["timing_type"]) for t in found[name].get_groups("timing")}
         assert kinds == {"setup_rising", "hold_rising"}
+
+
+# D and SCD name the select in every energy group, so a pin that the mux does
+# not pass is charged its own edges only
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs"])
+def test_scan_flop_data_pin_energy_groups(corner):
+    found = pins(cell_group("sg13g2_sdfrbp_1", corner))
+    whens = {name: sorted(text(group["when"]) for group in found[name].get_groups("internal_power"))
+             for name in ("D", "SCD", "SCE")}
+    assert whens == {"D": ["!CLK&!SCE", "CLK&!SCE", "SCE"], "SCD": ["!CLK&SCE", "!SCE", "CLK&SCE"],
+                     "SCE": ["!CLK", "CLK"]}
 
 
 def test_active_low_latch_groups():

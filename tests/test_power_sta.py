@@ -6,8 +6,9 @@ import subprocess
 from dataclasses import dataclass
 
 import pytest
+from liberty.parser import parse_liberty
 
-from conftest import CASES, ROOT, misses_are_listed, require
+from conftest import CASES, ROOT, require
 from ovlet.kit import CORNERS
 
 pytestmark = [pytest.mark.spice, pytest.mark.sta]
@@ -20,7 +21,11 @@ DECK_VOLTS = re.compile(r"(?<![\d.])1\.2(?![\d])")
 
 @dataclass(frozen=True)
 class Toggle:
-    """A flop whose data input moves once a clock period, so that its output toggles on every rising clock."""
+    """A flop whose data input moves once a clock period.
+
+    Its outputs toggle on every rising clock, or stay at output_levels where
+    the scan mux passes the other data input.
+    """
 
     cell: str
     deck: str
@@ -28,12 +33,13 @@ class Toggle:
     toggle: str
     still: tuple
     outputs: tuple
-    # outputs that stay put, with their levels; empty where they toggle
     output_levels: tuple = ()
 
 
-# each cell with a `when CLK` energy group on a data pin, with that pin moving
-# in the state where Ovlet measures it (D with SCE low, SCD with SCE high)
+# each data pin whose energy groups carry the master's update, moving where the
+# master takes it, and D and SCD of the scan flop also where the mux passes the
+# other pin, so that the master never takes it
+STILL_OUTPUTS = (("Q", 0), ("Q_N", 1))
 TOGGLES = {
     "dfrbp_2-D": Toggle("sg13g2_dfrbp_2", "flop_toggle.sp", "flop_toggle", "D", (("RESET_B", 1),), ("Q", "Q_N")),
     "dfrbpq_1-D": Toggle("sg13g2_dfrbpq_1", "dfrbpq_toggle.sp", "dfrbpq_toggle", "D", (("RESET_B", 1),), ("Q",)),
@@ -41,17 +47,10 @@ TOGGLES = {
                          (("RESET_B", 1), ("SCD", 0), ("SCE", 0)), ("Q", "Q_N")),
     "sdfrbp_1-SCD": Toggle("sg13g2_sdfrbp_1", "sdfrbp_scd_toggle.sp", "sdfrbp_toggle", "SCD",
                            (("RESET_B", 1), ("D", 0), ("SCE", 1)), ("Q", "Q_N")),
-}
-
-# a data pin of the scan flop moving while the mux passes the other one, so
-# the master never takes it: D's groups are measured with SCE low and SCD's with
-# SCE high, and their when names only CLK, so OpenSTA charges master updates
-# that do not happen
-UNSELECTED = {
-    "D-scan-mode": Toggle("sg13g2_sdfrbp_1", "sdfrbp_d_scan.sp", "sdfrbp_toggle", "D",
-                          (("RESET_B", 1), ("SCD", 0), ("SCE", 1)), ("Q", "Q_N"), (("Q", 0), ("Q_N", 1))),
-    "SCD-functional-mode": Toggle("sg13g2_sdfrbp_1", "sdfrbp_scd_functional.sp", "sdfrbp_toggle", "SCD",
-                                  (("RESET_B", 1), ("D", 0), ("SCE", 0)), ("Q", "Q_N"), (("Q", 0), ("Q_N", 1))),
+    "sdfrbp_1-D-scan-mode": Toggle("sg13g2_sdfrbp_1", "sdfrbp_d_scan.sp", "sdfrbp_toggle", "D",
+                                   (("RESET_B", 1), ("SCD", 0), ("SCE", 1)), ("Q", "Q_N"), STILL_OUTPUTS),
+    "sdfrbp_1-SCD-functional-mode": Toggle("sg13g2_sdfrbp_1", "sdfrbp_scd_functional.sp", "sdfrbp_toggle", "SCD",
+                                           (("RESET_B", 1), ("D", 0), ("SCE", 0)), ("Q", "Q_N"), STILL_OUTPUTS),
 }
 
 PERIOD = 10e-9
@@ -153,9 +152,11 @@ def supply_power(values, vdd):
     return -values["charge"] * vdd / (CYCLES * PERIOD)
 
 
-def load_power(vdd, outputs):
+def load_power(vdd, toggle):
     # each output rises once every two toggles, and the supply spends C V^2 on each rise
-    return len(outputs) * LOAD * vdd**2 * OUTPUT_TOGGLES / 2
+    if toggle.output_levels:
+        return 0.0
+    return len(toggle.outputs) * LOAD * vdd**2 * OUTPUT_TOGGLES / 2
 
 
 @pytest.mark.parametrize("name", list(TOGGLES))
@@ -168,21 +169,50 @@ def test_corner_deck_moves_every_supply_level(name):
     assert f" {toggle.cell}\n" in deck
 
 
-def test_flop_toggles_on_every_rising_clock(ngspice, corner, toggle):
+def test_outputs_toggle_on_every_rising_clock_or_stay(ngspice, corner, toggle):
     for index, time in enumerate(SAMPLES):
-        q_high = bool(index % 2)
-        q = ngspice[f"q_{time}"]
-        assert (q > 0.9 * corner.vdd) if q_high else (q < 0.1 * corner.vdd), (time, q)
-        if "Q_N" in toggle.outputs:
-            q_n = ngspice[f"qn_{time}"]
-            assert (q_n < 0.1 * corner.vdd) if q_high else (q_n > 0.9 * corner.vdd), (time, q_n)
-        else:
-            assert f"qn_{time}" not in ngspice
+        levels = dict(toggle.output_levels) or {"Q": index % 2, "Q_N": 1 - index % 2}
+        for output, name in (("Q", "q"), ("Q_N", "qn")):
+            if output not in toggle.outputs:
+                assert f"{name}_{time}" not in ngspice
+                continue
+            volts = ngspice[f"{name}_{time}"]
+            assert (volts > 0.9 * corner.vdd) if levels[output] else (volts < 0.1 * corner.vdd), (output, time, volts)
+
+
+def leakage_range(liberty):
+    """Least and greatest leakage_power of the cell's states in a Liberty file, in W."""
+    library = parse_liberty(liberty.read_text())
+    unit = str(library["leakage_power_unit"]).strip('"')
+    scale = {"pW": 1e-12, "nW": 1e-9, "uW": 1e-6}[unit.removeprefix("1")]
+    [cell] = library.get_groups("cell")
+    values = [float(group["value"]) * scale for group in cell.get_groups("leakage_power")]
+    assert values, liberty
+    return min(values), max(values)
 
 
 def test_opensta_switching_is_the_load_power(opensta, corner, toggle):
-    assert opensta["switching"] == pytest.approx(load_power(corner.vdd, toggle.outputs), rel=1e-4)
-    assert 0 < opensta["leakage"] < 1e-3 * opensta["total"]
+    assert opensta["switching"] == pytest.approx(load_power(corner.vdd, toggle), rel=1e-4, abs=0)
+
+
+def test_opensta_leakage_lies_among_the_states(opensta, corner, toggle):
+    least, greatest = leakage_range(ROOT / "lib" / corner.name / f"{toggle.cell}.lib")
+    assert least <= opensta["leakage"] <= greatest, (opensta, least, greatest)
+
+
+def test_leakage_range_reads_the_unit(tmp_path):
+    liberty = tmp_path / "cell.lib"
+    text = ('library (x) {\n  leakage_power_unit : "1nW";\n  cell (c) {\n'
+            '    leakage_power () {\n      when : "A";\n      value : 2.5;\n    }\n'
+            '    leakage_power () {\n      when : "!A";\n      value : 0.5;\n    }\n  }\n}\n')
+    liberty.write_text(text)
+    assert leakage_range(liberty) == (pytest.approx(0.5e-9), pytest.approx(2.5e-9))
+    liberty.write_text(text.replace("1nW", "1kW"))
+    with pytest.raises(KeyError):
+        leakage_range(liberty)
+    liberty.write_text(text.replace("leakage_power ()", "other ()"))
+    with pytest.raises(AssertionError):
+        leakage_range(liberty)
 
 
 def test_opensta_total_matches_supply_power(opensta, ngspice, corner):
@@ -191,26 +221,8 @@ def test_opensta_total_matches_supply_power(opensta, ngspice, corner):
 
 
 def test_opensta_internal_matches_supply_less_loads(opensta, ngspice, corner, toggle):
-    rest = supply_power(ngspice, corner.vdd) - load_power(corner.vdd, toggle.outputs) - opensta["leakage"]
+    rest = supply_power(ngspice, corner.vdd) - load_power(corner.vdd, toggle) - opensta["leakage"]
     assert opensta["internal"] / rest == pytest.approx(1, abs=INTERNAL_BOUND), (opensta, rest)
-
-
-def test_unselected_scan_input_power_is_a_listed_miss(kit, tmp_path):
-    require("sta")
-    misses = {}
-    for name, toggle in UNSELECTED.items():
-        for corner in CORNERS.values():
-            folder = tmp_path / f"{name}_{corner.name}"
-            folder.mkdir()
-            values = run_ngspice(kit, corner, toggle, folder)
-            for time in SAMPLES:
-                assert values[f"q_{time}"] < 0.1 * corner.vdd and values[f"qn_{time}"] > 0.9 * corner.vdd, (time, values)
-            opensta = run_opensta(ROOT / "lib" / corner.name / f"{toggle.cell}.lib", toggle)
-            assert opensta["switching"] == 0
-            error = opensta["total"] / supply_power(values, corner.vdd) - 1
-            if abs(error) > TOTAL_BOUND:
-                misses.setdefault(f"cases:power-sta/{toggle.cell}/{name}", []).append(f"{corner.name} {error:+.1%}")
-    misses_are_listed(misses, "cases:power-sta/")
 
 
 def test_parser_refuses_an_unknown_line():

@@ -4,9 +4,10 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from ovlet.characterize.cells import spec
-from ovlet.characterize.power import (PowerError, PowerTable, applies, arc_energy, condition, leakage_condition,
-                                      leakage_sources, load_share, supply_energy)
+from ovlet.characterize.cells import CELLS, spec
+from ovlet.characterize.power import (PowerError, PowerTable, applies, arc_energy, check_groups, condition,
+                                      leakage_condition, leakage_sources, load_share, supply_energy)
+from ovlet.characterize.run import TableError, check_energy_groups
 from ovlet.spice.measure import MeasureError, mean_power, window_integral
 
 # powers of two keep every step of the energy sums exact
@@ -63,6 +64,10 @@ def test_arc_energy_terms_each_count_once():
     ("!CLK", {"CLK": 0}, True),
     ("!CLK", {"CLK": 1}, False),
     ("RESET_B & D", {"RESET_B": 1, "D": 1}, True),
+    ("CLK&!SCE", {"CLK": 1, "SCE": 0, "D": 1}, True),
+    ("CLK&!SCE", {"CLK": 1, "SCE": 1, "D": 1}, False),
+    ("CLK&!SCE", {"CLK": 0, "SCE": 0, "D": 1}, False),
+    ("!CLK&SCE", {"CLK": 0, "SCE": 1}, True),
     (None, {}, True),
     ("", {"D": 0}, True),
 ])
@@ -70,11 +75,59 @@ def test_applies(when, state, expected):
     assert applies(when, state) is expected
 
 
-@pytest.mark.parametrize("when", ["RESET_B&!D", "!D&RESET_B", "GATE"])
+@pytest.mark.parametrize("when", ["RESET_B&!D", "!D&RESET_B", "GATE", "!CLK&SCE"])
 @pytest.mark.parametrize("state", [{"D": 0}, {"D": 1}])
 def test_applies_with_pin_the_state_does_not_name_raises(when, state):
     with pytest.raises(PowerError, match="does not set"):
         applies(when, state)
+
+
+# energy groups of one pin
+SCAN = spec("sg13g2_sdfrbp_1")
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_energy_groups_of_every_cell_pass(cell):
+    check_energy_groups(spec(cell))
+
+
+@pytest.mark.parametrize("pin, selected", [("D", 0), ("SCD", 1)])
+def test_scan_data_pin_has_one_group_in_each_clock_and_select_state(pin, selected):
+    whens = [item.when for item in SCAN.pin_power if item.pin == pin]
+    for clock in (0, 1):
+        for select in (0, 1):
+            state = {"CLK": clock, "SCE": select}
+            [taken] = [item for item in SCAN.pin_power if item.pin == pin and applies(item.when, state)]
+            # the group of a passed pin carries the update at the closed clock level
+            assert (taken.settles_on == "CLK") == (select == selected and clock == 1)
+            # measured with SCE where the group applies
+            assert taken.plan["SCE"][-1][1] == select
+    check_groups(pin, whens, complete=True)
+
+
+@pytest.mark.parametrize("whens, match", [
+    (["!CLK&!SCE", "CLK&!SCE", "SCE", "CLK&SCE"], "2 energy groups of D apply with CLK&SCE"),
+    (["CLK&SCE", "!CLK&!SCE", "CLK&!SCE", "SCE"], "2 energy groups of D apply with CLK&SCE"),
+    (["!CLK&!SCE", "CLK&!SCE"], "no energy group of D applies with !CLK&SCE"),
+    (["!CLK", "CLK&!SCE"], "no energy group of D applies with CLK&SCE"),
+    ([None, "CLK"], "2 energy groups of D apply with CLK"),
+    ([None, None], "2 energy groups of D apply with every state"),
+])
+def test_energy_groups_that_overlap_or_leave_a_state_out_raise(whens, match):
+    with pytest.raises(PowerError, match=match):
+        check_groups("D", whens, complete=True)
+
+
+def test_energy_groups_of_a_related_pin_may_leave_a_state_out():
+    check_groups("CLK", ["!GATE"], complete=False)
+    with pytest.raises(PowerError, match="2 energy groups of CLK apply with !GATE"):
+        check_groups("CLK", ["!GATE", "!GATE"], complete=False)
+
+
+def test_cell_whose_data_pin_misses_a_state_raises():
+    groups = tuple(item for item in SCAN.pin_power if (item.pin, item.when) != ("SCD", "!SCE"))
+    with pytest.raises(TableError, match="sg13g2_sdfrbp_1: no energy group of SCD applies with !CLK&!SCE"):
+        check_energy_groups(replace(SCAN, pin_power=groups))
 
 
 def test_condition_strings():

@@ -217,14 +217,18 @@ SCAN_CAPS = {
     "RESET_B": {"CLK": [(0, 0)], "D": [(0, 0)], "SCD": [(0, 0)], "SCE": [(0, 0)]},
 }
 
-# each data pin is measured in the state where it moves the master: D with
-# SCE low, SCD with SCE high, SCE with D and SCD apart
+# each data pin is measured in the state where it moves the master (D with
+# SCE low, SCD with SCE high, SCE with D and SCD apart). Where the mux does not
+# pass D or SCD the pin's own edges differ by at most 0.043 fJ between the clock
+# levels, so one group measured with the clock low covers both.
 SCAN_POWER = (
     PinPower("CLK", None, SCAN_CAPS["CLK"]),
-    PinPower("D", "!CLK", SCAN_CAPS["D"]),
-    PinPower("D", "CLK", {"RESET_B": RELEASED, "SCD": [(0, 0)], "SCE": [(0, 0)]}, settles_on="CLK"),
-    PinPower("SCD", "!CLK", {"RESET_B": RELEASED, "CLK": [(0, 0)], "D": [(0, 0)], "SCE": [(0, 1)]}),
-    PinPower("SCD", "CLK", {"RESET_B": RELEASED, "D": [(0, 0)], "SCE": [(0, 1)]}, settles_on="CLK"),
+    PinPower("D", "!CLK&!SCE", SCAN_CAPS["D"]),
+    PinPower("D", "CLK&!SCE", {"RESET_B": RELEASED, "SCD": [(0, 0)], "SCE": [(0, 0)]}, settles_on="CLK"),
+    PinPower("D", "SCE", {"RESET_B": RELEASED, "CLK": [(0, 0)], "SCD": [(0, 0)], "SCE": [(0, 1)]}),
+    PinPower("SCD", "!CLK&SCE", {"RESET_B": RELEASED, "CLK": [(0, 0)], "D": [(0, 0)], "SCE": [(0, 1)]}),
+    PinPower("SCD", "CLK&SCE", {"RESET_B": RELEASED, "D": [(0, 0)], "SCE": [(0, 1)]}, settles_on="CLK"),
+    PinPower("SCD", "!SCE", SCAN_CAPS["SCD"]),
     PinPower("SCE", "!CLK", {"RESET_B": RELEASED, "CLK": [(0, 0)], "D": [(0, 0)], "SCD": [(0, 1)]}),
     PinPower("SCE", "CLK", {"RESET_B": RELEASED, "D": [(0, 0)], "SCD": [(0, 1)]}, settles_on="CLK"),
     PinPower("RESET_B", None, SCAN_CAPS["RESET_B"]),

@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass
 
 import numpy as np
@@ -87,6 +88,25 @@ def applies(when, state):
         if term.lstrip("!") not in state:
             raise PowerError(f"condition {when!r} names {term.lstrip('!')}, which the event does not set")
     return all((state[term.lstrip("!")] == 0) == term.startswith("!") for term in terms)
+
+
+def check_groups(pin, whens, complete):
+    """Refuse energy groups of a pin whose when conditions overlap or, where complete, leave a state out.
+
+    The states are every combination of the pins that the conditions name.
+    A pin whose energy is nowhere else (no arc's related pin) must be
+    complete, since OpenSTA charges nothing for an edge in a state that no
+    group allows.
+    """
+    names = sorted({term.strip().lstrip("!") for when in whens if when for term in when.split("&")})
+    for levels in itertools.product((0, 1), repeat=len(names)):
+        state = dict(zip(names, levels))
+        count = sum(applies(when, state) for when in whens)
+        label = condition(state) or "every state"
+        if count > 1:
+            raise PowerError(f"{count} energy groups of {pin} apply with {label}")
+        if complete and count == 0:
+            raise PowerError(f"no energy group of {pin} applies with {label}")
 
 
 def arc_energy(event, leakage, window, load, vdd, rising_outputs, pin_energy, outputs):

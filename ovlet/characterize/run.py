@@ -153,6 +153,19 @@ def _side_label(side):
     return "&".join(pin if level else f"!{pin}" for pin, level in side.items())
 
 
+def check_energy_groups(cell_spec):
+    """Refuse energy groups that overlap, or that leave a state out for a pin whose energy is nowhere else."""
+    related = {arc.related for arc in cell_spec.arcs}
+    groups = {}
+    for item in cell_spec.pin_power:
+        groups.setdefault(item.pin, []).append(item.when)
+    for pin, whens in groups.items():
+        try:
+            power.check_groups(pin, whens, complete=pin not in related)
+        except power.PowerError as error:
+            raise TableError(f"{cell_spec.name}: {error}") from None
+
+
 class Characterizer:
     """Simulates a cell's tables at one corner.
 
@@ -535,10 +548,14 @@ class Characterizer:
                 "label": f"{cell} {item.pin}{condition} energy slew {slew} ns",
                 "deck": deck, "vdd": self.corner.vdd, **request}
 
-    def pin_energies(self, cell, slews, result):
-        """Energy of each input pin that switches with no output change, over the slew index."""
+    def pin_energies(self, cell, slews, result, pins=None):
+        """Energy of each input pin that switches with no output change, over the slew index.
+
+        pins limits the run to the groups of those pins.
+        """
         leakage = result.cell_leakage * 1e-12
-        items = spec(cell).pin_power
+        check_energy_groups(spec(cell))
+        items = [item for item in spec(cell).pin_power if pins is None or item.pin in pins]
         points = {(index, slew): self.pin_power_point(cell, item, slew)
                   for index, item in enumerate(items) for slew in slews}
         found = self.runner.run(self.runner.split(list(points.values())))
@@ -774,6 +791,44 @@ class Characterizer:
                 raise TableError(f"{cell} {pin}: capacitance came out {rise:.4g}, {fall:.4g}")
             result.capacitance[pin] = {"rise": rise, "fall": fall}
 
+    def energy_slews(self, cell, tables):
+        """Slew index of the pin energy: every slew of the delay tables, or the kit's index without them."""
+        slews = sorted({s for table in tables for s in table.index_1})
+        if not slews:
+            cell_spec = spec(cell)
+            slews = grid.slew_index(self.kit.cell(cell, self.corner_name).kit_index[cell_spec.outputs[0]][0])
+        return slews
+
+    def update_pin_energy(self, cell, pins, model):
+        """Energy groups of the named pins again, on the slew index and leakage of a model read from its file.
+
+        The output energy of an arc is taken less its related pin's energy, so
+        a related pin's groups are made only with the whole cell.
+        """
+        self.setup([cell])
+        cell_spec = spec(cell)
+        known = {item.pin for item in cell_spec.pin_power}
+        unknown = sorted(set(pins) - known)
+        if unknown:
+            raise TableError(f"{cell} has no energy group of {', '.join(unknown)}")
+        related = sorted(set(pins) & {arc.related for arc in cell_spec.arcs})
+        if related:
+            raise TableError(f"the output energy of {cell} is taken less the energy of {', '.join(related)}, "
+                             f"so that is made again only with the whole cell")
+        slews = self.energy_slews(cell, model.tables)
+        for table in model.power:
+            if table.related_pin is None and list(table.index_1) != slews:
+                raise TableError(f"the energy of {table.pin} in the model of {cell} is not on the slew index of "
+                                 f"its delay tables")
+        result = CellResult(cell, self.corner_name, leakage=list(model.leakage))
+        started = time.time()
+        before = self.runner.simulated
+        with self.runner.progress.table(f"{cell} {self.corner_name} pin energy of {', '.join(pins)}"):
+            self.pin_energies(cell, slews, result, pins)
+        result.points = self.runner.simulated - before
+        result.notes.append(f"{result.points} points simulated in {time.time() - started:.0f} s")
+        return result
+
     def characterize(self, cell, arcs=None):
         """Every table of a cell, or the named arcs and constraints with the
         capacitance, leakage and pin energy that every library needs."""
@@ -797,9 +852,7 @@ class Characterizer:
             self.capacitances(cell, result)
         with progress.table(f"{label} leakage"):
             self.leakages(cell, result)
-        slews = sorted({s for table in result.tables for s in table.index_1})
-        if not slews:
-            slews = grid.slew_index(self.kit.cell(cell, self.corner_name).kit_index[cell_spec.outputs[0]][0])
+        slews = self.energy_slews(cell, result.tables)
         with progress.table(f"{label} pin energy"):
             self.pin_energies(cell, slews, result)
         self.arc_energies(cell, result)

@@ -188,6 +188,11 @@ def write(path, cell, corner, header_info, fractions, tables, generator, section
     for key in SECTIONS:
         if sections and sections.get(key):
             record[key] = sections[key]
+    write_record(path, record)
+
+
+def write_record(path, record):
+    """Write a model file from its record, such as one read from a file and partly replaced."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     text = _dump(record)

@@ -39,7 +39,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | Command | Does |
 |---|---|
 | `ovlet` | the default job of `make demo` |
-| `ovlet characterize --cell C --corner K` | simulate a cell's arcs, constraints, energy and leakage and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out`, showing the progress on standard error; `--arc` (such as `CLK->Q` or `setup_rising:D`) limits the arcs and constraints, and `--quiet` hides the progress |
+| `ovlet characterize --cell C --corner K` | simulate a cell's arcs, constraints, energy and leakage and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out`, showing the progress on standard error; `--arc` (such as `CLK->Q` or `setup_rising:D`) limits the arcs and constraints, `--update energy:D` makes only that pin's energy groups again and writes them into the model already under `--out`, keeping the rest of the file, and `--quiet` hides the progress |
 | `ovlet liberty --cell C --corner K` | write `lib/K/C.lib` under `--out` again from `K/C.json` in `--models`; `--arc` and `--lib-dir` write a view with some tables only |
 | `ovlet delay --cell C --arc CLK->Q --slew S --load L` | delay and output slew from the table in `K/C.json` in `--models` |
 | `ovlet delay --cell C --arc CLK->Q --slew S --layer Metal2 --length L --receiver sg13g2_dfrbp_2/D --neighbour left=opposite` | delay and output slew into a line with a neighbour line on each side, from the field solver and the ECSM table (Miller mode) or a transistor-level run of the cell's output side driven by its stage recordings (stage mode). Each `--neighbour` is `quiet`, `same`, `opposite`, a ramp such as `left=fall,0.2,0.3` (arrival and slew in ns) or the left line driven by a second cell such as `left=sg13g2_dlhq_1:GATE->Q,opposite,0.1`, and `--width`, `--spacing`, `--pin-cap`, `--edge`, `--mode` and `--other-load` are optional. `--spef FILE` also writes the net as SPEF in fF, for which `--receiver` is needed |
@@ -61,4 +61,4 @@ The progress of `ovlet characterize` is counted per cell and table, in points do
 
 `reports/wire-capacitance.md` is made by `make wire-report`, which runs on one core in about two minutes. `doc/wire.rst` describes the stack, the mesh and the checks.
 
-The committed `ecsm/` and `lib/` files of a corner are made by `make characterize CORNER=K`, and the report of that run is `reports/characterization-K.md`. The same target writes the corner's part of `lib/sample/`, the views of the tables that the fixed sample rebuilds in CI. `make unseen` is the CI step of the unseen-point check, and `make unseen-all` checks every table of every corner. `reports/characterization.md` gives the runs of every corner and the unseen-point check, and `reports/errors.md` the error histograms made by `ovlet report`. `make fault-q-driver` is the build of the planted fault, which sign-off runs in its own copy of the project.
+The committed `ecsm/` and `lib/` files of a corner are made by `make characterize CORNER=K`, and the report of that run is `reports/characterization-K.md`. The same target writes the corner's part of `lib/sample/`, the views of the tables that the fixed sample rebuilds in CI. `make update CELL=C PARTS='energy:D energy:SCD'` makes some parts of a cell's committed models again at every corner and writes its sample view again. `make unseen` is the CI step of the unseen-point check, and `make unseen-all` checks every table of every corner. `reports/characterization.md` gives the runs of every corner and the unseen-point check, and `reports/errors.md` the error histograms made by `ovlet report`. `make fault-q-driver` is the build of the planted fault, which sign-off runs in its own copy of the project.
