@@ -241,7 +241,7 @@ Leakage is the power of every source (VDD and the inputs) at the DC operating po
 
 An input pin that switches with no output change rises and falls in the sequence of its capacitance deck, at each slew of the cell's delay index, and its energy is the supply energy over each edge and the 0.5 ns after it, less leakage over that window. D of sg13g2_dfrbp_2 with the clock high is the exception: the master takes the new value only at the next falling clock edge, so each D edge is followed by a 20 ps falling clock edge, and the energy of that edge less the energy of a falling clock edge with nothing to update is added to D's. The same holds for D of sg13g2_dfrbpq_1, D of sg13g2_sdfrbp_1 with SCE low and SCD with SCE high. Without it OpenSTA's total for a toggling sg13g2_dfrbp_2 came out 6.7 % below the supply energy of the same activity. An energy can be negative where an edge couples charge back into the supply through gate overlap (RESET_B rising, about −2.5 fJ, with as much taken on its fall).
 
-The scan flop's D and SCD name SCE in the ``when`` of every energy group, so the update is charged only to the pin that the mux passes. D has ``!CLK&!SCE`` and ``CLK&!SCE``, measured with SCE low like D of the plain flop, and ``SCE``, measured with SCE high. SCD has ``!CLK&SCE`` and ``CLK&SCE`` with SCE high, and ``!SCE`` with SCE low. A pin that the mux does not pass moves nothing beyond the mux, so its group holds the pin's own edges only. At tt D's ``SCE`` group is −1.76 to −1.93 fJ rising and 2.39 to 2.55 fJ falling over the slew index, and SCD's ``!SCE`` group −1.92 to −2.00 fJ and 2.52 to 2.61 fJ, against 15 to 29 fJ where the mux passes the pin. One group serves both clock levels, because such an edge measured with CLK low and with CLK high (after a rising edge that stores SCD or D low) differed by at most 0.043 fJ over the slew index at the five corners, which is 2.9 % of the group at ss and less than 0.3 % of an edge that the mux passes. SCE's own groups name only the clock and are measured with D and SCD apart, so OpenSTA charges an update for each SCE edge also where D equals SCD.
+The scan flop's D and SCD name SCE in the ``when`` of every energy group, so the update is charged only to the pin that the mux passes. D has ``!CLK&!SCE`` and ``CLK&!SCE``, measured with SCE low like D of the plain flop, and ``SCE``, measured with SCE high. SCD has ``!CLK&SCE`` and ``CLK&SCE`` with SCE high, and ``!SCE`` with SCE low. A pin that the mux does not pass moves nothing beyond the mux, so its group holds the pin's own edges only. At tt D's ``SCE`` group is −1.76 to −1.93 fJ rising and 2.39 to 2.55 fJ falling over the slew index, and SCD's ``!SCE`` group −1.92 to −2.00 fJ and 2.52 to 2.61 fJ, against 15 to 29 fJ where the mux passes the pin. One group serves both clock levels, because such an edge measured with CLK low and with CLK high (after a rising edge that stores SCD or D low) differed by at most 0.043 fJ over the slew index at the five corners, which is 2.9 % of the group at ss and less than 0.3 % of an edge that the mux passes. SCE's own groups name only the clock and are measured with D and SCD apart, so OpenSTA charges an update for each SCE edge also where D equals SCD. With SCE moved once a clock period and D and SCD both low, OpenSTA's total from these groups is 83.8 % to 87.0 % above the supply power in ngspice at the five corners, and the case stands on ``signoff/pending`` as ``cases:power-sta/sg13g2_sdfrbp_1/SCE-equal-data`` until SCE's groups name D and SCD.
 
 The energy groups of a pin must not overlap, and characterisation refuses a cell where two groups of a pin apply in one combination of the pins that their ``when`` names. A pin that is no arc's related pin has its energy nowhere else, so its groups must also cover every such combination (the four levels of CLK and SCE for D and SCD of the scan flop). D of the latches and CLK of the clock gate have groups for part of the states only, since their other edges are charged to their arcs.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from a review of the plan made before any design work, in which each pass hunted one kind of failure, from a second reading that raised three more cases, and from the review of the coupled-net delay change (findings 10 to 14) and from the review of the stage mode (findings 15 to 17). This table records each finding against the design as it stands. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds it. Test names refer to files under ``tests/``.
+The findings below come from a review of the plan made before any design work, in which each pass hunted one kind of failure, from a second reading that raised three more cases, and from the review of the coupled-net delay change (findings 10 to 14) from the review of the stage mode (findings 15 to 17) and from the review of the next release (findings 18 to 22). This table records each finding against the design as it stands. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds it. Test names refer to files under ``tests/``.
 
 Findings of the first review
 ----------------------------
@@ -222,3 +222,69 @@ The waveform mode, a current taken from the table's trajectories, refused 64 of 
      - medium
      - The fastest neighbour is sg13g2_lgcp_1 GCLK, already characterised, beside sg13g2_dfrbp_2 and sg13g2_dlhq_1.
      - the clock-gate cases of the cell-driven class of ``make coupled-net``
+
+Findings of the review of the next release
+------------------------------------------
+
+The review of the next release worked the plan's resistive loads with effective capacitance, the high-voltage sections and the 1.5 V corners, statistical wire variation, a proposed change of the internal-power rule and the Dask executor, from the committed tables, the kit's files and one OpenSTA run of a one-flop design on the kit's Liberty. The proposed power rule was dropped. Except for finding 20, whose rule is the one already built, none of these parts is built yet, and each stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 7 35 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 18
+     - Long lines fall outside the ECSM load range, so most of the planned resistive matrix would be refused.
+     - Metal2 at minimum width and spacing (264 aF/µm, 0.44 Ω/µm): sg13g2_dlhq_1 reaches its 0.3 pF table at 1.13 mm, where R·C is 0.15 of its delay, and at 2 mm y1 is 531 fF.
+     - high
+     - Not built yet. The matrix is to run up to each cell's largest table load and report the R·C ratio reached; isolated Metal2 lines driven by sg13g2_dfrbp_2 (0.6 pF) reach a ratio near 2 at about 8 mm.
+     - pending ``release:pi-load``
+   * - 19
+     - The side-state pruning as first written dropped nothing, and eight corners nearly fill the CI budget.
+     - The largest side-state spread is 0.539 ps, so every state stayed within a quarter of the bound; eight corners scale a 40 min two-core CI to about 57 min.
+     - medium
+     - Not built yet. Interior points are to run only the slowest state where the measured spread stays under a quarter of the bound, with the spread counted in the error budget, and an eight-corner CI is to be measured on two cores before the corners land. The fixed sample was shrunk in this release to leave that room (``reports/ci-budget.md``).
+     - pending ``release:corner-cost`` and ``ovlet:liberty:<corner>/present`` of the three 1.5 V corners
+   * - 20
+     - Charging the master's update to CLK groups with ``when`` on D and Q, as the kit does, makes OpenSTA charge it on a fixed share of clock cycles.
+     - OpenSTA 3.1.0 gave each of the kit's CLK state groups a duty of 0.125 at D activities of 0.01, 0.1 and 0.5; at 0.01 the update is charged 50 times too often (CLK energy 29.64 against 26.11 fJ a cycle).
+     - medium
+     - The built rule stays: the update is charged to the data pin's group for the closed clock level, and the clock group holds a cycle with D equal to Q. The scan flop's data pins name SCE in their ``when``, so a pin that the mux does not pass is charged its own edges only.
+     - ``test_power_sta.py`` (every toggle pattern of the four flops at the five corners, the scan flop's data pins in both mux states)
+   * - 21
+     - A Dask worker with several threads runs two jobs in one ngspice engine.
+     - ``dask worker`` starts one thread a core; a second job's circuit replaces the first before its ``tran``, and the wrong crossings are cached under the first job's key.
+     - high
+     - Not built yet. Set-up is to refuse a worker with more than one thread, with a test that shows the refusal.
+     - pending ``release:dask-executor``
+   * - 22
+     - The CI check of the Dask executor could pass on cached points.
+     - After the process pool has run a table, a Dask run finds every point in the cache and submits nothing.
+     - medium
+     - Not built yet. The Dask run is to have an empty cache of its own and simulate exactly the table's points.
+     - pending ``release:dask-executor``
+
+Suspected and not shown by the review of the next release
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 40
+
+   * - Case
+     - Fix, or the reason for none
+     - Covered by
+   * - A thicker line may grow into the oxide above it.
+     - Not built yet. The plan takes the thickness change on the top face, so the oxide above thins, and the plate checks are to cover both directions.
+     - pending ``release:wire-variation``
+   * - A clock group with no ``when`` beside state groups may be counted twice by OpenSTA.
+     - Not shown. Ovlet writes one clock group with no ``when`` and no state groups, and OpenSTA's total for each toggled flop is held to ngspice's supply power.
+     - ``test_power_sta.py``
+   * - The charge before the 2 % crossing, which the table does not hold, may move the first effective capacitance.
+     - Not built yet.
+     - pending ``release:pi-load``

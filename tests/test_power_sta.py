@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import CASES, ROOT, require
+from conftest import CASES, ROOT, misses_are_listed, require
 from ovlet.kit import CORNERS
 
 pytestmark = [pytest.mark.spice, pytest.mark.sta]
@@ -198,6 +198,10 @@ def test_opensta_switching_is_the_load_power(opensta, corner, toggle):
 def test_opensta_leakage_lies_among_the_states(opensta, corner, toggle):
     least, greatest = leakage_range(ROOT / "lib" / corner.name / f"{toggle.cell}.lib")
     assert least <= opensta["leakage"] <= greatest, (opensta, least, greatest)
+    # a flop whose outputs toggle spends far more than it leaks; one whose outputs stay still spends
+    # about half as much, so that share is held for the toggling patterns only
+    if not toggle.output_levels:
+        assert 0 < opensta["leakage"] < 1e-3 * opensta["total"], opensta
 
 
 def test_leakage_range_reads_the_unit(tmp_path):
@@ -230,3 +234,27 @@ def test_parser_refuses_an_unknown_line():
     assert parse_power(report)["flop"][0] == 1e-6
     with pytest.raises(AssertionError, match="unparsed"):
         parse_power(report + "Warning: flop has no power\n")
+
+
+# SCE's energy groups are measured with D and SCD apart and name only CLK, so an SCE edge
+# with D equal to SCD is charged a master update that does not happen
+SELECT_EQUAL = Toggle("sg13g2_sdfrbp_1", "sdfrbp_sce_equal.sp", "sdfrbp_toggle", "SCE",
+                      (("RESET_B", 1), ("D", 0), ("SCD", 0)), ("Q", "Q_N"), STILL_OUTPUTS)
+
+
+def test_select_pin_with_equal_data_is_a_listed_miss(kit, tmp_path):
+    require("sta")
+    misses = {}
+    for corner in CORNERS.values():
+        folder = tmp_path / corner.name
+        folder.mkdir()
+        values = run_ngspice(kit, corner, SELECT_EQUAL, folder)
+        for time in SAMPLES:
+            assert values[f"q_{time}"] < 0.1 * corner.vdd and values[f"qn_{time}"] > 0.9 * corner.vdd, (time, values)
+        opensta = run_opensta(ROOT / "lib" / corner.name / f"{SELECT_EQUAL.cell}.lib", SELECT_EQUAL)
+        assert opensta["switching"] == 0
+        error = opensta["total"] / supply_power(values, corner.vdd) - 1
+        if abs(error) > TOTAL_BOUND:
+            misses.setdefault(f"cases:power-sta/{SELECT_EQUAL.cell}/SCE-equal-data", []).append(
+                f"{corner.name} {error:+.1%}")
+    misses_are_listed(misses, "cases:power-sta/")
