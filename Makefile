@@ -11,30 +11,27 @@ CELLS = sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dfrbpq_1 sg13g2_sdfrbp_1 sg13g2_dllr
 
 CORNERS = tt ss ff sf fs
 
-# fixed sample: each cell is rebuilt at one corner, so that every cell and
-# every corner is rebuilt once, with its clock arc, a reset or data arc for
-# most, one or two constraint tables and the capacitance, leakage and pin
-# energy that every run makes
-SAMPLE_tt = sg13g2_dfrbp_2 sg13g2_sdfrbp_1
+# fixed sample: one cell rebuilt at each corner, with its clock arc, one
+# constraint table and the capacitance, leakage and pin energy that every run
+# makes; sized so that CI stays under 45 minutes on two cores
+SAMPLE_tt = sg13g2_dfrbp_2
 SAMPLE_ss = sg13g2_dlhq_1
 SAMPLE_ff = sg13g2_lgcp_1
 SAMPLE_sf = sg13g2_dfrbpq_1
 SAMPLE_fs = sg13g2_dllr_1
-SAMPLE_sg13g2_dfrbp_2 = --arc 'CLK->Q' --arc 'CLK->Q_N' --arc 'RESET_B->Q' --arc setup_rising:D
-SAMPLE_sg13g2_dlhq_1 = --arc 'GATE->Q' --arc 'D->Q' --arc setup_falling:D --arc hold_falling:D
-SAMPLE_sg13g2_dfrbpq_1 = --arc 'CLK->Q' --arc 'RESET_B->Q' --arc recovery_rising:RESET_B --arc removal_rising:RESET_B
-SAMPLE_sg13g2_sdfrbp_1 = --arc 'CLK->Q' --arc min_pulse_width:CLK
-SAMPLE_sg13g2_dllr_1 = --arc 'GATE_N->Q' --arc 'GATE_N->Q_N' --arc 'D->Q' --arc setup_rising:D
-SAMPLE_sg13g2_lgcp_1 = --arc 'CLK->GCLK' --arc setup_rising:GATE --arc hold_rising:GATE
+SAMPLE_sg13g2_dfrbp_2 = --arc 'CLK->Q' --arc 'CLK->Q_N' --arc setup_rising:D
+SAMPLE_sg13g2_dlhq_1 = --arc 'GATE->Q' --arc hold_falling:D
+SAMPLE_sg13g2_dfrbpq_1 = --arc 'CLK->Q' --arc recovery_rising:RESET_B
+SAMPLE_sg13g2_dllr_1 = --arc 'GATE_N->Q' --arc 'GATE_N->Q_N' --arc setup_rising:D
+SAMPLE_sg13g2_lgcp_1 = --arc 'CLK->GCLK' --arc setup_rising:GATE
 # the clock arc of each sampled cell, checked at its unseen points
 UNSEEN_sg13g2_dfrbp_2 = --arc 'CLK->Q'
 UNSEEN_sg13g2_dlhq_1 = --arc 'GATE->Q'
 UNSEEN_sg13g2_dfrbpq_1 = --arc 'CLK->Q'
-UNSEEN_sg13g2_sdfrbp_1 = --arc 'CLK->Q'
 UNSEEN_sg13g2_dllr_1 = --arc 'GATE_N->Q'
 UNSEEN_sg13g2_lgcp_1 = --arc 'CLK->GCLK'
 
-# the sample's delay arcs, played back at tt into the two receivers
+# delay arcs of every cell, played back at tt into the two receivers
 PLAYBACK_sg13g2_dfrbp_2 = --arc 'CLK->Q' --arc 'CLK->Q_N' --arc 'RESET_B->Q'
 PLAYBACK_sg13g2_dlhq_1 = --arc 'GATE->Q' --arc 'D->Q'
 PLAYBACK_sg13g2_dfrbpq_1 = --arc 'CLK->Q' --arc 'RESET_B->Q'

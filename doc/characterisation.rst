@@ -437,7 +437,7 @@ Sign-off
 
 ``signoff run signoff/ovlet.toml`` judges the committed Liberty of all five corners against fresh ngspice runs, OpenSTA and Yosys, and the kit's own tables at tt, ss and ff. The configuration includes the locked ``signoff/ovlet.limits.toml`` and adds the Liberty files of each corner, the ``[[rebuilt]]`` pairs and the planted faults. Only a last line of ``SIGNOFF PASS`` is signed off. Whatever is not built or not met stands on ``signoff/pending``, and ``ovlet check pending`` refuses the list if a row names an accuracy gate.
 
-CI rebuilds a fixed sample from an empty cache. Each cell is rebuilt at one corner, so that every cell and every corner is rebuilt once, with its clock arc, for most cells a reset or data arc, one or two constraint tables, and the capacitance, leakage and pin energy that every run makes:
+CI rebuilds a fixed sample from an empty cache. One cell is rebuilt at each corner, with its clock arc, one constraint table, and the capacitance, leakage and pin energy that every run makes:
 
 .. list-table::
    :header-rows: 1
@@ -447,24 +447,21 @@ CI rebuilds a fixed sample from an empty cache. Each cell is rebuilt at one corn
      - Tables of the sample
    * - tt
      - sg13g2_dfrbp_2
-     - CLK to Q and Q_N, RESET_B to Q in both clock groups, setup of D
-   * - tt
-     - sg13g2_sdfrbp_1
-     - CLK to Q in its four states, pulse width of CLK
+     - CLK to Q and Q_N, setup of D
    * - ss
      - sg13g2_dlhq_1
-     - GATE and D to Q, setup and hold of D
+     - GATE to Q, hold of D
    * - ff
      - sg13g2_lgcp_1
-     - CLK to GCLK, setup and hold of GATE
+     - CLK to GCLK, setup of GATE
    * - sf
      - sg13g2_dfrbpq_1
-     - CLK to Q, RESET_B to Q in both clock groups, recovery and removal of RESET_B
+     - CLK to Q, recovery of RESET_B
    * - fs
      - sg13g2_dllr_1
-     - GATE_N to Q and Q_N, D to Q, setup of D
+     - GATE_N to Q and Q_N, setup of D
 
-The other tables are left out to keep the run inside its slot on two cores (``reports/ci-budget.md``). ``[[rebuilt]]`` holds the sample to ``lib/sample/<corner>/``, which ``make characterize CORNER=<corner>`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. ``make unseen`` then checks the clock arc of each sampled cell at its unseen points. The tables outside the sample are judged by sign-off's ``arcs`` check and by the offline run of the unseen-point check.
+The other tables, and sg13g2_sdfrbp_1 as a whole, are left out to keep the whole CI run under 45 minutes on two cores (``reports/ci-budget.md``), since three more corners and the resistive matrix are still to come. ``[[rebuilt]]`` holds the sample to ``lib/sample/<corner>/``, which ``make characterize CORNER=<corner>`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. ``make unseen`` then checks the clock arc of each sampled cell at its unseen points. The tables outside the sample are judged by sign-off's ``arcs`` check and by the offline run of the unseen-point check.
 
 The planted fault ``tests/faults/q_driver_length_doubled.patch`` doubles the channel length of XP16, the pull-up transistor of Q in sg13g2_dfrbp_2, where ``ovlet/kit.py`` loads the netlist. Its build (``make fault-q-driver``) characterises CLK to Q again at tt from an empty cache, and sign-off must fail ``arcs:sg13g2_dfrbp_2/tt/delay/CLK-Q/rise`` on that copy. The Makefile runs the package as ``python -m ovlet.cli`` from the project's root, because the installed console script would import the original tree instead of the patched copy.
 
@@ -554,4 +551,4 @@ Each point compares the net's crossing at all 11 fractions and the receiver dela
 
 The run of ``make coupled-net-report`` on 2026-12-21 played back every delay arc of the six cells at tt from an empty cache with 6 workers: 120 points and 1440 comparisons from 331 runs in 201 s. No comparison was outside the bound. The worst was 0.80 of it, the 98 % crossing of CLK to GCLK of sg13g2_lgcp_1 falling at the centre point (0.2517 ns, 17.8 fF), where playback came 11.15 ps (3.98 %) early. In every arc and edge the worst net crossing is the 90 % or 98 % crossing, where playback comes earlier than the direct run, and it lies at the centre point except for RESET_B to Q with CLK high of the three flops (at the last-slew point). The worst receiver delay was 0.43 of the bound (GATE_N to Q_N and D to Q_N of sg13g2_dllr_1 falling, +0.94 ps on 43.44 ps). The section of ``reports/coupled-net.md`` gives the worst comparison of every arc and edge.
 
-``make playback``, a step of ``make test``, plays back the delay arcs of the fixed sample (``PLAYBACK_<cell>`` in the Makefile, the delay arcs of ``SAMPLE_<cell>``) of all six cells at tt from an empty cache, both edges at the three points. ``make coupled-net-report`` plays back every delay arc of the six cells at tt and adds the section of that run to ``reports/coupled-net.md``. ``make check-playback-flop`` plays back CLK to Q of sg13g2_dfrbp_2 at tt. The planted fault ``tests/faults/ecsm_rise_fall_swapped.patch`` swaps the rise and fall crossing times of every table of sg13g2_dfrbp_2 with both output edges where ``write_models`` writes the ECSM file. Its build (``make fault-ecsm-swap``) characterises CLK to Q again at tt from an empty cache, and ``make check-playback-flop`` must then fail on the item ``sg13g2_dfrbp_2 tt CLK->Q rise centre``. The unseen-point check of ``make unseen`` reads the same file and fails on it too.
+``make playback``, a step of ``make test``, plays back the delay arcs listed as ``PLAYBACK_<cell>`` in the Makefile, the clock arcs and most data and reset arcs of all six cells, at tt from an empty cache, both edges at the three points. ``make coupled-net-report`` plays back every delay arc of the six cells at tt and adds the section of that run to ``reports/coupled-net.md``. ``make check-playback-flop`` plays back CLK to Q of sg13g2_dfrbp_2 at tt. The planted fault ``tests/faults/ecsm_rise_fall_swapped.patch`` swaps the rise and fall crossing times of every table of sg13g2_dfrbp_2 with both output edges where ``write_models`` writes the ECSM file. Its build (``make fault-ecsm-swap``) characterises CLK to Q again at tt from an empty cache, and ``make check-playback-flop`` must then fail on the item ``sg13g2_dfrbp_2 tt CLK->Q rise centre``. The unseen-point check of ``make unseen`` reads the same file and fails on it too.

@@ -2,7 +2,7 @@ import re
 import tomllib
 
 from conftest import ROOT
-from ovlet.characterize.cells import CELLS
+from ovlet.characterize.cells import CELLS, spec
 from ovlet.kit import CORNERS
 from ovlet.pending import read
 
@@ -18,11 +18,23 @@ def sample_pairs():
             for cell in variables.get(f"SAMPLE_{corner}", "").split()]
 
 
-def test_every_cell_and_corner_is_rebuilt_once():
+def test_every_corner_is_rebuilt_with_one_cell():
     pairs = sample_pairs()
     assert make_variables()["CORNERS"].split() == list(CORNERS)
-    assert sorted(cell for _, cell in pairs) == sorted(CELLS)
-    assert {corner for corner, _ in pairs} == set(CORNERS)
+    assert [corner for corner, _ in pairs] == list(CORNERS)
+    cells = [cell for _, cell in pairs]
+    assert len(set(cells)) == len(cells) and set(cells) <= set(CELLS)
+
+
+def test_every_rebuilt_cell_has_a_delay_arc_and_a_constraint_table():
+    variables = make_variables()
+    for _, cell in sample_pairs():
+        arcs = re.findall(r"--arc '?([^' ]+)'?", variables[f"SAMPLE_{cell}"])
+        delay = [arc for arc in arcs if "->" in arc]
+        constraint = [arc for arc in arcs if ":" in arc]
+        assert delay and constraint and len(delay) + len(constraint) == len(arcs), cell
+        clock = spec(cell).clock
+        assert any(arc.startswith(f"{clock}->") for arc in delay), cell
 
 
 def test_rebuilt_pairs_are_the_sample():

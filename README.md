@@ -16,7 +16,7 @@ characterises `sg13g2_dfrbp_2` CLK to Q at tt, writes `build/demo/lib/tt/sg13g2_
 make test
 ```
 
-runs the unit and simulation tests, rebuilds the fixed sample from an empty cache, checks the sample's clock arcs at unseen points, rebuilds one arc's stage recordings, runs the coupled-net comparison with OpenSTA's, plays back the sample's delay arcs at tt, runs `signoff run signoff/ovlet.toml` (with the planted faults) and prints `signoff/pending`. This is what `.ci/run` calls.
+runs the unit and simulation tests, rebuilds the fixed sample (one cell at each corner) from an empty cache, checks the sample's clock arcs at unseen points, rebuilds one arc's stage recordings, runs the coupled-net comparison with OpenSTA's, plays back the delay arcs of every cell at tt, runs `signoff run signoff/ovlet.toml` (with the planted faults) and prints `signoff/pending`. This is what `.ci/run` calls.
 
 ## Tools
 
@@ -57,7 +57,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 The progress of `ovlet characterize` is counted per cell and table, in points done of points planned, and points taken from the cache count as done. On a terminal it is a bar with the elapsed time. Elsewhere (a CI log) exactly one line is written when each table ends, such as `sg13g2_dfrbp_2 tt CLK->Q: 312 of 312 points, 41 s`.
 
-`make coupled-net`, part of `make test`, runs the coupled-net comparison from an empty cache, and `make recordings-rebuild`, also part of it, rebuilds the stage recordings of sg13g2_dfrbp_2 CLK to Q at tt and compares them with the committed ones. `make recordings` writes every stage recording at every corner with `reports/stage-recordings.md`, and `make cuts` runs the cut study into `reports/cuts.md`. `make coupled-net-report` writes `reports/coupled-net.md`, and `make check-miller` and `make check-opensta` are the commands of the planted Miller and SPEF faults. `make playback`, part of `make test`, plays back the sample's delay arcs at tt, and `make fault-ecsm-swap` with `make check-playback-flop` are the build and command of the planted ECSM fault. `doc/dcalc.rst` describes the calculator.
+`make coupled-net`, part of `make test`, runs the coupled-net comparison from an empty cache, and `make recordings-rebuild`, also part of it, rebuilds the stage recordings of sg13g2_dfrbp_2 CLK to Q at tt and compares them with the committed ones. `make recordings` writes every stage recording at every corner with `reports/stage-recordings.md`, and `make cuts` runs the cut study into `reports/cuts.md`. `make coupled-net-report` writes `reports/coupled-net.md`, and `make check-miller` and `make check-opensta` are the commands of the planted Miller and SPEF faults. `make playback`, part of `make test`, plays back the delay arcs of every cell at tt, and `make fault-ecsm-swap` with `make check-playback-flop` are the build and command of the planted ECSM fault. `doc/dcalc.rst` describes the calculator.
 
 `reports/wire-capacitance.md` is made by `make wire-report`, which runs on one core in about two minutes. `doc/wire.rst` describes the stack, the mesh and the checks.
 
