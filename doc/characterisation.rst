@@ -245,7 +245,49 @@ The scan flop's D and SCD name SCE in the ``when`` of every energy group, so the
 
 The energy groups of a pin must not overlap, and characterisation refuses a cell where two groups of a pin apply in one combination of the pins that their ``when`` names. A pin that is no arc's related pin has its energy nowhere else, so its groups must also cover every such combination (the four levels of CLK and SCE for D and SCD of the scan flop). D of the latches and CLK of the clock gate have groups for part of the states only, since their other edges are charged to their arcs.
 
-``tests/test_power_sta.py`` moves a data pin once a clock period and holds OpenSTA's total power to the supply power in ngspice within 4 % at every corner. The pins are D of the two plain flops, and D and SCD of the scan flop, each both where the mux passes it (the outputs toggle) and where it passes the other pin (the outputs stay low). In the run on 2026-12-21 with SCE in the groups the totals were 0.9 % to 1.4 % below the supply power with the outputs toggling and 2.4 % to 2.6 % above it with the outputs still, in all thirty cases. With groups that named only the clock the two still cases were 94 % to 96 % above it. Sign-off's ``arcs`` check takes a pin's energy from its own edges only, so where it judges a group that carries the update (D of the three flops and SCD of the scan flop, at ss, ff, sf and fs for some of them) the item fails by the update energy, and each stands on ``signoff/pending`` as a ``tool:`` row with its figures.
+``tests/test_power_sta.py`` moves a data pin once a clock period and holds OpenSTA's total power to the supply power in ngspice within 4 % at every corner. The pins are D of the two plain flops, and D and SCD of the scan flop, each both where the mux passes it (the outputs toggle) and where it passes the other pin (the outputs stay low). In the run on 2026-12-21 with SCE in the groups the totals were 0.9 % to 1.4 % below the supply power with the outputs toggling and 2.4 % to 2.6 % above it with the outputs still, in all thirty cases. With groups that named only the clock the two still cases were 94 % to 96 % above it. Sign-off's ``arcs`` check judges one ``when`` group of each pin at each corner, and takes the range that ngspice gives for the pin's own edges over the states that ``when`` allows. Every ``when CLK`` group of a flop's D, and the ``CLK&!SCE`` and ``CLK&SCE`` groups of the scan flop's D and SCD, hold the master's update as well, so such a group differs from sign-off's definition by that update whenever sign-off takes it. In the sign-off run of 2026-12-21 on the models with SCE in the groups (``signoff run signoff/ovlet.toml --only arcs,liberty``) it took the groups below, at 10 ps and 1 fF, rise plus fall. The five failed items stand on ``signoff/pending`` as ``tool:`` rows with these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and pin
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - sg13g2_dfrbp_2 D
+     - ``!CLK`` 18.24 (0.342 to 18.36), passed
+     - ``CLK`` 14.88 (0.2852 to 2.74), failed
+     - ``CLK`` 22.81 (0.4353 to 3.701), failed
+     - ``CLK`` 18.44 (0.3282 to 3.197), failed
+     - ``CLK`` 18.52 (0.3599 to 3.216), failed
+   * - sg13g2_dfrbpq_1 D
+     - ``!CLK`` 18.24 (0.3421 to 18.36), passed
+     - ``CLK`` 14.86 (0.2853 to 2.74), failed
+     - ``!CLK`` 22.67 (0.4325 to 22.83), passed
+     - ``!CLK`` 18.23 (0.3258 to 18.36), passed
+     - ``!CLK`` 18.26 (0.3584 to 18.38), passed
+   * - sg13g2_sdfrbp_1 D
+     - ``!CLK&!SCE`` 36.91 (17.02 to 37.88), passed
+     - ``SCE`` 0.5196 (0.298), passed
+     - ``SCE`` 0.777 (0.3481), passed
+     - ``SCE`` 0.6005 (0.8386), passed
+     - ``!CLK&!SCE`` 36.82 (16.95 to 37.92), passed
+   * - sg13g2_sdfrbp_1 SCD
+     - ``!CLK&SCE`` 36.93 (17.55 to 37.46), passed
+     - ``!SCE`` 0.4994 (0.4568), passed
+     - ``!CLK&SCE`` 45.98 (21.77 to 46.59), passed
+     - ``!CLK&SCE`` 37.03 (17.61 to 37.41), passed
+     - ``!SCE`` 0.6231 (0.4954), passed
+   * - sg13g2_sdfrbp_1 SCE
+     - ``!CLK`` 45.02 (6.642 to 50.3), passed
+     - ``!CLK`` 35.54 (5.299 to 39.97), passed
+     - ``CLK`` 56.22 (8.229 to 44.07), passed
+     - ``CLK`` 45.24 (6.603 to 35.31), passed
+     - ``CLK`` 45.3 (6.685 to 35.5), passed
+
+Each cell gives the group, Ovlet's energy in fJ and, in parentheses, ngspice's range in fJ.
 
 .. list-table::
    :header-rows: 1
