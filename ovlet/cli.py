@@ -806,7 +806,8 @@ def cmd_record(args, argv):
     kit = Kit()
     runner = Runner(kit, workers=args.jobs, cache=Cache(args.cache) if args.cache else None,
                     run_root=os.path.join(args.run_root, "run"))
-    problems, costs, spreads = [], [], []
+    problems, costs, spreads, indices = [], [], [], []
+    started_run = time.time()
     try:
         for corner in args.corner:
             characterizer = Characterizer(kit, corner, runner)
@@ -841,6 +842,7 @@ def cmd_record(args, argv):
                     except RecordingError as error:
                         raise CommandError(f"{path}: {error}") from None
                 write(path, found)
+                indices += [(corner, cell, arc) for arc in found.arcs if arc.other_loads]
                 print(f"wrote {path}: {len(found.arcs)} arc edges, {costs[-1][3]} runs simulated")
                 if args.spread:
                     spreads += stage.spread_rows(characterizer, runner, root, cell)
@@ -848,8 +850,10 @@ def cmd_record(args, argv):
         runner.close()
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        run_text = (f", {runner.simulated} runs simulated and {time.time() - started_run:.0f} s wall, "
+                    f"on {time.strftime('%Y-%m-%d')}")
         Path(args.report).write_text("\n".join(stage.record_report(costs, spreads, " ".join(["ovlet", *argv]),
-                                                                      runner.workers)) + "\n")
+                                                                      runner.workers, run_text, indices)) + "\n")
         print(f"wrote {args.report}")
     for problem in problems:
         print(f"ovlet: {problem}", file=sys.stderr)

@@ -4,8 +4,9 @@ import pytest
 
 from ovlet.dcalc import DelayError
 from ovlet.dcalc.calculator import Thresholds
-from ovlet.dcalc.compare import (BOUNDS, EDGE_SLEWS, INPUT_SLEW, MIDSWING, MIDSWING_VICTIMS, REFUSALS, Case, Outcome,
-                                  arrival_time, class_worst, matrix, refusal_key, report_text, verdict, worst)
+from ovlet.dcalc.compare import (BOUNDS, EDGE_SLEWS, INPUT_SLEW, MIDSWING, MIDSWING_VICTIMS, ONE_LINE_VICTIMS,
+                                  REFUSALS, Case, Outcome, arrival_time, class_worst, matrix, neighbours_of,
+                                  refusal_key, report_text, verdict, worst)
 from ovlet.dcalc.recording import ArcRecording, Wave
 from ovlet.dcalc.stage import swing_refusal
 
@@ -160,14 +161,14 @@ def test_class_worst_counts():
 
 def test_matrix_counts():
     # every victim edge has 6 Miller cases, 36 stage cases and 4 at the edge slews, every flop edge 4 more,
-    # and each edge of the three midswing victims 6
+    # each edge of the three midswing victims 6, each edge of the two one-line victims 2, and the review's case
     assert len(matrix(("miller",))) == 4 * 6 == 24
-    assert len(matrix(("stage",))) == 4 * (36 + 4) + 2 * 4 + 6 * 6 == 204
-    assert len(matrix()) == 228
-    assert len(matrix(geometries=("coupling",))) == 4 * 3 + 4 * (18 + 4) + 2 * 3 + 36 == 142
+    assert len(matrix(("stage",))) == 4 * (36 + 4) + 2 * 4 + 6 * 6 + 4 * 2 + 1 == 213
+    assert len(matrix()) == 237
+    assert len(matrix(geometries=("coupling",))) == 4 * 3 + 4 * (18 + 4) + 2 * 3 + 36 + 9 == 151
     assert len(matrix(geometries=("ground",))) == 4 * 3 + 4 * 18 == 84
     assert len(matrix(geometries=("metal3",))) == 2
-    assert len(matrix(("stage",), ("coupling", "ground"))) == 204 - 2
+    assert len(matrix(("stage",), ("coupling", "ground"))) == 213 - 2
 
 
 def test_midswing_class():
@@ -203,13 +204,68 @@ def test_matrix_order_and_labels():
     assert labels[6] == "sg13g2_dfrbp_2 CLK->Q rise, coupling, same 20 ps before"
     assert labels[42:44] == ["sg13g2_dfrbp_2 CLK->Q rise, coupling, input 0.0143 ns, same 20 ps during",
                              "sg13g2_dfrbp_2 CLK->Q rise, coupling, input 0.0143 ns, opposite 20 ps during"]
-    assert labels[-4:] == ["sg13g2_dfrbp_2 CLK->Q fall, metal3, opposite 20 ps during",
-                           "sg13g2_dfrbp_2 CLK->Q fall, coupling, Q_N open, same 20 ps during",
-                           "sg13g2_dfrbp_2 CLK->Q fall, coupling, Q_N open, opposite 20 ps during",
-                           "sg13g2_dfrbp_2 CLK->Q fall, coupling, opposite 20 ps during on Q_N's net"]
+    assert labels[-13:-9] == ["sg13g2_dfrbp_2 CLK->Q fall, metal3, opposite 20 ps during",
+                              "sg13g2_dfrbp_2 CLK->Q fall, coupling, Q_N open, same 20 ps during",
+                              "sg13g2_dfrbp_2 CLK->Q fall, coupling, Q_N open, opposite 20 ps during",
+                              "sg13g2_dfrbp_2 CLK->Q fall, coupling, opposite 20 ps during on Q_N's net"]
+    assert labels[-9] == "sg13g2_dfrbp_2 CLK->Q rise, coupling, left same 20 ps during, right quiet"
+    assert labels[-2:] == ["sg13g2_dllr_1 GATE_N->Q_N fall, coupling, left opposite 20 ps during, right quiet",
+                           "sg13g2_dfrbp_2 CLK->Q fall, coupling, left same 20 ps at 215 ps, right quiet"]
     assert [item for item in cases if item.kind == "miller"] == matrix(("miller",))
     assert [item for item in cases if item.kind == "stage"] == matrix(("stage",))
     assert {item.kind for item in cases} == {"miller", "stage"}
+
+
+def test_one_line_class():
+    cases = [item for item in matrix() if item.moving]
+    assert len(cases) == 9
+    assert [item for item in matrix(geometries=("coupling",)) if item.moving] == cases
+    assert not [item for item in matrix(geometries=("ground",)) if item.moving]
+    assert {(item.cell, item.arc) for item in cases} == set(ONE_LINE_VICTIMS) == {
+        ("sg13g2_dfrbp_2", "CLK->Q"), ("sg13g2_dllr_1", "GATE_N->Q_N")}
+    for cell, arc in ONE_LINE_VICTIMS:
+        mine = [item for item in cases if item.cell == cell and item.arrival == "during"]
+        assert {(item.edge, item.activity) for item in mine} == {
+            (edge, direction) for edge in ("rise", "fall") for direction in ("same", "opposite")}
+        assert {(item.kind, item.geometry, item.slew, item.input_slew, item.other, item.other_net, item.moving)
+                for item in mine} == {("stage", "coupling", 0.02, INPUT_SLEW, None, False, "left")}
+    review = [item for item in cases if item.arrival != "during"]
+    assert review == [Case("stage", "sg13g2_dfrbp_2", "CLK->Q", "fall", "coupling", "same", 0.02, 0.215,
+                           moving="left")]
+
+
+def fake_table(output_edge):
+    from ovlet.spice.measure import FRACTIONS
+
+    times = [0.1 + 0.01 * k for k in range(len(FRACTIONS))]
+    return SimpleNamespace(output_edge=output_edge, input_edge="rise", fractions=list(FRACTIONS),
+                           waveform=lambda slew, load: times)
+
+
+@pytest.mark.parametrize("edge, activity, ramp_edge", [
+    ("rise", "same", "rise"), ("rise", "opposite", "fall"), ("fall", "same", "fall"), ("fall", "opposite", "rise"),
+])
+def test_one_moving_line_ramps_the_left_line_only(edge, activity, ramp_edge):
+    net = SimpleNamespace(couplings={"left": 0.0123, "right": 0.0124}, total=0.028)
+    thresholds = {"rise": Thresholds(0.2, 0.5, 0.8), "fall": Thresholds(0.2, 0.5, 0.8)}
+    item = Case("stage", "sg13g2_dllr_1", "GATE_N->Q_N", edge, "coupling", activity, 0.02, "during", moving="left")
+    left, right = neighbours_of(item, net, fake_table(edge), thresholds)
+    # during lies halfway from the 2 % crossing (0.1 ns) to the 50 % crossing (0.15 ns)
+    assert (left.name, left.coupling, left.activity, left.edge, left.arrival, left.slew) == (
+        "left", 0.0123, "ramp", ramp_edge, 0.125, 0.02)
+    assert (right.name, right.coupling, right.activity) == ("right", 0.0124, "quiet")
+    both = neighbours_of(Case("stage", "sg13g2_dllr_1", "GATE_N->Q_N", edge, "coupling", activity, 0.02, "during"),
+                         net, fake_table(edge), thresholds)
+    assert [n.activity for n in both] == ["ramp", "ramp"]
+
+
+def test_review_case_keeps_its_own_arrival():
+    net = SimpleNamespace(couplings={"left": 0.0123, "right": 0.0124}, total=0.028)
+    thresholds = {"rise": Thresholds(0.2, 0.5, 0.8), "fall": Thresholds(0.2, 0.5, 0.8)}
+    review = [item for item in matrix() if item.moving and item.arrival == 0.215][0]
+    left, right = neighbours_of(review, net, fake_table("fall"), thresholds)
+    assert (left.activity, left.edge, left.arrival, left.slew) == ("ramp", "fall", 0.215, 0.02)
+    assert right.activity == "quiet"
 
 
 def test_latch_has_no_flop_cases():
@@ -226,7 +282,7 @@ def test_edge_slews_lie_in_the_first_and_last_table_interval():
         (slew, "coupling", 0.02, "during") for slew in EDGE_SLEWS}
 
 
-def test_report_gives_the_midswing_class_its_own_rows():
+def test_report_gives_each_stage_class_its_own_rows():
     ramp = Outcome(case("stage", "same", slew=0.02, arrival="during"), {"delay": 0.1, "slew": 0.05},
                    SimpleNamespace(delay=0.101, slew=0.05, rc=0.0, flagged=False))
     midswing = Outcome(case("stage", "opposite", slew=0.1, arrival=MIDSWING), {"delay": 0.1, "slew": 0.05},
@@ -234,10 +290,16 @@ def test_report_gives_the_midswing_class_its_own_rows():
     driven = Outcome(SimpleNamespace(kind="driven", label="cell-driven", edge="rise"), {"delay": 0.1, "slew": 0.05},
                      SimpleNamespace(delay=0.098, slew=0.05, rc=0.0, flagged=False))
     driven.direct["neighbour"] = {"delay": 0.2, "slew": 0.04}
-    text = report_text([midswing, ramp, driven], {}, "a test")
+    one_line = Outcome(Case("stage", "sg13g2_dllr_1", "GATE_N->Q_N", "fall", "coupling", "same", 0.02, "during",
+                            moving="left"), {"delay": 0.1, "slew": 0.05},
+                       SimpleNamespace(delay=0.1, slew=0.048, rc=0.0, flagged=False))
+    text = report_text([midswing, one_line, ramp, driven], {}, "a test")
     rows = [line for line in text.splitlines() if line.startswith("| Stage mode")]
     assert rows[0].startswith("| Stage mode, ideal ramps | 5 % or 2 ps | 1 | 1 | 0 | +1.00 (")
     assert rows[1].startswith("| Stage mode, neighbour in mid-swing as the input edge starts | 5 % or 2 ps | 1 | 1 | "
                               "0 | +3.00 (")
-    assert rows[2].startswith("| Stage mode, neighbour driven by a second cell | 5 % or 2 ps | 1 | 1 | 0 | -2.00 (")
+    assert rows[2].startswith("| Stage mode, one moving line | 5 % or 2 ps | 1 | 1 | 0 | +0.00 (")
+    assert rows[2].endswith(f"| -4.00 ({one_line.case.label}) |")
+    assert rows[3].startswith("| Stage mode, neighbour driven by a second cell | 5 % or 2 ps | 1 | 1 | 0 | -2.00 (")
     assert "## Stage mode, neighbour in mid-swing as the input edge starts" in text
+    assert "## Stage mode, one moving line" in text

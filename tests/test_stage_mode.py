@@ -75,7 +75,8 @@ def recording(part, arc, edge, moves, other_loads=OTHER_LOADS):
     initial = {node: round(0.05 + 0.1 * k, 2) for k, node in enumerate((*part.inside, arc.output))}
     return ArcRecording(arc=arc.name, output=arc.output, edge=edge, input=arc.related, input_rising=True, side={},
                         cut=part.cut, boundary=part.boundary, initial=initial, victim_load=0.02, slews=SLEWS,
-                        other_loads=other_loads, waves=waves, window=WINDOW)
+                        other_loads=other_loads, waves=waves, window=WINDOW,
+                        c0=(0.01, 0.012) if other_loads else ())
 
 
 @pytest.fixture(scope="module")
@@ -158,8 +159,8 @@ def check_sources(deck, prefix, driver, part, start):
 # other-output load index
 
 @pytest.mark.parametrize("loads, expected", [
-    ([0.001, 0.005, 0.02, 0.05, 0.1], (0.0, 0.02, 0.1)),
-    ([0.001, 0.005, 0.02, 0.05], (0.0, 0.02, 0.05)),
+    ([0.001, 0.005, 0.012, 0.02, 0.05, 0.1, 0.2], (0.0, 0.012, 0.02, 0.2)),
+    ([0.001, 0.005, 0.012, 0.02, 0.05, 0.1], (0.0, 0.012, 0.02, 0.1)),
 ], ids=["odd", "even"])
 def test_other_index(loads, expected):
     assert other_index(loads) == expected
@@ -169,14 +170,61 @@ def test_other_index_of_the_flop_table():
     _, tables = ecsm.read(ROOT / "ecsm" / "tt" / f"{FLOP}.json")
     table = next(t for t in tables if (t.pin, t.related_pin, t.output_edge, t.when) == ("Q", "CLK", "rise", None))
     loads = [float(load) for load in table.index_2]
-    found = other_index(loads)
-    assert found[0] == 0.0 < found[1] < found[2] == loads[-1]
-    assert found[1] in loads
+    assert other_index(loads) == (0.0, 0.0239, 0.078, 0.6)
+    assert other_index(loads)[1:3] == (loads[2], loads[len(loads) // 2])
 
 
-def test_other_index_of_no_loads_fails():
-    with pytest.raises(IndexError):
-        other_index([])
+@pytest.mark.parametrize("loads", [[], [0.001, 0.005], [0.001, 0.005, 0.02, 0.05, 0.1], [0.0, 0.0, 0.0, 0.01],
+                                   [0.001, 0.005, 0.05, 0.02, 0.01, 0.1]])
+def test_other_index_without_a_third_load_below_the_middle_fails(loads):
+    with pytest.raises(DelayError, match="no third load between open and its middle"):
+        other_index(loads)
+
+
+def flop_tables():
+    _, tables = ecsm.read(ROOT / "ecsm" / "tt" / f"{FLOP}.json")
+    return tables
+
+
+@pytest.mark.parametrize("edge, opposite", [("rise", "fall"), ("fall", "rise")])
+def test_intrinsic_load_by_hand(edge, opposite):
+    from ovlet.dcalc.stage import intrinsic_load
+
+    tables = flop_tables()
+    other = next(t for t in tables if (t.pin, t.related_pin, t.output_edge, t.when) == ("Q_N", "CLK", opposite, None))
+    light, heavy = other.index_2[0], other.index_2[2]
+    slew = other.index_1[3]
+    # slews from the 20 % and 80 % crossings at the first and third loads
+    fractions = list(other.fractions)
+    slews = [other.times[3, k, fractions.index(0.8)] - other.times[3, k, fractions.index(0.2)] for k in (0, 2)]
+    per_pf = (slews[1] - slews[0]) / (heavy - light)
+    expected = (slews[0] - per_pf * light) / per_pf
+    assert intrinsic_load(FLOP, tables, CLOCK_TO_Q, edge, slew, (0.2, 0.8)) == pytest.approx(expected, rel=1e-12)
+    assert 0.005 < expected < 0.02
+
+
+def test_intrinsic_load_takes_the_arc_condition():
+    from ovlet.dcalc.stage import intrinsic_load
+
+    tables = flop_tables()
+    arcs = [arc for arc in spec(FLOP).arcs if arc.output == "Q" and arc.related == "RESET_B"]
+    found = [intrinsic_load(FLOP, tables, arc, "fall", 0.1, (0.2, 0.8)) for arc in arcs]
+    assert len(found) == 2 and found[0] != found[1]
+
+
+def test_intrinsic_load_refuses_a_missing_table_or_a_flat_slew():
+    from ovlet.dcalc.stage import intrinsic_load
+
+    tables = flop_tables()
+    without = [t for t in tables if not (t.pin == "Q_N" and t.related_pin == "CLK" and t.output_edge == "fall")]
+    with pytest.raises(DelayError, match="0 tables of the other output Q_N from CLK at its fall edge"):
+        intrinsic_load(FLOP, without, CLOCK_TO_Q, "rise", 0.1, (0.2, 0.8))
+    other = next(t for t in tables if (t.pin, t.related_pin, t.output_edge, t.when) == ("Q_N", "CLK", "fall", None))
+    flat = replace(other, times=np.repeat(other.times[:, :1, :], len(other.index_2), axis=1))
+    with pytest.raises(DelayError, match="gives c0 nan pF at input slew 0.1 ns, where a positive load is needed"):
+        intrinsic_load(FLOP, [flat], CLOCK_TO_Q, "rise", 0.1, (0.2, 0.8))
+    with pytest.raises(DelayError, match="0 tables of the other output none"):
+        intrinsic_load(LATCH, tables, GATE_TO_Q, "rise", 0.1, (0.2, 0.8))
 
 
 # other-output loads
@@ -596,3 +644,15 @@ def test_merged_replaces_only_the_new_arc_edges(flop_part):
     assert found.generator == "ovlet record --corner tt; ovlet record --arc CLK->Q"
     with pytest.raises(DelayError):
         merged(old, CellRecordings(cell=FLOP, corner="ss", vdd=VDD, generator="x", arcs=[]))
+
+
+def test_record_report_gives_each_other_load_index(flop_part):
+    from ovlet.dcalc.stage import record_report
+
+    arc = arc_of(FLOP, "CLK->Q")
+    lines = record_report([("tt", FLOP, 2, 64, 12.4)], [], "ovlet record --corner tt", 2, ", 64 runs simulated",
+                          [("tt", FLOP, recording(flop_part, arc, "fall", FLOP_MOVES))])
+    assert lines[2] == "Generated by `ovlet record --corner tt` with 2 workers, 64 runs simulated."
+    assert "| tt | sg13g2_dfrbp_2 | 2 | 64 | 12 |" in lines
+    assert lines[-1] == "| tt | sg13g2_dfrbp_2 | CLK->Q | fall | 0, 20, 50 | 10.00 to 12.00 |"
+    assert not [line for line in record_report([], [], "x", 1) if "Other-output" in line]

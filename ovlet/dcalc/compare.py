@@ -38,6 +38,12 @@ MIDSWING = "midswing"
 MIDSWING_VICTIMS = VICTIMS + (("sg13g2_lgcp_1", "CLK->GCLK"),)
 DIRECTIONS = ("same", "opposite")
 FLIP = {"rise": "fall", "fall": "rise"}
+# one moving line: the left line ramps and the right line stays quiet; the latch's cut leaves its other
+# output Q outside the reduced deck
+ONE_LINE = "left"
+ONE_LINE_VICTIMS = (FLOP, ("sg13g2_dllr_1", "GATE_N->Q_N"))
+# the review's case of issue 31, at its own arrival in ns
+REVIEW_ARRIVAL = 0.215
 
 # bounds as (share of the direct figure, floor in ns)
 BOUNDS = {"miller": (0.05, 0.002), "stage": (0.05, 0.002), "driven": (0.05, 0.002)}
@@ -51,7 +57,8 @@ class Case:
     other is "open" for the victim cell's other output left open, else that
     output carries the tables' convention (the net's quiet total); with
     other_net set, the other output drives a net of its own with one ramp
-    neighbour and the victim's neighbours stay quiet.
+    neighbour and the victim's neighbours stay quiet. With moving set, only
+    that neighbour ramps. arrival is a rule of arrival_time or a time in ns.
     """
 
     kind: str
@@ -65,6 +72,7 @@ class Case:
     input_slew: float = INPUT_SLEW
     other: str | None = None
     other_net: bool = False
+    moving: str | None = None
 
     @property
     def label(self):
@@ -75,8 +83,13 @@ class Case:
             victim += ", Q_N open"
         if self.kind == "miller":
             return f"{victim}, {self.activity}"
+        arrival = self.arrival if isinstance(self.arrival, str) else f"at {self.arrival * 1e3:g} ps"
+        ramp = f"{self.activity} {self.slew * 1e3:g} ps {arrival}"
+        if self.moving:
+            quiet = ", ".join(name for name in ("left", "right") if name != self.moving)
+            return f"{victim}, {self.moving} {ramp}, {quiet} quiet"
         where = "on Q_N's net" if self.other_net else ""
-        return f"{victim}, {self.activity} {self.slew * 1e3:g} ps {self.arrival}" + (f" {where}" if where else "")
+        return f"{victim}, {ramp}" + (f" {where}" if where else "")
 
 
 @dataclass
@@ -145,6 +158,13 @@ def matrix(kinds=("miller", "stage"), geometries=None):
                 for direction in DIRECTIONS:
                     cases.append(Case("stage", cell, arc, edge, "coupling", direction, 0.02, "during", other="open"))
                 cases.append(Case("stage", cell, arc, edge, "coupling", "opposite", 0.02, "during", other_net=True))
+    if "stage" in kinds and "coupling" in chosen:
+        for cell, arc in ONE_LINE_VICTIMS:
+            for edge in EDGES:
+                for direction in DIRECTIONS:
+                    cases.append(Case("stage", cell, arc, edge, "coupling", direction, 0.02, "during",
+                                      moving=ONE_LINE))
+        cases.append(Case("stage", *FLOP, "fall", "coupling", "same", 0.02, REVIEW_ARRIVAL, moving=ONE_LINE))
     return cases
 
 
@@ -182,10 +202,18 @@ def neighbours_of(case, net, table, thresholds):
     if case.kind == "miller":
         return [Neighbour(name, coupling, case.activity) for name, coupling in net.couplings.items()]
     edge = case.edge if case.activity == "same" else FLIP[case.edge]
-    arrival = round(arrival_time(table, net.total, case.arrival, thresholds, case.input_slew), 4)
+    arrival = case_arrival(case, net, table, thresholds)
     if case.other_net:
         return [Neighbour(name, coupling, "quiet") for name, coupling in net.couplings.items()]
-    return [Neighbour(name, coupling, "ramp", edge, arrival, case.slew) for name, coupling in net.couplings.items()]
+    return [Neighbour(name, coupling, "ramp", edge, arrival, case.slew) if case.moving in (None, name)
+            else Neighbour(name, coupling, "quiet") for name, coupling in net.couplings.items()]
+
+
+def case_arrival(case, net, table, thresholds):
+    """A ramp neighbour's 50 % crossing in ns, by the case's rule or as it gives it."""
+    if not isinstance(case.arrival, str):
+        return case.arrival
+    return round(arrival_time(table, net.total, case.arrival, thresholds, case.input_slew), 4)
 
 
 def other_net_of(case, net, table, thresholds):
@@ -198,7 +226,7 @@ def other_net_of(case, net, table, thresholds):
         return None
     other_edge = FLIP[case.edge]
     edge = other_edge if case.activity == "same" else case.edge
-    arrival = round(arrival_time(table, net.total, case.arrival, thresholds, case.input_slew), 4)
+    arrival = case_arrival(case, net, table, thresholds)
     return (Net(net.ground, net.pin, dict(net.couplings), net.resistance),
             [Neighbour("left", net.couplings["left"], "ramp", edge, arrival, case.slew)])
 
@@ -469,8 +497,9 @@ def class_worst(outcomes, kind):
 # the report's classes: a kind, split where its cases differ in what they test
 REPORT_CLASSES = (
     ("miller", "Miller mode", lambda case: True),
-    ("stage", "Stage mode, ideal ramps", lambda case: case.arrival != MIDSWING),
+    ("stage", "Stage mode, ideal ramps", lambda case: case.arrival != MIDSWING and case.moving is None),
     ("stage", "Stage mode, neighbour in mid-swing as the input edge starts", lambda case: case.arrival == MIDSWING),
+    ("stage", "Stage mode, one moving line", lambda case: case.moving is not None),
     ("driven", "Stage mode, neighbour driven by a second cell", lambda case: True),
 )
 

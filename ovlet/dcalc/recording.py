@@ -12,7 +12,7 @@ from ovlet.spice.waves import WaveError, is_real, reals, samples
 from ovlet.spice.waves import decimate as decimate_wave
 
 FORMAT = "ovlet-stage-recordings"
-VERSION = 1
+VERSION = 2
 EDGES = ("rise", "fall")
 # points along the voltage travel of a resampled wave
 COUNT = 1000
@@ -50,13 +50,17 @@ def _index(values, what, unit):
 
 
 def _bracket(value, index, what, unit):
+    """The interval of index that holds value, as its lower position; the last interval holds the last value."""
     if not (is_real(value) and index[0] <= value <= index[-1]):
         shown = f"{value:g}" if is_real(value) else repr(value)
         raise RecordingError(f"{what} {shown} {unit} lies outside the recorded index, "
                              f"{index[0]:g} to {index[-1]:g} {unit}")
-    value = float(value)
-    lower = min(bisect_right(index, value) - 1, len(index) - 2)
-    weight = (value - index[lower]) / (index[lower + 1] - index[lower])
+    return min(bisect_right(index, float(value)) - 1, len(index) - 2)
+
+
+def _linear(value, index, what, unit):
+    lower = _bracket(value, index, what, unit)
+    weight = (float(value) - index[lower]) / (index[lower + 1] - index[lower])
     return [(lower, 1.0 - weight), (lower + 1, weight)]
 
 
@@ -128,7 +132,12 @@ def blend(waves, weights, count=COUNT):
 
 @dataclass
 class ArcRecording:
-    """Recorded boundary waves of one arc and output edge over input slew and other-output load."""
+    """Recorded boundary waves of one arc and output edge over input slew and other-output load.
+
+    c0 holds one load in pF for each input slew, the other output's intrinsic
+    slew over its slew per pF, and sets the blend between other loads. A cell
+    with one output has neither other loads nor c0.
+    """
 
     arc: str
     output: str
@@ -144,6 +153,7 @@ class ArcRecording:
     other_loads: tuple
     waves: list
     window: tuple
+    c0: tuple = ()
 
     def __post_init__(self):
         # pins and levels
@@ -177,6 +187,14 @@ class ArcRecording:
         self.other_loads = _index(self.other_loads, "other-output load", "pF")
         if self.other_loads and (len(self.other_loads) < 2 or self.other_loads[0] != 0.0):
             raise RecordingError("other-output load index must start at 0 pF and hold at least 2 values")
+        self.c0 = _reals(self.c0, "c0")
+        if not self.other_loads and self.c0:
+            raise RecordingError("c0 belongs to a cell with other outputs, and this recording has no other-output "
+                                 "load index")
+        if self.other_loads and (len(self.c0) != len(self.slews)
+                                 or not all(math.isfinite(c0) and c0 > 0 for c0 in self.c0)):
+            raise RecordingError(f"c0 {', '.join(f'{c0:g}' for c0 in self.c0) or 'none'} pF must hold one positive "
+                                 f"finite load for each of the {len(self.slews)} input slews")
         self.window = _reals(self.window, "window")
         if len(self.window) != 2 or not all(map(math.isfinite, self.window)) or self.window[0] >= self.window[1]:
             raise RecordingError(f"window {self.window} must be a start and a later stop in ns")
@@ -202,23 +220,37 @@ class ArcRecording:
                         raise RecordingError(f"{where} node {node} runs from {wave.times[0]:g} to "
                                              f"{wave.times[-1]:g} ns, short of the window {start:g} to {stop:g} ns")
 
+    def weights(self, slew, other_load=None):
+        """Weight of each recording [i][j] at an input slew in ns and other-output load in pF, as ((i, j), weight).
+
+        The blend is linear in slew, and between two other loads linear in
+        u = C / (C + c0) with the c0 of each slew's own row. The cut nodes follow
+        the other output's edge rate, which goes as 1 / (C + c0), so they move
+        most at light loads and a straight line in C misses them there.
+        """
+        rows = _linear(slew, self.slews, "input slew", "ns")
+        if not self.other_loads:
+            if other_load is not None:
+                raise RecordingError(f"{self.arc} {self.edge} belongs to a cell with no other output, "
+                                     f"so other-output load {other_load!r} pF cannot be asked")
+            return [((i, 0), weight) for i, weight in rows]
+        if other_load is None:
+            raise RecordingError(f"{self.arc} {self.edge} needs a load on the cell's other outputs")
+        lower = _bracket(other_load, self.other_loads, "other-output load", "pF")
+        found = []
+        for i, row_weight in rows:
+            c0 = self.c0[i]
+            u, u_lower, u_upper = (load / (load + c0) for load in
+                                   (float(other_load), self.other_loads[lower], self.other_loads[lower + 1]))
+            weight = (u - u_lower) / (u_upper - u_lower)
+            found += [((i, lower), row_weight * (1.0 - weight)), ((i, lower + 1), row_weight * weight)]
+        return found
+
     def at(self, slew, other_load=None):
         """Boundary waves at an input slew in ns and other-output load in pF, blended between recordings."""
-        rows = _bracket(slew, self.slews, "input slew", "ns")
-        if self.other_loads:
-            if other_load is None:
-                raise RecordingError(f"{self.arc} {self.edge} needs a load on the cell's other outputs")
-            columns = _bracket(other_load, self.other_loads, "other-output load", "pF")
-        elif other_load is not None:
-            raise RecordingError(f"{self.arc} {self.edge} belongs to a cell with no other output, "
-                                 f"so other-output load {other_load!r} pF cannot be asked")
-        else:
-            columns = [(0, 1.0)]
-
-        corners = [(self.waves[i][j], row_weight * column_weight)
-                   for i, row_weight in rows for j, column_weight in columns]
+        corners = self.weights(slew, other_load)
         weights = [weight for _, weight in corners]
-        return {node: blend([recording[node] for recording, _ in corners], weights) for node in self.boundary}
+        return {node: blend([self.waves[i][j][node] for (i, j), _ in corners], weights) for node in self.boundary}
 
 
 @dataclass
@@ -277,6 +309,7 @@ def _dump_arc(arc):
         "cut": list(arc.cut), "boundary": list(arc.boundary),
         "initial": {node: round(share, SHARE_DIGITS) for node, share in arc.initial.items()},
         "victim_load": arc.victim_load, "slews": list(arc.slews), "other_loads": list(arc.other_loads),
+        "c0": list(arc.c0),
         "window": [round(t, TIME_DIGITS) for t in arc.window],
         "waves": [[{node: _dump_wave(recording[node]) for node in arc.boundary} for recording in row]
                   for row in arc.waves],
@@ -330,7 +363,8 @@ def _load_arc(record, number):
     edge = _field(record, "edge", str, where)
     where = f"arc {name} {edge}"
     fields = {"output": str, "input": str, "input_rising": bool, "side": dict, "cut": list, "boundary": list,
-              "initial": dict, "victim_load": numbers.Real, "slews": list, "other_loads": list, "window": list}
+              "initial": dict, "victim_load": numbers.Real, "slews": list, "other_loads": list, "c0": list,
+              "window": list}
     values = {field: _field(record, field, kind, where) for field, kind in fields.items()}
 
     waves = []
@@ -363,7 +397,8 @@ def read(path):
         if data.get("format") != FORMAT:
             raise RecordingError(f"format {data.get('format')!r} is not {FORMAT!r}")
         if type(data.get("version")) is not int or data["version"] != VERSION:
-            raise RecordingError(f"version {data.get('version')!r} is not {VERSION}")
+            raise RecordingError(f"version {data.get('version')!r} is not {VERSION}, which this Ovlet reads; "
+                                 f"record the cell again with ovlet record")
         arcs = _field(data, "arcs", list, "the file")
         return CellRecordings(
             cell=_field(data, "cell", str, "the file"),

@@ -35,12 +35,44 @@ RECORD_VERSION = 2
 
 
 def other_index(loads):
-    """Loads in pF of the other outputs at which an arc is recorded: open, the table's middle and its largest load.
+    """Loads in pF of the other outputs at which an arc is recorded.
 
-    The lookup between them is linear. The quiet check and the comparison's
-    cases with Q_N open and at the quiet total measure what that costs.
+    These are open, the table's third load, its middle and its largest load.
+    The third load splits the span below the middle, where the cut nodes
+    follow the other output's edge rate most steeply.
     """
-    return (0.0, float(loads[len(loads) // 2]), float(loads[-1]))
+    loads = [float(load) for load in loads]
+    if len(loads) < 3 or not 0.0 < loads[2] < loads[len(loads) // 2]:
+        raise DelayError(f"load index {', '.join(format(load, 'g') for load in loads) or 'none'} pF has no third "
+                         f"load between open and its middle")
+    return (0.0, loads[2], loads[len(loads) // 2], loads[-1])
+
+
+def intrinsic_load(cell, tables, arc, edge, slew, thresholds):
+    """c0 in pF of an arc's other output at an input slew: its intrinsic slew over its slew per pF.
+
+    The slews come from the other output's own table of the same input pin and
+    condition at the opposite edge, at the first and third loads of its index.
+    thresholds are that edge's lower and upper slew thresholds.
+    """
+    others = [o for o in spec(cell).outputs if o != arc.output]
+    opposite = {"rise": "fall", "fall": "rise"}[edge]
+    found = [t for t in tables if t.pin in others and t.related_pin == arc.related and t.output_edge == opposite
+             and (t.when or None) == arc.when]
+    if len(others) != 1 or len(found) != 1:
+        raise DelayError(f"{cell} {arc.name} {edge}: the model has {len(found)} tables of the other output "
+                         f"{', '.join(others) or 'none'} from {arc.related} at its {opposite} edge, where one is "
+                         f"needed for c0")
+    table = found[0]
+    lower, upper = thresholds
+    light, heavy = float(table.index_2[0]), float(table.index_2[2])
+    light_slew = table.slew(slew, light, lower, upper)
+    per_pf = (table.slew(slew, heavy, lower, upper) - light_slew) / (heavy - light)
+    c0 = (light_slew - per_pf * light) / per_pf if per_pf > 0 else math.nan
+    if not (math.isfinite(c0) and c0 > 0):
+        raise DelayError(f"{cell} {arc.name} {edge}: the {opposite} table of {table.pin} gives c0 {c0:g} pF at "
+                         f"input slew {slew:g} ns, where a positive load is needed")
+    return c0
 
 
 def cut_of(cell, output):
@@ -104,13 +136,22 @@ def _slowest(answers, edge, middle):
     return int(np.argmax(times))
 
 
-def record_arc(characterizer, runner, cell, arc, slews, loads):
-    """ArcRecordings of both edges of an arc, each point taking the slowest side state as the tables do."""
+def record_arc(characterizer, runner, cell, arc, slews, loads, tables):
+    """ArcRecordings of both edges of an arc, each point taking the slowest side state as the tables do.
+
+    tables are the cell's ECSM tables at the corner, which give c0.
+    """
     from ovlet.spice.measure import FRACTIONS
 
     cell_spec = spec(cell)
     others = [o for o in cell_spec.outputs if o != arc.output]
     other_loads = other_index(loads) if others else ()
+    c0 = {}
+    for edge in arc.edges if others else ():
+        opposite = {"rise": "fall", "fall": "rise"}[edge]
+        thresholds = tuple(characterizer.header.pct(f"slew_{end}_threshold_pct_{opposite}")
+                           for end in ("lower", "upper"))
+        c0[edge] = tuple(intrinsic_load(cell, tables, arc, edge, s, thresholds) for s in slews)
     grid = [(s, c) for s in slews for c in (other_loads or (None,))]
     points = {(k, s, c): recording_point(characterizer, cell, arc, side, s, c)
               for k, side in enumerate(arc.sides) for s, c in grid}
@@ -141,7 +182,7 @@ def record_arc(characterizer, runner, cell, arc, slews, loads):
             side=dict(arc.sides[sides[0]] or {}) if len(sides) == 1 else {},
             cut=tuple(part.cut), boundary=tuple(part.boundary), initial=dict(first),
             victim_load=RECORD_LOAD_PF, slews=tuple(slews), other_loads=other_loads, waves=waves,
-            window=window))
+            window=window, c0=c0.get(edge, ())))
     return found
 
 
@@ -465,7 +506,7 @@ def record_cell(characterizer, runner, root, cell, arc_names=None, generator="")
         if table is None:
             raise DelayError(f"the model of {cell} has no table of {arc.name}")
         found += record_arc(characterizer, runner, cell, arc, [float(s) for s in table.index_1],
-                            [float(c) for c in table.index_2])
+                            [float(c) for c in table.index_2], tables)
     return CellRecordings(cell=cell, corner=characterizer.corner_name, vdd=characterizer.corner.vdd,
                           generator=generator, arcs=found)
 
@@ -486,8 +527,9 @@ def difference(first, second):
     worst = (0.0, "")
     for arc in first.arcs:
         other = second.find(arc.arc, arc.edge)
-        if (arc.slews, arc.other_loads, arc.boundary) != (other.slews, other.other_loads, other.boundary):
-            raise RecordingError(f"{arc.arc} {arc.edge}: the two recordings have different indices or nodes")
+        if (arc.slews, arc.other_loads, arc.c0, arc.boundary) != (other.slews, other.other_loads, other.c0,
+                                                                   other.boundary):
+            raise RecordingError(f"{arc.arc} {arc.edge}: the two recordings have different indices, c0 or nodes")
         for i, row in enumerate(arc.waves):
             for j, waves in enumerate(row):
                 for node, wave in waves.items():
@@ -562,10 +604,21 @@ def spread_rows(characterizer, runner, root, cell):
     return rows
 
 
-def record_report(costs, spreads, command, workers):
-    lines = ["# Stage recordings", "", f"Generated by `{command}` with {workers} workers.", "",
+def record_report(costs, spreads, command, workers, run_text="", indices=()):
+    """The recording run as Markdown; indices holds (corner, cell, arc recording) of the arcs with other loads."""
+    lines = ["# Stage recordings", "", f"Generated by `{command}` with {workers} workers{run_text}.", "",
              "## Cost", "", "| corner | cell | arc edges | runs | wall s |", "|---|---|---|---|---|"]
     lines += [f"| {corner} | {cell} | {count} | {runs} | {wall:.0f} |" for corner, cell, count, runs, wall in costs]
+    if indices:
+        lines += ["", "## Other-output loads", "",
+                  "Each arc of a cell with two outputs is recorded at these loads on the other output. Between "
+                  "two of them the recordings are blended linearly in C / (C + c0), with c0 of each input slew "
+                  "taken from the other output's table. The last column gives c0 at the first and the last "
+                  "input slew.", "",
+                  "| corner | cell | arc | edge | other loads fF | c0 fF |", "|---|---|---|---|---|---|"]
+        lines += [f"| {corner} | {cell} | {arc.arc} | {arc.edge} | "
+                  f"{', '.join(format(load * 1e3, '.4g') for load in arc.other_loads)} | "
+                  f"{arc.c0[0] * 1e3:.2f} to {arc.c0[-1] * 1e3:.2f} |" for corner, cell, arc in indices]
     if spreads:
         lines += ["", "## Spread over the victim's own load", "",
                   "Each cut node is recorded with the victim at its smallest, the recordings' and its largest "
