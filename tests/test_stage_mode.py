@@ -656,3 +656,25 @@ def test_record_report_gives_each_other_load_index(flop_part):
     assert "| tt | sg13g2_dfrbp_2 | 2 | 64 | 12 |" in lines
     assert lines[-1] == "| tt | sg13g2_dfrbp_2 | CLK->Q | fall | 0, 20, 50 | 10.00 to 12.00 |"
     assert not [line for line in record_report([], [], "x", 1) if "Other-output" in line]
+
+
+@pytest.mark.parametrize("cell, arc_name", [(FLOP, "CLK->Q"), ("sg13g2_dllr_1", "GATE_N->Q_N"),
+                                            ("sg13g2_dllr_1", "RESET_B->Q when GATE_N"), (LATCH, "GATE->Q")])
+def test_committed_recordings_hold_the_index_and_c0_of_their_tables(characterizer, cell, arc_name):
+    from ovlet.dcalc.stage import intrinsic_load, load_recordings
+
+    _, tables = ecsm.read(ROOT / "ecsm" / "tt" / f"{cell}.json")
+    arc = arc_of(cell, arc_name)
+    table = next(t for t in tables if t.pin == arc.output and t.related_pin == arc.related)
+    for edge in arc.edges:
+        found = load_recordings(ROOT, "tt", cell).find(arc_name, edge)
+        assert found.slews == tuple(table.index_1)
+        if len(spec(cell).outputs) == 1:
+            assert (found.other_loads, found.c0) == ((), ())
+            continue
+        opposite = {"rise": "fall", "fall": "rise"}[edge]
+        thresholds = tuple(characterizer.header.pct(f"slew_{end}_threshold_pct_{opposite}")
+                           for end in ("lower", "upper"))
+        assert found.other_loads == other_index(table.index_2)
+        assert found.c0 == pytest.approx([intrinsic_load(cell, tables, arc, edge, slew, thresholds)
+                                          for slew in found.slews], rel=1e-12)
