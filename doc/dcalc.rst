@@ -112,10 +112,12 @@ Swing
    The study's 10 ps ramps push the victim up to 0.73 of vdd beyond a rail, further than any case of the comparison. Each cut carries the largest excursion of its study, rounded down to 0.01, and a stage run whose victim (or second cell) goes further beyond a rail is refused, because the cut was not measured there.
 
 Recordings
-   ``ovlet record`` runs the whole cell in the characterisation's own testbench at every input slew of the table's slew index and at three loads of the other outputs (open, the middle of the table's load index and its largest load), with the victim at 20 fF, and keeps the waveforms of the cut nodes and of the input pins the region touches. An arc with several side states takes at each point the state whose victim crosses its middle last, as the tables do. Each waveform is kept from 50 ps before the input ramp to the end of the edge's window, in ns from the input's 50 % crossing, reduced to the points that keep every sample within 0.03 % of vdd, and written as whole steps of 10 fs and 1e-4 of vdd. The files are ``ecsm/<corner>/<cell>.stage.json`` (format ``ovlet-stage-recordings``, version 1, with the command that made them). The 30 files of the six cells at the five corners hold 4.8 MB. ``make recordings`` writes all of them and ``reports/stage-recordings.md``, which gives the runs, time and spread of the committed ones. In CI ``make recordings-rebuild`` rebuilds sg13g2_dfrbp_2 CLK to Q at tt and fails when any sample moves by more than 2 mV per volt of vdd.
+   ``ovlet record`` runs the whole cell in the characterisation's own testbench at every input slew of the table's slew index and at four loads of the other outputs (open, the third load of the table's load index, its middle and its largest load), with the victim at 20 fF, and keeps the waveforms of the cut nodes and of the input pins the region touches. An arc with several side states takes at each point the state whose victim crosses its middle last, as the tables do. Each waveform is kept from 50 ps before the input ramp to the end of the edge's window, in ns from the input's 50 % crossing, reduced to the points that keep every sample within 0.03 % of vdd, and written as whole steps of 10 fs and 1e-4 of vdd. The files are ``ecsm/<corner>/<cell>.stage.json`` (format ``ovlet-stage-recordings``, version 2, with the command that made them). Each arc of a cell with two outputs also carries its c0 at every input slew (see Interpolation), so a file holds everything its lookup needs. A file of another version, or one whose c0 is missing, garbled, or not positive and finite, is refused with one line that names the file. The 30 files of the six cells at the five corners hold 6.4 MB. ``make recordings`` writes all of them and ``reports/stage-recordings.md``, which gives the runs, time and spread of the committed ones. In CI ``make recordings-rebuild`` rebuilds sg13g2_dfrbp_2 CLK to Q at tt and fails when any sample moves by more than 2 mV per volt of vdd.
 
 Interpolation
-   Between recordings the stage mode interpolates linearly in input slew and in the load of the other outputs. Each waveform is resampled at 1000 equal steps of its cumulative voltage travel, so two monotonic edges blend into the edge whose crossing time at every level is the linear blend of theirs, as in the bilinear interpolation of an ECSM table, and flat stretches keep their length. A slew or load outside the recorded index is refused, never clamped.
+   Between recordings the stage mode interpolates linearly in input slew. Between two loads C of the other output it interpolates linearly in u = C / (C + c0), where c0 is the other output's intrinsic slew divided by its slew per pF. ``ovlet record`` takes c0 from the other output's own ECSM table at the same corner, input pin and condition and at the opposite edge, at each input slew of the index, from the slews at the first and third loads of that table. For sg13g2_dfrbp_2 CLK to Q at tt and 0.0966 ns, c0 is 10.22 fF for Q falling and 14.85 fF for Q rising. Each slew's row of recordings is blended with its own c0. Each waveform is resampled at 1000 equal steps of its cumulative voltage travel, so two monotonic edges blend into the edge whose crossing time at every level is the weighted blend of theirs, as in the bilinear interpolation of an ECSM table, and flat stretches keep their length. A slew or load outside the recorded index is refused, never clamped.
+
+   The cut nodes depend on the other output's edge rate, and strongly so at light loads. In sg13g2_dfrbp_2 the cut node net4 reaches net5 through the slave latch's transmission gate, and net5 drives the large output inverter of Q_N, which kicks it back with a strength set by Q_N's edge rate, roughly 1 / (C + c0). Take Q falling at 0.0966 ns into the coupling geometry, with the left line falling at 0.215 ns with a 20 ps slew and the right line quiet. Direct runs give an output slew of 49.38 ps with Q_N open, 41.82 ps with Q_N at the quiet total of 28.17 fF, 40.24 ps at 78 fF and 39.42 ps at 600 fF. A straight line in C from open to 78 fF puts the slew at 28.17 fF at 46.08 ps, and one in u at 41.79 ps. The first recordings were made at open, 78 fF and 600 fF and blended linearly in C, which put net4 19.3 mV above a recording made at 28.17 fF. For this case the stage mode gave 226.69 ps and 43.04 ps against 225.99 ps and 41.82 ps of the direct run (slew +2.9 %), and for its rising mirror (left line rising at 0.2563 ns) a slew of 39.72 ps against 37.42 ps (+6.15 %, outside the bound). A recording made at exactly 28.17 fF gave the direct figures within 0.02 ps. The same blend gave sg13g2_dllr_1 GATE_N to Q_N, whose cut leaves Q outside the reduced deck, slew errors of +5.97 % rising and +7.70 % falling with one moving line the same way. With the third load and the blend in u the stage mode gives 225.94 ps and 41.85 ps for the case (slew +0.09 %), 260.62 ps and 37.53 ps for the mirror against 260.57 ps and 37.42 ps (+0.29 %), and the latch within 0.02 %.
 
 Other outputs
    ``--other-load`` gives the load on the other outputs. Its default is the tables' convention, every output at the net's quiet total, and the command prints which was used. Q of sg13g2_dfrbp_2 rising takes 290.1 ps with Q_N open and 273.8 ps with Q_N at the 28.17 fF quiet total, so the recordings are looked up at that load. An other output inside the region drives its load in the reduced deck, and one outside reaches the victim only through the recordings.
@@ -380,6 +382,10 @@ The cases use Metal2 lines 100 µm long at the minimum width of 0.2 µm, the rec
    * - Stage, neighbour in mid-swing
      - sg13g2_dfrbp_2 CLK to Q, sg13g2_dlhq_1 GATE to Q and sg13g2_lgcp_1 CLK to GCLK, both edges, the coupling geometry, both neighbours ramps of 20, 100 or 300 ps, the same way or opposite, with their 50 % crossing at the start of the victim's input ramp
      - 36
+     - 5 % or 2 ps
+   * - Stage, one moving line
+     - sg13g2_dfrbp_2 CLK to Q and sg13g2_dllr_1 GATE_N to Q_N, both edges, the coupling geometry, the left line a 20 ps ramp the same way or opposite arriving during the edge and the right line quiet, 8 cases; sg13g2_dfrbp_2 CLK to Q falling with the left line falling at 0.215 ns, 1 case. The cut of Q_N of sg13g2_dllr_1 leaves Q outside the reduced deck, so Q's load reaches that victim only through the recordings.
+     - 9
      - 5 % or 2 ps
    * - Stage, cell-driven
      - sg13g2_dfrbp_2 CLK to Q, both edges, the left line driven by a second sg13g2_dfrbp_2 on the same clock (same way or opposite, with no extra load or 0.1 pF), by sg13g2_dlhq_1 opening 0.1 ns before, with or 0.1 ns after the clock (opposite), or by sg13g2_lgcp_1 GCLK, its clock 0.1 or 0.2 ns after the victim's (same way or opposite), both decks in one run

@@ -43,7 +43,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `ovlet liberty --cell C --corner K` | write `lib/K/C.lib` under `--out` again from `K/C.json` in `--models`; `--arc` and `--lib-dir` write a view with some tables only |
 | `ovlet delay --cell C --arc CLK->Q --slew S --load L` | delay and output slew from the table in `K/C.json` in `--models` |
 | `ovlet delay --cell C --arc CLK->Q --slew S --layer Metal2 --length L --receiver sg13g2_dfrbp_2/D --neighbour left=opposite` | delay and output slew into a line with a neighbour line on each side, from the field solver and the ECSM table (Miller mode) or a transistor-level run of the cell's output side driven by its stage recordings (stage mode). Each `--neighbour` is `quiet`, `same`, `opposite`, a ramp such as `left=fall,0.2,0.3` (arrival and slew in ns) or the left line driven by a second cell such as `left=sg13g2_dlhq_1:GATE->Q,opposite,0.1`, and `--width`, `--spacing`, `--pin-cap`, `--edge`, `--mode` and `--other-load` are optional. `--spef FILE` also writes the net as SPEF in fF, for which `--receiver` is needed |
-| `ovlet record --cell C --corner K` | run the whole cell at every input slew of its tables and three loads of its other outputs and write the waveforms of each output's cut nodes to `ecsm/K/C.stage.json`; `--arc` records some arcs and replaces them in the file, `--compare` rebuilds and compares with the committed file instead, and `--spread --report FILE` adds the cut's spread over the victim's own load |
+| `ovlet record --cell C --corner K` | run the whole cell at every input slew of its tables and four loads of its other outputs and write the waveforms of each output's cut nodes to `ecsm/K/C.stage.json`; `--arc` records some arcs and replaces them in the file, `--compare` rebuilds and compares with the committed file instead, and `--spread --report FILE` adds the cut's spread over the victim's own load |
 | `ovlet check cuts signoff/pending` | run every candidate cut of every output in one deck with the whole cell and fail where the cell table's cut is not the one with the fewest transistors within 1 %; `--report` writes `reports/cuts.md` |
 | `ovlet cap --layer Metal2` | Maxwell matrix, ground and coupling per length in aF/µm of a line with neighbours on a layer of the stack; `--width`, `--spacing`, `--neighbours`, `--upper` with `--offset` for a line on the layer above, or `--file` for a cross-section in TOML; `--length` adds totals in fF and the resistance |
 | `ovlet cap --report reports/wire-capacitance.md` | write the report of the solver's closed forms, convergence, the routing layers and the comparison with the first reference document |
