@@ -392,7 +392,7 @@ The cases use Metal2 lines 100 µm long at the minimum width of 0.2 µm, the rec
      - 22
      - 5 % or 2 ps
 
-A case is met when its delay and its slew both lie within the bound. ``reports/coupled-net.md`` lists every case with the model, the direct run, the error and the CPU time of the stage run, the cut table and the recordings used. The committed report was made by ``make coupled-net-report JOBS=6`` on cores 2 to 7 on 2026-12-21, while a CI run used cores 0 and 1 (417 direct and stage runs with the OpenSTA cases, 115 s wall). Its 190 stage runs took 0.21 to 1.58 s of CPU each in their transients, and 0.22 to 2.60 s in the first run of that report that day, with 8 workers on all eight cores.
+A case is met when its delay and its slew both lie within the bound. ``reports/coupled-net.md`` lists every case with the model, the direct run, the error and the CPU time of the stage run, the cut table and the recordings used. The committed report was made by ``make coupled-net-report JOBS=4`` on cores 2, 3, 6 and 7 on 2026-12-21, with the recordings of the four-load index (507 direct and stage runs with the OpenSTA cases, 115 s wall). Its 235 stage runs took 0.03 to 1.93 s of CPU each in their transients.
 
 .. list-table:: Worst errors in reports/coupled-net.md
    :header-rows: 1
@@ -411,13 +411,25 @@ A case is met when its delay and its slew both lie within the bound. ``reports/c
    * - Stage, ideal ramps
      - 168
      - 0
-     - +1.09 % (sg13g2_dfrbp_2 CLK to Q rising, coupling, opposite 100 ps after)
-     - −3.19 % (sg13g2_dfrbp_2 CLK to Q rising, coupling, same 20 ps after)
+     - −0.75 % (sg13g2_dfrbp_2 CLK to Q falling, coupling, input 1.8852 ns, opposite 20 ps during)
+     - −2.28 % (sg13g2_dfrbp_2 CLK to Q falling, coupling, input 1.8852 ns, same 20 ps during)
+   * - Stage, neighbour in mid-swing
+     - 36
+     - 0
+     - +0.11 % (sg13g2_dlhq_1 GATE to Q falling, same 300 ps)
+     - −0.06 % (sg13g2_dlhq_1 GATE to Q rising, opposite 300 ps)
+   * - Stage, one moving line
+     - 9
+     - 0
+     - +0.03 % (sg13g2_dfrbp_2 CLK to Q rising, left line opposite 20 ps during)
+     - +0.29 % (sg13g2_dfrbp_2 CLK to Q rising, left line same 20 ps during)
    * - Stage, cell-driven
      - 22
      - 0
-     - +1.02 % (rising, latch opening 0.1 ns after the clock)
-     - +1.93 % (rising, clock gate the same way, 0.1 ns after the clock)
+     - +0.05 % (rising, latch opening 0.1 ns after the clock)
+     - +0.21 % (rising, latch opening 0.1 ns after the clock)
+
+The worst slew error of the ideal ramps is 0.44 ps, under the 2 ps floor, at the last interval of the slew index. It grew from −1.52 % with the three-load recordings to −2.28 %, and its cause was not looked into.
 
 ``make coupled-net`` runs the whole matrix from an empty cache as part of ``make test``. It fails on an answered case outside its bound, on a refused case whose row is missing from ``signoff/pending``, and on a refusal row of ``signoff/pending`` under which no case is refused, because that row must then be dropped. The planted fault ``miller_opposite_zero`` sets the factor of an opposite neighbour to 0, and ``make check-miller``, which runs the Miller cases of the coupling geometry, fails on it.
 
