@@ -255,7 +255,7 @@ The review of the next release worked the plan's resistive loads with effective 
      - OpenSTA 3.1.0 gave each of the kit's CLK state groups a duty of 0.125 at D activities of 0.01, 0.1 and 0.5; at 0.01 the update is charged 50 times too often (CLK energy 29.64 against 26.11 fJ a cycle).
      - medium
      - The built rule stays: the update is charged to the data pin's group for the closed clock level, and the clock group holds a cycle with D equal to Q. The scan flop's data pins name SCE in their ``when``, so a pin that the mux does not pass is charged its own edges only.
-     - ``test_power_sta.py`` (every toggle pattern of the four flops at the five corners, the scan flop's data pins in both mux states)
+     - ``test_power_sta.py`` (every toggle pattern of the three flops at the five corners, the scan flop's data pins in both mux states)
    * - 21
      - A Dask worker with several threads runs two jobs in one ngspice engine.
      - ``dask worker`` starts one thread a core; a second job's circuit replaces the first before its ``tran``, and the wrong crossings are cached under the first job's key.
