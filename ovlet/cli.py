@@ -237,15 +237,10 @@ def write_liberty(kit, cell, corner, ecsm_path, lib_path, generator):
 
 
 def update_parts(cell, names):
-    """Pins whose energy groups --update names (energy:D), in the order given.
+    """Pins whose energy groups --update names (energy:D), in the order given."""
+    from ovlet.characterize.run import updatable_pins
 
-    An arc's output energy is taken less its related pin's energy, so only
-    a pin that is no arc's related pin can be made again on its own.
-    """
-    cell_spec = spec(cell)
-    related = {arc.related for arc in cell_spec.arcs}
-    pins = [item.pin for item in cell_spec.pin_power if item.pin not in related]
-    parts = [f"energy:{pin}" for pin in dict.fromkeys(pins)]
+    parts = [f"energy:{pin}" for pin in updatable_pins(spec(cell))]
     for name in names:
         if name not in parts:
             raise CommandError(f"{cell} has no part {name} to update; its parts are {', '.join(parts)}", status=2)

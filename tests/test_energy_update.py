@@ -114,7 +114,7 @@ def test_update_of_two_pins_names_both(tmp_path, monkeypatch, capsys):
 def test_garbled_model_is_refused(tmp_path, monkeypatch, capsys, text, words):
     if text is None:
         record = json.loads(COMMITTED.read_text())
-        record["comment"] = "made by hand"
+        record["comment"] = "tables of no named origin"
         text = json.dumps(record)
     path = copy_model(tmp_path, text)
     done = update(tmp_path, monkeypatch, capsys, "energy:D")

@@ -153,6 +153,16 @@ def _side_label(side):
     return "&".join(pin if level else f"!{pin}" for pin, level in side.items())
 
 
+def updatable_pins(cell_spec):
+    """Pins whose energy groups can be made again on their own, in the cell's order.
+
+    The output energy of an arc is taken less its related pin's energy, so a
+    related pin's groups are made only with the whole cell.
+    """
+    related = {arc.related for arc in cell_spec.arcs}
+    return list(dict.fromkeys(item.pin for item in cell_spec.pin_power if item.pin not in related))
+
+
 def check_energy_groups(cell_spec):
     """Refuse energy groups that overlap, or that leave a state out for a pin whose energy is nowhere else."""
     related = {arc.related for arc in cell_spec.arcs}
@@ -800,18 +810,14 @@ class Characterizer:
         return slews
 
     def update_pin_energy(self, cell, pins, model):
-        """Energy groups of the named pins again, on the slew index and leakage of a model read from its file.
-
-        The output energy of an arc is taken less its related pin's energy, so
-        a related pin's groups are made only with the whole cell.
-        """
+        """Energy groups of the named pins again, on the slew index and leakage of a model read from its file."""
         self.setup([cell])
         cell_spec = spec(cell)
         known = {item.pin for item in cell_spec.pin_power}
         unknown = sorted(set(pins) - known)
         if unknown:
             raise TableError(f"{cell} has no energy group of {', '.join(unknown)}")
-        related = sorted(set(pins) & {arc.related for arc in cell_spec.arcs})
+        related = sorted(set(pins) - set(updatable_pins(cell_spec)))
         if related:
             raise TableError(f"the output energy of {cell} is taken less the energy of {', '.join(related)}, "
                              f"so that is made again only with the whole cell")

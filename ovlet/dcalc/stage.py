@@ -415,8 +415,9 @@ def stage_point(characterizer, victim, net, neighbours, second=None, other_net=N
     # recording's own sequence set the output
     held = min([origin + start * families.NS for start, _ in ramps.values()] + [begin])
     if second is not None:
-        held = min(held, origin + second.driver.offset * families.NS
-                   - families.ramp_time(second.driver.slew, header, second.driver.recording.input_rising) / 2)
+        second_begin = (origin + second.driver.offset * families.NS
+                        - families.ramp_time(second.driver.slew, header, second.driver.recording.input_rising) / 2)
+        held = min(held, second_begin)
     if held < begin:
         measured["held"] = held
     measures = [measured]
@@ -424,8 +425,7 @@ def stage_point(characterizer, victim, net, neighbours, second=None, other_net=N
                  {"kind": "elapsed", "name": "elapsed"}]
     if second is not None:
         # the neighbour is measured from the victim's reference too, so its window must hold that crossing
-        neighbour_begin = min(begin, origin + second.driver.offset * families.NS
-                              - families.ramp_time(second.driver.slew, header, second.driver.recording.input_rising) / 2)
+        neighbour_begin = min(begin, second_begin)
         measures += [{"kind": "coupled_edge", "name": "neighbour", "input": "REF", "input_rising": True,
                       "output": f"n{second.name}", "output_rising": second.driver.edge == "rise",
                       "start": neighbour_begin, "stop": stop},
