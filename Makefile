@@ -43,7 +43,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: demo test venv unit sample unseen coupled-net signoff pending clean characterize unseen-all fault-q-driver wire-report \
+.PHONY: demo test venv unit sample unseen coupled-net signoff pending clean characterize unseen-all fault-q-driver wire-report crossover-report \
 	coupled-net-report check-miller check-opensta playback fault-ecsm-swap check-playback-flop recordings \
 	recordings-rebuild cuts update
 
@@ -178,6 +178,12 @@ cuts: venv
 # one core, so the report's CPU times are those of a single solve
 wire-report: venv
 	OMP_NUM_THREADS=1 $(OVLET) cap --report reports/wire-capacitance.md
+
+# the offline crossover convergence study, on one core; it also writes the
+# converged values that CI's coarse solve is held to
+crossover-report: venv
+	OMP_NUM_THREADS=1 taskset -c 0 $(OVLET) cap --crossover-report reports/crossover.md \
+		--record tests/cases/crossover_converged.json
 
 # build of the planted fault in sign-off's copy: CLK to Q of the flop again,
 # from an empty cache

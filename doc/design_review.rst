@@ -50,8 +50,8 @@ Findings of the first review
      - The 3D crossover could never meet the domain rule.
      - Both lines leave the box, so their totals doubled with the box.
      - medium
-     - Not built yet.
-     - pending ``wire:crossover-3d``
+     - The crossing's excess is reported beside the 2D per-length values, and the domain rule is applied to the excess. The excess is taken against the same line alone in the same box on the same grid. The grid is graded from every face, a box centred on the crossing is solved as a quarter, and the solver is preconditioned conjugate gradients with 32-bit indices. The convergence study runs offline, and CI solves one coarse case (``doc/wire.rst``, Crossover).
+     - ``test_wire_cross.py``, ``reports/crossover.md``
    * - 7
      - The load grid stopped at half the rated load, and the slew grid above the clock gate's edges.
      - dfrbp_2 is rated to 0.6 pF; lgcp_1 drives 13 ps edges at ff.

@@ -180,4 +180,56 @@ Checks
 
 The report ``reports/wire-capacitance.md`` holds the per-length values of Metal1 to Metal5 at minimum width and spacing, the closed-form errors, a convergence table and solve times, and the comparison with Table I of Zhu, Lu and Zhu (section III.A). That table gives measured values without a unit or dimensions, so Ovlet's values beside it are a comparison only, for dimensions that the report states.
 
-The crossover of two lines on adjacent layers is three-dimensional and is not built yet.
+Crossover
+---------
+
+Two lines that cross on adjacent layers cannot be reduced to a cross-section, so the crossover is solved in three dimensions with the same element code. The lower line runs along x and the upper along y, both straight through a box that reaches a margin past the crossing on every side and above the upper line. The box's sides and top are natural boundaries, so each line runs on as if mirrored there, and the substrate is ground.
+
+Mesh
+   A tensor grid of boxes, each split into six tetrahedra along its main diagonal. Every conductor face and every interface between dielectrics of different permittivity is a grid plane. Along each axis the planes are about a third of the smallest feature apart at each conductor face (the widths, thicknesses and the gap between the lines), and the step grows by 0.3 times the distance from the nearest face, and by a further 0.7 times the distance beyond the starting margin. Uniform refinement halves every step. The cells inside a conductor are left out, and the nodes on its faces carry its potential.
+
+Symmetry
+   A box centred on the crossing is mirror-symmetric about both lines' centres, so only a quarter is solved, between two mirror planes, and its matrices are multiplied by four. A box given off centre is solved whole.
+
+Solver
+   The matrix is assembled in chunks of elements with 32-bit indices and solved by SciPy's conjugate gradients, preconditioned by the Ruge-Stüben algebraic multigrid of PyAMG, to a relative residual of 10⁻¹⁰ within 400 iterations. A solve that stops short stops the command. Smoothed aggregation took about twenty times the iterations on the long, flat boxes far from the crossing.
+
+Reported values
+   The lines' totals grow with the box, so Ovlet reports each line's per-length self-capacitance from the 2D solver (its converged extraction of the line alone) and what the crossing adds. The excess of a line is its self-capacitance in the box less that of the same line alone in the same box on the same grid. That second solve is the box's length times the line's per-length value on this grid, so the grid's own per-length error and the end faces cancel. Taking the 2D solver's value instead left the box's length times the difference of the two meshes in the excess, which grew with every doubling of the box. The coupling of two crossing lines has no per-length part and is reported whole. A lower line of length l that crosses the upper line once has a self-capacitance of l times its per-length value plus its excess, and a coupling to the upper line equal to the reported coupling.
+
+Domain and convergence
+   The margin starts at four times the larger of the widths and the height from the lower line's bottom to the upper line's top, and is doubled at mesh level 1 until no excess and no coupling moves by more than 0.5 %. Four doublings are allowed. The grid is then refined uniformly from level 0 until no value moves by more than 0.5 %, with four levels allowed.
+
+A crossover is read from a TOML file with ``[lower]`` and ``[upper]`` tables. Each has a ``layer`` and an optional ``width`` (the layer's minimum by default), ``name`` and ``at`` (the line's centre across its run, 0 by default). In one dielectric of the top-level ``permittivity``, each line gives ``width``, ``bottom`` and ``thickness`` instead of a layer. A top-level ``margin`` fixes the reach past the crossing, and a ``box`` table with ``x0``, ``x1``, ``y0``, ``y1`` and ``top`` fixes the whole box. Lines that overlap in height, a width or thickness that is not positive, a crossing that is not inside the given box, and a box whose top does not clear the upper line are refused.
+
+.. code-block:: toml
+
+   [lower]
+   layer = "Metal1"
+
+   [upper]
+   layer = "Metal2"
+
+``ovlet cap --file crossover.toml`` prints the per-length values, the excess of each line, the coupling, the box, the domain steps and every mesh level with its nodes, CPU time and iterations. With ``--length`` it adds the lower line's self-capacitance and coupling for that length, and ``--level N`` solves one level at the given or starting margin, with neither rule applied, which the output says.
+
+The convergence study runs offline with ``make crossover-report``. For Metal1 under Metal2 and Metal2 under Metal3 at minimum width, it takes the margin by the domain rule, solves levels 0 to 3, each in a process of its own on one core, and writes ``reports/crossover.md`` with the time and peak memory of every level. It also writes ``tests/cases/crossover_converged.json``, the finest values and the distance of level 0 from them. CI solves Metal1 under Metal2 at level 0 and holds each value to the converged one within that distance.
+
+.. list-table:: Checks of the 3D solver
+   :header-rows: 1
+
+   * - Check
+     - Bound
+   * - Parallel plates in a box with side walls at the plate edges, one dielectric and two in series
+     - 2 % of ε w l / h, and exact to 10⁻⁶ because the field is uniform
+   * - Two parallel lines extruded along the box, against the 2D solver's converged per-length values times the length
+     - 1 %
+   * - C_12 against C_21 from separate charge solves
+     - 10⁻⁸ relative
+   * - Coupling of two 4 µm lines 0.1 µm apart against the plate of their overlap
+     - between 1.0 and 1.6 times
+   * - Coupling as the upper line widens from 0.2 to 0.4 and 0.8 µm
+     - rises
+   * - A quarter between mirror planes against the whole box
+     - 2 %
+   * - Metal1 under Metal2 at level 0 against the study's converged values
+     - within level 0's distance from them in the study

@@ -717,14 +717,16 @@ def check_coupled_net(args, argv):
 
 
 def _cap_section(args):
-    from ovlet.wire.files import read_section
+    from ovlet.wire.files import read_structure
     from ovlet.wire.section import offset_lines, stack_lines
     from ovlet.wire.stack import kit_stack, read_itf
 
     if args.file:
         if args.layer or args.upper:
             raise CommandError("give a cross-section either with --file or with --layer, not both", status=2)
-        return read_section(args.file), f"cross-section of {args.file}"
+        structure = read_structure(args.file)
+        kind = "cross-section" if hasattr(structure, "lines") else "crossover"
+        return structure, f"{kind} of {args.file}"
     if not args.layer:
         raise CommandError("give --layer (with --width, --spacing, --neighbours or --upper) or --file", status=2)
     stack = read_itf(args.stack) if args.stack else kit_stack()
@@ -757,16 +759,48 @@ def cmd_cap(args, argv):
             write_wire_report(args.report, "ovlet " + " ".join(argv))
             print(f"wrote {args.report}")
             return 0
+        if args.crossover_report:
+            from ovlet.wire.cross_report import write_crossover_report
+
+            write_crossover_report(args.crossover_report, "ovlet " + " ".join(argv), args.record)
+            print(f"wrote {args.crossover_report}" + (f" and {args.record}" if args.record else ""))
+            return 0
         section, title = _cap_section(args)
         if args.length is not None and not args.length > 0:
             raise CommandError(f"--length {args.length:g} must be positive", status=2)
         if args.margin is not None:
             section = section.with_margin(args.margin)
+        if not hasattr(section, "lines"):
+            return _cap_crossover(section, title, args)
+        if args.level is not None:
+            raise CommandError("--level belongs to a crossover", status=2)
         extraction = extract(section)
     except WireError as error:
         raise CommandError(str(error)) from None
     print(title)
     for line in extraction_text(extraction, section, args.length):
+        print(line)
+    return 0
+
+
+def _cap_crossover(crossover, title, args):
+    from ovlet.wire.cross import extract_crossover, solve_crossover
+    from ovlet.wire.extract import Extraction, extract
+    from ovlet.wire.report import crossover_text
+    from ovlet.wire.section import Section
+
+    if args.level is not None:
+        if args.level < 0:
+            raise CommandError(f"--level {args.level} can't be negative", status=2)
+        if crossover.margin is None and crossover.box is None:
+            crossover = crossover.with_margin(crossover.default_margin())
+        extraction = Extraction(solve_crossover(crossover, args.level))
+    else:
+        extraction = extract_crossover(crossover)
+    per_length = {line.name: extract(Section([line], crossover.bands)).result.total(line.name)
+                  for line in (crossover.lower, crossover.upper)}
+    print(title)
+    for line in crossover_text(extraction, per_length, args.length):
         print(line)
     return 0
 
@@ -1004,6 +1038,10 @@ def build_parser():
                      "(default: doubled until no value moves by more than 0.5 %%)")
     sub.add_argument("--report", help="write the Markdown report of the reference structures and "
                      "routing layers here, and nothing else")
+    sub.add_argument("--crossover-report", help="run the crossover convergence study and write its Markdown "
+                     "report here, and nothing else")
+    sub.add_argument("--record", help="with --crossover-report, also write the converged values as JSON here")
+    sub.add_argument("--level", type=int, help="solve this mesh level only, with no convergence check")
     sub.set_defaults(handler=cmd_cap)
 
     sub = commands.add_parser("delay", help="delay and slew of an arc from its ECSM table")

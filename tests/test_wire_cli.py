@@ -5,7 +5,8 @@ import pytest
 
 from ovlet import cli
 from ovlet.wire import WireError
-from ovlet.wire.files import read_section
+from ovlet.wire.cross import Box
+from ovlet.wire.files import read_section, read_structure
 from ovlet.wire.section import Band, stack_bands
 from ovlet.wire.stack import kit_stack
 
@@ -301,3 +302,136 @@ def test_manual_example_runs(capsys):
     found = re.search(r"^  q: ground (\S+)  total (\S+)$", out, re.M)
     # the shield is ground, so all of q's capacitance is ground capacitance
     assert found and found.group(1) == found.group(2)
+
+
+# crossovers
+
+KIT_CROSSOVER = """
+margin = 6.0
+
+[lower]
+layer = "Metal1"
+
+[upper]
+name = "m2"
+layer = "Metal2"
+width = 0.4
+at = 0.5
+"""
+
+PLAIN_CROSSOVER = """
+permittivity = 3.9
+box = { x0 = -3.0, x1 = 3.0, y0 = -3.0, y1 = 3.0, top = 5.5 }
+
+[lower]
+width = 1.0
+bottom = 1.0
+thickness = 0.5
+
+[upper]
+width = 1.0
+bottom = 2.0
+thickness = 0.5
+"""
+
+
+def test_kit_crossover_file_reads(tmp_path):
+    crossover = read_structure(write(tmp_path, KIT_CROSSOVER))
+    stack = kit_stack()
+    lower, upper = crossover.lower, crossover.upper
+    assert crossover.names == ["lower", "m2"]
+    assert (lower.layer, lower.width, lower.x) == ("Metal1", stack.layer("Metal1").min_width, -0.08)
+    assert (upper.layer, upper.width, upper.x) == ("Metal2", 0.4, pytest.approx(0.3))
+    assert upper.bottom == stack.layer("Metal2").bottom
+    assert crossover.margin == 6.0 and crossover.box is None
+    assert crossover.bands == stack_bands(stack)
+
+
+def test_plain_crossover_file_reads(tmp_path):
+    crossover = read_structure(write(tmp_path, PLAIN_CROSSOVER))
+    assert crossover.box == Box(-3.0, 3.0, -3.0, 3.0, 5.5)
+    assert crossover.bands == [Band("dielectric", 0.0, 2.5, 3.9)]
+    assert crossover.region()[1] == 4
+
+
+def crossover_text(**changes):
+    tables = {"lower": {"width": 1.0, "bottom": 1.0, "thickness": 0.5},
+              "upper": {"width": 1.0, "bottom": 2.0, "thickness": 0.5}}
+    top = {"permittivity": 3.9, "margin": 3.0}
+    for key, value in changes.items():
+        role, _, field = key.partition("__")
+        target = tables[role] if field else top
+        name = field or role
+        if value is None:
+            target.pop(name, None)
+        else:
+            target[name] = value
+    text = "".join(f"{key} = {toml_value(value)}\n" for key, value in top.items() if not isinstance(value, dict))
+    for role, table in tables.items():
+        text += f"\n[{role}]\n" + "".join(f"{key} = {toml_value(value)}\n" for key, value in table.items())
+    return text
+
+
+BROKEN_CROSSOVERS = {
+    "overlapping lines": crossover_text(upper__bottom=1.2),
+    "zero width": crossover_text(lower__width=0.0),
+    "no upper": crossover_text().split("[upper]")[0],
+    "unknown key": crossover_text(colour=1),
+    "unknown line key": crossover_text(lower__x=0.0),
+    "layer with permittivity": crossover_text(lower__layer="Metal1"),
+    "no thickness": crossover_text(upper__thickness=None),
+    "bottom on the stack": crossover_text(permittivity=None, lower__layer="Metal1", lower__width=None,
+                                          lower__thickness=None, upper__layer="Metal2", upper__bottom=None,
+                                          upper__thickness=None, upper__width=None),
+    "margin and box": crossover_text() + "",
+    "crossing outside the box": crossover_text(margin=None).replace(
+        "permittivity", "box = { x0 = 1.0, x1 = 5.0, y0 = -3.0, y1 = 3.0, top = 5.5 }\npermittivity"),
+    "box missing a side": crossover_text(margin=None).replace(
+        "permittivity", "box = { x0 = -3.0, x1 = 3.0, y0 = -3.0, top = 5.5 }\npermittivity"),
+    "name a number": crossover_text(lower__name=5),
+}
+BROKEN_CROSSOVERS["margin and box"] = crossover_text().replace(
+    "permittivity", "box = { x0 = -3.0, x1 = 3.0, y0 = -3.0, y1 = 3.0, top = 5.5 }\npermittivity")
+
+
+@pytest.mark.parametrize("text", [pytest.param(text, id=key) for key, text in BROKEN_CROSSOVERS.items()])
+def test_broken_crossover_fails_the_command(tmp_path, capsys, text):
+    path = write(tmp_path, text)
+    with pytest.raises(WireError):
+        read_structure(path)
+    assert run(["cap", "--file", str(path), "--level", "0"]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert len(err.splitlines()) == 1 and err.startswith("ovlet:")
+
+
+def test_crossover_file_runs_one_level(tmp_path, capsys):
+    path = write(tmp_path, crossover_text())
+    assert run(["cap", "--file", str(path), "--level", "0", "--length", "20"]) == 0
+    out, _ = capsys.readouterr()
+    lines = out.splitlines()
+    assert lines[0] == f"crossover of {path}"
+    per_length = re.search(r"^per length, each line alone, 2D solver \(aF/um\): lower (\S+)  upper (\S+)$", out, re.M)
+    crossing = re.search(r"^crossing \(aF\): excess lower (\S+)  excess upper (\S+)  coupling (\S+)$", out, re.M)
+    total = re.search(r"^a lower line 20 um long that crosses once \(fF\): self (\S+)  coupling (\S+)$", out, re.M)
+    assert per_length and crossing and total, out
+    assert float(total.group(1)) == pytest.approx(
+        (20 * float(per_length.group(1)) + float(crossing.group(1))) / 1000, abs=2e-4)
+    assert "solved as a quarter between two mirror planes" in out
+    assert re.search(r"^level 0 only: .* not checked for convergence$", out, re.M)
+
+
+def test_level_belongs_to_a_crossover(tmp_path, capsys):
+    path = write(tmp_path, HOMOGENEOUS)
+    assert run(["cap", "--file", str(path), "--level", "0"]) == 2
+    assert capsys.readouterr().err.startswith("ovlet: --level")
+
+
+def test_crossover_example_runs_one_level(capsys):
+    path = Path(__file__).parent / "cases" / "crossover_metal1_metal2.toml"
+    crossover = read_structure(path)
+    assert [line.layer for line in (crossover.lower, crossover.upper)] == ["Metal1", "Metal2"]
+    assert crossover.margin is None and crossover.box is None
+    assert run(["cap", "--file", str(path), "--level", "0"]) == 0
+    out, _ = capsys.readouterr()
+    assert re.search(r"^crossing \(aF\): excess lower \S+  excess upper \S+  coupling \S+$", out, re.M), out

@@ -118,17 +118,19 @@ class Extraction:
     levels: list = field(default_factory=list)
 
 
-def settle_margin(section, level=1, limit=LIMIT, doublings=DOUBLINGS):
+def settle_margin(section, level=1, limit=LIMIT, doublings=DOUBLINGS, solver=None):
     """Double the distance to the natural sides and top until no value moves by more than the limit.
 
     Returns the accepted margin and the steps as (margin, result, change).
     A cross-section with a grounded top and sides at fixed walls has nothing to settle.
+    solver(structure, level) gives a result with values(); the default solves a cross-section.
     """
+    solver = solver or solve
     margin = section.margin or section.default_margin()
-    previous = solve(section.with_margin(margin), level)
+    previous = solver(section.with_margin(margin), level)
     steps = [(margin, previous, None)]
     for _ in range(doublings):
-        current = solve(section.with_margin(2 * margin), level)
+        current = solver(section.with_margin(2 * margin), level)
         change = worst_change(previous.values(), current.values())
         steps.append((2 * margin, current, change))
         if change[1] <= limit:
@@ -139,15 +141,16 @@ def settle_margin(section, level=1, limit=LIMIT, doublings=DOUBLINGS):
                            f"{change[0]} still moved {100 * change[1]:.3f} %")
 
 
-def converge(section, limit=LIMIT, levels=LEVELS, start=0):
+def converge(section, limit=LIMIT, levels=LEVELS, start=0, solver=None):
     """Refine uniformly until no value moves by more than the limit between two levels.
 
     Returns the finest result and the steps as (result, change).
     """
-    previous = solve(section, start)
+    solver = solver or solve
+    previous = solver(section, start)
     steps = [(previous, None)]
     for level in range(start + 1, start + levels):
-        current = solve(section, level)
+        current = solver(section, level)
         change = worst_change(previous.values(), current.values())
         steps.append((current, change))
         if change[1] <= limit:
@@ -156,12 +159,12 @@ def converge(section, limit=LIMIT, levels=LEVELS, start=0):
     raise ConvergenceError(f"after {levels} mesh levels {change[0]} still moved {100 * change[1]:.3f} %")
 
 
-def extract(section, limit=LIMIT):
-    """The domain rule, then uniform refinement at the accepted margin."""
-    if section.margin is None:
-        margin, margins = settle_margin(section, limit=limit)
+def extract(section, limit=LIMIT, solver=None):
+    """The domain rule, unless the margin or a box is given, then uniform refinement at the accepted margin."""
+    if section.margin is None and getattr(section, "box", None) is None:
+        margin, margins = settle_margin(section, limit=limit, solver=solver)
         section = section.with_margin(margin)
     else:
         margins = []
-    result, levels = converge(section, limit=limit)
+    result, levels = converge(section, limit=limit, solver=solver)
     return Extraction(result, margins, levels)

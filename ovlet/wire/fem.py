@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 import scipy.sparse as sparse
-from scipy.sparse.linalg import splu
+from scipy.sparse.linalg import cg, splu
 
 from ovlet.wire import WireError
 
@@ -40,18 +40,31 @@ def simplex_gradients(points, cells):
     return gradients, volumes
 
 
-def stiffness(points, cells, permittivity):
-    """Assembled matrix of div(eps grad u) with linear elements, eps relative per element."""
-    gradients, volumes = simplex_gradients(points, cells)
-    permittivity = np.broadcast_to(np.asarray(permittivity, dtype=float), volumes.shape)
-    local = np.einsum("eid,ejd->eij", gradients, gradients) * (permittivity * volumes)[:, None, None]
+def stiffness(points, cells, permittivity, chunk=200_000):
+    """Assembled matrix of div(eps grad u) with linear elements, eps relative per element.
+
+    Elements are taken chunk at a time, so a 3D mesh of millions of elements
+    never holds all its element matrices at once. Indices are 32-bit.
+    """
     cells = np.asarray(cells, dtype=np.int32)
-    count = cells.shape[1]
-    rows = np.repeat(cells, count, axis=1).ravel()
-    columns = np.tile(cells, (1, count)).ravel()
+    permittivity = np.broadcast_to(np.asarray(permittivity, dtype=float), (len(cells),))
     size = len(points)
-    matrix = sparse.coo_matrix((local.ravel(), (rows, columns)), shape=(size, size)).tocsr()
+    if size >= 2 ** 31:
+        raise FieldError(f"{size} nodes do not fit 32-bit indices")
+    count = cells.shape[1]
+    matrix = sparse.csr_matrix((size, size))
+    for start in range(0, len(cells), chunk):
+        part = cells[start:start + chunk]
+        gradients, volumes = simplex_gradients(points, part)
+        local = np.einsum("eid,ejd->eij", gradients, gradients) * (permittivity[start:start + chunk] * volumes)[:, None, None]
+        rows = np.repeat(part, count, axis=1).ravel()
+        columns = np.tile(part, (1, count)).ravel()
+        matrix = matrix + sparse.coo_matrix((local.ravel(), (rows, columns)), shape=(size, size)).tocsr()
     matrix.sum_duplicates()
+    if matrix.nnz >= 2 ** 31:
+        raise FieldError(f"{matrix.nnz} matrix entries do not fit 32-bit indices")
+    matrix.indices = matrix.indices.astype(np.int32)
+    matrix.indptr = matrix.indptr.astype(np.int32)
     return matrix
 
 
@@ -59,11 +72,15 @@ class Field:
     """Potential problem on a mesh with fixed-potential electrodes.
 
     electrodes maps each conductor's name to its node indices, and ground
-    holds the nodes at 0 V. The free block is factorised once and solved once
-    per excitation.
+    holds the nodes at 0 V. With the direct solver the free block is
+    factorised once and solved once per excitation. With "cg" it is solved
+    by conjugate gradients with an algebraic-multigrid preconditioner, built
+    once, and a solve that does not reach the tolerance within the given
+    count of iterations raises.
     """
 
-    def __init__(self, points, cells, permittivity, electrodes, ground):
+    def __init__(self, points, cells, permittivity, electrodes, ground, solver="direct", tolerance=1e-10,
+                 iterations=400):
         self.points = np.asarray(points, dtype=float)
         self.cells = np.asarray(cells)
         self.names = list(electrodes)
@@ -87,9 +104,15 @@ class Field:
         self.fixed = np.flatnonzero(owner >= 0)
         if len(self.free) == 0:
             raise FieldError("no free node")
-        free_block = self.matrix[self.free][:, self.free].tocsc()
-        self.coupling_block = self.matrix[self.free][:, self.fixed].tocsr()
-        self.factor = splu(free_block, permc_spec="COLAMD")
+        rows = self.matrix[self.free]
+        self.coupling_block = rows[:, self.fixed].tocsr()
+        if solver == "direct":
+            self.solve_free = splu(rows[:, self.free].tocsc(), permc_spec="COLAMD").solve
+        elif solver == "cg":
+            self.solve_free = Multigrid(rows[:, self.free].tocsr(), tolerance, iterations)
+        else:
+            raise FieldError(f"no solver {solver!r}; there are direct and cg")
+        del rows
         self.solves = 0
 
     def potential(self, volts):
@@ -97,7 +120,7 @@ class Field:
         u = np.zeros(len(self.points))
         for name, value in volts.items():
             u[self.owner == self.names.index(name)] = value
-        u[self.free] = self.factor.solve(-(self.coupling_block @ u[self.fixed]))
+        u[self.free] = self.solve_free(-(self.coupling_block @ u[self.fixed]))
         self.solves += 1
         return u
 
@@ -125,3 +148,33 @@ class Field:
                 both = self.energy(self.potential({self.names[i]: 1.0, self.names[j]: 1.0}))
                 by_energy[i, j] = by_energy[j, i] = both - single[i] - single[j]
         return by_energy * EPSILON_0, by_charge * EPSILON_0
+
+
+class Multigrid:
+    """Conjugate gradients on a symmetric positive definite block, preconditioned by classical multigrid.
+
+    Ruge-Stueben coarsening is used because the graded boxes of a crossover
+    are long and flat far from the crossing, and smoothed aggregation took
+    twenty times the iterations there.
+    """
+
+    def __init__(self, matrix, tolerance, iterations):
+        import pyamg
+
+        self.matrix = matrix
+        self.tolerance = tolerance
+        self.iterations = iterations
+        self.hierarchy = pyamg.ruge_stuben_solver(matrix, max_coarse=500)
+        self.preconditioner = self.hierarchy.aspreconditioner(cycle="V")
+        self.counts = []
+
+    def __call__(self, right):
+        steps = []
+        solution, info = cg(self.matrix, right, rtol=self.tolerance, atol=0.0, maxiter=self.iterations,
+                            M=self.preconditioner, callback=lambda _: steps.append(1))
+        if info != 0:
+            residual = np.linalg.norm(right - self.matrix @ solution) / np.linalg.norm(right)
+            raise FieldError(f"conjugate gradients stopped after {len(steps)} iterations at a relative "
+                             f"residual of {residual:.2e}, above {self.tolerance:g}")
+        self.counts.append(len(steps))
+        return solution

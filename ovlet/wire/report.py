@@ -64,19 +64,53 @@ def extraction_text(extraction, section=None, length=None):
     if length is not None:
         lines += length_text(result, section, length)
     lines.append(f"largest |C_ij - C_ji| / C_ii between the charge solves: {result.asymmetry():.2e}")
+    given = f"margin {result.margin:.4g} um as given"
+    return lines + steps_text(extraction, "to the natural sides and top", given, lambda step: "")
+
+
+def steps_text(extraction, reach, given, more):
+    """The domain rule's margins, each mesh level, and the level reported."""
+    lines = []
     if extraction.margins:
         steps = ", ".join(f"{margin:.4g} um" + (f" ({change[0]} moved {100 * change[1]:.3f} %)" if change else "")
                           for margin, _, change in extraction.margins)
-        lines.append(f"margin to the natural sides and top at mesh level {extraction.margins[0][1].level}: "
-                     f"{steps}; {result.margin:.4g} um taken")
+        lines.append(f"margin {reach} at mesh level {extraction.margins[0][1].level}: {steps}; "
+                     f"{extraction.margins[-2][0]:.4g} um taken")
     else:
-        lines.append(f"margin {result.margin:.4g} um as given")
+        lines.append(given)
     for step, change in extraction.levels:
         moved = f", {change[0]} moved {100 * change[1]:.3f} %" if change else ""
         lines.append(f"level {step.level}: {step.elements} elements, {step.nodes} nodes, "
-                     f"{step.seconds:.2f} s{moved}")
-    lines.append(f"reported: level {result.level}, every value within {100 * LIMIT:g} % of the level before")
+                     f"{step.seconds:.2f} s{more(step)}{moved}")
+    lines.append(f"reported: level {extraction.result.level}, every value within {100 * LIMIT:g} % of the level "
+                 "before")
     return lines
+
+
+def crossover_text(extraction, per_length, length=None):
+    """Per-length values of the two lines, what their crossing adds, and the solves behind it."""
+    result = extraction.result
+    lower, upper = result.names
+    lines = [f"per length, each line alone, 2D solver (aF/um): {lower} {per_length[lower]:.3f}  "
+             f"{upper} {per_length[upper]:.3f}",
+             f"crossing (aF): excess {lower} {result.excess(lower):.3f}  excess {upper} {result.excess(upper):.3f}  "
+             f"coupling {result.coupling():.3f}"]
+    if length is not None:
+        lines.append(f"a {lower} line {length:g} um long that crosses once (fF): self "
+                     f"{(per_length[lower] * length + result.excess(lower)) / 1000:.4f}  "
+                     f"coupling {result.coupling() / 1000:.4f}")
+    box = result.box
+    part = {1: "whole", 2: "as a half between a mirror plane and the sides",
+            4: "as a quarter between two mirror planes"}[result.copies]
+    lines.append(f"box {box.x1 - box.x0:.4g} x {box.y1 - box.y0:.4g} x {box.top:.4g} um, solved {part}")
+    lines.append(f"largest |C_ij - C_ji| / C_ii between the charge solves: {result.asymmetry():.2e}")
+    if not extraction.levels:
+        lines.append(f"level {result.level} only: {result.elements} elements, {result.nodes} nodes, "
+                     f"{result.seconds:.2f} s; the margin was not settled by the domain rule and the values "
+                     f"were not checked for convergence")
+        return lines
+    return lines + steps_text(extraction, "past the crossing", "box fixed by the given margin or box",
+                              lambda step: f", at most {max(step.iterations)} CG iterations")
 
 
 def _table(header, rows):

@@ -31,6 +31,7 @@ runs the unit and simulation tests, rebuilds the fixed sample (one cell at each 
 | `signoff` | the project's sign-off, which judges the committed Liberty against fresh ngspice runs |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | netlists, device models, Liberty headers, LEF and the layer stack (`sg13g2_typ.itf`) |
 | Triangle (the `triangle` Python package, installed into the virtual environment) | meshing wire cross-sections |
+| PyAMG (the `pyamg` Python package, installed into the virtual environment) | the multigrid preconditioner of the 3D crossover solve |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which lists every cell, corner, arc and part that is not built or not met yet.
 
@@ -47,6 +48,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `ovlet check cuts signoff/pending` | run every candidate cut of every output in one deck with the whole cell and fail where the cell table's cut is not the one with the fewest transistors within 1 %; `--report` writes `reports/cuts.md` |
 | `ovlet cap --layer Metal2` | Maxwell matrix, ground and coupling per length in aF/µm of a line with neighbours on a layer of the stack; `--width`, `--spacing`, `--neighbours`, `--upper` with `--offset` for a line on the layer above, or `--file` for a cross-section in TOML; `--length` adds totals in fF and the resistance |
 | `ovlet cap --report reports/wire-capacitance.md` | write the report of the solver's closed forms, convergence, the routing layers and the comparison with the first reference document |
+| `ovlet cap --file crossover.toml` | two lines crossing on adjacent layers, from `[lower]` and `[upper]` tables: each line's per-length value, the excess that the crossing adds to its self-capacitance, and the coupling; `--level N` solves one mesh level only |
+| `make crossover-report` | the offline 3D convergence study, `reports/crossover.md`, and the converged values in `tests/cases/crossover_converged.json` |
 | `ovlet check pending signoff/pending` | refuse a pending list that names an accuracy gate |
 | `ovlet check coupled-net signoff/pending` | compare the coupled-net delay with direct ngspice runs, and OpenSTA's delay on the written SPEF with both, and fail on a missed bound or on a refusal with no pending row. `--kinds` and `--geometry` narrow it, and `--report` writes the report |
 | `ovlet check unseen signoff/pending --corner K` | compare the written ECSM and NLDM delay and slew with direct ngspice runs at points that no characterisation simulated, and fail on an error above 5 % or 2 ps or on a cell, corner or arc that the written files lack with no pending row. `--cell`, `--arc` and `--points` narrow it, and `--csv` writes every comparison |
