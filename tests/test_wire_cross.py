@@ -7,6 +7,7 @@ import pytest
 from ovlet.wire import cross as cross_module
 from ovlet.wire.cross import (Box, CrossError, CrossResult, Crossover, converge, extract_crossover, graded, halve,
                               kit_crossover, kuhn, settle_margin, solve_blocks, solve_crossover)
+from ovlet.wire.cross_report import converged_record
 from ovlet.wire.extract import LIMIT, ConvergenceError, extract
 from ovlet.wire.fem import EPSILON_0, FieldError, Multigrid, simplex_gradients, stiffness
 from ovlet.wire.section import Line, Section, uniform
@@ -241,6 +242,14 @@ def test_refinement_stops_at_the_first_level_within_the_limit(monkeypatch):
     assert steps[-1][1][1] == pytest.approx(0.49 / 101.49)
 
 
+def test_refinement_goes_on_past_a_change_just_over_the_limit(monkeypatch):
+    # 100 -> 100.51 moves 0.507 %, 100.51 -> 100.99 moves 0.475 %
+    calls = _scripted(monkeypatch, [100.0, 100.51, 100.99])
+    result, _ = converge(plain())
+    assert [call[1] for call in calls] == [0, 1, 2]
+    assert result.level == 2
+
+
 def test_refinement_that_never_settles_raises(monkeypatch):
     _scripted(monkeypatch, [100.0, 102.0, 104.0, 106.0])
     with pytest.raises(ConvergenceError, match="mesh levels"):
@@ -255,6 +264,24 @@ def test_a_given_margin_skips_the_domain_rule(monkeypatch):
 
 
 # the coarse solve against the committed study
+
+def _level(value, level):
+    return CrossResult(["lower", "upper"], np.array([[value + 100.0, -value], [-value, value + 50.0]]), np.eye(2),
+                       (1.0, 1.0), (100.0, 50.0), level=level)
+
+
+def test_study_record_takes_the_coarse_distance_from_the_finest_level():
+    rows = [(_level(20.0, 0), 0.3, None), (_level(11.0, 1), 0.3, ("coupling", 0.8)),
+            (_level(10.0, 2), 0.5, ("coupling", 0.1))]
+    record = converged_record("case", plain(), rows)
+    assert record["level"] == 2
+    assert record["converged"] == {"excess lower": 10.0, "excess upper": 10.0, "coupling": 10.0}
+    assert record["coarse_difference"] == {"excess lower": 10.0, "excess upper": 10.0, "coupling": 10.0}
+    assert record["changes"] == [0.8, 0.1]
+    # a coarse level below the finest gives the same distance
+    rows[0] = (_level(1.0, 0), 0.3, None)
+    assert converged_record("case", plain(), rows)["coarse_difference"]["coupling"] == 9.0
+
 
 def test_coarse_solve_against_the_converged_study(stack):
     record = json.loads(CONVERGED.read_text())

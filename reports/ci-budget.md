@@ -6,20 +6,23 @@ The figures come from runs of `.ci/run` on 2026-12-21, each in a fresh clone of 
 |---|---|---|---|---|---|
 | before the sample shrank | 56e4b13 (the lock with the 1.5 V corners, nothing else changed since 18accad) | 0 and 1 | ngspice runs of other work on cores 2 to 7 throughout | 56 min 51 s | exit 0, SIGNOFF OPEN |
 | after the sample shrank, before the four-load recordings | ce37837 | 6 and 7 | the recording run on cores 0, 1, 4 and 5 | 37 min 52 s | exit 0, SIGNOFF OPEN |
-| this record | f9a55d3 | 0 and 1 | none of this project's | 35 min 18 s | exit 0, 1,743 tests passed, coupled-net 0 problems, SIGNOFF OPEN, faults 4 of 4 |
+| after the sample shrank | f9a55d3 | 0 and 1 | none of this project's | 35 min 18 s | exit 0, 1,743 tests passed, coupled-net 0 problems, SIGNOFF OPEN, faults 4 of 4 |
+| this record, with the 3D crossover | 3c4fefe | 0 and 1 | the crossover command's end-to-end run on core 6 for the first 12 minutes | 24 min 13 s | exit 0, 1,789 tests passed, coupled-net 0 problems, SIGNOFF OPEN, faults 4 of 4 |
 
-| Step | Budget | f9a55d3 | 56e4b13 |
-|---|---|---|---|
-| Install (fresh virtual environment) | 2 min | 42 s | 39 s |
-| Unit and simulation tests | 6 min | 5 min 10 s (1,743 tests) | 4 min 24 s (1,563 tests) |
-| Fixed sample, empty cache | 11 min | 9 min 20 s (five cell-corners) | 25 min 6 s (six cell-corners) |
-| Unseen-point check of the sample's clock arcs, empty cache (`make unseen`) | 4 min | 2 min 45 s (five arcs) | 6 min 3 s (six arcs) |
-| Rebuild of one arc's stage recordings (`make recordings-rebuild`) | 1 min | 18 s (32 runs) | 13 s (24 runs) |
-| Coupled-net comparison with the OpenSTA cases, empty cache (`make coupled-net`) | 5 min | 3 min 13 s (295 cases) | 3 min 25 s (250 cases) |
-| ECSM playback of the listed delay arcs, empty cache (`make playback`) | 2 min | 1 min 23 s | 1 min 55 s |
-| Sign-off, whole, with the planted faults (`signoff run signoff/ovlet.toml`) | 14 min | 12 min 26 s | 15 min 6 s |
-| Pending list | | under 1 s | under 1 s |
-| Whole run | under 45 min | 35 min 18 s | 56 min 51 s |
+| Step | Budget | 3c4fefe | f9a55d3 | 56e4b13 |
+|---|---|---|---|---|
+| Install (fresh virtual environment) | 2 min | 27 s | 42 s | 39 s |
+| Unit and simulation tests | 6 min | 4 min 5 s (1,789 tests) | 5 min 10 s (1,743 tests) | 4 min 24 s (1,563 tests) |
+| Fixed sample, empty cache | 11 min | 6 min 3 s (five cell-corners) | 9 min 20 s (five cell-corners) | 25 min 6 s (six cell-corners) |
+| Unseen-point check of the sample's clock arcs, empty cache (`make unseen`) | 4 min | 1 min 39 s | 2 min 45 s (five arcs) | 6 min 3 s (six arcs) |
+| Rebuild of one arc's stage recordings (`make recordings-rebuild`) | 1 min | 11 s | 18 s (32 runs) | 13 s (24 runs) |
+| Coupled-net comparison with the OpenSTA cases, empty cache (`make coupled-net`) | 5 min | 2 min 28 s | 3 min 13 s (295 cases) | 3 min 25 s (250 cases) |
+| ECSM playback of the listed delay arcs, empty cache (`make playback`) | 2 min | 1 min 2 s | 1 min 23 s | 1 min 55 s |
+| Sign-off, whole, with the planted faults (`signoff run signoff/ovlet.toml`) | 14 min | 8 min 18 s | 12 min 26 s | 15 min 6 s |
+| Pending list | | under 1 s | under 1 s | under 1 s |
+| Whole run | under 45 min | 24 min 13 s | 35 min 18 s | 56 min 51 s |
+
+The crossover adds 36 tests to the unit step (`tests/test_wire_cross.py` and the crossover cases of `tests/test_wire_cli.py`), which took 8 s together in the work tree. Its coarse solve in CI, Metal1 under Metal2 at mesh level 0, takes under a second. Every step of 3c4fefe ran faster than the same step of f9a55d3, sign-off by 4 min 8 s, with the same sample and the same items. The run of f9a55d3 had no other work of this project on the machine, so the difference is not explained by this project's load, and the budgets stay as they were.
 
 The run of 56e4b13 shared the machine with other simulation work on six cores, and its sign-off took 2 min 40 s longer than the one of f9a55d3, which had the machine to itself. Its other steps moved by less than a minute each between runs, so the 21 min 33 s between the two records comes mostly from the smaller sample (15 min 46 s) and the unseen check of its clock arcs (3 min 18 s).
 
@@ -49,4 +52,4 @@ Sign-off of f9a55d3 judged 30 cell-corners and the three 1.5 V corners that have
 
 ## Room left
 
-The run of f9a55d3 leaves 9 min 42 s to the 45 minutes and 24 min 42 s to the 60 minutes. The three 1.5 V corners add a cell-corner each to the sample, about 1 to 3.5 minutes each at today's tables, three unseen-point runs of 25 to 40 s, and 18 more cell-corners to sign-off, about 7 minutes if they run as fast as the five written corners. The resistive matrix is not measured yet.
+The run of f9a55d3 left 9 min 42 s to the 45 minutes and 24 min 42 s to the 60 minutes. The run of 3c4fefe left 20 min 47 s and 35 min 47 s, and the smaller of the two records is the one to plan with. The three 1.5 V corners add a cell-corner each to the sample, about 1 to 3.5 minutes each at today's tables, three unseen-point runs of 25 to 40 s, and 18 more cell-corners to sign-off, about 7 minutes if they run as fast as the five written corners. The resistive matrix is not measured yet.
