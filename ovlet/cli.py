@@ -784,10 +784,9 @@ def cmd_cap(args, argv):
 
 
 def _cap_crossover(crossover, title, args):
-    from ovlet.wire.cross import extract_crossover, solve_crossover
-    from ovlet.wire.extract import Extraction, extract
+    from ovlet.wire.cross import extract_crossover, line_per_length, solve_crossover
+    from ovlet.wire.extract import Extraction
     from ovlet.wire.report import crossover_text
-    from ovlet.wire.section import Section
 
     if args.level is not None:
         if args.level < 0:
@@ -797,8 +796,7 @@ def _cap_crossover(crossover, title, args):
         extraction = Extraction(solve_crossover(crossover, args.level))
     else:
         extraction = extract_crossover(crossover)
-    per_length = {line.name: extract(Section([line], crossover.bands)).result.total(line.name)
-                  for line in (crossover.lower, crossover.upper)}
+    per_length = line_per_length(crossover)
     print(title)
     for line in crossover_text(extraction, per_length, args.length):
         print(line)

@@ -322,6 +322,12 @@ def extract_crossover(crossover, limit=LIMIT):
     return extract.extract(crossover, limit, solver=solve_crossover)
 
 
+def line_per_length(crossover):
+    """Each line's self-capacitance per length alone, from the 2D solver's converged extraction, in aF/um."""
+    return {line.name: extract.extract(Section([line], crossover.bands)).result.total(line.name)
+            for line in (crossover.lower, crossover.upper)}
+
+
 def kit_crossover(stack, lower, upper, lower_width=None, upper_width=None, names=("lower", "upper"), margin=None):
     """Two lines of the kit's stack crossing at the origin, at minimum width by default."""
     lower_width = stack.layer(lower).min_width if lower_width is None else lower_width

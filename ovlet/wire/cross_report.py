@@ -6,10 +6,10 @@ import time
 from pathlib import Path
 
 from ovlet import __version__
-from ovlet.wire.cross import Crossover, LEVELS, kit_crossover, settle_margin, solve_crossover
-from ovlet.wire.extract import LIMIT, extract, worst_change
+from ovlet.wire.cross import Crossover, LEVELS, kit_crossover, line_per_length, settle_margin, solve_crossover
+from ovlet.wire.extract import LIMIT, worst_change
 from ovlet.wire.report import _table
-from ovlet.wire.section import Line, Section, uniform
+from ovlet.wire.section import Line, uniform
 from ovlet.wire.stack import kit_stack
 
 CASES = (("Metal1", "Metal2"), ("Metal2", "Metal3"))
@@ -131,8 +131,7 @@ def crossover_report(command, record_path=None):
         name = f"{lower} under {upper}"
         crossover = kit_crossover(stack, lower, upper)
         crossover, margins, rows = study(crossover)
-        per_length = {line.name: extract(Section([line], crossover.bands)).result.total(line.name)
-                      for line in (crossover.lower, crossover.upper)}
+        per_length = line_per_length(crossover)
         out += [f"## {name}", ""] + _case_rows(crossover, margins, rows, per_length)
         records.append(converged_record(name, crossover, rows))
 
@@ -149,7 +148,7 @@ def crossover_report(command, record_path=None):
     crossover, margins, rows = study(one_dielectric())
     finest = rows[-1][0]
     lower = crossover.lower
-    per_length = extract(Section([lower], crossover.bands)).result.total(lower.name)
+    per_length = line_per_length(crossover)[lower.name]
     length = finest.lengths[0]
     out += _table(["Ovlet value", "Value"], [
         ("per-length self-capacitance of line 1, 2D solver (fF/um)", f"{per_length / 1000:.4f}"),
