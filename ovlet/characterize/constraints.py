@@ -196,9 +196,13 @@ class PointTask:
     search: Search | None = None
     reference: dict | None = None
     value: float | None = None
+    start: tuple | None = None
 
     @property
     def after(self):
+        # a search given its own start waits on nothing
+        if self.start is not None:
+            return []
         return prerequisites(self.point)
 
     @property
@@ -297,7 +301,9 @@ def run_searches(tasks, simulate, probe_point, guess_of, on_round=None):
             table = found.setdefault(_table_key(task), {})
             if any(point not in table for point in task.after):
                 continue
-            if task.after:
+            if task.start is not None:
+                guess, step = task.start
+            elif task.after:
                 guess, step = start_of(task.point, table, task.index)
             else:
                 guess, step = guess_of(task), FIRST_STEP_NS

@@ -722,6 +722,25 @@ class Characterizer:
         return {"key": point_key(self.context, deck, request),
                 "label": f"{cell} {task.label} value {value:.6g} ns", "deck": deck, "vdd": vdd, **request}
 
+    def constraint_task(self, cell, constraint, edge, side, point, slews, index=None):
+        """A search or probe of one side state at one point; timed when its probes move the outputs."""
+        least = probes.LEAST_PULSE_NS if constraint.kind in constraints.PULSES else None
+        task = constraints.PointTask(constraint, edge, side, point, slews, index, least)
+        probe = self.probe(cell, task, constraints.FIRST_GUESS_NS[constraint.kind])
+        task.timed = probe.targets != probe.outputs
+        return task
+
+    def _simulate_probes(self, points):
+        unique = list({p["key"]: p for p in points}.values())
+        return self.runner.run(self.runner.split(sorted(unique, key=lambda p: p["deck"][:120])))
+
+    def _run_searches(self, cell, tasks):
+        progress = self.runner.progress
+        return constraints.run_searches(
+            tasks, self._simulate_probes, lambda task, value: self.probe_point(cell, task, value),
+            lambda task: constraints.FIRST_GUESS_NS[task.constraint.kind],
+            lambda table, *counts: progress.searches(f"{cell} {self.corner_name} {table}", *counts))
+
     def constraint_tables(self, cell, chosen, result):
         """Search every point of the chosen constraints together, a probe of each search a round."""
         kit_cell = self.kit.cell(cell, self.corner_name)
@@ -731,7 +750,6 @@ class Characterizer:
         tasks = []
         for constraint in chosen:
             pulse = constraint.kind in constraints.PULSES
-            least = probes.LEAST_PULSE_NS if pulse else None
             index = (list(index_1),) if pulse else (list(index_1), list(index_2))
             for side in constraint.sides:
                 for edge in constraint.edges:
@@ -740,21 +758,8 @@ class Characterizer:
                     else:
                         grid_points = [((i, j), (s, r)) for i, s in enumerate(index_1) for j, r in enumerate(index_2)]
                     for point, slews in grid_points:
-                        task = constraints.PointTask(constraint, edge, side, point, slews, index, least)
-                        # a probe whose outputs must move is timed against an ample-margin one
-                        probe = self.probe(cell, task, constraints.FIRST_GUESS_NS[constraint.kind])
-                        task.timed = probe.targets != probe.outputs
-                        tasks.append(task)
-
-        def simulate(points):
-            unique = list({p["key"]: p for p in points}.values())
-            return self.runner.run(self.runner.split(sorted(unique, key=lambda p: p["deck"][:120])))
-
-        progress = self.runner.progress
-        rounds = constraints.run_searches(
-            tasks, simulate, lambda task, value: self.probe_point(cell, task, value),
-            lambda task: constraints.FIRST_GUESS_NS[task.constraint.kind],
-            lambda table, *counts: progress.searches(f"{cell} {self.corner_name} {table}", *counts))
+                        tasks.append(self.constraint_task(cell, constraint, edge, side, point, slews, index))
+        rounds = self._run_searches(cell, tasks)
 
         for constraint in chosen:
             pulse = constraint.kind in constraints.PULSES
