@@ -43,9 +43,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: demo test venv unit sample unseen coupled-net signoff pending clean characterize unseen-all fault-q-driver wire-report crossover-report \
+.PHONY: demo test venv unit sample unseen coupled-net signoff pending clean characterize unseen-all constraints-all fault-q-driver wire-report crossover-report \
 	coupled-net-report check-miller check-opensta playback fault-ecsm-swap check-playback-flop recordings \
-	recordings-rebuild cuts update
+	recordings-rebuild cuts update constraint-index
 
 demo: venv
 	$(OVLET)
@@ -146,6 +146,14 @@ characterize: venv
 		--report reports/characterization-$(CORNER).md
 	$(foreach cell,$(SAMPLE_$(CORNER)),$(call sample_views,$(cell),$(CORNER)))
 
+# offline run that grows the constraint index of every cell's committed model
+# at one corner (CORNER=ss) where interpolation misses, and writes its report
+# and the corner's sample view again
+constraint-index: venv
+	$(OVLET) characterize $(foreach cell,$(CELLS),--cell $(cell)) --corner $(CORNER) --update constraints \
+		--jobs $(JOBS) --out . --report reports/constraint-index-$(CORNER).md
+	$(foreach cell,$(SAMPLE_$(CORNER)),$(call sample_views,$(cell),$(CORNER)))
+
 # offline run that makes some parts of one cell's committed models again at
 # every corner (CELL=sg13g2_sdfrbp_1 PARTS='energy:D energy:SCD') and keeps
 # the rest of each file, then writes the cell's sample view again
@@ -159,6 +167,14 @@ unseen-all: venv
 	rm -rf build/unseen-all
 	$(foreach corner,$(CORNERS),$(OVLET) check unseen signoff/pending --corner $(corner) --jobs $(JOBS) \
 		--cache build/unseen-all/cache --run-root build/unseen-all --csv build/unseen-all/$(corner).csv
+	)
+
+# every constraint and pulse-width table of every cell and corner, searched
+# at points off its written index
+constraints-all: venv
+	rm -rf build/constraints-all
+	$(foreach corner,$(CORNERS),$(OVLET) check constraints signoff/pending --corner $(corner) --jobs $(JOBS) \
+		--cache build/constraints-all/cache --run-root build/constraints-all --csv build/constraints-all/$(corner).csv
 	)
 
 # offline run that makes the committed stage recordings ecsm/<corner>/<cell>.stage.json

@@ -132,7 +132,7 @@ The slew index is the kit's seven points and 0.01 ns. The load index is the kit'
 
 The time step limit ``tmax`` is 20 ps, or 5 ps and 10 ps for the families whose outputs follow a slow input closely (the clock gate, and the latch's reset assertion and release). The point of largest slew and smallest load is then repeated in every side state with ``tmax`` halved. If any crossing moves by more than 0.2 ps, the whole table, refinement included, is simulated again at the halved step and repeated at half of that, at most twice. A table that still moves is refused. The step each table took is written to the ECSM file as ``tmax_ps``, and a run with ``--index-from`` takes it from there. A table of a file written before ``tmax_ps`` was recorded ran at its family's step. The report lists every repeat with its step, and the notes name each table that ran again.
 
-The offline run of a corner (``make characterize CORNER=<corner>``) makes its committed files and ``reports/characterization-<corner>.md``. CI rebuilds the fixed sample with ``--index-from .``, which takes each table's index from the committed ECSM file and skips the midpoint rounds.
+The offline run of a corner (``make characterize CORNER=<corner>``) makes its committed files and ``reports/characterization-<corner>.md``. CI rebuilds the fixed sample with ``--index-from .``, which takes each delay table's index from the committed ECSM file and skips the midpoint rounds, and replays the recorded rounds of each constraint table.
 
 Unseen points
 -------------
@@ -160,7 +160,7 @@ In the offline runs of every table at the five corners (``reports/characterizati
 Constraints
 -----------
 
-Every constraint table is indexed by the kit's 4 × 4 constraint index of the cell (0.0186, 0.51636, 1.263 and 2.5074 ns), the constrained pin's slew first and the related pin's second. A pulse width is indexed by its own pin's slew. Each point is a search for the smallest value that passes, and each probe of a search is one transient whose outcome (the stored value, the output's 50 % crossing, its excursion from the starting rail and how far it falls back after reaching the other rail) is data and never an error. A probe whose reference edge is missing, or whose outputs do not start at the rails that its sequence wrote, is a deck error and stops the run.
+Every constraint table starts from the kit's 4 × 4 constraint index of the cell (0.0186, 0.51636, 1.263 and 2.5074 ns), the constrained pin's slew first and the related pin's second, and its index then grows where interpolation misses (Constraint index, below). A pulse width is indexed by its own pin's slew. Each point is a search for the smallest value that passes, and each probe of a search is one transient whose outcome (the stored value, the output's 50 % crossing, its excursion from the starting rail and how far it falls back after reaching the other rail) is data and never an error. A probe whose reference edge is missing, or whose outputs do not start at the rails that its sequence wrote, is a deck error and stops the run.
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +230,18 @@ The first probe lies at the guess and the second one step towards the limit, a q
 
 The previous search narrowed a 30 % bracket with regula falsi in Illinois form and stopped after 8 probes, taking the passing end of whatever bracket it had, and most points reached that count first with brackets of up to 36 ps. Its hold and removal searches of sg13g2_dfrbpq_1 at tt were run again with their probe histories kept (80 searches, 646 ngspice runs with the ample-margin references), and they show the cause. A hold or removal probe either keeps Q within about 0.1 % of its rail (a margin of 4.4 to 6.3) or loses it outright (an excursion of the whole swing, −2.3 every time), so the margin says nothing about the distance to the limit. Regula falsi between two such plateaus lands about a third of the way in from the failing end, and with a limit near the passing end it crept up from the failing side by a third of the bracket per probe. In the same run of its setup, recovery and CLK pulse-width searches (56 searches, 468 runs) the probes had usable margins once they stored, but those that did not store had none, and where the 30 % bracket missed the limit most of the 8 probes went on extending it.
 
-A search that reaches its limit of 20 probes without a bracket of 1 ps raises, as does a pass below a fail or a pulse that passes at 1 ps, and no table is written. The limit was set from the most that any search of the six cells at tt took when the search was written (14, for the high CLK pulse of sg13g2_lgcp_1 at 0.51636 ns), with a margin of six. In the runs of all five corners (``reports/characterization-<corner>.md``) no search took more than 14 either. Each report also gives the probes of every table (mean and most) and its widest final bracket.
+A search that reaches its limit of 20 probes without a bracket of 1 ps raises, as does a pass below a fail or a pulse that passes at 1 ps, and no table is written. The limit was set from the most that any search of the six cells at tt took when the search was written (14, for the high CLK pulse of sg13g2_lgcp_1 at 0.51636 ns), with a margin of six. In the runs of all five corners (``reports/characterization-<corner>.md``) no search took more than 14 either, and in the growth of the tt and ss tables (``reports/constraint-index-<corner>.md``) none took more than 15. Each report also gives the probes of every table (mean and most) and its widest final bracket.
+
+Constraint index
+~~~~~~~~~~~~~~~~
+
+STA reads a constraint table bilinearly between its points (a pulse width linearly), and the limits bend most over the kit's first interval, 0.0186 to 0.51636 ns. Once the kit's points are searched, each table is probed at the positions that the delay tables use: the midpoint of every interval and, where its ends differ by more than 3 to 1, its geometric midpoint, on every grid line of the other axis. At each position one probe a side state runs at the interpolated value plus half of the bound (5 % or 2 ps, whichever is larger), and a timed kind runs its ample-margin probe beside it. A probe that fails shows that the table is optimistic there by more than half of the bound, and its position joins that axis of the index. Every new point of the grid is then searched in every side state, starting from the interpolated value with a first step of the bound. This repeats at most five more times, and a table that still misses is refused. A table that lies above its limit between points is safe, so only this side is probed.
+
+The ECSM file records the points each round added (``rounds``). CI's rebuild with ``--index-from`` searches the kit's points, replays those rounds with no probe between points, and refuses a table whose rounds do not give the committed index. Each added point therefore starts from the same guess as in the run that made it.
+
+``ovlet characterize --update constraints`` grows the index of every constraint table of a model already under ``--out``, from the points the file holds, and writes nothing else of the file again. A whole characterisation grows it the same way after its searches. The committed tables at tt and ss are grown (``reports/characterization.md``), and those at ff, sf and fs still hold the kit's index and stand on ``signoff/pending``.
+
+``tests/test_constraint_offgrid.py`` holds twelve tables of the written Liberty to searches at points on no index line: the geometric midpoint of the first interval on both axes, the midpoint of the last, or one of the two mixed points. Each point is searched in every side state from the Liberty's value, and the largest value is the limit. A point fails when the Liberty lies below it by more than 5 % or 2 ps. ``ovlet check constraints`` (``make constraints-all``) runs the same comparison at all four points of every table of every cell and corner.
 
 Energy and leakage
 ------------------
@@ -370,7 +381,7 @@ The internal energy of an output arc comes from the supply charge of each delay 
 Files
 -----
 
-``ecsm/<corner>/<cell>.json`` holds the header units, the fractions, the pin capacitances and one record a table: pin, related pin, ``timing_type``, ``timing_sense``, ``when``, input and output edge, the two indices (ns and pF), the crossing times in ns, the ``tmax`` of its runs in ps and, for a conditional arc, the side state taken at each point. Interpolation is bilinear in slew and load on each fraction, after which the times are made monotonic in voltage. A point outside the grid is refused. The file also holds the constraint tables (values in ns, the probes each search took, the side state taken), the energy tables in fJ and the leakage of each state in pW, and ``ovlet liberty`` writes the Liberty from this file alone.
+``ecsm/<corner>/<cell>.json`` holds the header units, the fractions, the pin capacitances and one record a table: pin, related pin, ``timing_type``, ``timing_sense``, ``when``, input and output edge, the two indices (ns and pF), the crossing times in ns, the ``tmax`` of its runs in ps and, for a conditional arc, the side state taken at each point. Interpolation is bilinear in slew and load on each fraction, after which the times are made monotonic in voltage. A point outside the grid is refused. The file also holds the constraint tables (values in ns, the probes each search took, the side state taken and the index points that each refinement round added), the energy tables in fJ and the leakage of each state in pW, and ``ovlet liberty`` writes the Liberty from this file alone.
 
 ``ovlet characterize --update energy:<pin>`` makes the energy groups of one input pin again and writes them into the model that ``ecsm/<corner>/<cell>.json`` under ``--out`` already holds. The groups take the place of the pin's old ones, and every other record of the file is written back as it was read, byte for byte. The run takes the slew index from the file's delay tables and the leakage from its states, as a whole characterisation does, so a group made again by an unchanged deck comes out equal to the last digit. A file that is missing or cannot be read, that does not name its generator or that lacks a group to be kept is refused, and nothing is written. Only a pin that is no arc's related pin can be updated (D of the three flops, SCD and SCE of the scan flop and GATE of the clock gate), because an arc's output energy is taken less its related pin's energy. The generator line keeps the command that made the file and adds the update (``generated by ovlet characterize --cell sg13g2_sdfrbp_1 --corner tt (ovlet 0.1.0), pin energy of D and SCD updated by ovlet characterize --cell sg13g2_sdfrbp_1 --corner tt --update energy:D --update energy:SCD (ovlet 0.1.0)``), and the Liberty is then written from the file with that line, as after a whole run. ``make update CELL=<cell> PARTS='energy:D energy:SCD'`` runs the update at every corner and writes the cell's sample view again. The committed models of sg13g2_sdfrbp_1 took SCE into the groups of D and SCD this way, from an empty cache, with 48 points in 22 to 27 s on two workers a corner, against 6,200 to 7,600 s for the whole cell (``reports/characterization-<corner>.md``).
 

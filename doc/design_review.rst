@@ -269,6 +269,26 @@ The review of the next release worked the plan's resistive loads with effective 
      - Not built yet. The Dask run is to have an empty cache of its own and simulate exactly the table's points.
      - pending ``release:dask-executor``
 
+Faults found after the reviews
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 7 35 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 23
+     - Constraint tables were optimistic between the kit's index points.
+     - sg13g2_dfrbp_2 removal at ss, 0.098 ns: −190.1 ps written, −178.3 ps searched.
+     - high
+     - Each constraint index grows where interpolation misses.
+     - ``test_constraint_offgrid.py``, ``test_constraint_refine.py``
+
 Suspected and not shown by the review of the next release
 ---------------------------------------------------------
 

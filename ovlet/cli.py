@@ -7,7 +7,7 @@ from pathlib import Path
 
 import ovlet
 from ovlet import __version__
-from ovlet.characterize import search
+from ovlet.characterize import grid, search
 from ovlet.characterize.cells import CELLS, spec
 from ovlet.kit import CORNERS, Kit, KitError
 from ovlet.models import default_models, ecsm
@@ -165,7 +165,8 @@ def write_report(path, reports, argv, cores, wall):
     searches = [(item["cell"], row) for item in reports for row in item["searches"]]
     if searches:
         lines += ["", "## Constraint searches", "",
-                  f"Each point starts from the table's finished points and is narrowed by the ITP method to a "
+                  f"Each point of the kit's index starts from the table's finished points, and a point added to "
+                  f"the index starts from the table's interpolated value. Each is narrowed by the ITP method to a "
                   f"bracket of at most {1e3 * search.TOLERANCE_NS:g} ps within {search.PROBES} probes. The value "
                   f"is the passing end of that bracket. Timed kinds run one more probe with ample margin as the "
                   f"push-out reference, which the counts leave out.", "",
@@ -180,6 +181,22 @@ def write_report(path, reports, argv, cores, wall):
             lines.append(f"| {cell} | {table} | {side} | {len(rows)} | {min(values):.1f} | {max(values):.1f} "
                          f"| {sum(counts) / len(counts):.1f} | {max(counts)} "
                          f"| {max(row['bracket_ps'] for row in rows):.2f} |")
+    grown = [(item["cell"], row) for item in reports for row in item.get("constraint_rounds", [])]
+    if grown:
+        lines += ["", "## Constraint index", "",
+                  f"Each round probes every table between its points, at each side state, at the interpolated "
+                  f"value plus {grid.REFINE_SHARE:g} of the 5 % or 2 ps bound. A probe that fails adds its "
+                  f"off-grid coordinate to the index, and every new point of the grid is searched. A round of a "
+                  f"rebuild replays the points that the committed table recorded and runs no check.", "",
+                  "| Cell | Table | Round | Grid | Checks | Failed | Added constrained (ns) | Added related (ns) |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for cell, row in grown:
+            size = " x ".join(str(n) for n in row["grid"])
+            checks = "" if row["checks"] is None else row["checks"]
+            failed = "" if row["failed"] is None else row["failed"]
+            lines.append(f"| {cell} | {row['table']} | {row['round']} | {size} | {checks} | {failed} "
+                         f"| {', '.join(f'{x:g}' for x in row['added_1'])} "
+                         f"| {', '.join(f'{x:g}' for x in row['added_2'])} |")
     energy = [item for item in reports if item.get("leakage")]
     if energy:
         lines += ["", "## Leakage", "",
@@ -237,14 +254,17 @@ def write_liberty(kit, cell, corner, ecsm_path, lib_path, generator):
 
 
 def update_parts(cell, names):
-    """Pins whose energy groups --update names (energy:D), in the order given."""
+    """Parts that --update names (energy:D, constraints), in the order given."""
     from ovlet.characterize.run import updatable_pins
 
-    parts = [f"energy:{pin}" for pin in updatable_pins(spec(cell))]
+    parts = [f"energy:{pin}" for pin in updatable_pins(spec(cell))] + ["constraints"]
     for name in names:
         if name not in parts:
             raise CommandError(f"{cell} has no part {name} to update; its parts are {', '.join(parts)}", status=2)
-    return [name.split(":", 1)[1] for name in dict.fromkeys(names)]
+    chosen = list(dict.fromkeys(names))
+    if "constraints" in chosen and len(chosen) > 1:
+        raise CommandError("--update constraints is made alone, without energy parts", status=2)
+    return chosen
 
 
 def merge_energy(cell_spec, records, fresh, pins, path):
@@ -275,11 +295,14 @@ def merge_energy(cell_spec, records, fresh, pins, path):
     return power + [item for item in records if "related_pin" in item]
 
 
-def update_model(kit, characterizer, cell, corner, pins, root):
-    """Make the energy groups of pins again and write them into the cell's model under root.
+def update_model(kit, characterizer, cell, corner, parts, root):
+    """Make the named parts again and write them into the cell's model under root.
 
-    Every other record of the file is written back as it was read, and its
-    generator line names the run that made the file and this one.
+    Energy parts make those pins' energy groups again. The constraints part
+    grows the index of every constraint table where interpolation misses and
+    keeps every point the file holds. Every other record of the file is
+    written back as it was read, and its generator line names the run that
+    made the file and this one.
     """
     ecsm_path, lib_path = _paths(root, cell, corner)
     model = load_model(ecsm_path.parent.parent, cell, corner)
@@ -288,11 +311,17 @@ def update_model(kit, characterizer, cell, corner, pins, root):
     if not comment.startswith("generated by "):
         raise CommandError(f"the model {ecsm_path} does not name its generator, so it cannot be updated; "
                            f"make it again with: {make_command(cell, corner, ecsm_path.parent.parent)}")
-    result = characterizer.update_pin_energy(cell, pins, model)
-    record["power"] = merge_energy(spec(cell), record.get("power", []), [t.to_json() for t in result.power],
-                                   pins, ecsm_path)
-    update = _generator("characterize", cell, corner, updates=[f"energy:{pin}" for pin in pins])
-    record["comment"] = f"{comment}, pin energy of {' and '.join(pins)} updated by {update}"
+    update = _generator("characterize", cell, corner, updates=parts)
+    if parts == ["constraints"]:
+        result = characterizer.update_constraints(cell, model)
+        record["constraints"] = [table.to_json() for table in result.constraints]
+        record["comment"] = f"{comment}, constraint index grown by {update}"
+    else:
+        pins = [part.split(":", 1)[1] for part in parts]
+        result = characterizer.update_pin_energy(cell, pins, model)
+        record["power"] = merge_energy(spec(cell), record.get("power", []), [t.to_json() for t in result.power],
+                                       pins, ecsm_path)
+        record["comment"] = f"{comment}, pin energy of {' and '.join(pins)} updated by {update}"
     ecsm.write_record(ecsm_path, record)
     write_liberty(kit, cell, corner, ecsm_path, lib_path, record["comment"].removeprefix("generated by "))
     return result, (ecsm_path, lib_path)
@@ -366,6 +395,7 @@ def cmd_characterize(args, argv):
                     "seconds": round(time.time() - started, 1),
                     "refinement": result.refinement, "repeats": result.repeats,
                     "sides": result.sides, "notes": result.notes, "searches": result.searches,
+                    "constraint_rounds": result.constraint_rounds,
                     "leakage": [] if args.update else result.leakage,
                     "files": [str(p) for p in paths],
                 })
@@ -491,6 +521,8 @@ def cmd_check(args, argv):
         return 1 if problems else 0
     if args.what == "unseen":
         return check_unseen(args, argv)
+    if args.what == "constraints":
+        return check_constraints(args, argv)
     if args.what == "cuts":
         return check_cuts(args, argv)
     return check_coupled_net(args, argv)
@@ -639,6 +671,58 @@ def check_unseen(args, argv):
         print(f"ovlet: {problem}", file=sys.stderr)
     print(f"unseen points: {len(missed)} outside the bound, {len(problems)} problems")
     return 1 if problems else 0
+
+
+def check_constraints(args, argv):
+    """Constraint and pulse-width tables of the written Liberty against searches off their index."""
+    from ovlet.characterize import offgrid
+    from ovlet.characterize.run import Characterizer
+    from ovlet.characterize.unseen import UnseenError, write_csv
+    from ovlet.spice.cache import Cache
+    from ovlet.spice.runner import Runner
+
+    cells = args.cell or sorted(CELLS)
+    check_cells(cells)
+    root = Path(args.models_root) if args.models_root else Path(ovlet.__file__).resolve().parent.parent
+    kit = Kit()
+    started = time.time()
+    runner = Runner(kit, workers=args.jobs, cache=Cache(args.cache) if args.cache else None,
+                    run_root=os.path.join(args.run_root or "build/constraints", "run"))
+    runner.progress = Progress.to(sys.stderr, True)
+    rows = []
+    try:
+        for corner in args.corner:
+            characterizer = Characterizer(kit, corner, runner)
+            requests = []
+            for cell in cells:
+                wanted = [(item.name, edge, None) for item in spec(cell).constraints for edge in item.edges]
+                try:
+                    requests += offgrid.plan(characterizer, root, cell, wanted)
+                except UnseenError as error:
+                    raise CommandError(str(error)) from None
+            rows += offgrid.run(requests, runner)
+    finally:
+        runner.close()
+
+    print(f"{'corner':6s} {'cell':16s} {'table':32s} {'edge':4s} {'kind':10s} {'point (ns)':18s} "
+          f"{'table (ps)':>10s} {'search (ps)':>11s}  share")
+    for row in rows:
+        where = "/".join(f"{x:g}" for x in row.point)
+        print(f"{row.corner:6s} {row.cell:16s} {row.table:32s} {row.edge:4s} {row.kind:10s} {where:18s} "
+              f"{row.model_ps:10.1f} {row.direct_ps:11.1f}  {row.optimism:.2f}")
+    top = offgrid.worst(rows)
+    print(f"worst: {top.label}, table {top.model_ps:.1f} ps against {top.direct_ps:.1f} ps, "
+          f"{top.optimism:.3f} of the bound")
+    missed = [row for row in rows if row.missed]
+    print(f"{len(rows)} points, {runner.simulated} probes simulated, {time.time() - started:.0f} s")
+    if args.csv:
+        write_csv(args.csv, rows, offgrid.CSV_COLUMNS)
+        print(f"wrote {args.csv}")
+    for row in missed:
+        print(f"ovlet: {row.label}: the table gives {row.model_ps:.1f} ps and a search {row.direct_ps:.1f} ps, "
+              f"optimistic by more than 5 % or 2 ps", file=sys.stderr)
+    print(f"constraints off the index: {len(missed)} optimistic beyond the bound")
+    return 1 if missed else 0
 
 
 def check_coupled_net(args, argv):
@@ -1001,23 +1085,27 @@ def build_parser():
     sub.set_defaults(handler=cmd_liberty)
 
     sub = commands.add_parser("check", help="own checks")
-    sub.add_argument("what", choices=["pending", "coupled-net", "unseen", "cuts"])
+    sub.add_argument("what", choices=["pending", "coupled-net", "unseen", "constraints", "cuts"])
     sub.add_argument("path", help="the pending list, signoff/pending")
     sub.add_argument("--kinds", help="coupled-net: classes to run, of miller,stage,driven,opensta (default: all)")
     sub.add_argument("--geometry", help="coupled-net: geometries to run, of coupling,ground,metal3 (default: all)")
     sub.add_argument("--report", help="coupled-net: write the Markdown report here")
-    sub.add_argument("--jobs", type=int, help="coupled-net: worker processes (default: one a core)")
-    sub.add_argument("--cache", help="coupled-net: result cache folder (default: $OVLET_CACHE or build/cache)")
-    sub.add_argument("--run-root", help="coupled-net, unseen: folder of the run folders "
-                     "(default: build/coupled or build/unseen)")
-    sub.add_argument("--corner", action="append", help=f"unseen: one of {' '.join(CORNERS)} (default: tt)")
-    sub.add_argument("--cell", action="append", help="unseen: cell name, repeatable (default: all six)")
+    sub.add_argument("--jobs", type=int, help="coupled-net, unseen, constraints: worker processes "
+                     "(default: one a core)")
+    sub.add_argument("--cache", help="coupled-net, unseen, constraints: result cache folder "
+                     "(default: $OVLET_CACHE or build/cache)")
+    sub.add_argument("--run-root", help="coupled-net, unseen, constraints: folder of the run folders "
+                     "(default: build/coupled, build/unseen or build/constraints)")
+    sub.add_argument("--corner", action="append", help=f"unseen, constraints: one of {' '.join(CORNERS)} "
+                     "(default: tt)")
+    sub.add_argument("--cell", action="append", help="unseen, constraints: cell name, repeatable "
+                     "(default: all six)")
     sub.add_argument("--arc", action="append", help="unseen: arc such as CLK->Q, repeatable (default: every arc "
                      "of the model)")
     sub.add_argument("--points", help="unseen: kinds of point, of centre,last,list (default: all)")
-    sub.add_argument("--models-root", help="unseen: folder that holds ecsm/ and lib/ (default: the committed "
-                     "files beside the package)")
-    sub.add_argument("--csv", help="unseen: write every comparison to this CSV file")
+    sub.add_argument("--models-root", help="unseen, constraints: folder that holds ecsm/ and lib/ (default: the "
+                     "committed files beside the package)")
+    sub.add_argument("--csv", help="unseen, constraints: write every comparison to this CSV file")
     sub.set_defaults(handler=cmd_check)
 
     sub = commands.add_parser("cap", help="capacitance per length of a wire cross-section")

@@ -140,3 +140,31 @@ def test_constraints_hold_between_their_points(rows):
         if found.missed:
             misses[key(case)] = (round(found.model_ps, 1), round(found.direct_ps, 1))
     misses_are_listed(misses, LISTED)
+
+
+def test_the_command_fails_without_a_liberty(tmp_path, capsys):
+    from ovlet import cli
+
+    code = cli.main(["check", "constraints", str(ROOT / "signoff" / "pending"), "--cell", "sg13g2_dlhq_1",
+                     "--models-root", str(tmp_path), "--cache", str(tmp_path / "cache"),
+                     "--run-root", str(tmp_path / "run")])
+    assert code == 1
+    assert "no Liberty" in capsys.readouterr().err
+
+
+def test_a_csv_row_names_the_point():
+    found = row(100.0, 94.0)
+    assert found.csv_row()[5:7] == ["0.098", "0.098"]
+    assert found.csv_row()[-2:] == ["-6.0000", "5.0000"]
+    assert len(found.csv_row()) == len(offgrid.CSV_COLUMNS)
+
+
+def test_a_pulse_width_has_no_mixed_point(kit):
+    from ovlet.characterize.run import Characterizer
+
+    characterizer = Characterizer(kit, "tt", None)
+    wanted = [("min_pulse_width:GATE", "rise", None)]
+    requests = offgrid.plan(characterizer, ROOT, "sg13g2_dlhq_1", wanted)
+    assert [request.kind for request in requests] == ["first", "last"]
+    with pytest.raises(UnseenError, match="no point first-last"):
+        offgrid.plan(characterizer, ROOT, "sg13g2_dlhq_1", [("min_pulse_width:GATE", "rise", ("first-last",))])

@@ -2,8 +2,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from ovlet.characterize import grid
 from ovlet.characterize.search import (FIRST_STEP_NS, STEP_FLOOR_NS, STEP_SHARE, BracketError, Outcome,
                                        Search)
+from ovlet.models.ecsm import bilinear
 
 # push-out as a share of the ample-margin delay, excursion and the band around
 # a rail that counts as stored, both as shares of the swing
@@ -146,6 +148,7 @@ class ConstraintTable:
     values: np.ndarray
     probes: np.ndarray
     sides: list = field(default_factory=list)
+    rounds: list = field(default_factory=list)
 
     def to_json(self):
         record = {
@@ -161,6 +164,8 @@ class ConstraintTable:
         record["probes"] = np.asarray(self.probes, dtype=int).tolist()
         if self.sides:
             record["sides"] = self.sides
+        if self.rounds:
+            record["rounds"] = self.rounds
         return record
 
     @classmethod
@@ -172,8 +177,18 @@ class ConstraintTable:
         probes = np.asarray(record["probes"], dtype=int)
         if probes.shape != shape:
             raise ValueError(f"constraint {record['timing_type']} of {record['pin']} has probe counts of the wrong shape")
+        rounds = list(record.get("rounds", []))
+        added = {"index_1": set(), "index_2": set()}
+        for step in rounds:
+            for axis in added:
+                added[axis] |= set(step.get(axis, []))
+        for axis, values_added in added.items():
+            if not values_added <= set(record.get(axis) or []):
+                raise ValueError(f"constraint {record['timing_type']} of {record['pin']} has rounds that add "
+                                 f"{axis} points its index lacks")
         return cls(record["pin"], record["related_pin"], record["timing_type"], record["edge"],
-                   list(record["index_1"]), record.get("index_2"), values, probes, list(record.get("sides", [])))
+                   list(record["index_1"]), record.get("index_2"), values, probes, list(record.get("sides", [])),
+                   rounds)
 
 
 @dataclass
@@ -200,7 +215,7 @@ class PointTask:
 
     @property
     def after(self):
-        # a search given its own start waits on nothing
+        # a point added by refinement starts from the interpolated table and waits on nothing
         if self.start is not None:
             return []
         return prerequisites(self.point)
@@ -362,3 +377,174 @@ def _table_key(task):
 
 def _side_key(side):
     return tuple(sorted((side or {}).items()))
+
+
+def check_value(estimate):
+    """Probe value that holds an interpolated limit to REFINE_SHARE of its bound on the unsafe side."""
+    return round(estimate + grid.allowed(estimate, grid.REFINE_SHARE), 6)
+
+
+def grid_points(index_1, index_2):
+    if index_2 is None:
+        return [(s,) for s in index_1]
+    return [(s, r) for s in index_1 for r in index_2]
+
+
+@dataclass
+class Refining:
+    """A constraint table and edge while its index grows.
+
+    Values (ns), side labels and probe counts are kept by point, a tuple of
+    index values: (constrained, related), or (constrained,) for a pulse width.
+    """
+
+    constraint: object
+    edge: str
+    index_1: list
+    index_2: list | None
+    values: dict
+    labels: dict
+    probes: dict
+    rounds: list = field(default_factory=list)
+
+    @classmethod
+    def from_table(cls, constraint, table):
+        shape = np.shape(table.values)
+        sides = np.asarray(table.sides, dtype=object) if table.sides else None
+        values, labels, probes = {}, {}, {}
+        for position, point in zip(np.ndindex(shape), grid_points(table.index_1, table.index_2)):
+            # values as the model file holds them, so a rebuild starts its added points from the same guesses
+            values[point] = round(float(table.values[position]), 6)
+            probes[point] = int(table.probes[position])
+            labels[point] = "" if sides is None else str(sides[position])
+        return cls(constraint, table.edge, [float(x) for x in table.index_1],
+                   None if table.index_2 is None else [float(x) for x in table.index_2],
+                   values, labels, probes, [dict(step) for step in table.rounds])
+
+    @property
+    def name(self):
+        return f"{self.constraint.name} {self.edge}"
+
+    @property
+    def shape(self):
+        return (len(self.index_1),) if self.index_2 is None else (len(self.index_1), len(self.index_2))
+
+    def array(self, source=None):
+        source = self.values if source is None else source
+        points = grid_points(self.index_1, self.index_2)
+        missing = [point for point in points if point not in source]
+        if missing:
+            raise ConstraintError(f"{self.name} has no value at {missing[0]}")
+        return np.array([source[point] for point in points]).reshape(self.shape)
+
+    def at(self, point):
+        """The table's interpolated value, linear in each axis as STA reads it."""
+        table = self.array()
+        if self.index_2 is None:
+            return float(np.interp(point[0], self.index_1, table))
+        return float(bilinear(self.index_1, self.index_2, table, *point))
+
+    def check_points(self):
+        if self.index_2 is None:
+            return [(s,) for s in grid.probe_positions(self.index_1)]
+        return [tuple(point) for point in grid.check_points(self.index_1, self.index_2)]
+
+    def positions(self, points):
+        """Index values that the off-grid coordinates of points would add, by axis."""
+        add_1, add_2 = set(), set()
+        for point in points:
+            if point[0] not in self.index_1:
+                add_1.add(point[0])
+            if len(point) > 1 and point[1] not in self.index_2:
+                add_2.add(point[1])
+        return sorted(add_1), sorted(add_2)
+
+    def grow(self, add_1, add_2):
+        """Add index values; returns each new point with its guess and first step, taken from the table before."""
+        if set(add_1) & set(self.index_1) or (add_2 and set(add_2) & set(self.index_2)):
+            raise ConstraintError(f"{self.name}: a point to add is already on the index")
+        if add_2 and self.index_2 is None:
+            raise ConstraintError(f"{self.name}: a pulse width has no related index")
+        index_1 = sorted(self.index_1 + list(add_1))
+        index_2 = None if self.index_2 is None else sorted(self.index_2 + list(add_2))
+        starts = []
+        for point in grid_points(index_1, index_2):
+            if point not in self.values:
+                guess = round(self.at(point), 6)
+                starts.append((point, guess, round(max(STEP_FLOOR_NS, grid.allowed(guess)), 6)))
+        step = {"index_1": [float(x) for x in add_1]}
+        if index_2 is not None:
+            step["index_2"] = [float(x) for x in add_2]
+        self.rounds.append(step)
+        self.index_1, self.index_2 = index_1, index_2
+        return starts
+
+    def table(self):
+        points = grid_points(self.index_1, self.index_2)
+        sides = []
+        if len(self.constraint.sides) > 1:
+            sides = np.array([self.labels[point] for point in points], dtype=object).reshape(self.shape).tolist()
+        return ConstraintTable(self.constraint.pin, self.constraint.related, self.constraint.timing_type, self.edge,
+                               list(self.index_1), None if self.index_2 is None else list(self.index_2),
+                               self.array(), self.array(self.probes).astype(int), sides,
+                               [dict(step) for step in self.rounds])
+
+
+def refine(states, check, search, replay=None, rounds=grid.REFINE_ROUNDS):
+    """Grow each table's index until its interpolation holds at every check point.
+
+    check takes (state, point, value) requests and returns, for each, whether
+    the probe at that value passed at every side state. A check point whose
+    probe fails adds its off-grid coordinate to that axis of the index.
+    search takes (state, point, guess, step) requests for every new point of
+    the grid and returns (value, label, probes) for each. With replay, a list
+    of each state's recorded rounds, no check runs and every round adds what
+    it recorded. Returns a row per table and round.
+    """
+    log = []
+    grown = set(range(len(states)))
+    for number in range(rounds + 1):
+        additions = []
+        if replay is None:
+            requests = [(state, point, check_value(state.at(point))) for state in states
+                        for point in state.check_points()]
+            passed = list(check(requests)) if requests else []
+            if len(passed) != len(requests):
+                raise ConstraintError(f"{len(requests)} checks gave {len(passed)} outcomes")
+            for position, state in enumerate(states):
+                failed = [point for (owner, point, _), ok in zip(requests, passed) if owner is state and not ok]
+                checked = sum(1 for owner, _, _ in requests if owner is state)
+                add_1, add_2 = state.positions(failed)
+                additions.append((add_1, add_2))
+                # a table that grew nothing last round is checked again only through the cache
+                if position in grown:
+                    log.append({"table": state.name, "round": number, "grid": state.shape, "checks": checked,
+                                "failed": len(failed), "added_1": add_1, "added_2": add_2})
+        else:
+            if len(replay) != len(states):
+                raise ConstraintError("the recorded rounds do not match the tables")
+            for state, recorded in zip(states, replay):
+                step = recorded[number] if number < len(recorded) else {}
+                additions.append((list(step.get("index_1", [])), list(step.get("index_2", []))))
+                if step:
+                    log.append({"table": state.name, "round": number, "grid": state.shape, "checks": None,
+                                "failed": None, "added_1": additions[-1][0], "added_2": additions[-1][1]})
+        if not any(add_1 or add_2 for add_1, add_2 in additions):
+            return log
+        if number == rounds:
+            missed = [state.name for state, (add_1, add_2) in zip(states, additions) if add_1 or add_2]
+            raise ConstraintError(f"interpolation of {', '.join(missed)} still misses after {rounds} rounds")
+
+        requests = []
+        grown = {position for position, (add_1, add_2) in enumerate(additions) if add_1 or add_2}
+        for state, (add_1, add_2) in zip(states, additions):
+            if add_1 or add_2:
+                requests += [(state, point, guess, step) for point, guess, step in state.grow(add_1, add_2)]
+        found = list(search(requests))
+        if len(found) != len(requests):
+            raise ConstraintError(f"{len(requests)} searches gave {len(found)} values")
+        for (state, point, _, _), (value, label, probes) in zip(requests, found):
+            state.values[point] = float(value)
+            state.labels[point] = label
+            state.probes[point] = int(probes)
+    return log

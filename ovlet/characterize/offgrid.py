@@ -14,6 +14,8 @@ from ovlet.models.ecsm import GridError, bilinear
 KINDS = ("first", "first-last", "last-first", "last")
 EDGES = {"rise_constraint": "rise", "fall_constraint": "fall"}
 VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+CSV_COLUMNS = ("corner", "cell", "table", "edge", "kind", "constrained_ns", "related_ns", "search_ps", "table_ps",
+               "error_ps", "bound_ps")
 
 
 def off_index_points(index_1, index_2=None, name="table"):
@@ -135,6 +137,11 @@ class Row(BoundedError):
     def missed(self):
         return self.optimism > 1.0
 
+    def csv_row(self):
+        related = f"{self.point[1]:g}" if len(self.point) > 1 else ""
+        return [self.corner, self.cell, self.table, self.edge, self.kind, f"{self.point[0]:g}", related,
+                f"{self.direct_ps:.4f}", f"{self.model_ps:.4f}", f"{self.error_ps:.4f}", f"{self.bound_ps:.4f}"]
+
     @property
     def label(self):
         where = "/".join(f"{x:g}" for x in self.point)
@@ -167,7 +174,8 @@ class Request:
 def plan(characterizer, root, cell, wanted):
     """Searches of each wanted table at its off-index points, each starting from the Liberty's value.
 
-    wanted lists (timing_type:pin, edge, kinds). Every side state of the
+    wanted lists (timing_type:pin, edge, kinds), and kinds None takes every
+    point of the table. Every side state of the
     constraint is searched, and the largest value is the limit, as in the
     characterisation.
     """
@@ -188,6 +196,7 @@ def plan(characterizer, root, cell, wanted):
             raise UnseenError(f"{lib_path} has no {edge} table of {name}")
         table = tables[key]
         points = off_index_points(table.index_1, table.index_2, f"{cell}/{corner}/{name}")
+        kinds = [kind for kind, _ in points] if kinds is None else kinds
         unknown = set(kinds) - {kind for kind, _ in points}
         if unknown:
             raise UnseenError(f"{cell} {name} has no point {', '.join(sorted(unknown))}")

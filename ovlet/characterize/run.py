@@ -45,6 +45,7 @@ class CellResult:
     leakage: list = field(default_factory=list)
     events: list = field(default_factory=list)
     searches: list = field(default_factory=list)
+    constraint_rounds: list = field(default_factory=list)
 
     @property
     def cell_leakage(self):
@@ -741,8 +742,16 @@ class Characterizer:
             lambda task: constraints.FIRST_GUESS_NS[task.constraint.kind],
             lambda table, *counts: progress.searches(f"{cell} {self.corner_name} {table}", *counts))
 
+    def _record_search(self, result, task):
+        result.searches.append({
+            "table": f"{task.constraint.name} {task.edge}", "side": _side_label(task.side),
+            "point": task.slews, "value_ns": round(task.value, 6), "probes": len(task.search.history),
+            "bracket_ps": round(1e3 * (task.search.passing[0] - task.search.failing[0]), 3),
+        })
+
     def constraint_tables(self, cell, chosen, result):
-        """Search every point of the chosen constraints together, a probe of each search a round."""
+        """Search every point of the chosen constraints together, a probe of each search a round,
+        then grow each table's index where interpolation misses."""
         kit_cell = self.kit.cell(cell, self.corner_name)
         if kit_cell.constraint_index is None:
             raise TableError(f"{cell} has no constraint index in the kit's Liberty")
@@ -761,6 +770,7 @@ class Characterizer:
                         tasks.append(self.constraint_task(cell, constraint, edge, side, point, slews, index))
         rounds = self._run_searches(cell, tasks)
 
+        states = []
         for constraint in chosen:
             pulse = constraint.kind in constraints.PULSES
             shape = (len(index_1),) if pulse else (len(index_1), len(index_2))
@@ -774,12 +784,7 @@ class Characterizer:
                         if task.constraint is constraint and task.edge == edge and task.side == side:
                             values[task.point] = task.value
                             probes_used[task.point] = len(task.search.history)
-                            result.searches.append({
-                                "table": f"{constraint.name} {edge}", "side": _side_label(side),
-                                "point": task.slews, "value_ns": round(task.value, 6),
-                                "probes": len(task.search.history),
-                                "bracket_ps": round(1e3 * (task.search.passing[0] - task.search.failing[0]), 3),
-                            })
+                            self._record_search(result, task)
                     by_side.append(values)
                     counts.append(probes_used)
                 values, chosen_side = constraints.slowest_side(by_side)
@@ -787,10 +792,112 @@ class Characterizer:
                 labels = []
                 if len(constraint.sides) > 1:
                     labels = np.vectorize(lambda k: _side_label(constraint.sides[k]))(chosen_side).tolist()
-                result.constraints.append(constraints.ConstraintTable(
+                table = constraints.ConstraintTable(
                     constraint.pin, constraint.related, constraint.timing_type, edge, list(index_1),
-                    None if pulse else list(index_2), values, taken, labels))
+                    None if pulse else list(index_2), values, taken, labels)
+                states.append(constraints.Refining.from_table(constraint, table))
         result.notes.append(f"constraint searches: {len(tasks)} in {rounds} rounds")
+
+        replay = None
+        if self.index_from:
+            replay = [self.committed_constraint(cell, state).rounds for state in states]
+        self.refine_constraints(cell, states, result, replay)
+        if replay is not None:
+            for state in states:
+                committed = self.committed_constraint(cell, state)
+                if (state.index_1, state.index_2) != (list(committed.index_1), committed.index_2 and
+                                                      list(committed.index_2)):
+                    raise TableError(f"{cell} {state.name}: the recorded rounds do not give the committed index")
+        result.constraints += [state.table() for state in states]
+
+    def committed_constraint(self, cell, state):
+        path = Path(self.index_from) / "ecsm" / self.corner_name / f"{cell}.json"
+        record, _ = ecsm.read(path)
+        for table in [constraints.ConstraintTable.from_json(item) for item in record.get("constraints", [])]:
+            if (table.pin, table.related_pin, table.timing_type, table.edge) == \
+                    (state.constraint.pin, state.constraint.related, state.constraint.timing_type, state.edge):
+                return table
+        raise TableError(f"{path} has no table for {state.name}")
+
+    def refine_constraints(self, cell, states, result, replay=None):
+        """Probe each table between its points and add index points where interpolation misses."""
+
+        def check(requests):
+            batch = []
+            for number, (state, point, value) in enumerate(requests):
+                for side in state.constraint.sides:
+                    task = self.constraint_task(cell, state.constraint, state.edge, side, point, point)
+                    probe = self.probe_point(cell, task, value)
+                    reference = self.probe_point(cell, task, None) if task.timed else None
+                    batch.append((number, task, probe, reference))
+            points = [probe for _, _, probe, _ in batch] + [ref for _, _, _, ref in batch if ref is not None]
+            found = self._simulate_probes(points)
+            passed = [True] * len(requests)
+            for number, task, probe, reference in batch:
+                request = probe["measure"][0]
+                answer = found[probe["key"]]["probe"]
+                base = None if reference is None else found[reference["key"]]["probe"]
+                try:
+                    outcome = constraints.judge(task.constraint.kind, answer, base, request["outputs"],
+                                                request["targets"], request.get("swings", ()))
+                except constraints.ConstraintError as error:
+                    raise constraints.ConstraintError(f"{task.label}: {error}") from error
+                passed[number] = passed[number] and outcome.passed
+            return passed
+
+        def search(requests):
+            tasks = []
+            for state, point, guess, step in requests:
+                group = []
+                for side in state.constraint.sides:
+                    task = self.constraint_task(cell, state.constraint, state.edge, side, point, point)
+                    task.start = (guess, step)
+                    group.append(task)
+                tasks.append(group)
+            if tasks:
+                self._run_searches(cell, [task for group in tasks for task in group])
+            found = []
+            for group in tasks:
+                for task in group:
+                    self._record_search(result, task)
+                values, chosen_side = constraints.slowest_side([[task.value] for task in group])
+                winner = group[int(chosen_side[0])]
+                label = _side_label(winner.side) if len(group) > 1 else ""
+                found.append((float(values[0]), label, len(winner.search.history)))
+            return found
+
+        log = constraints.refine(states, check, search, replay)
+        result.constraint_rounds += log
+
+    def update_constraints(self, cell, model):
+        """Grow the index of every constraint table of a model read from its file, keeping its points."""
+        self.setup([cell])
+        cell_spec = spec(cell)
+        states = []
+        for table in model.constraints:
+            matches = [item for item in cell_spec.constraints
+                       if (item.pin, item.related, item.timing_type) == (table.pin, table.related_pin,
+                                                                         table.timing_type)
+                       and table.edge in item.edges]
+            if len(matches) != 1:
+                raise TableError(f"{cell} has no constraint {table.timing_type}:{table.pin} {table.edge} "
+                                 f"to match the model's table")
+            states.append(constraints.Refining.from_table(matches[0], table))
+        made = {(s.constraint.name, s.constraint.kind, s.edge) for s in states}
+        wanted = {(item.name, item.kind, edge) for item in cell_spec.constraints for edge in item.edges}
+        if made != wanted:
+            raise TableError(f"the model of {cell} lacks constraint tables "
+                             f"{', '.join(f'{n} {e}' for n, _, e in sorted(wanted - made))}; "
+                             f"characterise the cell again")
+        result = CellResult(cell, self.corner_name, leakage=list(model.leakage))
+        started = time.time()
+        before = self.runner.simulated
+        with self.runner.progress.table(f"{cell} {self.corner_name} constraint index"):
+            self.refine_constraints(cell, states, result)
+        result.constraints = [state.table() for state in states]
+        result.points = self.runner.simulated - before
+        result.notes.append(f"{result.points} points simulated in {time.time() - started:.0f} s")
+        return result
 
     def capacitances(self, cell, result):
         points = {pin: self.cap_point(cell, pin) for pin in spec(cell).pin_caps}

@@ -1,0 +1,168 @@
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from ovlet.characterize import grid
+from ovlet.characterize.constraints import (ConstraintError, ConstraintTable, Refining, check_value, grid_points,
+                                            refine)
+
+KIT_INDEX = [0.0186, 0.51636, 1.263, 2.5074]
+
+
+def bent(point):
+    """A limit that rises steeply over the first interval of both axes, in ns, so a chord lies below it."""
+    value = 0.05 + 0.04 * math.log(point[0] / 0.0186)
+    if len(point) > 1:
+        value += 0.03 * math.log(point[1] / 0.0186) - 0.004 * point[0] * point[1]
+    return value
+
+
+def plane(point):
+    return 0.1 + 0.02 * point[0] - 0.03 * (point[1] if len(point) > 1 else 0.0)
+
+
+def constraint(sides=({},)):
+    return SimpleNamespace(pin="D", related="CLK", timing_type="setup_rising", name="setup_rising:D",
+                           kind="setup", sides=list(sides), edges=("rise",))
+
+
+def state_of(limit, pulse=False, sides=({},)):
+    index_2 = None if pulse else list(KIT_INDEX)
+    points = grid_points(KIT_INDEX, index_2)
+    shape = (4,) if pulse else (4, 4)
+    values = np.array([limit(p) for p in points]).reshape(shape)
+    table = ConstraintTable("D", "CLK", "setup_rising", "rise", list(KIT_INDEX), index_2, values,
+                            np.full(shape, 6), [])
+    return Refining.from_table(constraint(sides), table)
+
+
+def fake(limit, log=None):
+    def check(requests):
+        if log is not None:
+            log.append(len(requests))
+        return [value >= limit(point) for _, point, value in requests]
+
+    def search(requests):
+        # the passing end of a bracket of at most 1 ps, as a search gives it
+        return [(round(limit(point) + 0.0004, 6), "", 7) for _, point, _, _ in requests]
+
+    return check, search
+
+
+@pytest.mark.parametrize("pulse", [False, True])
+def test_refinement_holds_every_check_point(pulse):
+    state = state_of(bent, pulse)
+    log = refine([state], *fake(bent))
+    assert state.rounds, "a bent table must grow"
+    assert log[-1]["failed"] == 0
+    for point in state.check_points():
+        assert state.at(point) >= bent(point) - grid.allowed(bent(point), grid.REFINE_SHARE)
+    assert state.table().values.shape == state.shape
+
+
+def test_the_geometric_midpoint_of_the_first_interval_is_added():
+    state = state_of(bent)
+    refine([state], *fake(bent))
+    first = round(math.sqrt(KIT_INDEX[0] * KIT_INDEX[1]), 7)
+    assert first in state.index_1 and first in state.index_2
+    assert state.rounds[0] == {"index_1": state.rounds[0]["index_1"], "index_2": state.rounds[0]["index_2"]}
+    assert first in state.rounds[0]["index_1"]
+
+
+def test_a_pessimistic_chord_adds_nothing():
+    # a convex limit lies below its chords, so the table errs on the safe side
+    def convex(point):
+        return 0.05 - 0.04 * math.log(point[0] / 0.0186)
+
+    state = state_of(convex)
+    refine([state], *fake(convex))
+    assert state.rounds == []
+
+
+def test_a_plane_adds_nothing():
+    state = state_of(plane)
+    log = refine([state], *fake(plane))
+    assert state.rounds == [] and state.index_1 == KIT_INDEX and state.index_2 == KIT_INDEX
+    assert [row["failed"] for row in log] == [0]
+    assert log[0]["checks"] == len(grid.check_points(KIT_INDEX, KIT_INDEX))
+
+
+def test_replay_gives_the_same_index_and_values_without_a_check():
+    made = state_of(bent)
+    refine([made], *fake(bent))
+    again = state_of(bent)
+    check, search = fake(bent)
+
+    def no_check(requests):
+        raise AssertionError("a replay runs no check")
+
+    refine([again], no_check, search, replay=[made.rounds])
+    assert (again.index_1, again.index_2) == (made.index_1, made.index_2)
+    assert np.array_equal(again.array(), made.array())
+
+
+def test_the_round_limit_raises():
+    with pytest.raises(ConstraintError, match="still misses after 1 rounds"):
+        refine([state_of(bent)], *fake(bent), rounds=1)
+
+
+def test_a_check_is_just_past_its_share_of_the_bound():
+    # value 100 ps: the check probe lies 2.5 ps above it
+    assert check_value(0.1) == pytest.approx(0.1025)
+    assert check_value(-0.2) == pytest.approx(-0.195)
+    assert check_value(0.01) == pytest.approx(0.011)
+
+
+def test_a_failed_check_adds_only_its_off_grid_axis():
+    state = state_of(plane)
+    assert state.positions([(0.098, 1.263), (2.5074, 1.8852)]) == ([0.098], [1.8852])
+    pulse = state_of(plane, pulse=True)
+    assert pulse.positions([(0.098,)]) == ([0.098], [])
+
+
+def test_grown_points_start_from_the_table_before():
+    state = state_of(plane)
+    starts = state.grow([0.098], [])
+    assert len(starts) == 4
+    for point, guess, step in starts:
+        assert guess == pytest.approx(plane(point), abs=1e-6)
+        assert step == pytest.approx(max(0.005, grid.allowed(guess)), abs=1e-6)
+    with pytest.raises(ConstraintError, match="already on the index"):
+        state.grow([0.098], [])
+
+
+def test_side_labels_follow_the_winning_state():
+    state = state_of(bent, sides=({"Q": 0}, {"Q": 1}))
+    check, _ = fake(bent)
+
+    def search(requests):
+        return [(bent(point) + 0.001, "Q", 9) for _, point, _, _ in requests]
+
+    refine([state], check, search)
+    table = state.table()
+    added = state.rounds[0]["index_1"][0]
+    row = state.index_1.index(added)
+    assert table.sides[row][0] == "Q" and table.sides[0][0] == ""
+    assert table.probes[row][0] == 9
+
+
+def test_a_table_round_trips_with_its_rounds():
+    state = state_of(bent)
+    refine([state], *fake(bent))
+    record = state.table().to_json()
+    back = ConstraintTable.from_json(record)
+    assert back.rounds == state.rounds
+    assert back.index_1 == state.index_1
+    record["rounds"][0]["index_1"] = [0.3]
+    with pytest.raises(ValueError, match="its index lacks"):
+        ConstraintTable.from_json(record)
+
+
+def test_a_short_answer_from_the_simulator_fails():
+    state = state_of(bent)
+    with pytest.raises(ConstraintError, match="outcomes"):
+        refine([state], lambda requests: [], fake(bent)[1])
+    with pytest.raises(ConstraintError, match="searches gave"):
+        refine([state_of(bent)], fake(bent)[0], lambda requests: [])

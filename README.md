@@ -40,7 +40,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | Command | Does |
 |---|---|
 | `ovlet` | the default job of `make demo` |
-| `ovlet characterize --cell C --corner K` | simulate a cell's arcs, constraints, energy and leakage and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out`, showing the progress on standard error; `--arc` (such as `CLK->Q` or `setup_rising:D`) limits the arcs and constraints, `--update energy:D` makes only that pin's energy groups again and writes them into the model already under `--out`, keeping the rest of the file, and `--quiet` hides the progress |
+| `ovlet characterize --cell C --corner K` | simulate a cell's arcs, constraints, energy and leakage and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out`, showing the progress on standard error; `--arc` (such as `CLK->Q` or `setup_rising:D`) limits the arcs and constraints, `--update energy:D` makes only that pin's energy groups again and `--update constraints` grows the index of every constraint table where interpolation misses, each writing into the model already under `--out` and keeping the rest of the file, and `--quiet` hides the progress |
 | `ovlet liberty --cell C --corner K` | write `lib/K/C.lib` under `--out` again from `K/C.json` in `--models`; `--arc` and `--lib-dir` write a view with some tables only |
 | `ovlet delay --cell C --arc CLK->Q --slew S --load L` | delay and output slew from the table in `K/C.json` in `--models` |
 | `ovlet delay --cell C --arc CLK->Q --slew S --layer Metal2 --length L --receiver sg13g2_dfrbp_2/D --neighbour left=opposite` | delay and output slew into a line with a neighbour line on each side, from the field solver and the ECSM table (Miller mode) or a transistor-level run of the cell's output side driven by its stage recordings (stage mode). Each `--neighbour` is `quiet`, `same`, `opposite`, a ramp such as `left=fall,0.2,0.3` (arrival and slew in ns) or the left line driven by a second cell such as `left=sg13g2_dlhq_1:GATE->Q,opposite,0.1`, and `--width`, `--spacing`, `--pin-cap`, `--edge`, `--mode` and `--other-load` are optional. `--spef FILE` also writes the net as SPEF in fF, for which `--receiver` is needed |
@@ -53,6 +53,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `ovlet check pending signoff/pending` | refuse a pending list that names an accuracy gate |
 | `ovlet check coupled-net signoff/pending` | compare the coupled-net delay with direct ngspice runs, and OpenSTA's delay on the written SPEF with both, and fail on a missed bound or on a refusal with no pending row. `--kinds` and `--geometry` narrow it, and `--report` writes the report |
 | `ovlet check unseen signoff/pending --corner K` | compare the written ECSM and NLDM delay and slew with direct ngspice runs at points that no characterisation simulated, and fail on an error above 5 % or 2 ps or on a cell, corner or arc that the written files lack with no pending row. `--cell`, `--arc` and `--points` narrow it, and `--csv` writes every comparison |
+| `ovlet check constraints signoff/pending --corner K` | search every constraint and pulse-width table of the written Liberty at points off its index (the geometric midpoint of the first interval, the midpoint of the last and the two mixed points) and fail where the table lies more than 5 % or 2 ps below the search. `--cell` narrows it and `--csv` writes every comparison |
 | `ovlet playback --cell C --arc CLK->Q` | play back the ECSM waveform of each delay arc at three unseen points into D of sg13g2_dfrbp_2 and a kit inverter, and compare every crossing of the net and the receiver's delay with a direct ngspice run of the cell into the same net; it fails on an error above 5 % or 2 ps. `--corner`, `--csv` and `--report` as for the checks |
 | `ovlet report --signoff build/signoff/ovlet --unseen FILE.csv --run TEXT` | write histograms of the error of the delay, slew and constraint tables against the kit's tables, sign-off's ngspice runs and the direct runs at unseen points, a Markdown table per corner and source in `--out` (default `reports/errors.md`) and a PNG a corner beside it. `--unseen` is repeatable, at least one source must be given, and `--run` names the runs that made the inputs |
 

@@ -1,6 +1,6 @@
 # Characterisation runs
 
-The committed `ecsm/<corner>/` and `lib/<corner>/` files come from the five runs below, one a corner, each of all six cells. Each run is the command of `make characterize CORNER=<corner>` with its output in `build/corners/<corner>` and its cache in `build/cache`:
+The committed `ecsm/<corner>/` and `lib/<corner>/` files come from the five runs below, one a corner, each of all six cells, and at tt and ss their constraint tables were then grown by the runs of Constraint index below. Each run is the command of `make characterize CORNER=<corner>` with its output in `build/corners/<corner>` and its cache in `build/cache`:
 
     ovlet characterize --cell sg13g2_dfrbp_2 --cell sg13g2_dlhq_1 --cell sg13g2_dfrbpq_1 --cell sg13g2_sdfrbp_1 \
         --cell sg13g2_dllr_1 --cell sg13g2_lgcp_1 --corner <corner> --jobs 2 --out build/corners/<corner> \
@@ -33,6 +33,23 @@ Taken from the five reports' tables:
 | fs | 0 | 0.0894 (sg13g2_lgcp_1 CLK->GCLK) | 0.383 (sg13g2_dfrbp_2 RESET_B->Q_N when !CLK) | 14 |
 
 No side-state spread came near the 5 % or 2 ps bound at any point.
+
+## Constraint index
+
+The constraint and pulse-width tables at tt and ss were then grown where interpolation misses (`doc/characterisation.rst`, Constraint index), keeping every point of the runs above. Each corner ran
+
+    ovlet characterize --cell sg13g2_dlhq_1 --cell sg13g2_lgcp_1 --cell sg13g2_dfrbpq_1 --cell sg13g2_dfrbp_2 \
+        --cell sg13g2_dllr_1 --cell sg13g2_sdfrbp_1 --corner <corner> --update constraints --jobs 4 \
+        --out <copy of ecsm/ and lib/> --cache <cache> --report constraint-index-<corner>.md
+
+on 2026-12-22, and its ECSM and Liberty files and its report were copied into `ecsm/<corner>/`, `lib/<corner>/` and `reports/constraint-index-<corner>.md`. The sample views of those two corners were written again from the copied files. The two runs shared one cache with an earlier start of all five corners (stopped after the first check round of sg13g2_sdfrbp_1) and with a trial of sg13g2_dlhq_1 at tt, so points found there count as cache hits. The runs at ff, sf and fs shared the machine at a lower priority; ff and sf were stopped before sg13g2_sdfrbp_1 finished, and fs refused the low CLK pulse of sg13g2_lgcp_1 after five rounds. None of their files is committed, and the three corners stand on `signoff/pending`.
+
+| Corner | Worker processes | Wall time (s) | Points simulated | Cache hits | Most rounds | Most probes of one search | Report |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 7663 | 16815 | 13276 | 3 | 15 | `reports/constraint-index-tt.md` |
+| ss | 4 | 6786 | 16257 | 10901 | 2 | 15 | `reports/constraint-index-ss.md` |
+
+The largest grown tables are the removal of RESET_B of sg13g2_dllr_1 at tt (4 × 13) and the hold of D falling of sg13g2_dlhq_1 at ss (4 × 14). `tests/test_constraint_offgrid.py` found none of its tt and ss points optimistic beyond the bound on the grown files.
 
 ## Unseen points
 
