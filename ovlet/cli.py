@@ -678,16 +678,12 @@ def check_constraints(args, argv):
     from ovlet.characterize import offgrid
     from ovlet.characterize.run import Characterizer
     from ovlet.characterize.unseen import UnseenError, write_csv
-    from ovlet.spice.cache import Cache
-    from ovlet.spice.runner import Runner
 
     cells = args.cell or sorted(CELLS)
     check_cells(cells)
     root = Path(args.models_root) if args.models_root else Path(ovlet.__file__).resolve().parent.parent
-    kit = Kit()
     started = time.time()
-    runner = Runner(kit, workers=args.jobs, cache=Cache(args.cache) if args.cache else None,
-                    run_root=os.path.join(args.run_root or "build/constraints", "run"))
+    kit, runner = _check_runner(args, "build/constraints")
     runner.progress = Progress.to(sys.stderr, True)
     rows = []
     try:
@@ -700,7 +696,7 @@ def check_constraints(args, argv):
                     requests += offgrid.plan(characterizer, root, cell, wanted)
                 except UnseenError as error:
                     raise CommandError(str(error)) from None
-            rows += offgrid.run(requests, runner)
+            rows += offgrid.run(requests)
     finally:
         runner.close()
 

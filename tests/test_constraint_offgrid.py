@@ -129,7 +129,7 @@ def rows(kit, runner):
         if corner not in characterizers:
             characterizers[corner] = Characterizer(kit, corner, runner)
         requests += offgrid.plan(characterizers[corner], ROOT, cell, [(table, edge, (kind,))])
-    found = offgrid.run(requests, runner)
+    found = offgrid.run(requests)
     return dict(zip(CASES, found))
 
 

@@ -384,6 +384,12 @@ def check_value(estimate):
     return round(estimate + grid.allowed(estimate, grid.REFINE_SHARE), 6)
 
 
+def search_start(estimate):
+    """Guess and first step of a search that starts from a table's interpolated value."""
+    guess = round(estimate, 6)
+    return guess, round(max(STEP_FLOOR_NS, grid.allowed(guess)), 6)
+
+
 def grid_points(index_1, index_2):
     if index_2 is None:
         return [(s,) for s in index_1]
@@ -470,8 +476,7 @@ class Refining:
         starts = []
         for point in grid_points(index_1, index_2):
             if point not in self.values:
-                guess = round(self.at(point), 6)
-                starts.append((point, guess, round(max(STEP_FLOOR_NS, grid.allowed(guess)), 6)))
+                starts.append((point, *search_start(self.at(point))))
         step = {"index_1": [float(x) for x in add_1]}
         if index_2 is not None:
             step["index_2"] = [float(x) for x in add_2]

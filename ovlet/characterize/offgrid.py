@@ -4,9 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ovlet.characterize import constraints, families, grid
+from ovlet.characterize import constraints, families
 from ovlet.characterize.cells import spec
-from ovlet.characterize.search import STEP_FLOOR_NS
 from ovlet.characterize.unseen import BoundedError, UnseenError, _numbers, _text
 from ovlet.kit import _unit_scale
 from ovlet.models.ecsm import GridError, bilinear
@@ -204,33 +203,30 @@ def plan(characterizer, root, cell, wanted):
             if kind not in kinds:
                 continue
             model = table.at(point)
-            guess = round(model, 6)
-            step = round(max(STEP_FLOOR_NS, grid.allowed(guess)), 6)
             tasks = []
             for side in constraint.sides:
                 task = characterizer.constraint_task(cell, constraint, edge, side, point, point)
-                task.start = (guess, step)
+                task.start = constraints.search_start(model)
                 tasks.append(task)
             requests.append(Request(characterizer, cell, name, edge, kind, point, model, tasks))
     return requests
 
 
-def run(requests, runner):
-    """Every search of the requests together, a probe of each a round; a row a request."""
+def run(requests):
+    """Every search of the requests together, a probe of each a round; a row a request.
+
+    The requests' characterizers share one runner.
+    """
     if not requests:
         raise UnseenError("no constraint point was asked for")
     owners = {id(task): request for request in requests for task in request.tasks}
-
-    def simulate(points):
-        unique = list({p["key"]: p for p in points}.values())
-        return runner.run(runner.split(sorted(unique, key=lambda p: p["deck"][:120])))
 
     def probe_point(task, value):
         request = owners[id(task)]
         return request.characterizer.probe_point(request.cell, task, value)
 
-    constraints.run_searches([task for request in requests for task in request.tasks], simulate, probe_point,
-                             lambda task: task.start[0])
+    constraints.run_searches([task for request in requests for task in request.tasks],
+                             requests[0].characterizer._simulate_probes, probe_point, lambda task: task.start[0])
     rows = []
     for request in requests:
         values, _ = constraints.slowest_side([[task.value] for task in request.tasks])

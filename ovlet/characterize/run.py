@@ -798,25 +798,23 @@ class Characterizer:
                 states.append(constraints.Refining.from_table(constraint, table))
         result.notes.append(f"constraint searches: {len(tasks)} in {rounds} rounds")
 
-        replay = None
-        if self.index_from:
-            replay = [self.committed_constraint(cell, state).rounds for state in states]
-        self.refine_constraints(cell, states, result, replay)
-        if replay is not None:
-            for state in states:
-                committed = self.committed_constraint(cell, state)
-                if (state.index_1, state.index_2) != (list(committed.index_1), committed.index_2 and
-                                                      list(committed.index_2)):
+        if not self.index_from:
+            self.refine_constraints(cell, states, result)
+        else:
+            committed = [self.committed_constraint(cell, state) for state in states]
+            self.refine_constraints(cell, states, result, [table.rounds for table in committed])
+            for state, table in zip(states, committed):
+                if (state.index_1, state.index_2) != (list(table.index_1), table.index_2 and list(table.index_2)):
                     raise TableError(f"{cell} {state.name}: the recorded rounds do not give the committed index")
         result.constraints += [state.table() for state in states]
 
     def committed_constraint(self, cell, state):
         path = Path(self.index_from) / "ecsm" / self.corner_name / f"{cell}.json"
         record, _ = ecsm.read(path)
-        for table in [constraints.ConstraintTable.from_json(item) for item in record.get("constraints", [])]:
-            if (table.pin, table.related_pin, table.timing_type, table.edge) == \
+        for item in record.get("constraints", []):
+            if (item["pin"], item["related_pin"], item["timing_type"], item["edge"]) == \
                     (state.constraint.pin, state.constraint.related, state.constraint.timing_type, state.edge):
-                return table
+                return constraints.ConstraintTable.from_json(item)
         raise TableError(f"{path} has no table for {state.name}")
 
     def refine_constraints(self, cell, states, result, replay=None):
