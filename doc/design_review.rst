@@ -286,7 +286,7 @@ Faults found after the reviews
      - Constraint tables were optimistic between the kit's index points.
      - sg13g2_dfrbp_2 removal at ss, 0.098 ns: −190.1 ps written, −178.3 ps searched.
      - high
-     - Each constraint index grows where interpolation misses.
+     - Each constraint index grows where interpolation misses; an index point failing its own probe is searched again.
      - ``test_constraint_offgrid.py``, ``test_constraint_refine.py``
 
 Suspected and not shown by the review of the next release

@@ -165,8 +165,9 @@ def write_report(path, reports, argv, cores, wall):
     searches = [(item["cell"], row) for item in reports for row in item["searches"]]
     if searches:
         lines += ["", "## Constraint searches", "",
-                  f"Each point of the kit's index starts from the table's finished points, and a point added to "
-                  f"the index starts from the table's interpolated value. Each is narrowed by the ITP method to a "
+                  f"Each point of the kit's index starts from the table's finished points, a point added to the "
+                  f"index starts from the table's interpolated value, and a point searched again starts from its "
+                  f"failed probe. Each is narrowed by the ITP method to a "
                   f"bracket of at most {1e3 * search.TOLERANCE_NS:g} ps within {search.PROBES} probes. The value "
                   f"is the passing end of that bracket. Timed kinds run one more probe with ample margin as the "
                   f"push-out reference, which the counts leave out.", "",
@@ -185,9 +186,12 @@ def write_report(path, reports, argv, cores, wall):
     if grown:
         lines += ["", "## Constraint index", "",
                   f"Each round probes every table between its points, at each side state, at the interpolated "
-                  f"value plus {grid.REFINE_SHARE:g} of the 5 % or 2 ps bound. A probe that fails adds its "
-                  f"off-grid coordinate to the index, and every new point of the grid is searched. A round of a "
-                  f"rebuild replays the points that the committed table recorded and runs no check.", "",
+                  f"value plus {grid.REFINE_SHARE:g} of the 5 % or 2 ps bound, and every point of its index at "
+                  f"its own value plus as much. A point of the index whose probe fails is searched again from "
+                  f"that probe upwards, and its table adds nothing that round. Otherwise a probe that fails "
+                  f"adds its off-grid coordinate to the index, and every new point of the grid is searched. A "
+                  f"round of a rebuild replays the points that the committed table recorded and runs no "
+                  f"check.", "",
                   "| Cell | Table | Round | Grid | Checks | Failed | Added constrained (ns) | Added related (ns) |",
                   "|---|---|---|---|---|---|---|---|"]
         for cell, row in grown:
@@ -197,6 +201,13 @@ def write_report(path, reports, argv, cores, wall):
             lines.append(f"| {cell} | {row['table']} | {row['round']} | {size} | {checks} | {failed} "
                          f"| {', '.join(f'{x:g}' for x in row['added_1'])} "
                          f"| {', '.join(f'{x:g}' for x in row['added_2'])} |")
+        again = [(cell, row) for cell, row in grown if row.get("again")]
+        if again:
+            lines += ["", "Points of the index whose own probe failed and that were searched again:", "",
+                      "| Cell | Table | Round | Points of the index (ns) |", "|---|---|---|---|"]
+            for cell, row in again:
+                points = "; ".join(", ".join(f"{x:g}" for x in point) for point in row["again"])
+                lines.append(f"| {cell} | {row['table']} | {row['round']} | {points} |")
     energy = [item for item in reports if item.get("leakage")]
     if energy:
         lines += ["", "## Leakage", "",

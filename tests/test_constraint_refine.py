@@ -166,3 +166,113 @@ def test_a_short_answer_from_the_simulator_fails():
         refine([state], lambda requests: [], fake(bent)[1])
     with pytest.raises(ConstraintError, match="searches gave"):
         refine([state_of(bent)], fake(bent)[0], lambda requests: [])
+
+
+def island_state(limit, point, found):
+    """A table whose value at one point of its index lies below the limit, as a search that stopped on a
+    short run of passing values gives it."""
+    state = state_of(limit)
+    state.values[point] = found
+    return state
+
+
+def test_a_point_of_the_index_whose_own_probe_fails_is_searched_again_first():
+    point = (1.263, 0.51636)
+    state = island_state(plane, point, round(plane(point) - 0.004, 6))
+    searched = []
+    check, search = fake(plane)
+
+    def logged(requests):
+        searched.extend(requests)
+        return search(requests)
+
+    log = refine([state], check, logged)
+    assert state.rounds[0] == {"again": [[1.263, 0.51636]]}
+    (request,) = [r for r in searched if r[1] == point]
+    # the search starts at the failed probe, the old value plus half the bound
+    assert request[2] == pytest.approx(check_value(plane(point) - 0.004), abs=1e-6)
+    assert state.values[point] == pytest.approx(plane(point) + 0.0004, abs=1e-6)
+    assert log[0]["again"] == [point] and log[0]["added_1"] == [] and log[0]["added_2"] == []
+    # a plane needs no more points once its own point is right
+    assert state.index_1 == KIT_INDEX and state.index_2 == KIT_INDEX
+
+
+def test_a_point_of_the_index_just_inside_half_the_bound_is_kept_and_just_outside_is_searched_again():
+    point = (0.51636, 1.263)
+    # the 5 % term rules at 72 ps: the probe lies at 1.025 times the value
+    limit = plane(point)
+    assert grid.allowed(limit) > grid.ERROR_PS * 1e-3
+    inside = round(limit / (1 + grid.REFINE_SHARE * grid.ERROR_PCT / 100) + 2e-6, 6)
+    outside = round(inside - 4e-6, 6)
+    assert check_value(outside) < limit <= check_value(inside)
+    kept = island_state(plane, point, inside)
+    refine([kept], *fake(plane))
+    assert kept.rounds == []
+    again = island_state(plane, point, outside)
+    refine([again], *fake(plane))
+    assert again.rounds == [{"again": [[0.51636, 1.263]]}]
+
+
+def test_a_pulse_width_point_is_searched_again():
+    state = state_of(plane, pulse=True)
+    state.values[(1.263,)] = round(plane((1.263,)) - 0.01, 6)
+    refine([state], *fake(plane))
+    assert state.rounds == [{"again": [[1.263]]}]
+    assert state.values[(1.263,)] == pytest.approx(plane((1.263,)) + 0.0004, abs=1e-6)
+
+
+def test_replay_searches_the_same_points_again():
+    point = (1.263, 0.51636)
+    made = island_state(bent, point, round(bent(point) - 0.02, 6))
+    refine([made], *fake(bent))
+    assert made.rounds[0] == {"again": [[1.263, 0.51636]]}
+    again = island_state(bent, point, round(bent(point) - 0.02, 6))
+
+    def no_check(requests):
+        raise AssertionError("a replay runs no check")
+
+    refine([again], no_check, fake(bent)[1], replay=[made.rounds])
+    assert (again.index_1, again.index_2) == (made.index_1, made.index_2)
+    assert np.array_equal(again.array(), made.array())
+
+
+def test_a_point_to_search_again_must_lie_on_the_index():
+    state = state_of(plane)
+    with pytest.raises(ConstraintError, match="not a point of the index"):
+        state.again([(0.098, 1.263)])
+    with pytest.raises(ConstraintError, match="no point to search again"):
+        state.again([])
+
+
+def test_a_table_whose_rounds_search_again_off_its_index_fails_to_read():
+    point = (1.263, 0.51636)
+    state = island_state(plane, point, round(plane(point) - 0.004, 6))
+    refine([state], *fake(plane))
+    record = state.table().to_json()
+    assert ConstraintTable.from_json(record).rounds == [{"again": [[1.263, 0.51636]]}]
+    record["rounds"][0]["again"] = [[1.263, 0.3]]
+    with pytest.raises(ValueError, match="off its index"):
+        ConstraintTable.from_json(record)
+    record["rounds"][0]["again"] = [[1.263]]
+    with pytest.raises(ValueError, match="off its index"):
+        ConstraintTable.from_json(record)
+
+
+def test_the_report_lists_the_points_searched_again(tmp_path):
+    from ovlet.cli import write_report
+
+    point = (1.263, 0.51636)
+    state = island_state(plane, point, round(plane(point) - 0.004, 6))
+    log = refine([state], *fake(plane))
+    item = {"cell": "sg13g2_lgcp_1", "corner": "fs", "points": 1, "cache_hits": 0, "seconds": 0.1,
+            "refinement": [], "repeats": [], "sides": {}, "searches": [], "constraint_rounds": log,
+            "leakage": [], "notes": []}
+    path = tmp_path / "report.md"
+    write_report(path, [item], ["characterize"], 1, 1.0)
+    text = path.read_text()
+    assert "searched again:" in text
+    assert "| sg13g2_lgcp_1 | setup_rising:D rise | 0 | 1.263, 0.51636 |" in text
+    # a table that searched nothing again has no such list
+    plain = dict(item, constraint_rounds=refine([state_of(plane)], *fake(plane)))
+    write_report(path, [plain], ["characterize"], 1, 1.0)
+    assert "searched again:" not in path.read_text()

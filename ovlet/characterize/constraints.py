@@ -186,6 +186,12 @@ class ConstraintTable:
             if not values_added <= set(record.get(axis) or []):
                 raise ValueError(f"constraint {record['timing_type']} of {record['pin']} has rounds that add "
                                  f"{axis} points its index lacks")
+        axes = [set(record["index_1"])] + ([set(record["index_2"])] if "index_2" in record else [])
+        for step in rounds:
+            for point in step.get("again", []):
+                if len(point) != len(axes) or any(x not in axis for x, axis in zip(point, axes)):
+                    raise ValueError(f"constraint {record['timing_type']} of {record['pin']} has rounds that "
+                                     f"search again a point {point} off its index")
         return cls(record["pin"], record["related_pin"], record["timing_type"], record["edge"],
                    list(record["index_1"]), record.get("index_2"), values, probes, list(record.get("sides", [])),
                    rounds)
@@ -484,6 +490,18 @@ class Refining:
         self.index_1, self.index_2 = index_1, index_2
         return starts
 
+    def again(self, points):
+        """Points of the index whose own probe failed; returns each with the guess and first step of a
+        search that starts at that failed probe."""
+        if not points:
+            raise ConstraintError(f"{self.name}: no point to search again")
+        on_index = set(grid_points(self.index_1, self.index_2))
+        for point in points:
+            if point not in on_index:
+                raise ConstraintError(f"{self.name}: {point} is not a point of the index")
+        self.rounds.append({"again": [[float(x) for x in point] for point in points]})
+        return [(point, *search_start(check_value(self.values[point]))) for point in points]
+
     def table(self):
         points = grid_points(self.index_1, self.index_2)
         sides = []
@@ -499,51 +517,68 @@ def refine(states, check, search, replay=None, rounds=grid.REFINE_ROUNDS):
     """Grow each table's index until its interpolation holds at every check point.
 
     check takes (state, point, value) requests and returns, for each, whether
-    the probe at that value passed at every side state. A check point whose
-    probe fails adds its off-grid coordinate to that axis of the index.
-    search takes (state, point, guess, step) requests for every new point of
-    the grid and returns (value, label, probes) for each. With replay, a list
-    of each state's recorded rounds, no check runs and every round adds what
-    it recorded. Returns a row per table and round.
+    the probe at that value passed at every side state. Each round probes the
+    check points between the index lines at the interpolated value and every
+    point of the index at its own value, each plus REFINE_SHARE of the bound.
+    A table with a point of the index whose probe fails adds nothing that
+    round: the point is searched again from its failed probe upwards, since
+    the limit below it passed only on a run of passing values that failing
+    ones lie above. Otherwise a check point whose probe fails adds its
+    off-grid coordinate to that axis of the index. search takes (state,
+    point, guess, step) requests for every new or failed point of the grid
+    and returns (value, label, probes) for each. With replay, a list of each
+    state's recorded rounds, no check runs and every round does what it
+    recorded. Returns a row per table and round.
     """
     log = []
-    grown = set(range(len(states)))
+    changed = set(range(len(states)))
     for number in range(rounds + 1):
-        additions = []
+        steps = []
         if replay is None:
-            requests = [(state, point, check_value(state.at(point))) for state in states
-                        for point in state.check_points()]
+            between = [(state, point, check_value(state.at(point))) for state in states
+                       for point in state.check_points()]
+            own = [(state, point, check_value(state.values[point])) for state in states
+                   for point in grid_points(state.index_1, state.index_2)]
+            requests = between + own
             passed = list(check(requests)) if requests else []
             if len(passed) != len(requests):
                 raise ConstraintError(f"{len(requests)} checks gave {len(passed)} outcomes")
+            outcomes = list(zip(requests, passed))
             for position, state in enumerate(states):
-                failed = [point for (owner, point, _), ok in zip(requests, passed) if owner is state and not ok]
-                checked = sum(1 for owner, _, _ in requests if owner is state)
-                add_1, add_2 = state.positions(failed)
-                additions.append((add_1, add_2))
-                # a table that grew nothing last round is checked again only through the cache
-                if position in grown:
+                failed = [point for (owner, point, _), ok in outcomes[:len(between)] if owner is state and not ok]
+                again = [point for (owner, point, _), ok in outcomes[len(between):] if owner is state and not ok]
+                checked = sum(1 for owner, _, _ in between if owner is state)
+                confirmed = sum(1 for owner, _, _ in own if owner is state)
+                add_1, add_2 = ([], []) if again else state.positions(failed)
+                steps.append((add_1, add_2, again))
+                # a table that changed nothing last round is checked again only through the cache
+                if position in changed:
                     log.append({"table": state.name, "round": number, "grid": state.shape, "checks": checked,
-                                "failed": len(failed), "added_1": add_1, "added_2": add_2})
+                                "failed": len(failed), "confirmed": confirmed, "again": again,
+                                "added_1": add_1, "added_2": add_2})
         else:
             if len(replay) != len(states):
                 raise ConstraintError("the recorded rounds do not match the tables")
             for state, recorded in zip(states, replay):
                 step = recorded[number] if number < len(recorded) else {}
-                additions.append((list(step.get("index_1", [])), list(step.get("index_2", []))))
+                again = [tuple(float(x) for x in point) for point in step.get("again", [])]
+                steps.append((list(step.get("index_1", [])), list(step.get("index_2", [])), again))
                 if step:
                     log.append({"table": state.name, "round": number, "grid": state.shape, "checks": None,
-                                "failed": None, "added_1": additions[-1][0], "added_2": additions[-1][1]})
-        if not any(add_1 or add_2 for add_1, add_2 in additions):
+                                "failed": None, "confirmed": None, "again": again,
+                                "added_1": steps[-1][0], "added_2": steps[-1][1]})
+        changed = {position for position, step in enumerate(steps) if any(step)}
+        if not changed:
             return log
         if number == rounds:
-            missed = [state.name for state, (add_1, add_2) in zip(states, additions) if add_1 or add_2]
+            missed = [state.name for position, state in enumerate(states) if position in changed]
             raise ConstraintError(f"interpolation of {', '.join(missed)} still misses after {rounds} rounds")
 
         requests = []
-        grown = {position for position, (add_1, add_2) in enumerate(additions) if add_1 or add_2}
-        for state, (add_1, add_2) in zip(states, additions):
-            if add_1 or add_2:
+        for state, (add_1, add_2, again) in zip(states, steps):
+            if again:
+                requests += [(state, point, guess, step) for point, guess, step in state.again(again)]
+            elif add_1 or add_2:
                 requests += [(state, point, guess, step) for point, guess, step in state.grow(add_1, add_2)]
         found = list(search(requests))
         if len(found) != len(requests):
