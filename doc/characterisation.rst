@@ -235,11 +235,11 @@ A search that reaches its limit of 20 probes without a bracket of 1 ps raises, a
 Constraint index
 ~~~~~~~~~~~~~~~~
 
-STA reads a constraint table bilinearly between its points (a pulse width linearly), and the limits bend most over the kit's first interval, 0.0186 to 0.51636 ns. Once the kit's points are searched, each table is probed at the positions that the delay tables use: the midpoint of every interval and, where its ends differ by more than 3 to 1, its geometric midpoint, on every grid line of the other axis. At each position one probe a side state runs at the interpolated value plus half of the bound (5 % or 2 ps, whichever is larger), and a timed kind runs its ample-margin probe beside it. A probe that fails shows that the table is optimistic there by more than half of the bound, and its position joins that axis of the index. Each point of the index is probed the same way at its own value plus half of the bound. A point whose probe fails has a pass rule that is not monotone there: its search stopped on a short run of passing widths or times with failing ones above it. The clock gate's low CLK pulse with GATE low at fs is such a case, because the bump in GCLK's fall as the slow clock turns back up counts only once GCLK has come within 10 % of its rail (in probes run on 2026-12-22 at a CLK slew of 0.983 ns, a pulse of 0.41 ns passes with GCLK at 14 % before its bump, one of 0.415 ns fails with it at 10 %). Such a point is searched again from its failed probe upwards, and its table adds no position in that round. Every new point of the grid is then searched in every side state, starting from the interpolated value with a first step of the bound. This repeats at most five more times, and a table that still misses is refused. A table that lies above its limit between points is safe, so only this side is probed.
+STA reads a constraint table bilinearly between its points (a pulse width linearly), and the limits bend most over the kit's first interval, 0.0186 to 0.51636 ns. Once the kit's points are searched, each table is probed at the positions that the delay tables use: the midpoint of every interval and, where its ends differ by more than 3 to 1, its geometric midpoint, on every grid line of the other axis. At each position one probe a side state runs at the interpolated value plus half of the bound (5 % or 2 ps, whichever is larger), and a timed kind runs its ample-margin probe beside it. A probe that fails shows that the table is optimistic there by more than half of the bound, and its position joins that axis of the index. Each point of the index is probed the same way at its own value plus half of the bound. Where such a probe fails, the pass rule is not monotone there, and the point's search stopped on a short run of passing values below failing ones. The clock gate's low CLK pulse with GATE low at fs is such a case, because the bump in GCLK's fall as the slow clock turns back up counts only once GCLK has come within 10 % of its rail. In probes run on 2026-12-22 at a CLK slew of 0.983 ns, a pulse of 0.41 ns passed with GCLK turning at 14 % of the swing before its bump, and one of 0.415 ns failed with it turning at 10 %. Such a point is searched again from its failed probe upwards, and its table adds no position in that round. Every new point of the grid is then searched in every side state, starting from the interpolated value with a first step of the bound. This repeats at most five more times, and a table that still misses is refused. A table that lies above its limit between points is safe, so only this side is probed.
 
 The ECSM file records the points each round added or searched again (``rounds``, with ``again`` for the latter). CI's rebuild with ``--index-from`` searches the kit's points, replays those rounds with no probe between points, and refuses a table whose rounds do not give the committed index. Each added point therefore starts from the same guess as in the run that made it.
 
-``ovlet characterize --update constraints`` grows the index of every constraint table of a model already under ``--out``, from the points the file holds, and writes nothing else of the file again. A whole characterisation grows it the same way after its searches. The committed tables at tt and ss are grown (``reports/characterization.md``), and those at ff, sf and fs still hold the kit's index and stand on ``signoff/pending``.
+``ovlet characterize --update constraints`` grows the index of every constraint table of a model already under ``--out``, from the points the file holds, and writes nothing else of the file again. A whole characterisation grows it the same way after its searches. The committed tables at all five corners are grown this way (``reports/characterization.md``).
 
 ``tests/test_constraint_offgrid.py`` holds twelve tables of the written Liberty to searches at points on no index line: the geometric midpoint of the first interval on both axes, the midpoint of the last, or one of the two mixed points. Each point is searched in every side state from the Liberty's value, and the largest value is the limit. A point fails when the Liberty lies below it by more than 5 % or 2 ps. ``ovlet check constraints`` (``make constraints-all``) runs the same comparison at all four points of every table of every cell and corner.
 

@@ -326,7 +326,8 @@ def update_model(kit, characterizer, cell, corner, parts, root):
     if parts == ["constraints"]:
         result = characterizer.update_constraints(cell, model)
         record["constraints"] = [table.to_json() for table in result.constraints]
-        record["comment"] = f"{comment}, constraint index grown by {update}"
+        grown = f", constraint index grown by {update}"
+        record["comment"] = comment if comment.endswith(grown) else comment + grown
     else:
         pins = [part.split(":", 1)[1] for part in parts]
         result = characterizer.update_pin_energy(cell, pins, model)

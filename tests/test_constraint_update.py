@@ -56,8 +56,10 @@ def test_update_writes_the_grown_tables_and_keeps_the_rest(tmp_path, monkeypatch
     assert done.returncode == 0, done.stderr
     after = json.loads(path.read_text())
 
-    assert after["comment"] == (before["comment"] + f", constraint index grown by ovlet characterize --cell {LATCH} "
-                                f"--corner tt --update constraints (ovlet {cli.__version__})")
+    clause = (f", constraint index grown by ovlet characterize --cell {LATCH} --corner tt --update constraints "
+              f"(ovlet {cli.__version__})")
+    assert after["comment"] == before["comment"].removesuffix(clause) + clause
+    assert after["comment"].count("constraint index grown by") == 1
     for key in before:
         if key not in ("comment", "constraints"):
             assert after[key] == before[key], key
@@ -115,3 +117,15 @@ class _Quiet:
 
     def __exit__(self, *args):
         return False
+
+
+def test_the_generator_line_names_an_update_once(tmp_path, monkeypatch, capsys):
+    record = json.loads(COMMITTED.read_text())
+    first = record["comment"].split(", constraint index grown by")[0]
+    record["comment"] = first
+    path = copy_model(tmp_path, record)
+    assert update(tmp_path, monkeypatch, capsys, "constraints").returncode == 0
+    once = json.loads(path.read_text())["comment"]
+    assert once.startswith(first + ", constraint index grown by ovlet characterize")
+    assert update(tmp_path, monkeypatch, capsys, "constraints").returncode == 0
+    assert json.loads(path.read_text())["comment"] == once

@@ -40,7 +40,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | Command | Does |
 |---|---|
 | `ovlet` | the default job of `make demo` |
-| `ovlet characterize --cell C --corner K` | simulate a cell's arcs, constraints, energy and leakage and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out`, showing the progress on standard error; `--arc` (such as `CLK->Q` or `setup_rising:D`) limits the arcs and constraints, `--update energy:D` makes only that pin's energy groups again and `--update constraints` grows the index of every constraint table where interpolation misses, each writing into the model already under `--out` and keeping the rest of the file, and `--quiet` hides the progress |
+| `ovlet characterize --cell C --corner K` | simulate a cell's arcs, constraints, energy and leakage and write `ecsm/K/C.json` and `lib/K/C.lib` under `--out`, showing the progress on standard error; `--arc` (such as `CLK->Q` or `setup_rising:D`) limits the arcs and constraints, `--update energy:D` makes only that pin's energy groups again and `--update constraints` grows the index of every constraint table where interpolation misses and searches again any point of the index whose own probe fails, each writing into the model already under `--out` and keeping the rest of the file, and `--quiet` hides the progress |
 | `ovlet liberty --cell C --corner K` | write `lib/K/C.lib` under `--out` again from `K/C.json` in `--models`; `--arc` and `--lib-dir` write a view with some tables only |
 | `ovlet delay --cell C --arc CLK->Q --slew S --load L` | delay and output slew from the table in `K/C.json` in `--models` |
 | `ovlet delay --cell C --arc CLK->Q --slew S --layer Metal2 --length L --receiver sg13g2_dfrbp_2/D --neighbour left=opposite` | delay and output slew into a line with a neighbour line on each side, from the field solver and the ECSM table (Miller mode) or a transistor-level run of the cell's output side driven by its stage recordings (stage mode). Each `--neighbour` is `quiet`, `same`, `opposite`, a ramp such as `left=fall,0.2,0.3` (arrival and slew in ns) or the left line driven by a second cell such as `left=sg13g2_dlhq_1:GATE->Q,opposite,0.1`, and `--width`, `--spacing`, `--pin-cap`, `--edge`, `--mode` and `--other-load` are optional. `--spef FILE` also writes the net as SPEF in fF, for which `--receiver` is needed |

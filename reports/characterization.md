@@ -36,20 +36,27 @@ No side-state spread came near the 5 % or 2 ps bound at any point.
 
 ## Constraint index
 
-The constraint and pulse-width tables at tt and ss were then grown where interpolation misses (`doc/characterisation.rst`, Constraint index), keeping every point of the runs above. Each corner ran
+The constraint and pulse-width tables were then grown where interpolation misses (`doc/characterisation.rst`, Constraint index), keeping every point of the runs above. Each corner ran
 
     ovlet characterize --cell sg13g2_dlhq_1 --cell sg13g2_lgcp_1 --cell sg13g2_dfrbpq_1 --cell sg13g2_dfrbp_2 \
         --cell sg13g2_dllr_1 --cell sg13g2_sdfrbp_1 --corner <corner> --update constraints --jobs 4 \
         --out <copy of ecsm/ and lib/> --cache <cache> --report constraint-index-<corner>.md
 
-on 2026-12-22, and its ECSM and Liberty files and its report were copied into `ecsm/<corner>/`, `lib/<corner>/` and `reports/constraint-index-<corner>.md`. The sample views of those two corners were written again from the copied files. The two runs shared one cache with an earlier start of all five corners (stopped after the first check round of sg13g2_sdfrbp_1) and with a trial of sg13g2_dlhq_1 at tt, so points found there count as cache hits. The runs at ff, sf and fs shared the machine at a lower priority; ff and sf were stopped before sg13g2_sdfrbp_1 finished, and fs refused the low CLK pulse of sg13g2_lgcp_1 after five rounds. None of their files is committed, and the three corners stand on `signoff/pending`.
+on 2026-12-22, and its ECSM and Liberty files and its report were copied into `ecsm/<corner>/`, `lib/<corner>/` and `reports/constraint-index-<corner>.md`. The sample view of each corner was written again from the copied files. The tt and ss runs came first, before the points of the index were probed at their own values. They shared one cache with an earlier start of all five corners and with a trial of sg13g2_dlhq_1 at tt. The ff, sf and fs runs probe the points of the index too. Each found its points of an earlier start of the same corner in its own cache, so those count as cache hits. At fs the cache also held two earlier runs of sg13g2_lgcp_1 alone, the first refused without and the second finished with the points of the index probed, and they simulated every point that the run below took from the cache for that cell. The five runs of the second day shared the 8 cores, from three to five at a time.
 
-| Corner | Worker processes | Wall time (s) | Points simulated | Cache hits | Most rounds | Most probes of one search | Report |
-|---|---|---|---|---|---|---|---|
-| tt | 4 | 7663 | 16815 | 13276 | 3 | 15 | `reports/constraint-index-tt.md` |
-| ss | 4 | 6786 | 16257 | 10901 | 2 | 15 | `reports/constraint-index-ss.md` |
+| Corner | Worker processes | Wall time (s) | Points simulated | Cache hits | Most rounds | Most probes of one search | Points of the index searched again | Report |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 7663 | 16815 | 13276 | 3 | 15 | not probed in this run | `reports/constraint-index-tt.md` |
+| ss | 4 | 6786 | 16257 | 10901 | 2 | 15 | not probed in this run | `reports/constraint-index-ss.md` |
+| ff | 4 | 7850 | 16283 | 26758 | 3 | 14 | 1 (low CLK pulse of sg13g2_lgcp_1 at 0.51636 ns) | `reports/constraint-index-ff.md` |
+| sf | 4 | 8483 | 19314 | 21000 | 2 | 15 | none | `reports/constraint-index-sf.md` |
+| fs | 4 | 7573 | 15665 | 18863 | 2 | 15 | 2 (low CLK pulse of sg13g2_lgcp_1 at 1.263 and 2.5074 ns) | `reports/constraint-index-fs.md` |
 
-The largest grown tables are the removal of RESET_B of sg13g2_dllr_1 at tt (4 × 13) and the hold of D falling of sg13g2_dlhq_1 at ss (4 × 14). `tests/test_constraint_offgrid.py` found none of its tt and ss points optimistic beyond the bound on the grown files.
+At fs the low CLK pulse of sg13g2_lgcp_1 rose from 0.473088 to 0.48643 ns at a slew of 1.263 ns and from 0.701958 to 0.728501 ns at 2.5074 ns, and at ff from 0.171661 to 0.177603 ns at 0.51636 ns. Each is now won by GATE low.
+
+The same command then ran again at tt and ss on the committed files, so that every point of their indexes was probed at its own value plus half of the bound. No probe between points or at a point of the index failed, and neither run changed a table (`reports/constraint-index-tt-check.md` and `reports/constraint-index-ss-check.md`). At tt a first start of that run was stopped during sg13g2_sdfrbp_1, and its cache gave the other five cells.
+
+The largest grown tables are the removal of RESET_B of sg13g2_dllr_1 at tt and fs (4 × 13 and 4 × 14), the hold of D falling of sg13g2_dlhq_1 at ss (4 × 14), the hold of GATE falling of sg13g2_lgcp_1 at ff (4 × 14) and the setup of D falling of sg13g2_dfrbpq_1 at sf (13 × 4). `tests/test_constraint_offgrid.py` found none of its twelve points optimistic beyond the bound on the grown files.
 
 ## Unseen points
 

@@ -1,0 +1,96 @@
+# Characterisation run
+
+Made by `ovlet characterize --cell sg13g2_dlhq_1 --cell sg13g2_lgcp_1 --cell sg13g2_dfrbpq_1 --cell sg13g2_dfrbp_2 --cell sg13g2_dllr_1 --cell sg13g2_sdfrbp_1 --corner ss --update constraints --jobs 4 --out /work/scratch/upd-ss --cache /work/scratch/upd-ss/cache --report /work/scratch/upd-ss/constraint-index-ss.md` on 2026-12-22 with 4 worker processes, in 2530 s of wall time.
+
+| Cell | Corner | Points simulated | Cache hits | Seconds |
+|---|---|---|---|---|
+| sg13g2_dlhq_1 | ss | 0 | 696 | 2.4 |
+| sg13g2_lgcp_1 | ss | 0 | 754 | 1.2 |
+| sg13g2_dfrbpq_1 | ss | 0 | 1516 | 1.5 |
+| sg13g2_dfrbp_2 | ss | 0 | 1404 | 1.4 |
+| sg13g2_dllr_1 | ss | 0 | 1048 | 1.2 |
+| sg13g2_sdfrbp_1 | ss | 5848 | 0 | 2522.0 |
+
+## Index refinement
+
+Worst interpolation error at the midpoints, as a share of the 5 % or 2 ps bound, and the points each round added.
+
+| Cell | Arc | Round | Grid | Worst share | At (ns, pF) | Added slews | Added loads |
+|---|---|---|---|---|---|---|---|
+
+## Halved time step
+
+Largest move of any crossing when the point is repeated with tmax halved (limit 0.2 ps). A table that misses runs again whole at the halved step, so it has a row for each step.
+
+| Cell | Arc | tmax (ps) | Slew (ns) | Load (pF) | Moved (ps) |
+|---|---|---|---|---|---|
+
+## Constraint index
+
+Each round probes every table between its points, at each side state, at the interpolated value plus 0.5 of the 5 % or 2 ps bound, and every point of its index at its own value plus as much. A point of the index whose probe fails is searched again from that probe upwards, and its table adds nothing that round. Otherwise a probe that fails adds its off-grid coordinate to the index, and every new point of the grid is searched. A round of a rebuild replays the points that the committed table recorded and runs no check.
+
+| Cell | Table | Round | Grid | Checks | Failed | Added constrained (ns) | Added related (ns) |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | setup_falling:D rise | 0 | 6 x 4 | 48 | 0 |  |  |
+| sg13g2_dlhq_1 | setup_falling:D fall | 0 | 12 x 4 | 96 | 0 |  |  |
+| sg13g2_dlhq_1 | hold_falling:D rise | 0 | 4 x 6 | 48 | 0 |  |  |
+| sg13g2_dlhq_1 | hold_falling:D fall | 0 | 4 x 14 | 112 | 0 |  |  |
+| sg13g2_dlhq_1 | min_pulse_width:GATE rise | 0 | 6 | 6 | 0 |  |  |
+| sg13g2_lgcp_1 | setup_rising:GATE rise | 0 | 6 x 4 | 48 | 0 |  |  |
+| sg13g2_lgcp_1 | setup_rising:GATE fall | 0 | 12 x 4 | 96 | 0 |  |  |
+| sg13g2_lgcp_1 | hold_rising:GATE rise | 0 | 4 x 9 | 68 | 0 |  |  |
+| sg13g2_lgcp_1 | hold_rising:GATE fall | 0 | 4 x 13 | 104 | 0 |  |  |
+| sg13g2_lgcp_1 | min_pulse_width:CLK rise | 0 | 7 | 7 | 0 |  |  |
+| sg13g2_lgcp_1 | min_pulse_width:CLK fall | 0 | 6 | 6 | 0 |  |  |
+| sg13g2_dfrbpq_1 | setup_rising:D rise | 0 | 7 x 4 | 56 | 0 |  |  |
+| sg13g2_dfrbpq_1 | setup_rising:D fall | 0 | 9 x 4 | 72 | 0 |  |  |
+| sg13g2_dfrbpq_1 | hold_rising:D rise | 0 | 4 x 10 | 76 | 0 |  |  |
+| sg13g2_dfrbpq_1 | hold_rising:D fall | 0 | 4 x 12 | 92 | 0 |  |  |
+| sg13g2_dfrbpq_1 | recovery_rising:RESET_B rise | 0 | 7 x 4 | 56 | 0 |  |  |
+| sg13g2_dfrbpq_1 | removal_rising:RESET_B rise | 0 | 4 x 8 | 64 | 0 |  |  |
+| sg13g2_dfrbpq_1 | min_pulse_width:CLK rise | 0 | 6 | 6 | 0 |  |  |
+| sg13g2_dfrbpq_1 | min_pulse_width:CLK fall | 0 | 5 | 5 | 0 |  |  |
+| sg13g2_dfrbpq_1 | min_pulse_width:RESET_B fall | 0 | 7 | 7 | 0 |  |  |
+| sg13g2_dfrbp_2 | setup_rising:D rise | 0 | 7 x 4 | 56 | 0 |  |  |
+| sg13g2_dfrbp_2 | setup_rising:D fall | 0 | 9 x 4 | 72 | 0 |  |  |
+| sg13g2_dfrbp_2 | hold_rising:D rise | 0 | 4 x 9 | 68 | 0 |  |  |
+| sg13g2_dfrbp_2 | hold_rising:D fall | 0 | 4 x 10 | 80 | 0 |  |  |
+| sg13g2_dfrbp_2 | recovery_rising:RESET_B rise | 0 | 7 x 4 | 56 | 0 |  |  |
+| sg13g2_dfrbp_2 | removal_rising:RESET_B rise | 0 | 4 x 8 | 64 | 0 |  |  |
+| sg13g2_dfrbp_2 | min_pulse_width:CLK rise | 0 | 4 | 4 | 0 |  |  |
+| sg13g2_dfrbp_2 | min_pulse_width:CLK fall | 0 | 5 | 5 | 0 |  |  |
+| sg13g2_dfrbp_2 | min_pulse_width:RESET_B fall | 0 | 6 | 6 | 0 |  |  |
+| sg13g2_dllr_1 | setup_rising:D rise | 0 | 11 x 4 | 88 | 0 |  |  |
+| sg13g2_dllr_1 | setup_rising:D fall | 0 | 6 x 4 | 48 | 0 |  |  |
+| sg13g2_dllr_1 | hold_rising:D rise | 0 | 4 x 12 | 96 | 0 |  |  |
+| sg13g2_dllr_1 | hold_rising:D fall | 0 | 4 x 6 | 48 | 0 |  |  |
+| sg13g2_dllr_1 | recovery_rising:RESET_B rise | 0 | 10 x 4 | 80 | 0 |  |  |
+| sg13g2_dllr_1 | removal_rising:RESET_B rise | 0 | 4 x 12 | 96 | 0 |  |  |
+| sg13g2_dllr_1 | min_pulse_width:GATE_N fall | 0 | 4 | 4 | 0 |  |  |
+| sg13g2_dllr_1 | min_pulse_width:RESET_B fall | 0 | 6 | 6 | 0 |  |  |
+| sg13g2_sdfrbp_1 | setup_rising:D rise | 0 | 6 x 4 | 48 | 0 |  |  |
+| sg13g2_sdfrbp_1 | setup_rising:D fall | 0 | 7 x 4 | 56 | 0 |  |  |
+| sg13g2_sdfrbp_1 | hold_rising:D rise | 0 | 4 x 7 | 56 | 0 |  |  |
+| sg13g2_sdfrbp_1 | hold_rising:D fall | 0 | 4 x 9 | 72 | 0 |  |  |
+| sg13g2_sdfrbp_1 | setup_rising:SCD rise | 0 | 6 x 4 | 48 | 0 |  |  |
+| sg13g2_sdfrbp_1 | setup_rising:SCD fall | 0 | 7 x 4 | 56 | 0 |  |  |
+| sg13g2_sdfrbp_1 | hold_rising:SCD rise | 0 | 4 x 7 | 56 | 0 |  |  |
+| sg13g2_sdfrbp_1 | hold_rising:SCD fall | 0 | 4 x 9 | 72 | 0 |  |  |
+| sg13g2_sdfrbp_1 | setup_rising:SCE rise | 0 | 6 x 4 | 48 | 0 |  |  |
+| sg13g2_sdfrbp_1 | setup_rising:SCE fall | 0 | 6 x 4 | 48 | 0 |  |  |
+| sg13g2_sdfrbp_1 | hold_rising:SCE rise | 0 | 4 x 9 | 72 | 0 |  |  |
+| sg13g2_sdfrbp_1 | hold_rising:SCE fall | 0 | 4 x 10 | 80 | 0 |  |  |
+| sg13g2_sdfrbp_1 | recovery_rising:RESET_B rise | 0 | 7 x 4 | 56 | 0 |  |  |
+| sg13g2_sdfrbp_1 | removal_rising:RESET_B rise | 0 | 4 x 8 | 64 | 0 |  |  |
+| sg13g2_sdfrbp_1 | min_pulse_width:CLK rise | 0 | 5 | 5 | 0 |  |  |
+| sg13g2_sdfrbp_1 | min_pulse_width:CLK fall | 0 | 5 | 5 | 0 |  |  |
+| sg13g2_sdfrbp_1 | min_pulse_width:RESET_B fall | 0 | 6 | 6 | 0 |  |  |
+
+## Notes
+
+- sg13g2_dlhq_1: 0 points simulated in 1 s
+- sg13g2_lgcp_1: 0 points simulated in 0 s
+- sg13g2_dfrbpq_1: 0 points simulated in 1 s
+- sg13g2_dfrbp_2: 0 points simulated in 1 s
+- sg13g2_dllr_1: 0 points simulated in 0 s
+- sg13g2_sdfrbp_1: 5848 points simulated in 2521 s
