@@ -58,6 +58,16 @@ The same command then ran again at tt and ss on the committed files, so that eve
 
 The largest grown tables are the removal of RESET_B of sg13g2_dllr_1 at tt and fs (4 × 13 and 4 × 14), the hold of D falling of sg13g2_dlhq_1 at ss (4 × 14), the hold of GATE falling of sg13g2_lgcp_1 at ff (4 × 14) and the setup of D falling of sg13g2_dfrbpq_1 at sf (13 × 4). `tests/test_constraint_offgrid.py` found none of its twelve points optimistic beyond the bound on the grown files.
 
+`ovlet check constraints signoff/pending --corner <corner> --jobs 6` then ran at the five corners on the committed files of 1bac3d2 on 2026-12-22, on six cores beside the two-core CI run of `reports/ci-budget.md`. It searched the four off-index points of each of the 54 tables a corner (two for a pulse width), 188 points a corner, and found none optimistic beyond the bound. The worst point of each corner lay in the last interval of a pulse width.
+
+| Corner | Probes simulated | Seconds | Worst point | Liberty (ps) | Search (ps) | Share of the bound |
+|---|---|---|---|---|---|---|
+| tt | 2346 | 357 | sg13g2_dlhq_1 min_pulse_width:GATE rise at 1.8852 ns | 415.5 | 423.2 | 0.367 |
+| ss | 2410 | 368 | sg13g2_dfrbp_2 min_pulse_width:RESET_B fall at 1.8852 ns | 1100.6 | 1121.6 | 0.373 |
+| ff | 2276 | 383 | sg13g2_dfrbpq_1 min_pulse_width:CLK fall at 1.8852 ns | 255.2 | 260.0 | 0.368 |
+| sf | 2364 | 403 | sg13g2_dllr_1 min_pulse_width:RESET_B fall at 1.8852 ns | 357.0 | 364.8 | 0.428 |
+| fs | 2332 | 401 | sg13g2_lgcp_1 min_pulse_width:CLK rise at 1.8852 ns | 254.5 | 260.8 | 0.488 |
+
 ## Unseen points
 
 Every delay table of every cell and corner, checked by one run a corner of

@@ -1,43 +1,46 @@
 # CI time on two cores
 
-The figures come from runs of `.ci/run` on 2026-12-21, each in a fresh clone of main under `/work`, started as `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`. The step times are the differences between the `==` time stamps that `make test` prints. The budgets of the steps add up to the 45 minutes that the whole run must stay under.
+The figures come from runs of `.ci/run` on 2026-12-21 and 2026-12-22, each in a fresh clone of main under `/work`, started as `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`. The step times are the differences between the `==` time stamps that `make test` prints. The budgets of the steps add up to the 45 minutes that the whole run must stay under.
 
 | Run | Commit | Cores | Other load on the machine | Whole run | Result |
 |---|---|---|---|---|---|
 | before the sample shrank | 56e4b13 (the lock with the 1.5 V corners, nothing else changed since 18accad) | 0 and 1 | ngspice runs of other work on cores 2 to 7 throughout | 56 min 51 s | exit 0, SIGNOFF OPEN |
 | after the sample shrank, before the four-load recordings | ce37837 | 6 and 7 | the recording run on cores 0, 1, 4 and 5 | 37 min 52 s | exit 0, SIGNOFF OPEN |
 | after the sample shrank | f9a55d3 | 0 and 1 | none of this project's | 35 min 18 s | exit 0, 1,743 tests passed, coupled-net 0 problems, SIGNOFF OPEN, faults 4 of 4 |
-| this record, with the 3D crossover | 3c4fefe | 0 and 1 | the crossover command's end-to-end run on core 6 for the first 12 minutes | 24 min 13 s | exit 0, 1,789 tests passed, coupled-net 0 problems, SIGNOFF OPEN, faults 4 of 4 |
+| with the 3D crossover | 3c4fefe | 0 and 1 | the crossover command's end-to-end run on core 6 for the first 12 minutes | 24 min 13 s | exit 0, 1,789 tests passed, coupled-net 0 problems, SIGNOFF OPEN, faults 4 of 4 |
+| this record, with the grown constraint indexes | 1bac3d2 | 0 and 1 | `ovlet check constraints` at the five corners on cores 2 to 7 throughout | 28 min 50 s | exit 0, 1,830 tests passed, coupled-net 0 problems, SIGNOFF OPEN, faults 4 of 4 |
 
-| Step | Budget | 3c4fefe | f9a55d3 | 56e4b13 |
-|---|---|---|---|---|
-| Install (fresh virtual environment) | 2 min | 27 s | 42 s | 39 s |
-| Unit and simulation tests | 6 min | 4 min 5 s (1,789 tests) | 5 min 10 s (1,743 tests) | 4 min 24 s (1,563 tests) |
-| Fixed sample, empty cache | 11 min | 6 min 3 s (five cell-corners) | 9 min 20 s (five cell-corners) | 25 min 6 s (six cell-corners) |
-| Unseen-point check of the sample's clock arcs, empty cache (`make unseen`) | 4 min | 1 min 39 s | 2 min 45 s (five arcs) | 6 min 3 s (six arcs) |
-| Rebuild of one arc's stage recordings (`make recordings-rebuild`) | 1 min | 11 s | 18 s (32 runs) | 13 s (24 runs) |
-| Coupled-net comparison with the OpenSTA cases, empty cache (`make coupled-net`) | 5 min | 2 min 28 s | 3 min 13 s (295 cases) | 3 min 25 s (250 cases) |
-| ECSM playback of the listed delay arcs, empty cache (`make playback`) | 2 min | 1 min 2 s | 1 min 23 s | 1 min 55 s |
-| Sign-off, whole, with the planted faults (`signoff run signoff/ovlet.toml`) | 14 min | 8 min 18 s | 12 min 26 s | 15 min 6 s |
-| Pending list | | under 1 s | under 1 s | under 1 s |
-| Whole run | under 45 min | 24 min 13 s | 35 min 18 s | 56 min 51 s |
+| Step | Budget | 1bac3d2 | 3c4fefe | f9a55d3 | 56e4b13 |
+|---|---|---|---|---|---|
+| Install (fresh virtual environment) | 2 min | 26 s | 27 s | 42 s | 39 s |
+| Unit and simulation tests | 6 min | 4 min 20 s (1,830 tests) | 4 min 5 s (1,789 tests) | 5 min 10 s (1,743 tests) | 4 min 24 s (1,563 tests) |
+| Fixed sample, empty cache | 11 min | 9 min 35 s (five cell-corners) | 6 min 3 s (five cell-corners) | 9 min 20 s (five cell-corners) | 25 min 6 s (six cell-corners) |
+| Unseen-point check of the sample's clock arcs, empty cache (`make unseen`) | 4 min | 1 min 55 s | 1 min 39 s | 2 min 45 s (five arcs) | 6 min 3 s (six arcs) |
+| Rebuild of one arc's stage recordings (`make recordings-rebuild`) | 1 min | 15 s | 11 s | 18 s (32 runs) | 13 s (24 runs) |
+| Coupled-net comparison with the OpenSTA cases, empty cache (`make coupled-net`) | 5 min | 2 min 35 s | 2 min 28 s | 3 min 13 s (295 cases) | 3 min 25 s (250 cases) |
+| ECSM playback of the listed delay arcs, empty cache (`make playback`) | 2 min | 1 min 10 s | 1 min 2 s | 1 min 23 s | 1 min 55 s |
+| Sign-off, whole, with the planted faults (`signoff run signoff/ovlet.toml`) | 14 min | 8 min 34 s | 8 min 18 s | 12 min 26 s | 15 min 6 s |
+| Pending list | | under 1 s | under 1 s | under 1 s | under 1 s |
+| Whole run | under 45 min | 28 min 50 s | 24 min 13 s | 35 min 18 s | 56 min 51 s |
 
 The crossover adds 36 tests to the unit step (`tests/test_wire_cross.py` and the crossover cases of `tests/test_wire_cli.py`), which took 8 s together in the work tree. Its coarse solve in CI, Metal1 under Metal2 at mesh level 0, takes under a second. Every step of 3c4fefe ran faster than the same step of f9a55d3, sign-off by 4 min 8 s, with the same sample and the same items. The run of f9a55d3 had no other work of this project on the machine, so the difference is not explained by this project's load, and the budgets stay as they were.
 
 The run of 56e4b13 shared the machine with other simulation work on six cores, and its sign-off took 2 min 40 s longer than the one of f9a55d3, which had the machine to itself. Its other steps moved by less than a minute each between runs, so the 21 min 33 s between the two records comes mostly from the smaller sample (15 min 46 s) and the unseen check of its clock arcs (3 min 18 s).
 
+The run of 1bac3d2 rebuilds the sample's constraint tables on their grown indexes. Against the kit's 16 points an edge, the setup of D of sg13g2_dfrbp_2 at tt has 36 rising and 40 falling, the hold of D of sg13g2_dlhq_1 at ss 24 and 56, the setup of GATE of sg13g2_lgcp_1 at ff 24 and 36, the recovery of RESET_B of sg13g2_dfrbpq_1 at sf 32, and the setup of D of sg13g2_dllr_1 at fs 48 and 24. Its sample took 3 min 32 s longer than that of 3c4fefe and stays within its 11 minutes. The rest of the run moved by less than 30 s a step.
+
 ## Fixed sample
 
 The sample rebuilds one cell at each corner, with its clock arc, one constraint table and the capacitance, leakage and pin energy that every run makes (`doc/characterisation.rst`, Sign-off). sg13g2_sdfrbp_1 is no longer rebuilt in CI. Its tables are judged by sign-off's `arcs` check in every CI run, its pin energy by `tests/test_power_sta.py`, and its clock arcs by the offline unseen-point run of `reports/characterization.md`.
 
-| Corner | Cell | Tables | f9a55d3 | Tables at 56e4b13 | 56e4b13 |
-|---|---|---|---|---|---|
-| tt | sg13g2_dfrbp_2 | CLK to Q and Q_N, setup of D | 3 min 25 s | CLK to Q and Q_N, RESET_B to Q, setup of D | 5 min 7 s |
-| tt | sg13g2_sdfrbp_1 | not rebuilt | | CLK to Q in four states, pulse width of CLK | 5 min 26 s |
-| ss | sg13g2_dlhq_1 | GATE to Q, hold of D | 1 min 27 s | GATE and D to Q, setup and hold of D | 3 min 29 s |
-| ff | sg13g2_lgcp_1 | CLK to GCLK, setup of GATE | 1 min 6 s | CLK to GCLK, setup and hold of GATE | 3 min 35 s |
-| sf | sg13g2_dfrbpq_1 | CLK to Q, recovery of RESET_B | 1 min 11 s | CLK to Q, RESET_B to Q, recovery and removal of RESET_B | 4 min 42 s |
-| fs | sg13g2_dllr_1 | GATE_N to Q and Q_N, setup of D | 2 min 11 s | GATE_N to Q and Q_N, D to Q, setup of D | 2 min 47 s |
+| Corner | Cell | Tables | 1bac3d2 | f9a55d3 | Tables at 56e4b13 | 56e4b13 |
+|---|---|---|---|---|---|---|
+| tt | sg13g2_dfrbp_2 | CLK to Q and Q_N, setup of D | 3 min 26 s | 3 min 25 s | CLK to Q and Q_N, RESET_B to Q, setup of D | 5 min 7 s |
+| tt | sg13g2_sdfrbp_1 | not rebuilt | | | CLK to Q in four states, pulse width of CLK | 5 min 26 s |
+| ss | sg13g2_dlhq_1 | GATE to Q, hold of D | 1 min 29 s | 1 min 27 s | GATE and D to Q, setup and hold of D | 3 min 29 s |
+| ff | sg13g2_lgcp_1 | CLK to GCLK, setup of GATE | 1 min 10 s | 1 min 6 s | CLK to GCLK, setup and hold of GATE | 3 min 35 s |
+| sf | sg13g2_dfrbpq_1 | CLK to Q, recovery of RESET_B | 1 min 6 s | 1 min 11 s | CLK to Q, RESET_B to Q, recovery and removal of RESET_B | 4 min 42 s |
+| fs | sg13g2_dllr_1 | GATE_N to Q and Q_N, setup of D | 2 min 24 s | 2 min 11 s | GATE_N to Q and Q_N, D to Q, setup of D | 2 min 47 s |
 
 ## Sign-off
 
@@ -52,4 +55,4 @@ Sign-off of f9a55d3 judged 30 cell-corners and the three 1.5 V corners that have
 
 ## Room left
 
-The run of f9a55d3 left 9 min 42 s to the 45 minutes and 24 min 42 s to the 60 minutes. The run of 3c4fefe left 20 min 47 s and 35 min 47 s, and the smaller of the two records is the one to plan with. The three 1.5 V corners add a cell-corner each to the sample, about 1 to 3.5 minutes each at today's tables, three unseen-point runs of 25 to 40 s, and 18 more cell-corners to sign-off, about 7 minutes if they run as fast as the five written corners. The resistive matrix is not measured yet.
+The run of f9a55d3 left 9 min 42 s to the 45 minutes and 24 min 42 s to the 60 minutes. The run of 3c4fefe left 20 min 47 s and 35 min 47 s, and the run of 1bac3d2 left 16 min 10 s and 31 min 10 s. The smallest of these records is the one to plan with. The three 1.5 V corners add a cell-corner each to the sample, about 1 to 3.5 minutes each at today's tables, three unseen-point runs of 25 to 40 s, and 18 more cell-corners to sign-off, about 7 minutes if they run as fast as the five written corners. The resistive matrix is not measured yet.
