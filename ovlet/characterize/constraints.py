@@ -548,13 +548,12 @@ def refine(states, check, search, replay=None, rounds=grid.REFINE_ROUNDS):
                 failed = [point for (owner, point, _), ok in outcomes[:len(between)] if owner is state and not ok]
                 again = [point for (owner, point, _), ok in outcomes[len(between):] if owner is state and not ok]
                 checked = sum(1 for owner, _, _ in between if owner is state)
-                confirmed = sum(1 for owner, _, _ in own if owner is state)
                 add_1, add_2 = ([], []) if again else state.positions(failed)
                 steps.append((add_1, add_2, again))
                 # a table that changed nothing last round is checked again only through the cache
                 if position in changed:
                     log.append({"table": state.name, "round": number, "grid": state.shape, "checks": checked,
-                                "failed": len(failed), "confirmed": confirmed, "again": again,
+                                "failed": len(failed), "again": again,
                                 "added_1": add_1, "added_2": add_2})
         else:
             if len(replay) != len(states):
@@ -565,7 +564,7 @@ def refine(states, check, search, replay=None, rounds=grid.REFINE_ROUNDS):
                 steps.append((list(step.get("index_1", [])), list(step.get("index_2", [])), again))
                 if step:
                     log.append({"table": state.name, "round": number, "grid": state.shape, "checks": None,
-                                "failed": None, "confirmed": None, "again": again,
+                                "failed": None, "again": again,
                                 "added_1": steps[-1][0], "added_2": steps[-1][1]})
         changed = {position for position, step in enumerate(steps) if any(step)}
         if not changed:
