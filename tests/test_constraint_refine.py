@@ -256,6 +256,10 @@ def test_a_table_whose_rounds_search_again_off_its_index_fails_to_read():
     record["rounds"][0]["again"] = [[1.263]]
     with pytest.raises(ValueError, match="off its index"):
         ConstraintTable.from_json(record)
+    # a replay would do only one of the two, so such a round is refused
+    record["rounds"][0] = {"again": [[1.263, 0.51636]], "index_1": [0.51636]}
+    with pytest.raises(ValueError, match="both adds to its index and searches again"):
+        ConstraintTable.from_json(record)
 
 
 def test_the_report_lists_the_points_searched_again(tmp_path):

@@ -188,6 +188,9 @@ class ConstraintTable:
                                  f"{axis} points its index lacks")
         axes = [set(record["index_1"])] + ([set(record["index_2"])] if "index_2" in record else [])
         for step in rounds:
+            if step.get("again") and (step.get("index_1") or step.get("index_2")):
+                raise ValueError(f"constraint {record['timing_type']} of {record['pin']} has a round that both "
+                                 f"adds to its index and searches again")
             for point in step.get("again", []):
                 if len(point) != len(axes) or any(x not in axis for x, axis in zip(point, axes)):
                     raise ValueError(f"constraint {record['timing_type']} of {record['pin']} has rounds that "
