@@ -23,19 +23,20 @@ def plane(point):
     return 0.1 + 0.02 * point[0] - 0.03 * (point[1] if len(point) > 1 else 0.0)
 
 
-def constraint(sides=({},)):
+def constraint(sides=({},), histories=(None,)):
     return SimpleNamespace(pin="D", related="CLK", timing_type="setup_rising", name="setup_rising:D",
-                           kind="setup", sides=list(sides), edges=("rise",))
+                           kind="setup", sides=list(sides), edges=("rise",),
+                           states=[(side, history) for side in sides for history in histories])
 
 
-def state_of(limit, pulse=False, sides=({},)):
+def state_of(limit, pulse=False, sides=({},), histories=(None,)):
     index_2 = None if pulse else list(KIT_INDEX)
     points = grid_points(KIT_INDEX, index_2)
     shape = (4,) if pulse else (4, 4)
     values = np.array([limit(p) for p in points]).reshape(shape)
     table = ConstraintTable("D", "CLK", "setup_rising", "rise", list(KIT_INDEX), index_2, values,
                             np.full(shape, 6), [])
-    return Refining.from_table(constraint(sides), table)
+    return Refining.from_table(constraint(sides, histories), table)
 
 
 def fake(limit, log=None):
@@ -146,6 +147,20 @@ def test_side_labels_follow_the_winning_state():
     row = state.index_1.index(added)
     assert table.sides[row][0] == "Q" and table.sides[0][0] == ""
     assert table.probes[row][0] == 9
+
+
+def test_history_labels_follow_the_winning_search():
+    state = state_of(bent, histories=(None, "idle"))
+    check, _ = fake(bent)
+
+    def search(requests):
+        return [(bent(point) + 0.001, "idle", 8) for _, point, _, _ in requests]
+
+    refine([state], check, search)
+    table = state.table()
+    row = state.index_1.index(state.rounds[0]["index_1"][0])
+    assert table.sides[row][0] == "idle" and table.sides[0][0] == ""
+    assert ConstraintTable.from_json(table.to_json()).sides == table.sides
 
 
 def test_a_table_round_trips_with_its_rounds():
@@ -280,3 +295,12 @@ def test_the_report_lists_the_points_searched_again(tmp_path):
     plain = dict(item, constraint_rounds=refine([state_of(plane)], *fake(plane)))
     write_report(path, [plain], ["characterize"], 1, 1.0)
     assert "searched again:" not in path.read_text()
+
+
+def test_a_state_label_names_the_side_then_the_history():
+    from ovlet.characterize.constraints import state_label
+
+    assert state_label(None) == "" and state_label({}) == ""
+    assert state_label({"Q": 0, "SCD": 1}) == "!Q&SCD"
+    assert state_label(None, "idle") == "idle"
+    assert state_label({"GATE": 1}, "idle") == "GATE idle"

@@ -8,7 +8,7 @@ from ovlet.characterize.cells import SELECTS, spec
 from ovlet.characterize.constraints import PULSES, PointTask
 from ovlet.characterize.logic import evaluate
 from ovlet.characterize.power import PowerError, leakage_condition, leakage_sources
-from ovlet.characterize.probes import BUILDERS, ProbeError, flop_probe, gate_probe, latch_probe
+from ovlet.characterize.probes import BUILDERS, REOPEN_NS, ProbeError, flop_probe, gate_probe, latch_probe
 from test_constraints import crossings
 
 NS = 1e-9
@@ -225,6 +225,31 @@ def test_latch_reset_release_is_placed_from_the_closing_gate(kind, sign, stored,
     assert probe.targets == {"Q": stored, "Q_N": 1 - stored}
 
 
+@pytest.mark.parametrize("kind, sign, stored", [("latch_recovery", -1, 1), ("latch_removal", 1, 0)])
+def test_a_reopened_latch_closes_on_d_low_and_opens_in_reset(kind, sign, stored, header):
+    probe = latch_probe("RESET_B", kind, "rise", 0.3, 0.05, 0.04, None, header, "tt", LOW_LATCH, history="reopened")
+    own = latch_probe("RESET_B", kind, "rise", 0.3, 0.05, 0.04, None, header, "tt", LOW_LATCH)
+    gate, data = probe.sources["GATE_N"], probe.sources["D"]
+    # closed on D low from the operating point, D rises, then the latch opens
+    assert (level_at(gate, 0.0), level_at(data, 0.0)) == (1, 0)
+    [(rose, d_rising)] = crossings(data.points)
+    (opened, opening), (closed, closing) = crossings(gate.points)
+    assert d_rising and (opening, closing) == (False, True) and rose < opened
+    [(released, rising)] = crossings(probe.sources["RESET_B"].points)
+    assert rising and released - closed == pytest.approx(sign * 0.04 * NS, abs=1e-18)
+    assert min(released, closed) - opened >= REOPEN_NS * NS
+    assert (probe.outputs, probe.targets) == (own.outputs, own.targets)
+    assert probe.reference == own.reference and probe.sequence != own.sequence
+    assert probe.stop - probe.start == pytest.approx(own.stop - own.start, abs=1e-18)
+
+
+@pytest.mark.parametrize("kind, history", [("latch_setup", "reopened"), ("latch_recovery", "idle"),
+                                           ("latch_removal", "nokit")])
+def test_a_latch_history_its_kind_lacks_raises(kind, history, header):
+    with pytest.raises(ProbeError, match="no start history"):
+        latch_probe("RESET_B", kind, "rise", 0.3, 0.05, 0.04, None, header, "tt", LOW_LATCH, history=history)
+
+
 @pytest.mark.parametrize("width", [0.3, 0.01])
 def test_gate_pulse_is_low_and_width_wide(width, header):
     probe = latch_probe("GATE_N", "pulse", "fall", 0.1, 0.1, width, None, header, "tt", LOW_LATCH)
@@ -254,6 +279,33 @@ def test_gate_enable_probe(kind, edge, sign, passes, header):
     assert rising == (edge == "rise") and last_rising
     assert moved - measured == pytest.approx(sign * 0.04 * NS, abs=1e-18)
     assert clock.pwl(header.voltage, probe.stop)[-2:] == [probe.stop, header.voltage]
+
+
+@pytest.mark.parametrize("kind, edge, sign, passes", [
+    ("setup", "rise", -1, 1), ("setup", "fall", -1, 0), ("hold", "rise", 1, 0), ("hold", "fall", 1, 1),
+])
+def test_gate_enable_probe_from_an_idle_clock(kind, edge, sign, passes, header):
+    probe = gate_probe("GATE", kind, edge, 0.3, 0.05, 0.04, None, header, "tt", GATE, history="idle")
+    assert probe.outputs == {"GCLK": 0} and probe.targets == {"GCLK": passes}
+    clock = probe.sources["CLK"]
+    # the measured edge is the clock's first, with the old enable from the operating point
+    [(measured, rising)] = crossings(clock.points)
+    [(moved, enable_rising)] = crossings(probe.sources["GATE"].points)
+    assert rising and enable_rising == (edge == "rise")
+    assert level_at(probe.sources["GATE"], 0.0) == (0 if edge == "rise" else 1)
+    assert moved - measured == pytest.approx(sign * 0.04 * NS, abs=1e-18)
+    assert "idle" in probe.sequence
+
+
+@pytest.mark.parametrize("kind, history", [("setup", "reopened"), ("gate_pulse", "idle"), ("hold", "nokit")])
+def test_a_gate_history_its_kind_lacks_raises(kind, history, header):
+    with pytest.raises(ProbeError, match="no start history"):
+        gate_probe("GATE", kind, "rise", 0.1, 0.1, 0.1, None, header, "tt", GATE, history=history)
+
+
+def test_a_flop_has_no_start_history(header):
+    with pytest.raises(ProbeError, match="no start history"):
+        flop_probe("RESET_B", "recovery", "rise", 0.1, 0.1, 0.1, None, header, "tt", SCAN, history="idle")
 
 
 @pytest.mark.parametrize("kind", ["pulse", "recovery", "latch_setup"])

@@ -28,8 +28,11 @@ class Constraint:
 
     edges are the constrained pin's edges that get a table (rise_constraint,
     fall_constraint). For a pulse width, rise is the high pulse and fall the low
-    one. sides are held levels of other pins; each is searched and the table
-    takes the larger value at each point. held levels apply to every side.
+    one. sides are held levels of other pins and histories the sequences that
+    lead to the probe's inputs (None for the kind's own, others named in
+    probes.HISTORY_SEQUENCES); each side state is searched from each history
+    and the table takes the larger value at each point. held levels apply to
+    every side.
     """
 
     pin: str
@@ -39,10 +42,16 @@ class Constraint:
     edges: tuple
     sides: tuple = (None,)
     held: dict | None = None
+    histories: tuple = (None,)
 
     @property
     def name(self):
         return f"{self.timing_type}:{self.pin}"
+
+    @property
+    def states(self):
+        """Every side state with every start history, in the order searched."""
+        return tuple((side, history) for side in self.sides for history in self.histories)
 
 
 @dataclass(frozen=True)

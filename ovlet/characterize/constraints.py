@@ -221,6 +221,7 @@ class PointTask:
     reference: dict | None = None
     value: float | None = None
     start: tuple | None = None
+    history: str | None = None
 
     @property
     def after(self):
@@ -231,11 +232,17 @@ class PointTask:
 
     @property
     def label(self):
-        side = ""
-        if self.side:
-            side = " " + "&".join(pin if level else f"!{pin}" for pin, level in self.side.items())
+        state = state_label(self.side, self.history)
         slews = ", ".join(f"{s} ns" for s in self.slews)
-        return f"{self.constraint.name} {self.edge}{side} at {slews}"
+        return f"{self.constraint.name} {self.edge}{' ' + state if state else ''} at {slews}"
+
+
+def state_label(side, history=None):
+    """A side state's held levels joined by &, then its start history where it has one other than its kind's own."""
+    parts = ["&".join(pin if level else f"!{pin}" for pin, level in side.items())] if side else []
+    if history is not None:
+        parts.append(history)
+    return " ".join(parts)
 
 
 def prerequisites(point):
@@ -381,7 +388,7 @@ def _table_label(task):
 
 
 def _table_key(task):
-    return (task.constraint.name, task.edge, _side_key(task.side))
+    return (task.constraint.name, task.edge, _side_key(task.side), task.history)
 
 
 def _side_key(side):
@@ -508,7 +515,7 @@ class Refining:
     def table(self):
         points = grid_points(self.index_1, self.index_2)
         sides = []
-        if len(self.constraint.sides) > 1:
+        if len(self.constraint.states) > 1:
             sides = np.array([self.labels[point] for point in points], dtype=object).reshape(self.shape).tolist()
         return ConstraintTable(self.constraint.pin, self.constraint.related, self.constraint.timing_type, self.edge,
                                list(self.index_1), None if self.index_2 is None else list(self.index_2),

@@ -204,8 +204,8 @@ def plan(characterizer, root, cell, wanted):
                 continue
             model = table.at(point)
             tasks = []
-            for side in constraint.sides:
-                task = characterizer.constraint_task(cell, constraint, edge, side, point, point)
+            for side, history in constraint.states:
+                task = characterizer.constraint_task(cell, constraint, edge, side, point, point, history=history)
                 task.start = constraints.search_start(model)
                 tasks.append(task)
             requests.append(Request(characterizer, cell, name, edge, kind, point, model, tasks))

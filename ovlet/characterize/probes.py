@@ -31,6 +31,22 @@ SEQUENCES = {
                           "given width",
 }
 
+# A latch's stacks hold floating nodes whose charge depends on how the inputs
+# reached their levels, so some tables are also searched from a second start
+# history and take the larger value. Each history has a sequence per kind.
+HISTORY_SEQUENCES = {
+    ("latch_recovery", "reopened"): "reset from the start with the latch closed on D low, D rises, the latch "
+                                    "opens, release the reset 7 ns later, then close",
+    ("latch_removal", "reopened"): "reset from the start with the latch closed on D low, D rises, the latch "
+                                   "opens, close 7 ns later, then release the reset",
+    ("gate_setup", "idle"): "the clock idle low with the old enable from the operating point, move the enable, "
+                            "then the measured clock edge",
+    ("gate_hold", "idle"): "the clock idle low with the old enable from the operating point, the measured clock "
+                           "edge, then move the enable away",
+}
+# time the latch of a reopened history stays open before the measured edges
+REOPEN_NS = 7.0
+
 
 class ProbeError(Exception):
     pass
@@ -134,7 +150,10 @@ def _levels(cell_spec, held, side, default=0):
     return levels
 
 
-def flop_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, header, corner, cell_spec, held=None):
+def flop_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, header, corner, cell_spec, held=None,
+               history=None):
+    if history is not None:
+        raise ProbeError(f"a flop's {kind} has no start history {history!r}")
     fast = ramp_time(FAST_SLEW_NS, header, True)
     settle = PROBE_SETTLE_NS * SETTLE_SCALE[corner] * NS
     value = value_ns * NS
@@ -215,7 +234,10 @@ def flop_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, head
     raise ProbeError(f"no flop probe for {kind!r}")
 
 
-def latch_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, header, corner, cell_spec, held=None):
+def latch_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, header, corner, cell_spec, held=None,
+                history=None):
+    if history is not None and (kind, history) not in HISTORY_SEQUENCES:
+        raise ProbeError(f"a latch's {kind} has no start history {history!r}")
     fast = ramp_time(FAST_SLEW_NS, header, True)
     settle = PROBE_SETTLE_NS * SETTLE_SCALE[corner] * NS
     value = value_ns * NS
@@ -248,16 +270,26 @@ def latch_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, hea
         ramp_reset = _setting(header, constrained_ns, True)
         ramp_gate = _setting(header, related_ns, closed == 1)
         reset = Source(0)
-        gate = Source(opened)
-        data = Source(1)
+        begin = 0.4 * NS
+        sequence = SEQUENCES[kind]
+        if history is None:
+            gate = Source(opened)
+            data = Source(1)
+        else:
+            # closed on D low, D rises and the latch opens while the reset holds it
+            data = Source(0)
+            data.move(0.1 * NS + fast / 2, 1, fast)
+            gate.move(0.3 * NS + fast / 2, opened, fast)
+            begin = 0.3 * NS + fast + REOPEN_NS * NS
+            sequence = HISTORY_SEQUENCES[(kind, history)]
         shift = -value if kind == "latch_recovery" else value
-        start, stop = _edge_pair(gate, closed, ramp_gate, reset, 1, ramp_reset, shift, 0.4 * NS, settle)
+        start, stop = _edge_pair(gate, closed, ramp_gate, reset, 1, ramp_reset, shift, begin, settle)
         if kind == "latch_recovery":
             # the output follows the reset's release, so it is timed from there
             return Probe({gate_pin: gate, "D": data, reset_pin: reset}, reset_pin, True, _outputs(cell_spec, 0),
-                         _outputs(cell_spec, 1), start, stop, SEQUENCES[kind])
+                         _outputs(cell_spec, 1), start, stop, sequence)
         return Probe({gate_pin: gate, "D": data, reset_pin: reset}, gate_pin, closed == 1, _outputs(cell_spec, 0),
-                     _outputs(cell_spec, 0), start, stop, SEQUENCES[kind])
+                     _outputs(cell_spec, 0), start, stop, sequence)
 
     if kind == "pulse":
         width = max(value, LEAST_PULSE_NS * NS)
@@ -289,7 +321,8 @@ def latch_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, hea
     raise ProbeError(f"no latch probe for {kind!r}")
 
 
-def gate_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, header, corner, cell_spec, held=None):
+def gate_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, header, corner, cell_spec, held=None,
+               history=None):
     """Setup or hold of a clock gate's enable to the clock edge that ends the latch's open phase,
     or a pulse of its clock.
 
@@ -301,6 +334,8 @@ def gate_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, head
     fallen must let the latch take it, so GCLK stays low once the clock is
     high again.
     """
+    if history is not None and (f"gate_{kind}", history) not in HISTORY_SEQUENCES:
+        raise ProbeError(f"a clock gate's {kind} has no start history {history!r}")
     fast = ramp_time(FAST_SLEW_NS, header, True)
     settle = PROBE_SETTLE_NS * SETTLE_SCALE[corner] * NS
     value = value_ns * NS
@@ -346,14 +381,20 @@ def gate_probe(pin, kind, edge, constrained_ns, related_ns, value_ns, side, head
     ramp_enable = _setting(header, constrained_ns, rising)
     ramp_clock = _setting(header, related_ns, True)
     clock, enable = Source(0), Source(old)
-    # a full clock cycle with the old enable first
-    clock.move(0.4 * NS, 1, fast)
-    clock.move(1.0 * NS, 0, fast)
+    sequence = SEQUENCES[f"gate_{kind}"]
+    if history is None:
+        # a full clock cycle with the old enable first
+        clock.move(0.4 * NS, 1, fast)
+        clock.move(1.0 * NS, 0, fast)
+        begin = 1.3 * NS + fast
+    else:
+        begin = 0.4 * NS
+        sequence = HISTORY_SEQUENCES[(f"gate_{kind}", history)]
     shift = -value if kind == "setup" else value
-    start, stop = _edge_pair(clock, 1, ramp_clock, enable, 1 - old, ramp_enable, shift, 1.3 * NS + fast, settle)
+    start, stop = _edge_pair(clock, 1, ramp_clock, enable, 1 - old, ramp_enable, shift, begin, settle)
     passes = 1 - old if kind == "setup" else old
     return Probe({clock_pin: clock, pin: enable}, clock_pin, True, {output: 0}, {output: passes}, start, stop,
-                 SEQUENCES[f"gate_{kind}"])
+                 sequence)
 
 
 BUILDERS = {"flop": flop_probe, "latch": latch_probe, "clock_gate": gate_probe}

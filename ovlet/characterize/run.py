@@ -149,9 +149,7 @@ def pwl_source(pin, values):
 
 
 def _side_label(side):
-    if not side:
-        return ""
-    return "&".join(pin if level else f"!{pin}" for pin, level in side.items())
+    return constraints.state_label(side)
 
 
 def updatable_pins(cell_spec):
@@ -697,7 +695,7 @@ class Characterizer:
         con, rel = task.slews if len(task.slews) == 2 else (task.slews[0], task.slews[0])
         builder = probes.BUILDERS[cell_spec.kind]
         return builder(constraint.pin, constraint.kind, task.edge, con, rel, value, task.side,
-                       self.header, self.corner_name, cell_spec, constraint.held)
+                       self.header, self.corner_name, cell_spec, constraint.held, task.history)
 
     def probe_point(self, cell, task, value):
         """Deck and request of one constraint probe; value None is the ample-margin reference."""
@@ -723,10 +721,11 @@ class Characterizer:
         return {"key": point_key(self.context, deck, request),
                 "label": f"{cell} {task.label} value {value:.6g} ns", "deck": deck, "vdd": vdd, **request}
 
-    def constraint_task(self, cell, constraint, edge, side, point, slews, index=None):
-        """A search or probe of one side state at one point; timed when its probes move the outputs."""
+    def constraint_task(self, cell, constraint, edge, side, point, slews, index=None, history=None):
+        """A search or probe of one side state from one start history at one point; timed when its
+        probes move the outputs."""
         least = probes.LEAST_PULSE_NS if constraint.kind in constraints.PULSES else None
-        task = constraints.PointTask(constraint, edge, side, point, slews, index, least)
+        task = constraints.PointTask(constraint, edge, side, point, slews, index, least, history=history)
         probe = self.probe(cell, task, constraints.FIRST_GUESS_NS[constraint.kind])
         task.timed = probe.targets != probe.outputs
         return task
@@ -744,7 +743,7 @@ class Characterizer:
 
     def _record_search(self, result, task):
         result.searches.append({
-            "table": f"{task.constraint.name} {task.edge}", "side": _side_label(task.side),
+            "table": f"{task.constraint.name} {task.edge}", "side": constraints.state_label(task.side, task.history),
             "point": task.slews, "value_ns": round(task.value, 6), "probes": len(task.search.history),
             "bracket_ps": round(1e3 * (task.search.passing[0] - task.search.failing[0]), 3),
         })
@@ -760,14 +759,15 @@ class Characterizer:
         for constraint in chosen:
             pulse = constraint.kind in constraints.PULSES
             index = (list(index_1),) if pulse else (list(index_1), list(index_2))
-            for side in constraint.sides:
+            for side, history in constraint.states:
                 for edge in constraint.edges:
                     if pulse:
                         grid_points = [((i,), (s,)) for i, s in enumerate(index_1)]
                     else:
                         grid_points = [((i, j), (s, r)) for i, s in enumerate(index_1) for j, r in enumerate(index_2)]
                     for point, slews in grid_points:
-                        tasks.append(self.constraint_task(cell, constraint, edge, side, point, slews, index))
+                        tasks.append(self.constraint_task(cell, constraint, edge, side, point, slews, index,
+                                                          history))
         rounds = self._run_searches(cell, tasks)
 
         states = []
@@ -777,11 +777,12 @@ class Characterizer:
             for edge in constraint.edges:
                 by_side = []
                 counts = []
-                for side in constraint.sides:
+                for side, history in constraint.states:
                     values = np.zeros(shape)
                     probes_used = np.zeros(shape, dtype=int)
                     for task in tasks:
-                        if task.constraint is constraint and task.edge == edge and task.side == side:
+                        if task.constraint is constraint and task.edge == edge and task.side == side \
+                                and task.history == history:
                             values[task.point] = task.value
                             probes_used[task.point] = len(task.search.history)
                             self._record_search(result, task)
@@ -790,8 +791,9 @@ class Characterizer:
                 values, chosen_side = constraints.slowest_side(by_side)
                 taken = np.take_along_axis(np.array(counts), chosen_side[None], axis=0)[0]
                 labels = []
-                if len(constraint.sides) > 1:
-                    labels = np.vectorize(lambda k: _side_label(constraint.sides[k]))(chosen_side).tolist()
+                if len(constraint.states) > 1:
+                    labels = np.vectorize(lambda k: constraints.state_label(*constraint.states[k]))(
+                        chosen_side).tolist()
                 table = constraints.ConstraintTable(
                     constraint.pin, constraint.related, constraint.timing_type, edge, list(index_1),
                     None if pulse else list(index_2), values, taken, labels)
@@ -823,8 +825,9 @@ class Characterizer:
         def check(requests):
             batch = []
             for number, (state, point, value) in enumerate(requests):
-                for side in state.constraint.sides:
-                    task = self.constraint_task(cell, state.constraint, state.edge, side, point, point)
+                for side, history in state.constraint.states:
+                    task = self.constraint_task(cell, state.constraint, state.edge, side, point, point,
+                                                history=history)
                     probe = self.probe_point(cell, task, value)
                     reference = self.probe_point(cell, task, None) if task.timed else None
                     batch.append((number, task, probe, reference))
@@ -847,8 +850,9 @@ class Characterizer:
             tasks = []
             for state, point, guess, step in requests:
                 group = []
-                for side in state.constraint.sides:
-                    task = self.constraint_task(cell, state.constraint, state.edge, side, point, point)
+                for side, history in state.constraint.states:
+                    task = self.constraint_task(cell, state.constraint, state.edge, side, point, point,
+                                                history=history)
                     task.start = (guess, step)
                     group.append(task)
                 tasks.append(group)
@@ -860,7 +864,7 @@ class Characterizer:
                     self._record_search(result, task)
                 values, chosen_side = constraints.slowest_side([[task.value] for task in group])
                 winner = group[int(chosen_side[0])]
-                label = _side_label(winner.side) if len(group) > 1 else ""
+                label = constraints.state_label(winner.side, winner.history) if len(group) > 1 else ""
                 found.append((float(values[0]), label, len(winner.search.history)))
             return found
 
