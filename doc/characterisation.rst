@@ -190,16 +190,16 @@ Every constraint table starts from the kit's 4 × 4 constraint index of the cell
      - store the value with a gate pulse, open, close the gate, then move D away
      - every output still holds the old value when the probe ends
    * - Latch recovery (``recovery_rising``)
-     - reset from the start with the latch open on D high, release RESET_B, then close the gate
+     - reset from the start with the latch open on D high, release RESET_B, then close the gate; and, reopened, reset from the start with the latch closed on D low, D rises, the latch opens, and RESET_B is released 7 ns later, then the gate closes
      - every output stores 1 (Q) and RESET_B to output is at most 10 % above its value with ample margin
    * - Latch removal (``removal_rising``)
-     - reset from the start with the latch open on D high, close the gate, then release RESET_B
+     - reset from the start with the latch open on D high, close the gate, then release RESET_B; and, reopened, as for recovery with the gate closing 7 ns after the latch opens, then RESET_B released
      - every output keeps the reset value and moves by less than 10 % of the swing
    * - Latch reset pulse width (``min_pulse_width``)
      - store 1 with a gate pulse, then one RESET_B low pulse with the latch closed
      - as for setup, timed from the pulse's falling edge
    * - Clock gate setup and hold (``setup_rising``, ``hold_rising`` of GATE)
-     - a clock pulse with the old enable, then GATE moves before (setup) or after (hold) the measured clock edge, and CLK stays high to the end
+     - a clock pulse with the old enable, or, idle, CLK low with the old enable from the operating point; then GATE moves before (setup) or after (hold) the measured clock edge, and CLK stays high to the end
      - where the enable at the edge is high, GCLK rises at most 10 % later than with ample margin and falls back by less than 10 % of the swing before the probe ends, so the pulse has its full width; where it is low, GCLK moves by less than 10 % of the swing
    * - Clock gate pulse width (``min_pulse_width`` of CLK), GATE held high
      - GATE high from the start, so the open latch holds 1, then one CLK pulse of the given width (high from CLK low, low from CLK high)
@@ -218,7 +218,14 @@ A probe is timed against the ample-margin probe whenever its outputs must move, 
 * SCE of sg13g2_sdfrbp_1 with D and SCD apart both ways, so that the select pin is searched storing either level;
 * the low CLK pulse of sg13g2_lgcp_1, with GATE held high and with GATE falling before the pulse. The second case sets every point of the committed table (100.0 ps at the first slew, where the first case gives 57.0 ps).
 
-The clock gate's setup of GATE rising at the table's first point is held to a second, hand-written deck in batch ngspice (``tests/cases/second_run_gate_setup.sp``), whose own limit is bisected to 0.25 ps. Both sequences begin with one clock pulse with GATE low. Starting the second run from the operating point instead leaves the latch's stack nodes elsewhere and moved the limit by 2.5 ps.
+A latch's stacks hold floating nodes whose charge depends on how the inputs reached their levels, and that charge outlasts the probe. Some tables are therefore also searched from a second start history, each probe against an ample-margin probe of its own history, and they take the larger value in the same way. The ECSM label names the history where it set the point:
+
+* the recovery and removal of RESET_B of sg13g2_dllr_1, also ``reopened``: in reset the latch closes on D low, D rises, and the latch opens 7 ns before the measured edges;
+* the setup and hold of GATE of sg13g2_lgcp_1, also ``idle``: CLK low with the old enable from the operating point, with no clock pulse first.
+
+In the runs of ``reports/start-history.md`` the reopened latch set 167 of the 188 points of the recovery tables at the five corners, and it raised the first point by 6.7 ps (ff) to 26.6 ps (ss). At tt that point went from −8.88 to 6.07 ps. In the removal tables it set 25 of 248 points and moved none by more than 5.1 ps. The idle clock set most points of the hold of GATE, at most 4.9 ps higher, and 7 to 13 points of the setup of GATE rising, at most 4.3 ps higher. It raised no point of the setup of GATE falling by more than 0.95 ps. ``tests/test_start_history.py`` probes each of these tables at its first point, at the Liberty's value plus 5 % or 2 ps, from both histories at the five corners.
+
+The clock gate's setup of GATE rising at the table's first point is held to a second, hand-written deck in batch ngspice (``tests/cases/second_run_gate_setup.sp``). Its own limit is bisected to 0.25 ps from each history, one clock pulse with GATE low first or CLK idle low from the operating point, and the larger must lie within 1.5 ps of the committed value. On 2026-12-22 the second run gave 92.38 ps after the pulse and 94.57 ps from the idle clock, where the table now gives 94.54 ps.
 
 Sign-off simulates the clock gate's low CLK pulse from CLK high with GATE low, which is the second case above, and notes the high pulse as not simulated because no input sequence it allows shows it. The high pulse at the table's first slew is therefore held to ``tests/cases/second_run_gate_pulse.sp``, whose limit, bisected to 0.25 ps, must lie within 2 ps of the committed value (67.23 ps at 18.6 ps in the run of ``reports/characterization-tt.md``).
 

@@ -288,6 +288,12 @@ Faults found after the reviews
      - high
      - Each constraint index grows where interpolation misses; an index point failing its own probe is searched again.
      - ``test_constraint_offgrid.py``, ``test_constraint_refine.py``
+   * - 24
+     - Latch recovery and clock-gate enable tables held from one start history only.
+     - sg13g2_dllr_1 recovery at tt, first point: −8.88 ps written; reopening the latch in reset pushes out 16.8 %.
+     - medium
+     - Searched from both histories, taking the larger.
+     - ``test_start_history.py``
 
 Suspected and not shown by the review of the next release
 ---------------------------------------------------------

@@ -25,13 +25,22 @@ def committed_setup(edge="rise"):
     raise AssertionError("no setup of GATE rising in the committed file")
 
 
-def run(separation_ns, kit, folder):
+# the two start histories: one clock pulse with GATE low first, or CLK idle low
+# from the operating point, which leaves the latch's stack nodes elsewhere
+HISTORIES = {
+    "pulse": ("one clock pulse with GATE low comes first", "0 0 0.3845n 0 0.4155n 1.2 0.9845n 1.2 1.0155n 0"),
+    "idle": ("CLK idle low with GATE low from the operating point", "0 0"),
+}
+
+
+def run(separation_ns, kit, folder, history="pulse"):
     """GCLK of the deck with GATE crossing 50 % the separation before CLK, from plain batch ngspice."""
     require("ngspice")
     middle = CLOCK_50_NS - separation_ns
+    comment, clock = HISTORIES[history]
     text = (CASES / "second_run_gate_setup.sp").read_text().format(
         separation_ps=f"{1e3 * separation_ns:.3f}", gate_start=f"{middle - RAMP_NS / 2:.6f}",
-        gate_end=f"{middle + RAMP_NS / 2:.6f}")
+        gate_end=f"{middle + RAMP_NS / 2:.6f}", history=comment, clock=clock)
     shutil.copyfile(kit.path("libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
     (folder / "gate.sp").write_text(text)
     environment = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(kit.root.parent), "OMP_NUM_THREADS": "1"}
@@ -50,23 +59,28 @@ def passes(values, ample_ps):
     return delay <= (1 + PUSH_OUT) * ample_ps and values["gclk_least"] >= 1.08
 
 
-def test_enable_setup_against_a_second_run(kit, tmp_path):
-    value = committed_setup()
-    ample = run(1.0, kit, tmp_path)
+def limit(value, kit, folder, history):
+    """The second run's own limit from one history, bisected to 0.25 ps from 20 ps either side of value."""
+    ample = run(1.0, kit, folder, history)
     ample_ps = 1e12 * (ample["gclk_rise"] - ample["clk_rise"])
     assert ample["gclk_least"] >= 1.08
-
-    # bracket the second run's own limit 20 ps either side of the table, then halve it
     failing, passing = value - 0.020, value + 0.020
-    assert not passes(run(failing, kit, tmp_path), ample_ps)
-    assert passes(run(passing, kit, tmp_path), ample_ps)
+    assert not passes(run(failing, kit, folder, history), ample_ps)
+    assert passes(run(passing, kit, folder, history), ample_ps)
     while passing - failing > 0.00025:
         middle = (passing + failing) / 2
-        if passes(run(middle, kit, tmp_path), ample_ps):
+        if passes(run(middle, kit, folder, history), ample_ps):
             passing = middle
         else:
             failing = middle
-    assert abs(value - passing) <= 0.0015, (value, passing)
+    return passing
+
+
+def test_enable_setup_against_a_second_run(kit, tmp_path):
+    """The table takes the larger limit of the two histories, as the second run does."""
+    value = committed_setup()
+    limits = {history: limit(value, kit, tmp_path, history) for history in HISTORIES}
+    assert abs(value - max(limits.values())) <= 0.0015, (value, limits)
 
 
 def test_a_pulse_cut_short_does_not_pass():

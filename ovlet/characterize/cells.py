@@ -300,8 +300,10 @@ LOW_LATCH_LEAKAGE = tuple(
 LOW_LATCH_CONSTRAINTS = (
     Constraint("D", "GATE_N", "setup_rising", "latch_setup", ("rise", "fall")),
     Constraint("D", "GATE_N", "hold_rising", "latch_hold", ("rise", "fall")),
-    Constraint("RESET_B", "GATE_N", "recovery_rising", "latch_recovery", ("rise",)),
-    Constraint("RESET_B", "GATE_N", "removal_rising", "latch_removal", ("rise",)),
+    # the stacks of the feedback keep charge from before the reset's release,
+    # so the latch is also reopened in reset before the measured edges
+    Constraint("RESET_B", "GATE_N", "recovery_rising", "latch_recovery", ("rise",), histories=(None, "reopened")),
+    Constraint("RESET_B", "GATE_N", "removal_rising", "latch_removal", ("rise",), histories=(None, "reopened")),
     Constraint("GATE_N", "GATE_N", "min_pulse_width", "pulse", ("fall",)),
     Constraint("RESET_B", "RESET_B", "min_pulse_width", "pulse", ("fall",)),
 )
@@ -326,8 +328,10 @@ GATE_LEAKAGE = tuple(
 )
 
 GATE_CONSTRAINTS = (
-    Constraint("GATE", "CLK", "setup_rising", "setup", ("rise", "fall")),
-    Constraint("GATE", "CLK", "hold_rising", "hold", ("rise", "fall")),
+    # after a clock pulse and with the clock idle from the operating point,
+    # which leave the latch's stack nodes at different levels
+    Constraint("GATE", "CLK", "setup_rising", "setup", ("rise", "fall"), histories=(None, "idle")),
+    Constraint("GATE", "CLK", "hold_rising", "hold", ("rise", "fall"), histories=(None, "idle")),
     # a high clock pulse is probed with the gate enabled; a low one also after the
     # enable has fallen, where the open latch must take it
     Constraint("CLK", "CLK", "min_pulse_width", "gate_pulse", ("rise",), ({"GATE": 1},)),

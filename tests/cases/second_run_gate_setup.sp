@@ -8,9 +8,8 @@ vdd VDD 0 1.2
 vss VSS 0 0
 
 * both edges 20-80 % in 18.6 ps, so 0-100 % in 31 ps; CLK crosses 50 % at 2 ns
-* one clock pulse with GATE low comes first: starting from the operating point
-* instead leaves the stack nodes elsewhere and moved the limit by 2.5 ps
-vclk CLK 0 pwl(0 0 0.3845n 0 0.4155n 1.2 0.9845n 1.2 1.0155n 0 1.9845n 0 2.0155n 1.2)
+* {history}
+vclk CLK 0 pwl({clock} 1.9845n 0 2.0155n 1.2)
 vgate GATE 0 pwl(0 0 {gate_start}n 0 {gate_end}n 1.2)
 
 x1 GCLK CLK GATE VDD VSS sg13g2_lgcp_1
@@ -18,7 +17,7 @@ cg GCLK 0 1f
 
 .tran 1p 4n 0 20p
 
-.meas tran clk_rise when v(clk)=0.6 rise=2
+.meas tran clk_rise when v(clk)=0.6 rise=1 from=1.5n
 .meas tran gclk_rise when v(gclk)=0.6 rise=1 from=1.5n
 .meas tran gclk_high when v(gclk)=1.08 rise=1 from=1.5n
 .meas tran gclk_end find v(gclk) at=4n

@@ -1,6 +1,6 @@
 # Characterisation runs
 
-The committed `ecsm/<corner>/` and `lib/<corner>/` files come from the five runs below, one a corner, each of all six cells, and at tt and ss their constraint tables were then grown by the runs of Constraint index below. Each run is the command of `make characterize CORNER=<corner>` with its output in `build/corners/<corner>` and its cache in `build/cache`:
+The committed `ecsm/<corner>/` and `lib/<corner>/` files of sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dfrbpq_1 and sg13g2_sdfrbp_1 come from the five runs below, one a corner, each of all six cells, and their constraint tables were then grown by the runs of Constraint index below. Those of sg13g2_dllr_1 and sg13g2_lgcp_1 were made again on the same indexes, with their recovery, removal, setup and hold of GATE searched from two start histories, by the runs of `reports/start-history.md`. Each run is the command of `make characterize CORNER=<corner>` with its output in `build/corners/<corner>` and its cache in `build/cache`:
 
     ovlet characterize --cell sg13g2_dfrbp_2 --cell sg13g2_dlhq_1 --cell sg13g2_dfrbpq_1 --cell sg13g2_sdfrbp_1 \
         --cell sg13g2_dllr_1 --cell sg13g2_lgcp_1 --corner <corner> --jobs 2 --out build/corners/<corner> \
@@ -58,7 +58,7 @@ The same command then ran again at tt and ss on the committed files, so that eve
 
 The largest grown tables are the removal of RESET_B of sg13g2_dllr_1 at tt and fs (4 × 13 and 4 × 14), the hold of D falling of sg13g2_dlhq_1 at ss (4 × 14), the hold of GATE falling of sg13g2_lgcp_1 at ff (4 × 14) and the setup of D falling of sg13g2_dfrbpq_1 at sf (13 × 4). `tests/test_constraint_offgrid.py` found none of its twelve points optimistic beyond the bound on the grown files.
 
-`ovlet check constraints signoff/pending --corner <corner> --jobs 6` then ran at the five corners on the committed files of 1bac3d2 on 2026-12-22, on six cores beside the two-core CI run of `reports/ci-budget.md`. It searched the four off-index points of each of the 54 tables a corner (two for a pulse width), 188 points a corner, and found none optimistic beyond the bound. The worst point of each corner lay in the last interval of a pulse width.
+`ovlet check constraints signoff/pending --corner <corner> --jobs 6` then ran at the five corners on the committed files of 1bac3d2 on 2026-12-22, on six cores beside the two-core CI run of `reports/ci-budget.md`. It searched the four off-index points of each of the 54 tables a corner (two for a pulse width), 188 points a corner, and found none optimistic beyond the bound. The worst point of each corner lay in the last interval of a pulse width. The tables of sg13g2_dllr_1 and sg13g2_lgcp_1 were checked again on their new files (`reports/start-history.md`), and none was optimistic beyond the bound there either.
 
 | Corner | Probes simulated | Seconds | Worst point | Liberty (ps) | Search (ps) | Share of the bound |
 |---|---|---|---|---|---|---|
