@@ -19,10 +19,10 @@ SAMPLE_ss = sg13g2_dlhq_1
 SAMPLE_ff = sg13g2_lgcp_1
 SAMPLE_sf = sg13g2_dfrbpq_1
 SAMPLE_fs = sg13g2_dllr_1
-SAMPLE_sg13g2_dfrbp_2 = --arc 'CLK->Q' --arc 'CLK->Q_N' --arc setup_rising:D
+SAMPLE_sg13g2_dfrbp_2 = --arc 'CLK->Q' --arc setup_rising:D
 SAMPLE_sg13g2_dlhq_1 = --arc 'GATE->Q' --arc hold_falling:D
 SAMPLE_sg13g2_dfrbpq_1 = --arc 'CLK->Q' --arc recovery_rising:RESET_B
-SAMPLE_sg13g2_dllr_1 = --arc 'GATE_N->Q' --arc 'GATE_N->Q_N' --arc setup_rising:D
+SAMPLE_sg13g2_dllr_1 = --arc 'GATE_N->Q' --arc setup_rising:D
 SAMPLE_sg13g2_lgcp_1 = --arc 'CLK->GCLK' --arc setup_rising:GATE
 # the clock arc of each sampled cell, checked at its unseen points
 UNSEEN_sg13g2_dfrbp_2 = --arc 'CLK->Q'

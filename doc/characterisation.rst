@@ -507,7 +507,7 @@ CI rebuilds a fixed sample from an empty cache. One cell is rebuilt at each corn
      - Tables of the sample
    * - tt
      - sg13g2_dfrbp_2
-     - CLK to Q and Q_N, setup of D
+     - CLK to Q, setup of D
    * - ss
      - sg13g2_dlhq_1
      - GATE to Q, hold of D
@@ -519,7 +519,7 @@ CI rebuilds a fixed sample from an empty cache. One cell is rebuilt at each corn
      - CLK to Q, recovery of RESET_B
    * - fs
      - sg13g2_dllr_1
-     - GATE_N to Q and Q_N, setup of D
+     - GATE_N to Q, setup of D
 
 The other tables, and sg13g2_sdfrbp_1 as a whole, are left out to keep the whole CI run under 45 minutes on two cores (``reports/ci-budget.md``), since three more corners and the resistive matrix are still to come. ``[[rebuilt]]`` holds the sample to ``lib/sample/<corner>/``, which ``make characterize CORNER=<corner>`` writes from the committed ECSM files with ``ovlet liberty --arc ... --lib-dir lib/sample`` and which holds the same tables as the sample. ``make unseen`` then checks the clock arc of each sampled cell at its unseen points. The tables outside the sample are judged by sign-off's ``arcs`` check and by the offline run of the unseen-point check.
 
