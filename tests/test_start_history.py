@@ -120,7 +120,7 @@ def outcomes(kit, runner):
             planned.append(((cell, corner, name, edge), value, requests))
     points = [point for _, _, requests in planned for _, _, probe, reference in requests
               for point in (probe, reference) if point is not None]
-    found = runner.run(runner.split(list({point["key"]: point for point in points}.values())))
+    found = characterizer._simulate_probes(points)
     return {case: (value, judged(requests, found)) for case, value, requests in planned}
 
 
