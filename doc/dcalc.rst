@@ -123,7 +123,7 @@ Other outputs
    ``--other-load`` gives the load on the other outputs. Its default is the tables' convention, every output at the net's quiet total, and the command prints which was used. Q of sg13g2_dfrbp_2 rising takes 290.1 ps with Q_N open and 273.8 ps with Q_N at the 28.17 fF quiet total, so the recordings are looked up at that load. An other output inside the region drives its load in the reduced deck, and one outside reaches the victim only through the recordings.
 
 Second cell
-   A neighbour line driven by a second cell is a second reduced deck in the same run, from that cell's own recordings at its input slew and offset, with its line's own ground, pin and outer coupling. Both victims and their coupling are solved together, so there is no outer iteration.
+   A neighbour line driven by a second cell is a second reduced deck in the same run, from that cell's own recordings at its input slew and offset, with its own ground in the three-line cross-section, the receiving pin and its coupling to the right line, held quiet, and no line beyond it. Both victims and their coupling are solved together, so there is no outer iteration.
 
 Neighbour moving before the edge
    A neighbour can be halfway through its swing when the victim's input edge starts, and the victim is then still recovering from its push. The state of the victim is therefore checked where the cell's own sequence set it, at the start of the first neighbour ramp when that lies before the input ramp, and the crossings are searched from there, in the stage runs and in the direct runs alike. A fraction that the push crossed for the last time before the edge takes that crossing, which can lie before the input's 50 % crossing. For sg13g2_lgcp_1 falling at 0.0402 ns into 139.2 µm of Metal4 with a falling neighbour at −0.098 ns and 0.182 ns, GCLK is below 90 % of vdd when the input ramp starts and its 2 % and 10 % crossings come at −234 and −38 ps. The stage mode gives 136.03 ps and 124.87 ps, a direct run 136.04 ps and 124.86 ps.
@@ -255,7 +255,7 @@ The left line driven by sg13g2_dlhq_1, whose GATE opens 0.1 ns after the victim'
      fraction    0.02     0.1     0.2     0.3     0.4     0.5     0.6     0.7     0.8     0.9    0.98
         rise  228.02  240.79  251.15  259.98  269.06  279.67  293.22  311.53  340.53  411.51  484.50
         fall  204.43  214.87  224.28  232.49  240.15  247.55  255.04  263.33  274.27  296.63  452.28
-     crossings of the left line, driven by sg13g2_dlhq_1, by its own edge, ps:
+     crossings of the left line, driven by sg13g2_dlhq_1, after the victim's input's 50 % crossing, ps:
         fall  313.69  323.15  334.51  345.59  356.60  367.73  379.23  391.60  406.05  427.29  478.33
         rise  312.66  321.99  333.68  345.61  357.98  371.04  385.23  401.40  421.63  452.93  520.83
      the stage mode reads no C_eff; R C_eff uses the net's quiet total

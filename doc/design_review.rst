@@ -294,6 +294,12 @@ Faults found after the reviews
      - medium
      - Searched from both histories, taking the larger.
      - ``test_start_history.py``
+   * - 25
+     - The second cell's line crossings were headed "by its own edge".
+     - Left line at 367.73 ps from the victim's input, 267.73 ps after the latch's GATE edge.
+     - low
+     - Heading and the manual's sentence on the line's loads reworded.
+     - ``test_dcalc_cli.py``
 
 Suspected and not shown by the review of the next release
 ---------------------------------------------------------

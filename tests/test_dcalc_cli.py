@@ -222,7 +222,8 @@ def test_stage_mode_with_a_second_cell(capsys):
     for edge, (delay, _) in rows.items():
         assert crossings(done.out)[edge][5] == delay
     # the latch's Q moves opposite to the victim, after its gate opens 0.1 ns after the clock
-    line = crossings(done.out, "  crossings of the left line, driven by sg13g2_dlhq_1, by its own edge, ps:")
+    line = crossings(done.out, "  crossings of the left line, driven by sg13g2_dlhq_1, "
+                               "after the victim's input's 50 % crossing, ps:")
     assert set(line) == {"rise", "fall"}
     assert all(times == sorted(times) and times[5] > 100 for times in line.values())
 

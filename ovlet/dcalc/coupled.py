@@ -152,7 +152,8 @@ def delay(request, tables, kit, header):
     for item in results:
         yield f"  {item.edge:>7s} " + " ".join(f"{t * 1e3:7.2f}" for t in item.times)
     if second:
-        yield f"  crossings of the {second['name']} line, driven by {second['cell']}, by its own edge, ps:"
+        yield (f"  crossings of the {second['name']} line, driven by {second['cell']}, "
+               f"after the victim's input's 50 % crossing, ps:")
         for item in results:
             own = item.edge if second["activity"] == "same" else {"rise": "fall", "fall": "rise"}[item.edge]
             yield f"  {own:>7s} " + item.notes[0]
